@@ -1,0 +1,89 @@
+// Simulation engine: worker pool around libngspice
+#pragma once
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace islet::engine {
+
+// One simulation point: values given to alterparam before the analysis
+struct Point {
+  std::map<std::string, double> params;
+};
+
+// One deck with its points. The deck holds no .control block and no
+// analysis line; the worker loads it once and runs each point as
+// alterparam ..., reset, ANALYSIS.
+struct Job {
+  std::string name;                   // for records, e.g. INVx1_ASAP7_75t_R/TT/A
+  std::string deck;                   // complete netlist text, title line first
+  std::string analysis;               // "tran 0.1p 900p" or "op"
+  std::vector<std::string> files;     // every file the deck or the simulator reads; hashed into the key
+  std::vector<Point> points;
+};
+
+struct PointResult {
+  bool ok = false;
+  bool cached = false;
+  std::string reason;                 // why the point failed
+  std::vector<std::string> messages;  // flagged simulator lines, kept in the record
+  std::map<std::string, std::vector<double>> vectors;  // lower-case ngspice names: time, v(y), i(vdd)
+};
+
+struct PoolOptions {
+  int jobs = 1;                       // workers
+  std::string worker_binary;          // islet executable that runs `islet worker`
+  std::string run_root = "build/run"; // worker folders build/run/wNN
+  std::string cache_dir = "build/cache";
+  std::string osdi;                   // compiled device model loaded in every worker
+  bool use_cache = true;
+  long max_points = 200000;           // points per run; reaching it fails the rest
+  // Called when a worker starts a point (pid, job, point index); tests use it
+  std::function<void(int, const std::string&, size_t)> on_point_start;
+};
+
+struct FailedPoint {
+  std::string job;
+  size_t point = 0;
+  std::map<std::string, double> params;
+  std::string reason;
+  std::vector<std::string> messages;
+};
+
+class Pool {
+ public:
+  explicit Pool(PoolOptions options);
+  ~Pool();
+  Pool(const Pool&) = delete;
+  Pool& operator=(const Pool&) = delete;
+
+  // Run every point of every job. Results are indexed [job][point].
+  std::vector<std::vector<PointResult>> run(const std::vector<Job>& jobs);
+
+  const std::vector<FailedPoint>& failed() const { return failed_; }
+  std::string ngspice_version();      // as the workers report it
+  long simulated_points() const { return simulated_; }
+  long cached_points() const { return cached_; }
+
+ private:
+  struct Impl;
+  Impl* impl_;
+  std::vector<FailedPoint> failed_;
+  long simulated_ = 0;
+  long cached_ = 0;
+};
+
+// Cache key: SHA-256 over the deck, point, analysis, version and file contents
+std::string cache_key(const Job& job, const Point& point, const std::string& ngspice_version);
+
+// Append failed points to a CSV (job, point, params, reason, messages)
+void write_failed_csv(const std::string& path, const std::vector<FailedPoint>& failed);
+
+// True when a simulator output line must fail its point
+bool is_flagged_line(const std::string& line);
+
+// Entry of `islet worker`: serve requests on stdin until it closes
+int worker_main(const std::string& run_dir, const std::string& osdi);
+
+}  // namespace islet::engine
