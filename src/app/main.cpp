@@ -1,16 +1,46 @@
 // islet command line
+#include <unistd.h>
+
 #include <cstdio>
+#include <cstdlib>
 #include <iostream>
+#include <map>
+#include <set>
 #include <string>
+#include <thread>
 
 #include <CLI/CLI.hpp>
 
+#include "app/commands.h"
+#include "app/config.h"
 #include "common/error.h"
 #include "engine/engine.h"
 
 int main(int argc, char** argv) {
   CLI::App app{"ISLET: wire-delay and coupling QA for ASAP7"};
   app.require_subcommand(1);
+  std::string config_path = "islet.toml";
+  app.add_option("--config", config_path, "configuration file");
+  int jobs = -1;
+  app.add_option("--jobs", jobs, "worker processes (default from the configuration)");
+
+  // kit import
+  auto* kit = app.add_subcommand("kit", "import the kit and print what was read for each corner");
+
+  // characterisation
+  auto* char_command = app.add_subcommand("char", "characterise cells and write Liberty");
+  std::vector<std::string> cells;
+  std::string sample;
+  char_command->add_option("--cells", cells, "cells by full or base name (default: the configuration's)");
+  char_command->add_option("--sample", sample, "a named sample of the configuration, e.g. ci");
+
+  // whole flow on the configuration
+  auto* run = app.add_subcommand("run", "run every built stage on the configuration");
+
+  // engine speed
+  auto* bench = app.add_subcommand("bench-engine", "CPU time of the engine against one batch ngspice per point");
+  std::string bench_cell = "INVx1_ASAP7_75t_R";
+  bench->add_option("--cell", bench_cell, "cell whose first arc table is timed");
 
   // worker process of the engine pool
   auto* worker = app.add_subcommand("worker", "serve simulation requests on stdin (started by the pool)");
@@ -22,7 +52,19 @@ int main(int argc, char** argv) {
 
   try {
     if (*worker) return islet::engine::worker_main(run_dir, osdi);
+
+    islet::app::Config config = islet::app::load_config(config_path);
+    if (jobs >= 0) config.jobs = jobs;
+    if (config.jobs <= 0) config.jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+
+    if (*kit) return islet::app::command_kit(config, true);
+    if (*char_command) return islet::app::command_char(config, cells, sample);
+    if (*run) return islet::app::command_run(config);
+    if (*bench) return islet::app::command_bench_engine(config, bench_cell);
   } catch (const islet::Error& error) {
+    std::cerr << "islet: " << error.what() << "\n";
+    return 1;
+  } catch (const std::exception& error) {
     std::cerr << "islet: " << error.what() << "\n";
     return 1;
   }

@@ -14,7 +14,8 @@ struct Point {
 
 // One deck with its points. The deck holds no .control block and no
 // analysis line; the worker loads it once and runs each point as
-// alterparam ..., reset, ANALYSIS.
+// alterparam ..., reset, ANALYSIS. Include paths must be absolute, because
+// the worker runs in its own folder.
 struct Job {
   std::string name;                   // for records, e.g. INVx1_ASAP7_75t_R/TT/A
   std::string deck;                   // complete netlist text, title line first
@@ -28,7 +29,11 @@ struct PointResult {
   bool cached = false;
   std::string reason;                 // why the point failed
   std::vector<std::string> messages;  // flagged simulator lines, kept in the record
-  std::map<std::string, std::vector<double>> vectors;  // lower-case ngspice names: time, v(y), i(vdd)
+  // Every vector of the analysis plot, lower case. ngspice reports a node as
+  // y and a source current as vdd#branch, and both are stored here as v(y) and
+  // i(vdd). Scales keep their names (time), x1.n3 becomes v(x1.n3), and @
+  // names are kept as given. An op point holds one value per vector.
+  std::map<std::string, std::vector<double>> vectors;
 };
 
 struct PoolOptions {
@@ -61,6 +66,7 @@ class Pool {
   // Run every point of every job. Results are indexed [job][point].
   std::vector<std::vector<PointResult>> run(const std::vector<Job>& jobs);
 
+  // failed points and counts add up over every run of this pool
   const std::vector<FailedPoint>& failed() const { return failed_; }
   std::string ngspice_version();      // as the workers report it
   long simulated_points() const { return simulated_; }

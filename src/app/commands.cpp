@@ -1,0 +1,292 @@
+// islet commands
+#include "app/commands.h"
+
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include "char/char.h"
+#include "common/error.h"
+#include "common/files.h"
+#include "engine/engine.h"
+#include "kit/kit.h"
+#include "liberty/liberty.h"
+
+namespace islet::app {
+
+namespace {
+
+std::string environment(const char* name) {
+  const char* value = std::getenv(name);
+  if (!value || !*value) throw Error(std::string("environment variable ") + name + " is not set");
+  return value;
+}
+
+std::string lower(std::string text) {
+  for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+std::string self_binary() {
+  char buffer[4096];
+  ssize_t length = readlink("/proc/self/exe", buffer, sizeof buffer - 1);
+  if (length <= 0) throw Error("cannot find the islet executable");
+  buffer[length] = 0;
+  return buffer;
+}
+
+// Flavour suffix of a full cell name: INVx1_ASAP7_75t_SL -> SL
+std::string flavour_of(const std::string& cell) {
+  auto pos = cell.rfind('_');
+  if (pos == std::string::npos) throw Error("cell name " + cell + " has no flavour suffix");
+  return cell.substr(pos + 1);
+}
+
+std::string base_of(const std::string& cell) {
+  auto pos = cell.find("_ASAP7_75t_");
+  if (pos == std::string::npos) throw Error("cell name " + cell + " is not an ASAP7 7.5-track name");
+  return cell.substr(0, pos);
+}
+
+kit::KitRecord import_for(const Config& config, const std::vector<std::string>& full_cells) {
+  kit::KitOptions options;
+  options.kit = config.kit;
+  options.pdk_root = environment("PDK_ROOT");
+  options.flow_home = environment("FLOW_HOME");
+  options.build_dir = config.build;
+  std::set<std::string> bases, flavours;
+  for (const auto& cell : full_cells) {
+    bases.insert(base_of(cell));
+    flavours.insert(flavour_of(cell));
+  }
+  options.cells.assign(bases.begin(), bases.end());
+  for (const auto& flavour : config.flavours)
+    if (flavours.count(flavour)) options.flavours.push_back(flavour);
+  for (const auto& flavour : flavours)
+    if (std::find(options.flavours.begin(), options.flavours.end(), flavour) == options.flavours.end())
+      options.flavours.push_back(flavour);
+  options.corners = config.corners;
+  return kit::import_kit(options);
+}
+
+std::vector<std::string> default_cells(const Config& config) {
+  std::vector<std::string> cells;
+  for (const auto& base : config.cells)
+    for (const auto& flavour : config.flavours) cells.push_back(base + "_ASAP7_75t_" + flavour);
+  return cells;
+}
+
+engine::PoolOptions pool_options(const Config& config, const kit::KitRecord& record) {
+  engine::PoolOptions options;
+  options.jobs = config.jobs;
+  options.worker_binary = self_binary();
+  options.run_root = config.build + "/run";
+  options.cache_dir = config.build + "/cache";
+  options.osdi = record.osdi;
+  return options;
+}
+
+std::string csv_field(const std::string& text) {
+  if (text.find_first_of(",\"\n") == std::string::npos) return text;
+  std::string out = "\"";
+  for (char c : text) out += c == '"' ? std::string("\"\"") : std::string(1, c);
+  return out + "\"";
+}
+
+}  // namespace
+
+int command_kit(const Config& config, bool print) {
+  auto record = import_for(config, default_cells(config));
+  if (print) std::cout << kit::summary(record);
+  return 0;
+}
+
+int command_char(const Config& config, const std::vector<std::string>& requested, const std::string& sample) {
+  // cells to characterise
+  std::vector<std::string> cells;
+  if (!sample.empty()) {
+    auto it = config.samples.find(sample);
+    if (it == config.samples.end()) throw Error("no sample named " + sample + " in the configuration");
+    cells = it->second;
+  } else if (!requested.empty()) {
+    for (const auto& name : requested) {
+      if (name.find("_ASAP7_") != std::string::npos) {
+        cells.push_back(name);
+      } else {
+        for (const auto& flavour : config.flavours) cells.push_back(name + "_ASAP7_75t_" + flavour);
+      }
+    }
+  } else {
+    cells = default_cells(config);
+  }
+
+  auto record = import_for(config, cells);
+  std::vector<std::pair<std::string, std::string>> cell_corners;
+  for (const auto& corner : config.corners)
+    for (const auto& cell : cells) cell_corners.push_back({cell, corner});
+
+  std::cout << "char: " << cells.size() << " cells at " << config.corners.size() << " corners on "
+            << config.jobs << " workers\n" << std::flush;
+  auto start = std::chrono::steady_clock::now();
+  engine::Pool pool(pool_options(config, record));
+  std::vector<engine::FailedPoint> failed;
+  auto results = characterise::characterise(record, cell_corners, pool, config.char_settings, failed);
+  for (const auto& point : pool.failed()) failed.push_back(point);
+  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+  // one library per flavour and corner, with the cells that passed
+  std::map<std::pair<std::string, std::string>, std::vector<liberty::CellModel>> libraries;
+  std::ostringstream report;
+  report << "cell,corner,points,complete,misses\n";
+  std::vector<std::string> misses;
+  for (const auto& result : results) {
+    report << result.cell << "," << result.corner << "," << result.points << "," << (result.complete ? 1 : 0)
+           << "," << result.misses.size() << "\n";
+    for (const auto& miss : result.misses) misses.push_back(miss);
+    if (result.complete) libraries[{flavour_of(result.cell), result.corner}].push_back(result.model);
+  }
+  for (const auto& corner : config.corners)
+    for (const auto& flavour : config.flavours) {
+      auto it = libraries.find({flavour, corner});
+      if (it == libraries.end()) continue;
+      const std::string name = "islet_" + flavour + "_" + lower(corner);
+      const std::string path = config.build + "/lib/" + lower(corner) + "/" + name + ".lib";
+      auto header = characterise::header_for(record.corner(corner), name,
+                                             "Generated by islet char from ISLET's own ngspice runs; do not edit");
+      make_dirs(config.build + "/lib/" + lower(corner));
+      write_file_atomic(path, liberty::write_library(header, it->second));
+      std::cout << "char: wrote " << path << " (" << it->second.size() << " cells)\n";
+    }
+
+  make_dirs(config.build + "/reports");
+  write_file_atomic(config.build + "/reports/char.csv", report.str());
+  std::string miss_text = "table\n";
+  for (const auto& miss : misses) miss_text += csv_field(miss) + "\n";
+  write_file_atomic(config.build + "/reports/misses.csv", miss_text);
+  engine::write_failed_csv(config.build + "/reports/failed.csv", failed);
+
+  std::cout << "char: " << pool.simulated_points() << " points simulated, " << pool.cached_points()
+            << " from cache, " << failed.size() << " failed, " << misses.size() << " tables missing the bound, "
+            << seconds << " s\n";
+  for (const auto& miss : misses) std::cout << "char: left out: " << miss << "\n";
+  for (const auto& point : failed) std::cout << "char: failed: " << point.job << ": " << point.reason << "\n";
+  return failed.empty() ? 0 : 1;
+}
+
+int command_run(const Config& config) {
+  if (int status = command_kit(config, false)) return status;
+  return command_char(config, {}, "");
+}
+
+namespace {
+
+double children_cpu_seconds() {
+  rusage usage{};
+  getrusage(RUSAGE_CHILDREN, &usage);
+  return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+// Batch deck of one point: the point's values in the .param line, the analysis as a dot card
+std::string batch_deck(const engine::Job& job, const engine::Point& point) {
+  std::istringstream in(job.deck);
+  std::ostringstream out;
+  std::string line;
+  bool replaced = false;
+  while (std::getline(in, line)) {
+    if (!replaced && line.rfind(".param", 0) == 0) {
+      out << ".param";
+      for (const auto& [name, value] : point.params) {
+        char buffer[64];
+        std::snprintf(buffer, sizeof buffer, " %s=%.17g", name.c_str(), value);
+        out << buffer;
+      }
+      out << "\n";
+      replaced = true;
+      continue;
+    }
+    if (line == ".end") {
+      out << "." << job.analysis << "\n";
+      out << ".options num_threads=1\n";
+    }
+    out << line << "\n";
+  }
+  if (!replaced) throw Error("batch deck: the deck has no .param line");
+  return out.str();
+}
+
+}  // namespace
+
+int command_bench_engine(const Config& config, const std::string& cell) {
+  auto record = import_for(config, {cell});
+  const std::string corner = config.corners.front();
+  auto jobs = characterise::initial_grid_jobs(record, cell, corner, config.char_settings);
+  size_t points = 0;
+  for (const auto& job : jobs) points += job.points.size();
+  std::cout << "bench-engine: " << cell << " at " << corner << ", " << jobs.size() << " jobs, " << points
+            << " points, one worker, no cache\n" << std::flush;
+
+  // engine, one worker, cache off
+  double engine_cpu = 0, engine_wall = 0;
+  {
+    auto options = pool_options(config, record);
+    options.jobs = 1;
+    options.use_cache = false;
+    options.run_root = config.build + "/bench/run";
+    double before = children_cpu_seconds();
+    auto start = std::chrono::steady_clock::now();
+    {
+      engine::Pool pool(options);
+      pool.run(jobs);
+      if (!pool.failed().empty()) throw Error("bench-engine: a point failed in the engine");
+    }
+    engine_wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    engine_cpu = children_cpu_seconds() - before;
+  }
+
+  // one batch ngspice per point
+  const std::string folder = config.build + "/bench/batch";
+  make_dirs(folder);
+  write_file_atomic(folder + "/.spiceinit", "set num_threads=1\nosdi " + record.osdi + "\n");
+  double batch_cpu = 0, analysis = 0;
+  double before = children_cpu_seconds();
+  std::regex analysis_line(R"(Total analysis time \(seconds\) = ([0-9.eE+-]+))");
+  size_t index = 0;
+  for (const auto& job : jobs)
+    for (const auto& point : job.points) {
+      const std::string deck = folder + "/point" + std::to_string(index++) + ".sp";
+      write_file_atomic(deck, batch_deck(job, point));
+      const std::string log = deck + ".out";
+      std::string command = "cd " + folder + " && ngspice -b " + deck.substr(folder.size() + 1) + " > " +
+                            log.substr(folder.size() + 1) + " 2>&1";
+      int status = std::system(command.c_str());
+      if (status != 0) throw Error("bench-engine: batch ngspice failed on " + deck);
+      std::string text = read_file(log);
+      std::smatch match;
+      if (!std::regex_search(text, match, analysis_line))
+        throw Error("bench-engine: no analysis time in " + log);
+      analysis += std::stod(match[1]);
+    }
+  batch_cpu = children_cpu_seconds() - before;
+
+  std::printf("bench-engine: engine     %8.2f CPU-s  %8.2f wall-s\n", engine_cpu, engine_wall);
+  std::printf("bench-engine: batch      %8.2f CPU-s  (one ngspice process per point)\n", batch_cpu);
+  std::printf("bench-engine: analysis   %8.2f s      (ngspice's own analysis time, summed over the batch runs)\n",
+              analysis);
+  if (analysis > 0 && engine_cpu > 0)
+    std::printf("bench-engine: batch/engine CPU %.2f, engine CPU/analysis %.2f\n", batch_cpu / engine_cpu,
+                engine_cpu / analysis);
+  return 0;
+}
+
+}  // namespace islet::app

@@ -1,0 +1,15 @@
+// islet commands
+#pragma once
+#include <string>
+#include <vector>
+
+#include "app/config.h"
+
+namespace islet::app {
+
+int command_kit(const Config& config, bool print);
+int command_char(const Config& config, const std::vector<std::string>& cells, const std::string& sample);
+int command_run(const Config& config);
+int command_bench_engine(const Config& config, const std::string& cell);
+
+}  // namespace islet::app

@@ -1,0 +1,744 @@
+// Cell characterisation
+#include "char/char.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <memory>
+#include <set>
+#include <sstream>
+
+#include "char/grid.h"
+#include "common/error.h"
+#include "common/files.h"
+
+namespace islet::characterise {
+
+using measure::Edge;
+using measure::Trace;
+
+namespace {
+
+std::string lower(std::string text) {
+  for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+std::string number(double value) {
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, "%.9g", value);
+  return buffer;
+}
+
+const std::vector<double>& vector_of(const engine::PointResult& result, const std::string& name) {
+  auto it = result.vectors.find(name);
+  if (it == result.vectors.end()) throw Error("vector " + name + " missing from the point");
+  return it->second;
+}
+
+// Value of a trace at time t by linear interpolation
+double value_at(const Trace& trace, double t) {
+  const auto& time = trace.time;
+  if (time.empty() || t < time.front() || t > time.back())
+    throw Error("time " + number(t) + " outside the simulated window ending " +
+                (time.empty() ? std::string("nowhere") : number(time.back())));
+  auto it = std::lower_bound(time.begin(), time.end(), t);
+  size_t k = static_cast<size_t>(it - time.begin());
+  if (k == 0) return trace.value[0];
+  double t0 = time[k - 1], t1 = time[k];
+  if (t1 <= t0) return trace.value[k];
+  return trace.value[k - 1] + (trace.value[k] - trace.value[k - 1]) * (t - t0) / (t1 - t0);
+}
+
+}  // namespace
+
+measure::Thresholds thresholds_of(const kit::Conventions& conventions) {
+  measure::Thresholds thresholds;
+  thresholds.input_rise = conventions.input_threshold_pct_rise / 100;
+  thresholds.input_fall = conventions.input_threshold_pct_fall / 100;
+  thresholds.output_rise = conventions.output_threshold_pct_rise / 100;
+  thresholds.output_fall = conventions.output_threshold_pct_fall / 100;
+  thresholds.slew_lower_rise = conventions.slew_lower_threshold_pct_rise / 100;
+  thresholds.slew_upper_rise = conventions.slew_upper_threshold_pct_rise / 100;
+  thresholds.slew_lower_fall = conventions.slew_lower_threshold_pct_fall / 100;
+  thresholds.slew_upper_fall = conventions.slew_upper_threshold_pct_fall / 100;
+  thresholds.slew_derate = conventions.slew_derate_from_library;
+  return thresholds;
+}
+
+EdgePair measure_point(const engine::PointResult& result, const std::string& input_node,
+                       const std::string& output_node, const PointSetup& setup,
+                       const measure::Thresholds& thresholds) {
+  const auto& time = vector_of(result, "time");
+  const auto& vin = vector_of(result, "v(" + input_node + ")");
+  const auto& vout = vector_of(result, "v(" + output_node + ")");
+  const auto& isupply = vector_of(result, "i(vdd)");
+  const auto& isource = vector_of(result, "i(vin)");
+  Trace input{time, vin}, output{time, vout}, supply{time, isupply}, source{time, isource};
+
+  const Edge first = setup.positive ? Edge::Rise : Edge::Fall;
+  const Edge second = setup.positive ? Edge::Fall : Edge::Rise;
+  const double vdd = setup.vdd;
+  if (!(vdd > 0)) throw Error("supply voltage must be positive");
+
+  // settled at the end of each window
+  const double tolerance = setup.settle_tolerance * vdd;
+  const double end_first = setup.t2;
+  // The last accepted point can fall a rounding step short of the stop time.
+  if (time.empty() || time.back() < setup.tstop - 1e-15) throw Error("run ended before its stop time");
+  const double end_second = std::min(setup.tstop, time.back());
+  const double level_first = setup.positive ? vdd : 0.0;
+  const double level_second = setup.positive ? 0.0 : vdd;
+  if (std::fabs(value_at(output, end_first) - level_first) > tolerance)
+    throw Error("output not settled before the second input edge");
+  if (std::fabs(value_at(output, end_second) - level_second) > tolerance)
+    throw Error("output not settled at the end of the run");
+
+  EdgePair pair;
+  pair.delay_first = measure::delay(input, Edge::Rise, output, first, vdd, thresholds, setup.t1);
+  pair.transition_first = measure::slew(output, first, vdd, thresholds, setup.t1);
+  pair.delay_second = measure::delay(input, Edge::Fall, output, second, vdd, thresholds, setup.t2);
+  pair.transition_second = measure::slew(output, second, vdd, thresholds, setup.t2);
+
+  // Leakage is the mean supply current over the last tenth of each window.
+  auto energy = [&](double from, double to, bool output_rises) {
+    const double tail = 0.1 * (to - from);
+    const double leak = -measure::average(supply, to - tail, to);
+    const double drawn = -measure::integral(supply, from, to);
+    double joules = vdd * (drawn - leak * (to - from));
+    if (output_rises) joules -= setup.load * vdd * vdd;
+    return joules / setup.energy_scale;
+  };
+  pair.energy_first = energy(setup.t1, end_first, first == Edge::Rise);
+  pair.energy_second = energy(setup.t2, end_second, second == Edge::Rise);
+
+  // input charge over each edge's window
+  pair.charge_rise = -measure::integral(source, setup.t1, end_first) / setup.capacitance_scale;
+  pair.charge_fall = measure::integral(source, setup.t2, end_second) / setup.capacitance_scale;
+
+  // to library time unit
+  pair.delay_first /= setup.time_scale;
+  pair.transition_first /= setup.time_scale;
+  pair.delay_second /= setup.time_scale;
+  pair.transition_second /= setup.time_scale;
+  return pair;
+}
+
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields) {
+  std::string out;
+  size_t pos = 0;
+  while (pos < text.size()) {
+    size_t open = text.find('@', pos);
+    if (open == std::string::npos) {
+      out += text.substr(pos);
+      break;
+    }
+    size_t close = text.find('@', open + 1);
+    if (close == std::string::npos) throw Error("deck template has an unclosed @ field");
+    std::string name = text.substr(open + 1, close - open - 1);
+    auto it = fields.find(name);
+    if (it == fields.end()) throw Error("deck template field @" + name + "@ has no value");
+    out += text.substr(pos, open - pos);
+    out += it->second;
+    pos = close + 1;
+  }
+  return out;
+}
+
+liberty::LibraryHeader header_for(const kit::CornerRecord& corner, const std::string& library_name,
+                                  const std::string& comment) {
+  const auto& c = corner.conventions;
+  liberty::LibraryHeader header;
+  header.name = library_name;
+  header.comment = comment;
+  header.nom_voltage = c.nom_voltage;
+  header.nom_temperature = c.nom_temperature;
+  header.nom_process = c.nom_process;
+  header.operating_conditions = c.operating_conditions;
+  header.input_threshold_pct_rise = c.input_threshold_pct_rise;
+  header.input_threshold_pct_fall = c.input_threshold_pct_fall;
+  header.output_threshold_pct_rise = c.output_threshold_pct_rise;
+  header.output_threshold_pct_fall = c.output_threshold_pct_fall;
+  header.slew_lower_threshold_pct_rise = c.slew_lower_threshold_pct_rise;
+  header.slew_upper_threshold_pct_rise = c.slew_upper_threshold_pct_rise;
+  header.slew_lower_threshold_pct_fall = c.slew_lower_threshold_pct_fall;
+  header.slew_upper_threshold_pct_fall = c.slew_upper_threshold_pct_fall;
+  header.slew_derate_from_library = c.slew_derate_from_library;
+  header.time_unit = c.time_unit;
+  header.capacitive_load_unit = c.capacitive_load_unit;
+  header.voltage_unit = c.voltage_unit;
+  header.current_unit = c.current_unit;
+  header.leakage_power_unit = c.leakage_power_unit;
+  header.pulling_resistance_unit = c.pulling_resistance_unit;
+  return header;
+}
+
+namespace {
+
+// One timing arc (input, output, side state) of one cell at one corner
+struct ArcTask {
+  size_t cell_index = 0;
+  logic::ArcState state;
+  std::string deck;
+  std::vector<std::string> files;
+  std::vector<double> slew, load;            // library units
+  std::map<std::pair<double, double>, EdgePair> results;
+  std::set<std::pair<double, double>> failed;
+  bool done = false;
+  bool missed = false;
+  double worst_error = 0;                    // worst midpoint miss, library time unit
+  std::string worst_text;
+};
+
+struct CellTask {
+  std::string cell, corner;
+  const kit::CellRecord* record = nullptr;
+  const kit::CornerRecord* corner_record = nullptr;
+  double table_max_load = 0;
+  std::vector<size_t> arcs;
+  std::vector<std::string> failures;
+  std::vector<std::string> misses;
+  std::map<std::string, double> leakage;     // when -> library unit
+  bool leakage_failed = false;
+  int points = 0;
+};
+
+struct Environment {
+  const kit::KitRecord& kit;
+  const Settings& settings;
+  std::string arc_template;
+  std::string leakage_template;
+};
+
+std::string node_of(const std::string& pin) { return lower(pin); }
+
+std::string ports_line(const kit::CellRecord& cell) {
+  std::string line;
+  for (const auto& port : cell.ports) {
+    if (!line.empty()) line += ' ';
+    line += node_of(port);
+  }
+  return line;
+}
+
+std::vector<std::string> deck_files(const kit::KitRecord& kit, const kit::CornerRecord& corner,
+                                    const kit::CellRecord& cell, const std::string& template_path) {
+  return {corner.model_copy, cell.netlist, kit.osdi, template_path};
+}
+
+double ramp_scale(double lower_pct, double upper_pct, double derate) {
+  const double span = (upper_pct - lower_pct) / 100;
+  if (!(span > 0)) throw Error("slew thresholds must rise from lower to upper");
+  return derate / span;
+}
+
+std::string arc_deck(const Environment& env, const CellTask& cell, const logic::ArcState& state) {
+  const auto& c = cell.corner_record->conventions;
+  std::string side;
+  for (const auto& [pin, high] : state.side)
+    side += "v" + node_of(pin) + " " + node_of(pin) + " 0 " + (high ? number(c.nom_voltage) : "0") + "\n";
+  std::string other_loads;
+  for (const auto& output : cell.record->outputs)
+    if (output != state.output)
+      other_loads += "cother_" + node_of(output) + " " + node_of(output) + " 0 {load}\n";
+
+  std::map<std::string, std::string> fields{
+      {"CELL", cell.cell},
+      {"INPUT", state.input},
+      {"OUTPUT", state.output},
+      {"CORNER", cell.corner},
+      {"MODEL", cell.corner_record->model_copy},
+      {"NETLIST", cell.record->netlist},
+      {"TEMP", number(c.nom_temperature)},
+      {"VDD", number(c.nom_voltage)},
+      {"INPUT_NODE", node_of(state.input)},
+      {"OUTPUT_NODE", node_of(state.output)},
+      {"T1", number(env.settings.lead_ps * 1e-12)},
+      {"RISE_SCALE", number(ramp_scale(c.slew_lower_threshold_pct_rise, c.slew_upper_threshold_pct_rise,
+                                       c.slew_derate_from_library))},
+      {"FALL_SCALE", number(ramp_scale(c.slew_lower_threshold_pct_fall, c.slew_upper_threshold_pct_fall,
+                                       c.slew_derate_from_library))},
+      {"SIDE", side},
+      {"OTHER_LOADS", other_loads},
+      {"PORTS", ports_line(*cell.record)},
+  };
+  return fill_template(env.arc_template, fields);
+}
+
+// Timing of one point: window lengths grow with load and ramp
+struct Timing {
+  double t1, t2, tstop;
+};
+
+Timing point_timing(const Environment& env, const CellTask& cell, double slew_s, double load_f) {
+  const auto& c = cell.corner_record->conventions;
+  const auto& s = env.settings;
+  const double scale_rise = ramp_scale(c.slew_lower_threshold_pct_rise, c.slew_upper_threshold_pct_rise,
+                                       c.slew_derate_from_library);
+  const double scale_fall = ramp_scale(c.slew_lower_threshold_pct_fall, c.slew_upper_threshold_pct_fall,
+                                       c.slew_derate_from_library);
+  const double load_ratio = load_f / (cell.table_max_load * c.capacitance_scale);
+  const double settle = (s.settle_base_ps + s.settle_per_load_ps * load_ratio) * 1e-12;
+  Timing timing;
+  timing.t1 = s.lead_ps * 1e-12;
+  timing.t2 = timing.t1 + 1.5 * slew_s * scale_rise + settle;
+  timing.tstop = timing.t2 + 1.5 * slew_s * scale_fall + settle;
+  return timing;
+}
+
+std::string tran_line(double step_ps, double tstop) {
+  return "tran " + number(step_ps * 0.1 * 1e-12) + " " + number(tstop) + " 0 " + number(step_ps * 1e-12);
+}
+
+}  // namespace
+
+namespace {
+
+void build_tasks(const Environment& env, const std::vector<std::pair<std::string, std::string>>& cell_corners,
+                 const std::string& arc_path, std::vector<CellTask>& cells, std::vector<ArcTask>& arcs) {
+  const auto& kit = env.kit;
+  const auto& settings = env.settings;
+  for (const auto& [cell_name, corner_name] : cell_corners) {
+    CellTask cell;
+    cell.cell = cell_name;
+    cell.corner = corner_name;
+    cell.record = &kit.cell(cell_name);
+    cell.corner_record = &kit.corner(corner_name);
+    auto index = cell.record->delay_index.find(corner_name);
+    if (index == cell.record->delay_index.end())
+      throw Error(cell_name + " has no shipped template index at " + corner_name);
+    const auto& slews = index->second.slew;
+    const auto& loads = index->second.load;
+    if (slews.size() < 2 || loads.size() < 2) throw Error(cell_name + ": template index too short");
+    cell.table_max_load = loads.back();
+
+    for (const auto& output : cell.record->outputs) {
+      auto function = logic::Function::parse(cell.record->functions.at(output));
+      for (const auto& state : logic::derive_arcs(output, function, cell.record->inputs)) {
+        ArcTask arc;
+        arc.cell_index = cells.size();
+        arc.state = state;
+        arc.deck = arc_deck(env, cell, state);
+        arc.files = deck_files(kit, *cell.corner_record, *cell.record, arc_path);
+        arc.slew = grid::log_axis(slews.front(), slews.back(), settings.initial_points);
+        arc.load = grid::log_axis(loads.front(), loads.back(), settings.initial_points);
+        cell.arcs.push_back(arcs.size());
+        arcs.push_back(std::move(arc));
+      }
+    }
+    cells.push_back(std::move(cell));
+  }
+}
+
+struct Pending {
+  size_t arc;
+  std::vector<std::pair<double, double>> points;
+  std::vector<Timing> timing;
+};
+
+// One job per arc and load column, with the window of its slowest point
+void make_jobs(const Environment& env, const std::vector<CellTask>& cells, const std::vector<ArcTask>& arcs,
+               const std::vector<std::pair<size_t, std::vector<std::pair<double, double>>>>& wanted,
+               std::vector<engine::Job>& jobs, std::vector<Pending>& pending) {
+  for (const auto& [arc_index, points] : wanted) {
+    const ArcTask& arc = arcs[arc_index];
+    const CellTask& cell = cells[arc.cell_index];
+    const auto& c = cell.corner_record->conventions;
+    // One job per load column: the window grows mostly with load.
+    std::map<double, std::vector<std::pair<double, double>>> rows;
+    for (const auto& point : points) rows[point.second].push_back(point);
+    for (const auto& [load, row] : rows) {
+      (void)load;
+      engine::Job job;
+      job.name = cell.cell + "/" + cell.corner + "/" + arc.state.input + "->" + arc.state.output +
+                 (arc.state.when.empty() ? "" : "/" + arc.state.when);
+      job.deck = arc.deck;
+      job.files = arc.files;
+      Pending entry{arc_index, row, {}};
+      double tstop = 0;
+      for (const auto& [point_slew, point_load] : row) {
+        Timing timing = point_timing(env, cell, point_slew * c.time_scale, point_load * c.capacitance_scale);
+        entry.timing.push_back(timing);
+        tstop = std::max(tstop, timing.tstop);
+      }
+      for (size_t k = 0; k < row.size(); ++k) {
+        entry.timing[k].tstop = tstop;
+        engine::Point point;
+        point.params["slew"] = row[k].first * c.time_scale;
+        point.params["load"] = row[k].second * c.capacitance_scale;
+        point.params["t2"] = entry.timing[k].t2;
+        job.points.push_back(point);
+      }
+      job.analysis = tran_line(env.settings.step_ps, tstop);
+      jobs.push_back(std::move(job));
+      pending.push_back(std::move(entry));
+    }
+  }
+}
+
+std::vector<std::pair<size_t, std::vector<std::pair<double, double>>>> grid_points(
+    const std::vector<ArcTask>& arcs, bool with_midpoints) {
+  std::vector<std::pair<size_t, std::vector<std::pair<double, double>>>> wanted;
+  for (size_t a = 0; a < arcs.size(); ++a) {
+    const ArcTask& arc = arcs[a];
+    if (arc.done) continue;
+    std::vector<std::pair<double, double>> points;
+    for (double s : arc.slew)
+      for (double l : arc.load)
+        if (!arc.results.count({s, l}) && !arc.failed.count({s, l})) points.push_back({s, l});
+    if (with_midpoints)
+      for (double s : grid::midpoints(arc.slew))
+        for (double l : grid::midpoints(arc.load))
+          if (!arc.results.count({s, l}) && !arc.failed.count({s, l})) points.push_back({s, l});
+    wanted.push_back({a, points});
+  }
+  return wanted;
+}
+
+}  // namespace
+
+std::vector<engine::Job> initial_grid_jobs(const kit::KitRecord& kit, const std::string& cell,
+                                           const std::string& corner, const Settings& settings) {
+  const std::string arc_path = settings.deck_dir + "/arc.sp";
+  Environment env{kit, settings, read_file(arc_path), ""};
+  std::vector<CellTask> cells;
+  std::vector<ArcTask> arcs;
+  build_tasks(env, {{cell, corner}}, arc_path, cells, arcs);
+  std::vector<engine::Job> jobs;
+  std::vector<Pending> pending;
+  make_jobs(env, cells, arcs, grid_points(arcs, false), jobs, pending);
+  return jobs;
+}
+
+std::vector<CellResult> characterise(const kit::KitRecord& kit,
+                                     const std::vector<std::pair<std::string, std::string>>& cell_corners,
+                                     engine::Pool& pool, const Settings& settings,
+                                     std::vector<engine::FailedPoint>& failed) {
+  const std::string arc_path = settings.deck_dir + "/arc.sp";
+  const std::string leakage_path = settings.deck_dir + "/leakage.sp";
+  Environment env{kit, settings, read_file(arc_path), read_file(leakage_path)};
+
+  std::vector<CellTask> cells;
+  std::vector<ArcTask> arcs;
+  build_tasks(env, cell_corners, arc_path, cells, arcs);
+
+  // Run the given (slew, load) points of every arc, one job per arc and slew
+  auto run_points = [&](const std::vector<std::pair<size_t, std::vector<std::pair<double, double>>>>& wanted) {
+    std::vector<engine::Job> jobs;
+    std::vector<Pending> pending;
+    make_jobs(env, cells, arcs, wanted, jobs, pending);
+    if (jobs.empty()) return;
+
+    auto results = pool.run(jobs);
+    for (size_t j = 0; j < jobs.size(); ++j) {
+      ArcTask& arc = arcs[pending[j].arc];
+      CellTask& cell = cells[arc.cell_index];
+      const auto& c = cell.corner_record->conventions;
+      for (size_t k = 0; k < pending[j].points.size(); ++k) {
+        const auto point = pending[j].points[k];
+        const auto& result = results[j][k];
+        ++cell.points;
+        if (!result.ok) {
+          arc.failed.insert(point);
+          cell.failures.push_back(jobs[j].name + " point " + number(point.first) + "," + number(point.second) +
+                                  ": " + result.reason);
+          continue;
+        }
+        PointSetup setup;
+        setup.vdd = c.nom_voltage;
+        setup.slew = point.first * c.time_scale;
+        setup.load = point.second * c.capacitance_scale;
+        setup.t1 = pending[j].timing[k].t1;
+        setup.t2 = pending[j].timing[k].t2;
+        setup.tstop = pending[j].timing[k].tstop;
+        setup.positive = arc.state.positive;
+        setup.energy_scale = c.capacitance_scale;  // library energy unit: capacitance unit x V^2
+        setup.capacitance_scale = c.capacitance_scale;
+        setup.time_scale = c.time_scale;
+        setup.settle_tolerance = settings.settle_tolerance;
+        try {
+          arc.results[point] = measure_point(result, node_of(arc.state.input), node_of(arc.state.output), setup,
+                                             thresholds_of(c));
+        } catch (const Error& error) {
+          arc.failed.insert(point);
+          std::string reason = std::string("measurement: ") + error.what();
+          cell.failures.push_back(jobs[j].name + " point " + number(point.first) + "," + number(point.second) +
+                                  ": " + reason);
+          engine::FailedPoint record;
+          record.job = jobs[j].name;
+          record.point = k;
+          record.params = jobs[j].points[k].params;
+          record.reason = reason;
+          failed.push_back(record);
+        }
+      }
+    }
+  };
+
+  // grid and midpoint passes
+  for (int pass = 0; pass <= settings.passes; ++pass) {
+    auto wanted = grid_points(arcs, true);
+    if (wanted.empty()) break;
+    std::cout << "char: pass " << pass << ", " << wanted.size() << " tables\n" << std::flush;
+    run_points(wanted);
+
+    for (auto& [a, unused] : wanted) {
+      (void)unused;
+      ArcTask& arc = arcs[a];
+      if (!arc.failed.empty()) {
+        arc.done = true;
+        continue;
+      }
+      const CellTask& cell = cells[arc.cell_index];
+      const double bound_ps = settings.bound_ps / 2;
+      const double bound_fraction = settings.bound_fraction / 2;
+      (void)cell;
+
+      std::vector<bool> slew_marks(arc.slew.size() - 1, false), load_marks(arc.load.size() - 1, false);
+      bool any = false;
+      arc.worst_error = 0;
+      const size_t columns = arc.load.size();
+      std::vector<std::vector<double>> tables(4, std::vector<double>(arc.slew.size() * columns));
+      for (size_t i = 0; i < arc.slew.size(); ++i)
+        for (size_t j = 0; j < columns; ++j) {
+          const auto& figures = arc.results.at({arc.slew[i], arc.load[j]});
+          tables[0][i * columns + j] = figures.delay_first;
+          tables[1][i * columns + j] = figures.transition_first;
+          tables[2][i * columns + j] = figures.delay_second;
+          tables[3][i * columns + j] = figures.transition_second;
+        }
+      const auto slew_mid = grid::midpoints(arc.slew);
+      const auto load_mid = grid::midpoints(arc.load);
+      for (size_t i = 0; i < slew_mid.size(); ++i)
+        for (size_t j = 0; j < load_mid.size(); ++j) {
+          const auto& figures = arc.results.at({slew_mid[i], load_mid[j]});
+          const double simulated[4] = {figures.delay_first, figures.transition_first, figures.delay_second,
+                                       figures.transition_second};
+          for (int t = 0; t < 4; ++t) {
+            double estimate = grid::centre_estimate(tables[t], columns, i, j);
+            double error = std::fabs(estimate - simulated[t]);
+            if (grid::misses(estimate, simulated[t], bound_fraction, bound_ps)) {
+              slew_marks[i] = load_marks[j] = true;
+              any = true;
+              if (error > arc.worst_error) {
+                arc.worst_error = error;
+                std::ostringstream text;
+                text << "midpoint slew " << slew_mid[i] << " load " << load_mid[j] << ": table "
+                     << estimate << " against " << simulated[t];
+                arc.worst_text = text.str();
+              }
+            }
+          }
+        }
+      if (!any) {
+        arc.done = true;
+        continue;
+      }
+      if (pass == settings.passes) {
+        arc.done = true;
+        arc.missed = true;
+        continue;
+      }
+      auto slew = grid::refine(arc.slew, slew_marks, settings.max_points);
+      auto load = grid::refine(arc.load, load_marks, settings.max_points);
+      if (slew.size() == arc.slew.size() && load.size() == arc.load.size()) {
+        arc.done = true;
+        arc.missed = true;
+        continue;
+      }
+      arc.slew = slew;
+      arc.load = load;
+    }
+  }
+
+  // leakage, one op point per input state
+  {
+    std::vector<engine::Job> jobs;
+    std::vector<std::vector<std::map<std::string, bool>>> states;
+    for (auto& cell : cells) {
+      const auto& c = cell.corner_record->conventions;
+      const auto& inputs = cell.record->inputs;
+      std::string levels, sources;
+      for (const auto& pin : inputs) {
+        levels += (levels.empty() ? "" : " ") + std::string("level_") + node_of(pin) + "=0";
+        sources += "v" + node_of(pin) + " " + node_of(pin) + " 0 {level_" + node_of(pin) + "*" +
+                   number(c.nom_voltage) + "}\n";
+      }
+      std::map<std::string, std::string> fields{
+          {"CELL", cell.cell},       {"CORNER", cell.corner},
+          {"MODEL", cell.corner_record->model_copy},
+          {"NETLIST", cell.record->netlist},
+          {"LEVELS", levels},        {"TEMP", number(c.nom_temperature)},
+          {"VDD", number(c.nom_voltage)},
+          {"INPUTS", sources},       {"PORTS", ports_line(*cell.record)},
+      };
+      engine::Job job;
+      job.name = cell.cell + "/" + cell.corner + "/leakage";
+      job.deck = fill_template(env.leakage_template, fields);
+      job.files = deck_files(kit, *cell.corner_record, *cell.record, leakage_path);
+      job.analysis = "op";
+      std::vector<std::map<std::string, bool>> cell_states;
+      for (size_t code = 0; code < (size_t{1} << inputs.size()); ++code) {
+        std::map<std::string, bool> state;
+        engine::Point point;
+        for (size_t k = 0; k < inputs.size(); ++k) {
+          bool high = (code >> (inputs.size() - 1 - k)) & 1u;
+          state[inputs[k]] = high;
+          point.params["level_" + node_of(inputs[k])] = high ? 1.0 : 0.0;
+        }
+        cell_states.push_back(state);
+        job.points.push_back(point);
+      }
+      jobs.push_back(std::move(job));
+      states.push_back(std::move(cell_states));
+    }
+    auto results = jobs.empty() ? std::vector<std::vector<engine::PointResult>>{} : pool.run(jobs);
+    for (size_t j = 0; j < jobs.size(); ++j) {
+      CellTask& cell = cells[j];
+      const auto& c = cell.corner_record->conventions;
+      for (size_t k = 0; k < states[j].size(); ++k) {
+        const auto& result = results[j][k];
+        ++cell.points;
+        std::string when = logic::when_text(states[j][k], cell.record->inputs);
+        if (!result.ok) {
+          cell.leakage_failed = true;
+          cell.failures.push_back(jobs[j].name + " " + when + ": " + result.reason);
+          continue;
+        }
+        try {
+          const auto& current = vector_of(result, "i(vdd)");
+          if (current.empty()) throw Error("no operating point value");
+          double watts = -current.back() * c.nom_voltage;
+          cell.leakage[when] = watts / c.leakage_power_scale;
+        } catch (const Error& error) {
+          cell.leakage_failed = true;
+          cell.failures.push_back(jobs[j].name + " " + when + ": " + error.what());
+        }
+      }
+    }
+  }
+
+  // assemble the models
+  std::vector<CellResult> out;
+  for (auto& cell : cells) {
+    CellResult result;
+    result.cell = cell.cell;
+    result.corner = cell.corner;
+    result.points = cell.points;
+    result.failures = cell.failures;
+    const auto& c = cell.corner_record->conventions;
+
+    liberty::CellModel& model = result.model;
+    model.name = cell.cell;
+    model.area = cell.record->area;
+
+    std::map<std::string, std::vector<double>> charge_rise, charge_fall;
+    double max_load = 0;
+    bool complete = cell.failures.empty() && !cell.leakage_failed;
+    for (const auto& output : cell.record->outputs) {
+      liberty::OutputPin pin;
+      pin.name = output;
+      pin.function = cell.record->functions.at(output);
+      for (size_t a : cell.arcs) {
+        const ArcTask& arc = arcs[a];
+        if (arc.state.output != output) continue;
+        if (!arc.failed.empty()) complete = false;
+        if (arc.missed) {
+          complete = false;
+          std::ostringstream text;
+          text << cell.cell << "/" << cell.corner << " " << arc.state.input << "->" << output
+               << (arc.state.when.empty() ? "" : " when " + arc.state.when) << ": " << arc.worst_text;
+          cell.misses.push_back(text.str());
+        }
+        if (!arc.failed.empty() || arc.missed) continue;
+
+        liberty::TimingArc timing;
+        timing.related_pin = arc.state.input;
+        timing.when = arc.state.when;
+        timing.sdf_cond = arc.state.sdf_cond;
+        timing.sense = arc.state.positive ? "positive_unate" : "negative_unate";
+        liberty::PowerArc power;
+        power.related_pin = arc.state.input;
+        power.when = arc.state.when;
+
+        liberty::Table base;
+        base.index1 = arc.slew;
+        base.index2 = arc.load;
+        liberty::Table delay_first = base, tran_first = base, delay_second = base, tran_second = base,
+                       energy_first = base, energy_second = base;
+        for (double s : arc.slew)
+          for (double l : arc.load) {
+            const auto& f = arc.results.at({s, l});
+            delay_first.values.push_back(f.delay_first);
+            tran_first.values.push_back(f.transition_first);
+            delay_second.values.push_back(f.delay_second);
+            tran_second.values.push_back(f.transition_second);
+            energy_first.values.push_back(f.energy_first);
+            energy_second.values.push_back(f.energy_second);
+            charge_rise[arc.state.input].push_back(f.charge_rise);
+            charge_fall[arc.state.input].push_back(f.charge_fall);
+          }
+        max_load = std::max(max_load, arc.load.back());
+        if (arc.state.positive) {
+          timing.cell_rise = delay_first;
+          timing.rise_transition = tran_first;
+          timing.cell_fall = delay_second;
+          timing.fall_transition = tran_second;
+          power.rise_power = energy_first;
+          power.fall_power = energy_second;
+        } else {
+          timing.cell_fall = delay_first;
+          timing.fall_transition = tran_first;
+          timing.cell_rise = delay_second;
+          timing.rise_transition = tran_second;
+          power.fall_power = energy_first;
+          power.rise_power = energy_second;
+        }
+        pin.timing.push_back(timing);
+        pin.power.push_back(power);
+      }
+      pin.max_capacitance = max_load;
+      model.outputs.push_back(pin);
+    }
+
+    // Pin capacitance is the median over the pin's points of charge over swing.
+    auto median = [](std::vector<double> values) {
+      if (values.empty()) throw Error("median of no values");
+      std::sort(values.begin(), values.end());
+      size_t n = values.size();
+      return n % 2 ? values[n / 2] : 0.5 * (values[n / 2 - 1] + values[n / 2]);
+    };
+    for (const auto& input : cell.record->inputs) {
+      liberty::InputPin pin;
+      pin.name = input;
+      if (charge_rise[input].empty()) {
+        complete = false;
+        cell.failures.push_back(cell.cell + "/" + cell.corner + " " + input + ": no capacitance measured");
+      } else {
+        pin.rise_capacitance = median(charge_rise[input]) / c.nom_voltage;
+        pin.fall_capacitance = median(charge_fall[input]) / c.nom_voltage;
+        pin.capacitance = 0.5 * (pin.rise_capacitance + pin.fall_capacitance);
+      }
+      model.inputs.push_back(pin);
+    }
+
+    // leakage per state and the cell average
+    if (!cell.leakage_failed && !cell.leakage.empty()) {
+      double sum = 0;
+      for (const auto& [when, value] : cell.leakage) {
+        model.leakage.push_back({when, value});
+        sum += value;
+      }
+      model.leakage.push_back({"", sum / cell.leakage.size()});
+    }
+
+    result.misses = cell.misses;
+    result.failures = cell.failures;
+    result.complete = complete && cell.misses.empty();
+    out.push_back(std::move(result));
+  }
+  return out;
+}
+
+}  // namespace islet::characterise

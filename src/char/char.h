@@ -1,0 +1,89 @@
+// Cell characterisation
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/logic.h"
+#include "engine/engine.h"
+#include "kit/kit.h"
+#include "liberty/liberty.h"
+#include "measure/measure.h"
+
+namespace islet::characterise {
+
+struct Settings {
+  std::string deck_dir = "decks";
+  int initial_points = 8;          // per axis, log-spaced
+  size_t max_points = 14;          // per axis after refinement
+  int passes = 3;                  // refinement passes
+  double bound_fraction = 0.05;    // arc bound; a midpoint is checked at half of it
+  double bound_ps = 2.0;
+  double step_ps = 0.5;            // maximum transient step of the arc deck family
+  double lead_ps = 20;             // first input edge starts here
+  double settle_base_ps = 100;     // window after a ramp: base + per_load * load / table maximum
+  double settle_per_load_ps = 2500;
+  double settle_tolerance = 0.01;  // of vdd, at the end of each window
+};
+
+// Figures of one point (one rising and one falling input edge)
+struct EdgePair {
+  double delay_first = 0, transition_first = 0;     // after the rising input edge
+  double delay_second = 0, transition_second = 0;   // after the falling input edge
+  double energy_first = 0, energy_second = 0;       // library energy unit, leakage and load CV2 taken off
+  double charge_rise = 0, charge_fall = 0;          // input charge, library capacitance unit x V
+};
+
+struct PointSetup {
+  double vdd = 0;
+  double slew = 0, load = 0;        // s, F
+  double t1 = 0, t2 = 0, tstop = 0; // s
+  bool positive = false;            // output follows the input
+  double energy_scale = 1e-15;      // J per library energy unit
+  double capacitance_scale = 1e-15; // F per library capacitance unit
+  double time_scale = 1e-12;        // s per library time unit
+  double settle_tolerance = 0.01;
+};
+
+// Measure one point's vectors; throws Error when a crossing is missing or the
+// output has not settled at the end of a window
+EdgePair measure_point(const engine::PointResult& result, const std::string& input_node,
+                       const std::string& output_node, const PointSetup& setup,
+                       const measure::Thresholds& thresholds);
+
+measure::Thresholds thresholds_of(const kit::Conventions& conventions);
+
+struct CellResult {
+  std::string cell;
+  std::string corner;
+  bool complete = false;              // every point passed and every table met the midpoint check
+  std::vector<std::string> failures;  // failed points and misses, one line each
+  std::vector<std::string> misses;    // tables still over half the bound, with the error
+  int points = 0;                     // points simulated or read from the cache
+  liberty::CellModel model;
+};
+
+// Characterise cells (full names) at corners; every arc of every cell runs through
+// one pool, pass by pass. Failed points also go into `failed`.
+std::vector<CellResult> characterise(const kit::KitRecord& kit,
+                                     const std::vector<std::pair<std::string, std::string>>& cell_corners,
+                                     engine::Pool& pool, const Settings& settings,
+                                     std::vector<engine::FailedPoint>& failed);
+
+// Liberty header for one corner from its conventions
+liberty::LibraryHeader header_for(const kit::CornerRecord& corner, const std::string& library_name,
+                                  const std::string& comment);
+
+// Deck text from a template in the deck folder with @NAME@ fields filled
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields);
+
+}  // namespace islet::characterise
+
+namespace islet::characterise {
+
+// Jobs of the initial grid of every arc of one cell at one corner, as the
+// characterisation runs them; the engine benchmark times these.
+std::vector<engine::Job> initial_grid_jobs(const kit::KitRecord& kit, const std::string& cell,
+                                           const std::string& corner, const Settings& settings);
+
+}  // namespace islet::characterise

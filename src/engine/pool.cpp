@@ -1,0 +1,520 @@
+// Worker pool: dispatch, crash recovery and cache
+#include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <climits>
+#include <cmath>
+#include <csignal>
+#include <cstdio>
+#include <cstring>
+#include <deque>
+#include <map>
+#include <string>
+#include <vector>
+
+#include <fcntl.h>
+#include <poll.h>
+#include <spawn.h>
+#include <sys/socket.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <nlohmann/json.hpp>
+
+#include "common/error.h"
+#include "common/files.h"
+#include "engine/cache.h"
+#include "engine/engine.h"
+
+extern char** environ;
+
+namespace islet::engine {
+
+namespace {
+
+using json = nlohmann::json;
+
+// Tries of one point, counting the retry after a crash
+constexpr int kAttempts = 2;
+
+std::string describe_status(int status) {
+  if (WIFSIGNALED(status)) {
+    int number = WTERMSIG(status);
+    return "worker killed by signal " + std::to_string(number) + " (" + strsignal(number) + ")";
+  }
+  if (WIFEXITED(status)) return "worker exited with status " + std::to_string(WEXITSTATUS(status));
+  return "worker stopped";
+}
+
+bool valid_name(const std::string& name) {
+  if (name.empty() || !(std::isalpha(static_cast<unsigned char>(name[0])) || name[0] == '_')) return false;
+  return std::all_of(name.begin(), name.end(),
+                     [](unsigned char c) { return std::isalnum(c) || c == '_'; });
+}
+
+void check_job(const Job& job) {
+  if (job.deck.empty()) throw Error("job " + job.name + ": empty deck");
+  if (job.analysis.empty() || job.analysis.find_first_of("\r\n") != std::string::npos)
+    throw Error("job " + job.name + ": analysis must be one line");
+  for (const auto& point : job.points)
+    for (const auto& [name, value] : point.params) {
+      if (!valid_name(name)) throw Error("job " + job.name + ": bad parameter name '" + name + "'");
+      if (!std::isfinite(value)) throw Error("job " + job.name + ": parameter " + name + " is not finite");
+    }
+}
+
+std::string self_binary() {
+  char path[PATH_MAX];
+  ssize_t length = ::readlink("/proc/self/exe", path, sizeof path - 1);
+  if (length <= 0) throw Error("cannot find the islet executable for the workers");
+  return std::string(path, static_cast<size_t>(length));
+}
+
+}  // namespace
+
+struct Pool::Impl {
+  // A run of consecutive points of one job on one worker
+  struct Unit {
+    size_t job = 0;
+    std::vector<size_t> points;
+    size_t next = 0;
+    int load_crashes = 0;
+  };
+
+  struct Worker {
+    int slot = 0;
+    pid_t pid = -1;
+    int fd = -1;
+    std::string buffer;
+    bool started = false;
+    int unit = -1;
+    bool loading = false;
+    bool running = false;
+  };
+
+  PoolOptions options;
+  std::vector<Worker> workers;
+  std::string version;
+
+  // state of the current run
+  const std::vector<Job>* jobs = nullptr;
+  std::vector<std::vector<PointResult>>* results = nullptr;
+  std::vector<std::vector<std::string>> keys;
+  std::vector<std::vector<int>> attempts;
+  std::vector<Unit> units;
+  std::deque<int> queue;
+  long dispatched = 0;
+  long simulated = 0;
+
+  explicit Impl(PoolOptions given) : options(std::move(given)) {
+    if (options.jobs < 1) options.jobs = 1;
+    if (options.worker_binary.empty()) options.worker_binary = self_binary();
+    workers.resize(static_cast<size_t>(options.jobs));
+    for (size_t i = 0; i < workers.size(); ++i) workers[i].slot = static_cast<int>(i);
+  }
+
+  ~Impl() {
+    for (auto& worker : workers) stop(worker);
+  }
+
+  std::string run_dir(int slot) const {
+    char name[16];
+    std::snprintf(name, sizeof name, "w%02d", slot);
+    return options.run_root + "/" + name;
+  }
+
+  // Start the worker process of a slot and read its hello
+  void spawn(Worker& worker) {
+    std::string dir = run_dir(worker.slot);
+    make_dirs(dir);
+    std::string log = dir + "/worker.log";
+
+    int pair[2];
+    if (::socketpair(AF_UNIX, SOCK_STREAM | SOCK_CLOEXEC, 0, pair) != 0)
+      throw Error(std::string("cannot create a worker channel: ") + std::strerror(errno));
+
+    // the child gets the socket as stdin and stdout and its log as stderr
+    posix_spawn_file_actions_t actions;
+    posix_spawn_file_actions_init(&actions);
+    posix_spawn_file_actions_adddup2(&actions, pair[1], STDIN_FILENO);
+    posix_spawn_file_actions_adddup2(&actions, pair[1], STDOUT_FILENO);
+    int log_flags = O_WRONLY | O_CREAT | (worker.started ? O_APPEND : O_TRUNC);
+    posix_spawn_file_actions_addopen(&actions, STDERR_FILENO, log.c_str(), log_flags, 0644);
+
+    std::vector<std::string> arguments = {options.worker_binary, "worker", "--dir", dir};
+    if (!options.osdi.empty()) {
+      arguments.push_back("--osdi");
+      arguments.push_back(options.osdi);
+    }
+    std::vector<char*> argv;
+    for (auto& argument : arguments) argv.push_back(&argument[0]);
+    argv.push_back(nullptr);
+
+    pid_t pid = -1;
+    int status = posix_spawn(&pid, options.worker_binary.c_str(), &actions, nullptr, argv.data(), environ);
+    posix_spawn_file_actions_destroy(&actions);
+    ::close(pair[1]);
+    if (status != 0) {
+      ::close(pair[0]);
+      throw Error("cannot start worker " + options.worker_binary + ": " + std::strerror(status));
+    }
+
+    worker.pid = pid;
+    worker.fd = pair[0];
+    worker.buffer.clear();
+    worker.started = true;
+    worker.loading = false;
+    worker.running = false;
+
+    // wait for the hello; a worker that dies first ends the run
+    json hello;
+    if (!read_message(worker, hello, true)) {
+      std::string reason = reap(worker);
+      throw Error("worker in " + dir + " did not start: " + reason + " (see " + log + ")");
+    }
+    std::string messages;
+    for (const auto& line : hello.value("messages", json::array())) messages += "\n  " + line.get<std::string>();
+    if (hello.value("type", "") != "hello" || !hello.value("ok", false))
+      throw Error("worker in " + dir + " could not set up ngspice:" + messages);
+
+    std::string reported = hello.value("version", "");
+    if (version.empty()) version = reported;
+    if (reported != version)
+      throw Error("workers report different ngspice versions: " + version + " and " + reported);
+  }
+
+  // Close the channel and collect the exit status
+  std::string reap(Worker& worker) {
+    if (worker.fd >= 0) ::close(worker.fd);
+    worker.fd = -1;
+    std::string reason = "worker lost";
+    if (worker.pid > 0) {
+      int status = 0;
+      while (::waitpid(worker.pid, &status, 0) < 0 && errno == EINTR) {
+      }
+      reason = describe_status(status);
+    }
+    worker.pid = -1;
+    worker.buffer.clear();
+    return reason;
+  }
+
+  void stop(Worker& worker) {
+    if (worker.pid <= 0) return;
+    send(worker, {{"type", "quit"}});
+    reap(worker);
+  }
+
+  bool send(Worker& worker, const json& message) {
+    std::string text = message.dump() + "\n";
+    size_t done = 0;
+    while (done < text.size()) {
+      ssize_t count = ::send(worker.fd, text.data() + done, text.size() - done, MSG_NOSIGNAL);
+      if (count < 0 && errno == EINTR) continue;
+      if (count <= 0) return false;
+      done += static_cast<size_t>(count);
+    }
+    return true;
+  }
+
+  // Take one complete line from the buffer, reading more when asked to block
+  bool read_message(Worker& worker, json& message, bool block) {
+    for (;;) {
+      auto end = worker.buffer.find('\n');
+      if (end != std::string::npos) {
+        std::string line = worker.buffer.substr(0, end);
+        worker.buffer.erase(0, end + 1);
+        message = json::parse(line, nullptr, false);
+        if (message.is_discarded())
+          throw Error("worker " + std::to_string(worker.pid) + " sent garbage: " + line.substr(0, 200));
+        return true;
+      }
+      if (!block) return false;
+      if (!fill(worker)) return false;
+    }
+  }
+
+  // Read what the socket holds; false at end of file or on error
+  bool fill(Worker& worker) {
+    char chunk[65536];
+    ssize_t count;
+    do {
+      count = ::read(worker.fd, chunk, sizeof chunk);
+    } while (count < 0 && errno == EINTR);
+    if (count <= 0) return false;
+    worker.buffer.append(chunk, static_cast<size_t>(count));
+    return true;
+  }
+
+  void fail_point(size_t job, size_t point, const std::string& reason, const std::vector<std::string>& messages) {
+    PointResult& result = (*results)[job][point];
+    result = PointResult{};
+    result.reason = reason;
+    result.messages = messages;
+  }
+
+  void fail_rest(Unit& unit, const std::string& reason, const std::vector<std::string>& messages) {
+    for (; unit.next < unit.points.size(); ++unit.next) fail_point(unit.job, unit.points[unit.next], reason, messages);
+  }
+
+  std::string limit_reason() const {
+    return "point limit reached (max_points " + std::to_string(options.max_points) + ")";
+  }
+
+  // Hand the worker its unit's next point, or free it when the unit is done
+  void dispatch(Worker& worker) {
+    Unit& unit = units[static_cast<size_t>(worker.unit)];
+    const Job& job = (*jobs)[unit.job];
+    while (unit.next < unit.points.size()) {
+      size_t point = unit.points[unit.next];
+      if (dispatched >= options.max_points) {
+        fail_point(unit.job, point, limit_reason(), {});
+        ++unit.next;
+        continue;
+      }
+
+      ++dispatched;
+      if (options.on_point_start) options.on_point_start(worker.pid, job.name, point);
+      worker.running = true;
+      json request = {{"type", "point"}, {"params", job.points[point].params}, {"analysis", job.analysis}};
+      if (!send(worker, request)) crashed(worker);
+      return;
+    }
+    worker.unit = -1;
+    worker.running = false;
+  }
+
+  // Give an idle worker the next unit from the queue
+  void assign(Worker& worker) {
+    while (!queue.empty()) {
+      int index = queue.front();
+      queue.pop_front();
+      Unit& unit = units[static_cast<size_t>(index)];
+      if (dispatched >= options.max_points) {
+        fail_rest(unit, limit_reason(), {});
+        continue;
+      }
+      worker.unit = index;
+      load(worker);
+      return;
+    }
+  }
+
+  void load(Worker& worker) {
+    if (worker.pid <= 0) spawn(worker);
+    const Job& job = (*jobs)[units[static_cast<size_t>(worker.unit)].job];
+    worker.loading = true;
+    worker.running = false;
+    if (!send(worker, {{"type", "load"}, {"deck", job.deck}})) crashed(worker);
+  }
+
+  // A dead worker fails its current point; the point gets one more try on a new worker
+  void crashed(Worker& worker) {
+    std::string reason = reap(worker);
+    bool loading = worker.loading;
+    worker.loading = false;
+    worker.running = false;
+    if (worker.unit < 0) return;
+
+    // a crash while loading counts against the deck, so against every point left
+    Unit& unit = units[static_cast<size_t>(worker.unit)];
+    if (loading) {
+      if (++unit.load_crashes >= kAttempts) fail_rest(unit, reason + " while loading the deck (also on the retry)", {});
+    } else if (unit.next < unit.points.size()) {
+      size_t point = unit.points[unit.next];
+      int& tries = attempts[unit.job][point];
+      ++tries;
+      fail_point(unit.job, point, reason, {});
+      if (tries >= kAttempts) {
+        (*results)[unit.job][point].reason = reason + " (also on the retry)";
+        ++unit.next;
+      }
+    }
+
+    if (unit.next < unit.points.size())
+      load(worker);
+    else
+      worker.unit = -1;
+  }
+
+  void handle(Worker& worker, const json& message) {
+    Unit& unit = units[static_cast<size_t>(worker.unit)];
+    std::string type = message.value("type", "");
+    std::vector<std::string> messages;
+    for (const auto& line : message.value("messages", json::array())) messages.push_back(line.get<std::string>());
+    bool exiting = message.value("exit", false);
+
+    if (type == "loaded" && worker.loading) {
+      worker.loading = false;
+      if (!message.value("ok", false)) {
+        std::string reason = message.value("reason", "");
+        if (reason.empty()) reason = "deck load: " + (messages.empty() ? std::string("failed") : messages.front());
+        fail_rest(unit, reason, messages);
+      }
+    } else if (type == "result" && worker.running) {
+      worker.running = false;
+      size_t point = unit.points[unit.next];
+      ++simulated;
+      if (message.value("ok", false)) {
+        PointResult& result = (*results)[unit.job][point];
+        result = PointResult{};
+        result.ok = true;
+        for (auto it = message.at("vectors").begin(); it != message.at("vectors").end(); ++it)
+          result.vectors[it.key()] = decode_vector(it.value().get<std::string>());
+        if (options.use_cache)
+          write_cache_entry(options.cache_dir + "/" + keys[unit.job][point], keys[unit.job][point], result);
+      } else {
+        fail_point(unit.job, point, message.value("reason", "failed"), messages);
+      }
+      ++unit.next;
+    } else {
+      throw Error("worker sent an unexpected message: " + message.dump().substr(0, 200));
+    }
+
+    // a worker whose ngspice asked to exit is replaced before the unit goes on
+    if (exiting) {
+      reap(worker);
+      if (unit.next < unit.points.size()) {
+        load(worker);
+        return;
+      }
+      worker.unit = -1;
+      return;
+    }
+    dispatch(worker);
+  }
+
+  bool busy(const Worker& worker) const { return worker.unit >= 0; }
+
+  void run(const std::vector<Job>& given, std::vector<std::vector<PointResult>>& out) {
+    try {
+      run_units(given, out);
+    } catch (...) {
+      // a worker left mid-request would answer the next run out of turn
+      for (auto& worker : workers)
+        if (busy(worker) && worker.pid > 0) {
+          ::kill(worker.pid, SIGKILL);
+          reap(worker);
+        }
+      for (auto& worker : workers) worker.unit = -1;
+      jobs = nullptr;
+      results = nullptr;
+      throw;
+    }
+  }
+
+  void run_units(const std::vector<Job>& given, std::vector<std::vector<PointResult>>& out) {
+    jobs = &given;
+    results = &out;
+    units.clear();
+    queue.clear();
+    keys.assign(given.size(), {});
+    attempts.assign(given.size(), {});
+    dispatched = 0;
+    simulated = 0;
+
+    for (const auto& job : given) check_job(job);
+    if (version.empty()) spawn(workers[0]);
+    if (options.use_cache) make_dirs(options.cache_dir);
+
+    // look up every point in the cache, hashing each included file once
+    std::map<std::string, std::string> file_hashes;
+    std::vector<std::vector<size_t>> pending(given.size());
+    size_t total = 0;
+    for (size_t j = 0; j < given.size(); ++j) {
+      const Job& job = given[j];
+      std::vector<std::string> hashes;
+      for (const auto& file : job.files) {
+        auto found = file_hashes.find(file);
+        if (found == file_hashes.end()) found = file_hashes.emplace(file, sha256_hex(read_file(file))).first;
+        hashes.push_back(found->second);
+      }
+      out[j].assign(job.points.size(), PointResult{});
+      keys[j].resize(job.points.size());
+      attempts[j].assign(job.points.size(), 0);
+      for (size_t p = 0; p < job.points.size(); ++p) {
+        keys[j][p] = cache_key_from_hashes(job, job.points[p], version, hashes);
+        if (options.use_cache && read_cache_entry(options.cache_dir + "/" + keys[j][p], keys[j][p], out[j][p]))
+          continue;
+        pending[j].push_back(p);
+      }
+      total += pending[j].size();
+    }
+
+    // split jobs into units so that a short job list still keeps every worker busy
+    size_t chunk = std::max<size_t>(1, (total + workers.size() - 1) / workers.size());
+    for (size_t j = 0; j < given.size(); ++j)
+      for (size_t start = 0; start < pending[j].size(); start += chunk) {
+        Unit unit;
+        unit.job = j;
+        size_t end = std::min(pending[j].size(), start + chunk);
+        unit.points.assign(pending[j].begin() + static_cast<long>(start), pending[j].begin() + static_cast<long>(end));
+        units.push_back(std::move(unit));
+        queue.push_back(static_cast<int>(units.size() - 1));
+      }
+
+    // serve workers until every unit is done
+    for (;;) {
+      for (auto& worker : workers)
+        if (!busy(worker)) assign(worker);
+
+      std::vector<pollfd> watched;
+      std::vector<Worker*> owners;
+      for (auto& worker : workers)
+        if (busy(worker) && worker.fd >= 0) {
+          watched.push_back({worker.fd, POLLIN, 0});
+          owners.push_back(&worker);
+        }
+      if (watched.empty()) break;
+
+      int ready = ::poll(watched.data(), watched.size(), -1);
+      if (ready < 0) {
+        if (errno == EINTR) continue;
+        throw Error(std::string("poll on workers failed: ") + std::strerror(errno));
+      }
+
+      for (size_t i = 0; i < watched.size(); ++i) {
+        if (watched[i].revents == 0) continue;
+        Worker& worker = *owners[i];
+        if (!fill(worker)) {
+          crashed(worker);
+          continue;
+        }
+        json message;
+        while (busy(worker) && worker.fd >= 0 && read_message(worker, message, false)) handle(worker, message);
+      }
+    }
+
+    jobs = nullptr;
+    results = nullptr;
+  }
+};
+
+Pool::Pool(PoolOptions options) : impl_(new Impl(std::move(options))) {}
+
+Pool::~Pool() { delete impl_; }
+
+std::string Pool::ngspice_version() {
+  if (impl_->version.empty()) impl_->spawn(impl_->workers[0]);
+  return impl_->version;
+}
+
+std::vector<std::vector<PointResult>> Pool::run(const std::vector<Job>& jobs) {
+  std::vector<std::vector<PointResult>> results(jobs.size());
+  impl_->run(jobs, results);
+
+  // records in job and point order, whichever worker finished first
+  for (size_t j = 0; j < jobs.size(); ++j)
+    for (size_t p = 0; p < results[j].size(); ++p) {
+      const PointResult& result = results[j][p];
+      if (result.ok) {
+        if (result.cached) ++cached_;
+        continue;
+      }
+      failed_.push_back({jobs[j].name, p, jobs[j].points[p].params, result.reason, result.messages});
+    }
+  simulated_ += impl_->simulated;
+  return results;
+}
+
+}  // namespace islet::engine

@@ -1,0 +1,288 @@
+// Worker process: one libngspice session serving the pool
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <iostream>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <unistd.h>
+
+#include <ngspice/sharedspice.h>
+#include <nlohmann/json.hpp>
+
+#include "common/error.h"
+#include "common/files.h"
+#include "engine/cache.h"
+#include "engine/engine.h"
+
+namespace islet::engine {
+
+namespace {
+
+using json = nlohmann::json;
+
+// Give ngspice names the form the measurements use: time, v(node), i(source)
+std::string vector_name(const std::string& raw) {
+  std::string name;
+  for (char c : raw) name += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+
+  static const std::string branch = "#branch";
+  if (name.size() > branch.size() &&
+      name.compare(name.size() - branch.size(), branch.size(), branch) == 0)
+    return "i(" + name.substr(0, name.size() - branch.size()) + ")";
+  if (name == "time" || name == "frequency" || name.find("-sweep") != std::string::npos) return name;
+  if (name.empty() || name.find('(') != std::string::npos || name[0] == '@') return name;
+  return "v(" + name + ")";
+}
+
+class Session {
+ public:
+  // Set up ngspice and load the device model
+  void start(const std::string& osdi) {
+    capture_ = true;
+    ngSpice_Init(&Session::on_char, &Session::on_status, &Session::on_exit, &Session::on_data,
+                 &Session::on_init_data, nullptr, this);
+    capture_ = false;
+    command("set num_threads=1");
+    if (!osdi.empty()) command("osdi " + osdi);
+    start_messages_ = flagged_;
+    if (exited_) start_messages_.push_back(exit_reason());
+    flagged_.clear();
+  }
+
+  std::string version() const {
+    for (const auto& line : banner_lines_) {
+      auto at = line.find("ngspice-");
+      if (at == std::string::npos) continue;
+      auto end = line.find_first_of(" \t", at);
+      return line.substr(at, end == std::string::npos ? std::string::npos : end - at);
+    }
+    return std::string("ngspice-") + NGSPICE_PACKAGE_VERSION;
+  }
+
+  const std::vector<std::string>& start_messages() const { return start_messages_; }
+  bool exited() const { return exited_; }
+
+  // Load a deck; the flagged lines fail every point of the job
+  json load(const std::string& deck) {
+    deck_ = deck;
+    flagged_.clear();
+    load_circuit();
+    json reply = {{"type", "loaded"}, {"ok", flagged_.empty() && !exited_}, {"messages", flagged_}};
+    if (exited_ && flagged_.empty()) reply["reason"] = "deck load: " + exit_reason();
+    altered_.clear();
+    return reply;
+  }
+
+  json run_point(const json& params, const std::string& analysis) {
+    flagged_.clear();
+    vectors_.clear();
+    names_.clear();
+    rows_ = 0;
+    bad_value_.clear();
+
+    // reload when a name set by an earlier point is missing, so that it takes the deck value
+    std::set<std::string> names;
+    for (auto it = params.begin(); it != params.end(); ++it) names.insert(it.key());
+    bool reload = false;
+    for (const auto& name : altered_) reload = reload || !names.count(name);
+    if (reload) {
+      load_circuit();
+      altered_.clear();
+    }
+
+    // set the point and run the analysis in the foreground
+    for (auto it = params.begin(); it != params.end(); ++it) {
+      command("alterparam " + it.key() + "=" + exact_number(it.value().get<double>()));
+      altered_.insert(it.key());
+    }
+    if (!exited_) command("reset");
+    if (!exited_) command(analysis);
+
+    json reply = {{"type", "result"}, {"messages", flagged_}};
+    std::string reason;
+    if (!flagged_.empty())
+      reason = "simulator message: " + flagged_.front();
+    else if (exited_)
+      reason = exit_reason();
+    else if (!bad_value_.empty())
+      reason = bad_value_;
+    else if (rows_ == 0)
+      reason = "no data returned by '" + analysis + "'";
+
+    reply["ok"] = reason.empty();
+    if (reason.empty()) {
+      json vectors = json::object();
+      for (size_t i = 0; i < names_.size(); ++i) vectors[names_[i]] = encode_vector(vectors_[i]);
+      reply["vectors"] = std::move(vectors);
+    } else {
+      reply["reason"] = reason;
+    }
+
+    // free the plot, because every run adds one
+    if (!exited_) command("destroy all");
+    return reply;
+  }
+
+ private:
+  void command(const std::string& text) {
+    std::vector<char> line(text.begin(), text.end());
+    line.push_back('\0');
+    ngSpice_Command(line.data());
+  }
+
+  void load_circuit() {
+    // drop the previous circuit; its complaint when a failed load left none is no concern of this deck
+    if (loaded_) command("remcirc");
+    flagged_.clear();
+
+    // send the deck line by line
+    std::vector<std::string> lines;
+    std::istringstream in(deck_);
+    for (std::string line; std::getline(in, line);) {
+      if (!line.empty() && line.back() == '\r') line.pop_back();
+      lines.push_back(line);
+    }
+    std::vector<char*> pointers;
+    for (auto& line : lines) pointers.push_back(&line[0]);
+    pointers.push_back(nullptr);
+    ngSpice_Circ(pointers.data());
+    loaded_ = true;
+
+    // suppress the initial solution table, whose node names would go through the scan
+    if (!exited_) command("option noinit");
+  }
+
+  std::string exit_reason() const {
+    return "ngspice requested exit (status " + std::to_string(exit_status_) + ")";
+  }
+
+  static int on_char(char* text, int, void* self) {
+    auto* session = static_cast<Session*>(self);
+    std::string line = text ? text : "";
+    for (const char* prefix : {"stdout ", "stderr "})
+      if (line.compare(0, std::strlen(prefix), prefix) == 0) line.erase(0, std::strlen(prefix));
+    if (session->capture_) session->banner_lines_.push_back(line);
+    if (is_flagged_line(line)) session->flagged_.push_back(line);
+    return 0;
+  }
+
+  static int on_status(char*, int, void*) { return 0; }
+
+  static int on_exit(int status, NG_BOOL, NG_BOOL, int, void* self) {
+    auto* session = static_cast<Session*>(self);
+    session->exited_ = true;
+    session->exit_status_ = status;
+    return 0;
+  }
+
+  static int on_init_data(pvecinfoall info, int, void* self) {
+    auto* session = static_cast<Session*>(self);
+    session->names_.clear();
+    session->vectors_.clear();
+    session->rows_ = 0;
+    for (int i = 0; i < info->veccount; ++i) session->names_.push_back(vector_name(info->vecs[i]->vecname));
+    session->vectors_.resize(session->names_.size());
+    return 0;
+  }
+
+  // Every accepted time point arrives here, op included (one row)
+  static int on_data(pvecvaluesall values, int, int, void* self) {
+    auto* session = static_cast<Session*>(self);
+    if (values->veccount != static_cast<int>(session->vectors_.size())) {
+      session->bad_value_ = "vector count changed during the run";
+      return 0;
+    }
+    for (int i = 0; i < values->veccount; ++i) {
+      const vecvalues* value = values->vecsa[i];
+      if (value->is_complex && session->bad_value_.empty())
+        session->bad_value_ = "complex vector " + session->names_[i] + " is not supported";
+      if (!std::isfinite(value->creal) && session->bad_value_.empty())
+        session->bad_value_ = "non-finite value in " + session->names_[i];
+      session->vectors_[i].push_back(value->creal);
+    }
+    ++session->rows_;
+    return 0;
+  }
+
+  std::string deck_;
+  bool loaded_ = false;
+  bool capture_ = false;
+  bool exited_ = false;
+  int exit_status_ = 0;
+  std::vector<std::string> banner_lines_;
+  std::vector<std::string> start_messages_;
+  std::vector<std::string> flagged_;
+  std::set<std::string> altered_;
+  std::vector<std::string> names_;
+  std::vector<std::vector<double>> vectors_;
+  long rows_ = 0;
+  std::string bad_value_;
+};
+
+void send_line(int fd, const json& message) {
+  std::string text = message.dump() + "\n";
+  size_t done = 0;
+  while (done < text.size()) {
+    ssize_t count = ::write(fd, text.data() + done, text.size() - done);
+    if (count < 0 && errno == EINTR) continue;
+    if (count <= 0) throw Error("worker: lost the pool connection");
+    done += static_cast<size_t>(count);
+  }
+}
+
+}  // namespace
+
+int worker_main(const std::string& run_dir, const std::string& osdi) {
+  // take the protocol channel off stdout, so that stray prints land in the log
+  int channel = ::dup(STDOUT_FILENO);
+  if (channel < 0 || ::dup2(STDERR_FILENO, STDOUT_FILENO) < 0) throw Error("worker: cannot set up stdout");
+
+  // run in its own folder; ngspice reads a .spiceinit from the working folder
+  make_dirs(run_dir);
+  if (::chdir(run_dir.c_str()) != 0) throw Error("worker: cannot enter " + run_dir + ": " + std::strerror(errno));
+
+  std::vector<std::string> problems;
+  if (file_exists(".spiceinit")) problems.push_back("run folder " + run_dir + " holds a .spiceinit");
+
+  // start ngspice and say hello
+  static Session session;
+  session.start(osdi);
+  for (const auto& line : session.start_messages()) problems.push_back(line);
+  send_line(channel, {{"type", "hello"},
+                      {"version", session.version()},
+                      {"pid", static_cast<long>(::getpid())},
+                      {"ok", problems.empty()},
+                      {"messages", problems}});
+  if (!problems.empty()) return 1;
+
+  // serve requests until the pool closes the channel
+  for (std::string line; std::getline(std::cin, line);) {
+    if (line.empty()) continue;
+    json request = json::parse(line, nullptr, false);
+    if (request.is_discarded() || !request.contains("type")) throw Error("worker: bad request");
+
+    std::string type = request["type"].get<std::string>();
+    json reply;
+    if (type == "load")
+      reply = session.load(request.at("deck").get<std::string>());
+    else if (type == "point")
+      reply = session.run_point(request.at("params"), request.at("analysis").get<std::string>());
+    else if (type == "quit")
+      break;
+    else
+      throw Error("worker: unknown request " + type);
+
+    // an ngspice that asked to exit cannot be trusted with the next request
+    reply["exit"] = session.exited();
+    send_line(channel, reply);
+    if (session.exited()) return 3;
+  }
+  return 0;
+}
+
+}  // namespace islet::engine

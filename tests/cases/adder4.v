@@ -1,0 +1,10 @@
+// Four-bit ripple adder with carry in and out, mapped onto each written library
+module adder4 (
+  input  [3:0] a,
+  input  [3:0] b,
+  input        cin,
+  output [3:0] sum,
+  output       cout
+);
+  assign {cout, sum} = a + b + cin;
+endmodule

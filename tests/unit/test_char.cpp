@@ -1,0 +1,305 @@
+// Characterisation measurements and kit decks
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include "char/char.h"
+#include "common/error.h"
+#include "common/files.h"
+#include "engine/engine.h"
+#include "kit/kit.h"
+#include "measure/measure.h"
+
+namespace fs = std::filesystem;
+using namespace islet;
+
+namespace {
+
+// Piecewise-linear trace sampled every picosecond
+std::vector<double> sample(const std::vector<std::pair<double, double>>& corners, const std::vector<double>& time) {
+  std::vector<double> out;
+  for (double t : time) {
+    double value = corners.front().second;
+    for (size_t k = 1; k < corners.size(); ++k)
+      if (t >= corners[k - 1].first && t <= corners[k].first) {
+        double span = corners[k].first - corners[k - 1].first;
+        value = span > 0 ? corners[k - 1].second + (corners[k].second - corners[k - 1].second) *
+                                                       (t - corners[k - 1].first) / span
+                         : corners[k].second;
+        break;
+      } else if (t > corners[k].first) {
+        value = corners[k].second;
+      }
+    out.push_back(value);
+  }
+  return out;
+}
+
+// Inverter-like edge pair: input rises 10-20 ps and falls 100-110 ps; output
+// falls 15-35 ps and rises 105-125 ps. Supply leaks 1 nA and draws 10 uA
+// while the output rises; the input source gives 1 uA over each ramp.
+engine::PointResult synthetic_pair() {
+  const double ps = 1e-12;
+  engine::PointResult result;
+  result.ok = true;
+  std::vector<double> time;
+  for (int k = 0; k <= 200; ++k) time.push_back(k * ps);
+  result.vectors["time"] = time;
+  result.vectors["v(a)"] = sample({{0, 0}, {10 * ps, 0}, {20 * ps, 0.7}, {100 * ps, 0.7}, {110 * ps, 0}}, time);
+  result.vectors["v(y)"] = sample({{0, 0.7}, {15 * ps, 0.7}, {35 * ps, 0}, {105 * ps, 0}, {125 * ps, 0.7}}, time);
+  result.vectors["i(vdd)"] =
+      sample({{0, -1e-9}, {105 * ps, -1e-9}, {105 * ps, -10e-6 - 1e-9}, {125 * ps, -10e-6 - 1e-9},
+              {125 * ps, -1e-9}},
+             time);
+  result.vectors["i(vin)"] = sample(
+      {{0, 0}, {10 * ps, 0}, {10 * ps, -1e-6}, {20 * ps, -1e-6}, {20 * ps, 0}, {100 * ps, 0}, {100 * ps, 1e-6},
+       {110 * ps, 1e-6}, {110 * ps, 0}},
+      time);
+  return result;
+}
+
+characterise::PointSetup synthetic_setup() {
+  characterise::PointSetup setup;
+  setup.vdd = 0.7;
+  setup.slew = 8e-12;
+  setup.load = 1e-15;
+  setup.t1 = 10e-12;
+  setup.t2 = 100e-12;
+  setup.tstop = 200e-12;
+  setup.positive = false;
+  return setup;
+}
+
+std::string environment(const char* name) {
+  const char* value = std::getenv(name);
+  if (!value || !*value) throw Error(std::string(name) + " is not set; the kit tests need it");
+  return value;
+}
+
+struct KitFixture {
+  fs::path folder;
+  kit::KitRecord record;
+};
+
+// One kit import shared by the kit-backed tests
+const KitFixture& kit_fixture() {
+  static KitFixture fixture = [] {
+    KitFixture f;
+    f.folder = fs::temp_directory_path() / ("islet_char_test_" + std::to_string(getpid()));
+    fs::create_directories(f.folder);
+    kit::KitOptions options;
+    options.pdk_root = environment("PDK_ROOT");
+    options.flow_home = environment("FLOW_HOME");
+    options.build_dir = (f.folder / "build").string();
+    options.cells = {"INVx1"};
+    options.flavours = {"R"};
+    options.corners = {"TT"};
+    f.record = kit::import_kit(options);
+    return f;
+  }();
+  return fixture;
+}
+
+engine::PoolOptions pool_options(const std::string& name) {
+  const auto& fixture = kit_fixture();
+  engine::PoolOptions options;
+  options.jobs = 1;
+  options.worker_binary = ISLET_BINARY;
+  options.run_root = (fixture.folder / name / "run").string();
+  options.cache_dir = (fixture.folder / name / "cache").string();
+  options.osdi = fixture.record.osdi;
+  options.use_cache = false;
+  return options;
+}
+
+characterise::Settings source_settings() {
+  characterise::Settings settings;
+  settings.deck_dir = std::string(ISLET_SOURCE_DIR) + "/decks";
+  return settings;
+}
+
+}  // namespace
+
+TEST(CharTemplate, FillsFieldsAndRefusesGaps) {
+  std::cout << "char: deck template fields\n";
+  EXPECT_EQ(characterise::fill_template("v@A@ x @B@", {{"A", "1"}, {"B", "two"}}), "v1 x two");
+  EXPECT_THROW(characterise::fill_template("v@A@ x @C@", {{"A", "1"}}), Error);
+  EXPECT_THROW(characterise::fill_template("v@A", {{"A", "1"}}), Error);
+}
+
+TEST(CharMeasure, EdgePairAgainstHandValues) {
+  std::cout << "char: edge-pair figures against hand values\n";
+  auto result = synthetic_pair();
+  auto setup = synthetic_setup();
+  auto pair = characterise::measure_point(result, "a", "y", setup, measure::Thresholds{});
+
+  // delays: input 50% at 15 ps and 105 ps, output 50% at 25 ps and 115 ps
+  EXPECT_NEAR(pair.delay_first, 10.0, 1e-6);
+  EXPECT_NEAR(pair.delay_second, 10.0, 1e-6);
+  // 10-90 of a 20 ps ramp
+  EXPECT_NEAR(pair.transition_first, 16.0, 1e-6);
+  EXPECT_NEAR(pair.transition_second, 16.0, 1e-6);
+
+  // Energy: 10 uA for 20 ps at 0.7 V is 0.14 fJ drawn on the rising output,
+  // less the load's C V^2 = 1 fF x 0.49 V^2 = 0.49 fJ; leakage comes off both.
+  EXPECT_NEAR(pair.energy_first, 0.0, 1e-6);
+  EXPECT_NEAR(pair.energy_second, 0.14 - 0.49, 1e-6);
+
+  // Input charge: 1 uA over 10 ps is 0.01 fC on each edge
+  EXPECT_NEAR(pair.charge_rise, 0.01, 1e-9);
+  EXPECT_NEAR(pair.charge_fall, 0.01, 1e-9);
+}
+
+TEST(CharMeasure, SwappedSenseOrMissingVectorFails) {
+  std::cout << "char: swapped sense and missing vectors fail\n";
+  auto result = synthetic_pair();
+  auto setup = synthetic_setup();
+  setup.positive = true;
+  EXPECT_THROW(characterise::measure_point(result, "a", "y", setup, measure::Thresholds{}), Error);
+
+  setup.positive = false;
+  auto missing = result;
+  missing.vectors.erase("i(vin)");
+  EXPECT_THROW(characterise::measure_point(missing, "a", "y", setup, measure::Thresholds{}), Error);
+}
+
+TEST(CharMeasure, UnsettledOutputFails) {
+  std::cout << "char: a window that ends before the output settles fails\n";
+  auto result = synthetic_pair();
+  auto setup = synthetic_setup();
+  setup.t2 = 30e-12;  // output is mid-swing at 30 ps
+  EXPECT_THROW(characterise::measure_point(result, "a", "y", setup, measure::Thresholds{}), Error);
+  setup = synthetic_setup();
+  setup.tstop = 300e-12;  // past the end of the run
+  EXPECT_THROW(characterise::measure_point(result, "a", "y", setup, measure::Thresholds{}), Error);
+}
+
+TEST(CharKit, CopiedModelCardsLoadWithoutWarning) {
+  std::cout << "char: kit decks on the copied and the original model cards\n";
+  const auto& fixture = kit_fixture();
+  const auto& corner = fixture.record.corner("TT");
+  const auto& cell = fixture.record.cell("INVx1_ASAP7_75t_R");
+
+  auto deck_for = [&](const std::string& model) {
+    engine::Job job;
+    job.name = "load-" + model;
+    job.deck = "* model card load\n.include \"" + model + "\"\n.include \"" + cell.netlist +
+               "\"\nvdd vdd 0 0.7\nvss vss 0 0\nva a 0 0\nxdut vss vdd a y INVx1_ASAP7_75t_R\n.save i(vdd)\n.end\n";
+    job.analysis = "op";
+    job.files = {model, cell.netlist, fixture.record.osdi};
+    job.points.resize(1);
+    return job;
+  };
+
+  engine::Pool pool(pool_options("cards"));
+  auto results = pool.run({deck_for(corner.model_copy), deck_for(corner.model_source)});
+  EXPECT_TRUE(results[0][0].ok) << results[0][0].reason;
+  EXPECT_TRUE(results[0][0].messages.empty());
+  // the kit's own card warns about the four names, which fails its point
+  EXPECT_FALSE(results[1][0].ok);
+  EXPECT_FALSE(results[1][0].messages.empty());
+}
+
+TEST(CharKit, CrossingAgreesWithNgspiceMeas) {
+  std::cout << "char: crossing code against ngspice meas on one batch run\n";
+  const auto& fixture = kit_fixture();
+  auto settings = source_settings();
+  auto jobs = characterise::initial_grid_jobs(fixture.record, "INVx1_ASAP7_75t_R", "TT", settings);
+  ASSERT_FALSE(jobs.empty());
+  const auto& job = jobs[3];
+  const auto& point = job.points[4];
+
+  // batch deck with the point's values, meas cards and a waveform dump
+  fs::path folder = fixture.folder / "meas";
+  fs::create_directories(folder);
+  std::string deck;
+  std::istringstream in(job.deck);
+  std::string line;
+  while (std::getline(in, line)) {
+    if (line.rfind(".param", 0) == 0) {
+      char buffer[256];
+      std::snprintf(buffer, sizeof buffer, ".param slew=%.17g load=%.17g t2=%.17g", point.params.at("slew"),
+                    point.params.at("load"), point.params.at("t2"));
+      line = buffer;
+    }
+    if (line == ".end") {
+      deck += ".control\n" + job.analysis + "\n";
+      deck += "meas tran fall_delay trig v(a) val=0.35 rise=1 targ v(y) val=0.35 fall=1\n";
+      deck += "meas tran rise_delay trig v(a) val=0.35 fall=1 targ v(y) val=0.35 rise=1\n";
+      deck += "set wr_singlescale\nset numdgt=15\nwrdata wave.txt v(a) v(y)\n.endc\n";
+    }
+    deck += line + "\n";
+  }
+  write_file_atomic((folder / "point.sp").string(), deck);
+  write_file_atomic((folder / ".spiceinit").string(), "set num_threads=1\nosdi " + fixture.record.osdi + "\n");
+  std::string command = "cd " + folder.string() + " && ngspice -b point.sp > point.out 2>&1";
+  ASSERT_EQ(std::system(command.c_str()), 0);
+
+  // ngspice's own results
+  std::string out = read_file((folder / "point.out").string());
+  auto meas_value = [&](const std::string& name) {
+    auto pos = out.find(name + " ");
+    if (pos == std::string::npos) throw Error("no " + name + " in the ngspice output");
+    pos = out.find('=', pos);
+    return std::stod(out.substr(pos + 1));
+  };
+  double fall_meas = meas_value("fall_delay"), rise_meas = meas_value("rise_delay");
+
+  // the project's crossing code on the same run's waveform
+  std::vector<double> time, va, vy;
+  std::ifstream wave(folder / "wave.txt");
+  double t, a, y;
+  while (wave >> t >> a >> y) {
+    if (!time.empty() && t <= time.back()) continue;
+    time.push_back(t);
+    va.push_back(a);
+    vy.push_back(y);
+  }
+  ASSERT_GT(time.size(), 100u);
+  measure::Trace input{time, va}, output{time, vy};
+  measure::Thresholds thresholds;
+  double fall_own = measure::delay(input, measure::Edge::Rise, output, measure::Edge::Fall, 0.7, thresholds, 0);
+  double rise_own = measure::delay(input, measure::Edge::Fall, output, measure::Edge::Rise, 0.7, thresholds,
+                                   point.params.at("t2"));
+  std::cout << "char: fall " << fall_own << " against meas " << fall_meas << ", rise " << rise_own
+            << " against meas " << rise_meas << "\n";
+  EXPECT_NEAR(fall_own, fall_meas, 1e-15);
+  EXPECT_NEAR(rise_own, rise_meas, 1e-15);
+  EXPECT_GT(std::fabs(fall_own - rise_own), 1e-13);
+}
+
+TEST(CharKit, HalvingTheStepMovesADelayLessThanATenthPercent) {
+  std::cout << "char: step rule on the fastest INVx1 point\n";
+  const auto& fixture = kit_fixture();
+  auto settings = source_settings();
+  auto delays = [&](double step_ps) {
+    settings.step_ps = step_ps;
+    auto jobs = characterise::initial_grid_jobs(fixture.record, "INVx1_ASAP7_75t_R", "TT", settings);
+    // first load column, first slew: the fastest edge of the table
+    engine::Job job = jobs.front();
+    job.points.resize(1);
+    engine::Pool pool(pool_options("step" + std::to_string(step_ps)));
+    auto result = pool.run({job}).front().front();
+    if (!result.ok) throw Error("step point failed: " + result.reason);
+    measure::Trace input{result.vectors.at("time"), result.vectors.at("v(a)")};
+    measure::Trace output{result.vectors.at("time"), result.vectors.at("v(y)")};
+    measure::Thresholds thresholds;
+    double fall = measure::delay(input, measure::Edge::Rise, output, measure::Edge::Fall, 0.7, thresholds, 0);
+    double rise = measure::delay(input, measure::Edge::Fall, output, measure::Edge::Rise, 0.7, thresholds,
+                                 job.points[0].params.at("t2"));
+    return std::make_pair(fall, rise);
+  };
+  const double step = 0.5;  // islet.toml char.step_ps
+  auto coarse = delays(step);
+  auto fine = delays(step / 2);
+  double fall_change = std::fabs(coarse.first - fine.first) / fine.first;
+  double rise_change = std::fabs(coarse.second - fine.second) / fine.second;
+  std::cout << "char: fall delay moves " << 100 * fall_change << " %, rise " << 100 * rise_change << " %\n";
+  EXPECT_LT(fall_change, 0.001);
+  EXPECT_LT(rise_change, 0.001);
+}

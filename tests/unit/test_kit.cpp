@@ -1,0 +1,533 @@
+// Kit import tests
+#include <gtest/gtest.h>
+
+#include <unistd.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cstdlib>
+#include <filesystem>
+#include <functional>
+#include <iostream>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "common/error.h"
+#include "common/files.h"
+#include "kit/kit.h"
+
+using islet::Error;
+namespace kit = islet::kit;
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string env_or(const char* name, const char* fallback) {
+  const char* value = std::getenv(name);
+  return value && *value ? value : fallback;
+}
+
+std::string pdk_root() { return env_or("PDK_ROOT", "/opt/pdk"); }
+std::string flow_home() { return env_or("FLOW_HOME", "/opt/orfs/flow"); }
+std::string platform_dir() { return flow_home() + "/platforms/asap7"; }
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+std::vector<std::string> lines_of(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream stream(text);
+  std::string line;
+  while (std::getline(stream, line)) lines.push_back(line);
+  return lines;
+}
+
+std::vector<std::string> words_of(const std::string& text) {
+  std::vector<std::string> words;
+  std::istringstream stream(text);
+  std::string word;
+  while (stream >> word) words.push_back(word);
+  return words;
+}
+
+// Words of a model card with '+' and '=' as words of their own
+std::vector<std::string> card_tokens(const std::string& text) {
+  std::string spaced;
+  for (char c : text) {
+    if (c == '=' || c == '+') {
+      spaced += ' ';
+      spaced += c;
+      spaced += ' ';
+    } else {
+      spaced += c;
+    }
+  }
+  return words_of(spaced);
+}
+
+bool is_dropped(const std::string& name) {
+  std::string key = lower(name);
+  return key == "version" || key == "coremod" || key == "capmod" || key == "nseg";
+}
+
+// Folder of its own for each test that writes
+struct TempDir {
+  fs::path path;
+  explicit TempDir(const std::string& tag) {
+    path = fs::temp_directory_path() / ("islet-test-kit-" + tag + "-" + std::to_string(getpid()));
+    fs::remove_all(path);
+    fs::create_directories(path);
+  }
+  ~TempDir() { fs::remove_all(path); }
+};
+
+kit::KitOptions base_options(const std::string& build_dir) {
+  kit::KitOptions options;
+  options.pdk_root = pdk_root();
+  options.flow_home = flow_home();
+  options.build_dir = build_dir;
+  options.cells = {"INVx1", "NAND2xp5"};
+  options.flavours = {"R"};
+  options.corners = {"TT"};
+  return options;
+}
+
+std::string error_of(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const Error& error) {
+    return error.what();
+  }
+  return "";
+}
+
+}  // namespace
+
+TEST(KitModelCard, CopyDiffersOnlyByTheFourNames) {
+  const std::string source = pdk_root() + "/asap7/models/ngspice/7nm_TT.pm";
+  std::cout << "copying " << source << "\n";
+  const std::string original = islet::read_file(source);
+  const std::string copy = kit::copy_model_card(original);
+
+  // Reference: the original's tokens without the four name = value triples
+  std::vector<std::string> expected;
+  std::vector<std::string> tokens = card_tokens(original);
+  std::set<std::string> removed_names;
+  size_t removed = 0;
+  for (size_t i = 0; i < tokens.size(); ++i) {
+    if (i + 2 < tokens.size() && tokens[i + 1] == "=" && is_dropped(tokens[i])) {
+      removed_names.insert(lower(tokens[i]));
+      ++removed;
+      i += 2;
+      continue;
+    }
+    expected.push_back(tokens[i]);
+  }
+  std::cout << "  removed " << removed << " parameters from the reference\n";
+  EXPECT_EQ(removed_names.size(), 4u);
+  EXPECT_EQ(card_tokens(copy), expected);
+
+  // None of the four remains as a parameter
+  std::vector<std::string> copied = card_tokens(copy);
+  for (size_t i = 0; i + 1 < copied.size(); ++i)
+    EXPECT_FALSE(copied[i + 1] == "=" && is_dropped(copied[i])) << copied[i];
+
+  // Every line that changed held one of the four
+  auto before = lines_of(original), after = lines_of(copy);
+  ASSERT_EQ(before.size(), after.size());
+  size_t changed = 0;
+  for (size_t i = 0; i < before.size(); ++i) {
+    if (before[i] == after[i]) continue;
+    ++changed;
+    std::string line = lower(before[i]);
+    EXPECT_TRUE(contains(line, "version") || contains(line, "coremod") || contains(line, "capmod") ||
+                contains(line, "nseg"))
+        << before[i];
+  }
+  std::cout << "  " << changed << " of " << before.size() << " lines changed\n";
+}
+
+TEST(KitModelCard, CardWithoutTheNamesIsUnchanged) {
+  const std::string card =
+      "* version = 3 in a comment stays\n"
+      ".model nmos_test bsimcmg_va type = 1\n"
+      "+versions = 1  rgeomod = 0    geomod= 1\n"
+      "* nseg = 5 between continuation lines stays too\n"
+      "+l       = 2.1e-008        tnom    = 25\r\n"
+      "\n"
+      "R1 a b capmod\n";
+  EXPECT_EQ(kit::copy_model_card(card), card);
+}
+
+TEST(KitModelCard, NamesMatchWithoutCase) {
+  const std::string card =
+      ".MODEL pmos_test bsimcmg_va type = -1 VERSION = 107\n"
+      "+CapMod = 0 tnom = 25 nSeg=5\n"
+      "+coremod = 0\n"
+      "+eot = 1e-009\n";
+  const std::string expected =
+      ".MODEL pmos_test bsimcmg_va type = -1 \n"
+      "+tnom = 25 \n"
+      "+eot = 1e-009\n";
+  EXPECT_EQ(kit::copy_model_card(card), expected);
+}
+
+TEST(KitNetlist, ImportedCellsAreCleanAndComplete) {
+  const std::string source = pdk_root() + "/asap7/netlist/asap7sc7p5t_28_R.sp";
+  std::cout << "reading " << source << "\n";
+  const std::string text = islet::read_file(source);
+
+  struct Case {
+    std::string cell;
+    std::string ports;
+    size_t devices;
+  };
+  for (const Case& c : {Case{"INVx1_ASAP7_75t_R", "VSS VDD A Y", 2}, Case{"NAND2xp5_ASAP7_75t_R", "VSS VDD A B Y", 4}}) {
+    std::cout << "  importing " << c.cell << "\n";
+    const std::string netlist = kit::import_cell_netlist(text, c.cell, source);
+    EXPECT_EQ(netlist.find('$'), std::string::npos);
+
+    std::set<std::string> defined;
+    size_t devices = 0;
+    std::string cell_ports;
+    for (const auto& line : lines_of(netlist)) {
+      auto words = words_of(line);
+      if (words.empty() || words[0][0] == '*') continue;
+      for (const auto& word : words) EXPECT_NE(lower(word).rfind("w=", 0), 0u) << line;
+      char first = static_cast<char>(std::toupper(static_cast<unsigned char>(words[0][0])));
+      EXPECT_NE(first, 'M') << line;
+      if (first == 'N') {
+        ++devices;
+        EXPECT_TRUE(contains(line, "nfin=")) << line;
+      }
+      if (lower(words[0]) == ".subckt") {
+        defined.insert(words[1]);
+        if (words[1] == c.cell)
+          for (size_t i = 2; i < words.size(); ++i) cell_ports += (cell_ports.empty() ? "" : " ") + words[i];
+      }
+    }
+    EXPECT_EQ(devices, c.devices);
+    EXPECT_EQ(cell_ports, c.ports);
+    std::cout << "    ports " << cell_ports << ", " << devices << " devices, " << defined.size() << " subcircuits\n";
+
+    // Every instantiated subcircuit is defined, and only those are carried
+    std::string statement;
+    std::set<std::string> instantiated;
+    auto close_statement = [&]() {
+      auto words = words_of(statement);
+      if (!words.empty() && std::toupper(static_cast<unsigned char>(words[0][0])) == 'X')
+        instantiated.insert(words.back());
+      statement.clear();
+    };
+    for (const auto& line : lines_of(netlist)) {
+      if (!line.empty() && line[0] == '+') {
+        statement += " " + line.substr(1);
+      } else {
+        close_statement();
+        statement = line;
+      }
+    }
+    close_statement();
+    for (const auto& name : instantiated) EXPECT_TRUE(defined.count(name)) << name << " is not defined";
+    for (const auto& name : defined)
+      EXPECT_TRUE(name == c.cell || instantiated.count(name)) << name << " is carried but never used";
+    EXPECT_FALSE(instantiated.empty());
+  }
+}
+
+TEST(KitNetlist, UnknownCellNamesCellAndFile) {
+  const std::string text = ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\nM0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3\n.ends\n";
+  std::string message = error_of([&] { kit::import_cell_netlist(text, "NOPEx1_ASAP7_75t_R", "cells.sp"); });
+  EXPECT_TRUE(contains(message, "NOPEx1_ASAP7_75t_R")) << message;
+  EXPECT_TRUE(contains(message, "cells.sp")) << message;
+}
+
+TEST(KitNetlist, ContinuationLinesAndWidth) {
+  const std::string text =
+      "* other\n"
+      ".subckt PM_A%X vss 1 2\n"
+      "r1 1 2 10.3 $w=1e-08 $l=4.95e-08\n"
+      "+ $Y=0.234 $X2=0.027\n"
+      ".ends\n"
+      ".subckt CELL VSS VDD A Y\n"
+      "M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3 $X=0.071\n"
+      "+ $Y=0.027\n"
+      "m1 Y A VDD VDD pmos_rvt L=2e-08\n"
+      "+ w=8.1e-08 nfin=3\n"
+      "x_PM_A%X vss A Y\n"
+      "+ PM_A%X\n"
+      ".ends\n"
+      ".subckt UNUSED a\n.ends\n";
+  const std::string expected =
+      "\n"
+      ".subckt PM_A%X vss 1 2\n"
+      "r1 1 2 10.3\n"
+      ".ends\n"
+      "\n"
+      ".subckt CELL VSS VDD A Y\n"
+      "N0 Y A VSS VSS nmos_rvt L=2e-08 nfin=3\n"
+      "N1 Y A VDD VDD pmos_rvt L=2e-08\n"
+      "+ nfin=3\n"
+      "x_PM_A%X vss A Y\n"
+      "+ PM_A%X\n"
+      ".ends\n";
+  std::string netlist = kit::import_cell_netlist(text, "CELL", "inline.sp");
+  // Skip the two comment lines of the header
+  size_t body = netlist.find('\n', netlist.find('\n') + 1) + 1;
+  EXPECT_EQ(netlist.substr(body), expected);
+}
+
+TEST(KitConventions, RealTypicalHeader) {
+  auto files = kit::liberty_files_for(islet::read_file(platform_dir() + "/config.mk"), platform_dir(), "TT", "R");
+  std::string file;
+  for (const auto& name : files)
+    if (contains(name, "INVBUF")) file = name;
+  ASSERT_FALSE(file.empty());
+  std::cout << "reading " << file << "\n";
+  auto c = kit::read_conventions(islet::read_file(file), file);
+  EXPECT_DOUBLE_EQ(c.nom_voltage, 0.7);
+  EXPECT_DOUBLE_EQ(c.nom_temperature, 25);
+  EXPECT_DOUBLE_EQ(c.nom_process, 1);
+  EXPECT_EQ(c.operating_conditions, "PVT_0P7V_25C");
+  EXPECT_DOUBLE_EQ(c.input_threshold_pct_rise, 50);
+  EXPECT_DOUBLE_EQ(c.input_threshold_pct_fall, 50);
+  EXPECT_DOUBLE_EQ(c.output_threshold_pct_rise, 50);
+  EXPECT_DOUBLE_EQ(c.output_threshold_pct_fall, 50);
+  EXPECT_DOUBLE_EQ(c.slew_lower_threshold_pct_rise, 10);
+  EXPECT_DOUBLE_EQ(c.slew_upper_threshold_pct_rise, 90);
+  EXPECT_DOUBLE_EQ(c.slew_lower_threshold_pct_fall, 10);
+  EXPECT_DOUBLE_EQ(c.slew_upper_threshold_pct_fall, 90);
+  EXPECT_DOUBLE_EQ(c.slew_derate_from_library, 1);
+  EXPECT_EQ(c.time_unit, "1ps");
+  EXPECT_EQ(c.capacitive_load_unit, "1,ff");
+  EXPECT_DOUBLE_EQ(c.time_scale, 1e-12);
+  EXPECT_DOUBLE_EQ(c.capacitance_scale, 1e-15);
+  EXPECT_DOUBLE_EQ(c.current_scale, 1e-3);
+  EXPECT_DOUBLE_EQ(c.leakage_power_scale, 1e-12);
+  EXPECT_DOUBLE_EQ(c.resistance_scale, 1e3);
+  ASSERT_EQ(c.sources.size(), 1u);
+  EXPECT_EQ(c.sources[0], file);
+}
+
+TEST(KitConventions, GarbledHeaderNamesTheFile) {
+  const std::string good =
+      "library (x) {\n"
+      "  capacitive_load_unit (1,ff);\n"
+      "  current_unit : \"1mA\";\n"
+      "  leakage_power_unit : \"1pW\";\n"
+      "  pulling_resistance_unit : \"1kohm\";\n"
+      "  time_unit : \"1ps\";\n"
+      "  voltage_unit : \"1V\";\n"
+      "  input_threshold_pct_fall : 50;\n"
+      "  input_threshold_pct_rise : 50;\n"
+      "  nom_process : 1;\n"
+      "  nom_temperature : 25;\n"
+      "  nom_voltage : 0.7;\n"
+      "  output_threshold_pct_fall : 50;\n"
+      "  output_threshold_pct_rise : 50;\n"
+      "  slew_derate_from_library : 1;\n"
+      "  slew_lower_threshold_pct_fall : 10;\n"
+      "  slew_lower_threshold_pct_rise : 10;\n"
+      "  slew_upper_threshold_pct_fall : 90;\n"
+      "  slew_upper_threshold_pct_rise : 90;\n"
+      "  operating_conditions (PVT_0P7V_25C) { process : 1; temperature : 25; voltage : 0.7; }\n"
+      "  default_operating_conditions : PVT_0P7V_25C;\n"
+      "}\n";
+  EXPECT_DOUBLE_EQ(kit::read_conventions(good, "good.lib").slew_upper_threshold_pct_fall, 90);
+
+  auto replace = [&](const std::string& from, const std::string& to) {
+    std::string text = good;
+    text.replace(text.find(from), from.size(), to);
+    return text;
+  };
+  const std::string garbled[] = {
+      replace("  slew_lower_threshold_pct_rise : 10;\n", ""),
+      replace("nom_voltage : 0.7", "nom_voltage : 0.7V"),
+      replace("input_threshold_pct_rise : 50", "input_threshold_pct_rise : fifty"),
+      replace("time_unit : \"1ps\"", "time_unit : \"1parsec\""),
+      replace("default_operating_conditions : PVT_0P7V_25C", "default_operating_conditions : PVT_0P8V_25C"),
+      replace("  capacitive_load_unit (1,ff);\n", ""),
+      replace("  nom_temperature : 25;\n", "  nom_temperature : 25;\n  cell (x) {\n"),
+  };
+  for (const auto& text : garbled) {
+    std::string message = error_of([&] { kit::read_conventions(text, "garbled_header.lib"); });
+    EXPECT_TRUE(contains(message, "garbled_header.lib")) << "message: " << message;
+    std::cout << "  " << message << "\n";
+  }
+}
+
+TEST(KitPlatform, LibertyFilesAndArea) {
+  const std::string config = islet::read_file(platform_dir() + "/config.mk");
+  auto files = kit::liberty_files_for(config, platform_dir(), "SS", "SL");
+  ASSERT_FALSE(files.empty());
+  for (const auto& file : files) {
+    EXPECT_TRUE(contains(file, platform_dir() + "/lib/NLDM/")) << file;
+    EXPECT_TRUE(contains(file, "SLVT_SS")) << file;
+    EXPECT_FALSE(contains(file, "PLACEHOLDER")) << file;
+  }
+  EXPECT_THROW(kit::liberty_files_for(config, platform_dir(), "FS", "R"), Error);
+
+  const std::string lef_file = platform_dir() + "/lef/asap7sc7p5t_28_R_1x_220121a.lef";
+  const std::string lef = islet::read_file(lef_file);
+  EXPECT_DOUBLE_EQ(kit::lef_area(lef, "INVx1_ASAP7_75t_R", lef_file), 0.04374);
+  EXPECT_DOUBLE_EQ(kit::lef_area(lef, "NAND2xp5_ASAP7_75t_R", lef_file), 0.05832);
+  std::string message = error_of([&] { kit::lef_area(lef, "NOPEx1_ASAP7_75t_R", lef_file); });
+  EXPECT_TRUE(contains(message, "NOPEx1_ASAP7_75t_R") && contains(message, lef_file)) << message;
+}
+
+TEST(KitImport, RefusesOtherKits) {
+  TempDir dir("nokit");
+  auto options = base_options(dir.path.string());
+  options.kit = "nokit";
+  std::string message = error_of([&] { kit::import_kit(options); });
+  EXPECT_TRUE(contains(message, "nokit")) << message;
+}
+
+TEST(KitImport, MissingPdkNamesTheFile) {
+  TempDir dir("missing");
+  auto options = base_options(dir.path.string());
+  options.pdk_root = "/nonexistent/islet_pdk";
+  std::string message = error_of([&] { kit::import_kit(options); });
+  EXPECT_TRUE(contains(message, "/nonexistent/islet_pdk/asap7/")) << message;
+  std::cout << "  " << message << "\n";
+}
+
+TEST(KitImport, UnknownCellFlavourCorner) {
+  TempDir dir("unknown");
+  auto options = base_options(dir.path.string());
+  options.cells = {"INVx1", "NOPEx7"};
+  std::string message = error_of([&] { kit::import_kit(options); });
+  EXPECT_TRUE(contains(message, "NOPEx7") && contains(message, "asap7sc7p5t_28_R.sp")) << message;
+
+  options = base_options(dir.path.string());
+  options.flavours = {"XL"};
+  message = error_of([&] { kit::import_kit(options); });
+  EXPECT_TRUE(contains(message, "XL") && contains(message, "asap7sc7p5t_28_XL.sp")) << message;
+
+  options = base_options(dir.path.string());
+  options.corners = {"FS"};
+  message = error_of([&] { kit::import_kit(options); });
+  EXPECT_TRUE(contains(message, "FS") && contains(message, "config.mk")) << message;
+}
+
+TEST(KitImport, TypicalImportRoundTrips) {
+  TempDir dir("import");
+  auto options = base_options(dir.path.string());
+  std::cout << "importing INVx1 and NAND2xp5, flavour R, corner TT into " << dir.path << "\n";
+  kit::KitRecord record = kit::import_kit(options);
+
+  // Files written
+  const fs::path out = dir.path / "kit";
+  EXPECT_TRUE(fs::exists(out / "models" / "7nm_TT.pm"));
+  EXPECT_TRUE(fs::exists(out / "netlist" / "R" / "INVx1_ASAP7_75t_R.sp"));
+  EXPECT_TRUE(fs::exists(out / "netlist" / "R" / "NAND2xp5_ASAP7_75t_R.sp"));
+  ASSERT_TRUE(fs::exists(out / "kit.json"));
+
+  // Conventions
+  const auto& corner = record.corner("TT");
+  EXPECT_DOUBLE_EQ(corner.conventions.nom_voltage, 0.7);
+  EXPECT_DOUBLE_EQ(corner.conventions.nom_temperature, 25);
+  EXPECT_EQ(corner.conventions.sources.size(), 1u);
+  EXPECT_EQ(corner.model_copy, (out / "models" / "7nm_TT.pm").string());
+  EXPECT_EQ(corner.liberty.at("R").size(), 5u);
+
+  // Cells
+  const auto& inv = record.cell("INVx1_ASAP7_75t_R");
+  EXPECT_DOUBLE_EQ(inv.area, 0.04374);
+  EXPECT_EQ(inv.ports, (std::vector<std::string>{"VSS", "VDD", "A", "Y"}));
+  EXPECT_EQ(inv.inputs, std::vector<std::string>{"A"});
+  EXPECT_EQ(inv.outputs, std::vector<std::string>{"Y"});
+  EXPECT_EQ(inv.functions.at("Y"), "!A");
+  const auto& inv_index = inv.delay_index.at("TT");
+  EXPECT_DOUBLE_EQ(inv_index.slew.front(), 5);
+  EXPECT_DOUBLE_EQ(inv_index.slew.back(), 320);
+  EXPECT_DOUBLE_EQ(inv_index.load.front(), 0.72);
+  EXPECT_DOUBLE_EQ(inv_index.load.back(), 46.08);
+  EXPECT_DOUBLE_EQ(inv.max_capacitance.at("TT"), 46.08);
+
+  const auto& nand = record.cell("NAND2xp5_ASAP7_75t_R");
+  EXPECT_EQ(nand.inputs, (std::vector<std::string>{"A", "B"}));
+  EXPECT_DOUBLE_EQ(nand.delay_index.at("TT").load.front(), 0.36);
+  EXPECT_DOUBLE_EQ(nand.delay_index.at("TT").load.back(), 23.04);
+  EXPECT_THROW(record.cell("NOPEx1_ASAP7_75t_R"), Error);
+  std::cout << kit::summary(record);
+
+  // kit.json reads back to the same record
+  kit::KitRecord loaded = kit::load_record((out / "kit.json").string());
+  EXPECT_EQ(kit::to_json(loaded), kit::to_json(record));
+
+  // Missing and garbled records throw
+  EXPECT_THROW(kit::load_record((out / "none.json").string()), Error);
+  islet::write_file_atomic((out / "garbled.json").string(), "{\"kit\": \"asap7\", \"cells\": [");
+  EXPECT_THROW(kit::load_record((out / "garbled.json").string()), Error);
+  islet::write_file_atomic((out / "partial.json").string(), "{\"kit\": \"asap7\"}");
+  EXPECT_THROW(kit::load_record((out / "partial.json").string()), Error);
+}
+
+namespace {
+
+// Small shipped library with one inverter and a chosen rise threshold
+std::string small_library(const std::string& name, const std::string& cell, int input_threshold_rise) {
+  std::string text = "library (" + name + ") {\n"
+      "  capacitive_load_unit (1,ff);\n  current_unit : \"1mA\";\n  leakage_power_unit : \"1pW\";\n"
+      "  pulling_resistance_unit : \"1kohm\";\n  time_unit : \"1ps\";\n  voltage_unit : \"1V\";\n"
+      "  input_threshold_pct_fall : 50;\n  input_threshold_pct_rise : " + std::to_string(input_threshold_rise) + ";\n"
+      "  nom_process : 1;\n  nom_temperature : 25;\n  nom_voltage : 0.7;\n"
+      "  output_threshold_pct_fall : 50;\n  output_threshold_pct_rise : 50;\n  slew_derate_from_library : 1;\n"
+      "  slew_lower_threshold_pct_fall : 10;\n  slew_lower_threshold_pct_rise : 10;\n"
+      "  slew_upper_threshold_pct_fall : 90;\n  slew_upper_threshold_pct_rise : 90;\n"
+      "  operating_conditions (PVT_0P7V_25C) { process : 1; temperature : 25; voltage : 0.7; }\n"
+      "  default_operating_conditions : PVT_0P7V_25C;\n"
+      "  lu_table_template (delay_2x2) { variable_1 : input_net_transition; "
+      "variable_2 : total_output_net_capacitance; index_1 (\"5, 10\"); index_2 (\"1, 2\"); }\n";
+  if (!cell.empty()) {
+    text += "  cell (" + cell + ") {\n    area : 0.04374\n"
+        "    pg_pin (VDD) { pg_type : primary_power; }\n    pg_pin (VSS) { pg_type : primary_ground; }\n"
+        "    pin (Y) { direction : output; function : \"!A\"; max_capacitance : 2;\n"
+        "      timing () { related_pin : \"A\"; cell_rise (delay_2x2) { values (\"1, 2\", \"3, 4\"); } }\n    }\n"
+        "    pin (A) { direction : input; }\n  }\n";
+  }
+  return text + "}\n";
+}
+
+}  // namespace
+
+TEST(KitImport, FlavoursMustAgree) {
+  // Build a platform of small libraries beside the real config.mk and LEF
+  TempDir dir("agree");
+  const fs::path platform = dir.path / "flow" / "platforms" / "asap7";
+  fs::create_directories(platform / "lib" / "NLDM");
+  fs::copy_file(platform_dir() + "/config.mk", platform / "config.mk");
+  fs::create_directory_symlink(platform_dir() + "/lef", platform / "lef");
+  const std::string config = islet::read_file((platform / "config.mk").string());
+  for (const std::string flavour : {"R", "L"}) {
+    for (const auto& file : kit::liberty_files_for(config, platform.string(), "TT", flavour)) {
+      bool holds_inverter = contains(file, "INVBUF");
+      std::string text = small_library(fs::path(file).filename().string(),
+                                       holds_inverter ? "INVx1_ASAP7_75t_" + flavour : "", flavour == "L" ? 40 : 50);
+      bool zipped = file.size() > 3 && file.compare(file.size() - 3, 3, ".gz") == 0;
+      islet::write_file_atomic(file, zipped ? islet::gzip_compress(text) : text);
+    }
+  }
+
+  auto options = base_options((dir.path / "build").string());
+  options.flow_home = (dir.path / "flow").string();
+  options.cells = {"INVx1"};
+  options.flavours = {"R"};
+  kit::KitRecord record = kit::import_kit(options);
+  EXPECT_DOUBLE_EQ(record.cell("INVx1_ASAP7_75t_R").delay_index.at("TT").load.back(), 2);
+  EXPECT_EQ(record.cell("INVx1_ASAP7_75t_R").delay_index.at("TT").template_name, "delay_2x2");
+
+  options.flavours = {"R", "L"};
+  std::string message = error_of([&] { kit::import_kit(options); });
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "asap7sc7p5t_INVBUF_RVT_TT") && contains(message, "asap7sc7p5t_INVBUF_LVT_TT"))
+      << message;
+  EXPECT_TRUE(contains(message, "input_threshold_pct_rise")) << message;
+}

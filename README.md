@@ -1,0 +1,25 @@
+# ISLET
+
+ISLET is a wire-delay and coupling QA tool for the ASAP7 kit. It characterises standard cells with its own ngspice runs on the kit's extracted netlists and BSIM-CMG models, writes Liberty (NLDM) that OpenSTA and Yosys read, and measures how far the lumped-load picture of a cell is from ngspice once the cell drives a resistive, coupled net.
+
+The tool is one C++17 program, `islet`, built with CMake. It talks to ngspice only through the libngspice shared API, in a pool of worker processes with a content-keyed cache.
+
+## Set-up and use
+
+On a fresh machine these two commands do all set-up. Each installs the Debian packages it needs and builds first.
+
+| Command | Effect |
+| --- | --- |
+| `make run` | characterises the default configuration in `islet.toml` (INVx1 and NAND2xp5 in the R, L and SL flavours at TT, FF and SS) and writes `build/lib/CORNER/islet_FLAVOUR_CORNER.lib` |
+| `make test` | builds, runs the unit tests, characterises the CI sample, maps a test adder with Yosys onto each written library, runs `signoff run signoff/ci.toml` and prints `signoff/pending` |
+
+The machine must provide ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. The user guide in `doc/` explains each stage and how to read its results.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine. It judges the written Liberty files against fresh ngspice runs of the kit's netlists and against the kit's own tables, and holds the project to the locked limits in `signoff/islet.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` still has rows on `signoff/pending`, the one list of every figure, cell, use case and fault that is not met or not built yet.
+
+| Configuration | Content |
+| --- | --- |
+| `signoff/ci.toml` | the CI sample, run by `make test` |
+| `signoff/islet.toml` | all 18 cells, run before a release |
