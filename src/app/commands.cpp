@@ -171,6 +171,7 @@ int command_char(const Config& config, const std::vector<std::string>& requested
 
   make_dirs(config.build + "/reports");
   write_file_atomic(config.build + "/reports/char.csv", report.str());
+  std::remove((config.build + "/reports/failed.csv").c_str());
   std::string miss_text = "table\n";
   for (const auto& miss : misses) miss_text += csv_field(miss) + "\n";
   write_file_atomic(config.build + "/reports/misses.csv", miss_text);
@@ -216,7 +217,7 @@ std::string batch_deck(const engine::Job& job, const engine::Point& point) {
       continue;
     }
     if (line == ".end") {
-      out << "." << job.analysis << "\n";
+      out << "." << engine::analysis_of(job, point) << "\n";
       out << ".options num_threads=1\n";
     }
     out << line << "\n";

@@ -337,7 +337,7 @@ struct Pending {
   std::vector<Timing> timing;
 };
 
-// One job per arc and load column, with the window of its slowest point
+// One job per arc and load column
 void make_jobs(const Environment& env, const std::vector<CellTask>& cells, const std::vector<ArcTask>& arcs,
                const std::vector<std::pair<size_t, std::vector<std::pair<double, double>>>>& wanted,
                std::vector<engine::Job>& jobs, std::vector<Pending>& pending) {
@@ -362,12 +362,13 @@ void make_jobs(const Environment& env, const std::vector<CellTask>& cells, const
         entry.timing.push_back(timing);
         tstop = std::max(tstop, timing.tstop);
       }
+      // each point stops at the end of its own window
       for (size_t k = 0; k < row.size(); ++k) {
-        entry.timing[k].tstop = tstop;
         engine::Point point;
         point.params["slew"] = row[k].first * c.time_scale;
         point.params["load"] = row[k].second * c.capacitance_scale;
         point.params["t2"] = entry.timing[k].t2;
+        point.analysis = tran_line(env.settings.step_ps, entry.timing[k].tstop);
         job.points.push_back(point);
       }
       job.analysis = tran_line(env.settings.step_ps, tstop);
@@ -606,14 +607,23 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
           cell.failures.push_back(jobs[j].name + " " + when + ": " + result.reason);
           continue;
         }
+        auto record_failure = [&](const std::string& reason) {
+          cell.leakage_failed = true;
+          cell.failures.push_back(jobs[j].name + " " + when + ": " + reason);
+          engine::FailedPoint record;
+          record.job = jobs[j].name;
+          record.point = k;
+          record.params = jobs[j].points[k].params;
+          record.reason = reason;
+          failed.push_back(record);
+        };
         try {
           const auto& current = vector_of(result, "i(vdd)");
           if (current.empty()) throw Error("no operating point value");
           double watts = -current.back() * c.nom_voltage;
           cell.leakage[when] = watts / c.leakage_power_scale;
         } catch (const Error& error) {
-          cell.leakage_failed = true;
-          cell.failures.push_back(jobs[j].name + " " + when + ": " + error.what());
+          record_failure(std::string("measurement: ") + error.what());
         }
       }
     }

@@ -104,7 +104,7 @@ std::string cache_key_from_hashes(const Job& job, const Point& point, const std:
 
   // params come sorted from the map, each printed so that it reads back exactly
   for (const auto& [name, value] : point.params) text += "param " + name + " " + exact_number(value) + "\n";
-  text += "analysis " + job.analysis + "\n";
+  text += "analysis " + analysis_of(job, point) + "\n";
   text += "version " + ngspice_version + "\n";
   for (const auto& hash : file_hashes) text += "file " + hash + "\n";
   return sha256_hex(text);

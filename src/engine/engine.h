@@ -10,6 +10,7 @@ namespace islet::engine {
 // One simulation point: values given to alterparam before the analysis
 struct Point {
   std::map<std::string, double> params;
+  std::string analysis;               // this point's analysis line, where it differs from the job's
 };
 
 // One deck with its points. The deck holds no .control block and no
@@ -79,6 +80,11 @@ class Pool {
   long simulated_ = 0;
   long cached_ = 0;
 };
+
+// Analysis line of one point
+inline const std::string& analysis_of(const Job& job, const Point& point) {
+  return point.analysis.empty() ? job.analysis : point.analysis;
+}
 
 // Cache key: SHA-256 over the deck, point, analysis, version and file contents
 std::string cache_key(const Job& job, const Point& point, const std::string& ngspice_version);

@@ -57,6 +57,9 @@ void check_job(const Job& job) {
   if (job.analysis.empty() || job.analysis.find_first_of("\r\n") != std::string::npos)
     throw Error("job " + job.name + ": analysis must be one line");
   for (const auto& point : job.points)
+    if (point.analysis.find_first_of("\r\n") != std::string::npos)
+      throw Error("job " + job.name + ": a point's analysis must be one line");
+  for (const auto& point : job.points)
     for (const auto& [name, value] : point.params) {
       if (!valid_name(name)) throw Error("job " + job.name + ": bad parameter name '" + name + "'");
       if (!std::isfinite(value)) throw Error("job " + job.name + ": parameter " + name + " is not finite");
@@ -276,7 +279,7 @@ struct Pool::Impl {
       ++dispatched;
       if (options.on_point_start) options.on_point_start(worker.pid, job.name, point);
       worker.running = true;
-      json request = {{"type", "point"}, {"params", job.points[point].params}, {"analysis", job.analysis}};
+      json request = {{"type", "point"}, {"params", job.points[point].params}, {"analysis", analysis_of(job, job.points[point])}};
       if (!send(worker, request)) crashed(worker);
       return;
     }

@@ -228,7 +228,7 @@ TEST(CharKit, CrossingAgreesWithNgspiceMeas) {
       line = buffer;
     }
     if (line == ".end") {
-      deck += ".control\n" + job.analysis + "\n";
+      deck += ".control\n" + engine::analysis_of(job, point) + "\n";
       deck += "meas tran fall_delay trig v(a) val=0.35 rise=1 targ v(y) val=0.35 fall=1\n";
       deck += "meas tran rise_delay trig v(a) val=0.35 fall=1 targ v(y) val=0.35 rise=1\n";
       deck += "set wr_singlescale\nset numdgt=15\nwrdata wave.txt v(a) v(y)\n.endc\n";

@@ -80,7 +80,7 @@ Job rc_job(const std::string& name, const std::vector<double>& resistances) {
   job.name = name;
   job.deck = kRcDeck;
   job.analysis = "tran 0.2p 1000p";
-  for (double r : resistances) job.points.push_back(Point{{{"rr", r}}});
+  for (double r : resistances) job.points.push_back(Point{{{"rr", r}}, ""});
   return job;
 }
 
@@ -146,7 +146,7 @@ TEST(Engine, OpPointGivesOneValuePerVector) {
       "r2 y 0 1k\n"
       ".end\n";
   job.analysis = "op";
-  job.points = {Point{{{"rtop", 1e3}}}, Point{{{"rtop", 3e3}}}};
+  job.points = {Point{{{"rtop", 1e3}}, ""}, Point{{{"rtop", 3e3}}, ""}};
 
   progress("op on a divider at two top resistances");
   auto results = pool.run({job});
@@ -421,6 +421,12 @@ TEST(Engine, KeyFollowsEveryInput) {
   Job longer = job;
   longer.analysis = "tran 0.2p 1100p";
   EXPECT_NE(islet::engine::cache_key(longer, point, "ngspice-45"), base);
+  Point own_analysis = point;
+  own_analysis.analysis = "tran 0.2p 1100p";
+  EXPECT_EQ(islet::engine::cache_key(job, own_analysis, "ngspice-45"),
+            islet::engine::cache_key(longer, point, "ngspice-45"));
+  own_analysis.analysis = job.analysis;
+  EXPECT_EQ(islet::engine::cache_key(job, own_analysis, "ngspice-45"), base);
   EXPECT_NE(islet::engine::cache_key(job, point, "ngspice-44"), base);
   Job edited = job;
   edited.deck += "* note\n";
@@ -561,7 +567,7 @@ TEST(EngineKit, InverterPointPasses) {
              ".end\n";
   job.analysis = "tran 0.2p 500p";
   job.files = {model_file, cell_file};
-  job.points = {Point{{{"tr", 20e-12}}}, Point{{{"tr", 80e-12}}}};
+  job.points = {Point{{{"tr", 20e-12}}, ""}, Point{{{"tr", 80e-12}}, ""}};
 
   PoolOptions options = sandbox.options();
   options.osdi = osdi;

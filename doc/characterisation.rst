@@ -1,0 +1,244 @@
+================
+Characterisation
+================
+
+``islet char`` writes one Liberty file per flavour and corner from ISLET's own
+ngspice runs on the kit's extracted netlists. It derives the timing arcs from
+each output's function, simulates each arc on a grid of input slews and
+output loads, refines the grid until bilinear interpolation meets the arc
+bound, and measures delay, slew, pin capacitance, internal energy and
+leakage. All simulations go through the engine, a pool of worker
+processes with a content-keyed cache.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Command
+     - Effect
+   * - ``islet char``
+     - the cells, flavours and corners of ``islet.toml``
+   * - ``islet char --cells INVx1_ASAP7_75t_R``
+     - one cell at the configured corners
+   * - ``islet char --sample ci``
+     - the CI sample (INVx1 and NAND2xp5 in the R, L and SL flavours)
+   * - ``islet --jobs 2 char``
+     - the same with two workers
+
+The simulation engine
+=====================
+
+The engine is the only code that talks to ngspice. A job is one deck with a
+list of points, and the pool spreads the points of its jobs over the workers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Behaviour
+   * - Worker
+     - a child process ``islet worker``, one per core by default, each with
+       a libngspice of its own and a run folder ``build/run/wNN``. Each
+       sets ``num_threads=1``, so that ngspice runs on one thread. The
+       worker's log is ``build/run/wNN/worker.log``.
+   * - Job
+     - the worker loads the deck once, so the models load once, and then
+       moves from point to point with ``alterparam``, ``reset`` and the
+       analysis line
+   * - Vectors
+     - arrive through the SendData callback. The deck saves only the nodes
+       and supply currents that the measurements need.
+   * - Messages
+     - each line that ngspice prints is scanned. A line that contains
+       "error" or "warning" in any case, or "timestep too small", fails its
+       point, and the line is kept in the point's record.
+   * - Crash
+     - a worker that dies fails its current point with the reason and is
+       replaced. The point is tried once more on the new worker and is then
+       left failed.
+   * - Cache
+     - one file per passing point in ``build/cache``, keyed by SHA-256 of the
+       deck, the point's parameters, the analysis line, the ngspice version
+       and the content of each file the deck reads (model card, netlist,
+       compiled model and deck template). An unreadable entry is a miss, and
+       the point is simulated and its entry rewritten.
+   * - Limit
+     - at most 200000 points per run of the pool. Points past the limit fail
+       with the reason ``point limit reached``.
+
+Each failed point is written to ``build/reports/failed.csv`` with its reason,
+and ``islet char`` then exits with status 1. ISLET does not write
+``signoff/pending``.
+
+Arcs
+====
+
+For each output and input, the arc stage tries each state of the side
+inputs and keeps those in which the output follows the input. Each such state
+becomes one timing group. Where an input has more than one sensitising state,
+each group carries ``when`` and ``sdf_cond`` for its state, as the shipped
+library does. The timing sense belongs to the state, so XOR2xp5 gets a
+``positive_unate`` and a ``negative_unate`` group per input. INVx1 and
+NAND2xp5 have one state per input and are written without ``when``.
+
+The testbench
+=============
+
+Each arc has a deck of its own, built from ``decks/arc.sp``. It holds the
+supply at the corner's nominal voltage, the side inputs tied to the rails of
+the state, a load capacitor on the output and the same load on each other
+output. One point is one rising and one falling input edge at one slew and
+one load.
+
+The input edge is a straight ramp whose 10% to 90% time equals the index
+value, which is ``signoff``'s default waveform. The first edge starts at
+20 ps. Each edge is followed by a window of 1.5 times the full ramp plus a
+settling time of ``settle_base_ps`` plus ``settle_per_load_ps`` times the
+ratio of the load to the largest load of the shipped template. All points of
+one load column run as one job and share the stop time of the slowest point.
+
+At the end of each window the output must lie within 1% of the supply voltage
+from the rail it is heading for. A point whose output has not settled fails, and its
+reason says which window was short.
+
+The maximum transient step of the arc deck family is 0.5 ps. It is chosen so
+that halving it moves a delay by less than 0.1% at the fastest point of the
+INVx1 table, and the unit test
+``CharKit.HalvingTheStepMovesADelayLessThanATenthPercent`` holds it to that.
+
+The grid
+========
+
+Each arc's table starts at 8 log-spaced points per axis over the range of the
+cell's shipped delay template at that corner. The slew axis is the input
+transition and the load axis the total output capacitance.
+
+Each cell of the grid is then checked at its centre. The centre point is
+simulated, and the bilinear value of the table there (the mean of the four
+corners) is compared with it for the delay and the transition of both edges.
+A centre misses when the table is off by more than half of the arc bound,
+that is by more than both 2.5% and 1 ps. Where a centre misses, a point is
+added at the middle of its interval on both axes, the widest intervals first.
+Refinement stops after three passes or at 14 points per axis. A table that
+still misses leaves its cell out of the written library, and it is listed in
+``build/reports/misses.csv`` with its worst centre.
+
+A cell is also left out of the library when any of its points failed.
+
+Measurements
+============
+
+All waveform figures use the thresholds and units of the corner's
+conventions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - Delay
+     - from the input crossing its input threshold to the output crossing
+       its output threshold
+   * - Slew
+     - time between the lower and upper slew thresholds, divided by the
+       slew derate
+   * - Crossing
+     - linear interpolation between the two accepted time points that
+       bracket the threshold. A missing crossing fails the point.
+   * - Pin capacitance
+     - the median over the pin's points of the input source's charge over
+       the swing, separately for the rising and the falling input edge.
+       ``capacitance`` is the mean of the two.
+   * - Internal energy
+     - supply charge times the supply voltage over the window, less the
+       leakage over the window (from the mean supply current over its last
+       tenth), less the load's C V\ :sup:`2` where the supply charges the
+       load. The unit is fJ.
+   * - Leakage
+     - supply current times voltage at an operating point, once for each
+       input state, from ``decks/leakage.sp``. The cell's average is the
+       mean over the states.
+
+The Liberty file
+================
+
+Each file holds the complete cells of one flavour at one corner, under the
+kit's cell names and with the header conventions of the shipped library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Content
+   * - File
+     - ``build/lib/CORNER/islet_FLAVOUR_CORNER.lib`` with the corner in
+       lower case, for example ``build/lib/tt/islet_R_tt.lib``
+   * - Header
+     - units, thresholds, slew derate, nominal voltage, temperature and
+       process, the operating conditions and the voltage map
+   * - Templates
+     - the index axes of ISLET's grid, one template per distinct pair of axes
+   * - Cell
+     - area from the LEF, ``pg_pin`` VDD and VSS, one ``leakage_power``
+       group per input state with its ``when`` and one without ``when``
+       holding the average
+   * - Output pin
+     - direction, function, ``max_capacitance`` (the top of the load axis),
+       one timing group per arc with ``cell_rise``, ``rise_transition``,
+       ``cell_fall`` and ``fall_transition``, and one ``internal_power``
+       group per arc with ``rise_power`` and ``fall_power``
+   * - Input pin
+     - direction, ``capacitance``, ``rise_capacitance`` and
+       ``fall_capacitance``
+
+The file's first line says that ``islet char`` made it and that it must not
+be edited.
+
+Settings
+========
+
+The ``[char]`` table of ``islet.toml`` sets the grid and the window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Key
+     - Default
+     - Meaning
+   * - ``initial_points``
+     - 8
+     - log-spaced points per axis before refinement
+   * - ``max_points``
+     - 14
+     - points per axis after refinement
+   * - ``passes``
+     - 3
+     - refinement passes
+   * - ``bound_pct``, ``bound_ps``
+     - 5, 2
+     - the arc bound. A centre is checked at half of it.
+   * - ``step_ps``
+     - 0.5
+     - maximum transient step of the arc deck family
+   * - ``settle_base_ps``
+     - 100
+     - settling time after each ramp at zero load
+   * - ``settle_per_load_ps``
+     - 1500
+     - settling time added at the largest load of the shipped template
+
+Engine benchmark
+================
+
+``make bench-engine``, or ``build/bin/islet bench-engine --cell
+INVx1_ASAP7_75t_R``, times the engine on the initial grid of one INVx1 table
+at the first configured corner. It runs the points once in the engine, with
+one worker and the cache off, and once as one batch ngspice process per point
+on the same decks and points. It prints the CPU seconds of both, and the
+engine's CPU time against the analysis time that ngspice reports, summed over the batch
+runs. Figures from this machine are not copied here. See the closing note of
+the run that made them.

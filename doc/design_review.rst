@@ -1,0 +1,242 @@
+=============
+Design review
+=============
+
+The ISLET plan went through a design review before any design work, and the
+plan was changed for each finding except the two notes at the end. This
+chapter keeps the project's record of those findings, one row each, with the
+test or run that covers it today. The findings are grouped as in "Design review of the ISLET plan"
+(sections Ordinary operation, Limits, errors and mode changes, Budgets, and
+Held but noted).
+
+The parts built today are the kit stage, the simulation engine, the
+measurements, the characterisation of INVx1 and NAND2xp5 in the R, L and SL
+flavours at TT, FF and SS, the Liberty writer and the sign-off configurations.
+Not built yet are the nets (``islet nets``), the rings of use case 1, the
+table QA of use case 2, the reduced models of use case 3, the driver
+resistance fit of use case 4, the three planted faults, the SPEF and SDF
+reading checks, and ``islet plan``, ``shard`` and ``merge``. A finding whose
+fix lives in an unbuilt part gives the key of its row on ``signoff/pending``.
+
+Findings on the plan
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - O1
+     - Tp taken with driver-held quiet aggressors is not the grounded
+       baseline that the ring formula assumes. On INVx1_R with 80 um of M2
+       the quiet far ends rise by 0.13 V, and the formula gives an
+       anti-phase dCc/Cc of 1.80 where bisection gives 1.29.
+     - high
+     - Tp grounds its coupling capacitors (ideal quiet). The driver-held
+       case is reported with its own Miller factor, which table QA uses for
+       its quiet mode.
+     - not built yet (``ring:ceff_reproduction``, ``ring:bisection``)
+   * - O2
+     - A π model with a one-pole receiver side misses the slew at the
+       receiver, by +15.5% for BUFx4f_R on 160 um of M2, while the two-pole
+       model stays within 1.2%.
+     - high
+     - The π is judged at the driver pin and the two-pole model at the
+       receiver. Receiver-side misses of the Elmore and π models go on the
+       findings list.
+     - not built yet (``reduce:pi_driver``, ``reduce:two_pole_receiver``)
+   * - O3
+     - In the BUFx4f ring the aggressor copies were fed from the stage
+       input, which is the INVx1 input, so the in-phase aggressors switched
+       against the victim and one stage early.
+     - high
+     - The copies are fed from the input pin of the victim's driver, and
+       each ring must show the in-phase delay below Tp and Tp below the
+       anti-phase delay.
+     - not built yet (``ring:phase_order``)
+   * - O4
+     - The median of shipped NLDM plus Elmore put a plain lumped load
+       (k = 1) under each switching mode, so the large in-phase errors broke
+       the 25% gate.
+     - high
+     - The shipped method scales the coupling by the mode's Miller factor.
+       Rows with k = 1 are reported as findings and kept out of the median.
+     - not built yet (``qa:nldm_elmore_median``)
+   * - O5
+     - setRC.tcl states no units, so a reader must either stop or guess, and
+       a wrong guess moves R and C by a factor of 1000.
+     - medium
+     - R and C take the units of the shipped Liberty header, as OpenROAD
+       does, and the total C is checked against rcx_patterns.rules within
+       10%.
+     - not built yet (``nets:generator``)
+   * - L1
+     - A point that failed in CI led ISLET to write a pending row, so
+       ``signoff`` ended OPEN with exit status 0 and CI passed.
+     - high
+     - ISLET never writes ``signoff/pending``. Failed points go to
+       ``build/reports/failed.csv`` and the command exits non-zero. A model
+       left out needs a committed row with its measured error.
+     - built. In ``tests/unit/test_engine.cpp``,
+       ``Engine.WarningAtLoadFailsEveryPoint`` and
+       ``Engine.WarningAtRunFailsOnlyItsPoint`` show that a warning fails its
+       point, and ``Engine.KilledWorkerIsReplacedAndPointRetriedOnce`` shows
+       that a killed worker's point is tried once more and then fails.
+   * - L2
+     - A stop rule of "tolerance or 40 steps" always reaches its step count,
+       so it cannot fail. At SS the period check leaves more error than the
+       0.05 ps stop, and the bracket end came back as a result.
+     - high
+     - Each limit is a count, and reaching a count without meeting the
+       tolerance is a failure. The bracket must straddle the target before
+       the first step, and the tolerance is 0.005 in dCc/Cc.
+     - partly built. The engine's point limit fails the points past it
+       (``Engine.PointLimitFailsTheRest``). The bisection is not built yet
+       (``ring:bisection``).
+   * - L3
+     - In-phase Ceff at or below zero. OpenSTA refuses a negative coupling
+       reduction factor with Error 572, and ngspice accepts without a
+       message the negative node capacitance that a bisection step reaches.
+     - high
+     - The SPEF is written with its coupling already grounded and scaled
+       and is read with no factor. The bisection starts at the lowest
+       feasible value, and a target below it is a finding.
+     - not built yet (``ring:bisection``, ``tools:spef_read``)
+   * - L4
+     - A 160 um M2 net in anti-phase loads NAND2xp5 with about 56 fF
+       against a table that stops at 23.04 fF, so each method extrapolates
+       where the gates are decided.
+     - medium to high
+     - The load and slew axes extend to what the net set produces, at most
+       twice the shipped maxima. The generator limits each driver's net
+       length to its table, and a lookup outside the index range fails the
+       point.
+     - partly built. A lookup outside the range fails
+       (``tests/unit/test_table.cpp``, ``Table.OutsideTheRangeThrows``).
+       The axis extension is not built yet (``nets:generator``).
+   * - L5
+     - Divisions by zero. A spacing without coupling makes C1 and k 0/0, a
+       NaN drops out of a worst-of figure, a dropped y2 gives an infinite
+       resistance that ngspice rejects, and M2 and M3 give the C1 fault no
+       layer to act on.
+     - medium
+     - The generator refuses spacings without coupling, and each division
+       checks its denominator. The π builder returns its lumped limit when
+       y2 is negligible, and the C1 fault is planted on M4 at minimum
+       spacing (C1 of 0.883).
+     - not built yet (``nets:generator``, ``reduce:pi_driver``,
+       ``fault:c1_forced_one``)
+   * - B1
+     - One ring per QA net at three corners takes 70 to 130 minutes on two
+       cores for twelve INVx1 nets, so CI cannot end within 60 minutes.
+     - high
+     - The CI content is fixed and small. AOI22xp5 and FAx1 run only in the
+       release configuration.
+     - partly built. The characterisation part of the CI content is fixed
+       in ``signoff/ci.toml``. The benches are not built yet
+       (``ring:phase_order``, ``qa:pi_ceff_worst``, ``reduce:pi_driver``).
+   * - B2
+     - A CMake build folder copied with the project rebuilds the original
+       tree, so the patch of a planted fault is never compiled.
+     - high
+     - Each fault's build configures a fresh folder inside the copy by a
+       relative path, and the benches call islet by a relative path.
+     - partly built. The make targets call islet as ``build/bin/islet``,
+       relative to the source tree. The faults are not built yet
+       (``fault:ring_phase_swapped``, ``fault:c1_forced_one``,
+       ``fault:pi_second_moment_dropped``).
+   * - B3
+     - The full library takes about 60 core-hours, and one corner's ring
+       bench outlasts the default 30-minute run limit of ``signoff`` on a
+       cold cache.
+     - medium
+     - A release run follows a cache-warming ``islet run``, the benches set
+       ``minutes``, FAx1 rings use one net per flavour and corner, and
+       ``islet plan`` and ``islet shard`` spread the rest.
+     - partly built. The point cache is built
+       (``Engine.KeyFollowsEveryInput``,
+       ``Engine.CorruptCacheEntryIsRewritten``). Plan, shard and merge are
+       not built yet (``engine:shards``).
+   * - B4
+     - A 0.05 ps bisection stop is finer than the ring can measure and far
+       finer than the 0.05 gate on dCc/Cc needs, and it costs over half of
+       each ring result.
+     - medium
+     - The bisection stops at 0.005 x (Tp - T0) x C1, about ten steps, and
+       rings use a maximum step of 1 ps or less.
+     - not built yet (``ring:bisection``)
+   * - Note
+     - Bilinear interpolation on the planned grid met the arc bound on the
+       shipped INVx1 table with a wide margin.
+     - note
+     - No change. Each table is still checked at the centre of each grid
+       cell.
+     - built. The centre check runs on each characterised table and lists
+       misses in ``build/reports/misses.csv``. ``tests/unit/test_grid.cpp``
+       covers the miss rule and the centre estimate.
+   * - Note
+     - Halving the step from 0.4 ps to 0.2 ps moved an INVx1 delay by 0.04%,
+       so the step rule is affordable.
+     - note
+     - No change. The arc deck family uses a 0.5 ps maximum step.
+     - built (``tests/unit/test_char.cpp``,
+       ``CharKit.HalvingTheStepMovesADelayLessThanATenthPercent``)
+
+Cases from a second review
+==========================
+
+A second review of the plan gave the five cases below. Each comes with the
+rule that closes it and a row on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 40 20
+
+   * - ID
+     - Failing case
+     - Rule
+     - Status
+   * - R2-1
+     - One input edge of FAx1 switches both CON and SN, and the internal
+       energy of that edge is written in full in the groups of both
+       outputs, so a power tool counts it twice.
+     - Where one input edge switches several outputs, the measured energy
+       is shared among their groups so that it sums to the energy once.
+       OpenSTA's internal power of FAx1 is compared with ngspice in one such
+       state.
+     - not built yet (``char:fax1_energy_shared``). FAx1 is not
+       characterised yet.
+   * - R2-2
+     - A refused or unbracketed case (a bisection bracket that does not
+       straddle, a negative node, a refused two-pole fit) drops out of the
+       gated figures.
+     - Each such case in a gated set counts as a failed point. Each bench
+       prints the number of cases judged, and a [[spec]] row holds it to the
+       planned number.
+     - not built yet (``bench:refused_cases_counted``)
+   * - R2-3
+     - The plan does not say where the Miller factor k of a net with the
+       role holdout comes from, and the obvious reading measures it on that
+       same net.
+     - k is measured on tuning nets only, keyed by cell, flavour, corner,
+       layer, spacing, length and mode, with a defined interpolation over
+       length. Rings are run for each driver that the qa bench uses.
+     - not built yet (``qa:miller_factor_source``)
+   * - R2-4
+     - Reduced SPEF is only checked for being read, and the delay that
+       OpenSTA computes from it is not compared with anything.
+     - For each reduced model type, a resistively shielded net is timed in
+       OpenSTA from the written ``*R_NET`` file, and a [[spec]] row holds
+       that delay to ngspice.
+     - not built yet (``reduce:sta_delay``)
+   * - R2-5
+     - The 25% median gate takes signed errors, so errors of opposite sign
+       cancel.
+     - The gated figure is the median of the absolute percentage errors, and
+       the worst error is the greatest absolute error. Signed errors stay in
+       the findings and histograms. A test uses errors of both signs.
+     - not built yet (``qa:median_absolute``)

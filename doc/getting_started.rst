@@ -1,0 +1,167 @@
+===============
+Getting started
+===============
+
+ISLET is one C++17 program, ``islet``, built with CMake. It reads the ASAP7 kit
+at run time, simulates the kit's cells with ngspice through the libngspice
+shared API and writes Liberty files with the kit's cell names, units and
+thresholds. OpenSTA and Yosys read those files, and the ``signoff`` command
+judges them against fresh ngspice runs and against the kit's tables.
+
+A run moves through stages, and each stage reads only what earlier stages
+wrote, so you can rerun one stage alone. Two stages are built today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Stage
+     - Reads
+     - Writes
+   * - kit
+     - kit netlists, model cards, shipped Liberty headers, platform files
+     - run-time copies and the kit record in ``build/kit/``
+   * - char
+     - the kit record and the cell netlists
+     - ``build/lib/CORNER/islet_FLAVOUR_CORNER.lib`` and the reports in
+       ``build/reports/``
+
+The wire stages (``islet nets``, the ring bench of use case 1, table QA of use
+case 2, reduced models of use case 3 and the driver resistance fit of use
+case 4) are not built yet. Each has a row on ``signoff/pending``.
+
+What the machine must provide
+=============================
+
+The items below must be installed on the machine, where the build finds them
+on ``PATH`` or through the environment. The build never downloads them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Use
+   * - ngspice 45 with libngspice
+     - all simulation, through the shared library. The ``ngspice`` command
+       itself runs only in the engine benchmark and in one unit test.
+   * - OpenSTA as ``sta``
+     - reads Liberty from the Liberty writer in the unit tests
+   * - Yosys
+     - maps a test adder onto each written Liberty file
+   * - the ASAP7 kit under ``$PDK_ROOT``
+     - ``$PDK_ROOT/asap7`` holds the netlists, the ngspice model cards and
+       the compiled BSIM-CMG model ``bsimcmg.osdi``
+   * - OpenROAD-flow-scripts under ``$FLOW_HOME``
+     - ``$FLOW_HOME/platforms/asap7`` holds ``config.mk``, the LEF files and
+       the shipped Liberty files
+   * - ``signoff``
+     - the project's sign-off, which judges the written Liberty files
+
+``PDK_ROOT`` and ``FLOW_HOME`` must be set in the environment. ISLET stops with
+a message when either is missing.
+
+The Debian packages of the build (CMake, a C++ compiler, GoogleTest, Eigen,
+nlohmann-json, toml++, CLI11, zlib and gnuplot-nox) are installed by
+``scripts/install-deps.sh`` where they are missing. The same script stops when
+``ngspice``, ``sta``, ``yosys`` or ``signoff`` is not on ``PATH``, or when the
+two kit folders are absent.
+
+Running ISLET
+=============
+
+On a fresh machine you need two commands. Each installs the missing packages
+and builds first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Command
+     - Effect
+   * - ``make run``
+     - runs ``islet run`` on the default configuration in ``islet.toml``,
+       which characterises INVx1 and NAND2xp5 in the R, L and SL flavours at
+       TT, FF and SS and writes ``build/lib/CORNER/islet_FLAVOUR_CORNER.lib``
+   * - ``make test``
+     - runs the unit tests, characterises the CI sample, maps a test adder
+       with Yosys onto each written library, runs
+       ``signoff run signoff/ci.toml`` and prints ``signoff/pending``
+
+The CMake build folder is ``build/cmake``, and the make targets call the
+program as ``build/bin/islet``. ``make bench-engine`` runs the engine benchmark
+of the chapter on characterisation, and ``make clean`` removes ``build/``.
+
+The CI script ``.ci/run`` calls ``make test`` from a fresh clone. It must end
+within 60 minutes on two cores, so the CI sample is fixed and small.
+
+The islet command
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Command
+     - Effect
+   * - ``islet kit``
+     - imports the kit for the configured cells and prints what was read
+       for each corner
+   * - ``islet char``
+     - characterises the configured cells and writes Liberty
+   * - ``islet char --cells NAME ...``
+     - characterises the named cells, by full name (``INVx1_ASAP7_75t_R``) or
+       by base name in every configured flavour (``INVx1``)
+   * - ``islet char --sample ci``
+     - characterises a sample named in the configuration
+   * - ``islet run``
+     - runs the built stages on the configuration
+   * - ``islet bench-engine --cell NAME``
+     - times the engine against batch ngspice on one cell
+   * - ``islet worker``
+     - serves one simulation worker. The engine starts it, so you do not
+       need to.
+
+Two options go before the command. ``--config FILE`` names the configuration
+(default ``islet.toml``), and ``--jobs N`` sets the number of workers. The
+command exits with status 1 and a message on any error, and ``islet char``
+also exits with status 1 when a point failed.
+
+Configuration
+=============
+
+``islet.toml`` holds the defaults of the commands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Key
+     - Meaning
+   * - ``kit``
+     - the kit name. Only ``asap7`` is accepted.
+   * - ``build``
+     - the build folder, ``build`` by default
+   * - ``jobs``
+     - the number of workers, where 0 means one per core
+   * - ``[cells]`` ``names``, ``flavours``, ``corners``
+     - the cells by base name, the flavours (R, L, SL) and the corners
+       (TT, FF, SS) of ``islet run`` and ``islet char``
+   * - ``[sample.ci]`` ``cells``
+     - the CI sample by full cell name: INVx1 and NAND2xp5 in the three
+       flavours
+   * - ``[char]``
+     - the grid, the bound and the simulation window, described in the
+       chapter on characterisation
+
+Sign-off
+========
+
+``signoff`` is the project's sign-off. ``make test`` runs it on
+``signoff/ci.toml``, and ``signoff/islet.toml`` holds all 18 cells for a
+release run. Both include the locked limits in ``signoff/islet.limits.toml``.
+Only a last line of ``SIGNOFF PASS`` is signed off. A last line of
+``SIGNOFF OPEN`` means that everything that failed stands on
+``signoff/pending``, the single list of the figures, cells, use cases and
+faults that are not met or not built yet. The chapter on results explains how to read
+the report.

@@ -1,0 +1,174 @@
+==========
+Kit import
+==========
+
+Everything ISLET knows about the process is read from the kit and the platform
+files at run time, and no process figure is typed into the code. The kit stage
+reads those files, makes the run-time copies that ngspice accepts and writes a
+record of what it read to ``build/kit/kit.json``. The later stages read only
+that record and the copies. The kit itself is never edited.
+
+``islet kit`` imports the cells, flavours and corners of ``islet.toml`` and
+prints what it read for each corner. ``islet char`` runs the same import for
+the cells it characterises, so you need ``islet kit`` only to inspect the
+import.
+
+Inputs
+======
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Data
+     - Source
+     - Taken
+   * - Cell netlists
+     - ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_FLAVOUR.sp``
+     - each cell's subcircuit and the parasitic subcircuits it uses
+   * - Device models
+     - ``$PDK_ROOT/asap7/models/ngspice/7nm_CORNER.pm`` and
+       ``$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi``
+     - the model card of each corner, and the compiled model that each
+       worker loads
+   * - Conventions
+     - the shipped Liberty files named in
+       ``$FLOW_HOME/platforms/asap7/config.mk``
+     - header figures, each cell's pins and functions and its delay template
+   * - Area
+     - the LEF named by ``SC_LEF`` in ``config.mk`` for the flavour
+     - the ``SIZE`` of each cell
+
+The netlists are the extracted ``.sp`` files and never the ``.cdl``, because
+``signoff`` simulates the ``.sp``. The corner picks the shipped Liberty files
+through ``TC_NLDM_LIB_FILES`` for TT, ``BC_NLDM_LIB_FILES`` for FF and
+``WC_NLDM_LIB_FILES`` for SS, with the flavour's VT tag put into the file
+names.
+
+Run-time copies
+===============
+
+ngspice does not accept the kit files as they are, so two adjusted copies are
+written under ``build/kit/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Copy
+     - Changes
+   * - ``build/kit/netlist/FLAVOUR/CELL.sp``
+     - one cell with its parasitic subcircuits. Each MOSFET line is renamed
+       from M to N, because ngspice binds OSDI devices only to N instances.
+       ``W=`` is dropped, because BSIM-CMG takes the width from ``nfin``.
+       The extractor's ``$`` annotations are removed.
+   * - ``build/kit/models/7nm_CORNER.pm``
+     - the model card without ``version``, ``coremod``, ``capmod`` and
+       ``nseg``. The OSDI model does not know these four names, and ngspice
+       warns for each. A warning fails a point, so the copy drops these four
+       names and nothing else.
+
+Two unit tests hold the model copy to this rule. ``KitModelCard.CopyDiffersOnlyByTheFourNames``
+compares the copy with the original token by token, and
+``CharKit.CopiedModelCardsLoadWithoutWarning`` loads the copy in ngspice and
+expects no warning where the original card gives one.
+
+Conventions
+===========
+
+Each corner's conventions come from the headers of its shipped Liberty files.
+The kit stage reads the nominal voltage, temperature and process, the
+operating conditions, the delay and slew thresholds, the slew derate and the
+units. It stops when two headers of one corner disagree on any of these
+figures, or when the operating conditions do not match the nominal voltage and
+temperature. The corners read on this machine are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Corner
+     - Voltage
+     - Temperature
+   * - TT
+     - 0.7 V
+     - 25 C
+   * - FF
+     - 0.77 V
+     - 0 C
+   * - SS
+     - 0.63 V
+     - 100 C
+
+At each corner the headers give 50% delay thresholds, 10% to 90% slew
+thresholds and a slew derate of 1. The units are 1 ps, 1 fF, 1 kohm, 1 mA and
+1 pW. The files that ISLET writes use the same conventions.
+
+For each cell the kit stage also takes from the shipped Liberty the direction
+of each pin, the ``function`` of each output, the ``max_capacitance`` of the
+outputs and the index ranges of the cell's delay template at each corner. The
+function is taken as logic only, and no table value of the shipped library is
+read.
+
+On this machine ``config.mk`` names ``asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz``,
+which is a link to a 2025 recharacterisation of that library. Its operating
+conditions are named ``FF_0.77_0``, and XOR2xp5 has an extra ``non_unate``
+timing group for each input. Its thresholds, units, voltage and index ranges
+agree with the other FF headers, so the kit stage reads it like the others.
+Note that the written library takes the name of its operating conditions from
+the first header read at its corner.
+
+The kit record
+==============
+
+``build/kit/kit.json`` holds everything the later stages need.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Entry
+     - Content
+   * - ``kit``, ``osdi``, ``flavours``
+     - the kit name, the compiled model and the flavours imported
+   * - ``corners``
+     - per corner the model card and its copy, the conventions with the
+       headers they came from, and the shipped Liberty files per flavour
+   * - ``cells``
+     - per cell the flavour, the area from the LEF, the subcircuit ports,
+       the inputs and outputs, each output's function, the delay template
+       index and ``max_capacitance`` per corner, and the netlist copy
+
+``islet kit`` prints the same content per corner in a readable form, with the
+slew and load range of each cell's template.
+
+Errors
+======
+
+The kit stage checks its input files before the long reads. Each error stops
+the command with a message that names the file or the name at fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Case
+     - Message
+   * - a kit file is missing
+     - ``missing kit file`` with the path
+   * - the kit name is not ``asap7`` (for example ``nokit``)
+     - ``unknown kit 'nokit'; only asap7 is supported``
+   * - an unknown cell
+     - the cell is not defined in the named netlist file
+   * - an unknown flavour
+     - the flavour and the netlist file that does not exist
+   * - an unknown corner
+     - the corner, and that ``config.mk`` names shipped Liberty for TT, FF
+       and SS only
+   * - a garbled or incomplete Liberty header
+     - the Liberty file and the attribute that is missing or unreadable
+
+The unit tests ``KitImport.RefusesOtherKits``,
+``KitImport.MissingPdkNamesTheFile``, ``KitImport.UnknownCellFlavourCorner``
+and ``KitConventions.GarbledHeaderNamesTheFile`` hold each of these messages
+to the name or file it must give.

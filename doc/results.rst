@@ -1,0 +1,154 @@
+===================
+Reading the results
+===================
+
+A characterisation run leaves its Liberty files in ``build/lib`` and its
+reports in ``build/reports``. The console gives the same story in short, and
+``signoff`` then judges the libraries against fresh ngspice runs. Nothing
+under ``build/`` is committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - File
+     - Content
+   * - ``build/lib/CORNER/islet_FLAVOUR_CORNER.lib``
+     - one Liberty file per flavour and corner, with the complete cells
+   * - ``build/reports/char.csv``
+     - one row per cell and corner
+   * - ``build/reports/misses.csv``
+     - one row per table that still misses the bound after refinement
+   * - ``build/reports/failed.csv``
+     - one row per failed point
+   * - ``build/tools/``
+     - the statistics and logs of the Yosys adder check
+   * - ``build/signoff/ci/report.json``
+     - the sign-off report of ``signoff run signoff/ci.toml``
+
+Characterisation reports
+========================
+
+``char.csv`` tells you which cells made it into the libraries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Column
+     - Meaning
+   * - ``cell``
+     - full cell name, for example ``NAND2xp5_ASAP7_75t_SL``
+   * - ``corner``
+     - TT, FF or SS
+   * - ``points``
+     - points run for the cell at that corner, simulated or read from the
+       cache, leakage states included
+   * - ``complete``
+     - 1 when all its points passed and all its tables met the centre check,
+       so the cell is in the library, and 0 when it is left out
+   * - ``misses``
+     - the number of the cell's tables listed in ``misses.csv``
+
+``misses.csv`` has one column, ``table``. Each row names the cell, corner,
+arc and ``when`` state, and the worst centre with the table's value against
+the simulated one. A miss alone leaves the exit status at 0, but the cell is
+absent from its library, so the liberty check of ``signoff`` fails the cell's
+presence unless a committed row on ``signoff/pending`` names it with its
+measured error.
+
+``failed.csv`` has the columns ``job``, ``point``, ``params``, ``reason`` and
+``messages``. The job names the cell, corner and arc, ``params`` gives the
+point's parameters in SI units (``slew``, ``load`` and ``t2`` for an arc, the
+input levels for a leakage state), and ``messages`` holds the flagged ngspice
+lines. The file keeps the rows of earlier runs and adds the new ones, so the
+console is the place to see the failures of the last run. Any failed point
+makes ``islet char`` exit with status 1.
+
+The console prints each refinement pass, each library written, and a closing
+line with the points simulated, the points read from the cache, the failed
+points, the tables that miss the bound and the time taken. It then lists each
+left-out table after ``char: left out:`` and each failed point after
+``char: failed:``.
+
+The Yosys adder check
+=====================
+
+``tests/tools/map_adder.sh`` maps the four-bit adder ``tests/cases/adder4.v``
+onto each Liberty file under ``build/lib`` with ``yosys/map_adder.tcl``.
+It fails a library when Yosys fails, when a gate stays unmapped, or when the
+mapped netlist uses a cell from outside that library. For each library it
+prints the cells used, and the statistics and log go to ``build/tools/``.
+``make test`` runs it after the CI sample is characterised. NAND2xp5 is in
+every flavour of the CI sample because Yosys cannot map an adder from INVx1
+alone.
+
+The sign-off report
+===================
+
+``signoff run signoff/ci.toml`` runs four checks on each library of the CI
+sample at TT, FF and SS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Check
+     - What is judged
+   * - logic
+     - through every input vector the outputs settle near a rail as the
+       Liberty function says
+   * - liberty
+     - OpenSTA reads the file with no warning and Yosys reads it. Voltage,
+       temperature, pins and area agree with the kit's views, the senses fit
+       the function, the inputs have a capacitance, and each listed cell is
+       present.
+   * - arcs
+     - each delay and slew table, at a grid point and between points, lies
+       within 5% or 2 ps of ngspice with the library's thresholds and a
+       straight input ramp. Pin capacitance, leakage and energy are compared
+       within a factor of 1.35.
+   * - reference
+     - the median error of the delays and slews against the kit's tables
+       at that corner is at most 25%
+
+The last line is the verdict.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Verdict
+     - Meaning
+   * - ``SIGNOFF PASS``
+     - every check passed. Only this is signed off.
+   * - ``SIGNOFF OPEN``
+     - everything that failed stands on ``signoff/pending``. The exit status
+       is 0.
+   * - ``SIGNOFF FAIL``
+     - a check failed that has no pending row. The exit status is 1.
+   * - ``SIGNOFF ERROR``
+     - the configuration cannot be read. The exit status is 2.
+
+``build/signoff/ci/report.json`` holds the verdict, the figures and each
+check with its items. An item of the arcs check gives the library's value
+(``table_ps``) beside the simulated one (``ngspice_ps``). The folder also
+holds each tool's script, command line and log, and it is emptied at the start
+of each run. Add ``-v`` to print the passed items as well.
+
+The pending list
+================
+
+``signoff/pending`` has one row per figure, cell, use case or fault that is
+not met or not built yet. Each row is a key followed by the reason.
+``make test`` prints the list at the end. Keys of the form
+``ci:CHECK:ITEM`` belong to ``signoff`` items, for example
+``ci:liberty:CELL/CORNER/present`` for a cell left out of a library, and a
+row under which nothing fails must be removed. The other keys, such as
+``ring:bisection`` or ``nets:generator``, are the project's own and stand for
+parts that are not built yet.
+
+ISLET does not write this file. A failed point is a failure of the run, and a
+cell left out for a miss needs a committed row that gives its measured error.
+An accuracy figure of a use-case bench never goes on the list, so a miss there
+fails CI.

@@ -1,0 +1,115 @@
+// islet command line on bad kit input
+#include <gtest/gtest.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+
+#include "common/files.h"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+struct Outcome {
+  int status = -1;
+  std::string output;
+};
+
+fs::path scratch(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / ("islet_cli_" + std::to_string(getpid())) / name;
+  fs::create_directories(folder);
+  return folder;
+}
+
+std::string config_text(const std::string& kit, const std::string& cell, const fs::path& build) {
+  return "kit = \"" + kit + "\"\nbuild = \"" + build.string() +
+         "\"\njobs = 1\n[cells]\nnames = [\"" + cell +
+         "\"]\nflavours = [\"R\"]\ncorners = [\"TT\"]\n[char]\ninitial_points = 8\nmax_points = 14\n"
+         "passes = 3\nbound_pct = 5\nbound_ps = 2\nstep_ps = 0.5\nsettle_base_ps = 100\n"
+         "settle_per_load_ps = 1500\n";
+}
+
+// Run `islet kit` with a configuration and environment overrides
+Outcome run_kit(const fs::path& folder, const std::string& config, const std::string& environment = "") {
+  const fs::path config_path = folder / "islet.toml";
+  std::ofstream(config_path) << config;
+  const fs::path log = folder / "kit.out";
+  std::string command = environment + " " + ISLET_BINARY + " --config " + config_path.string() + " kit > " +
+                        log.string() + " 2>&1";
+  Outcome outcome;
+  int raw = std::system(command.c_str());
+  outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+  outcome.output = islet::read_file(log.string());
+  return outcome;
+}
+
+}  // namespace
+
+TEST(Cli, KitNameNokitFails) {
+  std::cout << "cli: kit nokit\n";
+  auto folder = scratch("nokit");
+  auto outcome = run_kit(folder, config_text("nokit", "INVx1", folder / "build"));
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find("nokit"), std::string::npos) << outcome.output;
+}
+
+TEST(Cli, UnknownCellFails) {
+  std::cout << "cli: unknown cell\n";
+  auto folder = scratch("cell");
+  auto outcome = run_kit(folder, config_text("asap7", "INVx9000", folder / "build"));
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find("INVx9000"), std::string::npos) << outcome.output;
+}
+
+TEST(Cli, MissingKitFileFails) {
+  std::cout << "cli: missing kit files\n";
+  auto folder = scratch("missing");
+  fs::create_directories(folder / "pdk");
+  auto outcome = run_kit(folder, config_text("asap7", "INVx1", folder / "build"),
+                         "PDK_ROOT=" + (folder / "pdk").string());
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find((folder / "pdk").string()), std::string::npos) << outcome.output;
+}
+
+TEST(Cli, GarbledHeaderFails) {
+  std::cout << "cli: garbled Liberty header\n";
+  const char* flow_home = std::getenv("FLOW_HOME");
+  ASSERT_TRUE(flow_home && *flow_home) << "FLOW_HOME is not set";
+  const fs::path real = fs::path(flow_home) / "platforms" / "asap7";
+  auto folder = scratch("garbled");
+
+  // platform copy whose TT RVT INVBUF header lost its delay thresholds
+  const fs::path platform = folder / "flow" / "platforms" / "asap7";
+  fs::create_directories(platform / "lib" / "NLDM");
+  fs::copy_file(real / "config.mk", platform / "config.mk");
+  fs::create_directory_symlink(real / "lef", platform / "lef");
+  const std::string garbled_name = "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz";
+  for (const auto& entry : fs::directory_iterator(real / "lib" / "NLDM")) {
+    const auto name = entry.path().filename().string();
+    if (name == garbled_name) continue;
+    fs::create_symlink(entry.path(), platform / "lib" / "NLDM" / name);
+  }
+  std::string text = islet::read_file((real / "lib" / "NLDM" / garbled_name).string());
+  for (const char* attribute : {"input_threshold_pct_rise", "input_threshold_pct_fall"}) {
+    size_t at;
+    while ((at = text.find(attribute)) != std::string::npos) text.replace(at, std::string(attribute).size(), "x");
+  }
+  std::ofstream(platform / "lib" / "NLDM" / garbled_name, std::ios::binary) << islet::gzip_compress(text);
+
+  auto outcome = run_kit(folder, config_text("asap7", "INVx1", folder / "build"),
+                         "FLOW_HOME=" + (folder / "flow").string());
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find(garbled_name), std::string::npos) << outcome.output;
+}
+
+TEST(Cli, GoodKitPrintsEachCorner) {
+  std::cout << "cli: kit summary\n";
+  auto folder = scratch("good");
+  auto outcome = run_kit(folder, config_text("asap7", "INVx1", folder / "build"));
+  EXPECT_EQ(outcome.status, 0) << outcome.output;
+  EXPECT_NE(outcome.output.find("corner TT"), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("0.7 V"), std::string::npos) << outcome.output;
+}
