@@ -94,9 +94,15 @@ one load.
 The input edge is a straight ramp whose 10% to 90% time equals the index
 value, which is ``signoff``'s default waveform. The first edge starts at
 20 ps. Each edge is followed by a window of 1.5 times the full ramp plus a
-settling time of ``settle_base_ps`` plus ``settle_per_load_ps`` times the
-ratio of the load to the largest load of the shipped template. All points of
-one load column run as one job and share the stop time of the slowest point.
+settling time of ``settle_base_ps`` plus a slope times the ratio of the load
+to the largest load of the shipped template. All points of one load column
+run as one job, and each point stops at the end of its own window.
+
+The slope is calibrated for each arc before its grid runs. One point at the
+fastest ramp and the largest load runs in a window whose slope is four times
+``settle_per_load_ps``, and the time the output takes after each ramp to
+come within 1% of its rail, times ``settle_margin``, becomes the arc's
+slope. An arc whose output does not settle in the calibration window fails.
 
 At the end of each window the output must lie within 1% of the supply voltage
 from the rail it is heading for. A point whose output has not settled fails, and its
@@ -229,7 +235,11 @@ The ``[char]`` table of ``islet.toml`` sets the grid and the window.
      - settling time after each ramp at zero load
    * - ``settle_per_load_ps``
      - 1500
-     - settling time added at the largest load of the shipped template
+     - a quarter of the calibration window's slope, and the slope of
+       ``bench-engine`` and the tests that take uncalibrated windows
+   * - ``settle_margin``
+     - 1.25
+     - factor on the settling time measured in the calibration
 
 Engine benchmark
 ================
@@ -240,5 +250,6 @@ at the first configured corner. It runs the points once in the engine, with
 one worker and the cache off, and once as one batch ngspice process per point
 on the same decks and points. It prints the CPU seconds of both, and the
 engine's CPU time against the analysis time that ngspice reports, summed over the batch
-runs. Figures from this machine are not copied here. See the closing note of
-the run that made them.
+runs. It takes the uncalibrated windows, so its points are longer than those
+of a characterisation run. Figures from this machine are not copied here.
+See the closing note of the run that made them.

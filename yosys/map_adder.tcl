@@ -1,7 +1,14 @@
-# Map the test adder onto one Liberty file (LIB) and write its statistics (OUT)
+# Map the test adder onto one Liberty file (LIB) and write its statistics (OUT).
+# ABC refuses a library of fewer than three cell classes, so such a library
+# (FLAVOUR set) gets NAND and NOT gates from ABC and a techmap onto its cells.
 yosys read_liberty -lib $::env(LIB)
 yosys read_verilog tests/cases/adder4.v
 yosys synth -flatten -top adder4
-yosys abc -liberty $::env(LIB)
+if {[info exists ::env(FLAVOUR)]} {
+  yosys abc -g NAND
+  yosys techmap -D FLAVOUR=$::env(FLAVOUR) -map yosys/nand_not_map.v
+} else {
+  yosys abc -liberty $::env(LIB)
+}
 yosys opt_clean
 yosys tee -q -o $::env(OUT) stat

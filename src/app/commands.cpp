@@ -268,7 +268,9 @@ int command_bench_engine(const Config& config, const std::string& cell) {
       const std::string deck = folder + "/point" + std::to_string(index++) + ".sp";
       write_file_atomic(deck, batch_deck(job, point));
       const std::string log = deck + ".out";
-      std::string command = "cd " + folder + " && ngspice -b " + deck.substr(folder.size() + 1) + " > " +
+      // batch mode runs nothing without an output request, so each run writes a raw file
+      const std::string name = deck.substr(folder.size() + 1);
+      std::string command = "cd " + folder + " && ngspice -b -r " + name + ".raw " + name + " > " +
                             log.substr(folder.size() + 1) + " 2>&1";
       int status = std::system(command.c_str());
       if (status != 0) throw Error("bench-engine: batch ngspice failed on " + deck);

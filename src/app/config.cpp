@@ -64,8 +64,9 @@ Config load_config(const std::string& path) {
   s.step_ps = required<double>(c["step_ps"], path + ": char.step_ps");
   s.settle_base_ps = required<double>(c["settle_base_ps"], path + ": char.settle_base_ps");
   s.settle_per_load_ps = required<double>(c["settle_per_load_ps"], path + ": char.settle_per_load_ps");
+  s.settle_margin = required<double>(c["settle_margin"], path + ": char.settle_margin");
   if (s.initial_points < 2 || s.max_points < static_cast<size_t>(s.initial_points) || s.passes < 0 ||
-      !(s.step_ps > 0))
+      !(s.step_ps > 0) || !(s.settle_margin >= 1))
     throw Error(path + ": char settings out of range");
   return config;
 }

@@ -125,6 +125,20 @@ EdgePair measure_point(const engine::PointResult& result, const std::string& inp
   return pair;
 }
 
+double settle_time(const measure::Trace& trace, double from, double to, double rail, double tolerance) {
+  if (trace.time.size() != trace.value.size() || trace.time.size() < 2) throw Error("settle: garbled trace");
+  if (!(to > from)) throw Error("settle: empty window");
+  if (std::fabs(value_at(trace, to) - rail) > tolerance) throw Error("output not settled at the end of the window");
+  double last = from;
+  for (size_t k = 0; k < trace.time.size(); ++k) {
+    const double t = trace.time[k];
+    if (t < from) continue;
+    if (t > to) break;
+    if (std::fabs(trace.value[k] - rail) > tolerance) last = t;
+  }
+  return last - from;
+}
+
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields) {
   std::string out;
   size_t pos = 0;
@@ -189,6 +203,7 @@ struct ArcTask {
   bool missed = false;
   double worst_error = 0;                    // worst midpoint miss, library time unit
   std::string worst_text;
+  double settle_per_load_ps = 0;             // calibrated window slope; 0 until calibrated
 };
 
 struct CellTask {
@@ -271,7 +286,8 @@ struct Timing {
   double t1, t2, tstop;
 };
 
-Timing point_timing(const Environment& env, const CellTask& cell, double slew_s, double load_f) {
+Timing point_timing(const Environment& env, const CellTask& cell, double slew_s, double load_f,
+                    double settle_per_load_ps) {
   const auto& c = cell.corner_record->conventions;
   const auto& s = env.settings;
   const double scale_rise = ramp_scale(c.slew_lower_threshold_pct_rise, c.slew_upper_threshold_pct_rise,
@@ -279,7 +295,7 @@ Timing point_timing(const Environment& env, const CellTask& cell, double slew_s,
   const double scale_fall = ramp_scale(c.slew_lower_threshold_pct_fall, c.slew_upper_threshold_pct_fall,
                                        c.slew_derate_from_library);
   const double load_ratio = load_f / (cell.table_max_load * c.capacitance_scale);
-  const double settle = (s.settle_base_ps + s.settle_per_load_ps * load_ratio) * 1e-12;
+  const double settle = (s.settle_base_ps + settle_per_load_ps * load_ratio) * 1e-12;
   Timing timing;
   timing.t1 = s.lead_ps * 1e-12;
   timing.t2 = timing.t1 + 1.5 * slew_s * scale_rise + settle;
@@ -358,7 +374,8 @@ void make_jobs(const Environment& env, const std::vector<CellTask>& cells, const
       Pending entry{arc_index, row, {}};
       double tstop = 0;
       for (const auto& [point_slew, point_load] : row) {
-        Timing timing = point_timing(env, cell, point_slew * c.time_scale, point_load * c.capacitance_scale);
+        const double slope = arc.settle_per_load_ps > 0 ? arc.settle_per_load_ps : env.settings.settle_per_load_ps;
+        Timing timing = point_timing(env, cell, point_slew * c.time_scale, point_load * c.capacitance_scale, slope);
         entry.timing.push_back(timing);
         tstop = std::max(tstop, timing.tstop);
       }
@@ -476,6 +493,74 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
       }
     }
   };
+
+  // Calibrate each arc's window at its largest load and fastest ramp, in a
+  // window four times the configured one; the output must settle in it.
+  if (settings.calibrate) {
+    std::vector<engine::Job> jobs;
+    std::vector<std::pair<size_t, Timing>> calibrated;
+    for (size_t a = 0; a < arcs.size(); ++a) {
+      const ArcTask& arc = arcs[a];
+      const CellTask& cell = cells[arc.cell_index];
+      const auto& c = cell.corner_record->conventions;
+      const double slew = arc.slew.front(), load = arc.load.back();
+      Timing timing = point_timing(env, cell, slew * c.time_scale, load * c.capacitance_scale,
+                                   4 * settings.settle_per_load_ps);
+      engine::Job job;
+      job.name = cell.cell + "/" + cell.corner + "/" + arc.state.input + "->" + arc.state.output +
+                 (arc.state.when.empty() ? "" : "/" + arc.state.when) + "/window";
+      job.deck = arc.deck;
+      job.files = arc.files;
+      engine::Point point;
+      point.params["slew"] = slew * c.time_scale;
+      point.params["load"] = load * c.capacitance_scale;
+      point.params["t2"] = timing.t2;
+      job.points.push_back(point);
+      job.analysis = tran_line(settings.step_ps, timing.tstop);
+      jobs.push_back(std::move(job));
+      calibrated.push_back({a, timing});
+    }
+    auto results = jobs.empty() ? std::vector<std::vector<engine::PointResult>>{} : pool.run(jobs);
+    for (size_t j = 0; j < jobs.size(); ++j) {
+      ArcTask& arc = arcs[calibrated[j].first];
+      CellTask& cell = cells[arc.cell_index];
+      const auto& c = cell.corner_record->conventions;
+      const Timing& timing = calibrated[j].second;
+      const auto& result = results[j][0];
+      ++cell.points;
+      std::string reason = result.ok ? "" : result.reason;
+      if (result.ok) {
+        try {
+          const auto& time = vector_of(result, "time");
+          measure::Trace output{time, vector_of(result, "v(" + node_of(arc.state.output) + ")")};
+          const double vdd = c.nom_voltage, tolerance = settings.settle_tolerance * vdd;
+          const double ramp_rise = arc.slew.front() * c.time_scale *
+                                   ramp_scale(c.slew_lower_threshold_pct_rise, c.slew_upper_threshold_pct_rise,
+                                              c.slew_derate_from_library);
+          const double ramp_fall = arc.slew.front() * c.time_scale *
+                                   ramp_scale(c.slew_lower_threshold_pct_fall, c.slew_upper_threshold_pct_fall,
+                                              c.slew_derate_from_library);
+          const double rail_first = arc.state.positive ? vdd : 0.0;
+          const double first = settle_time(output, timing.t1 + ramp_rise, timing.t2, rail_first, tolerance);
+          const double second = settle_time(output, timing.t2 + ramp_fall, std::min(timing.tstop, time.back()),
+                                            vdd - rail_first, tolerance);
+          arc.settle_per_load_ps = settings.settle_margin * std::max(first, second) / 1e-12;
+        } catch (const Error& error) {
+          reason = std::string("window calibration: ") + error.what();
+          engine::FailedPoint record;
+          record.job = jobs[j].name;
+          record.params = jobs[j].points[0].params;
+          record.reason = reason;
+          failed.push_back(record);
+        }
+      }
+      if (!reason.empty()) {
+        arc.done = true;
+        arc.failed.insert({arc.slew.front(), arc.load.back()});
+        cell.failures.push_back(jobs[j].name + ": " + reason);
+      }
+    }
+  }
 
   // grid and midpoint passes
   for (int pass = 0; pass <= settings.passes; ++pass) {

@@ -24,6 +24,8 @@ struct Settings {
   double settle_base_ps = 100;     // window after a ramp: base + per_load * load / table maximum
   double settle_per_load_ps = 2500;
   double settle_tolerance = 0.01;  // of vdd, at the end of each window
+  double settle_margin = 1.25;     // calibrated settling time at the largest load, times this
+  bool calibrate = true;           // false keeps settle_per_load_ps, as initial_grid_jobs does
 };
 
 // Figures of one point (one rising and one falling input edge)
@@ -52,6 +54,10 @@ EdgePair measure_point(const engine::PointResult& result, const std::string& inp
                        const measure::Thresholds& thresholds);
 
 measure::Thresholds thresholds_of(const kit::Conventions& conventions);
+
+// Time from `from` until the trace last lies outside rail +- tolerance, within
+// [from, to]; throws Error when it is still outside at `to`
+double settle_time(const measure::Trace& trace, double from, double to, double rail, double tolerance);
 
 struct CellResult {
   std::string cell;

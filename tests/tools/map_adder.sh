@@ -3,26 +3,42 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
-mapfile -t libraries < <(ls build/lib/*/*.lib 2>/dev/null || true)
+# libraries named on the command line, else every written one
+if [ $# -gt 0 ]; then
+  libraries=("$@")
+else
+  mapfile -t libraries < <(ls build/lib/*/*.lib 2>/dev/null || true)
+fi
 if [ ${#libraries[@]} -eq 0 ]; then
-  echo "map_adder: no Liberty file under build/lib" >&2
+  echo "map_adder: no Liberty file to map onto" >&2
   exit 1
 fi
+for lib in "${libraries[@]}"; do
+  [ -f "$lib" ] || { echo "map_adder: $lib does not exist" >&2; exit 1; }
+done
 
 mkdir -p build/tools
 failures=0
 for lib in "${libraries[@]}"; do
   name=$(basename "$lib" .lib)
   stat_file=build/tools/adder_$name.stat
-  if ! LIB=$lib OUT=$stat_file yosys -q -c yosys/map_adder.tcl > build/tools/adder_$name.log 2>&1; then
+  # a library of two cell classes is mapped through NAND and NOT gates
+  known=$(grep -oE '^\s*cell\s*\(\s*"?[A-Za-z0-9_]+' "$lib" | sed -E 's/.*\(\s*"?//' | sort -u)
+  flavour_env=()
+  if [ "$(echo "$known" | grep -c .)" -lt 3 ]; then
+    flavour=$(echo "$known" | head -n 1 | sed -E 's/.*_ASAP7_75t_//')
+    flavour_env=(FLAVOUR="$flavour")
+  fi
+  if ! env LIB="$lib" OUT="$stat_file" "${flavour_env[@]}" yosys -q -c yosys/map_adder.tcl > build/tools/adder_$name.log 2>&1; then
     echo "map_adder: $name: yosys failed (build/tools/adder_$name.log)"
     failures=$((failures + 1))
     continue
   fi
 
   # cell types in the mapped netlist against the library's cells
-  used=$(awk '/Number of cells/ {list=1; next} list && NF==2 && $1 ~ /^[0-9]+$/ {print $2} list && NF==2 && $2 ~ /^[0-9]+$/ {print $1}' "$stat_file" | sort -u)
-  known=$(grep -oE '^\s*cell\s*\(\s*"?[A-Za-z0-9_]+' "$lib" | sed -E 's/.*\(\s*"?//' | sort -u)
+  # the cell list follows the "N cells" line, one "count type" line each
+  used=$(awk 'list && NF == 2 && $1 ~ /^[0-9]+$/ {print $2; next} {list = 0} /^ *[0-9]+ +cells$/ {list = 1}' \
+           "$stat_file" | sort -u)
   if [ -z "$used" ]; then
     echo "map_adder: $name: no cells found in the statistics"
     failures=$((failures + 1))

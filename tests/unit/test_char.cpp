@@ -303,3 +303,132 @@ TEST(CharKit, HalvingTheStepMovesADelayLessThanATenthPercent) {
   EXPECT_LT(fall_change, 0.001);
   EXPECT_LT(rise_change, 0.001);
 }
+
+TEST(CharKit, EnergyCapacitanceAndLeakageAgainstNgspiceMeas) {
+  std::cout << "char: Liberty energy, capacitance and leakage against ngspice meas and op\n";
+  const auto& fixture = kit_fixture();
+  auto settings = source_settings();
+  // corners of the table and one centre; so coarse a grid needs a loose midpoint bound
+  settings.initial_points = 2;
+  settings.passes = 0;
+  settings.bound_fraction = 10;
+  settings.bound_ps = 1e6;
+  settings.calibrate = false;  // the windows of initial_grid_jobs, so that the point below is the one run
+  engine::Pool pool(pool_options("second"));
+  std::vector<engine::FailedPoint> failed;
+  auto results = characterise::characterise(fixture.record, {{"INVx1_ASAP7_75t_R", "TT"}}, pool, settings, failed);
+  ASSERT_EQ(results.size(), 1u);
+  ASSERT_TRUE(results[0].complete) << (results[0].failures.empty() ? "" : results[0].failures.front());
+  const auto& model = results[0].model;
+  const auto& power = model.outputs.at(0).power.at(0);
+
+  // the point at the smallest slew and the largest load, as the characterisation ran it
+  auto jobs = characterise::initial_grid_jobs(fixture.record, "INVx1_ASAP7_75t_R", "TT", settings);
+  const engine::Job& job = jobs.back();
+  const engine::Point& point = job.points.front();
+  const double vdd = 0.7, load = point.params.at("load"), t1 = settings.lead_ps * 1e-12;
+  const double t2 = point.params.at("t2");
+  const auto& analysis = engine::analysis_of(job, point);
+  const double tstop = std::stod(analysis.substr(analysis.find(' ', analysis.find(' ') + 1) + 1));
+
+  fs::path folder = fixture.folder / "second";
+  fs::create_directories(folder);
+  std::string deck;
+  std::istringstream in(job.deck);
+  std::string line;
+  auto window = [](const char* name, const char* vector, double from, double to) {
+    char buffer[256];
+    std::snprintf(buffer, sizeof buffer, "meas tran %s integ %s from=%.17g to=%.17g\n", name, vector, from, to);
+    return std::string(buffer);
+  };
+  auto tail = [](const char* name, double from, double to) {
+    char buffer[256];
+    std::snprintf(buffer, sizeof buffer, "meas tran %s avg i(vdd) from=%.17g to=%.17g\n", name,
+                  to - 0.1 * (to - from), to);
+    return std::string(buffer);
+  };
+  while (std::getline(in, line)) {
+    if (line.rfind(".param", 0) == 0) {
+      char buffer[256];
+      std::snprintf(buffer, sizeof buffer, ".param slew=%.17g load=%.17g t2=%.17g", point.params.at("slew"), load, t2);
+      line = buffer;
+    }
+    if (line == ".end") {
+      deck += ".control\n" + analysis + "\n";
+      deck += window("supply_fall", "i(vdd)", t1, t2) + tail("leak_fall", t1, t2);
+      deck += window("supply_rise", "i(vdd)", t2, tstop) + tail("leak_rise", t2, tstop);
+      deck += window("input_rise", "i(vin)", t1, t2) + window("input_fall", "i(vin)", t2, tstop);
+      deck += ".endc\n";
+    }
+    deck += line + "\n";
+  }
+  write_file_atomic((folder / "point.sp").string(), deck);
+  write_file_atomic((folder / ".spiceinit").string(), "set num_threads=1\nosdi " + fixture.record.osdi + "\n");
+  std::string command = "cd " + folder.string() + " && ngspice -b point.sp > point.out 2>&1";
+  ASSERT_EQ(std::system(command.c_str()), 0);
+  std::string out = read_file((folder / "point.out").string());
+  auto value = [&](const std::string& name) {
+    auto pos = out.find("\n" + name + " ");
+    if (pos == std::string::npos) throw Error("no " + name + " in the ngspice output");
+    pos = out.find('=', pos);
+    return std::stod(out.substr(pos + 1));
+  };
+
+  // Output falls in the first window and rises in the second, where the supply also charges the load.
+  const double fj = 1e-15;
+  double fall = vdd * (-value("supply_fall") + value("leak_fall") * (t2 - t1)) / fj;
+  double rise = (vdd * (-value("supply_rise") + value("leak_rise") * (tstop - t2)) - load * vdd * vdd) / fj;
+  double table_rise = power.rise_power.values[1];  // slew index 0, load index 1
+  double table_fall = power.fall_power.values[1];
+  std::cout << "char: rise_power " << table_rise << " fJ against " << rise << ", fall_power " << table_fall
+            << " fJ against " << fall << "\n";
+  EXPECT_NEAR(table_rise, rise, 0.01 * std::fabs(rise) + 1e-4);
+  EXPECT_NEAR(table_fall, fall, 0.01 * std::fabs(fall) + 1e-4);
+  EXPECT_GT(std::fabs(rise - fall), 0.02);  // a swapped edge would not pass
+
+  // Pin capacitance is the median over five points; one point lies within 10% of it.
+  double rise_cap = -value("input_rise") / vdd / fj;
+  double fall_cap = value("input_fall") / vdd / fj;
+  const auto& pin = model.inputs.at(0);
+  std::cout << "char: A capacitance " << pin.rise_capacitance << "/" << pin.fall_capacitance << " fF against "
+            << rise_cap << "/" << fall_cap << " at this point\n";
+  EXPECT_NEAR(pin.rise_capacitance, rise_cap, 0.1 * rise_cap);
+  EXPECT_NEAR(pin.fall_capacitance, fall_cap, 0.1 * fall_cap);
+
+  // leakage of each state against a batch operating point
+  for (int level = 0; level <= 1; ++level) {
+    std::string op_deck = "* leakage\n.include \"" + fixture.record.corner("TT").model_copy + "\"\n.include \"" +
+                          fixture.record.cell("INVx1_ASAP7_75t_R").netlist + "\"\n.temp 25\nvdd vdd 0 0.7\n" +
+                          "vss vss 0 0\nva a 0 " + (level ? "0.7" : "0") +
+                          "\nxdut vss vdd a y INVx1_ASAP7_75t_R\n.control\nop\nprint i(vdd)\n.endc\n.end\n";
+    write_file_atomic((folder / "op.sp").string(), op_deck);
+    command = "cd " + folder.string() + " && ngspice -b op.sp > op.out 2>&1";
+    ASSERT_EQ(std::system(command.c_str()), 0);
+    std::string op = read_file((folder / "op.out").string());
+    auto pos = op.find("i(vdd) = ");
+    ASSERT_NE(pos, std::string::npos);
+    double picowatts = -std::stod(op.substr(pos + 9)) * vdd / 1e-12;
+    const std::string when = level ? "A" : "!A";
+    double table = -1;
+    for (const auto& state : model.leakage)
+      if (state.when == when) table = state.value;
+    std::cout << "char: leakage " << when << " " << table << " pW against " << picowatts << "\n";
+    EXPECT_NEAR(table, picowatts, 0.01 * picowatts);
+  }
+}
+
+TEST(CharMeasure, SettleTimeAtTheToleranceEdge) {
+  std::cout << "char: settling time of a falling output\n";
+  std::vector<double> time{0, 1, 2, 3, 4, 5};
+  std::vector<double> value{0.7, 0.5, 0.1, 0.008, 0.006, 0.001};
+  measure::Trace trace{time, value};
+  // 0.007 V band: last outside at 3; just inside or just outside the band at the end
+  EXPECT_DOUBLE_EQ(characterise::settle_time(trace, 0, 5, 0.0, 0.007), 3.0);
+  EXPECT_DOUBLE_EQ(characterise::settle_time(trace, 0, 5, 0.0, 0.0081), 2.0);
+  EXPECT_THROW(characterise::settle_time(trace, 0, 5, 0.0, 0.0009), Error);
+  EXPECT_THROW(characterise::settle_time(trace, 0, 5, 0.7, 0.007), Error);
+  EXPECT_THROW(characterise::settle_time(trace, 3, 3, 0.0, 0.007), Error);
+  std::vector<double> short_value{0.7, 0.5};
+  measure::Trace garbled{time, short_value};
+  EXPECT_THROW(characterise::settle_time(garbled, 0, 5, 0.0, 0.007), Error);
+}

@@ -29,7 +29,7 @@ std::string config_text(const std::string& kit, const std::string& cell, const f
          "\"\njobs = 1\n[cells]\nnames = [\"" + cell +
          "\"]\nflavours = [\"R\"]\ncorners = [\"TT\"]\n[char]\ninitial_points = 8\nmax_points = 14\n"
          "passes = 3\nbound_pct = 5\nbound_ps = 2\nstep_ps = 0.5\nsettle_base_ps = 100\n"
-         "settle_per_load_ps = 1500\n";
+         "settle_per_load_ps = 1500\nsettle_margin = 1.25\n";
 }
 
 // Run `islet kit` with a configuration and environment overrides
