@@ -9,6 +9,7 @@
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
@@ -64,7 +65,8 @@ kit::KitRecord import_for(const Config& config, const std::vector<std::string>& 
   options.kit = config.kit;
   options.pdk_root = environment("PDK_ROOT");
   options.flow_home = environment("FLOW_HOME");
-  options.build_dir = config.build;
+  // The workers run in their own folders, so every path a deck names is absolute.
+  options.build_dir = std::filesystem::absolute(config.build).lexically_normal().string();
   std::set<std::string> bases, flavours;
   for (const auto& cell : full_cells) {
     bases.insert(base_of(cell));

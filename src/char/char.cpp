@@ -361,11 +361,11 @@ void make_jobs(const Environment& env, const std::vector<CellTask>& cells, const
     const ArcTask& arc = arcs[arc_index];
     const CellTask& cell = cells[arc.cell_index];
     const auto& c = cell.corner_record->conventions;
-    // One job per load column: the window grows mostly with load.
-    std::map<double, std::vector<std::pair<double, double>>> rows;
-    for (const auto& point : points) rows[point.second].push_back(point);
-    for (const auto& [load, row] : rows) {
-      (void)load;
+    // one job per load column
+    std::map<double, std::vector<std::pair<double, double>>> columns;
+    for (const auto& point : points) columns[point.second].push_back(point);
+    for (const auto& column : columns) {
+      const auto& row = column.second;
       engine::Job job;
       job.name = cell.cell + "/" + cell.corner + "/" + arc.state.input + "->" + arc.state.output +
                  (arc.state.when.empty() ? "" : "/" + arc.state.when);
@@ -569,17 +569,14 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
     std::cout << "char: pass " << pass << ", " << wanted.size() << " tables\n" << std::flush;
     run_points(wanted);
 
-    for (auto& [a, unused] : wanted) {
-      (void)unused;
-      ArcTask& arc = arcs[a];
+    for (const auto& entry : wanted) {
+      ArcTask& arc = arcs[entry.first];
       if (!arc.failed.empty()) {
         arc.done = true;
         continue;
       }
-      const CellTask& cell = cells[arc.cell_index];
       const double bound_ps = settings.bound_ps / 2;
       const double bound_fraction = settings.bound_fraction / 2;
-      (void)cell;
 
       std::vector<bool> slew_marks(arc.slew.size() - 1, false), load_marks(arc.load.size() - 1, false);
       bool any = false;
