@@ -161,7 +161,11 @@ conventions.
      - supply charge times the supply voltage over the window, less the
        leakage over the window (from the mean supply current over its last
        tenth), less the load's C V\ :sup:`2` where the supply charges the
-       load. The unit is fJ.
+       load. The unit is fJ. Where one input edge switches several outputs
+       (FAx1), the energy must be shared among their groups so that it sums
+       to the cell's energy once. That rule is not built yet, because no
+       such cell is characterised yet (``char:fax1_energy_shared`` on the
+       pending list).
    * - Leakage
      - supply current times voltage at an operating point, once for each
        input state, from ``decks/leakage.sp``. The cell's average is the

@@ -303,6 +303,15 @@ Timing point_timing(const Environment& env, const CellTask& cell, double slew_s,
   return timing;
 }
 
+engine::FailedPoint failed_point(const engine::Job& job, size_t point, const std::string& reason) {
+  engine::FailedPoint record;
+  record.job = job.name;
+  record.point = point;
+  record.params = job.points.at(point).params;
+  record.reason = reason;
+  return record;
+}
+
 std::string tran_line(double step_ps, double tstop) {
   return "tran " + number(step_ps * 0.1 * 1e-12) + " " + number(tstop) + " 0 " + number(step_ps * 1e-12);
 }
@@ -483,12 +492,7 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
           std::string reason = std::string("measurement: ") + error.what();
           cell.failures.push_back(jobs[j].name + " point " + number(point.first) + "," + number(point.second) +
                                   ": " + reason);
-          engine::FailedPoint record;
-          record.job = jobs[j].name;
-          record.point = k;
-          record.params = jobs[j].points[k].params;
-          record.reason = reason;
-          failed.push_back(record);
+          failed.push_back(failed_point(jobs[j], k, reason));
         }
       }
     }
@@ -547,11 +551,7 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
           arc.settle_per_load_ps = settings.settle_margin * std::max(first, second) / 1e-12;
         } catch (const Error& error) {
           reason = std::string("window calibration: ") + error.what();
-          engine::FailedPoint record;
-          record.job = jobs[j].name;
-          record.params = jobs[j].points[0].params;
-          record.reason = reason;
-          failed.push_back(record);
+          failed.push_back(failed_point(jobs[j], 0, reason));
         }
       }
       if (!reason.empty()) {
@@ -692,12 +692,7 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
         auto record_failure = [&](const std::string& reason) {
           cell.leakage_failed = true;
           cell.failures.push_back(jobs[j].name + " " + when + ": " + reason);
-          engine::FailedPoint record;
-          record.job = jobs[j].name;
-          record.point = k;
-          record.params = jobs[j].points[k].params;
-          record.reason = reason;
-          failed.push_back(record);
+          failed.push_back(failed_point(jobs[j], k, reason));
         };
         try {
           const auto& current = vector_of(result, "i(vdd)");

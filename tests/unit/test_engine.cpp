@@ -521,8 +521,8 @@ TEST(EngineKit, InverterPointPasses) {
   std::string netlist = root + "/asap7/netlist/asap7sc7p5t_28_R.sp";
   std::string models = root + "/asap7/models/ngspice/7nm_TT.pm";
   std::string osdi = root + "/asap7/models/osdi/bsimcmg.osdi";
-  if (!islet::file_exists(netlist) || !islet::file_exists(models) || !islet::file_exists(osdi))
-    GTEST_SKIP() << "ASAP7 kit not found under " << root;
+  ASSERT_TRUE(islet::file_exists(netlist) && islet::file_exists(models) && islet::file_exists(osdi))
+      << "ASAP7 kit not found under " << root;
 
   Sandbox sandbox("kit");
 

@@ -28,8 +28,8 @@ double bilinear(double x1, double x2) { return 3.0 + 0.5 * x1 - 2.0 * x2 + 0.25 
 
 double curved(double x1, double x2) { return std::sqrt(x1) * std::log(1 + x2) + 0.01 * x1 * x1; }
 
-// Interpolation written out by hand for one cell
-double by_hand(const Table& t, size_t i, size_t j, double x1, double x2) {
+// Bilinear formula expanded for one cell
+double expanded(const Table& t, size_t i, size_t j, double x1, double x2) {
   double u = (x1 - t.index1[i]) / (t.index1[i + 1] - t.index1[i]);
   double v = (x2 - t.index2[j]) / (t.index2[j + 1] - t.index2[j]);
   return (1 - u) * (1 - v) * t.at(i, j) + (1 - u) * v * t.at(i, j + 1) + u * (1 - v) * t.at(i + 1, j) +
@@ -69,7 +69,7 @@ TEST(Table, CurvedFunctionMatchesHandInterpolation) {
   const Case cases[] = {{0, 0, 6, 1.0}, {2, 3, 27, 7.0}, {5, 0, 200, 1.2}, {0, 5, 8, 40},
                         {5, 5, 300, 45}, {5, 5, 320, 46.08}, {3, 5, 41, 46.08}};
   for (const auto& c : cases) {
-    double expected = by_hand(table, c.i, c.j, c.x1, c.x2);
+    double expected = expanded(table, c.i, c.j, c.x1, c.x2);
     EXPECT_NEAR(table.lookup(c.x1, c.x2), expected, 1e-12 * std::fabs(expected) + 1e-12);
     // Bilinear interpolation of a curved surface is not exact between grid points
     if (c.x1 != table.index1[c.i + 1] || c.x2 != table.index2[c.j + 1]) {
