@@ -432,3 +432,25 @@ TEST(CharMeasure, SettleTimeAtTheToleranceEdge) {
   measure::Trace garbled{time, short_value};
   EXPECT_THROW(characterise::settle_time(garbled, 0, 5, 0.0, 0.007), Error);
 }
+
+TEST(CharKit, CoarseGridIsRefinedAndAStillMissingTableIsLeftOut) {
+  std::cout << "char: a 2x2 grid misses its centre, is refined once and is left out\n";
+  const auto& fixture = kit_fixture();
+  auto settings = source_settings();
+  settings.initial_points = 2;
+  settings.max_points = 3;
+  settings.passes = 1;
+  settings.calibrate = false;
+  engine::Pool pool(pool_options("refine"));
+  std::vector<engine::FailedPoint> failed;
+  auto results = characterise::characterise(fixture.record, {{"INVx1_ASAP7_75t_R", "TT"}}, pool, settings, failed);
+  ASSERT_EQ(results.size(), 1u);
+  EXPECT_TRUE(failed.empty());
+  EXPECT_FALSE(results[0].complete);
+  ASSERT_EQ(results[0].misses.size(), 1u);
+  std::cout << "char: " << results[0].misses[0] << "\n";
+  EXPECT_NE(results[0].misses[0].find("A->Y"), std::string::npos);
+  // 2x2 grid and its centre; the 3x3 grid adds four points (the old centre
+  // is the fifth) and four centres; then two leakage states
+  EXPECT_EQ(results[0].points, 5 + 4 + 4 + 2);
+}
