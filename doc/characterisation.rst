@@ -93,7 +93,7 @@ one load.
 
 The input edge is a straight ramp whose 10% to 90% time equals the index
 value, which is ``signoff``'s default waveform. The first edge starts at
-20 ps. Each edge is followed by a window of 1.5 times the full ramp plus a
+20 ps. Each edge is followed by a window of the full ramp plus a
 settling time of ``settle_base_ps`` plus a slope times the ratio of the load
 to the largest load of the shipped template. All points of one load column
 run as one job, and each point stops at the end of its own window.

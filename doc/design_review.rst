@@ -145,8 +145,9 @@ Findings on the plan
      - high
      - Each fault's build configures a fresh folder inside the copy by a
        relative path, and the benches call islet by a relative path.
-     - partly built. The make targets call islet as ``build/bin/islet``,
-       relative to the source tree. The faults are not built yet
+     - partly built. Every build folder writes islet to ``build/bin`` of
+       its own source tree, and the make targets call it there by a
+       relative path. The faults are not built yet
        (``fault:ring_phase_swapped``, ``fault:c1_forced_one``,
        ``fault:pi_second_moment_dropped``).
    * - B3

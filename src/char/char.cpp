@@ -298,8 +298,8 @@ Timing point_timing(const Environment& env, const CellTask& cell, double slew_s,
   const double settle = (s.settle_base_ps + settle_per_load_ps * load_ratio) * 1e-12;
   Timing timing;
   timing.t1 = s.lead_ps * 1e-12;
-  timing.t2 = timing.t1 + 1.5 * slew_s * scale_rise + settle;
-  timing.tstop = timing.t2 + 1.5 * slew_s * scale_fall + settle;
+  timing.t2 = timing.t1 + slew_s * scale_rise + settle;
+  timing.tstop = timing.t2 + slew_s * scale_fall + settle;
   return timing;
 }
 
