@@ -117,6 +117,16 @@ engine::PoolOptions pool_options(const std::string& name) {
   return options;
 }
 
+// Run one deck in batch ngspice with the kit's device model; returns what it printed
+std::string run_batch(const fs::path& folder, const std::string& name, const std::string& deck) {
+  write_file_atomic((folder / (name + ".sp")).string(), deck);
+  write_file_atomic((folder / ".spiceinit").string(),
+                    "set num_threads=1\nosdi " + kit_fixture().record.osdi + "\n");
+  std::string command = "cd " + folder.string() + " && ngspice -b " + name + ".sp > " + name + ".out 2>&1";
+  if (std::system(command.c_str()) != 0) throw Error("batch ngspice failed on " + name + ".sp");
+  return read_file((folder / (name + ".out")).string());
+}
+
 characterise::Settings source_settings() {
   characterise::Settings settings;
   settings.deck_dir = std::string(ISLET_SOURCE_DIR) + "/decks";
@@ -235,13 +245,8 @@ TEST(CharKit, CrossingAgreesWithNgspiceMeas) {
     }
     deck += line + "\n";
   }
-  write_file_atomic((folder / "point.sp").string(), deck);
-  write_file_atomic((folder / ".spiceinit").string(), "set num_threads=1\nosdi " + fixture.record.osdi + "\n");
-  std::string command = "cd " + folder.string() + " && ngspice -b point.sp > point.out 2>&1";
-  ASSERT_EQ(std::system(command.c_str()), 0);
-
   // ngspice's own results
-  std::string out = read_file((folder / "point.out").string());
+  std::string out = run_batch(folder, "point", deck);
   auto meas_value = [&](const std::string& name) {
     auto pos = out.find(name + " ");
     if (pos == std::string::npos) throw Error("no " + name + " in the ngspice output");
@@ -362,11 +367,7 @@ TEST(CharKit, EnergyCapacitanceAndLeakageAgainstNgspiceMeas) {
     }
     deck += line + "\n";
   }
-  write_file_atomic((folder / "point.sp").string(), deck);
-  write_file_atomic((folder / ".spiceinit").string(), "set num_threads=1\nosdi " + fixture.record.osdi + "\n");
-  std::string command = "cd " + folder.string() + " && ngspice -b point.sp > point.out 2>&1";
-  ASSERT_EQ(std::system(command.c_str()), 0);
-  std::string out = read_file((folder / "point.out").string());
+  std::string out = run_batch(folder, "point", deck);
   auto value = [&](const std::string& name) {
     auto pos = out.find("\n" + name + " ");
     if (pos == std::string::npos) throw Error("no " + name + " in the ngspice output");
@@ -401,10 +402,7 @@ TEST(CharKit, EnergyCapacitanceAndLeakageAgainstNgspiceMeas) {
                           fixture.record.cell("INVx1_ASAP7_75t_R").netlist + "\"\n.temp 25\nvdd vdd 0 0.7\n" +
                           "vss vss 0 0\nva a 0 " + (level ? "0.7" : "0") +
                           "\nxdut vss vdd a y INVx1_ASAP7_75t_R\n.control\nop\nprint i(vdd)\n.endc\n.end\n";
-    write_file_atomic((folder / "op.sp").string(), op_deck);
-    command = "cd " + folder.string() + " && ngspice -b op.sp > op.out 2>&1";
-    ASSERT_EQ(std::system(command.c_str()), 0);
-    std::string op = read_file((folder / "op.out").string());
+    std::string op = run_batch(folder, "op", op_deck);
     auto pos = op.find("i(vdd) = ");
     ASSERT_NE(pos, std::string::npos);
     double picowatts = -std::stod(op.substr(pos + 9)) * vdd / 1e-12;
