@@ -51,6 +51,31 @@ double value_at(const Trace& trace, double t) {
   return trace.value[k - 1] + (trace.value[k] - trace.value[k - 1]) * (t - t0) / (t1 - t0);
 }
 
+
+// Voltage the supply lifts the output by within [from, to]. A rising output is
+// charged from its lowest point before it crosses its threshold to its end
+// value; a falling one only by the creep that ends the previous edge. Both are
+// clipped to the rails, because the input's kick beyond them comes through the
+// cell's own capacitance, not from the supply.
+double supply_swing(const Trace& output, double from, double to, Edge edge, double vdd,
+                    const measure::Thresholds& thresholds) {
+  const bool rises = edge == Edge::Rise;
+  const double level = (rises ? thresholds.output_rise : thresholds.output_fall) * vdd;
+  const double crossed = measure::crossing(output, level, edge, from);
+  auto clip = [vdd](double v) { return std::min(vdd, std::max(0.0, v)); };
+
+  // extreme before the threshold crossing
+  double extreme = value_at(output, from);
+  for (size_t k = 0; k < output.time.size(); ++k) {
+    const double t = output.time[k];
+    if (t <= from) continue;
+    if (t >= crossed) break;
+    extreme = rises ? std::min(extreme, output.value[k]) : std::max(extreme, output.value[k]);
+  }
+  if (rises) return clip(value_at(output, to)) - clip(extreme);
+  return std::max(0.0, clip(extreme) - clip(value_at(output, from)));
+}
+
 }  // namespace
 
 measure::Thresholds thresholds_of(const kit::Conventions& conventions) {
@@ -101,17 +126,28 @@ EdgePair measure_point(const engine::PointResult& result, const std::string& inp
   pair.delay_second = measure::delay(input, Edge::Fall, output, second, vdd, thresholds, setup.t2);
   pair.transition_second = measure::slew(output, second, vdd, thresholds, setup.t2);
 
-  // Leakage is the mean supply current over the last tenth of each window.
-  auto energy = [&](double from, double to, bool output_rises) {
-    const double tail = 0.1 * (to - from);
-    const double leak = -measure::average(supply, to - tail, to);
+  // Internal energy of one window: the supply's charge less the DC leakage of
+  // the states before and after the input switches, less the charge the
+  // supply put on the load. The load term follows the output's own swing, and
+  // the leakage comes from operating points, not from the window's tail,
+  // whose current is still mostly load charge; so the energy stays put once
+  // the output has settled, however long the window runs.
+  auto energy = [&](double from, double to, Edge input_edge, Edge output_edge) {
+    const bool input_rises = input_edge == Edge::Rise;
+    const double leak_before = input_rises ? setup.leakage_input_low : setup.leakage_input_high;
+    const double leak_after = input_rises ? setup.leakage_input_high : setup.leakage_input_low;
+    if (!std::isfinite(leak_before) || !std::isfinite(leak_after))
+      throw Error(std::string("no leakage current for the state with the input ") + (input_rises ? "low" : "high") +
+                  " or " + (input_rises ? "high" : "low"));
+    const double input_level = (input_rises ? thresholds.input_rise : thresholds.input_fall) * vdd;
+    const double switched = measure::crossing(input, input_level, input_edge, from);
     const double drawn = -measure::integral(supply, from, to);
-    double joules = vdd * (drawn - leak * (to - from));
-    if (output_rises) joules -= setup.load * vdd * vdd;
-    return joules / setup.energy_scale;
+    const double leaked = leak_before * (switched - from) + leak_after * (to - switched);
+    const double load_charge = setup.load * supply_swing(output, from, to, output_edge, vdd, thresholds);
+    return vdd * (drawn - leaked - load_charge) / setup.energy_scale;
   };
-  pair.energy_first = energy(setup.t1, end_first, first == Edge::Rise);
-  pair.energy_second = energy(setup.t2, end_second, second == Edge::Rise);
+  pair.energy_first = energy(setup.t1, end_first, Edge::Rise, first);
+  pair.energy_second = energy(setup.t2, end_second, Edge::Fall, second);
 
   // input charge over each edge's window
   pair.charge_rise = -measure::integral(source, setup.t1, end_first) / setup.capacitance_scale;
@@ -139,7 +175,11 @@ double settle_time(const measure::Trace& trace, double from, double to, double r
   return last - from;
 }
 
-std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields) {
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields,
+                          const std::string& source) {
+  auto where = [&](size_t at) {
+    return source + ":" + std::to_string(1 + std::count(text.begin(), text.begin() + static_cast<long>(at), '\n'));
+  };
   std::string out;
   size_t pos = 0;
   while (pos < text.size()) {
@@ -148,11 +188,12 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
       out += text.substr(pos);
       break;
     }
-    size_t close = text.find('@', open + 1);
-    if (close == std::string::npos) throw Error("deck template has an unclosed @ field");
+    size_t close = text.find_first_of("@\n", open + 1);
+    if (close == std::string::npos || text[close] != '@')
+      throw Error(where(open) + ": deck template field opened by @ is not closed on its line");
     std::string name = text.substr(open + 1, close - open - 1);
     auto it = fields.find(name);
-    if (it == fields.end()) throw Error("deck template field @" + name + "@ has no value");
+    if (it == fields.end()) throw Error(where(open) + ": deck template field @" + name + "@ has no value");
     out += text.substr(pos, open - pos);
     out += it->second;
     pos = close + 1;
@@ -215,6 +256,7 @@ struct CellTask {
   std::vector<std::string> failures;
   std::vector<std::string> misses;
   std::map<std::string, double> leakage;     // when -> library unit
+  std::map<std::string, double> supply_current;  // when -> A
   bool leakage_failed = false;
   int points = 0;
 };
@@ -224,6 +266,7 @@ struct Environment {
   const Settings& settings;
   std::string arc_template;
   std::string leakage_template;
+  std::string arc_path;
 };
 
 std::string node_of(const std::string& pin) { return lower(pin); }
@@ -278,7 +321,7 @@ std::string arc_deck(const Environment& env, const CellTask& cell, const logic::
       {"OTHER_LOADS", other_loads},
       {"PORTS", ports_line(*cell.record)},
   };
-  return fill_template(env.arc_template, fields);
+  return fill_template(env.arc_template, fields, env.arc_path);
 }
 
 // Timing of one point: window lengths grow with load and ramp
@@ -310,6 +353,14 @@ engine::FailedPoint failed_point(const engine::Job& job, size_t point, const std
   record.params = job.points.at(point).params;
   record.reason = reason;
   return record;
+}
+
+// DC supply current of an arc's static state, NaN where its leakage point failed
+double state_current(const CellTask& cell, const logic::ArcState& state, bool input_high) {
+  std::map<std::string, bool> levels = state.side;
+  levels[state.input] = input_high;
+  auto found = cell.supply_current.find(logic::when_text(levels, cell.record->inputs));
+  return found == cell.supply_current.end() ? std::numeric_limits<double>::quiet_NaN() : found->second;
 }
 
 std::string tran_line(double step_ps, double tstop) {
@@ -428,7 +479,7 @@ std::vector<std::pair<size_t, std::vector<std::pair<double, double>>>> grid_poin
 std::vector<engine::Job> initial_grid_jobs(const kit::KitRecord& kit, const std::string& cell,
                                            const std::string& corner, const Settings& settings) {
   const std::string arc_path = settings.deck_dir + "/arc.sp";
-  Environment env{kit, settings, read_file(arc_path), ""};
+  Environment env{kit, settings, read_file(arc_path), "", arc_path};
   std::vector<CellTask> cells;
   std::vector<ArcTask> arcs;
   build_tasks(env, {{cell, corner}}, arc_path, cells, arcs);
@@ -444,11 +495,85 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
                                      std::vector<engine::FailedPoint>& failed) {
   const std::string arc_path = settings.deck_dir + "/arc.sp";
   const std::string leakage_path = settings.deck_dir + "/leakage.sp";
-  Environment env{kit, settings, read_file(arc_path), read_file(leakage_path)};
+  Environment env{kit, settings, read_file(arc_path), read_file(leakage_path), arc_path};
 
   std::vector<CellTask> cells;
   std::vector<ArcTask> arcs;
   build_tasks(env, cell_corners, arc_path, cells, arcs);
+
+  // Leakage first, one op point per input state; the energy of every arc
+  // takes the DC current of its states from here
+  {
+    std::vector<engine::Job> jobs;
+    std::vector<std::vector<std::map<std::string, bool>>> states;
+    for (auto& cell : cells) {
+      const auto& c = cell.corner_record->conventions;
+      const auto& inputs = cell.record->inputs;
+      std::string levels, sources;
+      for (const auto& pin : inputs) {
+        levels += (levels.empty() ? "" : " ") + std::string("level_") + node_of(pin) + "=0";
+        sources += "v" + node_of(pin) + " " + node_of(pin) + " 0 {level_" + node_of(pin) + "*" +
+                   number(c.nom_voltage) + "}\n";
+      }
+      std::map<std::string, std::string> fields{
+          {"CELL", cell.cell},       {"CORNER", cell.corner},
+          {"MODEL", cell.corner_record->model_copy},
+          {"NETLIST", cell.record->netlist},
+          {"LEVELS", levels},        {"TEMP", number(c.nom_temperature)},
+          {"VDD", number(c.nom_voltage)},
+          {"INPUTS", sources},       {"PORTS", ports_line(*cell.record)},
+      };
+      engine::Job job;
+      job.name = cell.cell + "/" + cell.corner + "/leakage";
+      job.deck = fill_template(env.leakage_template, fields, leakage_path);
+      job.files = deck_files(kit, *cell.corner_record, *cell.record, leakage_path);
+      job.analysis = "op";
+      std::vector<std::map<std::string, bool>> cell_states;
+      for (size_t code = 0; code < (size_t{1} << inputs.size()); ++code) {
+        std::map<std::string, bool> state;
+        engine::Point point;
+        for (size_t k = 0; k < inputs.size(); ++k) {
+          bool high = (code >> (inputs.size() - 1 - k)) & 1u;
+          state[inputs[k]] = high;
+          point.params["level_" + node_of(inputs[k])] = high ? 1.0 : 0.0;
+        }
+        cell_states.push_back(state);
+        job.points.push_back(point);
+      }
+      jobs.push_back(std::move(job));
+      states.push_back(std::move(cell_states));
+    }
+    auto results = jobs.empty() ? std::vector<std::vector<engine::PointResult>>{} : pool.run(jobs);
+    for (size_t j = 0; j < jobs.size(); ++j) {
+      CellTask& cell = cells[j];
+      const auto& c = cell.corner_record->conventions;
+      for (size_t k = 0; k < states[j].size(); ++k) {
+        const auto& result = results[j][k];
+        ++cell.points;
+        std::string when = logic::when_text(states[j][k], cell.record->inputs);
+        if (!result.ok) {
+          cell.leakage_failed = true;
+          cell.failures.push_back(jobs[j].name + " " + when + ": " + result.reason);
+          continue;
+        }
+        auto record_failure = [&](const std::string& reason) {
+          cell.leakage_failed = true;
+          cell.failures.push_back(jobs[j].name + " " + when + ": " + reason);
+          failed.push_back(failed_point(jobs[j], k, reason));
+        };
+        try {
+          const auto& current = vector_of(result, "i(vdd)");
+          if (current.empty()) throw Error("no operating point value");
+          const double amperes = -current.back();
+          if (!std::isfinite(amperes)) throw Error("supply current is not finite");
+          cell.supply_current[when] = amperes;
+          cell.leakage[when] = amperes * c.nom_voltage / c.leakage_power_scale;
+        } catch (const Error& error) {
+          record_failure(std::string("measurement: ") + error.what());
+        }
+      }
+    }
+  }
 
   // Run the given (slew, load) points of every arc, one job per arc and slew
   auto run_points = [&](const std::vector<std::pair<size_t, std::vector<std::pair<double, double>>>>& wanted) {
@@ -484,6 +609,8 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
         setup.capacitance_scale = c.capacitance_scale;
         setup.time_scale = c.time_scale;
         setup.settle_tolerance = settings.settle_tolerance;
+        setup.leakage_input_low = state_current(cell, arc.state, false);
+        setup.leakage_input_high = state_current(cell, arc.state, true);
         try {
           arc.results[point] = measure_point(result, node_of(arc.state.input), node_of(arc.state.output), setup,
                                              thresholds_of(c));
@@ -635,77 +762,6 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
     }
   }
 
-  // leakage, one op point per input state
-  {
-    std::vector<engine::Job> jobs;
-    std::vector<std::vector<std::map<std::string, bool>>> states;
-    for (auto& cell : cells) {
-      const auto& c = cell.corner_record->conventions;
-      const auto& inputs = cell.record->inputs;
-      std::string levels, sources;
-      for (const auto& pin : inputs) {
-        levels += (levels.empty() ? "" : " ") + std::string("level_") + node_of(pin) + "=0";
-        sources += "v" + node_of(pin) + " " + node_of(pin) + " 0 {level_" + node_of(pin) + "*" +
-                   number(c.nom_voltage) + "}\n";
-      }
-      std::map<std::string, std::string> fields{
-          {"CELL", cell.cell},       {"CORNER", cell.corner},
-          {"MODEL", cell.corner_record->model_copy},
-          {"NETLIST", cell.record->netlist},
-          {"LEVELS", levels},        {"TEMP", number(c.nom_temperature)},
-          {"VDD", number(c.nom_voltage)},
-          {"INPUTS", sources},       {"PORTS", ports_line(*cell.record)},
-      };
-      engine::Job job;
-      job.name = cell.cell + "/" + cell.corner + "/leakage";
-      job.deck = fill_template(env.leakage_template, fields);
-      job.files = deck_files(kit, *cell.corner_record, *cell.record, leakage_path);
-      job.analysis = "op";
-      std::vector<std::map<std::string, bool>> cell_states;
-      for (size_t code = 0; code < (size_t{1} << inputs.size()); ++code) {
-        std::map<std::string, bool> state;
-        engine::Point point;
-        for (size_t k = 0; k < inputs.size(); ++k) {
-          bool high = (code >> (inputs.size() - 1 - k)) & 1u;
-          state[inputs[k]] = high;
-          point.params["level_" + node_of(inputs[k])] = high ? 1.0 : 0.0;
-        }
-        cell_states.push_back(state);
-        job.points.push_back(point);
-      }
-      jobs.push_back(std::move(job));
-      states.push_back(std::move(cell_states));
-    }
-    auto results = jobs.empty() ? std::vector<std::vector<engine::PointResult>>{} : pool.run(jobs);
-    for (size_t j = 0; j < jobs.size(); ++j) {
-      CellTask& cell = cells[j];
-      const auto& c = cell.corner_record->conventions;
-      for (size_t k = 0; k < states[j].size(); ++k) {
-        const auto& result = results[j][k];
-        ++cell.points;
-        std::string when = logic::when_text(states[j][k], cell.record->inputs);
-        if (!result.ok) {
-          cell.leakage_failed = true;
-          cell.failures.push_back(jobs[j].name + " " + when + ": " + result.reason);
-          continue;
-        }
-        auto record_failure = [&](const std::string& reason) {
-          cell.leakage_failed = true;
-          cell.failures.push_back(jobs[j].name + " " + when + ": " + reason);
-          failed.push_back(failed_point(jobs[j], k, reason));
-        };
-        try {
-          const auto& current = vector_of(result, "i(vdd)");
-          if (current.empty()) throw Error("no operating point value");
-          double watts = -current.back() * c.nom_voltage;
-          cell.leakage[when] = watts / c.leakage_power_scale;
-        } catch (const Error& error) {
-          record_failure(std::string("measurement: ") + error.what());
-        }
-      }
-    }
-  }
-
   // assemble the models
   std::vector<CellResult> out;
   for (auto& cell : cells) {
@@ -818,6 +874,14 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
         sum += value;
       }
       model.leakage.push_back({"", sum / cell.leakage.size()});
+    }
+
+    for (size_t a : cell.arcs) {
+      const ArcTask& arc = arcs[a];
+      if (arc.settle_per_load_ps <= 0) continue;
+      result.windows.push_back({arc.state.input + "->" + arc.state.output +
+                                    (arc.state.when.empty() ? "" : " when " + arc.state.when),
+                                settings.settle_base_ps + arc.settle_per_load_ps});
     }
 
     result.misses = cell.misses;

@@ -1,5 +1,6 @@
 // Cell characterisation
 #pragma once
+#include <limits>
 #include <map>
 #include <string>
 #include <vector>
@@ -32,7 +33,7 @@ struct Settings {
 struct EdgePair {
   double delay_first = 0, transition_first = 0;     // after the rising input edge
   double delay_second = 0, transition_second = 0;   // after the falling input edge
-  double energy_first = 0, energy_second = 0;       // library energy unit, leakage and load CV2 taken off
+  double energy_first = 0, energy_second = 0;       // library energy unit, leakage and load charge taken off
   double charge_rise = 0, charge_fall = 0;          // input charge, library capacitance unit x V
 };
 
@@ -45,10 +46,14 @@ struct PointSetup {
   double capacitance_scale = 1e-15; // F per library capacitance unit
   double time_scale = 1e-12;        // s per library time unit
   double settle_tolerance = 0.01;
+  // DC supply current (A) of the arc's two static states, from the leakage
+  // operating points; NaN until measured, which fails the energy
+  double leakage_input_low = std::numeric_limits<double>::quiet_NaN();
+  double leakage_input_high = std::numeric_limits<double>::quiet_NaN();
 };
 
-// Measure one point's vectors; throws Error when a crossing is missing or the
-// output has not settled at the end of a window
+// Measure one point's vectors; throws Error when a crossing is missing, the
+// output has not settled at the end of a window or a leakage current is missing
 EdgePair measure_point(const engine::PointResult& result, const std::string& input_node,
                        const std::string& output_node, const PointSetup& setup,
                        const measure::Thresholds& thresholds);
@@ -59,6 +64,12 @@ measure::Thresholds thresholds_of(const kit::Conventions& conventions);
 // [from, to]; throws Error when it is still outside at `to`
 double settle_time(const measure::Trace& trace, double from, double to, double rail, double tolerance);
 
+// Window of one arc after its input ramp at the table's largest load
+struct ArcWindow {
+  std::string arc;                    // A->Y, with " when ..." where the state is named
+  double window_ps = 0;               // settle_base_ps plus the calibrated slope
+};
+
 struct CellResult {
   std::string cell;
   std::string corner;
@@ -66,6 +77,7 @@ struct CellResult {
   std::vector<std::string> failures;  // failed points and misses, one line each
   std::vector<std::string> misses;    // tables still over half the bound, with the error
   int points = 0;                     // points simulated or read from the cache
+  std::vector<ArcWindow> windows;     // arcs whose window was calibrated
   liberty::CellModel model;
 };
 
@@ -80,8 +92,10 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
 liberty::LibraryHeader header_for(const kit::CornerRecord& corner, const std::string& library_name,
                                   const std::string& comment);
 
-// Deck text from a template in the deck folder with @NAME@ fields filled
-std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields);
+// Deck text from a template in the deck folder with @NAME@ fields filled;
+// an unknown or unclosed field throws Error naming the template and its line
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields,
+                          const std::string& source);
 
 }  // namespace islet::characterise
 

@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <sstream>
 
 #include "char/char.h"
@@ -13,6 +14,7 @@
 #include "common/files.h"
 #include "engine/engine.h"
 #include "kit/kit.h"
+#include "liberty/liberty.h"
 #include "measure/measure.h"
 
 namespace fs = std::filesystem;
@@ -72,8 +74,73 @@ characterise::PointSetup synthetic_setup() {
   setup.t2 = 100e-12;
   setup.tstop = 200e-12;
   setup.positive = false;
+  setup.leakage_input_low = 1e-9;
+  setup.leakage_input_high = 1e-9;
   return setup;
 }
+
+std::vector<double> sample_function(const std::vector<double>& time, const std::function<double(double)>& f) {
+  std::vector<double> out;
+  for (double t : time) out.push_back(f(t));
+  return out;
+}
+
+// Edge pair of smooth exponential output edges, 1 - (1 + x) exp(-x) with
+// x = t / tau, on a load C: the supply gives the load's C dv/dt, the state's
+// leakage and a 0.2 fC internal pulse over 20 ps after each input edge.
+// Leakage is 20 nA with the input low and 50 nA with it high. The input rises
+// over 10-20 ps and falls over t2 to t2 + 10 ps; the output's second edge
+// starts `lag` after t2.
+struct ExponentialPair {
+  double vdd = 0.7, load = 10e-15, tau = 50e-12, t2 = 400e-12, tstop = 800e-12, lag = 5e-12;
+  double leak_low = 20e-9, leak_high = 50e-9, pulse = 10e-6;
+  bool positive = false;
+
+  static double edge(double x) { return x <= 0 ? 0 : 1 - (1 + x) * std::exp(-x); }
+  double level(double t) const {
+    const double a = 15e-12, b = t2 + lag;
+    if (t < b) return edge((t - a) / tau);
+    return edge((b - a) / tau) * (1 - edge((t - b) / tau));
+  }
+  double output(double t) const { return vdd * (positive ? level(t) : 1 - level(t)); }
+  double rising_rate(double t) const {
+    const double h = 1e-16;
+    return std::max(0.0, (output(t + h) - output(t - h)) / (2 * h));
+  }
+  // Samples every 0.25 ps; the pulse edges lie between samples, so that the
+  // trapezoid sum of each pulse is exactly 20 ps long.
+  engine::PointResult result() const {
+    const double ps = 1e-12, step = 0.25 * ps;
+    engine::PointResult r;
+    r.ok = true;
+    std::vector<double> time;
+    for (long k = 0; k * step <= tstop * (1 + 1e-12); ++k) time.push_back(k * step);
+    r.vectors["time"] = time;
+    r.vectors["v(a)"] = sample({{0, 0}, {10 * ps, 0}, {20 * ps, vdd}, {t2, vdd}, {t2 + 10 * ps, 0}}, time);
+    r.vectors["v(y)"] = sample_function(time, [this](double t) { return output(t); });
+    r.vectors["i(vdd)"] = sample_function(time, [this, ps](double t) {
+      const bool input_high = t >= 15 * ps && t < t2 + 5 * ps;
+      const double first = 15.125 * ps, second = t2 + lag + 0.125 * ps;
+      const bool in_pulse = (t >= first && t < first + 20 * ps) || (t >= second && t < second + 20 * ps);
+      return -((input_high ? leak_high : leak_low) + load * rising_rate(t) + (in_pulse ? pulse : 0));
+    });
+    r.vectors["i(vin)"] = std::vector<double>(time.size(), 0.0);
+    return r;
+  }
+  characterise::PointSetup setup() const {
+    characterise::PointSetup s;
+    s.vdd = vdd;
+    s.slew = 8e-12;
+    s.load = load;
+    s.t1 = 10e-12;
+    s.t2 = t2;
+    s.tstop = tstop;
+    s.positive = positive;
+    s.leakage_input_low = leak_low;
+    s.leakage_input_high = leak_high;
+    return s;
+  }
+};
 
 std::string environment(const char* name) {
   const char* value = std::getenv(name);
@@ -137,9 +204,19 @@ characterise::Settings source_settings() {
 
 TEST(CharTemplate, FillsFieldsAndRefusesGaps) {
   std::cout << "char: deck template fields\n";
-  EXPECT_EQ(characterise::fill_template("v@A@ x @B@", {{"A", "1"}, {"B", "two"}}), "v1 x two");
-  EXPECT_THROW(characterise::fill_template("v@A@ x @C@", {{"A", "1"}}), Error);
-  EXPECT_THROW(characterise::fill_template("v@A", {{"A", "1"}}), Error);
+  EXPECT_EQ(characterise::fill_template("v@A@ x @B@", {{"A", "1"}, {"B", "two"}}, "t.sp"), "v1 x two");
+  auto message = [](const std::string& text) {
+    try {
+      characterise::fill_template(text, {{"A", "1"}}, "decks/t.sp");
+    } catch (const Error& error) {
+      return std::string(error.what());
+    }
+    return std::string("no error");
+  };
+  std::cout << "char: " << message("* title\nv@A@ x @C@\n") << "\n";
+  EXPECT_EQ(message("* title\nv@A@ x @C@\n"), "decks/t.sp:2: deck template field @C@ has no value");
+  EXPECT_EQ(message("* title\n\nv@A\n@A@\n"), "decks/t.sp:3: deck template field opened by @ is not closed on its line");
+  EXPECT_EQ(message("v@A"), "decks/t.sp:1: deck template field opened by @ is not closed on its line");
 }
 
 TEST(CharMeasure, EdgePairAgainstHandValues) {
@@ -187,6 +264,75 @@ TEST(CharMeasure, UnsettledOutputFails) {
   setup = synthetic_setup();
   setup.tstop = 300e-12;  // past the end of the run
   EXPECT_THROW(characterise::measure_point(result, "a", "y", setup, measure::Thresholds{}), Error);
+}
+
+TEST(CharMeasure, EnergyDoesNotMoveWithTheWindowOnceSettled) {
+  std::cout << "char: internal energy of exponential edges at two window lengths\n";
+  // The pulse gives 10 uA x 20 ps x 0.7 V = 0.14 fJ on each edge; the load's
+  // charge and the leakage must both come off exactly.
+  ExponentialPair pair;  // windows of 7.7 and 7.9 tau: within 1% of the rail
+  auto short_window = characterise::measure_point(pair.result(), "a", "y", pair.setup(), measure::Thresholds{});
+  pair.t2 = 1500e-12;
+  pair.tstop = 3000e-12;
+  auto long_window = characterise::measure_point(pair.result(), "a", "y", pair.setup(), measure::Thresholds{});
+  std::cout << "char: fall " << short_window.energy_first << " and " << long_window.energy_first << " fJ, rise "
+            << short_window.energy_second << " and " << long_window.energy_second << " fJ\n";
+  EXPECT_NEAR(short_window.energy_first, 0.14, 1e-4);
+  EXPECT_NEAR(long_window.energy_first, 0.14, 1e-4);
+  EXPECT_NEAR(short_window.energy_second, 0.14, 1e-4);
+  EXPECT_NEAR(long_window.energy_second, 0.14, 1e-4);
+}
+
+TEST(CharMeasure, LeakageOfEachStateComesOffItsOwnPart) {
+  std::cout << "char: unequal leakage of the two states, in both orders\n";
+  // Without the pulse the internal energy is zero; swapping the two states'
+  // currents would leave 30 nA over most of each window (about 0.008 fJ).
+  ExponentialPair pair;
+  pair.pulse = 0;
+  for (int order = 0; order < 2; ++order) {
+    if (order) std::swap(pair.leak_low, pair.leak_high);
+    auto figures = characterise::measure_point(pair.result(), "a", "y", pair.setup(), measure::Thresholds{});
+    std::cout << "char: leakage " << pair.leak_low << " A low, " << pair.leak_high << " A high: " << figures.energy_first
+              << " and " << figures.energy_second << " fJ\n";
+    EXPECT_NEAR(figures.energy_first, 0.0, 1e-4);
+    EXPECT_NEAR(figures.energy_second, 0.0, 1e-4);
+    auto swapped = pair.setup();
+    std::swap(swapped.leakage_input_low, swapped.leakage_input_high);
+    auto wrong = characterise::measure_point(pair.result(), "a", "y", swapped, measure::Thresholds{});
+    EXPECT_GT(std::fabs(wrong.energy_first), 2e-3);
+    EXPECT_GT(std::fabs(wrong.energy_second), 2e-3);
+  }
+}
+
+TEST(CharMeasure, CreepAfterARisingEdgeIsTheLoadsCharge) {
+  std::cout << "char: a positive arc whose output still creeps up when its input falls\n";
+  // The first window ends with the output 0.4% below the rail; the supply
+  // finishes charging the load in the second window, which must not count it.
+  ExponentialPair pair;
+  pair.positive = true;
+  pair.lag = 60e-12;
+  auto figures = characterise::measure_point(pair.result(), "a", "y", pair.setup(), measure::Thresholds{});
+  std::cout << "char: rise " << figures.energy_first << " fJ, fall " << figures.energy_second << " fJ\n";
+  EXPECT_NEAR(figures.energy_first, 0.14, 1e-4);
+  EXPECT_NEAR(figures.energy_second, 0.14, 1e-4);
+}
+
+TEST(CharMeasure, MissingLeakageFailsTheEnergy) {
+  std::cout << "char: a point without its states' leakage fails\n";
+  ExponentialPair pair;
+  auto setup = pair.setup();
+  setup.leakage_input_high = std::numeric_limits<double>::quiet_NaN();
+  std::string message;
+  try {
+    characterise::measure_point(pair.result(), "a", "y", setup, measure::Thresholds{});
+  } catch (const Error& error) {
+    message = error.what();
+  }
+  std::cout << "char: " << message << "\n";
+  EXPECT_NE(message.find("no leakage current"), std::string::npos) << message;
+  setup = pair.setup();
+  setup.leakage_input_low = std::numeric_limits<double>::infinity();
+  EXPECT_THROW(characterise::measure_point(pair.result(), "a", "y", setup, measure::Thresholds{}), Error);
 }
 
 TEST(CharKit, CopiedModelCardsLoadWithoutWarning) {
@@ -309,8 +455,8 @@ TEST(CharKit, HalvingTheStepMovesADelayLessThanATenthPercent) {
   EXPECT_LT(rise_change, 0.001);
 }
 
-TEST(CharKit, EnergyCapacitanceAndLeakageAgainstNgspiceMeas) {
-  std::cout << "char: Liberty energy, capacitance and leakage against ngspice meas and op\n";
+TEST(CharKit, CapacitanceAndLeakageAgainstNgspiceMeas) {
+  std::cout << "char: Liberty capacitance and leakage against ngspice meas and op\n";
   const auto& fixture = kit_fixture();
   auto settings = source_settings();
   // corners of the table and one centre; so coarse a grid needs a loose midpoint bound
@@ -325,7 +471,6 @@ TEST(CharKit, EnergyCapacitanceAndLeakageAgainstNgspiceMeas) {
   ASSERT_EQ(results.size(), 1u);
   ASSERT_TRUE(results[0].complete) << (results[0].failures.empty() ? "" : results[0].failures.front());
   const auto& model = results[0].model;
-  const auto& power = model.outputs.at(0).power.at(0);
 
   // the point at the smallest slew and the largest load, as the characterisation ran it
   auto jobs = characterise::initial_grid_jobs(fixture.record, "INVx1_ASAP7_75t_R", "TT", settings);
@@ -346,12 +491,6 @@ TEST(CharKit, EnergyCapacitanceAndLeakageAgainstNgspiceMeas) {
     std::snprintf(buffer, sizeof buffer, "meas tran %s integ %s from=%.17g to=%.17g\n", name, vector, from, to);
     return std::string(buffer);
   };
-  auto tail = [](const char* name, double from, double to) {
-    char buffer[256];
-    std::snprintf(buffer, sizeof buffer, "meas tran %s avg i(vdd) from=%.17g to=%.17g\n", name,
-                  to - 0.1 * (to - from), to);
-    return std::string(buffer);
-  };
   while (std::getline(in, line)) {
     if (line.rfind(".param", 0) == 0) {
       char buffer[256];
@@ -360,8 +499,6 @@ TEST(CharKit, EnergyCapacitanceAndLeakageAgainstNgspiceMeas) {
     }
     if (line == ".end") {
       deck += ".control\n" + analysis + "\n";
-      deck += window("supply_fall", "i(vdd)", t1, t2) + tail("leak_fall", t1, t2);
-      deck += window("supply_rise", "i(vdd)", t2, tstop) + tail("leak_rise", t2, tstop);
       deck += window("input_rise", "i(vin)", t1, t2) + window("input_fall", "i(vin)", t2, tstop);
       deck += ".endc\n";
     }
@@ -375,19 +512,8 @@ TEST(CharKit, EnergyCapacitanceAndLeakageAgainstNgspiceMeas) {
     return std::stod(out.substr(pos + 1));
   };
 
-  // Output falls in the first window and rises in the second, where the supply also charges the load.
-  const double fj = 1e-15;
-  double fall = vdd * (-value("supply_fall") + value("leak_fall") * (t2 - t1)) / fj;
-  double rise = (vdd * (-value("supply_rise") + value("leak_rise") * (tstop - t2)) - load * vdd * vdd) / fj;
-  double table_rise = power.rise_power.values[1];  // slew index 0, load index 1
-  double table_fall = power.fall_power.values[1];
-  std::cout << "char: rise_power " << table_rise << " fJ against " << rise << ", fall_power " << table_fall
-            << " fJ against " << fall << "\n";
-  EXPECT_NEAR(table_rise, rise, 0.01 * std::fabs(rise) + 1e-4);
-  EXPECT_NEAR(table_fall, fall, 0.01 * std::fabs(fall) + 1e-4);
-  EXPECT_GT(std::fabs(rise - fall), 0.02);  // a swapped edge would not pass
-
   // Pin capacitance is the median over five points; one point lies within 10% of it.
+  const double fj = 1e-15;
   double rise_cap = -value("input_rise") / vdd / fj;
   double fall_cap = value("input_fall") / vdd / fj;
   const auto& pin = model.inputs.at(0);
@@ -412,6 +538,135 @@ TEST(CharKit, EnergyCapacitanceAndLeakageAgainstNgspiceMeas) {
       if (state.when == when) table = state.value;
     std::cout << "char: leakage " << when << " " << table << " pW against " << picowatts << "\n";
     EXPECT_NEAR(table, picowatts, 0.01 * picowatts);
+  }
+}
+
+TEST(CharKit, EnergyAtTheLargestLoadAgainstALongWindowAndTheKit) {
+  std::cout << "char: INVx1_R TT energy at 5 ps and the largest load, calibrated windows\n";
+  const auto& fixture = kit_fixture();
+  auto settings = source_settings();
+  // islet.toml's windows; a 2x2 grid is enough for the table's corners
+  settings.settle_per_load_ps = 1500;
+  settings.settle_margin = 1.25;
+  settings.initial_points = 2;
+  settings.passes = 0;
+  settings.bound_fraction = 10;
+  settings.bound_ps = 1e6;
+  engine::Pool pool(pool_options("energy"));
+  std::vector<engine::FailedPoint> failed;
+  auto results = characterise::characterise(fixture.record, {{"INVx1_ASAP7_75t_R", "TT"}}, pool, settings, failed);
+  ASSERT_EQ(results.size(), 1u);
+  ASSERT_TRUE(results[0].complete) << (results[0].failures.empty() ? "" : results[0].failures.front());
+  ASSERT_EQ(results[0].windows.size(), 1u);
+  const auto& power = results[0].model.outputs.at(0).power.at(0);
+  const size_t last = power.rise_power.index2.size() - 1;
+  const double slew = power.rise_power.index1.front(), load = power.rise_power.index2.back();
+  const double islet_rise = power.rise_power.at(0, last), islet_fall = power.fall_power.at(0, last);
+  const double window = results[0].windows[0].window_ps * 1e-12;
+  std::cout << "char: ISLET rise_power " << islet_rise << " fJ, fall_power " << islet_fall << " fJ at " << slew
+            << " ps, " << load << " fF; window " << window / 1e-12 << " ps after the ramp\n";
+
+  // Second simulation: the same deck with windows five times as long, the
+  // load's C V^2 off the rising output and each final state's DC leakage off
+  const double vdd = 0.7, fj = 1e-15, t1 = settings.lead_ps * 1e-12, ramp = slew * 1.25e-12;
+  const double t2 = t1 + ramp + 5 * window, tstop = t2 + ramp + 5 * window;
+  auto jobs = characterise::initial_grid_jobs(fixture.record, "INVx1_ASAP7_75t_R", "TT", settings);
+  const engine::Job& job = jobs.back();
+  ASSERT_DOUBLE_EQ(job.points.front().params.at("load"), load * fj);
+  ASSERT_DOUBLE_EQ(job.points.front().params.at("slew"), slew * 1e-12);
+  fs::path folder = fixture.folder / "energy_long";
+  fs::create_directories(folder);
+  std::string deck;
+  std::istringstream in(job.deck);
+  for (std::string line; std::getline(in, line);) {
+    char buffer[512];
+    if (line.rfind(".param", 0) == 0) {
+      std::snprintf(buffer, sizeof buffer, ".param slew=%.17g load=%.17g t2=%.17g", slew * 1e-12, load * fj, t2);
+      line = buffer;
+    }
+    if (line == ".end") {
+      std::snprintf(buffer, sizeof buffer,
+                    ".control\ntran 0.05p %.17g 0 0.5p\nmeas tran supply_fall integ i(vdd) from=%.17g to=%.17g\n"
+                    "meas tran supply_rise integ i(vdd) from=%.17g to=%.17g\n.endc\n",
+                    tstop, t1, t2, t2, tstop);
+      deck += buffer;
+    }
+    deck += line + "\n";
+  }
+  std::string out = run_batch(folder, "long", deck);
+  auto value = [&](const std::string& text, const std::string& name) {
+    auto pos = text.find(name);
+    if (pos == std::string::npos) throw Error("no " + name + " in the ngspice output");
+    return std::stod(text.substr(text.find('=', pos) + 1));
+  };
+  auto leakage = [&](bool high) {
+    std::string op_deck = "* leakage\n.include \"" + fixture.record.corner("TT").model_copy + "\"\n.include \"" +
+                          fixture.record.cell("INVx1_ASAP7_75t_R").netlist + "\"\n.temp 25\nvdd vdd 0 0.7\n" +
+                          "vss vss 0 0\nva a 0 " + (high ? "0.7" : "0") +
+                          "\nxdut vss vdd a y INVx1_ASAP7_75t_R\n.control\nop\nprint i(vdd)\n.endc\n.end\n";
+    return -value(run_batch(folder, "op", op_deck), "i(vdd) = ");
+  };
+  const double fall = vdd * (-value(out, "\nsupply_fall ") - leakage(true) * (t2 - t1)) / fj;
+  const double rise = (vdd * (-value(out, "\nsupply_rise ") - leakage(false) * (tstop - t2)) - load * fj * vdd * vdd) / fj;
+  std::cout << "char: long window (" << (t2 - t1) / 1e-12 << " ps) rise " << rise << " fJ, fall " << fall
+            << " fJ; sum " << rise + fall << " against ISLET's " << islet_rise + islet_fall << "\n";
+  EXPECT_NEAR(islet_rise + islet_fall, rise + fall, 0.02 * std::fabs(rise + fall));
+  EXPECT_GT(std::fabs(rise - fall), 0.1);  // a swapped edge would not pass
+
+  // The shipped library splits the same energy between a VDD and a VSS group
+  std::string shipped_file;
+  for (const auto& file : fixture.record.corner("TT").liberty.at("R"))
+    if (read_file(file).find("cell (INVx1_ASAP7_75t_R)") != std::string::npos) shipped_file = file;
+  ASSERT_FALSE(shipped_file.empty());
+  auto library = liberty::parse(read_file(shipped_file), shipped_file);
+  const liberty::Group* cell = library.child("cell", "INVx1_ASAP7_75t_R");
+  ASSERT_NE(cell, nullptr);
+  double kit_sum = 0;
+  int groups = 0;
+  for (const auto* group : cell->child("pin", "Y")->children("internal_power")) {
+    for (const char* edge : {"rise_power", "fall_power"}) {
+      const liberty::Group* table_group = nullptr;
+      for (const auto* candidate : group->children(edge)) table_group = candidate;
+      ASSERT_NE(table_group, nullptr);
+      auto table = liberty::read_table(*table_group, shipped_file);
+      ASSERT_DOUBLE_EQ(table.index1.front(), slew);
+      ASSERT_DOUBLE_EQ(table.index2.back(), load);
+      kit_sum += table.at(0, table.index2.size() - 1);
+    }
+    ++groups;
+  }
+  std::cout << "char: kit sum over " << groups << " groups and both edges " << kit_sum << " fJ\n";
+  EXPECT_EQ(groups, 2);
+  EXPECT_NEAR(islet_rise + islet_fall, kit_sum, 0.35 * std::fabs(kit_sum));
+}
+
+TEST(CharKit, BadTemplateFieldStopsBeforeTheFirstPoint) {
+  std::cout << "char: a bad field in either deck template stops the run before any point\n";
+  const auto& fixture = kit_fixture();
+  for (const std::string name : {"arc.sp", "leakage.sp"}) {
+    fs::path decks = fixture.folder / ("decks_" + name);
+    fs::create_directories(decks);
+    for (const std::string file : {"arc.sp", "leakage.sp"}) {
+      std::string text = read_file(std::string(ISLET_SOURCE_DIR) + "/decks/" + file);
+      if (file == name) text.insert(text.find("\nvdd ") + 1, "* stray @BOGUS@ field\n");
+      write_file_atomic((decks / file).string(), text);
+    }
+    const std::string text = read_file((decks / name).string());
+    const std::string line =
+        std::to_string(1 + std::count(text.begin(), text.begin() + static_cast<long>(text.find("* stray")), '\n'));
+    auto settings = source_settings();
+    settings.deck_dir = decks.string();
+    engine::Pool pool(pool_options("template_" + name));
+    std::vector<engine::FailedPoint> failed;
+    std::string message;
+    try {
+      characterise::characterise(fixture.record, {{"INVx1_ASAP7_75t_R", "TT"}}, pool, settings, failed);
+    } catch (const Error& error) {
+      message = error.what();
+    }
+    std::cout << "char: " << message << "\n";
+    EXPECT_EQ(message, (decks / name).string() + ":" + line + ": deck template field @BOGUS@ has no value");
+    EXPECT_EQ(pool.simulated_points() + pool.cached_points(), 0);
   }
 }
 
