@@ -129,6 +129,9 @@ int command_char(const Config& config, const std::vector<std::string>& requested
         for (const auto& flavour : config.flavours) cells.push_back(name + "_ASAP7_75t_" + flavour);
       }
     }
+    // Refuse a repeat now, because the Liberty writer would find it only after the run
+    for (auto it = cells.begin(); it != cells.end(); ++it)
+      if (std::find(cells.begin(), it, *it) != it) throw Error("--cells names " + *it + " twice");
   } else {
     cells = default_cells(config);
   }

@@ -1,74 +1,291 @@
 // Run configuration
 #include "app/config.h"
 
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <thread>
+
 #include <toml++/toml.hpp>
 
 #include "common/error.h"
+#include "kit/kit.h"
 
 namespace islet::app {
 
-namespace {
-
-std::vector<std::string> strings(const toml::node_view<const toml::node>& node, const std::string& where) {
-  std::vector<std::string> out;
-  const auto* array = node.as_array();
-  if (!array) throw Error(where + " must be a list of strings");
-  for (const auto& item : *array) {
-    auto value = item.value<std::string>();
-    if (!value) throw Error(where + " must be a list of strings");
-    out.push_back(*value);
-  }
-  return out;
+const std::vector<Limit>& limits() {
+  static const std::vector<Limit> table = {
+      {"jobs", true, 0, kMaxJobs},
+      {"char.initial_points", true, 2, 32},
+      {"char.max_points", true, 2, 64},
+      {"char.passes", true, 0, 10},
+      {"char.bound_pct", false, 0.1, 25},
+      {"char.bound_ps", false, 0.1, 50},
+      {"char.step_ps", false, 0.05, 5},
+      {"char.settle_base_ps", false, 10, 5000},
+      {"char.settle_per_load_ps", false, 100, 50000},
+      {"char.settle_margin", false, 1, 4},
+  };
+  return table;
 }
 
-template <typename T>
-T required(const toml::node_view<const toml::node>& node, const std::string& where) {
-  auto value = node.value<T>();
-  if (!value) throw Error(where + " is missing or has the wrong type");
-  return *value;
+namespace {
+
+const Limit& limit_of(const std::string& key) {
+  for (const auto& limit : limits())
+    if (limit.key == key) return limit;
+  throw Error("no range for " + key);
+}
+
+// Shortest text that reads back as the same double
+std::string number_text(double value) {
+  if (std::isnan(value)) return "nan";
+  if (std::isinf(value)) return value > 0 ? "inf" : "-inf";
+  char buffer[40];
+  for (int precision = 6; precision <= 17; ++precision) {
+    std::snprintf(buffer, sizeof buffer, "%.*g", precision, value);
+    if (std::strtod(buffer, nullptr) == value) break;
+  }
+  return buffer;
+}
+
+std::string range_text(const Limit& limit) {
+  return number_text(limit.low) + " to " + number_text(limit.high);
+}
+
+std::string kind_text(const Limit& limit) {
+  return std::string(limit.integer ? "an integer" : "a number") + " from " + range_text(limit);
+}
+
+// Value as written in TOML; a whole float keeps its ".0"
+std::string value_text(const toml::node& node) {
+  if (const auto* value = node.as_integer()) return std::to_string(value->get());
+  if (const auto* value = node.as_floating_point()) {
+    std::string text = number_text(value->get());
+    if (text.find_first_not_of("-0123456789") == std::string::npos) text += ".0";
+    return text;
+  }
+  if (const auto* value = node.as_string()) return "\"" + value->get() + "\"";
+  if (const auto* value = node.as_boolean()) return value->get() ? "true" : "false";
+  if (const auto* array = node.as_array()) {
+    std::string text;
+    for (const auto& item : *array) text += (text.empty() ? "" : ", ") + value_text(item);
+    return "[" + text + "]";
+  }
+  if (node.is_table()) return "a table";
+  return "a date or time";
+}
+
+std::string joined(const std::vector<std::string>& words) {
+  std::string text;
+  for (const auto& word : words) text += (text.empty() ? "" : ", ") + word;
+  return text;
+}
+
+// Keys of islet.toml by table; sample.NAME holds cells only
+const std::vector<std::string> kTopKeys = {"kit", "build", "jobs", "cells", "sample", "char"};
+const std::vector<std::string> kCellsKeys = {"names", "flavours", "corners"};
+const std::vector<std::string> kSampleKeys = {"cells"};
+const std::vector<std::string> kCharKeys = {"initial_points", "max_points", "passes",
+                                            "bound_pct", "bound_ps", "step_ps",
+                                            "settle_base_ps", "settle_per_load_ps", "settle_margin"};
+
+// One file being read; every message starts with the file and the line
+class Reader {
+ public:
+  explicit Reader(std::string path) : path_(std::move(path)) {}
+
+  std::string at(const toml::source_region& source) const {
+    if (source.begin.line == 0) return path_ + ": ";
+    return path_ + ":" + std::to_string(source.begin.line) + ": ";
+  }
+
+  [[noreturn]] void fail(const toml::source_region& source, const std::string& message) const {
+    throw Error(at(source) + message);
+  }
+
+  // Refuse any key the table should not hold
+  void known_keys(const toml::table& table, const std::string& prefix,
+                  const std::vector<std::string>& known) const {
+    for (const auto& [key, node] : table) {
+      const std::string name(key.str());
+      if (std::find(known.begin(), known.end(), name) == known.end())
+        fail(key.source().begin.line ? key.source() : node.source(), "unknown key " + prefix + name);
+    }
+  }
+
+  const toml::node& need(const toml::table& table, const std::string& prefix, const std::string& key,
+                         const std::string& expected = "") const {
+    const toml::node* node = table.get(key);
+    if (node) return *node;
+
+    // The line of the table holding the key, if it is not the top level
+    std::string message = "missing key " + prefix + key;
+    if (!expected.empty()) message += " (" + expected + ")";
+    if (prefix.empty()) throw Error(path_ + ": " + message);
+    fail(table.source(), message);
+  }
+
+  const toml::table& table(const toml::table& parent, const std::string& prefix,
+                           const std::string& key) const {
+    const toml::node& node = need(parent, prefix, key);
+    if (!node.is_table()) fail(node.source(), prefix + key + " must be a table");
+    return *node.as_table();
+  }
+
+  std::string text(const toml::table& table, const std::string& key) const {
+    const toml::node& node = need(table, "", key);
+    const auto* value = node.as_string();
+    if (!value || value->get().empty())
+      fail(node.source(), key + " = " + value_text(node) + " must be a non-empty string");
+    return value->get();
+  }
+
+  // Numeric key checked against its range
+  double number(const toml::table& table, const std::string& prefix, const std::string& key) const {
+    const Limit& limit = limit_of(prefix + key);
+    const toml::node& node = need(table, prefix, key, kind_text(limit));
+    const std::string shown = prefix + key + " = " + value_text(node);
+    double value = 0;
+    if (const auto* integer = node.as_integer()) {
+      value = static_cast<double>(integer->get());
+    } else if (const auto* floating = node.as_floating_point(); floating && !limit.integer) {
+      value = floating->get();
+      if (!std::isfinite(value))
+        fail(node.source(), shown + " must be a finite number from " + range_text(limit));
+    } else {
+      fail(node.source(), shown + " must be " + kind_text(limit));
+    }
+    if (value < limit.low || value > limit.high)
+      fail(node.source(), shown + " is outside " + range_text(limit));
+    return value;
+  }
+
+  // List of distinct non-empty strings, each from `allowed` when given
+  std::vector<std::string> list(const toml::table& table, const std::string& prefix,
+                                const std::string& key, const std::string& kind = "",
+                                const std::vector<std::string>& allowed = {}) const {
+    const std::string name = prefix + key;
+    const toml::node& node = need(table, prefix, key);
+    const auto* array = node.as_array();
+    if (!array) fail(node.source(), name + " must be a list of strings");
+    if (array->empty()) fail(node.source(), name + " is empty");
+    std::vector<std::string> out;
+    for (size_t index = 0; index < array->size(); ++index) {
+      const toml::node& item = *array->get(index);
+      const auto* value = item.as_string();
+      if (!value || value->get().empty())
+        fail(item.source(), name + "[" + std::to_string(index) + "] = " + value_text(item) +
+                                " must be a non-empty string");
+      const std::string& entry = value->get();
+      if (!allowed.empty() && std::find(allowed.begin(), allowed.end(), entry) == allowed.end())
+        fail(item.source(),
+             "unknown " + kind + " " + entry + " in " + name + " (the kit has " + joined(allowed) + ")");
+      if (std::find(out.begin(), out.end(), entry) != out.end())
+        fail(item.source(), name + " repeats " + entry);
+      out.push_back(entry);
+    }
+    return out;
+  }
+
+ private:
+  std::string path_;
+};
+
+// Full cell names of a sample: BASE_ASAP7_75t_FLAVOUR with a known flavour
+void check_full_names(const Reader& reader, const toml::array& array, const std::string& name) {
+  const std::string suffix = "_ASAP7_75t_";
+  for (const auto& item : array) {
+    const std::string cell = *item.value<std::string>();
+    const auto at = cell.find(suffix);
+    if (at == std::string::npos || at == 0 || at + suffix.size() == cell.size())
+      reader.fail(item.source(), name + " entry " + cell + " is not a full cell name (INVx1_ASAP7_75t_R)");
+    const std::string flavour = cell.substr(at + suffix.size());
+    if (std::find(kit::kFlavours.begin(), kit::kFlavours.end(), flavour) == kit::kFlavours.end())
+      reader.fail(item.source(), "unknown flavour " + flavour + " in " + name + " (the kit has " +
+                                     joined(kit::kFlavours) + ")");
+  }
 }
 
 }  // namespace
 
 Config load_config(const std::string& path) {
-  toml::table table;
+  toml::table root;
   try {
-    table = toml::parse_file(path);
+    root = toml::parse_file(path);
   } catch (const toml::parse_error& error) {
-    throw Error(path + ": " + std::string(error.description()));
+    const auto& begin = error.source().begin;
+    if (begin.line == 0) throw Error(path + ": " + std::string(error.description()));
+    throw Error(path + ":" + std::to_string(begin.line) + ":" + std::to_string(begin.column) + ": " +
+                std::string(error.description()));
   }
-  const toml::table& t = table;
+  const Reader reader(path);
   Config config;
-  config.kit = required<std::string>(t["kit"], path + ": kit");
-  config.build = required<std::string>(t["build"], path + ": build");
-  config.jobs = static_cast<int>(required<int64_t>(t["jobs"], path + ": jobs"));
-  config.cells = strings(t["cells"]["names"], path + ": cells.names");
-  config.flavours = strings(t["cells"]["flavours"], path + ": cells.flavours");
-  config.corners = strings(t["cells"]["corners"], path + ": cells.corners");
-  if (const auto* samples = t["sample"].as_table())
-    for (const auto& [name, node] : *samples) {
-      std::string key(name.str());
-      const auto* sample = node.as_table();
-      if (!sample) throw Error(path + ": sample." + key + " must be a table");
-      config.samples[key] = strings(toml::node_view<const toml::node>(sample->get("cells")),
-                                    path + ": sample." + key + ".cells");
-    }
 
-  auto& s = config.char_settings;
-  const auto c = t["char"];
-  s.initial_points = static_cast<int>(required<int64_t>(c["initial_points"], path + ": char.initial_points"));
-  s.max_points = static_cast<size_t>(required<int64_t>(c["max_points"], path + ": char.max_points"));
-  s.passes = static_cast<int>(required<int64_t>(c["passes"], path + ": char.passes"));
-  s.bound_fraction = required<double>(c["bound_pct"], path + ": char.bound_pct") / 100;
-  s.bound_ps = required<double>(c["bound_ps"], path + ": char.bound_ps");
-  s.step_ps = required<double>(c["step_ps"], path + ": char.step_ps");
-  s.settle_base_ps = required<double>(c["settle_base_ps"], path + ": char.settle_base_ps");
-  s.settle_per_load_ps = required<double>(c["settle_per_load_ps"], path + ": char.settle_per_load_ps");
-  s.settle_margin = required<double>(c["settle_margin"], path + ": char.settle_margin");
-  if (s.initial_points < 2 || s.max_points < static_cast<size_t>(s.initial_points) || s.passes < 0 ||
-      !(s.step_ps > 0) || !(s.settle_margin >= 1))
-    throw Error(path + ": char settings out of range");
+  // top level
+  reader.known_keys(root, "", kTopKeys);
+  config.kit = reader.text(root, "kit");
+  config.build = reader.text(root, "build");
+  config.jobs = static_cast<int>(reader.number(root, "", "jobs"));
+
+  // cells
+  const toml::table& cells = reader.table(root, "", "cells");
+  reader.known_keys(cells, "cells.", kCellsKeys);
+  config.cells = reader.list(cells, "cells.", "names");
+  config.flavours = reader.list(cells, "cells.", "flavours", "flavour", kit::kFlavours);
+  config.corners = reader.list(cells, "cells.", "corners", "corner", kit::kCorners);
+
+  // samples, each a list of full cell names
+  if (root.contains("sample")) {
+    const toml::table& samples = reader.table(root, "", "sample");
+    for (const auto& [key, node] : samples) {
+      const std::string name(key.str());
+      const std::string prefix = "sample." + name + ".";
+      if (!node.is_table()) reader.fail(node.source(), "sample." + name + " must be a table");
+      const toml::table& sample = *node.as_table();
+      reader.known_keys(sample, prefix, kSampleKeys);
+      config.samples[name] = reader.list(sample, prefix, "cells");
+      check_full_names(reader, *sample.get("cells")->as_array(), prefix + "cells");
+    }
+  }
+
+  // characterisation settings
+  const toml::table& table = reader.table(root, "", "char");
+  reader.known_keys(table, "char.", kCharKeys);
+  auto& settings = config.char_settings;
+  settings.initial_points = static_cast<int>(reader.number(table, "char.", "initial_points"));
+  settings.max_points = static_cast<size_t>(reader.number(table, "char.", "max_points"));
+  settings.passes = static_cast<int>(reader.number(table, "char.", "passes"));
+  settings.bound_fraction = reader.number(table, "char.", "bound_pct") / 100;
+  settings.bound_ps = reader.number(table, "char.", "bound_ps");
+  settings.step_ps = reader.number(table, "char.", "step_ps");
+  settings.settle_base_ps = reader.number(table, "char.", "settle_base_ps");
+  settings.settle_per_load_ps = reader.number(table, "char.", "settle_per_load_ps");
+  settings.settle_margin = reader.number(table, "char.", "settle_margin");
+
+  // refinement only adds points
+  if (settings.max_points < static_cast<size_t>(settings.initial_points))
+    reader.fail(table.get("max_points")->source(),
+                "char.max_points = " + std::to_string(settings.max_points) +
+                    " is below char.initial_points = " + std::to_string(settings.initial_points));
   return config;
+}
+
+int jobs_option(long long value) {
+  const Limit& limit = limit_of("jobs");
+  if (value < limit.low || value > limit.high)
+    throw Error("--jobs " + std::to_string(value) + " is outside " + range_text(limit));
+  return static_cast<int>(value);
+}
+
+int worker_count(int jobs) {
+  const Limit& limit = limit_of("jobs");
+  if (jobs < limit.low || jobs > limit.high)
+    throw Error("jobs = " + std::to_string(jobs) + " is outside " + range_text(limit));
+  if (jobs > 0) return jobs;
+  const int cores = static_cast<int>(std::thread::hardware_concurrency());
+  return std::clamp(cores, 1, kMaxJobs);
 }
 
 }  // namespace islet::app

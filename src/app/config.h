@@ -8,10 +8,13 @@
 
 namespace islet::app {
 
+// Most workers from the configuration or --jobs
+constexpr int kMaxJobs = 256;
+
 struct Config {
   std::string kit = "asap7";
   std::string build = "build";
-  int jobs = 0;
+  int jobs = 0;                        // 0 means one per core
   std::vector<std::string> cells;      // base names
   std::vector<std::string> flavours;
   std::vector<std::string> corners;
@@ -19,7 +22,24 @@ struct Config {
   characterise::Settings char_settings;
 };
 
-// Read islet.toml; throws Error naming the file and the key on a bad value
+// Allowed range of one numeric key of islet.toml
+struct Limit {
+  std::string key;  // dotted name, e.g. char.max_points
+  bool integer;
+  double low, high;
+};
+
+// Every numeric key with its range
+const std::vector<Limit>& limits();
+
+// Read islet.toml; throws Error naming the file, the line and the key of an
+// unknown key, a bad value or a value outside its range
 Config load_config(const std::string& path);
+
+// Check a --jobs value against the jobs range; throws Error naming --jobs
+int jobs_option(long long value);
+
+// Workers to start for a jobs setting: 0 means one per core, never above kMaxJobs
+int worker_count(int jobs);
 
 }  // namespace islet::app

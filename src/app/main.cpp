@@ -21,8 +21,9 @@ int main(int argc, char** argv) {
   app.require_subcommand(1);
   std::string config_path = "islet.toml";
   app.add_option("--config", config_path, "configuration file");
-  int jobs = -1;
-  app.add_option("--jobs", jobs, "worker processes (default from the configuration)");
+  long long jobs = 0;
+  auto* jobs_option =
+      app.add_option("--jobs", jobs, "worker processes, 0 for one per core (default from the configuration)");
 
   // kit import
   auto* kit = app.add_subcommand("kit", "import the kit and print what was read for each corner");
@@ -54,8 +55,8 @@ int main(int argc, char** argv) {
     if (*worker) return islet::engine::worker_main(run_dir, osdi);
 
     islet::app::Config config = islet::app::load_config(config_path);
-    if (jobs >= 0) config.jobs = jobs;
-    if (config.jobs <= 0) config.jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    if (jobs_option->count() > 0) config.jobs = islet::app::jobs_option(jobs);
+    config.jobs = islet::app::worker_count(config.jobs);
 
     if (*kit) return islet::app::command_kit(config, true);
     if (*char_command) return islet::app::command_char(config, cells, sample);

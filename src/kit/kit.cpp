@@ -498,10 +498,8 @@ Conventions read_conventions(const std::string& liberty_text, const std::string&
 KitRecord import_kit(const KitOptions& options) {
   if (options.kit != "asap7") throw Error("unknown kit '" + options.kit + "'; only asap7 is supported");
   if (options.cells.empty()) throw Error("kit import needs at least one cell");
-  const std::vector<std::string> flavours =
-      options.flavours.empty() ? std::vector<std::string>{"R", "L", "SL"} : options.flavours;
-  const std::vector<std::string> corners =
-      options.corners.empty() ? std::vector<std::string>{"TT", "FF", "SS"} : options.corners;
+  const std::vector<std::string> flavours = options.flavours.empty() ? kFlavours : options.flavours;
+  const std::vector<std::string> corners = options.corners.empty() ? kCorners : options.corners;
 
   const std::string kit_dir = options.pdk_root + "/asap7";
   const std::string platform_dir = options.flow_home + "/platforms/asap7";

@@ -73,6 +73,10 @@ struct KitRecord {
   const CellRecord& cell(const std::string& name) const;      // throws Error
 };
 
+// Flavours and corners of the 7.5-track library
+inline const std::vector<std::string> kFlavours = {"R", "L", "SL"};
+inline const std::vector<std::string> kCorners = {"TT", "FF", "SS"};
+
 struct KitOptions {
   std::string kit = "asap7";          // any other name is refused
   std::string pdk_root;               // $PDK_ROOT

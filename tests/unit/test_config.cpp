@@ -1,0 +1,442 @@
+// Configuration reader and --jobs tests
+#include <gtest/gtest.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "app/config.h"
+#include "common/error.h"
+#include "common/files.h"
+
+namespace fs = std::filesystem;
+using islet::app::Config;
+using islet::app::load_config;
+
+namespace {
+
+// Good configuration, one key a line, so a key's line number is its index plus one
+const std::vector<std::string> kGood = {
+    "kit = \"asap7\"",
+    "build = \"build\"",
+    "jobs = 0",
+    "[cells]",
+    "names = [\"INVx1\", \"NAND2xp5\"]",
+    "flavours = [\"R\", \"L\", \"SL\"]",
+    "corners = [\"TT\", \"FF\", \"SS\"]",
+    "[sample.ci]",
+    "cells = [\"INVx1_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_SL\"]",
+    "[char]",
+    "initial_points = 8",
+    "max_points = 14",
+    "passes = 3",
+    "bound_pct = 5",
+    "bound_ps = 2",
+    "step_ps = 0.5",
+    "settle_base_ps = 100",
+    "settle_per_load_ps = 1500",
+    "settle_margin = 1.25",
+};
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+fs::path scratch(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / ("islet_config_" + std::to_string(getpid())) / name;
+  fs::create_directories(folder);
+  return folder;
+}
+
+// Index of a dotted key's line in a configuration: its table header, then the key
+size_t index_of(const std::vector<std::string>& lines, const std::string& dotted) {
+  const auto dot = dotted.rfind('.');
+  const std::string table = dot == std::string::npos ? "" : dotted.substr(0, dot);
+  const std::string key = dot == std::string::npos ? dotted : dotted.substr(dot + 1);
+  bool inside = table.empty();
+  for (size_t index = 0; index < lines.size(); ++index) {
+    const std::string& line = lines[index];
+    if (!line.empty() && line[0] == '[') {
+      if (!table.empty() && inside) break;
+      inside = line == "[" + table + "]";
+      if (table.empty()) break;
+      continue;
+    }
+    if (inside && line.rfind(key + " =", 0) == 0) return index;
+  }
+  throw std::runtime_error("test configuration has no key " + dotted);
+}
+
+int line_of(const std::string& dotted) { return static_cast<int>(index_of(kGood, dotted)) + 1; }
+
+std::vector<std::string> with(std::vector<std::string> lines, const std::string& dotted, const std::string& value) {
+  const size_t index = index_of(lines, dotted);
+  const auto dot = dotted.rfind('.');
+  lines[index] = (dot == std::string::npos ? dotted : dotted.substr(dot + 1)) + " = " + value;
+  return lines;
+}
+
+std::vector<std::string> without(std::vector<std::string> lines, const std::string& dotted) {
+  lines.erase(lines.begin() + static_cast<long>(index_of(lines, dotted)));
+  return lines;
+}
+
+std::vector<std::string> inserted(std::vector<std::string> lines, size_t index, const std::string& line) {
+  lines.insert(lines.begin() + static_cast<long>(index), line);
+  return lines;
+}
+
+std::string joined(const std::vector<std::string>& lines) {
+  std::string text;
+  for (const auto& line : lines) text += line + "\n";
+  return text;
+}
+
+// Write islet.toml into its own folder and return its path
+std::string written(const std::string& name, const std::string& text) {
+  const fs::path path = scratch(name) / "islet.toml";
+  std::ofstream(path) << text;
+  return path.string();
+}
+
+// Message of load_config on a configuration, or "" when it loads
+std::string error_of(const std::string& path) {
+  try {
+    load_config(path);
+  } catch (const islet::Error& error) {
+    return error.what();
+  } catch (const std::exception& error) {
+    return std::string("not an islet::Error: ") + error.what();
+  }
+  return "";
+}
+
+std::string error_of_lines(const std::string& name, const std::vector<std::string>& lines) {
+  return error_of(written(name, joined(lines)));
+}
+
+// Message without the scratch folder, for the progress lines
+std::string shown(const std::string& message, const std::string& path) {
+  if (message.empty()) return "(loaded)";
+  if (message.rfind(path, 0) == 0) return "islet.toml" + message.substr(path.size());
+  return message;
+}
+
+// Expect exactly this message, after the file and line
+void expect_message(const std::string& name, const std::vector<std::string>& lines, int line,
+                    const std::string& message) {
+  const std::string path = written(name, joined(lines));
+  const std::string expected = path + (line > 0 ? ":" + std::to_string(line) : std::string()) + ": " + message;
+  const std::string actual = error_of(path);
+  EXPECT_EQ(actual, expected);
+  std::cout << "  " << name << ": " << shown(actual, path) << "\n";
+}
+
+std::string number_text(double value) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.17g", value);
+  return buffer;
+}
+
+struct Outcome {
+  int status = -1;
+  std::string output;
+};
+
+// Run the islet binary with a configuration; arguments go before and after --config
+Outcome run_islet(const std::string& name, const std::vector<std::string>& lines, const std::string& arguments) {
+  const fs::path folder = scratch(name);
+  auto config = with(lines, "build", "\"" + (folder / "build").string() + "\"");
+  const fs::path config_path = folder / "islet.toml";
+  std::ofstream(config_path) << joined(config);
+  const fs::path log = folder / "islet.out";
+  const std::string command = std::string(ISLET_BINARY) + " --config " + config_path.string() + " " + arguments +
+                              " > " + log.string() + " 2>&1";
+  Outcome outcome;
+  const int raw = std::system(command.c_str());
+  outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+  outcome.output = islet::read_file(log.string());
+  return outcome;
+}
+
+// Expected range of every numeric key
+struct Range {
+  std::string key;
+  bool integer;
+  double low, high;
+  std::string text;  // as in the message
+};
+
+const std::vector<Range> kRanges = {
+    {"jobs", true, 0, 256, "0 to 256"},
+    {"char.initial_points", true, 2, 32, "2 to 32"},
+    {"char.max_points", true, 2, 64, "2 to 64"},
+    {"char.passes", true, 0, 10, "0 to 10"},
+    {"char.bound_pct", false, 0.1, 25, "0.1 to 25"},
+    {"char.bound_ps", false, 0.1, 50, "0.1 to 50"},
+    {"char.step_ps", false, 0.05, 5, "0.05 to 5"},
+    {"char.settle_base_ps", false, 10, 5000, "10 to 5000"},
+    {"char.settle_per_load_ps", false, 100, 50000, "100 to 50000"},
+    {"char.settle_margin", false, 1, 4, "1 to 4"},
+};
+
+}  // namespace
+
+TEST(Config, GoodFileLoads) {
+  std::cout << "config: good file\n";
+  const std::string path = written("good", joined(kGood));
+  ASSERT_EQ(error_of(path), "");
+  const Config config = load_config(path);
+  EXPECT_EQ(config.kit, "asap7");
+  EXPECT_EQ(config.jobs, 0);
+  EXPECT_EQ(config.corners, (std::vector<std::string>{"TT", "FF", "SS"}));
+  EXPECT_EQ(config.samples.at("ci").size(), 2u);
+  EXPECT_EQ(config.char_settings.initial_points, 8);
+  EXPECT_EQ(config.char_settings.max_points, 14u);
+  EXPECT_DOUBLE_EQ(config.char_settings.bound_fraction, 0.05);
+  EXPECT_DOUBLE_EQ(config.char_settings.settle_margin, 1.25);
+}
+
+TEST(Config, ProjectFileLoads) {
+  std::cout << "config: islet.toml of the project\n";
+  EXPECT_EQ(error_of(std::string(ISLET_SOURCE_DIR) + "/islet.toml"), "");
+}
+
+TEST(Config, UnknownKeys) {
+  std::cout << "config: unknown keys at the top level and in each table\n";
+  expect_message("unknown_top", inserted(kGood, 3, "jbos = 2"), 4, "unknown key jbos");
+  expect_message("unknown_table", inserted(kGood, 3, "[chars]"), 4, "unknown key chars");
+  expect_message("unknown_cells", inserted(kGood, 7, "namez = [\"INVx2\"]"), 8, "unknown key cells.namez");
+  expect_message("unknown_sample", inserted(kGood, 9, "celss = [\"INVx2\"]"), 10,
+                 "unknown key sample.ci.celss");
+  expect_message("unknown_char", inserted(kGood, 13, "max_passes = 4"), 14, "unknown key char.max_passes");
+  expect_message("unknown_dotted", inserted(kGood, 13, "refine.passes = 4"), 14, "unknown key char.refine");
+}
+
+TEST(Config, GarbledFileFails) {
+  std::cout << "config: garbled TOML names the line and column\n";
+  const std::string path = written("garbled", joined(with(kGood, "char.passes", "= 3")));
+  const std::string message = error_of(path);
+  EXPECT_TRUE(contains(message, path + ":" + std::to_string(line_of("char.passes")) + ":10: ")) << message;
+  std::cout << "  " << shown(message, path) << "\n";
+
+  const std::string bracket = written("bracket", joined(with(kGood, "cells.corners", "[\"TT\", \"FF\"")));
+  const std::string bracket_message = error_of(bracket);
+  EXPECT_TRUE(contains(bracket_message, bracket + ":" + std::to_string(line_of("cells.corners") + 1) + ":"))
+      << bracket_message;
+  std::cout << "  " << shown(bracket_message, bracket) << "\n";
+
+  const std::string missing = (scratch("nofile") / "islet.toml").string();
+  const std::string missing_message = error_of(missing);
+  EXPECT_TRUE(contains(missing_message, missing + ": ")) << missing_message;
+  std::cout << "  " << shown(missing_message, missing) << "\n";
+}
+
+TEST(Config, MissingKeysFail) {
+  std::cout << "config: every missing key is named\n";
+  for (const std::string key : {"kit", "build"})
+    expect_message("missing_" + key, without(kGood, key), 0, "missing key " + key);
+  expect_message("missing_jobs", without(kGood, "jobs"), 0, "missing key jobs (an integer from 0 to 256)");
+  for (const std::string key : {"cells.names", "cells.flavours", "cells.corners"})
+    expect_message("missing_" + key, without(kGood, key), line_of("cells.names") - 1, "missing key " + key);
+  expect_message("missing_sample", without(kGood, "sample.ci.cells"), line_of("sample.ci.cells") - 1,
+                 "missing key sample.ci.cells");
+  for (const auto& range : kRanges) {
+    if (range.key == "jobs") continue;
+    expect_message("missing_" + range.key, without(kGood, range.key), line_of("char.initial_points") - 1,
+                   "missing key " + range.key + " (" + (range.integer ? "an integer" : "a number") + " from " +
+                       range.text + ")");
+  }
+
+  // whole tables
+  std::vector<std::string> no_char(kGood.begin(), kGood.begin() + line_of("char.initial_points") - 2);
+  expect_message("missing_char", no_char, 0, "missing key char");
+  std::vector<std::string> no_cells(kGood.begin(), kGood.begin() + 3);
+  no_cells.insert(no_cells.end(), kGood.begin() + 7, kGood.end());
+  expect_message("missing_cells", no_cells, 0, "missing key cells");
+}
+
+TEST(Config, NumericRangesHoldAtEachEnd) {
+  std::cout << "config: each numeric key at and just past each end of its range\n";
+  ASSERT_EQ(islet::app::limits().size(), kRanges.size());
+
+  // Loose enough that initial_points and max_points reach their ends alone
+  const auto base = with(with(kGood, "char.initial_points", "2"), "char.max_points", "64");
+  for (const auto& range : kRanges) {
+    const int line = line_of(range.key);
+    const std::string low = range.integer ? std::to_string(static_cast<long long>(range.low)) : number_text(range.low);
+    const std::string high =
+        range.integer ? std::to_string(static_cast<long long>(range.high)) : number_text(range.high);
+    const std::string below = range.integer ? std::to_string(static_cast<long long>(range.low) - 1)
+                                            : number_text(std::nextafter(range.low, -INFINITY));
+    const std::string above = range.integer ? std::to_string(static_cast<long long>(range.high) + 1)
+                                            : number_text(std::nextafter(range.high, INFINITY));
+    std::cout << "  " << range.key << ": " << below << " " << low << " " << high << " " << above << "\n";
+
+    EXPECT_EQ(error_of_lines("low_" + range.key, with(base, range.key, low)), "") << range.key << " = " << low;
+    EXPECT_EQ(error_of_lines("high_" + range.key, with(base, range.key, high)), "") << range.key << " = " << high;
+    for (const auto& outside : {below, above}) {
+      const std::string path = written("outside_" + range.key, joined(with(base, range.key, outside)));
+      const std::string message = error_of(path);
+      const std::string head = path + ":" + std::to_string(line) + ": " + range.key + " = ";
+      EXPECT_EQ(message.rfind(head, 0), 0u) << message;
+      EXPECT_TRUE(contains(message, " is outside " + range.text)) << message;
+      if (range.integer) {
+        EXPECT_EQ(message, head + outside + " is outside " + range.text);
+      }
+    }
+  }
+}
+
+TEST(Config, NumbersOfTheIssue) {
+  std::cout << "config: the values of the issue\n";
+  expect_message("max_points_negative", with(kGood, "char.max_points", "-1"), line_of("char.max_points"),
+                 "char.max_points = -1 is outside 2 to 64");
+  expect_message("initial_points_float", with(kGood, "char.initial_points", "1e6"), line_of("char.initial_points"),
+                 "char.initial_points = 1e+06 must be an integer from 2 to 32");
+  expect_message("initial_points_huge", with(kGood, "char.initial_points", "1000000"),
+                 line_of("char.initial_points"), "char.initial_points = 1000000 is outside 2 to 32");
+  expect_message("bound_huge", with(kGood, "char.bound_ps", "1e300"), line_of("char.bound_ps"),
+                 "char.bound_ps = 1e+300 is outside 0.1 to 50");
+  expect_message("passes_float", with(kGood, "char.passes", "1e9"), line_of("char.passes"),
+                 "char.passes = 1e+09 must be an integer from 0 to 10");
+  expect_message("passes_huge", with(kGood, "char.passes", "1000000000"), line_of("char.passes"),
+                 "char.passes = 1000000000 is outside 0 to 10");
+  expect_message("jobs_negative", with(kGood, "jobs", "-4"), line_of("jobs"), "jobs = -4 is outside 0 to 256");
+  expect_message("jobs_huge", with(kGood, "jobs", "100000"), line_of("jobs"), "jobs = 100000 is outside 0 to 256");
+}
+
+TEST(Config, WrongTypesFail) {
+  std::cout << "config: wrong types and non-finite numbers\n";
+  expect_message("integer_as_float", with(kGood, "char.passes", "3.0"), line_of("char.passes"),
+                 "char.passes = 3.0 must be an integer from 0 to 10");
+  expect_message("integer_as_bool", with(kGood, "char.passes", "true"), line_of("char.passes"),
+                 "char.passes = true must be an integer from 0 to 10");
+  expect_message("number_as_string", with(kGood, "char.bound_pct", "\"5\""), line_of("char.bound_pct"),
+                 "char.bound_pct = \"5\" must be a number from 0.1 to 25");
+  expect_message("jobs_as_list", with(kGood, "jobs", "[2]"), line_of("jobs"),
+                 "jobs = [2] must be an integer from 0 to 256");
+  expect_message("step_inf", with(kGood, "char.step_ps", "inf"), line_of("char.step_ps"),
+                 "char.step_ps = inf must be a finite number from 0.05 to 5");
+  expect_message("step_nan", with(kGood, "char.step_ps", "nan"), line_of("char.step_ps"),
+                 "char.step_ps = nan must be a finite number from 0.05 to 5");
+  expect_message("margin_minus_inf", with(kGood, "char.settle_margin", "-inf"), line_of("char.settle_margin"),
+                 "char.settle_margin = -inf must be a finite number from 1 to 4");
+  expect_message("kit_number", with(kGood, "kit", "7"), line_of("kit"), "kit = 7 must be a non-empty string");
+  expect_message("kit_empty", with(kGood, "kit", "\"\""), line_of("kit"), "kit = \"\" must be a non-empty string");
+  expect_message("build_empty", with(kGood, "build", "\"\""), line_of("build"),
+                 "build = \"\" must be a non-empty string");
+  expect_message("names_string", with(kGood, "cells.names", "\"INVx1\""), line_of("cells.names"),
+                 "cells.names must be a list of strings");
+  expect_message("corners_number", with(kGood, "cells.corners", "[\"TT\", 5]"), line_of("cells.corners"),
+                 "cells.corners[1] = 5 must be a non-empty string");
+  expect_message("names_empty_entry", with(kGood, "cells.names", "[\"INVx1\", \"\"]"), line_of("cells.names"),
+                 "cells.names[1] = \"\" must be a non-empty string");
+  expect_message("corners_empty", with(kGood, "cells.corners", "[]"), line_of("cells.corners"),
+                 "cells.corners is empty");
+  std::vector<std::string> char_number(kGood.begin(), kGood.begin() + line_of("char.initial_points") - 2);
+  expect_message("char_not_table", inserted(char_number, 3, "char = 5"), 4, "char must be a table");
+}
+
+TEST(Config, CrossChecksNameTheKeys) {
+  std::cout << "config: max_points against initial_points, settle_margin against 1\n";
+  expect_message("max_below_initial", with(kGood, "char.max_points", "7"), line_of("char.max_points"),
+                 "char.max_points = 7 is below char.initial_points = 8");
+  EXPECT_EQ(error_of_lines("max_equals_initial", with(kGood, "char.max_points", "8")), "");
+  expect_message("margin_below_one", with(kGood, "char.settle_margin", "0.9"), line_of("char.settle_margin"),
+                 "char.settle_margin = 0.9 is outside 1 to 4");
+}
+
+TEST(Config, RepeatedEntriesFail) {
+  std::cout << "config: a repeated entry in any list\n";
+  expect_message("repeated_name", with(kGood, "cells.names", "[\"INVx1\", \"NAND2xp5\", \"INVx1\"]"),
+                 line_of("cells.names"), "cells.names repeats INVx1");
+  expect_message("repeated_flavour", with(kGood, "cells.flavours", "[\"R\", \"L\", \"R\"]"),
+                 line_of("cells.flavours"), "cells.flavours repeats R");
+  expect_message("repeated_corner", with(kGood, "cells.corners", "[\"TT\", \"FF\", \"TT\"]"),
+                 line_of("cells.corners"), "cells.corners repeats TT");
+  expect_message("repeated_sample_cell",
+                 with(kGood, "sample.ci.cells", "[\"INVx1_ASAP7_75t_R\",\n  \"INVx1_ASAP7_75t_R\"]"),
+                 line_of("sample.ci.cells") + 1, "sample.ci.cells repeats INVx1_ASAP7_75t_R");
+}
+
+TEST(Config, UnknownFlavoursAndCornersFail) {
+  std::cout << "config: flavours and corners outside the kit's\n";
+  expect_message("unknown_flavour", with(kGood, "cells.flavours", "[\"R\", \"XL\"]"), line_of("cells.flavours"),
+                 "unknown flavour XL in cells.flavours (the kit has R, L, SL)");
+  expect_message("unknown_corner", with(kGood, "cells.corners", "[\"TT\", \"TC\"]"), line_of("cells.corners"),
+                 "unknown corner TC in cells.corners (the kit has TT, FF, SS)");
+  expect_message("lower_case_corner", with(kGood, "cells.corners", "[\"tt\"]"), line_of("cells.corners"),
+                 "unknown corner tt in cells.corners (the kit has TT, FF, SS)");
+  expect_message("sample_flavour", with(kGood, "sample.ci.cells", "[\"INVx1_ASAP7_75t_XL\"]"),
+                 line_of("sample.ci.cells"), "unknown flavour XL in sample.ci.cells (the kit has R, L, SL)");
+  expect_message("sample_base_name", with(kGood, "sample.ci.cells", "[\"INVx1\"]"), line_of("sample.ci.cells"),
+                 "sample.ci.cells entry INVx1 is not a full cell name (INVx1_ASAP7_75t_R)");
+  expect_message("sample_no_flavour", with(kGood, "sample.ci.cells", "[\"INVx1_ASAP7_75t_\"]"),
+                 line_of("sample.ci.cells"),
+                 "sample.ci.cells entry INVx1_ASAP7_75t_ is not a full cell name (INVx1_ASAP7_75t_R)");
+}
+
+TEST(Config, WorkerCountStaysInRange) {
+  std::cout << "config: worker count and --jobs range\n";
+  const int cores = islet::app::worker_count(0);
+  EXPECT_GE(cores, 1);
+  EXPECT_LE(cores, 256);
+  EXPECT_EQ(islet::app::worker_count(1), 1);
+  EXPECT_EQ(islet::app::worker_count(256), 256);
+  EXPECT_THROW(islet::app::worker_count(257), islet::Error);
+  EXPECT_THROW(islet::app::worker_count(-1), islet::Error);
+  EXPECT_EQ(islet::app::jobs_option(0), 0);
+  EXPECT_EQ(islet::app::jobs_option(256), 256);
+  for (long long value : {-7LL, -1LL, 257LL, 100000LL}) {
+    try {
+      islet::app::jobs_option(value);
+      ADD_FAILURE() << "--jobs " << value << " was accepted";
+    } catch (const islet::Error& error) {
+      EXPECT_EQ(std::string(error.what()), "--jobs " + std::to_string(value) + " is outside 0 to 256");
+    }
+  }
+}
+
+TEST(ConfigCli, JobsOutsideRangeFailsBeforeWork) {
+  for (const std::string value : {"-7", "-1", "257", "100000"}) {
+    std::cout << "config cli: islet --jobs " << value << " kit\n";
+    const auto outcome = run_islet("jobs" + value, kGood, "--jobs " + value + " kit");
+    EXPECT_NE(outcome.status, 0) << outcome.output;
+    EXPECT_TRUE(contains(outcome.output, "--jobs " + value + " is outside 0 to 256")) << outcome.output;
+    EXPECT_FALSE(contains(outcome.output, "corner TT")) << outcome.output;
+  }
+}
+
+TEST(ConfigCli, JobsAtEachEndRuns) {
+  for (const std::string value : {"0", "256"}) {
+    std::cout << "config cli: islet --jobs " << value << " kit\n";
+    const auto outcome = run_islet("jobs" + value, kGood, "--jobs " + value + " kit");
+    EXPECT_EQ(outcome.status, 0) << outcome.output;
+    EXPECT_TRUE(contains(outcome.output, "corner TT")) << outcome.output;
+  }
+}
+
+TEST(ConfigCli, RepeatedCornerNamedBeforeWork) {
+  std::cout << "config cli: a repeated corner is named as a corner\n";
+  const auto outcome = run_islet("repeated_corner", with(kGood, "cells.corners", "[\"TT\", \"TT\"]"), "kit");
+  EXPECT_NE(outcome.status, 0) << outcome.output;
+  EXPECT_TRUE(contains(outcome.output, "cells.corners repeats TT")) << outcome.output;
+  EXPECT_FALSE(contains(outcome.output, "appears twice")) << outcome.output;
+}
+
+TEST(ConfigCli, RepeatedCellOfCellsOptionFails) {
+  std::cout << "config cli: islet char --cells INVx1 INVx1_ASAP7_75t_R\n";
+  // Cheap settings, so that a run that does not stop early still ends soon
+  auto lines = with(with(kGood, "cells.flavours", "[\"R\"]"), "cells.corners", "[\"TT\"]");
+  lines = with(with(with(lines, "char.initial_points", "2"), "char.max_points", "2"), "char.passes", "0");
+  const auto outcome = run_islet("repeated_cell", lines, "char --cells INVx1 INVx1_ASAP7_75t_R");
+  EXPECT_NE(outcome.status, 0) << outcome.output;
+  EXPECT_TRUE(contains(outcome.output, "--cells names INVx1_ASAP7_75t_R twice")) << outcome.output;
+  EXPECT_FALSE(contains(outcome.output, "char:")) << outcome.output;
+}
