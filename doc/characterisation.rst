@@ -210,39 +210,54 @@ be edited.
 Settings
 ========
 
-The ``[char]`` table of ``islet.toml`` sets the grid and the window.
+The ``[char]`` table of ``islet.toml`` sets the grid and the window. Every key
+must be present and within its range. The first three keys take integers.
+``max_points`` must not be below ``initial_points``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 15 55
+   :widths: 26 11 15 48
 
    * - Key
      - Default
+     - Range
      - Meaning
    * - ``initial_points``
      - 8
+     - 2 to 32
      - log-spaced points per axis before refinement
    * - ``max_points``
      - 14
+     - 2 to 64
      - points per axis after refinement
    * - ``passes``
      - 3
+     - 0 to 10
      - refinement passes
-   * - ``bound_pct``, ``bound_ps``
-     - 5, 2
-     - the arc bound. A centre is checked at half of it.
+   * - ``bound_pct``
+     - 5
+     - 0.1 to 25
+     - the relative arc bound in percent. A centre is checked at half of it.
+   * - ``bound_ps``
+     - 2
+     - 0.1 to 50
+     - the absolute arc bound. A centre is checked at half of it.
    * - ``step_ps``
      - 0.5
+     - 0.05 to 5
      - maximum transient step of the arc deck family
    * - ``settle_base_ps``
      - 100
+     - 10 to 5000
      - settling time after each ramp at zero load
    * - ``settle_per_load_ps``
      - 1500
+     - 100 to 50000
      - a quarter of the calibration window's slope, and the slope of
        ``bench-engine`` and the tests that take uncalibrated windows
    * - ``settle_margin``
      - 1.25
+     - 1 to 4
      - factor on the settling time measured in the calibration
 
 Engine benchmark

@@ -123,36 +123,52 @@ The islet command
        need to.
 
 Two options go before the command. ``--config FILE`` names the configuration
-(default ``islet.toml``), and ``--jobs N`` sets the number of workers. The
-command exits with status 1 and a message on any error, and ``islet char``
-also exits with status 1 when a point failed.
+(default ``islet.toml``), and ``--jobs N`` sets the number of workers in place
+of the configuration's ``jobs``, within the same range. The command exits with
+status 1 and a message on any error, and ``islet char`` also exits with status
+1 when a point failed.
 
 Configuration
 =============
 
-``islet.toml`` holds the defaults of the commands.
+``islet.toml`` holds the defaults of the commands. Every key below must be
+present, except the samples. A key that is not listed, a value of the wrong
+type or outside its range, and an entry that is repeated in a list are errors.
+The message names the file, the line and the key, for example
+``islet.toml:12: unknown key char.max_passes``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 30 20 50
 
    * - Key
+     - Range
      - Meaning
    * - ``kit``
-     - the kit name. Only ``asap7`` is accepted.
+     - ``asap7``
+     - the kit name
    * - ``build``
+     - a folder
      - the build folder, ``build`` by default
    * - ``jobs``
+     - 0 to 256
      - the number of workers, where 0 means one per core
-   * - ``[cells]`` ``names``, ``flavours``, ``corners``
-     - the cells by base name, the flavours (R, L, SL) and the corners
-       (TT, FF, SS) of ``islet run`` and ``islet char``
-   * - ``[sample.ci]`` ``cells``
-     - the CI sample by full cell name: INVx1 and NAND2xp5 in the three
-       flavours
+   * - ``[cells]`` ``names``
+     - base names
+     - the cells of ``islet run`` and ``islet char``
+   * - ``[cells]`` ``flavours``
+     - R, L, SL
+     - the flavours of those cells
+   * - ``[cells]`` ``corners``
+     - TT, FF, SS
+     - the corners of those cells
+   * - ``[sample.NAME]`` ``cells``
+     - full names
+     - a sample for ``islet char --sample NAME``. ``[sample.ci]`` holds the
+       CI sample: INVx1 and NAND2xp5 in the three flavours.
    * - ``[char]``
-     - the grid, the bound and the simulation window, described in the
-       chapter on characterisation
+     - see the chapter on characterisation
+     - the grid, the bound and the simulation window
 
 Sign-off
 ========
