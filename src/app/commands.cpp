@@ -106,6 +106,19 @@ std::string csv_field(const std::string& text) {
   return out + "\"";
 }
 
+// Remove the previous run's libraries and reports before any work, so that a
+// run that fails or leaves a cell out never leaves an older file that looks current
+void clear_run_outputs(const Config& config) {
+  std::error_code error;
+  std::filesystem::remove_all(config.build + "/lib", error);
+  if (error) throw Error("cannot remove the previous libraries in " + config.build + "/lib: " + error.message());
+  for (const char* name : {"char.csv", "misses.csv", "failed.csv", "windows.csv", "retried.csv"}) {
+    const std::string path = config.build + "/reports/" + name;
+    std::filesystem::remove(path, error);
+    if (error) throw Error("cannot remove the previous report " + path + ": " + error.message());
+  }
+}
+
 }  // namespace
 
 int command_kit(const Config& config, bool print) {
@@ -115,6 +128,8 @@ int command_kit(const Config& config, bool print) {
 }
 
 int command_char(const Config& config, const std::vector<std::string>& requested, const std::string& sample) {
+  clear_run_outputs(config);
+
   // cells to characterise
   std::vector<std::string> cells;
   if (!sample.empty()) {
@@ -155,6 +170,11 @@ int command_char(const Config& config, const std::vector<std::string>& requested
   std::ostringstream report;
   report << "cell,corner,points,complete,misses\n";
   std::vector<std::string> misses;
+  std::ostringstream windows;
+  windows << "cell,corner,arc,window_ps\n";
+  for (const auto& result : results)
+    for (const auto& window : result.windows)
+      windows << result.cell << "," << result.corner << "," << csv_field(window.arc) << "," << window.window_ps << "\n";
   for (const auto& result : results) {
     report << result.cell << "," << result.corner << "," << result.points << "," << (result.complete ? 1 : 0)
            << "," << result.misses.size() << "\n";
@@ -176,7 +196,7 @@ int command_char(const Config& config, const std::vector<std::string>& requested
 
   make_dirs(config.build + "/reports");
   write_file_atomic(config.build + "/reports/char.csv", report.str());
-  std::remove((config.build + "/reports/failed.csv").c_str());
+  write_file_atomic(config.build + "/reports/windows.csv", windows.str());
   std::string miss_text = "table\n";
   for (const auto& miss : misses) miss_text += csv_field(miss) + "\n";
   write_file_atomic(config.build + "/reports/misses.csv", miss_text);
@@ -191,6 +211,7 @@ int command_char(const Config& config, const std::vector<std::string>& requested
 }
 
 int command_run(const Config& config) {
+  clear_run_outputs(config);
   if (int status = command_kit(config, false)) return status;
   return command_char(config, {}, "");
 }
