@@ -104,6 +104,9 @@ fastest ramp and the largest load runs in a window whose slope is four times
 come within 1% of its rail, times ``settle_margin``, becomes the arc's
 slope. An arc whose output does not settle in the calibration window fails.
 
+Each arc's window, the settling time past the ramp at the largest load, is
+listed in ``build/reports/windows.csv``.
+
 At the end of each window the output must lie within 1% of the supply voltage
 from the rail it is heading for. A point whose output has not settled fails, and its
 reason says which window was short.
@@ -159,9 +162,17 @@ conventions.
        ``capacitance`` is the mean of the two.
    * - Internal energy
      - supply charge times the supply voltage over the window, less the
-       leakage over the window (from the mean supply current over its last
-       tenth), less the load's C V\ :sup:`2` where the supply charges the
-       load. The unit is fJ. Where one input edge switches several outputs
+       leakage, less the charge that the supply puts on the load. The
+       leakage is the DC supply current of the cell's operating point in the
+       state before the input crosses its threshold and in the state after
+       it, taken from the leakage points, which run before any arc. The
+       load's charge is the load capacitance times the voltage by which the
+       supply lifts the output in the window, clipped to the rails. For a
+       rising output that is from its lowest point before the threshold
+       crossing to its value at the window's end, and for a falling output
+       it is the creep that ends the previous rising edge. The energy therefore
+       stays the same once the output has settled, however long the window
+       runs. The unit is fJ. Where one input edge switches several outputs
        (FAx1), the energy must be shared among their groups so that it sums
        to the cell's energy once. That rule is not built yet, because no
        such cell is characterised yet (``char:fax1_energy_shared`` on the

@@ -7,6 +7,13 @@ reports in ``build/reports``. The console gives the same story in short, and
 ``signoff`` then judges the libraries against fresh ngspice runs. Nothing
 under ``build/`` is committed.
 
+Each ``islet char`` or ``islet run`` first removes ``build/lib`` and the
+reports below, before it reads the kit. What you find there afterwards
+therefore comes from the last run alone. A run that fails or leaves a cell
+out never leaves an older library behind that ``signoff`` could take for
+current. The cache keeps every passing point, so a rerun costs only the
+points that changed.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 60
@@ -21,6 +28,9 @@ under ``build/`` is committed.
      - one row per table that still misses the bound after refinement
    * - ``build/reports/failed.csv``
      - one row per failed point
+   * - ``build/reports/windows.csv``
+     - one row per arc: its calibrated window past the ramp at the largest
+       load, in ps
    * - ``build/tools/``
      - the statistics and logs of the Yosys adder check
    * - ``build/signoff/ci/report.json``
@@ -61,9 +71,7 @@ measured error.
 ``messages``. The job names the cell, corner and arc, ``params`` gives the
 point's parameters in SI units (``slew``, ``load`` and ``t2`` for an arc, the
 input levels for a leakage state), and ``messages`` holds the flagged ngspice
-lines. The file keeps the rows of earlier runs and adds the new ones, so the
-console is the place to see the failures of the last run. Any failed point
-makes ``islet char`` exit with status 1.
+lines. Any failed point makes ``islet char`` exit with status 1.
 
 The console prints each refinement pass, each library written, and a closing
 line with the points simulated, the points read from the cache, the failed
