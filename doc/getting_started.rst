@@ -107,6 +107,9 @@ The islet command
    * - ``islet kit``
      - imports the kit for the configured cells and prints what was read
        for each corner
+   * - ``islet kit --write-manifest``
+     - rewrites the kit manifest ``kit/asap7.sha256`` from the kit on the
+       machine
    * - ``islet char``
      - characterises the configured cells and writes Liberty
    * - ``islet char --cells NAME ...``
@@ -122,8 +125,10 @@ The islet command
      - serves one simulation worker. The engine starts it, so you do not
        need to.
 
-Two options go before the command. ``--config FILE`` names the configuration
-(default ``islet.toml``), and ``--jobs N`` sets the number of workers. The
+Three options go before the command. ``--config FILE`` names the
+configuration (default ``islet.toml``), ``--jobs N`` sets the number of
+workers, and ``--manifest FILE`` names the kit manifest (default
+``kit/asap7.sha256``). The
 command exits with status 1 and a message on any error, and ``islet char``
 also exits with status 1 when a point failed.
 

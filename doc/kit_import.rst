@@ -45,6 +45,67 @@ through ``TC_NLDM_LIB_FILES`` for TT, ``BC_NLDM_LIB_FILES`` for FF and
 ``WC_NLDM_LIB_FILES`` for SS, with the flavour's VT tag put into the file
 names.
 
+Kit manifest
+============
+
+The kit stage checks every kit and platform file that it reads against
+``kit/asap7.sha256``, the committed manifest of the kit this project was built
+against. ngspice accepts a model card cut off in the middle of a card without a
+message. A TT card cut inside ``pmos_rvt`` once gave a library whose
+``cell_rise`` was up to 11.7% off with exit status 0, so a changed file must
+stop the run before anything is written.
+
+The manifest holds one line per file in the format of ``sha256sum``: the
+SHA-256 of the file's bytes, two spaces and the path below its root, written
+as ``$PDK_ROOT/asap7/...`` or ``$FLOW_HOME/platforms/asap7/...``. A copy of
+the kit at another root with the same content passes. The manifest covers the
+58 files of all three flavours and all three corners: ``config.mk``,
+``setRC.tcl``, ``rcx_patterns.rules``, ``bsimcmg.osdi``, the three model
+cards, the three netlists, the three LEF files and the 45 shipped Liberty
+files. ``setRC.tcl`` and ``rcx_patterns.rules`` are not read yet, but they are
+checked already because the layer model will be built from them. Links are
+followed, so a link is hashed as the file it points to.
+
+The kit stage reads and hashes each file once, and it uses the bytes that it
+checked. It checks only the files of the configured flavours and corners,
+so lines for other files are not used. A missing kit file stops the stage as
+listed under Errors, and each manifest failure stops it with a message that
+names the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Message
+   * - a file differs
+     - the file, its SHA-256 and the one the manifest holds
+   * - a file read has no line
+     - the file, its name in the manifest and the manifest
+   * - the manifest is missing
+     - the manifest and the command that writes it
+   * - a garbled line or a second line for one file
+     - the manifest and the line number
+
+A truncated model card stops the stage like this::
+
+   islet: kit file /copy/pdk/asap7/models/ngspice/7nm_TT.pm differs from the
+   kit manifest kit/asap7.sha256: its SHA-256 is 3210484f...3487e79, the
+   manifest holds 09653053...a6712a7 for $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm;
+   renew the manifest with `islet kit --write-manifest` only for a kit changed
+   on purpose
+
+``islet kit --write-manifest`` hashes all 58 files and rewrites
+``kit/asap7.sha256``. It imports nothing. Run it only when the kit or the
+platform was changed on purpose, for example for a new kit release, and commit
+the new manifest with the change that needs it. The option ``--manifest FILE``
+before the command names another manifest, both for the check and for
+``--write-manifest``. You can check the kit against the manifest without ISLET:
+
+.. code-block:: sh
+
+   grep -v '^#' kit/asap7.sha256 | envsubst | sha256sum --strict -c -
+
 Run-time copies
 ===============
 
@@ -67,6 +128,12 @@ written under ``build/kit/``.
        ``nseg``. The OSDI model does not know these four names, and ngspice
        warns for each. A warning fails a point, so the copy drops these four
        names and nothing else.
+
+The model card copy also refuses a line that is not a comment, a blank line,
+a ``.model NAME TYPE`` line with or without ``name = value`` pairs, or a ``+``
+line of ``name = value`` pairs. The error names the kit file and the line.
+Without this check ngspice would report such a line against the model of the
+card it stands in.
 
 Two unit tests hold the model copy to this rule. ``KitModelCard.CopyDiffersOnlyByTheFourNames``
 compares the copy with the original token by token, and
@@ -138,6 +205,9 @@ The kit record
      - per cell the flavour, the area from the LEF, the subcircuit ports,
        the inputs and outputs, each output's function, the delay template
        index and ``max_capacitance`` per corner, and the netlist copy
+   * - ``manifest``, ``files``
+     - the manifest checked against, and the SHA-256 of each kit and
+       platform file read
 
 ``islet kit`` prints the same content per corner in a readable form, with the
 slew and load range of each cell's template.
@@ -155,7 +225,12 @@ the command with a message that names the file or the name at fault.
    * - Case
      - Message
    * - a kit file is missing
-     - ``missing kit file`` with the path
+     - ``missing kit file`` or ``missing platform file`` with the path
+   * - a kit file differs from the manifest, or the manifest is missing or
+       garbled
+     - as listed under Kit manifest
+   * - a line of a model card that no card holds
+     - the model card and the line number
    * - the kit name is not ``asap7`` (for example ``nokit``)
      - ``unknown kit 'nokit'; only asap7 is supported``
    * - an unknown cell
@@ -169,6 +244,10 @@ the command with a message that names the file or the name at fault.
      - the Liberty file and the attribute that is missing or unreadable
 
 The unit tests ``KitImport.RefusesOtherKits``,
-``KitImport.MissingPdkNamesTheFile``, ``KitImport.UnknownCellFlavourCorner``
-and ``KitConventions.GarbledHeaderNamesTheFile`` hold each of these messages
-to the name or file it must give.
+``KitImport.MissingPdkNamesTheFile``, ``KitImport.UnknownCellFlavourCorner``,
+``KitConventions.GarbledHeaderNamesTheFile``,
+``KitModelCard.GarbageLineNamesFileAndLine`` and the ``KitManifest`` tests
+hold each of these messages to the name or file it must give. The
+``KitManifest`` tests run on a copy of the kit made of links, with one file
+truncated, changed or removed, and ``KitManifest.CommittedManifestMatchesThisKit``
+holds the committed manifest to the kit on the machine.

@@ -65,6 +65,7 @@ kit::KitRecord import_for(const Config& config, const std::vector<std::string>& 
   options.kit = config.kit;
   options.pdk_root = environment("PDK_ROOT");
   options.flow_home = environment("FLOW_HOME");
+  options.manifest = config.manifest;
   // The workers run in their own folders, so every path a deck names is absolute.
   options.build_dir = std::filesystem::absolute(config.build).lexically_normal().string();
   std::set<std::string> bases, flavours;
@@ -111,6 +112,17 @@ std::string csv_field(const std::string& text) {
 int command_kit(const Config& config, bool print) {
   auto record = import_for(config, default_cells(config));
   if (print) std::cout << kit::summary(record);
+  return 0;
+}
+
+int command_write_manifest(const Config& config) {
+  kit::KitOptions options;
+  options.kit = config.kit;
+  options.pdk_root = environment("PDK_ROOT");
+  options.flow_home = environment("FLOW_HOME");
+  options.manifest = config.manifest;
+  auto manifest = kit::write_manifest(options);
+  std::cout << "kit: wrote " << options.manifest << " with " << manifest.size() << " files\n";
   return 0;
 }
 

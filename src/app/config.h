@@ -11,6 +11,7 @@ namespace islet::app {
 struct Config {
   std::string kit = "asap7";
   std::string build = "build";
+  std::string manifest = "kit/asap7.sha256";  // from --manifest, not from the file
   int jobs = 0;
   std::vector<std::string> cells;      // base names
   std::vector<std::string> flavours;

@@ -23,9 +23,13 @@ int main(int argc, char** argv) {
   app.add_option("--config", config_path, "configuration file");
   int jobs = -1;
   app.add_option("--jobs", jobs, "worker processes (default from the configuration)");
+  std::string manifest;
+  app.add_option("--manifest", manifest, "kit manifest (default kit/asap7.sha256)");
 
   // kit import
   auto* kit = app.add_subcommand("kit", "import the kit and print what was read for each corner");
+  bool write_manifest = false;
+  kit->add_flag("--write-manifest", write_manifest, "hash every kit and platform file and rewrite the manifest");
 
   // characterisation
   auto* char_command = app.add_subcommand("char", "characterise cells and write Liberty");
@@ -55,8 +59,10 @@ int main(int argc, char** argv) {
 
     islet::app::Config config = islet::app::load_config(config_path);
     if (jobs >= 0) config.jobs = jobs;
+    if (!manifest.empty()) config.manifest = manifest;
     if (config.jobs <= 0) config.jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
 
+    if (*kit && write_manifest) return islet::app::command_write_manifest(config);
     if (*kit) return islet::app::command_kit(config, true);
     if (*char_command) return islet::app::command_char(config, cells, sample);
     if (*run) return islet::app::command_run(config);

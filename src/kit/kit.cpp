@@ -5,11 +5,13 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <functional>
 #include <future>
 #include <sstream>
 
 #include "common/error.h"
 #include "common/files.h"
+#include "kit/manifest.h"
 #include "liberty/liberty.h"
 
 namespace islet::kit {
@@ -380,11 +382,22 @@ struct ShippedLibrary {
   std::map<std::string, ShippedCell> cells;    // full cell name
 };
 
-ShippedLibrary read_shipped(const std::vector<std::string>& files, const std::vector<std::string>& cells) {
+// Text of a file from its raw bytes; a name ending in .gz is inflated
+std::string text_of(const std::string& path, const std::string& bytes) {
+  if (path.size() < 3 || path.compare(path.size() - 3, 3, ".gz") != 0) return bytes;
+  try {
+    return gzip_decompress(bytes);
+  } catch (const Error& error) {
+    throw Error(path + ": " + error.what());
+  }
+}
+
+ShippedLibrary read_shipped(const std::vector<std::string>& files, const std::vector<std::string>& cells,
+                            const std::map<std::string, std::string>& contents) {
   ShippedLibrary library;
   for (size_t f = 0; f < files.size(); ++f) {
     const std::string& file = files[f];
-    std::string text = read_file(file);
+    std::string text = text_of(file, contents.at(file));
 
     // Parse a file only when it can hold a requested cell, or for the header when no file does
     bool wanted = false;
@@ -410,6 +423,49 @@ ShippedLibrary read_shipped(const std::vector<std::string>& files, const std::ve
 void check_exists(const std::string& path, const std::string& what) {
   if (!fs::exists(path)) throw Error("missing " + what + " " + path);
 }
+
+// Kit and platform file names
+
+std::string model_card_file(const std::string& kit_dir, const std::string& corner) {
+  return kit_dir + "/models/ngspice/7nm_" + corner + ".pm";
+}
+
+std::string netlist_file(const std::string& kit_dir, const std::string& flavour) {
+  return kit_dir + "/netlist/asap7sc7p5t_28_" + flavour + ".sp";
+}
+
+std::string lef_file(const std::string& config_mk_text, const std::string& platform_dir, const std::string& flavour) {
+  return resolve(config_mk_text, "SC_LEF", {{"PLATFORM_DIR", platform_dir}, {"PRIMARY_VT_TAG", flavour}});
+}
+
+// setRC.tcl and rcx_patterns.rules feed the layer model, so the manifest holds them already
+std::vector<std::string> layer_files(const std::string& platform_dir) {
+  return {platform_dir + "/setRC.tcl", platform_dir + "/rcx_patterns.rules"};
+}
+
+std::vector<std::string> files_in_scope(const std::string& config_mk_text, const std::string& kit_dir,
+                                        const std::string& platform_dir, const std::vector<std::string>& flavours,
+                                        const std::vector<std::string>& corners) {
+  std::vector<std::string> files = {platform_dir + "/config.mk"};
+  for (const auto& file : layer_files(platform_dir)) files.push_back(file);
+  files.push_back(kit_dir + "/models/osdi/bsimcmg.osdi");
+  for (const auto& corner : corners) files.push_back(model_card_file(kit_dir, corner));
+  for (const auto& flavour : flavours) {
+    files.push_back(netlist_file(kit_dir, flavour));
+    files.push_back(lef_file(config_mk_text, platform_dir, flavour));
+    for (const auto& corner : corners)
+      for (const auto& file : liberty_files_for(config_mk_text, platform_dir, corner, flavour)) files.push_back(file);
+  }
+
+  // Name each file once
+  std::vector<std::string> unique;
+  for (const auto& file : files)
+    if (std::find(unique.begin(), unique.end(), file) == unique.end()) unique.push_back(file);
+  return unique;
+}
+
+const std::vector<std::string> kAllFlavours = {"R", "L", "SL"};
+const std::vector<std::string> kAllCorners = {"TT", "FF", "SS"};
 
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell, const std::string& source) {
   std::istringstream stream(netlist);
@@ -495,13 +551,19 @@ Conventions read_conventions(const std::string& liberty_text, const std::string&
   return conventions_from(liberty::parse(liberty_text, source_name), source_name);
 }
 
+std::vector<std::string> kit_files(const KitOptions& options) {
+  const std::string platform_dir = options.flow_home + "/platforms/asap7";
+  check_exists(platform_dir + "/config.mk", "platform file");
+  return files_in_scope(read_file(platform_dir + "/config.mk"), options.pdk_root + "/asap7", platform_dir,
+                        options.flavours.empty() ? kAllFlavours : options.flavours,
+                        options.corners.empty() ? kAllCorners : options.corners);
+}
+
 KitRecord import_kit(const KitOptions& options) {
   if (options.kit != "asap7") throw Error("unknown kit '" + options.kit + "'; only asap7 is supported");
   if (options.cells.empty()) throw Error("kit import needs at least one cell");
-  const std::vector<std::string> flavours =
-      options.flavours.empty() ? std::vector<std::string>{"R", "L", "SL"} : options.flavours;
-  const std::vector<std::string> corners =
-      options.corners.empty() ? std::vector<std::string>{"TT", "FF", "SS"} : options.corners;
+  const std::vector<std::string> flavours = options.flavours.empty() ? kAllFlavours : options.flavours;
+  const std::vector<std::string> corners = options.corners.empty() ? kAllCorners : options.corners;
 
   const std::string kit_dir = options.pdk_root + "/asap7";
   const std::string platform_dir = options.flow_home + "/platforms/asap7";
@@ -520,20 +582,35 @@ KitRecord import_kit(const KitOptions& options) {
   for (const auto& corner : corners) {
     if (!kCornerCase.count(corner))
       throw Error("unknown corner " + corner + ": " + config_mk + " names shipped Liberty for TT, FF and SS only");
-    check_exists(kit_dir + "/models/ngspice/7nm_" + corner + ".pm", "kit file");
+    check_exists(model_card_file(kit_dir, corner), "kit file");
   }
   const std::string netlist_dir = kit_dir + "/netlist";
   check_exists(netlist_dir, "kit folder");
   std::map<std::string, std::string> netlist_files, lef_files;
   for (const auto& flavour : flavours) {
-    netlist_files[flavour] = netlist_dir + "/asap7sc7p5t_28_" + flavour + ".sp";
+    netlist_files[flavour] = netlist_file(kit_dir, flavour);
     if (!fs::exists(netlist_files[flavour]))
       throw Error("unknown flavour " + flavour + ": " + netlist_files[flavour] + " does not exist");
-    lef_files[flavour] = resolve(config_text, "SC_LEF", {{"PLATFORM_DIR", platform_dir}, {"PRIMARY_VT_TAG", flavour}});
+    lef_files[flavour] = lef_file(config_text, platform_dir, flavour);
     check_exists(lef_files[flavour], "platform file");
     for (const auto& corner : corners)
       for (const auto& file : liberty_files_for(config_text, platform_dir, corner, flavour))
         check_exists(file, "shipped Liberty file named by " + config_mk + ":");
+  }
+  for (const auto& file : layer_files(platform_dir)) check_exists(file, "platform file");
+
+  // Check every file against the manifest before anything is written
+  const Manifest manifest = read_manifest(options.manifest);
+  record.manifest = options.manifest;
+  record.files[config_mk] = sha256_hex(config_text);
+  check_against_manifest(config_mk, record.files[config_mk], manifest, options);
+  std::vector<std::string> files = files_in_scope(config_text, kit_dir, platform_dir, flavours, corners);
+  files.erase(std::remove(files.begin(), files.end(), config_mk), files.end());
+  std::map<std::string, std::string> contents;
+  for (auto& file : read_and_hash(files)) {
+    check_against_manifest(file.path, file.sha256, manifest, options);
+    record.files[file.path] = file.sha256;
+    contents[file.path] = std::move(file.bytes);
   }
 
   // Copy the model cards
@@ -541,16 +618,16 @@ KitRecord import_kit(const KitOptions& options) {
   for (const auto& corner : corners) {
     CornerRecord entry;
     entry.name = corner;
-    entry.model_source = kit_dir + "/models/ngspice/7nm_" + corner + ".pm";
+    entry.model_source = model_card_file(kit_dir, corner);
     entry.model_copy = out_dir + "/models/7nm_" + corner + ".pm";
-    write_file_atomic(entry.model_copy, copy_model_card(read_file(entry.model_source)));
+    write_file_atomic(entry.model_copy, copy_model_card(contents.at(entry.model_source), entry.model_source));
     record.corners.push_back(entry);
   }
 
   // Import netlists, ports and area
   for (const auto& flavour : flavours) {
-    const std::string netlist_text = read_file(netlist_files[flavour]);
-    const std::string lef_text = read_file(lef_files[flavour]);
+    const std::string& netlist_text = contents.at(netlist_files[flavour]);
+    const std::string& lef_text = contents.at(lef_files[flavour]);
     make_dirs(out_dir + "/netlist/" + flavour);
     for (const auto& base : options.cells) {
       CellRecord cell;
@@ -587,7 +664,8 @@ KitRecord import_kit(const KitOptions& options) {
   for (size_t start = 0; start < jobs.size(); start += workers) {
     std::vector<std::future<ShippedLibrary>> running;
     for (size_t j = start; j < std::min(jobs.size(), start + workers); ++j)
-      running.push_back(std::async(std::launch::async, read_shipped, jobs[j].files, jobs[j].cells));
+      running.push_back(
+          std::async(std::launch::async, read_shipped, jobs[j].files, jobs[j].cells, std::cref(contents)));
     for (size_t j = start; j < start + running.size(); ++j) shipped[j] = running[j - start].get();
   }
 

@@ -68,6 +68,8 @@ struct KitRecord {
   std::vector<std::string> flavours;  // R, L, SL
   std::vector<CornerRecord> corners;
   std::map<std::string, CellRecord> cells;  // full cell name -> record
+  std::string manifest;               // manifest the files were checked against
+  std::map<std::string, std::string> files;  // kit or platform file read -> SHA-256
 
   const CornerRecord& corner(const std::string& name) const;  // throws Error
   const CellRecord& cell(const std::string& name) const;      // throws Error
@@ -81,10 +83,31 @@ struct KitOptions {
   std::vector<std::string> cells;     // base names, e.g. INVx1
   std::vector<std::string> flavours;  // R, L, SL
   std::vector<std::string> corners;   // TT, FF, SS
+  std::string manifest = "kit/asap7.sha256";
 };
 
 // Import everything the later stages need and write build/kit/kit.json
 KitRecord import_kit(const KitOptions& options);
+
+// Kit manifest
+
+inline constexpr const char* kWriteManifestCommand = "islet kit --write-manifest";
+
+// SHA-256 by file, each file named as $PDK_ROOT/asap7/... or $FLOW_HOME/platforms/asap7/...
+using Manifest = std::map<std::string, std::string>;
+
+// Throws Error naming the manifest when it is missing, or its line when one is garbled
+Manifest read_manifest(const std::string& path);
+
+// A file as the manifest names it; a file outside both roots keeps its own path
+std::string manifest_name(const std::string& file, const KitOptions& options);
+
+// Every kit and platform file the kit stage reads for the options' flavours and
+// corners, all three of each when none are given
+std::vector<std::string> kit_files(const KitOptions& options);
+
+// Hash the kit files of the options' scope and write the manifest
+Manifest write_manifest(const KitOptions& options);
 
 // Print what was read for each corner
 std::string summary(const KitRecord& record);
@@ -95,8 +118,9 @@ KitRecord load_record(const std::string& path);  // throws Error when missing or
 
 // Pieces, each tested alone
 
-// Model card copy without exactly version, coremod, capmod and nseg
-std::string copy_model_card(const std::string& text);
+// Model card copy without exactly version, coremod, capmod and nseg. Throws Error
+// naming the source and the line for a line that is not part of a model card.
+std::string copy_model_card(const std::string& text, const std::string& source_name);
 
 // One cell and its PM_ subcircuits from an extracted .sp, with M lines renamed
 // to N, W= dropped and $ annotations removed. Throws Error for an unknown cell.

@@ -117,7 +117,9 @@ json to_json(const KitRecord& record) {
           {"osdi", record.osdi},
           {"flavours", record.flavours},
           {"corners", corners},
-          {"cells", cells}};
+          {"cells", cells},
+          {"manifest", record.manifest},
+          {"files", record.files}};
 }
 
 KitRecord from_json(const json& j) {
@@ -150,6 +152,8 @@ KitRecord from_json(const json& j) {
     entry.at("netlist").get_to(cell.netlist);
     record.cells.emplace(cell.name, cell);
   }
+  j.at("manifest").get_to(record.manifest);
+  j.at("files").get_to(record.files);
   return record;
 }
 

@@ -99,6 +99,7 @@ const KitFixture& kit_fixture() {
     options.cells = {"INVx1"};
     options.flavours = {"R"};
     options.corners = {"TT"};
+    options.manifest = std::string(ISLET_SOURCE_DIR) + "/kit/asap7.sha256";
     f.record = kit::import_kit(options);
     return f;
   }();

@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 
 #include "common/files.h"
 
@@ -33,12 +34,13 @@ std::string config_text(const std::string& kit, const std::string& cell, const f
 }
 
 // Run `islet kit` with a configuration and environment overrides
-Outcome run_kit(const fs::path& folder, const std::string& config, const std::string& environment = "") {
+Outcome run_kit(const fs::path& folder, const std::string& config, const std::string& environment = "",
+                const std::string& arguments = "kit") {
   const fs::path config_path = folder / "islet.toml";
   std::ofstream(config_path) << config;
   const fs::path log = folder / "kit.out";
-  std::string command = environment + " " + ISLET_BINARY + " --config " + config_path.string() + " kit > " +
-                        log.string() + " 2>&1";
+  std::string command = environment + " " + ISLET_BINARY + " --config " + config_path.string() + " " + arguments +
+                        " > " + log.string() + " 2>&1";
   Outcome outcome;
   int raw = std::system(command.c_str());
   outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
@@ -86,6 +88,7 @@ TEST(Cli, GarbledHeaderFails) {
   fs::create_directories(platform / "lib" / "NLDM");
   fs::copy_file(real / "config.mk", platform / "config.mk");
   fs::create_directory_symlink(real / "lef", platform / "lef");
+  for (const char* name : {"setRC.tcl", "rcx_patterns.rules"}) fs::create_symlink(real / name, platform / name);
   const std::string garbled_name = "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz";
   for (const auto& entry : fs::directory_iterator(real / "lib" / "NLDM")) {
     const auto name = entry.path().filename().string();
@@ -99,10 +102,73 @@ TEST(Cli, GarbledHeaderFails) {
   }
   std::ofstream(platform / "lib" / "NLDM" / garbled_name, std::ios::binary) << islet::gzip_compress(text);
 
-  auto outcome = run_kit(folder, config_text("asap7", "INVx1", folder / "build"),
-                         "FLOW_HOME=" + (folder / "flow").string());
+  // The committed manifest stops the copy first
+  const std::string config = config_text("asap7", "INVx1", folder / "build");
+  const std::string environment = "FLOW_HOME=" + (folder / "flow").string();
+  auto outcome = run_kit(folder, config, environment);
   EXPECT_NE(outcome.status, 0);
   EXPECT_NE(outcome.output.find(garbled_name), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("differs from the kit manifest"), std::string::npos) << outcome.output;
+
+  // A manifest of the copy lets the header check speak
+  const std::string manifest = "--manifest " + (folder / "copy.sha256").string();
+  outcome = run_kit(folder, config, environment, manifest + " kit --write-manifest");
+  ASSERT_EQ(outcome.status, 0) << outcome.output;
+  outcome = run_kit(folder, config, environment, manifest + " kit");
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find(garbled_name), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("input_threshold_pct"), std::string::npos) << outcome.output;
+}
+
+TEST(Cli, TruncatedModelCardFails) {
+  std::cout << "cli: model card cut off inside pmos_rvt\n";
+  const char* pdk_root = std::getenv("PDK_ROOT");
+  ASSERT_TRUE(pdk_root && *pdk_root) << "PDK_ROOT is not set";
+  auto folder = scratch("truncated");
+
+  // kit copy of links, with 7nm_TT.pm cut to its first 380 lines
+  const fs::path real = fs::path(pdk_root) / "asap7";
+  const fs::path kit = folder / "pdk" / "asap7";
+  for (const char* sub : {"models/ngspice", "models/osdi", "netlist"}) {
+    fs::create_directories(kit / sub);
+    for (const auto& entry : fs::directory_iterator(real / sub))
+      fs::create_symlink(entry.path(), kit / sub / entry.path().filename());
+  }
+  const fs::path card = kit / "models" / "ngspice" / "7nm_TT.pm";
+  fs::remove(card);
+  std::istringstream original(islet::read_file((real / "models" / "ngspice" / "7nm_TT.pm").string()));
+  std::string line, head;
+  for (int i = 0; i < 380 && std::getline(original, line); ++i) head += line + "\n";
+  std::ofstream(card, std::ios::binary) << head;
+
+  auto outcome = run_kit(folder, config_text("asap7", "INVx1", folder / "build"),
+                         "PDK_ROOT=" + (folder / "pdk").string());
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find(card.string()), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find(islet::sha256_hex(head)), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("islet kit --write-manifest"), std::string::npos) << outcome.output;
+}
+
+TEST(Cli, MissingManifestFails) {
+  std::cout << "cli: missing manifest\n";
+  auto folder = scratch("nomanifest");
+  const std::string manifest = (folder / "none.sha256").string();
+  auto outcome =
+      run_kit(folder, config_text("asap7", "INVx1", folder / "build"), "", "--manifest " + manifest + " kit");
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find(manifest), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("islet kit --write-manifest"), std::string::npos) << outcome.output;
+}
+
+TEST(Cli, WriteManifestMatchesCommitted) {
+  std::cout << "cli: kit --write-manifest\n";
+  auto folder = scratch("write");
+  const fs::path manifest = folder / "asap7.sha256";
+  auto outcome = run_kit(folder, config_text("asap7", "INVx1", folder / "build"), "",
+                         "--manifest " + manifest.string() + " kit --write-manifest");
+  EXPECT_EQ(outcome.status, 0) << outcome.output;
+  EXPECT_NE(outcome.output.find("58 files"), std::string::npos) << outcome.output;
+  EXPECT_EQ(islet::read_file(manifest.string()), islet::read_file(std::string(ISLET_SOURCE_DIR) + "/kit/asap7.sha256"));
 }
 
 TEST(Cli, GoodKitPrintsEachCorner) {

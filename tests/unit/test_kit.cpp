@@ -87,6 +87,8 @@ struct TempDir {
   ~TempDir() { fs::remove_all(path); }
 };
 
+std::string committed_manifest() { return std::string(ISLET_SOURCE_DIR) + "/kit/asap7.sha256"; }
+
 kit::KitOptions base_options(const std::string& build_dir) {
   kit::KitOptions options;
   options.pdk_root = pdk_root();
@@ -95,6 +97,7 @@ kit::KitOptions base_options(const std::string& build_dir) {
   options.cells = {"INVx1", "NAND2xp5"};
   options.flavours = {"R"};
   options.corners = {"TT"};
+  options.manifest = committed_manifest();
   return options;
 }
 
@@ -113,7 +116,7 @@ TEST(KitModelCard, CopyDiffersOnlyByTheFourNames) {
   const std::string source = pdk_root() + "/asap7/models/ngspice/7nm_TT.pm";
   std::cout << "copying " << source << "\n";
   const std::string original = islet::read_file(source);
-  const std::string copy = kit::copy_model_card(original);
+  const std::string copy = kit::copy_model_card(original, source);
 
   // Reference: the original's tokens without the four name = value triples
   std::vector<std::string> expected;
@@ -161,8 +164,8 @@ TEST(KitModelCard, CardWithoutTheNamesIsUnchanged) {
       "* nseg = 5 between continuation lines stays too\n"
       "+l       = 2.1e-008        tnom    = 25\r\n"
       "\n"
-      "R1 a b capmod\n";
-  EXPECT_EQ(kit::copy_model_card(card), card);
+      ".model r_test r capmodel = 1 nsegs = 2\n";
+  EXPECT_EQ(kit::copy_model_card(card, "unchanged.pm"), card);
 }
 
 TEST(KitModelCard, NamesMatchWithoutCase) {
@@ -175,7 +178,63 @@ TEST(KitModelCard, NamesMatchWithoutCase) {
       ".MODEL pmos_test bsimcmg_va type = -1 \n"
       "+tnom = 25 \n"
       "+eot = 1e-009\n";
-  EXPECT_EQ(kit::copy_model_card(card), expected);
+  EXPECT_EQ(kit::copy_model_card(card, "case.pm"), expected);
+}
+
+TEST(KitModelCard, GarbageLineNamesFileAndLine) {
+  // Real card with a garbage line inside the pmos_rvt card
+  const std::string source = pdk_root() + "/asap7/models/ngspice/7nm_TT.pm";
+  auto lines = lines_of(islet::read_file(source));
+  ASSERT_GT(lines.size(), 400u);
+  ASSERT_EQ(lines[354].rfind(".model pmos_rvt", 0), 0u) << lines[354];
+  std::string text;
+  for (size_t i = 0; i < lines.size(); ++i) {
+    if (i == 399) text += "this line is garbage\n";
+    text += lines[i] + "\n";
+  }
+  std::cout << "copying " << source << " with a garbage line at line 400\n";
+  std::string message = error_of([&] { kit::copy_model_card(text, "garbage/7nm_TT.pm"); });
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "garbage/7nm_TT.pm:400:")) << message;
+  EXPECT_TRUE(contains(message, "this line is garbage")) << message;
+
+  // Every line form of the kit's cards, and the other SPICE forms of a card, pass
+  const std::string card =
+      "* comment\n"
+      "  * indented comment\n"
+      "\n"
+      ".model nmos_a bsimcmg_va\n"
+      ".model nmos_b bsimcmg_va type = 1 \n"
+      "+toxg    = 1.9e-009        cit     = 0               eta0    = -0.09          \n"
+      "+\n"
+      "+ l=2e-08 w = 1u\n"
+      "+ vth0 = {vt + 0.01} k1 = 'k + 1'\n"
+      ".MODEL nmos_c nmos (level = 1 vto = 0.3)\n"
+      ".model nmos_d nmos(level = 1\n"
+      "+ vto = 0.3 )\n";
+  EXPECT_EQ(kit::copy_model_card(card, "forms.pm"), card);
+
+  // Each line just past those forms stops with its line number
+  const std::string lines_past[] = {
+      "R1 a b capmod",
+      ".model nmos_e",
+      ".model nmos_e bsimcmg_va type",
+      ".model nmos_e bsimcmg_va type = one",
+      "+toxg    = 1.9e-009 junk",
+      "+toxg    = ",
+      "+ = 1",
+      "+ vth0 = {vt",
+      ".end",
+      "$ comment",
+  };
+  for (const auto& line : lines_past) {
+    std::string past = card + line + "\n";
+    message = error_of([&] { kit::copy_model_card(past, "forms.pm"); });
+    std::cout << "  " << message << "\n";
+    EXPECT_TRUE(contains(message, "forms.pm:13:")) << line << " gives: " << message;
+  }
+  message = error_of([&] { kit::copy_model_card("* card\n+ type = 1\n", "early.pm"); });
+  EXPECT_TRUE(contains(message, "early.pm:2:")) << message;
 }
 
 TEST(KitNetlist, ImportedCellsAreCleanAndComplete) {
@@ -505,6 +564,8 @@ TEST(KitImport, FlavoursMustAgree) {
   fs::create_directories(platform / "lib" / "NLDM");
   fs::copy_file(platform_dir() + "/config.mk", platform / "config.mk");
   fs::create_directory_symlink(platform_dir() + "/lef", platform / "lef");
+  for (const char* name : {"setRC.tcl", "rcx_patterns.rules"})
+    fs::create_symlink(platform_dir() + "/" + name, platform / name);
   const std::string config = islet::read_file((platform / "config.mk").string());
   for (const std::string flavour : {"R", "L"}) {
     for (const auto& file : kit::liberty_files_for(config, platform.string(), "TT", flavour)) {
@@ -519,6 +580,9 @@ TEST(KitImport, FlavoursMustAgree) {
   auto options = base_options((dir.path / "build").string());
   options.flow_home = (dir.path / "flow").string();
   options.cells = {"INVx1"};
+  options.flavours = {"R", "L"};
+  options.manifest = (dir.path / "asap7.sha256").string();
+  kit::write_manifest(options);
   options.flavours = {"R"};
   kit::KitRecord record = kit::import_kit(options);
   EXPECT_DOUBLE_EQ(record.cell("INVx1_ASAP7_75t_R").delay_index.at("TT").load.back(), 2);
@@ -530,4 +594,227 @@ TEST(KitImport, FlavoursMustAgree) {
   EXPECT_TRUE(contains(message, "asap7sc7p5t_INVBUF_RVT_TT") && contains(message, "asap7sc7p5t_INVBUF_LVT_TT"))
       << message;
   EXPECT_TRUE(contains(message, "input_threshold_pct_rise")) << message;
+}
+
+namespace {
+
+// Kit and platform copy of links to the real files, for one file to be replaced
+struct CopiedKit {
+  TempDir dir;
+  fs::path pdk, flow;
+
+  explicit CopiedKit(const std::string& tag) : dir("copy-" + tag) {
+    pdk = dir.path / "pdk";
+    flow = dir.path / "flow";
+    const fs::path kit = pdk / "asap7", platform = flow / "platforms" / "asap7";
+    for (const char* folder : {"models/ngspice", "models/osdi", "netlist"}) {
+      fs::create_directories(kit / folder);
+      for (const auto& entry : fs::directory_iterator(pdk_root() + "/asap7/" + folder))
+        fs::create_symlink(entry.path(), kit / folder / entry.path().filename());
+    }
+    fs::create_directories(platform);
+    for (const char* name : {"config.mk", "setRC.tcl", "rcx_patterns.rules"})
+      fs::create_symlink(platform_dir() + "/" + name, platform / name);
+    for (const char* folder : {"lef", "lib"})
+      fs::create_directory_symlink(platform_dir() + "/" + folder, platform / folder);
+  }
+
+  kit::KitOptions options() const {
+    auto result = base_options((dir.path / "build").string());
+    result.pdk_root = pdk.string();
+    result.flow_home = flow.string();
+    return result;
+  }
+
+  // Put an altered copy in place of the link
+  std::string replace(const std::string& relative, const std::function<std::string(const std::string&)>& change) {
+    const fs::path file = dir.path / relative;
+    std::string text = change(islet::read_file(fs::canonical(file).string()));
+    fs::remove(file);
+    islet::write_file_atomic(file.string(), text);
+    return file.string();
+  }
+};
+
+std::string manifest_entry(const std::string& name) {
+  return kit::read_manifest(committed_manifest()).at(name);
+}
+
+}  // namespace
+
+TEST(KitManifest, NamesAreRelativeToTheRoots) {
+  kit::KitOptions options;
+  options.pdk_root = "/data/pdk";
+  options.flow_home = "/data/flow/";
+  EXPECT_EQ(kit::manifest_name("/data/pdk/asap7/models/ngspice/7nm_TT.pm", options),
+            "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm");
+  EXPECT_EQ(kit::manifest_name("/data/flow//platforms/asap7/lib/NLDM/x.lib.gz", options),
+            "$FLOW_HOME/platforms/asap7/lib/NLDM/x.lib.gz");
+  EXPECT_EQ(kit::manifest_name("/data/pdk/asap7x/netlist/a.sp", options), "/data/pdk/asap7x/netlist/a.sp");
+  EXPECT_EQ(kit::manifest_name("/data/pdk/asap7", options), "/data/pdk/asap7");
+  EXPECT_EQ(kit::manifest_name("/other/asap7/netlist/a.sp", options), "/other/asap7/netlist/a.sp");
+}
+
+TEST(KitManifest, CommittedManifestMatchesThisKit) {
+  TempDir dir("manifest-fresh");
+  kit::KitOptions options;
+  options.pdk_root = pdk_root();
+  options.flow_home = flow_home();
+  options.manifest = (dir.path / "asap7.sha256").string();
+  std::cout << "hashing the whole kit scope into " << options.manifest << "\n";
+  kit::Manifest fresh = kit::write_manifest(options);
+  kit::Manifest committed = kit::read_manifest(committed_manifest());
+  std::cout << "  " << fresh.size() << " files hashed, " << committed.size() << " in the committed manifest\n";
+  EXPECT_EQ(fresh.size(), 58u);
+  for (const auto& [name, hash] : fresh) {
+    auto found = committed.find(name);
+    ASSERT_NE(found, committed.end()) << name << " is not in " << committed_manifest();
+    EXPECT_EQ(found->second, hash) << name;
+  }
+  EXPECT_EQ(committed.size(), fresh.size());
+  EXPECT_EQ(islet::read_file(options.manifest), islet::read_file(committed_manifest()));
+
+  // Every flavour and corner is covered
+  for (const std::string name :
+       {"$PDK_ROOT/asap7/models/ngspice/7nm_SS.pm", "$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_SL.sp",
+        "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "$FLOW_HOME/platforms/asap7/setRC.tcl",
+        "$FLOW_HOME/platforms/asap7/rcx_patterns.rules", "$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_L_1x_220121a.lef",
+        "$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz"})
+    EXPECT_TRUE(committed.count(name)) << name;
+}
+
+TEST(KitManifest, CopiedKitPasses) {
+  CopiedKit copy("same");
+  auto options = copy.options();
+  std::cout << "importing from the copied kit in " << copy.dir.path << "\n";
+  kit::KitRecord record = kit::import_kit(options);
+  EXPECT_EQ(record.manifest, committed_manifest());
+  EXPECT_EQ(record.files.size(), 12u);
+  const std::string card = (copy.pdk / "asap7/models/ngspice/7nm_TT.pm").string();
+  EXPECT_EQ(record.files.at(card), manifest_entry("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"));
+  EXPECT_TRUE(record.files.count((copy.flow / "platforms/asap7/setRC.tcl").string()));
+  EXPECT_TRUE(record.files.count((copy.flow / "platforms/asap7/rcx_patterns.rules").string()));
+
+  // kit.json carries the hashes
+  auto loaded = kit::load_record((copy.dir.path / "build/kit/kit.json").string());
+  EXPECT_EQ(loaded.files, record.files);
+  EXPECT_EQ(loaded.manifest, record.manifest);
+}
+
+TEST(KitManifest, TruncatedModelCardStops) {
+  CopiedKit copy("truncated");
+  const std::string card = copy.replace("pdk/asap7/models/ngspice/7nm_TT.pm", [](const std::string& text) {
+    // The first 380 lines end inside the pmos_rvt card
+    auto lines = lines_of(text);
+    std::string head;
+    for (size_t i = 0; i < 380; ++i) head += lines[i] + "\n";
+    return head;
+  });
+  const std::string changed = islet::sha256_hex(islet::read_file(card));
+  std::string message = error_of([&] { kit::import_kit(copy.options()); });
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, card)) << message;
+  EXPECT_TRUE(contains(message, changed)) << message;
+  EXPECT_TRUE(contains(message, manifest_entry("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"))) << message;
+  EXPECT_TRUE(contains(message, committed_manifest())) << message;
+  EXPECT_TRUE(contains(message, "islet kit --write-manifest")) << message;
+  EXPECT_FALSE(fs::exists(copy.dir.path / "build" / "kit")) << "the kit stage wrote before its check";
+}
+
+TEST(KitManifest, ChangedNetlistLineStops) {
+  CopiedKit copy("netlist");
+  const std::string netlist = copy.replace("pdk/asap7/netlist/asap7sc7p5t_28_R.sp", [](std::string text) {
+    size_t at = text.find("nfin=3", text.find(".subckt INVx1_ASAP7_75t_R "));
+    text.replace(at, 6, "nfin=4");
+    return text;
+  });
+  const std::string changed = islet::sha256_hex(islet::read_file(netlist));
+  std::string message = error_of([&] { kit::import_kit(copy.options()); });
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, netlist)) << message;
+  EXPECT_TRUE(contains(message, changed)) << message;
+  EXPECT_TRUE(contains(message, manifest_entry("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"))) << message;
+}
+
+TEST(KitManifest, MissingFileStops) {
+  CopiedKit copy("absent");
+  for (const std::string relative : {"flow/platforms/asap7/setRC.tcl", "flow/platforms/asap7/rcx_patterns.rules",
+                                     "pdk/asap7/models/ngspice/7nm_TT.pm", "pdk/asap7/models/osdi/bsimcmg.osdi"}) {
+    const fs::path file = copy.dir.path / relative;
+    const fs::path saved = file.string() + ".saved";
+    fs::rename(file, saved);
+    std::string message = error_of([&] { kit::import_kit(copy.options()); });
+    std::cout << "  " << message << "\n";
+    EXPECT_TRUE(message.rfind("missing ", 0) == 0 && contains(message, file.string())) << message;
+    fs::rename(saved, file);
+  }
+  EXPECT_NO_THROW(kit::import_kit(copy.options()));
+}
+
+TEST(KitManifest, MissingOrGarbledManifestStops) {
+  CopiedKit copy("garbled");
+  auto options = copy.options();
+  const std::string good = islet::read_file(committed_manifest());
+  auto lines = lines_of(good);
+  ASSERT_EQ(lines[5].find("  $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"), 64u) << lines[5];
+
+  // Missing manifest
+  options.manifest = (copy.dir.path / "none.sha256").string();
+  std::string message = error_of([&] { kit::import_kit(options); });
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, options.manifest) && contains(message, "islet kit --write-manifest")) << message;
+
+  // Line 6 garbled in each way, and just inside: the good line passes
+  options.manifest = (copy.dir.path / "garbled.sha256").string();
+  const std::string hash = lines[5].substr(0, 64), path = lines[5].substr(66);
+  std::string upper = hash;
+  for (auto& c : upper) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+  const std::string garbled[] = {
+      hash.substr(1) + "  " + path,
+      hash + "0  " + path,
+      hash + " " + path,
+      hash + "   " + path,
+      hash + " *" + path,
+      upper + "  " + path,
+      hash.substr(0, 63) + "g  " + path,
+      hash + "  ",
+      lines[4],
+  };
+  for (const auto& line : garbled) {
+    std::string text;
+    for (size_t i = 0; i < lines.size(); ++i) text += (i == 5 ? line : lines[i]) + "\n";
+    islet::write_file_atomic(options.manifest, text);
+    message = error_of([&] { kit::import_kit(options); });
+    std::cout << "  " << message << "\n";
+    EXPECT_TRUE(contains(message, options.manifest + ":6:")) << line << " gives: " << message;
+  }
+  islet::write_file_atomic(options.manifest, good);
+  EXPECT_NO_THROW(kit::import_kit(options));
+
+  // A manifest of comments alone
+  islet::write_file_atomic(options.manifest, lines[0] + "\n" + lines[1] + "\n");
+  message = error_of([&] { kit::import_kit(options); });
+  EXPECT_TRUE(contains(message, options.manifest) && contains(message, "no entries")) << message;
+}
+
+TEST(KitManifest, EntryMissingStops) {
+  CopiedKit copy("entry");
+  auto options = copy.options();
+  options.manifest = (copy.dir.path / "short.sha256").string();
+  std::string text;
+  for (const auto& line : lines_of(islet::read_file(committed_manifest())))
+    if (!contains(line, "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm")) text += line + "\n";
+  islet::write_file_atomic(options.manifest, text);
+  std::string message = error_of([&] { kit::import_kit(options); });
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, (copy.pdk / "asap7/models/ngspice/7nm_TT.pm").string())) << message;
+  EXPECT_TRUE(contains(message, "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm")) << message;
+  EXPECT_TRUE(contains(message, "has no entry") && contains(message, options.manifest)) << message;
+
+  // A manifest that lacks only files of other corners passes
+  text.clear();
+  for (const auto& line : lines_of(islet::read_file(committed_manifest())))
+    if (!contains(line, "_FF") && !contains(line, "_SS")) text += line + "\n";
+  islet::write_file_atomic(options.manifest, text);
+  EXPECT_NO_THROW(kit::import_kit(options));
 }
