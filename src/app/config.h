@@ -14,6 +14,7 @@ constexpr int kMaxJobs = 256;
 struct Config {
   std::string kit = "asap7";
   std::string build = "build";
+  std::string manifest = "kit/asap7.sha256";  // from --manifest, not from the file
   int jobs = 0;                        // 0 means one per core
   std::vector<std::string> cells;      // base names
   std::vector<std::string> flavours;
