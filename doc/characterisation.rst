@@ -41,7 +41,10 @@ list of points, and the pool spreads the points of its jobs over the workers.
      - a child process ``islet worker``, one per core by default, each with
        a libngspice of its own and a run folder ``build/run/wNN``. Each
        sets ``num_threads=1``, so that ngspice runs on one thread. The
-       worker's log is ``build/run/wNN/worker.log``.
+       worker's log is ``build/run/wNN/worker.log``. The worker writes the
+       path of ``bsimcmg.osdi`` to its log and checks that the file is a
+       complete ELF shared object before ngspice loads it, so a truncated
+       copy stops the pool with a message that names the file.
    * - Job
      - the worker loads the deck once, so the models load once, and then
        moves from point to point with ``alterparam``, ``reset`` and the
@@ -52,17 +55,21 @@ list of points, and the pool spreads the points of its jobs over the workers.
    * - Messages
      - each line that ngspice prints is scanned. A line that contains
        "error" or "warning" in any case, or "timestep too small", fails its
-       point, and the line is kept in the point's record.
+       point, and the line is kept in the point's record. When a deck fails
+       to load, the reason names the file and line of the netlist line that
+       ngspice quotes, in the deck or in a file it includes.
    * - Crash
      - a worker that dies fails its current point with the reason and is
        replaced. The point is tried once more on the new worker and is then
-       left failed.
+       left failed. Each crash is printed on stderr after ``pool:`` and kept
+       as a record with the point, the reason and the outcome of the retry.
    * - Cache
      - one file per passing point in ``build/cache``, keyed by SHA-256 of the
        deck, the point's parameters, the analysis line, the ngspice version
        and the content of each file the deck reads (model card, netlist,
-       compiled model and deck template). An unreadable entry is a miss, and
-       the point is simulated and its entry rewritten.
+       compiled model and deck template). An unreadable entry, or one that
+       holds a value that is not finite, is a miss, and the point is
+       simulated and its entry rewritten.
    * - Limit
      - at most 200000 points per run of the pool. Points past the limit fail
        with the reason ``point limit reached``.

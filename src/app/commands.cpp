@@ -228,6 +228,13 @@ std::string batch_deck(const engine::Job& job, const engine::Point& point) {
   return out.str();
 }
 
+// Single-quoted word for sh, so that a path may hold blanks or quotes
+std::string shell_word(const std::string& text) {
+  std::string quoted = "'";
+  for (char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return quoted + "'";
+}
+
 }  // namespace
 
 int command_bench_engine(const Config& config, const std::string& cell) {
@@ -260,7 +267,7 @@ int command_bench_engine(const Config& config, const std::string& cell) {
   // one batch ngspice per point
   const std::string folder = config.build + "/bench/batch";
   make_dirs(folder);
-  write_file_atomic(folder + "/.spiceinit", "set num_threads=1\nosdi " + record.osdi + "\n");
+  write_file_atomic(folder + "/.spiceinit", "set num_threads=1\n" + engine::osdi_command(record.osdi) + "\n");
   double batch_cpu = 0, analysis = 0;
   double before = children_cpu_seconds();
   std::regex analysis_line(R"(Total analysis time \(seconds\) = ([0-9.eE+-]+))");
@@ -272,8 +279,8 @@ int command_bench_engine(const Config& config, const std::string& cell) {
       const std::string log = deck + ".out";
       // batch mode runs nothing without an output request, so each run writes a raw file
       const std::string name = deck.substr(folder.size() + 1);
-      std::string command = "cd " + folder + " && ngspice -b -r " + name + ".raw " + name + " > " +
-                            log.substr(folder.size() + 1) + " 2>&1";
+      std::string command = "cd " + shell_word(folder) + " && ngspice -b -r " + shell_word(name + ".raw") + " " +
+                            shell_word(name) + " > " + shell_word(log.substr(folder.size() + 1)) + " 2>&1";
       int status = std::system(command.c_str());
       if (status != 0) throw Error("bench-engine: batch ngspice failed on " + deck);
       std::string text = read_file(log);

@@ -1,6 +1,7 @@
 // Point cache: keys and entries
 #include "engine/cache.h"
 
+#include <cmath>
 #include <cstdint>
 #include <cstdio>
 #include <cstdlib>
@@ -132,7 +133,12 @@ bool read_cache_entry(const std::string& path, const std::string& key, PointResu
     for (const auto& entry : header.at("vectors")) {
       size_t count = entry.at(1).get<size_t>();
       if (count > (content.size() - offset) / 8) return false;
-      vectors[entry.at(0).get<std::string>()] = unpack(content.data() + offset, count);
+      std::vector<double> values = unpack(content.data() + offset, count);
+
+      // a non-finite value is a miss too, so that the point is simulated and the entry rewritten
+      for (double value : values)
+        if (!std::isfinite(value)) return false;
+      vectors[entry.at(0).get<std::string>()] = std::move(values);
       offset += count * 8;
     }
     if (vectors.empty() || offset != content.size()) return false;
@@ -140,6 +146,7 @@ bool read_cache_entry(const std::string& path, const std::string& key, PointResu
     result = PointResult{};
     result.ok = true;
     result.cached = true;
+    result.cache_entry = path;
     result.vectors = std::move(vectors);
     return true;
   } catch (const std::exception&) {

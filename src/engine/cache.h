@@ -19,7 +19,8 @@ std::vector<double> decode_vector(const std::string& text);  // throws Error on 
 std::string cache_key_from_hashes(const Job& job, const Point& point, const std::string& ngspice_version,
                                   const std::vector<std::string>& file_hashes);
 
-// Fill result from the entry at path; false for a missing, unreadable or foreign entry
+// Fill result from the entry at path; false for a missing, unreadable or foreign entry,
+// and for one that holds a non-finite value
 bool read_cache_entry(const std::string& path, const std::string& key, PointResult& result);
 
 void write_cache_entry(const std::string& path, const std::string& key, const PointResult& result);

@@ -20,6 +20,7 @@ struct Point {
 struct Job {
   std::string name;                   // for records, e.g. INVx1_ASAP7_75t_R/TT/A
   std::string deck;                   // complete netlist text, title line first
+  std::string source;                 // template the deck was filled from; load errors in the deck name it
   std::string analysis;               // "tran 0.1p 900p" or "op"
   std::vector<std::string> files;     // every file the deck or the simulator reads; hashed into the key
   std::vector<Point> points;
@@ -28,6 +29,7 @@ struct Job {
 struct PointResult {
   bool ok = false;
   bool cached = false;
+  std::string cache_entry;            // entry read or written for this point; empty with the cache off
   std::string reason;                 // why the point failed
   std::vector<std::string> messages;  // flagged simulator lines, kept in the record
   // Every vector of the analysis plot, lower case. ngspice reports a node as
@@ -57,6 +59,17 @@ struct FailedPoint {
   std::vector<std::string> messages;
 };
 
+// A worker that died on a point. The point is tried once more on a new
+// worker; outcome says how that went.
+struct RetriedPoint {
+  std::string job;
+  size_t point = 0;                   // point running, or the first point left when the deck was loading
+  std::map<std::string, double> params;
+  std::string stage;                  // "point" or "load"
+  std::string reason;                 // e.g. worker killed by signal 9 (Killed)
+  std::string outcome;                // "passed on the retry", or why the point failed in the end
+};
+
 class Pool {
  public:
   explicit Pool(PoolOptions options);
@@ -69,6 +82,7 @@ class Pool {
 
   // failed points and counts add up over every run of this pool
   const std::vector<FailedPoint>& failed() const { return failed_; }
+  const std::vector<RetriedPoint>& retried() const { return retried_; }
   std::string ngspice_version();      // as the workers report it
   long simulated_points() const { return simulated_; }
   long cached_points() const { return cached_; }
@@ -77,6 +91,7 @@ class Pool {
   struct Impl;
   Impl* impl_;
   std::vector<FailedPoint> failed_;
+  std::vector<RetriedPoint> retried_;
   long simulated_ = 0;
   long cached_ = 0;
 };
@@ -91,6 +106,22 @@ std::string cache_key(const Job& job, const Point& point, const std::string& ngs
 
 // Append failed points to a CSV (job, point, params, reason, messages)
 void write_failed_csv(const std::string& path, const std::vector<FailedPoint>& failed);
+
+// Append worker crashes to a CSV (job, point, params, stage, reason, outcome)
+void write_retried_csv(const std::string& path, const std::vector<RetriedPoint>& retried);
+
+// Reason for a failed deck load from what ngspice printed while loading. It
+// names the file and line of the netlist line that ngspice quotes, searched in
+// the deck and in the files it includes; ngspice's own line numbers are not
+// used, because they can be wrong inside included files.
+std::string deck_load_reason(const Job& job, const std::vector<std::string>& output);
+
+// ngspice command that loads a compiled device model; throws Error for a path
+// that ngspice cannot take
+std::string osdi_command(const std::string& path);
+
+// Throws Error naming the file unless it is a readable, complete ELF shared object
+void check_shared_object(const std::string& path);
 
 // True when a simulator output line must fail its point
 bool is_flagged_line(const std::string& line);

@@ -84,6 +84,13 @@ struct Pool::Impl {
     int load_crashes = 0;
   };
 
+  struct Crash {
+    size_t job = 0;
+    size_t point = 0;
+    std::string stage;
+    std::string reason;
+  };
+
   struct Worker {
     int slot = 0;
     pid_t pid = -1;
@@ -106,6 +113,7 @@ struct Pool::Impl {
   std::vector<std::vector<int>> attempts;
   std::vector<Unit> units;
   std::deque<int> queue;
+  std::vector<Crash> crashes;
   long dispatched = 0;
   long simulated = 0;
 
@@ -173,17 +181,34 @@ struct Pool::Impl {
     json hello;
     if (!read_message(worker, hello, true)) {
       std::string reason = reap(worker);
-      throw Error("worker in " + dir + " did not start: " + reason + " (see " + log + ")");
+      throw Error("worker in " + dir + " did not start: " + reason + model_note() + " (see " + log +
+                  last_log_line(log) + ")");
     }
     std::string messages;
     for (const auto& line : hello.value("messages", json::array())) messages += "\n  " + line.get<std::string>();
     if (hello.value("type", "") != "hello" || !hello.value("ok", false))
-      throw Error("worker in " + dir + " could not set up ngspice:" + messages);
+      throw Error("worker in " + dir + " could not set up ngspice" + model_note() + " (see " + log + "):" + messages);
 
     std::string reported = hello.value("version", "");
     if (version.empty()) version = reported;
     if (reported != version)
       throw Error("workers report different ngspice versions: " + version + " and " + reported);
+  }
+
+  std::string model_note() const {
+    return options.osdi.empty() ? std::string() : " with device model " + options.osdi;
+  }
+
+  static std::string last_log_line(const std::string& log) {
+    std::string text;
+    try {
+      text = read_file(log);
+    } catch (const Error&) {
+      return ", which cannot be read";
+    }
+    while (!text.empty() && (text.back() == '\n' || text.back() == '\r')) text.pop_back();
+    if (text.empty()) return ", which is empty";
+    return ", whose last line is: " + text.substr(text.find_last_of('\n') + 1);
   }
 
   // Close the channel and collect the exit status
@@ -313,6 +338,7 @@ struct Pool::Impl {
 
   // A dead worker fails its current point; the point gets one more try on a new worker
   void crashed(Worker& worker) {
+    int pid = worker.pid;
     std::string reason = reap(worker);
     bool loading = worker.loading;
     worker.loading = false;
@@ -321,18 +347,33 @@ struct Pool::Impl {
 
     // a crash while loading counts against the deck, so against every point left
     Unit& unit = units[static_cast<size_t>(worker.unit)];
+    if (unit.next >= unit.points.size()) {
+      worker.unit = -1;
+      return;
+    }
+    size_t point = unit.points[unit.next];
+    bool retry = false;
     if (loading) {
-      if (++unit.load_crashes >= kAttempts) fail_rest(unit, reason + " while loading the deck (also on the retry)", {});
-    } else if (unit.next < unit.points.size()) {
-      size_t point = unit.points[unit.next];
+      retry = ++unit.load_crashes < kAttempts;
+      if (!retry) fail_rest(unit, reason + " while loading the deck (also on the retry)", {});
+    } else {
       int& tries = attempts[unit.job][point];
       ++tries;
       fail_point(unit.job, point, reason, {});
-      if (tries >= kAttempts) {
+      retry = tries < kAttempts;
+      if (!retry) {
         (*results)[unit.job][point].reason = reason + " (also on the retry)";
         ++unit.next;
       }
     }
+
+    // report every crash at once and keep it for the retried-point records
+    const std::string& name = (*jobs)[unit.job].name;
+    std::fprintf(stderr, "pool: worker %d died %s job %s point %zu: %s; %s\n", pid,
+                 loading ? "loading the deck of" : "on", name.c_str(), point, reason.c_str(),
+                 retry ? "trying again on a new worker" : "not tried again, because this was the retry");
+    std::fflush(stderr);
+    crashes.push_back({unit.job, point, loading ? "load" : "point", reason});
 
     if (unit.next < unit.points.size())
       load(worker);
@@ -350,7 +391,10 @@ struct Pool::Impl {
     if (type == "loaded" && worker.loading) {
       worker.loading = false;
       if (!message.value("ok", false)) {
-        std::string reason = message.value("reason", "");
+        std::vector<std::string> output;
+        for (const auto& line : message.value("output", json::array())) output.push_back(line.get<std::string>());
+        std::string reason = deck_load_reason((*jobs)[unit.job], output);
+        if (reason.empty()) reason = message.value("reason", "");
         if (reason.empty()) reason = "deck load: " + (messages.empty() ? std::string("failed") : messages.front());
         fail_rest(unit, reason, messages);
       }
@@ -364,8 +408,10 @@ struct Pool::Impl {
         result.ok = true;
         for (auto it = message.at("vectors").begin(); it != message.at("vectors").end(); ++it)
           result.vectors[it.key()] = decode_vector(it.value().get<std::string>());
-        if (options.use_cache)
-          write_cache_entry(options.cache_dir + "/" + keys[unit.job][point], keys[unit.job][point], result);
+        if (options.use_cache) {
+          result.cache_entry = options.cache_dir + "/" + keys[unit.job][point];
+          write_cache_entry(result.cache_entry, keys[unit.job][point], result);
+        }
       } else {
         fail_point(unit.job, point, message.value("reason", "failed"), messages);
       }
@@ -413,6 +459,7 @@ struct Pool::Impl {
     queue.clear();
     keys.assign(given.size(), {});
     attempts.assign(given.size(), {});
+    crashes.clear();
     dispatched = 0;
     simulated = 0;
 
@@ -516,6 +563,13 @@ std::vector<std::vector<PointResult>> Pool::run(const std::vector<Job>& jobs) {
       }
       failed_.push_back({jobs[j].name, p, jobs[j].points[p].params, result.reason, result.messages});
     }
+
+  // what became of each crashed point
+  for (const auto& crash : impl_->crashes) {
+    const PointResult& result = results[crash.job][crash.point];
+    retried_.push_back({jobs[crash.job].name, crash.point, jobs[crash.job].points[crash.point].params, crash.stage,
+                        crash.reason, result.ok ? "passed on the retry" : result.reason});
+  }
   simulated_ += impl_->simulated;
   return results;
 }

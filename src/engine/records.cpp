@@ -1,8 +1,11 @@
-// Message scan and failed-point records
+// Message scan, deck load errors and point records
 #include <algorithm>
 #include <cctype>
+#include <regex>
+#include <sstream>
 #include <string>
 
+#include "common/error.h"
 #include "common/files.h"
 #include "engine/cache.h"
 #include "engine/engine.h"
@@ -21,7 +24,172 @@ std::string csv_field(const std::string& text) {
   return quoted + "\"";
 }
 
+std::string params_text(const std::map<std::string, double>& params) {
+  std::string text;
+  for (const auto& [name, value] : params) {
+    if (!text.empty()) text += ' ';
+    text += name + "=" + exact_number(value);
+  }
+  return text;
+}
+
+// Keep earlier rows and write the header only into a new file
+std::string csv_start(const std::string& path, const std::string& header) {
+  auto slash = path.find_last_of('/');
+  if (slash != std::string::npos && slash > 0) make_dirs(path.substr(0, slash));
+  std::string content = file_exists(path) ? read_file(path) : std::string();
+  if (content.empty()) content = header + "\n";
+  if (content.back() != '\n') content += '\n';
+  return content;
+}
+
+// Lower case with single blanks and none around '=', as ngspice echoes a netlist line
+std::string normalised(const std::string& text) {
+  std::string out;
+  bool blank = false;
+  for (unsigned char c : text) {
+    if (std::isspace(c)) {
+      blank = !out.empty();
+      continue;
+    }
+    if (blank && c != '=' && out.back() != '=') out += ' ';
+    blank = false;
+    out += static_cast<char>(std::tolower(c));
+  }
+  return out;
+}
+
+std::string trimmed(const std::string& text) {
+  size_t begin = text.find_first_not_of(" \t");
+  if (begin == std::string::npos) return "";
+  return text.substr(begin, text.find_last_not_of(" \t") + 1 - begin);
+}
+
+// One netlist line as ngspice reads it, with its continuation lines joined
+struct SourceLine {
+  size_t file = 0;
+  size_t number = 0;
+  std::string first;                  // the line as written, without its continuation lines
+  std::string text;
+  std::string key;
+};
+
+struct Netlist {
+  std::vector<std::string> files;     // included paths; the deck itself is file 0
+  std::vector<SourceLine> lines;
+
+  void add(const std::string& label, const std::string& text, int depth) {
+    size_t file = files.size();
+    files.push_back(label);
+    size_t start = lines.size();
+    std::istringstream in(text);
+    size_t number = 0;
+    for (std::string line; std::getline(in, line);) {
+      ++number;
+      if (!line.empty() && line.back() == '\r') line.pop_back();
+      std::string key = normalised(line);
+      if (key.empty() || key[0] == '*') continue;
+      if (key[0] == '+' && lines.size() > start) {
+        lines.back().text += " " + trimmed(line.substr(line.find('+') + 1));
+        lines.back().key = normalised(lines.back().text);
+        continue;
+      }
+      lines.push_back({file, number, line, line, key});
+    }
+
+    // follow the files this one includes, each once
+    if (depth >= 8) return;
+    size_t last = lines.size();
+    for (size_t i = start; i < last; ++i) {
+      std::string path = include_path(lines[i].text);
+      if (path.empty() || std::find(files.begin(), files.end(), path) != files.end()) continue;
+      std::string content;
+      try {
+        content = read_file(path);
+      } catch (const Error&) {
+        continue;
+      }
+      add(path, content, depth + 1);
+    }
+  }
+
+  // Path named by an .include line, without its quotes; empty for any other line
+  static std::string include_path(const std::string& text) {
+    static const std::regex include(R"(^\s*\.inc(lude)?\s+(.*?)\s*$)", std::regex::icase);
+    std::smatch match;
+    if (!std::regex_match(text, match, include)) return "";
+    std::string path = match[2];
+    if (path.size() >= 2 && (path[0] == '"' || path[0] == '\'') && path.back() == path[0])
+      path = path.substr(1, path.size() - 2);
+    return path;
+  }
+
+  // ngspice cuts a long line, a model card above all, and ends it with "..."
+  const SourceLine* find(const std::string& quoted) const {
+    std::string text = trimmed(quoted);
+    bool cut = text.size() > 3 && text.compare(text.size() - 3, 3, "...") == 0;
+    if (cut) text.erase(text.size() - 3);
+    std::string key = normalised(text);
+    if (key.empty()) return nullptr;
+    for (const auto& line : lines)
+      if (line.key == key || (cut && line.key.compare(0, key.size(), key) == 0)) return &line;
+    return nullptr;
+  }
+
+  const SourceLine* find_include(const std::string& path) const {
+    for (const auto& line : lines)
+      if (include_path(line.text) == path) return &line;
+    return nullptr;
+  }
+};
+
 }  // namespace
+
+std::string deck_load_reason(const Job& job, const std::vector<std::string>& output) {
+  Netlist netlist;
+  std::string deck_label = job.source.empty() ? "of the deck of job " + job.name
+                                              : "of the deck filled from " + job.source + " (job " + job.name + ")";
+  netlist.add("", job.deck, 0);
+
+  static const std::regex inline_forms[] = {std::regex(R"(unknown subckt: (.*))", std::regex::icase),
+                                            std::regex(R"(^Error in line (.*))", std::regex::icase),
+                                            std::regex(R"('(.*)' is not a valid)", std::regex::icase)};
+  static const std::regex missing_include(R"(Could not find include file (.*?)\s*$)", std::regex::icase);
+  static const std::regex framing(
+      R"(^(Error on line \d+ or its substitute:|Error in line |Warning: Model issue on line))", std::regex::icase);
+
+  // error lines first, then warnings, because ngspice warns about a line before it fails on it
+  for (int pass = 0; pass < 2; ++pass)
+    for (size_t i = 0; i < output.size(); ++i) {
+      const std::string& flagged = output[i];
+      if (!is_flagged_line(flagged)) continue;
+      bool error = normalised(flagged).find("error") != std::string::npos;
+      if (error != (pass == 0)) continue;
+
+      // the line may be quoted inside the flagged line, on the line after it, or named as a missing include
+      const SourceLine* found = nullptr;
+      size_t quote = i;
+      std::smatch match;
+      for (const auto& form : inline_forms)
+        if (!found && std::regex_search(flagged, match, form)) found = netlist.find(match[1]);
+      if (!found && i + 1 < output.size() && !is_flagged_line(output[i + 1])) {
+        found = netlist.find(output[i + 1]);
+        quote = i + 1;
+      }
+      if (!found && std::regex_search(flagged, match, missing_include)) found = netlist.find_include(match[1]);
+      if (!found) continue;
+
+      // a framing line says nothing itself; ngspice gives the cause on the line after the quote
+      std::string detail = trimmed(flagged);
+      if (std::regex_search(flagged, framing) && quote + 1 < output.size() && !trimmed(output[quote + 1]).empty())
+        detail = trimmed(output[quote + 1]);
+
+      std::string where = found->file == 0 ? "line " + std::to_string(found->number) + " " + deck_label
+                                           : netlist.files[found->file] + " line " + std::to_string(found->number);
+      return "deck load: " + where + ": " + trimmed(found->first) + ": " + detail;
+    }
+  return "";
+}
 
 bool is_flagged_line(const std::string& line) {
   std::string lower(line);
@@ -32,20 +200,9 @@ bool is_flagged_line(const std::string& line) {
 }
 
 void write_failed_csv(const std::string& path, const std::vector<FailedPoint>& failed) {
-  auto slash = path.find_last_of('/');
-  if (slash != std::string::npos && slash > 0) make_dirs(path.substr(0, slash));
-
-  // keep earlier rows and write the header only into a new file
-  std::string content = file_exists(path) ? read_file(path) : std::string();
-  if (content.empty()) content = "job,point,params,reason,messages\n";
-  if (content.back() != '\n') content += '\n';
-
+  std::string content = csv_start(path, "job,point,params,reason,messages");
   for (const auto& record : failed) {
-    std::string params;
-    for (const auto& [name, value] : record.params) {
-      if (!params.empty()) params += ' ';
-      params += name + "=" + exact_number(value);
-    }
+    std::string params = params_text(record.params);
     std::string messages;
     for (const auto& message : record.messages) {
       if (!messages.empty()) messages += " | ";
@@ -54,6 +211,15 @@ void write_failed_csv(const std::string& path, const std::vector<FailedPoint>& f
     content += csv_field(record.job) + "," + std::to_string(record.point) + "," + csv_field(params) + "," +
                csv_field(record.reason) + "," + csv_field(messages) + "\n";
   }
+  write_file_atomic(path, content);
+}
+
+void write_retried_csv(const std::string& path, const std::vector<RetriedPoint>& retried) {
+  std::string content = csv_start(path, "job,point,params,stage,reason,outcome");
+  for (const auto& record : retried)
+    content += csv_field(record.job) + "," + std::to_string(record.point) + "," +
+               csv_field(params_text(record.params)) + "," + csv_field(record.stage) + "," +
+               csv_field(record.reason) + "," + csv_field(record.outcome) + "\n";
   write_file_atomic(path, content);
 }
 

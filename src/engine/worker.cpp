@@ -1,6 +1,7 @@
 // Worker process: one libngspice session serving the pool
 #include <cerrno>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <cstring>
 #include <iostream>
@@ -9,6 +10,7 @@
 #include <string>
 #include <vector>
 
+#include <elf.h>
 #include <unistd.h>
 
 #include <ngspice/sharedspice.h>
@@ -48,7 +50,7 @@ class Session {
                  &Session::on_init_data, nullptr, this);
     capture_ = false;
     command("set num_threads=1");
-    if (!osdi.empty()) command("osdi " + osdi);
+    if (!osdi.empty()) command(osdi_command(osdi));
     start_messages_ = flagged_;
     if (exited_) start_messages_.push_back(exit_reason());
     flagged_.clear();
@@ -71,9 +73,17 @@ class Session {
   json load(const std::string& deck) {
     deck_ = deck;
     flagged_.clear();
+    output_.clear();
+    recording_ = true;
     load_circuit();
-    json reply = {{"type", "loaded"}, {"ok", flagged_.empty() && !exited_}, {"messages", flagged_}};
+    recording_ = false;
+    bool ok = flagged_.empty() && !exited_;
+    json reply = {{"type", "loaded"}, {"ok", ok}, {"messages", flagged_}};
     if (exited_ && flagged_.empty()) reply["reason"] = "deck load: " + exit_reason();
+
+    // the whole load output lets the pool find the line that ngspice quotes
+    if (!ok) reply["output"] = output_;
+    output_.clear();
     altered_.clear();
     return reply;
   }
@@ -167,6 +177,7 @@ class Session {
     for (const char* prefix : {"stdout ", "stderr "})
       if (line.compare(0, std::strlen(prefix), prefix) == 0) line.erase(0, std::strlen(prefix));
     if (session->capture_) session->banner_lines_.push_back(line);
+    if (session->recording_) session->output_.push_back(line);
     if (is_flagged_line(line)) session->flagged_.push_back(line);
     return 0;
   }
@@ -212,11 +223,13 @@ class Session {
   std::string deck_;
   bool loaded_ = false;
   bool capture_ = false;
+  bool recording_ = false;
   bool exited_ = false;
   int exit_status_ = 0;
   std::vector<std::string> banner_lines_;
   std::vector<std::string> start_messages_;
   std::vector<std::string> flagged_;
+  std::vector<std::string> output_;
   std::set<std::string> altered_;
   std::vector<std::string> names_;
   std::vector<std::vector<double>> vectors_;
@@ -237,6 +250,56 @@ void send_line(int fd, const json& message) {
 
 }  // namespace
 
+std::string osdi_command(const std::string& path) {
+  // ngspice keeps double quotes as part of the name but strips single ones, so a
+  // path with a space goes in single quotes and one holding a single quote is refused
+  if (path.find_first_of("'\r\n") != std::string::npos)
+    throw Error("device model path " + path + " holds a single quote or a line break, which ngspice cannot take");
+  return "osdi '" + path + "'";
+}
+
+void check_shared_object(const std::string& path) {
+  const std::string name = "device model " + path;
+  std::string bytes;
+  try {
+    bytes = read_file(path);
+  } catch (const Error& error) {
+    throw Error("device model: " + std::string(error.what()));
+  }
+  const uint64_t size = bytes.size();
+
+  // header
+  Elf64_Ehdr header;
+  if (size < sizeof header || bytes.compare(0, SELFMAG, ELFMAG) != 0)
+    throw Error(name + " is not an ELF file (" + std::to_string(size) + " bytes)");
+  std::memcpy(&header, bytes.data(), sizeof header);
+  if (header.e_ident[EI_CLASS] != ELFCLASS64 || header.e_ident[EI_DATA] != ELFDATA2LSB)
+    throw Error(name + " is not a 64-bit little-endian ELF file");
+  if (header.e_type != ET_DYN) throw Error(name + " is not an ELF shared object");
+
+  // a table must end inside the file; a truncated copy would fault when ngspice maps it
+  auto check_table = [&](const char* what, uint64_t offset, uint64_t count, uint64_t entry, uint64_t expected) {
+    if (count == 0) return;
+    if (entry != expected) throw Error(name + " has a " + what + " entry size of " + std::to_string(entry));
+    if (offset > size || count * entry > size - offset)
+      throw Error(name + " is truncated or damaged: its " + what + " table ends at byte " +
+                  std::to_string(offset + count * entry) + " but the file holds " + std::to_string(size) + " bytes");
+  };
+  check_table("program header", header.e_phoff, header.e_phnum, header.e_phentsize, sizeof(Elf64_Phdr));
+  check_table("section header", header.e_shoff, header.e_shnum, header.e_shentsize, sizeof(Elf64_Shdr));
+
+  // loaded segments
+  for (uint64_t i = 0; i < header.e_phnum; ++i) {
+    Elf64_Phdr segment;
+    std::memcpy(&segment, bytes.data() + header.e_phoff + i * sizeof segment, sizeof segment);
+    if (segment.p_type != PT_LOAD) continue;
+    if (segment.p_offset > size || segment.p_filesz > size - segment.p_offset)
+      throw Error(name + " is truncated or damaged: segment " + std::to_string(i) + " ends at byte " +
+                  std::to_string(segment.p_offset + segment.p_filesz) + " but the file holds " +
+                  std::to_string(size) + " bytes");
+  }
+}
+
 int worker_main(const std::string& run_dir, const std::string& osdi) {
   // take the protocol channel off stdout, so that stray prints land in the log
   int channel = ::dup(STDOUT_FILENO);
@@ -249,10 +312,24 @@ int worker_main(const std::string& run_dir, const std::string& osdi) {
   std::vector<std::string> problems;
   if (file_exists(".spiceinit")) problems.push_back("run folder " + run_dir + " holds a .spiceinit");
 
+  // check the device model before ngspice maps it, and log it first, so that a crash in the load still names it
+  if (!osdi.empty()) {
+    std::cerr << "worker: loading device model " << osdi << std::endl;
+    try {
+      osdi_command(osdi);
+      check_shared_object(osdi);
+    } catch (const Error& error) {
+      problems.push_back(error.what());
+    }
+  }
+
   // start ngspice and say hello
   static Session session;
-  session.start(osdi);
-  for (const auto& line : session.start_messages()) problems.push_back(line);
+  if (problems.empty()) {
+    session.start(osdi);
+    for (const auto& line : session.start_messages()) problems.push_back(line);
+  }
+  for (const auto& line : problems) std::cerr << "worker: " << line << std::endl;
   send_line(channel, {{"type", "hello"},
                       {"version", session.version()},
                       {"pid", static_cast<long>(::getpid())},

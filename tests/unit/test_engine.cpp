@@ -14,14 +14,17 @@
 #include <string>
 #include <vector>
 
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include <gtest/gtest.h>
 
+#include "char/char.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "engine/cache.h"
 #include "engine/engine.h"
+#include "kit/kit.h"
 
 namespace {
 
@@ -32,6 +35,7 @@ using islet::engine::Point;
 using islet::engine::Pool;
 using islet::engine::PoolOptions;
 using islet::engine::PointResult;
+using islet::engine::RetriedPoint;
 
 void progress(const char* format, ...) __attribute__((format(printf, 1, 2)));
 void progress(const char* format, ...) {
@@ -218,6 +222,9 @@ TEST(Engine, MissingIncludeReplacesWorker) {
   EXPECT_TRUE(contains(results[0][0].messages, "Could not find include file")) << results[0][0].reason;
   EXPECT_TRUE(results[1][0].ok) << results[1][0].reason;
   progress("broken deck reason: %s", results[0][0].reason.c_str());
+  EXPECT_NE(results[0][0].reason.find("line 2 of the deck of job broken: .include /nonexistent/islet/models.pm"),
+            std::string::npos)
+      << results[0][0].reason;
 }
 
 TEST(Engine, FailedLoadDoesNotTaintTheNextJob) {
@@ -296,6 +303,15 @@ TEST(Engine, KilledWorkerIsReplacedAndPointRetriedOnce) {
   ASSERT_EQ(pool.failed().size(), 1u);
   EXPECT_EQ(pool.failed()[0].point, 1u);
   EXPECT_EQ(pool.failed()[0].params.at("rr"), 2e3);
+
+  // both crashes are recorded, the second with the final reason
+  ASSERT_EQ(pool.retried().size(), 2u);
+  for (const RetriedPoint& record : pool.retried()) {
+    EXPECT_EQ(record.job, "rc");
+    EXPECT_EQ(record.point, 1u);
+    EXPECT_NE(record.reason.find("signal 9"), std::string::npos) << record.reason;
+    EXPECT_EQ(record.outcome, results[0][1].reason);
+  }
 }
 
 TEST(Engine, PointLimitFailsTheRest) {
@@ -586,6 +602,488 @@ TEST(EngineKit, InverterPointPasses) {
     EXPECT_LT(fall, 250e-12);
     EXPECT_TRUE(result.vectors.count("i(vdd)"));
   }
+}
+
+// Environment variable a kit test needs; it fails without it
+std::string kit_variable(const char* name) {
+  const char* value = std::getenv(name);
+  if (!value || !*value) throw islet::Error(std::string(name) + " is not set; the kit tests need it");
+  return value;
+}
+
+// Single-quoted word for sh
+std::string shell_word(const std::string& text) {
+  std::string quoted = "'";
+  for (char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return quoted + "'";
+}
+
+struct Outcome {
+  int status = -1;
+  std::string output;
+};
+
+// Run islet from the source folder with one environment override
+Outcome run_islet(const std::string& arguments, const std::string& variable, const std::string& value,
+                  const std::string& log) {
+  std::string command = "cd " + shell_word(ISLET_SOURCE_DIR) + " && " + variable + "=" + shell_word(value) + " " +
+                        shell_word(ISLET_BINARY) + " " + arguments + " > " + shell_word(log) + " 2>&1";
+  Outcome outcome;
+  int raw = std::system(command.c_str());
+  outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+  outcome.output = islet::read_file(log);
+  return outcome;
+}
+
+// Configuration for one INVx1_R arc table at TT with two points per axis
+std::string small_config(const std::string& build) {
+  return "kit = \"asap7\"\nbuild = \"" + build + "\"\njobs = 1\n[cells]\nnames = [\"INVx1\"]\n"
+         "flavours = [\"R\"]\ncorners = [\"TT\"]\n[char]\ninitial_points = 2\nmax_points = 14\npasses = 3\n"
+         "bound_pct = 5\nbound_ps = 2\nstep_ps = 0.5\nsettle_base_ps = 100\nsettle_per_load_ps = 1500\n"
+         "settle_margin = 1.25\n";
+}
+
+std::vector<double> all_values(const PointResult& result) {
+  std::vector<double> values;
+  for (const auto& [name, vector] : result.vectors) values.insert(values.end(), vector.begin(), vector.end());
+  return values;
+}
+
+TEST(Engine, NonFiniteCacheEntryIsRewritten) {
+  Sandbox sandbox("nonfinite");
+  Job job = rc_job("rc", {1e3});
+  std::string version;
+  {
+    Pool pool(sandbox.options());
+    version = pool.ngspice_version();
+  }
+  std::string key = islet::engine::cache_key(job, job.points[0], version);
+  std::string entry = sandbox.root + "/cache/" + key;
+
+  for (double bad : {std::nan(""), HUGE_VAL, -HUGE_VAL}) {
+    // an entry with the right key and format whose v(y) holds one bad value
+    PointResult planted;
+    planted.ok = true;
+    planted.vectors["time"] = {0, 1e-12, 2e-12};
+    planted.vectors["v(y)"] = {0, bad, 1};
+    islet::make_dirs(sandbox.root + "/cache");
+    islet::engine::write_cache_entry(entry, key, planted);
+    PointResult read_back;
+    EXPECT_FALSE(islet::engine::read_cache_entry(entry, key, read_back));
+
+    progress("cache entry holds %g; the next run simulates the point", bad);
+    Pool pool(sandbox.options());
+    auto results = pool.run({job});
+    ASSERT_TRUE(results[0][0].ok) << results[0][0].reason;
+    EXPECT_FALSE(results[0][0].cached);
+    EXPECT_EQ(pool.simulated_points(), 1);
+    EXPECT_EQ(pool.cached_points(), 0);
+
+    // the rewritten entry reads back with finite values only
+    ASSERT_TRUE(islet::engine::read_cache_entry(entry, key, read_back));
+    EXPECT_GT(read_back.vectors.at("v(y)").size(), 3u);
+    for (double value : all_values(read_back)) ASSERT_TRUE(std::isfinite(value));
+    EXPECT_TRUE(same_bits(read_back.vectors.at("v(y)"), results[0][0].vectors.at("v(y)")));
+  }
+
+  progress("a finite entry is still a hit");
+  Pool pool(sandbox.options());
+  auto results = pool.run({job});
+  EXPECT_TRUE(results[0][0].cached);
+  EXPECT_EQ(pool.simulated_points(), 0);
+}
+
+TEST(Engine, PointNamesItsCacheEntry) {
+  Sandbox sandbox("entry");
+  Job job = rc_job("rc", {1e3, 0.0});
+  std::string expected;
+
+  progress("simulated point");
+  {
+    Pool pool(sandbox.options());
+    auto results = pool.run({job});
+    ASSERT_TRUE(results[0][0].ok) << results[0][0].reason;
+    EXPECT_FALSE(results[0][0].cached);
+    expected = sandbox.root + "/cache/" + islet::engine::cache_key(job, job.points[0], pool.ngspice_version());
+    EXPECT_EQ(results[0][0].cache_entry, expected);
+    EXPECT_TRUE(islet::file_exists(expected));
+
+    // a failed point is not cached, so it names no entry
+    EXPECT_FALSE(results[0][1].ok);
+    EXPECT_EQ(results[0][1].cache_entry, "");
+  }
+
+  progress("cached point");
+  {
+    Pool pool(sandbox.options());
+    auto results = pool.run({job});
+    ASSERT_TRUE(results[0][0].cached);
+    EXPECT_EQ(results[0][0].cache_entry, expected);
+  }
+
+  progress("cache off");
+  {
+    PoolOptions options = sandbox.options();
+    options.use_cache = false;
+    Pool pool(options);
+    auto results = pool.run({job});
+    ASSERT_TRUE(results[0][0].ok) << results[0][0].reason;
+    EXPECT_EQ(results[0][0].cache_entry, "");
+  }
+}
+
+TEST(Engine, KilledWorkerWhoseRetryPassesIsRecorded) {
+  Sandbox sandbox("retried");
+  PoolOptions options = sandbox.options();
+  int killed = -1;
+  options.on_point_start = [&](int pid, const std::string& job, size_t point) {
+    if (job == "rc" && point == 1 && killed < 0) {
+      killed = pid;
+      progress("killing worker %d on point %zu once", pid, point);
+      ::kill(pid, SIGKILL);
+    }
+  };
+  Pool pool(options);
+
+  ::testing::internal::CaptureStderr();
+  auto results = pool.run({rc_job("rc", {1e3, 2e3, 3e3})});
+  std::string printed = ::testing::internal::GetCapturedStderr();
+  progress("pool printed: %s", printed.c_str());
+  for (const auto& result : results[0]) EXPECT_TRUE(result.ok) << result.reason;
+  EXPECT_TRUE(pool.failed().empty());
+  EXPECT_NE(printed.find("worker " + std::to_string(killed) + " died on job rc point 1: worker killed by signal 9"),
+            std::string::npos);
+  EXPECT_NE(printed.find("trying again on a new worker"), std::string::npos);
+
+  ASSERT_EQ(pool.retried().size(), 1u);
+  const RetriedPoint& record = pool.retried()[0];
+  EXPECT_EQ(record.job, "rc");
+  EXPECT_EQ(record.point, 1u);
+  EXPECT_EQ(record.params.at("rr"), 2e3);
+  EXPECT_EQ(record.stage, "point");
+  EXPECT_EQ(record.reason, "worker killed by signal 9 (Killed)");
+  EXPECT_EQ(record.outcome, "passed on the retry");
+
+  progress("writing the record twice to a CSV");
+  std::string path = sandbox.root + "/reports/retried.csv";
+  islet::engine::write_retried_csv(path, pool.retried());
+  islet::engine::write_retried_csv(path, pool.retried());
+  auto rows = parse_csv(islet::read_file(path));
+  ASSERT_EQ(rows.size(), 3u);
+  EXPECT_EQ(rows[0], (std::vector<std::string>{"job", "point", "params", "stage", "reason", "outcome"}));
+  EXPECT_EQ(rows[1], (std::vector<std::string>{"rc", "1", "rr=2000", "point", "worker killed by signal 9 (Killed)",
+                                               "passed on the retry"}));
+  EXPECT_EQ(rows[2], rows[1]);
+
+  progress("a clean run adds no record");
+  pool.run({rc_job("clean", {1e3})});
+  EXPECT_EQ(pool.retried().size(), 1u);
+}
+
+// RC deck with one garbage line; text goes in as line 5
+Job garbage_job(const std::string& name, const std::string& line5) {
+  Job job = rc_job(name, {1e3});
+  job.deck = "garbage line test\n.param rr=1k\nvin a 0 pwl(0 0 10p 0 10.1p 1)\nr1 a y {rr}\n" + line5 +
+             "\nc1 y 0 100f\n.end\n";
+  return job;
+}
+
+TEST(Engine, GarbageLineInDeckNamesItsLine) {
+  Sandbox sandbox("garbage");
+  Pool pool(sandbox.options());
+
+  Job plain = garbage_job("plain", "garbage line here");
+  Job filled = garbage_job("filled", "QQQ  zork blah");
+  filled.source = "/work/decks/arc.sp";
+  Job warned = garbage_job("warned", "l1 a");
+  progress("three decks with a bad line 5, then a clean deck");
+  auto results = pool.run({plain, filled, warned, rc_job("rc", {1e3})});
+  for (size_t j = 0; j < 3; ++j) {
+    EXPECT_FALSE(results[j][0].ok);
+    progress("reason: %s", results[j][0].reason.c_str());
+  }
+  EXPECT_EQ(results[0][0].reason,
+            "deck load: line 5 of the deck of job plain: garbage line here: Error: not enough parameters in line");
+  EXPECT_EQ(results[1][0].reason,
+            "deck load: line 5 of the deck filled from /work/decks/arc.sp (job filled): QQQ  zork blah: "
+            "could not find a valid modelname");
+  EXPECT_EQ(results[2][0].reason,
+            "deck load: line 5 of the deck of job warned: l1 a: Warning: 'l1 a' is not a valid inductor instance "
+            "line, ignored!");
+  EXPECT_TRUE(results[3][0].ok) << results[3][0].reason;
+}
+
+TEST(Engine, GarbageLineInIncludedFileNamesFileAndLine) {
+  Sandbox sandbox("included");
+  Pool pool(sandbox.options());
+
+  // the bad line is line 4 of a file in a folder with a space; ngspice itself calls it line 1
+  std::string folder = sandbox.root + "/net lists";
+  islet::make_dirs(folder);
+  std::string inner = folder + "/inner.sp";
+  islet::write_file_atomic(inner, "* inner\nr8 y 0 1meg\n\nn1 a y 0 0 nosuchmodel\n+ l=1\n");
+  std::string outer = folder + "/outer.sp";
+  islet::write_file_atomic(outer, "* outer\n.include '" + inner + "'\nr9 y 0 1meg\ngarbage line here\n");
+
+  Job in_inner = rc_job("inner", {1e3});
+  in_inner.deck = "include test\n.param rr=1k\n.include \"" + inner + "\"\nvin a 0 1\nr1 a y {rr}\n.end\n";
+  Job in_outer = in_inner;
+  in_outer.name = "outer";
+  in_outer.deck = "include test\n.param rr=1k\n.include \"" + outer + "\"\nvin a 0 1\nr1 a y {rr}\n.end\n";
+
+  // a model card spread over lines, as in the kit, with a name that ngspice ignores with a warning; ngspice
+  // quotes the card cut short
+  std::string models = folder + "/models.pm";
+  islet::write_file_atomic(models, "* models\n.model rgood r (rsh = 2)\n\n.model rmod r\n+ rsh = 1  tc1 = 0\n"
+                                   "+ tc2 = 0 tnom = 27 foo = 3 kf = 0 af = 1 lf = 1 wf = 1 ef = 1\n"
+                                   "+ defw = 1e-6 narrow = 0 short = 0\n");
+  Job in_model = rc_job("model", {1e3});
+  in_model.deck = "model test\n.param rr=1k\n.include \"" + models + "\"\nvin a 0 1\nr1 a y {rr}\n"
+                  "r2 y 0 1meg rmod\n.end\n";
+  progress("a bad line in an included file, in a file included by an included file, and in a model card");
+  auto results = pool.run({in_inner, in_outer, in_model});
+  for (size_t j = 0; j < 3; ++j) {
+    EXPECT_FALSE(results[j][0].ok);
+    progress("reason: %s", results[j][0].reason.c_str());
+  }
+  EXPECT_EQ(results[0][0].reason, "deck load: " + inner + " line 4: n1 a y 0 0 nosuchmodel: "
+                                  "Unable to find definition of model nosuchmodel");
+  EXPECT_EQ(results[1][0].reason,
+            "deck load: " + outer + " line 4: garbage line here: Error: not enough parameters in line");
+  EXPECT_EQ(results[2][0].reason,
+            "deck load: " + models + " line 4: .model rmod r: unrecognized parameter (foo) - ignored");
+}
+
+TEST(Engine, LoadReasonWithoutQuotedLine) {
+  progress("no located line gives no reason, so the pool keeps ngspice's first flagged line");
+  Job job = garbage_job("job", "c2 y 0 {undefinedp*2}");
+  EXPECT_EQ(islet::engine::deck_load_reason(job, {}), "");
+  EXPECT_EQ(islet::engine::deck_load_reason(job, {"Netlist line no. 5:", "Undefined parameter [undefinedp]"}), "");
+  EXPECT_EQ(islet::engine::deck_load_reason(job, {"Error on line 5 or its substitute:", "r7 q 0 1k", "bad"}), "");
+
+  progress("a quoted line that is a comment in the deck is not matched");
+  Job commented = garbage_job("job", "* garbage line here");
+  EXPECT_EQ(islet::engine::deck_load_reason(commented, {"Error: not enough parameters in line", "garbage line here"}),
+            "");
+}
+
+TEST(Engine, OsdiPathWithQuoteIsRefused) {
+  progress("device model paths with a space, a quote and a line break");
+  EXPECT_EQ(islet::engine::osdi_command("/a b/bsimcmg.osdi"), "osdi '/a b/bsimcmg.osdi'");
+  EXPECT_THROW(islet::engine::osdi_command("/a'b/bsimcmg.osdi"), islet::Error);
+  EXPECT_THROW(islet::engine::osdi_command("/a\nb/bsimcmg.osdi"), islet::Error);
+
+  Sandbox sandbox("quote");
+  PoolOptions options = sandbox.options();
+  options.osdi = sandbox.root + "/it's.osdi";
+  Pool pool(options);
+  try {
+    pool.ngspice_version();
+    FAIL() << "the pool started with a device model path ngspice cannot take";
+  } catch (const islet::Error& error) {
+    progress("error: %s", error.what());
+    EXPECT_NE(std::string(error.what()).find("it's.osdi holds a single quote"), std::string::npos);
+  }
+}
+
+TEST(Engine, WorkerDeadAtStartNamesModelAndLog) {
+  Sandbox sandbox("dead");
+
+  // a stand-in worker that logs the model line and dies as a bad load would
+  std::string script = sandbox.root + "/worker.sh";
+  islet::write_file_atomic(script, "#!/bin/sh\necho \"worker: loading device model $5\" >&2\nkill -BUS $$\n");
+  fs::permissions(script, fs::perms::owner_all);
+  PoolOptions options = sandbox.options();
+  options.worker_binary = script;
+  options.osdi = sandbox.root + "/bsimcmg.osdi";
+  std::string log = sandbox.root + "/run/w00/worker.log";
+  Pool pool(options);
+  try {
+    pool.ngspice_version();
+    FAIL() << "the pool started with a worker that died";
+  } catch (const islet::Error& error) {
+    progress("error: %s", error.what());
+    EXPECT_EQ(std::string(error.what()),
+              "worker in " + sandbox.root + "/run/w00 did not start: worker killed by signal 7 (Bus error) "
+              "with device model " + options.osdi + " (see " + log + ", whose last line is: worker: loading "
+              "device model " + options.osdi + ")");
+  }
+}
+
+TEST(EngineKit, RawModelCardWarningNamesItsLine) {
+  std::string pdk = kit_variable("PDK_ROOT");
+  std::string models = pdk + "/asap7/models/ngspice/7nm_TT.pm";
+  ASSERT_TRUE(islet::file_exists(models)) << models;
+
+  // line of the card that the deck uses
+  std::istringstream text(islet::read_file(models));
+  size_t number = 0, card = 0;
+  for (std::string line; std::getline(text, line) && card == 0;) {
+    ++number;
+    if (line.rfind(".model nmos_rvt ", 0) == 0) card = number;
+  }
+  ASSERT_GT(card, 0u);
+
+  Sandbox sandbox("card");
+  PoolOptions options = sandbox.options();
+  options.osdi = pdk + "/asap7/models/osdi/bsimcmg.osdi";
+  Pool pool(options);
+  Job job;
+  job.name = "raw card";
+  job.deck = "raw kit card\n.include \"" + models + "\"\nvd d 0 0.7\nn1 d d 0 0 nmos_rvt nfin=2\n.end\n";
+  job.analysis = "op";
+  job.points = {Point{}};
+  progress("loading the unedited model card %s, whose nmos_rvt starts on line %zu", models.c_str(), card);
+  auto results = pool.run({job});
+  progress("reason: %s", results[0][0].reason.c_str());
+  EXPECT_FALSE(results[0][0].ok);
+  EXPECT_EQ(results[0][0].reason, "deck load: " + models + " line " + std::to_string(card) +
+                                      ": .model nmos_rvt bsimcmg_va type = 1: unrecognized parameter (version) - "
+                                      "ignored");
+}
+
+TEST(EngineKit, SharedObjectCheck) {
+  std::string osdi = kit_variable("PDK_ROOT") + "/asap7/models/osdi/bsimcmg.osdi";
+  ASSERT_TRUE(islet::file_exists(osdi)) << osdi;
+  Sandbox sandbox("elf");
+  std::string bytes = islet::read_file(osdi);
+  auto copy = [&](const std::string& name, const std::string& content) {
+    std::string path = sandbox.root + "/" + name;
+    std::ofstream(path, std::ios::binary) << content;
+    return path;
+  };
+  auto refused = [&](const std::string& path, const std::string& expected) {
+    try {
+      islet::engine::check_shared_object(path);
+      ADD_FAILURE() << path << " was accepted";
+    } catch (const islet::Error& error) {
+      progress("refused: %s", error.what());
+      EXPECT_NE(std::string(error.what()).find(path), std::string::npos);
+      EXPECT_NE(std::string(error.what()).find(expected), std::string::npos) << error.what();
+    }
+  };
+
+  progress("the kit's device model and an exact copy pass");
+  EXPECT_NO_THROW(islet::engine::check_shared_object(osdi));
+  EXPECT_NO_THROW(islet::engine::check_shared_object(copy("whole.osdi", bytes)));
+
+  progress("one byte short, 100000 bytes, a header only, text and a missing file fail");
+  refused(copy("short.osdi", bytes.substr(0, bytes.size() - 1)), "is truncated or damaged");
+  refused(copy("cut.osdi", bytes.substr(0, 100000)), "is truncated or damaged");
+  refused(copy("header.osdi", bytes.substr(0, 64)), "is truncated or damaged");
+  refused(copy("tiny.osdi", bytes.substr(0, 63)), "is not an ELF file");
+  refused(copy("empty.osdi", ""), "is not an ELF file");
+  refused(copy("text.osdi", "* not a shared object\n"), "is not an ELF file");
+  std::string executable = bytes;
+  executable[16] = 2;  // e_type ET_EXEC
+  refused(copy("exec.osdi", executable), "is not an ELF shared object");
+  std::string narrow = bytes;
+  narrow[4] = 1;  // ELFCLASS32
+  refused(copy("narrow.osdi", narrow), "is not a 64-bit little-endian ELF file");
+  refused(sandbox.root + "/absent.osdi", "device model: cannot read");
+}
+
+TEST(EngineKit, TruncatedOsdiIsRefused) {
+  std::string pdk = kit_variable("PDK_ROOT");
+  std::string osdi = pdk + "/asap7/models/osdi/bsimcmg.osdi";
+  ASSERT_TRUE(islet::file_exists(osdi)) << osdi;
+  Sandbox sandbox("truncated");
+
+  // a kit tree whose device model is cut at 100000 bytes
+  std::string fake = sandbox.root + "/pdk";
+  fs::create_directories(fake + "/asap7/models/osdi");
+  fs::create_directory_symlink(pdk + "/asap7/netlist", fake + "/asap7/netlist");
+  fs::create_directory_symlink(pdk + "/asap7/models/ngspice", fake + "/asap7/models/ngspice");
+  std::string truncated = fake + "/asap7/models/osdi/bsimcmg.osdi";
+  std::ofstream(truncated, std::ios::binary) << islet::read_file(osdi).substr(0, 100000);
+
+  progress("pool with %s", truncated.c_str());
+  PoolOptions options = sandbox.options();
+  options.osdi = truncated;
+  std::string log = sandbox.root + "/run/w00/worker.log";
+  {
+    Pool pool(options);
+    try {
+      pool.ngspice_version();
+      FAIL() << "the pool started with a truncated device model";
+    } catch (const islet::Error& error) {
+      std::string text = error.what();
+      progress("error: %s", text.c_str());
+      EXPECT_NE(text.find("with device model " + truncated + " (see " + log + "):"), std::string::npos);
+      EXPECT_NE(text.find("device model " + truncated + " is truncated or damaged"), std::string::npos);
+      EXPECT_EQ(text.find("signal"), std::string::npos);
+    }
+  }
+  std::string logged = islet::read_file(log);
+  progress("worker log: %s", logged.c_str());
+  EXPECT_NE(logged.find("worker: loading device model " + truncated), std::string::npos);
+  EXPECT_NE(logged.find("is truncated or damaged"), std::string::npos);
+
+  progress("islet bench-engine on that kit tree");
+  std::string config = sandbox.root + "/islet.toml";
+  islet::write_file_atomic(config, small_config(sandbox.root + "/build"));
+  Outcome outcome = run_islet("--config " + shell_word(config) + " bench-engine", "PDK_ROOT", fake,
+                              sandbox.root + "/bench.out");
+  progress("exit %d: %s", outcome.status, outcome.output.c_str());
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find("device model " + truncated + " is truncated or damaged"), std::string::npos);
+}
+
+TEST(EngineKit, PathsWithSpaces) {
+  std::string pdk = kit_variable("PDK_ROOT");
+  Sandbox sandbox("with spaces");
+
+  // kit through a link whose name holds a space, build and deck folders with spaces
+  std::string linked = sandbox.root + "/pdk root";
+  fs::create_directory_symlink(pdk, linked);
+  std::string decks = sandbox.root + "/deck templates";
+  fs::create_directories(decks);
+  for (const char* name : {"arc.sp", "leakage.sp"})
+    fs::copy_file(std::string(ISLET_SOURCE_DIR) + "/decks/" + name, decks + "/" + name);
+
+  progress("importing INVx1_R at TT from %s", linked.c_str());
+  islet::kit::KitOptions kit_options;
+  kit_options.pdk_root = linked;
+  kit_options.flow_home = kit_variable("FLOW_HOME");
+  kit_options.build_dir = sandbox.root + "/build dir";
+  kit_options.cells = {"INVx1"};
+  kit_options.flavours = {"R"};
+  kit_options.corners = {"TT"};
+  islet::kit::KitRecord record = islet::kit::import_kit(kit_options);
+  ASSERT_NE(record.osdi.find("pdk root"), std::string::npos) << record.osdi;
+
+  islet::characterise::Settings settings;
+  settings.deck_dir = decks;
+  settings.initial_points = 2;
+  auto jobs = islet::characterise::initial_grid_jobs(record, "INVx1_ASAP7_75t_R", "TT", settings);
+  ASSERT_FALSE(jobs.empty());
+  Job job = jobs.front();
+  job.points.resize(1);
+  EXPECT_NE(job.deck.find(".include \"" + sandbox.root + "/build dir/kit/"), std::string::npos) << job.deck;
+
+  PoolOptions options = sandbox.options();
+  options.run_root = sandbox.root + "/build dir/run";
+  options.cache_dir = sandbox.root + "/build dir/cache";
+  options.osdi = record.osdi;
+  for (bool cached : {false, true}) {
+    progress("running %s, %s", job.name.c_str(), cached ? "from the cache" : "simulated");
+    Pool pool(options);
+    auto results = pool.run({job});
+    const PointResult& result = results[0][0];
+    ASSERT_TRUE(result.ok) << result.reason << (result.messages.empty() ? "" : "\n" + result.messages[0]);
+    EXPECT_EQ(result.cached, cached);
+    EXPECT_TRUE(result.vectors.count("i(vdd)"));
+    EXPECT_TRUE(islet::file_exists(result.cache_entry)) << result.cache_entry;
+  }
+
+  progress("islet bench-engine with the kit link and a build folder with spaces");
+  std::string config = sandbox.root + "/islet config.toml";
+  islet::write_file_atomic(config, small_config(sandbox.root + "/bench build"));
+  Outcome outcome = run_islet("--config " + shell_word(config) + " bench-engine", "PDK_ROOT", linked,
+                              sandbox.root + "/bench.out");
+  progress("exit %d: %s", outcome.status, outcome.output.c_str());
+  EXPECT_EQ(outcome.status, 0);
+  EXPECT_NE(outcome.output.find("bench-engine: batch/engine CPU"), std::string::npos);
 }
 
 }  // namespace
