@@ -59,8 +59,8 @@ struct FailedPoint {
   std::vector<std::string> messages;
 };
 
-// A worker that died on a point. The point is tried once more on a new
-// worker; outcome says how that went.
+// One worker crash. After a first crash the point is tried once more on a new
+// worker, and outcome says how the point ended.
 struct RetriedPoint {
   std::string job;
   size_t point = 0;                   // point running, or the first point left when the deck was loading
@@ -113,7 +113,8 @@ void write_retried_csv(const std::string& path, const std::vector<RetriedPoint>&
 // Reason for a failed deck load from what ngspice printed while loading. It
 // names the file and line of the netlist line that ngspice quotes, searched in
 // the deck and in the files it includes; ngspice's own line numbers are not
-// used, because they can be wrong inside included files.
+// used, because they can be wrong inside included files. Empty when no line
+// is found.
 std::string deck_load_reason(const Job& job, const std::vector<std::string>& output);
 
 // ngspice command that loads a compiled device model; throws Error for a path
