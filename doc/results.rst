@@ -28,6 +28,10 @@ points that changed.
      - one row per table that still misses the bound after refinement
    * - ``build/reports/failed.csv``
      - one row per failed point
+   * - ``build/reports/retried.csv``
+     - one row per worker crash: the job, the point, its parameters, whether
+       the worker was loading the deck or running the point, the reason and
+       how the point ended on the retry
    * - ``build/reports/windows.csv``
      - one row per arc: its calibrated window past the ramp at the largest
        load, in ps
@@ -71,7 +75,12 @@ measured error.
 ``messages``. The job names the cell, corner and arc, ``params`` gives the
 point's parameters in SI units (``slew``, ``load`` and ``t2`` for an arc, the
 input levels for a leakage state), and ``messages`` holds the flagged ngspice
-lines. Any failed point makes ``islet char`` exit with status 1.
+lines. Any failed point makes ``islet char`` exit with status 1. A worker
+crash is also printed after ``char: worker crash:`` and kept in
+``retried.csv``, even where the retry passed, because a point that crashes a
+worker once often points to a deck or model problem. A measurement that fails
+on a point read from the cache names the cache entry, so that you can look at
+it or remove it.
 
 The console prints each refinement pass, each library written, and a closing
 line with the points simulated, the points read from the cache, the failed

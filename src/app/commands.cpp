@@ -213,12 +213,16 @@ int command_char(const Config& config, const std::vector<std::string>& requested
   for (const auto& miss : misses) miss_text += csv_field(miss) + "\n";
   write_file_atomic(config.build + "/reports/misses.csv", miss_text);
   engine::write_failed_csv(config.build + "/reports/failed.csv", failed);
+  engine::write_retried_csv(config.build + "/reports/retried.csv", pool.retried());
 
   std::cout << "char: " << pool.simulated_points() << " points simulated, " << pool.cached_points()
             << " from cache, " << failed.size() << " failed, " << misses.size() << " tables missing the bound, "
             << seconds << " s\n";
   for (const auto& miss : misses) std::cout << "char: left out: " << miss << "\n";
   for (const auto& point : failed) std::cout << "char: failed: " << point.job << ": " << point.reason << "\n";
+  for (const auto& crash : pool.retried())
+    std::cout << "char: worker crash: " << crash.job << " point " << crash.point << ": " << crash.reason << ", "
+              << crash.outcome << "\n";
   return failed.empty() ? 0 : 1;
 }
 

@@ -355,6 +355,12 @@ engine::FailedPoint failed_point(const engine::Job& job, size_t point, const std
   return record;
 }
 
+// Where a measurement fails on a cached point, the entry to look at or remove
+std::string cache_note(const engine::PointResult& result) {
+  if (result.cache_entry.empty()) return "";
+  return std::string(result.cached ? " (read from cache entry " : " (cache entry ") + result.cache_entry + ")";
+}
+
 // DC supply current of an arc's static state, NaN where its leakage point failed
 double state_current(const CellTask& cell, const logic::ArcState& state, bool input_high) {
   std::map<std::string, bool> levels = state.side;
@@ -430,6 +436,7 @@ void make_jobs(const Environment& env, const std::vector<CellTask>& cells, const
       job.name = cell.cell + "/" + cell.corner + "/" + arc.state.input + "->" + arc.state.output +
                  (arc.state.when.empty() ? "" : "/" + arc.state.when);
       job.deck = arc.deck;
+      job.source = env.arc_path;
       job.files = arc.files;
       Pending entry{arc_index, row, {}};
       double tstop = 0;
@@ -526,6 +533,7 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
       engine::Job job;
       job.name = cell.cell + "/" + cell.corner + "/leakage";
       job.deck = fill_template(env.leakage_template, fields, leakage_path);
+      job.source = leakage_path;
       job.files = deck_files(kit, *cell.corner_record, *cell.record, leakage_path);
       job.analysis = "op";
       std::vector<std::map<std::string, bool>> cell_states;
@@ -569,7 +577,7 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
           cell.supply_current[when] = amperes;
           cell.leakage[when] = amperes * c.nom_voltage / c.leakage_power_scale;
         } catch (const Error& error) {
-          record_failure(std::string("measurement: ") + error.what());
+          record_failure(std::string("measurement: ") + error.what() + cache_note(result));
         }
       }
     }
@@ -616,7 +624,7 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
                                              thresholds_of(c));
         } catch (const Error& error) {
           arc.failed.insert(point);
-          std::string reason = std::string("measurement: ") + error.what();
+          std::string reason = std::string("measurement: ") + error.what() + cache_note(result);
           cell.failures.push_back(jobs[j].name + " point " + number(point.first) + "," + number(point.second) +
                                   ": " + reason);
           failed.push_back(failed_point(jobs[j], k, reason));
@@ -641,6 +649,7 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
       job.name = cell.cell + "/" + cell.corner + "/" + arc.state.input + "->" + arc.state.output +
                  (arc.state.when.empty() ? "" : "/" + arc.state.when) + "/window";
       job.deck = arc.deck;
+      job.source = env.arc_path;
       job.files = arc.files;
       engine::Point point;
       point.params["slew"] = slew * c.time_scale;
@@ -677,7 +686,7 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
                                             vdd - rail_first, tolerance);
           arc.settle_per_load_ps = settings.settle_margin * std::max(first, second) / 1e-12;
         } catch (const Error& error) {
-          reason = std::string("window calibration: ") + error.what();
+          reason = std::string("window calibration: ") + error.what() + cache_note(result);
           failed.push_back(failed_point(jobs[j], 0, reason));
         }
       }

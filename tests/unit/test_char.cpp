@@ -671,6 +671,36 @@ TEST(CharKit, BadTemplateFieldStopsBeforeTheFirstPoint) {
   }
 }
 
+TEST(CharKit, MeasurementFailingOnACachedPointNamesTheEntry) {
+  std::cout << "char: a measurement that fails on a cached point names its cache entry\n";
+  const auto& fixture = kit_fixture();
+  auto settings = source_settings();
+  settings.initial_points = 2;
+  settings.passes = 0;
+  settings.bound_fraction = 10;
+  settings.bound_ps = 1e6;
+  settings.calibrate = false;
+  auto options = pool_options("cached");
+  options.use_cache = true;
+  std::vector<engine::FailedPoint> failed;
+  {
+    engine::Pool pool(options);
+    auto first = characterise::characterise(fixture.record, {{"INVx1_ASAP7_75t_R", "TT"}}, pool, settings, failed);
+    ASSERT_TRUE(first.at(0).complete);
+  }
+
+  // the cache key does not hold the settling tolerance, so every point is read back
+  settings.settle_tolerance = 1e-9;
+  engine::Pool pool(options);
+  auto second = characterise::characterise(fixture.record, {{"INVx1_ASAP7_75t_R", "TT"}}, pool, settings, failed);
+  ASSERT_FALSE(second.at(0).failures.empty());
+  const std::string& failure = second.at(0).failures.front();
+  std::cout << "char: " << failure << "\n";
+  EXPECT_EQ(pool.simulated_points(), 0);
+  EXPECT_NE(failure.find("output not settled"), std::string::npos) << failure;
+  EXPECT_NE(failure.find("(read from cache entry " + options.cache_dir + "/"), std::string::npos) << failure;
+}
+
 TEST(CharMeasure, SettleTimeAtTheToleranceEdge) {
   std::cout << "char: settling time of a falling output\n";
   std::vector<double> time{0, 1, 2, 3, 4, 5};

@@ -59,6 +59,9 @@ TEST(Runs, ACellLeftOutLeavesNoOlderLibrary) {
   auto first = run(folder, config_text(build, 25, 50), "char");
   ASSERT_EQ(first.status, 0) << first.output;
   ASSERT_TRUE(fs::exists(library)) << first.output;
+  EXPECT_EQ(islet::read_file((build / "reports" / "retried.csv").string()), "job,point,params,stage,reason,outcome\n");
+  EXPECT_NE(islet::read_file((build / "reports" / "windows.csv").string()).find("INVx1_ASAP7_75t_R,TT,A->Y,"),
+            std::string::npos);
 
   // the same points from the cache, judged against a bound no table meets
   auto second = run(folder, config_text(build, 0.1, 0.1), "char");
