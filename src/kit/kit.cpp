@@ -507,11 +507,16 @@ std::vector<std::string> liberty_files_for(const std::string& config_mk_text, co
   if (found == kCornerCase.end())
     throw Error("unknown corner " + corner + ": config.mk names shipped Liberty for TT, FF and SS only");
   const std::string variable = found->second + "_NLDM_LIB_FILES_T";
-  std::string value = resolve(config_mk_text, variable, {{"PLATFORM_DIR", platform_dir}});
+
+  // Split the list before the platform folder goes in, because its path may hold a space
+  const std::string marker = "\x01PLATFORM_DIR\x01";
+  std::string value = resolve(config_mk_text, variable, {{"PLATFORM_DIR", marker}});
   std::vector<std::string> files;
   for (auto word : split_words(value)) {
     for (size_t at = word.find("PLACEHOLDER"); at != std::string::npos; at = word.find("PLACEHOLDER", at))
       word.replace(at, 11, flavour);
+    for (size_t at = word.find(marker); at != std::string::npos; at = word.find(marker, at + platform_dir.size()))
+      word.replace(at, marker.size(), platform_dir);
     files.push_back(word);
   }
   if (files.empty()) throw Error("config.mk: " + variable + " is empty");
@@ -586,8 +591,10 @@ KitRecord import_kit(const KitOptions& options) {
   std::map<std::string, std::string> netlist_files, lef_files;
   for (const auto& flavour : flavours) {
     netlist_files[flavour] = netlist_file(kit_dir, flavour);
-    if (!fs::exists(netlist_files[flavour]))
-      throw Error("unknown flavour " + flavour + ": " + netlist_files[flavour] + " does not exist");
+    if (std::find(kFlavours.begin(), kFlavours.end(), flavour) == kFlavours.end())
+      throw Error("unknown flavour " + flavour + " (the kit has R, L, SL): " + netlist_files[flavour] +
+                  " is not read");
+    check_exists(netlist_files[flavour], "kit file");
     lef_files[flavour] = lef_file(config_text, platform_dir, flavour);
     check_exists(lef_files[flavour], "platform file");
     for (const auto& corner : corners)

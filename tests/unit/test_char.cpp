@@ -189,8 +189,8 @@ engine::PoolOptions pool_options(const std::string& name) {
 std::string run_batch(const fs::path& folder, const std::string& name, const std::string& deck) {
   write_file_atomic((folder / (name + ".sp")).string(), deck);
   write_file_atomic((folder / ".spiceinit").string(),
-                    "set num_threads=1\nosdi " + kit_fixture().record.osdi + "\n");
-  std::string command = "cd " + folder.string() + " && ngspice -b " + name + ".sp > " + name + ".out 2>&1";
+                    "set num_threads=1\n" + engine::osdi_command(kit_fixture().record.osdi) + "\n");
+  std::string command = "cd '" + folder.string() + "' && ngspice -b " + name + ".sp > " + name + ".out 2>&1";
   if (std::system(command.c_str()) != 0) throw Error("batch ngspice failed on " + name + ".sp");
   return read_file((folder / (name + ".out")).string());
 }

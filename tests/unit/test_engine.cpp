@@ -624,10 +624,12 @@ struct Outcome {
 };
 
 // Run islet from the source folder with one environment override
-Outcome run_islet(const std::string& arguments, const std::string& variable, const std::string& value,
+Outcome run_islet(const std::string& arguments, const std::vector<std::pair<std::string, std::string>>& environment,
                   const std::string& log) {
-  std::string command = "cd " + shell_word(ISLET_SOURCE_DIR) + " && " + variable + "=" + shell_word(value) + " " +
-                        shell_word(ISLET_BINARY) + " " + arguments + " > " + shell_word(log) + " 2>&1";
+  std::string settings;
+  for (const auto& [variable, value] : environment) settings += variable + "=" + shell_word(value) + " ";
+  std::string command = "cd " + shell_word(ISLET_SOURCE_DIR) + " && " + settings + shell_word(ISLET_BINARY) + " " +
+                        arguments + " > " + shell_word(log) + " 2>&1";
   Outcome outcome;
   int raw = std::system(command.c_str());
   outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
@@ -1019,11 +1021,25 @@ TEST(EngineKit, TruncatedOsdiIsRefused) {
   EXPECT_NE(logged.find("worker: loading device model " + truncated), std::string::npos);
   EXPECT_NE(logged.find("is truncated or damaged"), std::string::npos);
 
+  // The committed manifest stops this tree in the kit stage, so the command
+  // runs on a manifest of the damaged tree to reach the engine's own check.
   progress("islet bench-engine on that kit tree");
   std::string config = sandbox.root + "/islet.toml";
   islet::write_file_atomic(config, small_config(sandbox.root + "/build"));
-  Outcome outcome = run_islet("--config " + shell_word(config) + " bench-engine", "PDK_ROOT", fake,
+  Outcome stopped = run_islet("--config " + shell_word(config) + " bench-engine", {{"PDK_ROOT", fake}},
                               sandbox.root + "/bench.out");
+  progress("exit %d: %s", stopped.status, stopped.output.c_str());
+  EXPECT_NE(stopped.status, 0);
+  EXPECT_NE(stopped.output.find("kit file " + truncated + " differs from the kit manifest"), std::string::npos);
+
+  std::string manifest = sandbox.root + "/damaged.sha256";
+  Outcome written = run_islet("--config " + shell_word(config) + " --manifest " + shell_word(manifest) +
+                                  " kit --write-manifest",
+                              {{"PDK_ROOT", fake}}, sandbox.root + "/manifest.out");
+  ASSERT_EQ(written.status, 0) << written.output;
+  Outcome outcome = run_islet("--config " + shell_word(config) + " --manifest " + shell_word(manifest) +
+                                  " bench-engine",
+                              {{"PDK_ROOT", fake}}, sandbox.root + "/bench.out");
   progress("exit %d: %s", outcome.status, outcome.output.c_str());
   EXPECT_NE(outcome.status, 0);
   EXPECT_NE(outcome.output.find("device model " + truncated + " is truncated or damaged"), std::string::npos);
@@ -1033,9 +1049,11 @@ TEST(EngineKit, PathsWithSpaces) {
   std::string pdk = kit_variable("PDK_ROOT");
   Sandbox sandbox("with spaces");
 
-  // kit through a link whose name holds a space, build and deck folders with spaces
+  // kit and platform through links whose names hold a space, build and deck folders with spaces
   std::string linked = sandbox.root + "/pdk root";
   fs::create_directory_symlink(pdk, linked);
+  std::string flow = sandbox.root + "/flow home";
+  fs::create_directory_symlink(kit_variable("FLOW_HOME"), flow);
   std::string decks = sandbox.root + "/deck templates";
   fs::create_directories(decks);
   for (const char* name : {"arc.sp", "leakage.sp"})
@@ -1044,13 +1062,14 @@ TEST(EngineKit, PathsWithSpaces) {
   progress("importing INVx1_R at TT from %s", linked.c_str());
   islet::kit::KitOptions kit_options;
   kit_options.pdk_root = linked;
-  kit_options.flow_home = kit_variable("FLOW_HOME");
+  kit_options.flow_home = flow;
   kit_options.build_dir = sandbox.root + "/build dir";
   kit_options.cells = {"INVx1"};
   kit_options.flavours = {"R"};
   kit_options.corners = {"TT"};
   islet::kit::KitRecord record = islet::kit::import_kit(kit_options);
   ASSERT_NE(record.osdi.find("pdk root"), std::string::npos) << record.osdi;
+  ASSERT_NE(record.corner("TT").liberty.at("R").front().find("flow home"), std::string::npos);
 
   islet::characterise::Settings settings;
   settings.deck_dir = decks;
@@ -1076,10 +1095,10 @@ TEST(EngineKit, PathsWithSpaces) {
     EXPECT_TRUE(islet::file_exists(result.cache_entry)) << result.cache_entry;
   }
 
-  progress("islet bench-engine with the kit link and a build folder with spaces");
+  progress("islet bench-engine with the kit and platform links and a build folder with spaces");
   std::string config = sandbox.root + "/islet config.toml";
   islet::write_file_atomic(config, small_config(sandbox.root + "/bench build"));
-  Outcome outcome = run_islet("--config " + shell_word(config) + " bench-engine", "PDK_ROOT", linked,
+  Outcome outcome = run_islet("--config " + shell_word(config) + " bench-engine", {{"PDK_ROOT", linked}, {"FLOW_HOME", flow}},
                               sandbox.root + "/bench.out");
   progress("exit %d: %s", outcome.status, outcome.output.c_str());
   EXPECT_EQ(outcome.status, 0);

@@ -739,7 +739,8 @@ TEST(KitManifest, ChangedNetlistLineStops) {
 TEST(KitManifest, MissingFileStops) {
   CopiedKit copy("absent");
   for (const std::string relative : {"flow/platforms/asap7/setRC.tcl", "flow/platforms/asap7/rcx_patterns.rules",
-                                     "pdk/asap7/models/ngspice/7nm_TT.pm", "pdk/asap7/models/osdi/bsimcmg.osdi"}) {
+                                     "pdk/asap7/models/ngspice/7nm_TT.pm", "pdk/asap7/models/osdi/bsimcmg.osdi",
+                                     "pdk/asap7/netlist/asap7sc7p5t_28_R.sp"}) {
     const fs::path file = copy.dir.path / relative;
     const fs::path saved = file.string() + ".saved";
     fs::rename(file, saved);
