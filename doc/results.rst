@@ -82,8 +82,12 @@ worker once often points to a deck or model problem. A measurement that fails
 on a point read from the cache names the cache entry, so that you can look at
 it or remove it.
 
-The console prints each refinement pass, each library written, and a closing
-line with the points simulated, the points read from the cache, the failed
+The console prints each refinement pass and, for each run of the engine, a
+line with its points, how many come from the cache and how many are left to
+simulate. At each tenth of those it prints the points done, the failures so
+far and an estimate of the time left, for example
+``engine: 1200 of 3002 points, 0 failed, about 2 min left``. It then prints
+each library written, and a closing line with the points simulated, the points read from the cache, the failed
 points, the tables that miss the bound and the time taken. It then lists each
 left-out table after ``char: left out:`` and each failed point after
 ``char: failed:``.

@@ -97,6 +97,7 @@ engine::PoolOptions pool_options(const Config& config, const kit::KitRecord& rec
   options.run_root = config.build + "/run";
   options.cache_dir = config.build + "/cache";
   options.osdi = record.osdi;
+  options.progress = &std::cout;
   return options;
 }
 

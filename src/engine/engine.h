@@ -1,6 +1,7 @@
 // Simulation engine: worker pool around libngspice
 #pragma once
 #include <functional>
+#include <iosfwd>
 #include <map>
 #include <string>
 #include <vector>
@@ -49,6 +50,8 @@ struct PoolOptions {
   long max_points = 200000;           // points per run; reaching it fails the rest
   // Called when a worker starts a point (pid, job, point index); tests use it
   std::function<void(int, const std::string&, size_t)> on_point_start;
+  // Where a run reports its points done of total, failures and time left; none when null
+  std::ostream* progress = nullptr;
 };
 
 struct FailedPoint {

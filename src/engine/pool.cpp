@@ -1,5 +1,6 @@
 // Worker pool: dispatch, crash recovery and cache
 #include <algorithm>
+#include <chrono>
 #include <cctype>
 #include <cerrno>
 #include <climits>
@@ -9,6 +10,7 @@
 #include <cstring>
 #include <deque>
 #include <map>
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -116,6 +118,12 @@ struct Pool::Impl {
   std::vector<Crash> crashes;
   long dispatched = 0;
   long simulated = 0;
+
+  // progress of the current run
+  size_t to_simulate = 0;
+  long failing = 0;
+  size_t reported_tenths = 0;
+  std::chrono::steady_clock::time_point started;
 
   explicit Impl(PoolOptions given) : options(std::move(given)) {
     if (options.jobs < 1) options.jobs = 1;
@@ -414,8 +422,10 @@ struct Pool::Impl {
         }
       } else {
         fail_point(unit.job, point, message.value("reason", "failed"), messages);
+        ++failing;
       }
       ++unit.next;
+      report_progress();
     } else {
       throw Error("worker sent an unexpected message: " + message.dump().substr(0, 200));
     }
@@ -431,6 +441,20 @@ struct Pool::Impl {
       return;
     }
     dispatch(worker);
+  }
+
+  // Print a line at each tenth of the points to simulate
+  void report_progress() {
+    if (!options.progress || to_simulate < 20) return;
+    const size_t tenths = static_cast<size_t>(simulated) * 10 / to_simulate;
+    if (tenths <= reported_tenths || tenths >= 10) return;
+    reported_tenths = tenths;
+    const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    const double left = elapsed / static_cast<double>(simulated) * static_cast<double>(to_simulate - simulated);
+    char line[160];
+    std::snprintf(line, sizeof line, "engine: %ld of %zu points, %ld failed, about %.0f %s left\n", simulated,
+                  to_simulate, failing, left >= 120 ? left / 60 : left, left >= 120 ? "min" : "s");
+    *options.progress << line << std::flush;
   }
 
   bool busy(const Worker& worker) const { return worker.unit >= 0; }
@@ -462,6 +486,8 @@ struct Pool::Impl {
     crashes.clear();
     dispatched = 0;
     simulated = 0;
+    failing = 0;
+    reported_tenths = 0;
 
     for (const auto& job : given) check_job(job);
     if (version.empty()) spawn(workers[0]);
@@ -489,6 +515,16 @@ struct Pool::Impl {
         pending[j].push_back(p);
       }
       total += pending[j].size();
+    }
+
+    to_simulate = total;
+    started = std::chrono::steady_clock::now();
+    if (options.progress) {
+      size_t points = 0;
+      for (const auto& job : given) points += job.points.size();
+      *options.progress << "engine: " << points << " points, " << points - total << " from the cache, " << total
+                        << " to simulate on " << workers.size() << " workers\n"
+                        << std::flush;
     }
 
     // split jobs into units so that a short job list still keeps every worker busy

@@ -209,6 +209,48 @@ TEST(Engine, WarningAtRunFailsOnlyItsPoint) {
   EXPECT_NEAR(rc_delay(results[0][2]), 0.693 * 2e3 * 100e-15, 0.01 * 0.693 * 2e3 * 100e-15);
 }
 
+TEST(Engine, ProgressCountsPointsAndFailures) {
+  Sandbox sandbox("progress");
+  std::ostringstream lines;
+  PoolOptions options = sandbox.options();
+  options.progress = &lines;
+
+  // 40 RC points, every fourth with a zero resistance, which fails with a warning
+  std::vector<double> resistances;
+  for (int k = 0; k < 40; ++k) resistances.push_back(k % 4 == 3 ? 0.0 : 1e3 + k);
+  progress("running 40 RC points, 10 of them failing");
+  Pool pool(options);
+  pool.run({rc_job("rc", resistances)});
+  const std::string text = lines.str();
+  progress("%s", text.c_str());
+
+  // one line before the run and one at each tenth
+  std::istringstream stream(text);
+  std::string line;
+  ASSERT_TRUE(std::getline(stream, line));
+  EXPECT_EQ(line, "engine: 40 points, 0 from the cache, 40 to simulate on 1 workers");
+  long last_done = 0, last_failed = 0, count = 0;
+  while (std::getline(stream, line)) {
+    long done = 0, total = 0, failed = 0;
+    ASSERT_EQ(std::sscanf(line.c_str(), "engine: %ld of %ld points, %ld failed, about", &done, &total, &failed), 3)
+        << line;
+    EXPECT_EQ(total, 40);
+    EXPECT_EQ(done, 4 * (count + 1)) << line;
+    EXPECT_EQ(failed, done / 4) << line;
+    EXPECT_GE(done, last_done);
+    EXPECT_GE(failed, last_failed);
+    last_done = done;
+    last_failed = failed;
+    ++count;
+  }
+  EXPECT_EQ(count, 9);
+
+  // a second run of the same points reads them all from the cache and prints no tenths
+  lines.str("");
+  pool.run({rc_job("rc", resistances)});
+  EXPECT_EQ(lines.str(), "engine: 40 points, 30 from the cache, 10 to simulate on 1 workers\n");
+}
+
 TEST(Engine, MissingIncludeReplacesWorker) {
   Sandbox sandbox("include");
   Pool pool(sandbox.options());
