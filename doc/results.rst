@@ -92,6 +92,84 @@ points, the tables that miss the bound and the time taken. It then lists each
 left-out table after ``char: left out:`` and each failed point after
 ``char: failed:``.
 
+Internal power against the shipped library
+==========================================
+
+ISLET writes one ``internal_power`` group per arc, related to VDD, and it
+books in it the whole internal energy that the supply delivers on each edge.
+The shipped library writes two groups per arc, one with
+``related_pg_pin : VDD`` and one with ``related_pg_pin : VSS``, and it splits
+the same energy between them, so that each of its groups holds about half of
+ISLET's. Its split between the rising and the falling edge also differs from
+ISLET's. For INVx1_ASAP7_75t_R at TT, 5 ps and 0.72 fF, its VDD group gives
+0.1216 fJ on the rise and -0.0231 fJ on the fall, and its VSS group gives
+-0.0286 fJ and 0.1261 fJ. ISLET gives 0.2427 fJ and -0.0473 fJ. Compare the
+sum of ``rise_power`` and ``fall_power`` over both of the shipped groups with
+the same sum of ISLET's one group, which is also the figure that ``signoff``
+compares with ngspice. A single group or a single edge set beside ISLET's
+shows a false factor of two or worse.
+
+The table gives the sums at the four corners of the A to Y table of
+INVx1_ASAP7_75t_R at TT, in fJ. ISLET's figures come from
+``islet --jobs 4 char --sample ci`` at commit 3359a51
+(``build/lib/tt/islet_R_tt.lib``), and the shipped ones from
+``asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz``, which ``config.mk`` names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slew (ps)
+     - Load (fF)
+     - ISLET rise
+     - ISLET fall
+     - ISLET sum
+     - Kit VDD group
+     - Kit VSS group
+     - Kit sum
+     - ISLET over kit
+   * - 5
+     - 0.72
+     - 0.2427
+     - -0.0473
+     - 0.1954
+     - 0.0985
+     - 0.0975
+     - 0.1959
+     - 0.997
+   * - 5
+     - 46.08
+     - 0.2595
+     - -0.0330
+     - 0.2265
+     - 0.1129
+     - 0.1124
+     - 0.2253
+     - 1.005
+   * - 320
+     - 0.72
+     - 0.3575
+     - 0.0511
+     - 0.4086
+     - 0.2451
+     - 0.2447
+     - 0.4898
+     - 0.834
+   * - 320
+     - 46.08
+     - 0.2595
+     - -0.0331
+     - 0.2264
+     - 0.0823
+     - 0.1151
+     - 0.1974
+     - 1.147
+
+Each kit group is the sum of its ``rise_power`` and ``fall_power``. The unit
+test ``CharKit.EnergyAtTheLargestLoadAgainstALongWindowAndTheKit`` holds the
+5 ps and 46.08 fF sum within 2% of an ngspice run whose windows are five
+times as long, and within 35% of the kit's sum, the factor that ``signoff``
+allows for energy.
+
 The Yosys adder check
 =====================
 
