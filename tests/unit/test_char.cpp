@@ -201,6 +201,16 @@ characterise::Settings source_settings() {
   return settings;
 }
 
+// The table's corners and one centre; so coarse a grid needs a loose midpoint bound
+characterise::Settings corner_settings() {
+  auto settings = source_settings();
+  settings.initial_points = 2;
+  settings.passes = 0;
+  settings.bound_fraction = 10;
+  settings.bound_ps = 1e6;
+  return settings;
+}
+
 }  // namespace
 
 TEST(CharTemplate, FillsFieldsAndRefusesGaps) {
@@ -459,12 +469,7 @@ TEST(CharKit, HalvingTheStepMovesADelayLessThanATenthPercent) {
 TEST(CharKit, CapacitanceAndLeakageAgainstNgspiceMeas) {
   std::cout << "char: Liberty capacitance and leakage against ngspice meas and op\n";
   const auto& fixture = kit_fixture();
-  auto settings = source_settings();
-  // corners of the table and one centre; so coarse a grid needs a loose midpoint bound
-  settings.initial_points = 2;
-  settings.passes = 0;
-  settings.bound_fraction = 10;
-  settings.bound_ps = 1e6;
+  auto settings = corner_settings();
   settings.calibrate = false;  // the windows of initial_grid_jobs, so that the point below is the one run
   engine::Pool pool(pool_options("second"));
   std::vector<engine::FailedPoint> failed;
@@ -545,14 +550,10 @@ TEST(CharKit, CapacitanceAndLeakageAgainstNgspiceMeas) {
 TEST(CharKit, EnergyAtTheLargestLoadAgainstALongWindowAndTheKit) {
   std::cout << "char: INVx1_R TT energy at 5 ps and the largest load, calibrated windows\n";
   const auto& fixture = kit_fixture();
-  auto settings = source_settings();
-  // islet.toml's windows; a 2x2 grid is enough for the table's corners
+  auto settings = corner_settings();
+  // islet.toml's windows
   settings.settle_per_load_ps = 1500;
   settings.settle_margin = 1.25;
-  settings.initial_points = 2;
-  settings.passes = 0;
-  settings.bound_fraction = 10;
-  settings.bound_ps = 1e6;
   engine::Pool pool(pool_options("energy"));
   std::vector<engine::FailedPoint> failed;
   auto results = characterise::characterise(fixture.record, {{"INVx1_ASAP7_75t_R", "TT"}}, pool, settings, failed);
@@ -674,11 +675,7 @@ TEST(CharKit, BadTemplateFieldStopsBeforeTheFirstPoint) {
 TEST(CharKit, MeasurementFailingOnACachedPointNamesTheEntry) {
   std::cout << "char: a measurement that fails on a cached point names its cache entry\n";
   const auto& fixture = kit_fixture();
-  auto settings = source_settings();
-  settings.initial_points = 2;
-  settings.passes = 0;
-  settings.bound_fraction = 10;
-  settings.bound_ps = 1e6;
+  auto settings = corner_settings();
   settings.calibrate = false;
   auto options = pool_options("cached");
   options.use_cache = true;

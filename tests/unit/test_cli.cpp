@@ -1,4 +1,4 @@
-// islet command line on bad kit input
+// islet command line on bad kit input and reruns
 #include <gtest/gtest.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -33,12 +33,12 @@ std::string config_text(const std::string& kit, const std::string& cell, const f
          "settle_per_load_ps = 1500\nsettle_margin = 1.25\n";
 }
 
-// Run `islet kit` with a configuration and environment overrides
-Outcome run_kit(const fs::path& folder, const std::string& config, const std::string& environment = "",
+// Run islet (default `islet kit`) with a configuration and environment overrides
+Outcome run_islet(const fs::path& folder, const std::string& config, const std::string& environment = "",
                 const std::string& arguments = "kit") {
   const fs::path config_path = folder / "islet.toml";
   std::ofstream(config_path) << config;
-  const fs::path log = folder / "kit.out";
+  const fs::path log = folder / "islet.out";
   std::string command = environment + " " + ISLET_BINARY + " --config " + config_path.string() + " " + arguments +
                         " > " + log.string() + " 2>&1";
   Outcome outcome;
@@ -48,12 +48,21 @@ Outcome run_kit(const fs::path& folder, const std::string& config, const std::st
   return outcome;
 }
 
+// INVx1_R at TT on a 3x3 grid; the bound decides whether its tables pass
+std::string char_config(const fs::path& build, double bound_pct, double bound_ps) {
+  return "kit = \"asap7\"\nbuild = \"" + build.string() +
+         "\"\njobs = 2\n[cells]\nnames = [\"INVx1\"]\nflavours = [\"R\"]\ncorners = [\"TT\"]\n"
+         "[char]\ninitial_points = 3\nmax_points = 3\npasses = 0\nbound_pct = " +
+         std::to_string(bound_pct) + "\nbound_ps = " + std::to_string(bound_ps) +
+         "\nstep_ps = 0.5\nsettle_base_ps = 100\nsettle_per_load_ps = 1500\nsettle_margin = 1.25\n";
+}
+
 }  // namespace
 
 TEST(Cli, KitNameNokitFails) {
   std::cout << "cli: kit nokit\n";
   auto folder = scratch("nokit");
-  auto outcome = run_kit(folder, config_text("nokit", "INVx1", folder / "build"));
+  auto outcome = run_islet(folder, config_text("nokit", "INVx1", folder / "build"));
   EXPECT_NE(outcome.status, 0);
   EXPECT_NE(outcome.output.find("nokit"), std::string::npos) << outcome.output;
 }
@@ -61,7 +70,7 @@ TEST(Cli, KitNameNokitFails) {
 TEST(Cli, UnknownCellFails) {
   std::cout << "cli: unknown cell\n";
   auto folder = scratch("cell");
-  auto outcome = run_kit(folder, config_text("asap7", "INVx9000", folder / "build"));
+  auto outcome = run_islet(folder, config_text("asap7", "INVx9000", folder / "build"));
   EXPECT_NE(outcome.status, 0);
   EXPECT_NE(outcome.output.find("INVx9000"), std::string::npos) << outcome.output;
 }
@@ -70,7 +79,7 @@ TEST(Cli, MissingKitFileFails) {
   std::cout << "cli: missing kit files\n";
   auto folder = scratch("missing");
   fs::create_directories(folder / "pdk");
-  auto outcome = run_kit(folder, config_text("asap7", "INVx1", folder / "build"),
+  auto outcome = run_islet(folder, config_text("asap7", "INVx1", folder / "build"),
                          "PDK_ROOT=" + (folder / "pdk").string());
   EXPECT_NE(outcome.status, 0);
   EXPECT_NE(outcome.output.find((folder / "pdk").string()), std::string::npos) << outcome.output;
@@ -105,16 +114,16 @@ TEST(Cli, GarbledHeaderFails) {
   // The committed manifest stops the copy first
   const std::string config = config_text("asap7", "INVx1", folder / "build");
   const std::string environment = "FLOW_HOME=" + (folder / "flow").string();
-  auto outcome = run_kit(folder, config, environment);
+  auto outcome = run_islet(folder, config, environment);
   EXPECT_NE(outcome.status, 0);
   EXPECT_NE(outcome.output.find(garbled_name), std::string::npos) << outcome.output;
   EXPECT_NE(outcome.output.find("differs from the kit manifest"), std::string::npos) << outcome.output;
 
   // A manifest of the copy lets the header check speak
   const std::string manifest = "--manifest " + (folder / "copy.sha256").string();
-  outcome = run_kit(folder, config, environment, manifest + " kit --write-manifest");
+  outcome = run_islet(folder, config, environment, manifest + " kit --write-manifest");
   ASSERT_EQ(outcome.status, 0) << outcome.output;
-  outcome = run_kit(folder, config, environment, manifest + " kit");
+  outcome = run_islet(folder, config, environment, manifest + " kit");
   EXPECT_NE(outcome.status, 0);
   EXPECT_NE(outcome.output.find(garbled_name), std::string::npos) << outcome.output;
   EXPECT_NE(outcome.output.find("input_threshold_pct"), std::string::npos) << outcome.output;
@@ -141,7 +150,7 @@ TEST(Cli, TruncatedModelCardFails) {
   for (int i = 0; i < 380 && std::getline(original, line); ++i) head += line + "\n";
   std::ofstream(card, std::ios::binary) << head;
 
-  auto outcome = run_kit(folder, config_text("asap7", "INVx1", folder / "build"),
+  auto outcome = run_islet(folder, config_text("asap7", "INVx1", folder / "build"),
                          "PDK_ROOT=" + (folder / "pdk").string());
   EXPECT_NE(outcome.status, 0);
   EXPECT_NE(outcome.output.find(card.string()), std::string::npos) << outcome.output;
@@ -154,7 +163,7 @@ TEST(Cli, MissingManifestFails) {
   auto folder = scratch("nomanifest");
   const std::string manifest = (folder / "none.sha256").string();
   auto outcome =
-      run_kit(folder, config_text("asap7", "INVx1", folder / "build"), "", "--manifest " + manifest + " kit");
+      run_islet(folder, config_text("asap7", "INVx1", folder / "build"), "", "--manifest " + manifest + " kit");
   EXPECT_NE(outcome.status, 0);
   EXPECT_NE(outcome.output.find(manifest), std::string::npos) << outcome.output;
   EXPECT_NE(outcome.output.find("islet kit --write-manifest"), std::string::npos) << outcome.output;
@@ -164,7 +173,7 @@ TEST(Cli, WriteManifestMatchesCommitted) {
   std::cout << "cli: kit --write-manifest\n";
   auto folder = scratch("write");
   const fs::path manifest = folder / "asap7.sha256";
-  auto outcome = run_kit(folder, config_text("asap7", "INVx1", folder / "build"), "",
+  auto outcome = run_islet(folder, config_text("asap7", "INVx1", folder / "build"), "",
                          "--manifest " + manifest.string() + " kit --write-manifest");
   EXPECT_EQ(outcome.status, 0) << outcome.output;
   EXPECT_NE(outcome.output.find("58 files"), std::string::npos) << outcome.output;
@@ -174,8 +183,55 @@ TEST(Cli, WriteManifestMatchesCommitted) {
 TEST(Cli, GoodKitPrintsEachCorner) {
   std::cout << "cli: kit summary\n";
   auto folder = scratch("good");
-  auto outcome = run_kit(folder, config_text("asap7", "INVx1", folder / "build"));
+  auto outcome = run_islet(folder, config_text("asap7", "INVx1", folder / "build"));
   EXPECT_EQ(outcome.status, 0) << outcome.output;
   EXPECT_NE(outcome.output.find("corner TT"), std::string::npos) << outcome.output;
   EXPECT_NE(outcome.output.find("0.7 V"), std::string::npos) << outcome.output;
+}
+
+TEST(Runs, ACellLeftOutLeavesNoOlderLibrary) {
+  std::cout << "runs: a rerun whose bound no table meets\n";
+  auto folder = scratch("left_out");
+  const fs::path build = folder / "build";
+  const fs::path library = build / "lib" / "tt" / "islet_R_tt.lib";
+
+  auto first = run_islet(folder, char_config(build, 25, 50), "", "char");
+  ASSERT_EQ(first.status, 0) << first.output;
+  ASSERT_TRUE(fs::exists(library)) << first.output;
+  EXPECT_EQ(islet::read_file((build / "reports" / "retried.csv").string()), "job,point,params,stage,reason,outcome\n");
+  EXPECT_NE(islet::read_file((build / "reports" / "windows.csv").string()).find("INVx1_ASAP7_75t_R,TT,A->Y,"),
+            std::string::npos);
+
+  // the same points from the cache, judged against a bound no table meets
+  auto second = run_islet(folder, char_config(build, 0.1, 0.1), "", "char");
+  std::cout << "runs: exit " << second.status << ", library " << (fs::exists(library) ? "present" : "absent") << "\n";
+  EXPECT_EQ(second.status, 0) << second.output;
+  EXPECT_NE(second.output.find("left out: INVx1_ASAP7_75t_R/TT"), std::string::npos) << second.output;
+  EXPECT_FALSE(fs::exists(library));
+  EXPECT_FALSE(fs::exists(build / "lib"));
+  EXPECT_NE(islet::read_file((build / "reports" / "char.csv").string()).find("INVx1_ASAP7_75t_R,TT,"),
+            std::string::npos);
+}
+
+TEST(Runs, AFailingRerunLeavesNoOlderLibrary) {
+  std::cout << "runs: reruns of char and run that fail in the kit stage\n";
+  auto folder = scratch("failing");
+  const fs::path build = folder / "build";
+  const fs::path library = build / "lib" / "tt" / "islet_R_tt.lib";
+  const std::string good = char_config(build, 25, 50);
+
+  for (const std::string command : {"char", "run"}) {
+    auto first = run_islet(folder, good, "", command);
+    ASSERT_EQ(first.status, 0) << first.output;
+    ASSERT_TRUE(fs::exists(library)) << first.output;
+    ASSERT_TRUE(fs::exists(build / "reports" / "char.csv"));
+
+    // the kit stage fails before any point runs
+    auto second = run_islet(folder, good, "PDK_ROOT=" + (folder / "nokit").string(), command);
+    std::cout << "runs: exit " << second.status << ", library " << (fs::exists(library) ? "present" : "absent")
+              << "\n";
+    EXPECT_NE(second.status, 0) << second.output;
+    EXPECT_FALSE(fs::exists(library)) << command;
+    EXPECT_FALSE(fs::exists(build / "reports" / "char.csv")) << command;
+  }
 }
