@@ -59,9 +59,9 @@ on ``PATH`` or through the environment. The build never downloads them.
      - the project's sign-off, which judges the written Liberty files
 
 ``PDK_ROOT`` and ``FLOW_HOME`` must be set in the environment. ISLET stops with
-a message when either is missing. The path in ``PDK_ROOT`` and the build folder
-may hold spaces, but the path of ``bsimcmg.osdi`` must not hold a single quote, because
-ngspice cannot take one.
+a message when either is missing. The paths in ``PDK_ROOT`` and ``FLOW_HOME``
+and the build folder may hold spaces, but the path of ``bsimcmg.osdi`` must not
+hold a single quote, because ngspice cannot take one.
 
 The Debian packages of the build (CMake, a C++ compiler, GoogleTest, Eigen,
 nlohmann-json, toml++, CLI11, zlib and gnuplot-nox) are installed by
