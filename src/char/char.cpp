@@ -583,6 +583,19 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
     }
   }
 
+  // Leave out an arc whose states have no leakage current before any of its
+  // points runs, because its energy could not be measured
+  for (auto& arc : arcs) {
+    CellTask& cell = cells[arc.cell_index];
+    if (std::isfinite(state_current(cell, arc.state, false)) && std::isfinite(state_current(cell, arc.state, true)))
+      continue;
+    arc.done = true;
+    arc.failed.insert({arc.slew.front(), arc.load.back()});
+    cell.failures.push_back(cell.cell + "/" + cell.corner + " " + arc.state.input + "->" + arc.state.output +
+                            (arc.state.when.empty() ? "" : " when " + arc.state.when) +
+                            ": not run, because a leakage point of its states failed");
+  }
+
   // Run the given (slew, load) points of every arc, one job per arc and slew
   auto run_points = [&](const std::vector<std::pair<size_t, std::vector<std::pair<double, double>>>>& wanted) {
     std::vector<engine::Job> jobs;
@@ -640,6 +653,7 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
     std::vector<std::pair<size_t, Timing>> calibrated;
     for (size_t a = 0; a < arcs.size(); ++a) {
       const ArcTask& arc = arcs[a];
+      if (arc.done) continue;
       const CellTask& cell = cells[arc.cell_index];
       const auto& c = cell.corner_record->conventions;
       const double slew = arc.slew.front(), load = arc.load.back();

@@ -698,6 +698,33 @@ TEST(CharKit, MeasurementFailingOnACachedPointNamesTheEntry) {
   EXPECT_NE(failure.find("(read from cache entry " + options.cache_dir + "/"), std::string::npos) << failure;
 }
 
+TEST(CharKit, FailedLeakageLeavesTheArcsUnrun) {
+  std::cout << "char: a leakage point that fails leaves its cell's arcs out before they run\n";
+  const auto& fixture = kit_fixture();
+
+  // a zero resistance warns as the leakage deck loads, which fails both leakage points
+  fs::path decks = fixture.folder / "decks_leaky";
+  fs::create_directories(decks);
+  write_file_atomic((decks / "arc.sp").string(), read_file(std::string(ISLET_SOURCE_DIR) + "/decks/arc.sp"));
+  std::string text = read_file(std::string(ISLET_SOURCE_DIR) + "/decks/leakage.sp");
+  text.insert(text.find("\nvss ") + 1, "rshort vss 0 0\n");
+  write_file_atomic((decks / "leakage.sp").string(), text);
+
+  auto settings = source_settings();
+  settings.deck_dir = decks.string();
+  engine::Pool pool(pool_options("leaky"));
+  std::vector<engine::FailedPoint> failed;
+  auto results = characterise::characterise(fixture.record, {{"INVx1_ASAP7_75t_R", "TT"}}, pool, settings, failed);
+  ASSERT_EQ(results.size(), 1u);
+  for (const auto& failure : results[0].failures) std::cout << "char: " << failure.substr(0, 160) << "\n";
+  EXPECT_FALSE(results[0].complete);
+  EXPECT_EQ(pool.simulated_points(), 0);
+  EXPECT_EQ(pool.failed().size(), 2u);
+  ASSERT_EQ(results[0].failures.size(), 4u);
+  EXPECT_EQ(results[0].failures[2], "INVx1_ASAP7_75t_R/TT A->Y: not run, because a leakage point of its states failed");
+  EXPECT_EQ(results[0].failures[3], "INVx1_ASAP7_75t_R/TT A: no capacitance measured");
+}
+
 TEST(CharMeasure, SettleTimeAtTheToleranceEdge) {
   std::cout << "char: settling time of a falling output\n";
   std::vector<double> time{0, 1, 2, 3, 4, 5};
