@@ -114,11 +114,28 @@ void clear_run_outputs(const Config& config) {
   std::error_code error;
   std::filesystem::remove_all(config.build + "/lib", error);
   if (error) throw Error("cannot remove the previous libraries in " + config.build + "/lib: " + error.message());
-  for (const char* name : {"char.csv", "misses.csv", "failed.csv", "windows.csv", "retried.csv"}) {
+  for (const char* name : {"char.csv", "misses.csv", "failed.csv", "windows.csv", "retried.csv", "solver.csv"}) {
     const std::string path = config.build + "/reports/" + name;
     std::filesystem::remove(path, error);
     if (error) throw Error("cannot remove the previous report " + path + ": " + error.message());
   }
+}
+
+// Median and worst Newton iterations per accepted time point of the points just simulated
+std::string solver_summary(const std::vector<engine::PointStats>& points) {
+  std::vector<std::pair<double, const engine::PointStats*>> ratios;
+  for (const auto& point : points)
+    if (!point.cached && point.stats.accepted > 0)
+      ratios.push_back({static_cast<double>(point.stats.iterations) / static_cast<double>(point.stats.accepted), &point});
+  if (ratios.empty()) return "";
+  std::sort(ratios.begin(), ratios.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
+  const auto& worst = ratios.back();
+  char line[400];
+  std::snprintf(line, sizeof line,
+                "char: Newton iterations per accepted time point over %zu points: median %.2f, worst %.2f (%s point %zu)\n",
+                ratios.size(), ratios[ratios.size() / 2].first, worst.first, worst.second->job.c_str(),
+                worst.second->point);
+  return line;
 }
 
 }  // namespace
@@ -180,8 +197,18 @@ int command_char(const Config& config, const std::vector<std::string>& requested
 
   // one library per flavour and corner, with the cells that passed
   std::map<std::pair<std::string, std::string>, std::vector<liberty::CellModel>> libraries;
+  // ngspice analysis seconds per cell and corner, cached points as measured when they ran
+  std::map<std::pair<std::string, std::string>, double> analysis;
+  for (const auto& point : pool.solved()) {
+    auto first = point.job.find('/');
+    auto second = point.job.find('/', first + 1);
+    if (first == std::string::npos || second == std::string::npos) continue;
+    analysis[{point.job.substr(0, first), point.job.substr(first + 1, second - first - 1)}] +=
+        std::max(0.0, point.stats.analysis_seconds);
+  }
+
   std::ostringstream report;
-  report << "cell,corner,points,complete,misses\n";
+  report << "cell,corner,points,complete,misses,analysis_s\n";
   std::vector<std::string> misses;
   std::ostringstream windows;
   windows << "cell,corner,arc,window_ps\n";
@@ -190,7 +217,7 @@ int command_char(const Config& config, const std::vector<std::string>& requested
       windows << result.cell << "," << result.corner << "," << csv_field(window.arc) << "," << window.window_ps << "\n";
   for (const auto& result : results) {
     report << result.cell << "," << result.corner << "," << result.points << "," << (result.complete ? 1 : 0)
-           << "," << result.misses.size() << "\n";
+           << "," << result.misses.size() << "," << analysis[{result.cell, result.corner}] << "\n";
     for (const auto& miss : result.misses) misses.push_back(miss);
     if (result.complete) libraries[{flavour_of(result.cell), result.corner}].push_back(result.model);
   }
@@ -215,10 +242,12 @@ int command_char(const Config& config, const std::vector<std::string>& requested
   write_file_atomic(config.build + "/reports/misses.csv", miss_text);
   engine::write_failed_csv(config.build + "/reports/failed.csv", failed);
   engine::write_retried_csv(config.build + "/reports/retried.csv", pool.retried());
+  engine::write_solver_csv(config.build + "/reports/solver.csv", pool.solved());
 
   std::cout << "char: " << pool.simulated_points() << " points simulated, " << pool.cached_points()
             << " from cache, " << failed.size() << " failed, " << misses.size() << " tables missing the bound, "
             << seconds << " s\n";
+  std::cout << solver_summary(pool.solved());
   for (const auto& miss : misses) std::cout << "char: left out: " << miss << "\n";
   for (const auto& point : failed) std::cout << "char: failed: " << point.job << ": " << point.reason << "\n";
   for (const auto& crash : pool.retried())

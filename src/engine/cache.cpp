@@ -19,7 +19,7 @@ namespace {
 using json = nlohmann::json;
 
 const char* const kKeyFormat = "islet-key-1";
-const char* const kEntryFormat = "islet-point-2";
+const char* const kEntryFormat = "islet-point-3";
 
 const char kBase64[] = "ABCDEFGHIJKLMNOPQRSTUVWXYZabcdefghijklmnopqrstuvwxyz0123456789+/";
 
@@ -148,6 +148,11 @@ bool read_cache_entry(const std::string& path, const std::string& key, PointResu
     result.cached = true;
     result.cache_entry = path;
     result.vectors = std::move(vectors);
+    const json& stats = header.at("stats");
+    result.stats.iterations = stats.at("iterations").get<long>();
+    result.stats.accepted = stats.at("accepted").get<long>();
+    result.stats.rejected = stats.at("rejected").get<long>();
+    result.stats.analysis_seconds = stats.at("analysis_s").get<double>();
     return true;
   } catch (const std::exception&) {
     // garbled entry; the caller simulates the point and rewrites it
@@ -162,7 +167,9 @@ void write_cache_entry(const std::string& path, const std::string& key, const Po
     names.push_back({name, values.size()});
     payload += pack(values);
   }
-  json header = {{"format", kEntryFormat}, {"key", key}, {"vectors", names}};
+  json stats = {{"iterations", result.stats.iterations}, {"accepted", result.stats.accepted},
+                {"rejected", result.stats.rejected}, {"analysis_s", result.stats.analysis_seconds}};
+  json header = {{"format", kEntryFormat}, {"key", key}, {"vectors", names}, {"stats", stats}};
   write_file_atomic(path, gzip_compress(header.dump() + "\n" + payload));
 }
 

@@ -27,12 +27,25 @@ struct Job {
   std::vector<Point> points;
 };
 
+// ngspice's own counts for one analysis, as `rusage` gives them after it
+struct SolverStats {
+  long iterations = -1;               // Newton iterations, the operating point included
+  long accepted = -1;                 // time points; -1 where the analysis has none (op)
+  long rejected = -1;
+  double analysis_seconds = -1;       // ngspice's total analysis time
+  bool known() const { return iterations >= 0 && analysis_seconds >= 0; }
+};
+
+// Parse the rusage lines; fields that are absent stay -1
+SolverStats parse_solver_stats(const std::vector<std::string>& lines);
+
 struct PointResult {
   bool ok = false;
   bool cached = false;
   std::string cache_entry;            // entry read or written for this point; empty with the cache off
   std::string reason;                 // why the point failed
   std::vector<std::string> messages;  // flagged simulator lines, kept in the record
+  SolverStats stats;                  // of the run that made the result, also when read from the cache
   // Every vector of the analysis plot, lower case. ngspice reports a node as
   // y and a source current as vdd#branch, and both are stored here as v(y) and
   // i(vdd). Scales keep their names (time), x1.n3 becomes v(x1.n3), and @
@@ -52,6 +65,15 @@ struct PoolOptions {
   std::function<void(int, const std::string&, size_t)> on_point_start;
   // Where a run reports its points done of total, failures and time left; none when null
   std::ostream* progress = nullptr;
+};
+
+// Solver counts of one point that this pool returned
+struct PointStats {
+  std::string job;
+  size_t point = 0;
+  std::map<std::string, double> params;
+  bool cached = false;
+  SolverStats stats;
 };
 
 struct FailedPoint {
@@ -86,6 +108,7 @@ class Pool {
   // failed points and counts add up over every run of this pool
   const std::vector<FailedPoint>& failed() const { return failed_; }
   const std::vector<RetriedPoint>& retried() const { return retried_; }
+  const std::vector<PointStats>& solved() const { return solved_; }  // every passed point
   std::string ngspice_version();      // as the workers report it
   long simulated_points() const { return simulated_; }
   long cached_points() const { return cached_; }
@@ -95,6 +118,7 @@ class Pool {
   Impl* impl_;
   std::vector<FailedPoint> failed_;
   std::vector<RetriedPoint> retried_;
+  std::vector<PointStats> solved_;
   long simulated_ = 0;
   long cached_ = 0;
 };
@@ -109,6 +133,10 @@ std::string cache_key(const Job& job, const Point& point, const std::string& ngs
 
 // Append failed points to a CSV (job, point, params, reason, messages)
 void write_failed_csv(const std::string& path, const std::vector<FailedPoint>& failed);
+
+// Append passed points with their solver counts to a CSV (job, point, params,
+// cached, iterations, accepted, rejected, iterations per accepted point, analysis seconds)
+void write_solver_csv(const std::string& path, const std::vector<PointStats>& points);
 
 // Append worker crashes to a CSV (job, point, params, stage, reason, outcome)
 void write_retried_csv(const std::string& path, const std::vector<RetriedPoint>& retried);

@@ -416,6 +416,11 @@ struct Pool::Impl {
         result.ok = true;
         for (auto it = message.at("vectors").begin(); it != message.at("vectors").end(); ++it)
           result.vectors[it.key()] = decode_vector(it.value().get<std::string>());
+        const json& stats = message.at("stats");
+        result.stats.iterations = stats.at("iterations").get<long>();
+        result.stats.accepted = stats.at("accepted").get<long>();
+        result.stats.rejected = stats.at("rejected").get<long>();
+        result.stats.analysis_seconds = stats.at("analysis_s").get<double>();
         if (options.use_cache) {
           result.cache_entry = options.cache_dir + "/" + keys[unit.job][point];
           write_cache_entry(result.cache_entry, keys[unit.job][point], result);
@@ -595,6 +600,7 @@ std::vector<std::vector<PointResult>> Pool::run(const std::vector<Job>& jobs) {
       const PointResult& result = results[j][p];
       if (result.ok) {
         if (result.cached) ++cached_;
+        solved_.push_back({jobs[j].name, p, jobs[j].points[p].params, result.cached, result.stats});
         continue;
       }
       failed_.push_back({jobs[j].name, p, jobs[j].points[p].params, result.reason, result.messages});

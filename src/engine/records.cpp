@@ -1,6 +1,7 @@
 // Message scan, deck load errors and point records
 #include <algorithm>
 #include <cctype>
+#include <cstdlib>
 #include <regex>
 #include <sstream>
 #include <string>
@@ -191,6 +192,26 @@ std::string deck_load_reason(const Job& job, const std::vector<std::string>& out
   return "";
 }
 
+SolverStats parse_solver_stats(const std::vector<std::string>& lines) {
+  static const std::regex count(R"(^\s*(Total iterations|Accepted timepoints|Rejected timepoints)\s*=\s*(\d+)\s*$)");
+  static const std::regex seconds(R"(^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)\s*$)");
+  SolverStats stats;
+  std::smatch match;
+  for (const auto& line : lines) {
+    if (std::regex_match(line, match, count)) {
+      long value = std::stol(match[2]);
+      if (match[1] == "Total iterations") stats.iterations = value;
+      if (match[1] == "Accepted timepoints") stats.accepted = value;
+      if (match[1] == "Rejected timepoints") stats.rejected = value;
+    } else if (std::regex_match(line, match, seconds)) {
+      char* stop = nullptr;
+      double value = std::strtod(match[1].str().c_str(), &stop);
+      if (*stop == '\0' && value >= 0) stats.analysis_seconds = value;
+    }
+  }
+  return stats;
+}
+
 bool is_flagged_line(const std::string& line) {
   std::string lower(line);
   std::transform(lower.begin(), lower.end(), lower.begin(),
@@ -210,6 +231,22 @@ void write_failed_csv(const std::string& path, const std::vector<FailedPoint>& f
     }
     content += csv_field(record.job) + "," + std::to_string(record.point) + "," + csv_field(params) + "," +
                csv_field(record.reason) + "," + csv_field(messages) + "\n";
+  }
+  write_file_atomic(path, content);
+}
+
+void write_solver_csv(const std::string& path, const std::vector<PointStats>& points) {
+  std::string content = csv_start(path, "job,point,params,cached,iterations,accepted,rejected,"
+                                        "iterations_per_accepted,analysis_s");
+  for (const auto& record : points) {
+    const SolverStats& stats = record.stats;
+    std::string ratio = stats.accepted > 0 ? exact_number(static_cast<double>(stats.iterations) /
+                                                          static_cast<double>(stats.accepted))
+                                           : "";
+    content += csv_field(record.job) + "," + std::to_string(record.point) + "," +
+               csv_field(params_text(record.params)) + "," + (record.cached ? "yes" : "no") + "," +
+               std::to_string(stats.iterations) + "," + std::to_string(stats.accepted) + "," +
+               std::to_string(stats.rejected) + "," + ratio + "," + exact_number(stats.analysis_seconds) + "\n";
   }
   write_file_atomic(path, content);
 }

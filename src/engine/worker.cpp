@@ -129,6 +129,7 @@ class Session {
       json vectors = json::object();
       for (size_t i = 0; i < names_.size(); ++i) vectors[names_[i]] = encode_vector(vectors_[i]);
       reply["vectors"] = std::move(vectors);
+      reply["stats"] = solver_stats();
     } else {
       reply["reason"] = reason;
     }
@@ -167,6 +168,17 @@ class Session {
     if (!exited_) command("option noinit");
   }
 
+  // ngspice's counts of the analysis just run; reset clears them before each point
+  json solver_stats() {
+    stats_lines_.clear();
+    capture_stats_ = true;
+    command("rusage totiter accept rejected time");
+    capture_stats_ = false;
+    SolverStats stats = parse_solver_stats(stats_lines_);
+    return {{"iterations", stats.iterations}, {"accepted", stats.accepted}, {"rejected", stats.rejected},
+            {"analysis_s", stats.analysis_seconds}};
+  }
+
   std::string exit_reason() const {
     return "ngspice requested exit (status " + std::to_string(exit_status_) + ")";
   }
@@ -178,6 +190,7 @@ class Session {
       if (line.compare(0, std::strlen(prefix), prefix) == 0) line.erase(0, std::strlen(prefix));
     if (session->capture_) session->banner_lines_.push_back(line);
     if (session->recording_) session->output_.push_back(line);
+    if (session->capture_stats_) session->stats_lines_.push_back(line);
     if (is_flagged_line(line)) session->flagged_.push_back(line);
     return 0;
   }
@@ -224,6 +237,8 @@ class Session {
   bool loaded_ = false;
   bool capture_ = false;
   bool recording_ = false;
+  bool capture_stats_ = false;
+  std::vector<std::string> stats_lines_;
   bool exited_ = false;
   int exit_status_ = 0;
   std::vector<std::string> banner_lines_;

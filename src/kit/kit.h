@@ -126,8 +126,12 @@ KitRecord load_record(const std::string& path);  // throws Error when missing or
 // naming the source and the line for a line that is not part of a model card.
 std::string copy_model_card(const std::string& text, const std::string& source_name);
 
+// Resistors below this (ohm) are imported as 0 V sources
+constexpr double kResistanceFloor = 1e-3;
+
 // One cell and its PM_ subcircuits from an extracted .sp, with M lines renamed
-// to N, W= dropped and $ annotations removed. Throws Error for an unknown cell.
+// to N, W= dropped, $ annotations removed and resistors under the floor
+// written as 0 V sources. Throws Error for an unknown cell.
 std::string import_cell_netlist(const std::string& netlist_text, const std::string& cell,
                                 const std::string& source_name);
 

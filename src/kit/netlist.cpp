@@ -1,6 +1,8 @@
 // Cell netlist import
 #include <algorithm>
 #include <cctype>
+#include <cmath>
+#include <cstdlib>
 #include <map>
 #include <set>
 #include <sstream>
@@ -93,6 +95,34 @@ std::string drop_width(const std::string& line) {
   return kept;
 }
 
+// SPICE value with an optional scale suffix; NaN when it is not a number
+double spice_value(const std::string& word) {
+  const char* text = word.c_str();
+  char* stop = nullptr;
+  double value = std::strtod(text, &stop);
+  if (stop == text) return std::nan("");
+  std::string suffix = lower(stop);
+  static const std::pair<const char*, double> scales[] = {{"meg", 1e6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3},
+                                                           {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12},
+                                                           {"f", 1e-15}};
+  for (const auto& [name, scale] : scales)
+    if (suffix.rfind(name, 0) == 0) return value * scale;
+  return suffix.empty() || std::isalpha(static_cast<unsigned char>(suffix[0])) ? value : std::nan("");
+}
+
+// A resistor "Rname n1 n2 value" below the floor, written as a 0 V source
+// joining its nodes. The extractor joins terminals of one net with 10 uOhm; a
+// conductance that large leaves one ulp of node voltage worth more than
+// abstol in the supply branch currents, so Newton never settles on them.
+bool short_of(const std::string& line, std::string& out) {
+  std::vector<std::string> words = split_words(line);
+  if (words.size() != 4 || std::tolower(static_cast<unsigned char>(words[0][0])) != 'r') return false;
+  double value = spice_value(words[3]);
+  if (!(value >= 0) || value >= kResistanceFloor) return false;
+  out = "vshort_" + words[0] + " " + words[1] + " " + words[2] + " 0";
+  return true;
+}
+
 std::map<std::string, Block> index_blocks(const std::vector<std::string>& lines, const std::string& source) {
   std::map<std::string, Block> blocks;
   for (size_t i = 0; i < lines.size(); ++i) {
@@ -164,8 +194,8 @@ std::string import_cell_netlist(const std::string& netlist_text, const std::stri
   }
 
   // Copy the blocks in file order
-  std::string out = "* " + found->second.name + " from " + source_name + "\n";
-  out += "* MOSFETs renamed M to N for the OSDI model, W and extractor annotations removed\n";
+  std::string out;
+  int shorts = 0;
   for (const auto& [begin, block] : needed) {
     out += "\n";
     bool device = false;
@@ -187,12 +217,23 @@ std::string import_cell_netlist(const std::string& netlist_text, const std::stri
           line = line.substr(first);
           line[0] = 'N';
           line = drop_width(line);
+        } else {
+          std::string source;
+          if (short_of(line, source)) {
+            line = source;
+            ++shorts;
+          }
         }
       }
       out += line + "\n";
     }
   }
-  return out;
+
+  std::string header = "* " + found->second.name + " from " + source_name + "\n";
+  header += "* MOSFETs renamed M to N for the OSDI model, W and extractor annotations removed\n";
+  if (shorts > 0)
+    header += "* " + std::to_string(shorts) + " resistors under 1 mOhm written as 0 V sources\n";
+  return header + out;
 }
 
 }  // namespace islet::kit

@@ -163,9 +163,9 @@ const KitFixture& kit_fixture() {
     options.pdk_root = environment("PDK_ROOT");
     options.flow_home = environment("FLOW_HOME");
     options.build_dir = (f.folder / "build").string();
-    options.cells = {"INVx1"};
-    options.flavours = {"R"};
-    options.corners = {"TT"};
+    options.cells = {"INVx1", "BUFx4f", "NAND2xp5", "AOI22xp5", "XOR2xp5", "FAx1"};
+    options.flavours = {"R", "SL"};
+    options.corners = {"TT", "FF"};
     options.manifest = std::string(ISLET_SOURCE_DIR) + "/kit/asap7.sha256";
     f.record = kit::import_kit(options);
     return f;

@@ -819,3 +819,43 @@ TEST(KitManifest, EntryMissingStops) {
   islet::write_file_atomic(options.manifest, text);
   EXPECT_NO_THROW(kit::import_kit(options));
 }
+
+TEST(KitNetlist, ResistorsUnderTheFloorBecomeZeroVoltSources) {
+  const std::string text =
+      ".subckt CELL VSS VDD A Y\n"
+      "r1 1 7 1e-05\n"
+      "r2 2 8 0.00099\n"
+      "r3 3 9 0.001\n"
+      "r4 4 10 1m\n"
+      "R5 5 11 500u $w=1e-08\n"
+      "r6 6 12 0.0308642\n"
+      ".ends\n";
+  const std::string netlist = kit::import_cell_netlist(text, "CELL", "inline.sp");
+  std::cout << netlist;
+  EXPECT_TRUE(contains(netlist, "* 3 resistors under 1 mOhm written as 0 V sources\n")) << netlist;
+  EXPECT_TRUE(contains(netlist, "\nvshort_r1 1 7 0\n")) << netlist;
+  EXPECT_TRUE(contains(netlist, "\nvshort_r2 2 8 0\n")) << netlist;
+  EXPECT_TRUE(contains(netlist, "\nr3 3 9 0.001\n")) << netlist;
+  EXPECT_TRUE(contains(netlist, "\nr4 4 10 1m\n")) << netlist;
+  EXPECT_TRUE(contains(netlist, "\nvshort_R5 5 11 0\n")) << netlist;
+  EXPECT_TRUE(contains(netlist, "\nr6 6 12 0.0308642\n")) << netlist;
+
+  // a cell with no such resistor keeps the two-line header
+  const std::string plain = kit::import_cell_netlist(".subckt C A Y\nr1 A Y 0.5\n.ends\n", "C", "inline.sp");
+  EXPECT_FALSE(contains(plain, "0 V sources")) << plain;
+}
+
+TEST(KitNetlist, FullAdderJoinsAreShorted) {
+  const std::string source = pdk_root() + "/asap7/netlist/asap7sc7p5t_28_R.sp";
+  std::cout << "importing FAx1_ASAP7_75t_R from " << source << "\n";
+  const std::string netlist = kit::import_cell_netlist(islet::read_file(source), "FAx1_ASAP7_75t_R", source);
+  size_t shorts = 0;
+  for (const auto& line : lines_of(netlist)) {
+    auto words = words_of(line);
+    if (words.empty()) continue;
+    if (words[0].rfind("vshort_", 0) == 0) ++shorts;
+    if (std::tolower(static_cast<unsigned char>(words[0][0])) == 'r' && words.size() == 4)
+      EXPECT_GE(std::stod(words[3]), kit::kResistanceFloor) << line;
+  }
+  EXPECT_EQ(shorts, 2u);
+}
