@@ -7,7 +7,9 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <set>
 #include <sstream>
+#include <tuple>
 
 #include "char/char.h"
 #include "common/error.h"
@@ -761,4 +763,171 @@ TEST(CharKit, CoarseGridIsRefinedAndAStillMissingTableIsLeftOut) {
   // 2x2 grid and its centre; the 3x3 grid adds four points (the old centre
   // is the fifth) and four centres; then two leakage states
   EXPECT_EQ(results[0].points, 5 + 4 + 4 + 2);
+}
+
+namespace {
+
+// First job of every arc of a cell: smallest load, with its points in slew order
+std::vector<engine::Job> first_job_per_arc(const std::string& cell, const std::string& corner) {
+  std::vector<engine::Job> firsts;
+  std::set<std::string> arcs;
+  for (auto& job : characterise::initial_grid_jobs(kit_fixture().record, cell, corner, source_settings()))
+    if (arcs.insert(job.name).second) firsts.push_back(job);
+  return firsts;
+}
+
+std::string counts_text(const engine::SolverStats& stats) {
+  char text[160];
+  std::snprintf(text, sizeof text, "%ld iterations over %ld accepted and %ld rejected time points, %.3f s",
+                stats.iterations, stats.accepted, stats.rejected, stats.analysis_seconds);
+  return text;
+}
+
+}  // namespace
+
+// Before any edge the adder only holds its state; the extractor's 10 uOhm
+// joins once made this take 900 accepted points and 22 iterations each
+TEST(CharKit, FullAdderQuietStartIsCheap) {
+  engine::Job quiet;
+  for (const auto& job : first_job_per_arc("FAx1_ASAP7_75t_R", "TT"))
+    if (job.name == "FAx1_ASAP7_75t_R/TT/A->SN/!B & !CI") quiet = job;
+  ASSERT_FALSE(quiet.points.empty()) << "no A->SN arc with B and CI low";
+  quiet.points.resize(1);
+  quiet.points[0].analysis = "tran 0.05p 19p 0 0.5p";
+  std::cout << "char: " << quiet.name << " at " << quiet.points[0].analysis << ", before the first edge at 20 ps\n";
+
+  engine::Pool pool(pool_options("quiet"));
+  auto result = pool.run({quiet}).front().front();
+  ASSERT_TRUE(result.ok) << result.reason;
+  std::cout << "char: " << counts_text(result.stats) << "\n";
+  ASSERT_TRUE(result.stats.known());
+
+  // 38 steps of 0.5 ps reach 19 ps; twice that allows the start-up steps
+  EXPECT_LE(result.stats.accepted, 76);
+  EXPECT_LE(result.stats.iterations, 3 * result.stats.accepted);
+}
+
+TEST(CharKit, EveryArcDeckNeedsAtMostThreeIterationsPerTimePoint) {
+  std::vector<engine::Job> jobs;
+  for (const char* cell : {"INVx1_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_R",
+                           "XOR2xp5_ASAP7_75t_R", "FAx1_ASAP7_75t_R"})
+    for (auto job : first_job_per_arc(cell, "TT")) {
+      job.points.resize(1);
+      jobs.push_back(job);
+    }
+  std::cout << "char: the fastest point of " << jobs.size() << " arcs of six cells at TT\n";
+  auto options = pool_options("iterations");
+  options.jobs = 3;
+  engine::Pool pool(options);
+  auto results = pool.run(jobs);
+  for (size_t j = 0; j < jobs.size(); ++j) {
+    const auto& result = results[j].front();
+    ASSERT_TRUE(result.ok) << jobs[j].name << ": " << result.reason;
+    ASSERT_TRUE(result.stats.known()) << jobs[j].name;
+    const double ratio = static_cast<double>(result.stats.iterations) / static_cast<double>(result.stats.accepted);
+    std::printf("char: %-44s %5.2f per point, %s\n", jobs[j].name.c_str(), ratio, counts_text(result.stats).c_str());
+    EXPECT_LE(ratio, 3.0) << jobs[j].name;
+  }
+}
+
+// The 0 V sources stand for the extractor's 10 uOhm joins. Put the joins back
+// in a copy of the netlist and hold every figure of a few adder points to 0.1%.
+TEST(CharKit, ShortedJoinsMoveNoFigureOfTheAdder) {
+  const auto& fixture = kit_fixture();
+  const auto& cell = fixture.record.cell("FAx1_ASAP7_75t_R");
+  const fs::path folder = fixture.folder / "joins";
+  fs::create_directories(folder);
+  std::string joined_text;
+  int joins = 0;
+  std::istringstream text(read_file(cell.netlist));
+  for (std::string line; std::getline(text, line);) {
+    std::istringstream words(line);
+    std::string name, a, b, value;
+    if (line.rfind("vshort_", 0) == 0 && words >> name >> a >> b >> value) {
+      joined_text += name.substr(7) + " " + a + " " + b + " 1e-05\n";
+      ++joins;
+    } else {
+      joined_text += line + "\n";
+    }
+  }
+  ASSERT_EQ(joins, 2);
+  const std::string joined = (folder / "FAx1_ASAP7_75t_R.sp").string();
+  write_file_atomic(joined, joined_text);
+
+  // fastest point of two arcs at the smallest load, and one at the largest
+  struct Pick {
+    std::string arc;
+    bool largest_load;
+    bool positive;
+  };
+  const std::vector<Pick> picks = {{"FAx1_ASAP7_75t_R/TT/A->SN/!B & !CI", false, false},
+                                   {"FAx1_ASAP7_75t_R/TT/A->SN/!B & !CI", true, false},
+                                   {"FAx1_ASAP7_75t_R/TT/CI->CON/A & !B", false, false}};
+  auto jobs = characterise::initial_grid_jobs(fixture.record, "FAx1_ASAP7_75t_R", "TT", source_settings());
+  std::vector<engine::Job> runs;
+  for (const auto& pick : picks) {
+    const engine::Job* found = nullptr;
+    for (const auto& job : jobs)
+      if (job.name == pick.arc && (!found || pick.largest_load)) found = &job;
+    ASSERT_NE(found, nullptr) << pick.arc;
+    engine::Job shorted = *found;
+    shorted.points.resize(1);
+    engine::Job with_joins = shorted;
+    const auto at = with_joins.deck.find(cell.netlist);
+    ASSERT_NE(at, std::string::npos);
+    with_joins.deck.replace(at, cell.netlist.size(), joined);
+    for (auto& file : with_joins.files)
+      if (file == cell.netlist) file = joined;
+    runs.push_back(shorted);
+    runs.push_back(with_joins);
+  }
+  std::cout << "char: " << picks.size() << " adder points with 0 V sources and with the 10 uOhm joins\n";
+  auto options = pool_options("joins");
+  options.jobs = 3;
+  engine::Pool pool(options);
+  auto results = pool.run(runs);
+
+  const auto& c = fixture.record.corner("TT").conventions;
+  for (size_t k = 0; k < picks.size(); ++k) {
+    const engine::Point& point = runs[2 * k].points[0];
+    characterise::PointSetup setup;
+    setup.vdd = c.nom_voltage;
+    setup.slew = point.params.at("slew");
+    setup.load = point.params.at("load");
+    setup.t1 = source_settings().lead_ps * 1e-12;
+    setup.t2 = point.params.at("t2");
+    std::istringstream analysis(engine::analysis_of(runs[2 * k], point));
+    std::string word, step;
+    analysis >> word >> step >> setup.tstop;
+    setup.positive = picks[k].positive;
+    setup.leakage_input_low = setup.leakage_input_high = 0;
+    const std::string input = picks[k].arc.find("/A->") != std::string::npos ? "a" : "ci";
+    const std::string output = picks[k].arc.find("->SN") != std::string::npos ? "sn" : "con";
+    characterise::EdgePair figures[2];
+    for (int variant = 0; variant < 2; ++variant) {
+      const auto& result = results[2 * k + variant].front();
+      ASSERT_TRUE(result.ok) << result.reason;
+      figures[variant] = characterise::measure_point(result, input, output, setup, characterise::thresholds_of(c));
+      std::cout << "char:   " << (variant == 0 ? "0 V sources " : "10 uOhm     ") << counts_text(result.stats) << "\n";
+    }
+    const auto& a = figures[0];
+    const auto& b = figures[1];
+    const std::vector<std::tuple<const char*, double, double>> rows = {
+        {"delay after the rising input", a.delay_first, b.delay_first},
+        {"delay after the falling input", a.delay_second, b.delay_second},
+        {"transition after the rising input", a.transition_first, b.transition_first},
+        {"transition after the falling input", a.transition_second, b.transition_second},
+        {"energy after the rising input", a.energy_first, b.energy_first},
+        {"energy after the falling input", a.energy_second, b.energy_second},
+        {"input charge, rising", a.charge_rise, b.charge_rise},
+        {"input charge, falling", a.charge_fall, b.charge_fall},
+    };
+    std::cout << "char: " << picks[k].arc << " at " << point.params.at("slew") / 1e-12 << " ps, "
+              << point.params.at("load") / 1e-15 << " fF\n";
+    for (const auto& [name, shorted, with_joins] : rows) {
+      const double change = std::fabs(shorted - with_joins) / std::fabs(with_joins);
+      std::printf("char:   %-36s %12.6g %12.6g  %.4f %%\n", name, shorted, with_joins, 100 * change);
+      EXPECT_LE(change, 0.001) << picks[k].arc << ": " << name;
+    }
+  }
 }

@@ -1,0 +1,128 @@
+// ngspice's iteration and time-point counts per point
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "common/files.h"
+#include "engine/engine.h"
+
+namespace fs = std::filesystem;
+using namespace islet;
+
+namespace {
+
+engine::PoolOptions sandbox_options(const std::string& name) {
+  engine::PoolOptions options;
+  options.jobs = 1;
+  options.worker_binary = ISLET_BINARY;
+  const fs::path root = fs::temp_directory_path() / ("islet_solver_" + name + "_" + std::to_string(getpid()));
+  fs::remove_all(root);
+  options.run_root = (root / "run").string();
+  options.cache_dir = (root / "cache").string();
+  return options;
+}
+
+// RC step of 10 ps into 1 kOhm and 100 fF, 1 ns long with a 2 ps step limit
+engine::Job rc_job() {
+  engine::Job job;
+  job.name = "rc";
+  job.deck =
+      "rc step response\n"
+      ".param rr=1k\n"
+      "vin a 0 pwl(0 0 10p 0 20p 1)\n"
+      "r1 a y {rr}\n"
+      "c1 y 0 100f\n"
+      ".end\n";
+  job.analysis = "tran 0.2p 1000p 0 2p";
+  job.points = {engine::Point{{{"rr", 1e3}}, ""}};
+  return job;
+}
+
+}  // namespace
+
+TEST(Solver, ParsesRusageLines) {
+  const std::vector<std::string> lines = {
+      "Total iterations = 883",          "Transient iterations = 876",   "Accepted timepoints = 417",
+      "Rejected timepoints = 3",         "Total analysis time (seconds) = 0.060808",
+  };
+  auto stats = engine::parse_solver_stats(lines);
+  EXPECT_EQ(stats.iterations, 883);
+  EXPECT_EQ(stats.accepted, 417);
+  EXPECT_EQ(stats.rejected, 3);
+  EXPECT_DOUBLE_EQ(stats.analysis_seconds, 0.060808);
+  EXPECT_TRUE(stats.known());
+}
+
+TEST(Solver, MissingOrGarbledCountsStayUnknown) {
+  auto none = engine::parse_solver_stats({});
+  EXPECT_FALSE(none.known());
+  EXPECT_EQ(none.accepted, -1);
+
+  auto garbled = engine::parse_solver_stats({"Total iterations = many", "Accepted timepoints = -4",
+                                             "Total analysis time (seconds) = 0.1s"});
+  EXPECT_EQ(garbled.iterations, -1);
+  EXPECT_EQ(garbled.accepted, -1);
+  EXPECT_LT(garbled.analysis_seconds, 0);
+  EXPECT_FALSE(garbled.known());
+
+  // iterations without a time is still unknown
+  EXPECT_FALSE(engine::parse_solver_stats({"Total iterations = 12"}).known());
+}
+
+TEST(Solver, CountsMatchTheRowsAndSurviveTheCache) {
+  auto options = sandbox_options("rows");
+  const engine::Job job = rc_job();
+  engine::SolverStats first;
+  {
+    engine::Pool pool(options);
+    auto result = pool.run({job}).front().front();
+    ASSERT_TRUE(result.ok) << result.reason;
+    first = result.stats;
+    const auto rows = static_cast<long>(result.vectors.at("time").size());
+    std::cout << "solver: " << first.iterations << " iterations, " << first.accepted << " accepted, "
+              << first.rejected << " rejected, " << first.analysis_seconds << " s, " << rows << " rows\n";
+    ASSERT_TRUE(first.known());
+
+    // every accepted time point comes back as one row, the one at time zero included
+    EXPECT_EQ(first.accepted, rows);
+
+    // a 2 ps step limit over 1 ns needs at least 500 points, and each point one iteration
+    EXPECT_GE(first.accepted, 500);
+    EXPECT_GE(first.iterations, first.accepted);
+    EXPECT_GE(first.rejected, 0);
+    ASSERT_EQ(pool.solved().size(), 1u);
+    EXPECT_EQ(pool.solved()[0].stats.accepted, first.accepted);
+    EXPECT_FALSE(pool.solved()[0].cached);
+  }
+
+  std::cout << "solver: the same point from the cache keeps the counts of the run that made it\n";
+  engine::Pool pool(options);
+  auto cached = pool.run({job}).front().front();
+  ASSERT_TRUE(cached.ok) << cached.reason;
+  EXPECT_TRUE(cached.cached);
+  EXPECT_EQ(cached.stats.iterations, first.iterations);
+  EXPECT_EQ(cached.stats.accepted, first.accepted);
+  EXPECT_EQ(cached.stats.rejected, first.rejected);
+  EXPECT_EQ(cached.stats.analysis_seconds, first.analysis_seconds);
+  ASSERT_EQ(pool.solved().size(), 1u);
+  EXPECT_TRUE(pool.solved()[0].cached);
+}
+
+TEST(Solver, CsvHoldsTheRatio) {
+  const fs::path path = fs::temp_directory_path() / ("islet_solver_csv_" + std::to_string(getpid())) / "solver.csv";
+  fs::remove_all(path.parent_path());
+  engine::PointStats quick{"INVx1_ASAP7_75t_R/TT/A", 2, {{"load", 7.2e-16}, {"slew", 5e-12}}, false, {}};
+  quick.stats = {900, 400, 2, 0.25};
+  engine::PointStats op{"INVx1_ASAP7_75t_R/TT/leakage", 0, {}, true, {}};
+  op.stats = {7, -1, -1, 0.001};
+  engine::write_solver_csv(path.string(), {quick, op});
+  const std::string text = read_file(path.string());
+  std::cout << text;
+  EXPECT_NE(text.find("job,point,params,cached,iterations,accepted,rejected,iterations_per_accepted,analysis_s\n"),
+            std::string::npos);
+  EXPECT_NE(text.find("INVx1_ASAP7_75t_R/TT/A,2,load=7.2e-16 slew=5e-12,no,900,400,2,2.25,0.25\n"), std::string::npos);
+  EXPECT_NE(text.find("INVx1_ASAP7_75t_R/TT/leakage,0,,yes,7,-1,-1,,0.001\n"), std::string::npos);
+}
