@@ -122,7 +122,17 @@ written under ``build/kit/``.
      - one cell with its parasitic subcircuits. Each MOSFET line is renamed
        from M to N, because ngspice binds OSDI devices only to N instances.
        ``W=`` is dropped, because BSIM-CMG takes the width from ``nfin``.
-       The extractor's ``$`` annotations are removed.
+       The extractor's ``$`` annotations are removed. A resistor under
+       1 mOhm is written as a 0 V source between its two nodes, and a third
+       header line counts them. The extractor joins two terminals of one net
+       with 10 uOhm (two such resistors in FAx1 and in BUFx4f). Their
+       conductance of 1e5 S puts more than abstol of rounding noise into the
+       supply branch currents, so Newton rarely converges: a FAx1 edge pair
+       then takes about 22 iterations per accepted time point and ten times
+       the analysis time. With the 0 V sources every arc deck needs under
+       three iterations per time point, and no delay, transition, energy or
+       input charge of three FAx1 points moves by more than 0.02%
+       (``islet_tests --gtest_filter=CharKit.ShortedJoinsMoveNoFigureOfTheAdder``).
    * - ``build/kit/models/7nm_CORNER.pm``
      - the model card without ``version``, ``coremod``, ``capmod`` and
        ``nseg``. The OSDI model does not know these four names, and ngspice

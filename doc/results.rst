@@ -32,6 +32,11 @@ points that changed.
      - one row per worker crash: the job, the point, its parameters, whether
        the worker was loading the deck or running the point, the reason and
        how the point ended on the retry
+   * - ``build/reports/solver.csv``
+     - one row per passed point: ngspice's Newton iterations, accepted and
+       rejected time points, iterations per accepted time point and analysis
+       seconds, from the run that made the point, also where it was read
+       from the cache
    * - ``build/reports/windows.csv``
      - one row per arc: its calibrated window past the ramp at the largest
        load, in ps
@@ -63,6 +68,10 @@ Characterisation reports
        so the cell is in the library, and 0 when it is left out
    * - ``misses``
      - the number of the cell's tables listed in ``misses.csv``
+   * - ``analysis_s``
+     - ngspice's own analysis seconds over the cell's points at that corner,
+       summed over the runs that made them, so a cached point counts with the
+       time it took when it ran
 
 ``misses.csv`` has one column, ``table``. Each row names the cell, corner,
 arc and ``when`` state, and the worst centre with the table's value against
@@ -88,7 +97,10 @@ simulate. At each tenth of those it prints the points done, the failures so
 far and an estimate of the time left, for example
 ``engine: 1200 of 3002 points, 0 failed, about 2 min left``. It then prints
 each library written, and a closing line with the points simulated, the points read from the cache, the failed
-points, the tables that miss the bound and the time taken. It then lists each
+points, the tables that miss the bound and the time taken, and a line with
+the median and the worst Newton iterations per accepted time point of the
+points just simulated, naming the worst point. An arc deck normally needs
+between 2 and 3. It then lists each
 left-out table after ``char: left out:`` and each failed point after
 ``char: failed:``.
 
