@@ -128,7 +128,7 @@ written under ``build/kit/``.
        with 10 uOhm (two such resistors in FAx1 and in BUFx4f). Their
        conductance of 1e5 S puts more than abstol of rounding noise into the
        supply branch currents, so Newton rarely converges: a FAx1 edge pair
-       then takes about 22 iterations per accepted time point and ten times
+       then takes about 22 iterations per accepted time point and 9 to 15 times
        the analysis time. With the 0 V sources every arc deck needs under
        three iterations per time point, and no delay, transition, energy or
        input charge of three FAx1 points moves by more than 0.02%
