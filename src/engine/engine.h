@@ -46,6 +46,7 @@ struct PointResult {
   std::string reason;                 // why the point failed
   std::vector<std::string> messages;  // flagged simulator lines, kept in the record
   SolverStats stats;                  // of the run that made the result, also when read from the cache
+  double cpu_seconds = -1;            // worker's process CPU for this point; -1 when read from the cache
   // Every vector of the analysis plot, lower case. ngspice reports a node as
   // y and a source current as vdd#branch, and both are stored here as v(y) and
   // i(vdd). Scales keep their names (time), x1.n3 becomes v(x1.n3), and @
@@ -65,6 +66,14 @@ struct PoolOptions {
   std::function<void(int, const std::string&, size_t)> on_point_start;
   // Where a run reports its points done of total, failures and time left; none when null
   std::ostream* progress = nullptr;
+};
+
+// Process CPU seconds that the workers measured on themselves
+struct WorkerCpu {
+  double start = 0;                   // from exec to hello: ngspice set-up and the device model
+  double load = 0;                    // deck loads
+  double points = 0;                  // simulated points, from the request to the reply
+  long unmeasured = 0;                // hellos and replies that came without a CPU time
 };
 
 // Solver counts of one point that this pool returned
@@ -111,6 +120,7 @@ class Pool {
   const std::vector<PointStats>& solved() const { return solved_; }  // every passed point
   std::string ngspice_version();      // as the workers report it
   long simulated_points() const { return simulated_; }
+  const WorkerCpu& worker_cpu() const;  // summed over every worker and run of this pool
   long cached_points() const { return cached_; }
 
  private:

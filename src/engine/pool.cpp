@@ -107,6 +107,7 @@ struct Pool::Impl {
   PoolOptions options;
   std::vector<Worker> workers;
   std::string version;
+  WorkerCpu cpu;
 
   // state of the current run
   const std::vector<Job>* jobs = nullptr;
@@ -197,10 +198,22 @@ struct Pool::Impl {
     if (hello.value("type", "") != "hello" || !hello.value("ok", false))
       throw Error("worker in " + dir + " could not set up ngspice" + model_note() + " (see " + log + "):" + messages);
 
+    add_cpu(cpu.start, hello);
     std::string reported = hello.value("version", "");
     if (version.empty()) version = reported;
     if (reported != version)
       throw Error("workers report different ngspice versions: " + version + " and " + reported);
+  }
+
+  // Add a message's CPU time to a sum; a message without one is counted apart
+  double add_cpu(double& sum, const json& message) {
+    const double seconds = message.value("cpu_s", -1.0);
+    if (seconds < 0) {
+      ++cpu.unmeasured;
+      return -1;
+    }
+    sum += seconds;
+    return seconds;
   }
 
   std::string model_note() const {
@@ -398,6 +411,7 @@ struct Pool::Impl {
 
     if (type == "loaded" && worker.loading) {
       worker.loading = false;
+      add_cpu(cpu.load, message);
       if (!message.value("ok", false)) {
         std::vector<std::string> output;
         for (const auto& line : message.value("output", json::array())) output.push_back(line.get<std::string>());
@@ -406,38 +420,30 @@ struct Pool::Impl {
         if (reason.empty()) reason = "deck load: " + (messages.empty() ? std::string("failed") : messages.front());
         fail_rest(unit, reason, messages);
       }
-    } else if (type == "result" && worker.running) {
-      worker.running = false;
-      size_t point = unit.points[unit.next];
-      ++simulated;
-      if (message.value("ok", false)) {
-        PointResult& result = (*results)[unit.job][point];
-        result = PointResult{};
-        result.ok = true;
-        for (auto it = message.at("vectors").begin(); it != message.at("vectors").end(); ++it)
-          result.vectors[it.key()] = decode_vector(it.value().get<std::string>());
-        const json& stats = message.at("stats");
-        result.stats.iterations = stats.at("iterations").get<long>();
-        result.stats.accepted = stats.at("accepted").get<long>();
-        result.stats.rejected = stats.at("rejected").get<long>();
-        result.stats.analysis_seconds = stats.at("analysis_s").get<double>();
-        if (options.use_cache) {
-          result.cache_entry = options.cache_dir + "/" + keys[unit.job][point];
-          write_cache_entry(result.cache_entry, keys[unit.job][point], result);
-        }
-      } else {
-        fail_point(unit.job, point, message.value("reason", "failed"), messages);
-        ++failing;
-      }
-      ++unit.next;
-      report_progress();
-    } else {
-      throw Error("worker sent an unexpected message: " + message.dump().substr(0, 200));
+      hand_off(worker, exiting);
+      return;
     }
+    if (type != "result" || !worker.running)
+      throw Error("worker sent an unexpected message: " + message.dump().substr(0, 200));
 
-    // a worker whose ngspice asked to exit is replaced before the unit goes on
+    worker.running = false;
+    const size_t job = unit.job;
+    const size_t point = unit.points[unit.next];
+    ++simulated;
+    ++unit.next;
+
+    // Hand the worker its next point before decoding this one and writing its
+    // cache entry, so that the worker does not wait on base64 and zlib.
+    hand_off(worker, exiting);
+    record_result(job, point, message, messages);
+    report_progress();
+  }
+
+  // Give the worker its next point, or replace it first when its ngspice asked to exit
+  void hand_off(Worker& worker, bool exiting) {
     if (exiting) {
       reap(worker);
+      Unit& unit = units[static_cast<size_t>(worker.unit)];
       if (unit.next < unit.points.size()) {
         load(worker);
         return;
@@ -446,6 +452,30 @@ struct Pool::Impl {
       return;
     }
     dispatch(worker);
+  }
+
+  // Decode a result message into its point and write the cache entry
+  void record_result(size_t job, size_t point, const json& message, const std::vector<std::string>& messages) {
+    if (!message.value("ok", false)) {
+      fail_point(job, point, message.value("reason", "failed"), messages);
+      ++failing;
+      return;
+    }
+    PointResult& result = (*results)[job][point];
+    result = PointResult{};
+    result.ok = true;
+    for (auto it = message.at("vectors").begin(); it != message.at("vectors").end(); ++it)
+      result.vectors[it.key()] = decode_vector(it.value().get<std::string>());
+    const json& stats = message.at("stats");
+    result.stats.iterations = stats.at("iterations").get<long>();
+    result.stats.accepted = stats.at("accepted").get<long>();
+    result.stats.rejected = stats.at("rejected").get<long>();
+    result.stats.analysis_seconds = stats.at("analysis_s").get<double>();
+    result.cpu_seconds = add_cpu(cpu.points, message);
+    if (options.use_cache) {
+      result.cache_entry = options.cache_dir + "/" + keys[job][point];
+      write_cache_entry(result.cache_entry, keys[job][point], result);
+    }
   }
 
   // Print a line at each tenth of the points to simulate
@@ -589,6 +619,8 @@ std::string Pool::ngspice_version() {
   if (impl_->version.empty()) impl_->spawn(impl_->workers[0]);
   return impl_->version;
 }
+
+const WorkerCpu& Pool::worker_cpu() const { return impl_->cpu; }
 
 std::vector<std::vector<PointResult>> Pool::run(const std::vector<Job>& jobs) {
   std::vector<std::vector<PointResult>> results(jobs.size());

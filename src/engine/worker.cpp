@@ -11,6 +11,7 @@
 #include <vector>
 
 #include <elf.h>
+#include <time.h>
 #include <unistd.h>
 
 #include <ngspice/sharedspice.h>
@@ -252,6 +253,13 @@ class Session {
   std::string bad_value_;
 };
 
+// CPU time of the whole worker process, every ngspice thread included
+double process_cpu_seconds() {
+  timespec now{};
+  if (::clock_gettime(CLOCK_PROCESS_CPUTIME_ID, &now) != 0) return -1;
+  return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
+}
+
 void send_line(int fd, const json& message) {
   std::string text = message.dump() + "\n";
   size_t done = 0;
@@ -349,7 +357,8 @@ int worker_main(const std::string& run_dir, const std::string& osdi) {
                       {"version", session.version()},
                       {"pid", static_cast<long>(::getpid())},
                       {"ok", problems.empty()},
-                      {"messages", problems}});
+                      {"messages", problems},
+                      {"cpu_s", process_cpu_seconds()}});
   if (!problems.empty()) return 1;
 
   // serve requests until the pool closes the channel
@@ -359,6 +368,7 @@ int worker_main(const std::string& run_dir, const std::string& osdi) {
     if (request.is_discarded() || !request.contains("type")) throw Error("worker: bad request");
 
     std::string type = request["type"].get<std::string>();
+    const double cpu_before = process_cpu_seconds();
     json reply;
     if (type == "load")
       reply = session.load(request.at("deck").get<std::string>());
@@ -368,6 +378,9 @@ int worker_main(const std::string& run_dir, const std::string& osdi) {
       break;
     else
       throw Error("worker: unknown request " + type);
+
+    const double cpu_after = process_cpu_seconds();
+    reply["cpu_s"] = cpu_before < 0 || cpu_after < 0 ? -1.0 : cpu_after - cpu_before;
 
     // an ngspice that asked to exit cannot be trusted with the next request
     reply["exit"] = session.exited();

@@ -418,6 +418,40 @@ TEST(Engine, CorruptCacheEntryIsRewritten) {
     EXPECT_EQ(file.path().filename().string().find(".tmp"), std::string::npos) << file.path();
 }
 
+TEST(Engine, NextPointStartsBeforeTheCacheEntryIsWritten) {
+  Sandbox sandbox("handoff");
+  Job job = rc_job("rc", {1e3, 2e3, 3e3, 4e3});
+
+  // note at each start whether the previous point's cache entry is on disk
+  std::vector<std::string> entries;
+  std::vector<std::pair<size_t, bool>> starts;
+  PoolOptions options = sandbox.options();
+  options.on_point_start = [&](int, const std::string&, size_t point) {
+    if (point > 0) starts.push_back({point, islet::file_exists(entries.at(point - 1))});
+  };
+  Pool pool(options);
+  for (const auto& point : job.points)
+    entries.push_back(sandbox.root + "/cache/" + islet::engine::cache_key(job, point, pool.ngspice_version()));
+
+  progress("running four RC points on one worker with the cache on");
+  auto results = pool.run({job});
+  ASSERT_EQ(starts.size(), 3u);
+  for (const auto& [point, written] : starts) {
+    progress("point %zu started %s the entry of point %zu was written", point, written ? "after" : "before",
+             point - 1);
+    EXPECT_FALSE(written) << "point " << point;
+  }
+
+  // every entry is written in the end
+  for (size_t p = 0; p < job.points.size(); ++p) {
+    ASSERT_TRUE(results[0][p].ok) << results[0][p].reason;
+    EXPECT_EQ(results[0][p].cache_entry, entries[p]);
+    EXPECT_TRUE(islet::file_exists(entries[p])) << entries[p];
+    EXPECT_GE(results[0][p].cpu_seconds, 0.0);
+  }
+  EXPECT_EQ(pool.worker_cpu().unmeasured, 0);
+}
+
 TEST(Engine, TwoWorkersGiveIdenticalNumbers) {
   Sandbox sandbox("repeat");
   std::vector<Job> jobs = {rc_job("a", {1e3, 1.5e3, 2e3}), rc_job("b", {2.5e3, 3e3}), rc_job("c", {3.5e3})};
