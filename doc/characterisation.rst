@@ -283,10 +283,41 @@ Engine benchmark
 
 ``make bench-engine``, or ``build/bin/islet bench-engine --cell
 INVx1_ASAP7_75t_R``, times the engine on the initial grid of one INVx1 table
-at the first configured corner. It runs the points once in the engine, with
-one worker and the cache off, and once as one batch ngspice process per point
-on the same decks and points. It prints the CPU seconds of both, and the
-engine's CPU time against the analysis time that ngspice reports, summed over the batch
-runs. It takes the uncalibrated windows, so its points are longer than those
+at the first configured corner. Each point is run in the engine, with one
+worker and the cache off, and then at once as one batch ngspice process on the
+same deck, before the next point starts. Both sides of a point therefore see
+the same machine speed, and a machine whose speed drifts during the benchmark
+does not move the ratio. The whole pairing is repeated ``--runs N`` times
+(default 3, at most 100).
+
+The engine side is the CPU time that the worker measures on its own process.
+It is the sum of the points, one worker start-up per run, and one deck load
+per job. The benchmark hands the worker one point at a time, so the deck is
+loaded again for every point, and those extra loads are not counted. The batch
+side is the CPU time of the shell and the ngspice process of each point. The
+time that the parent spends decoding results is not counted on either side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Column
+     - Content
+   * - ``engine CPU-s``
+     - CPU seconds of the engine worker, as described above
+   * - ``batch CPU-s``
+     - CPU seconds of the batch ngspice runs
+   * - ``batch/engine``
+     - ratio of the two in each run. The ``min`` and ``median`` rows take
+       the least and median of the runs' ratios.
+   * - ``engine analysis-s``
+     - analysis time that ngspice reports (``rusage time``) in the worker,
+       summed over the points
+   * - ``batch analysis-s``
+     - ``Total analysis time`` of the batch logs, summed over the points
+
+One row is printed for each run, followed by the least and the median over the
+runs. The median of an even number of runs is the mean of the middle two. The
+benchmark takes the uncalibrated windows, so its points are longer than those
 of a characterisation run. Figures from this machine are not copied here.
 See the closing note of the run that made them.

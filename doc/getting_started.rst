@@ -121,8 +121,9 @@ The islet command
      - characterises a sample named in the configuration
    * - ``islet run``
      - runs the built stages on the configuration
-   * - ``islet bench-engine --cell NAME``
-     - times the engine against batch ngspice on one cell
+   * - ``islet bench-engine --cell NAME --runs N``
+     - times the engine against batch ngspice on one cell, point by point,
+       N times (default 3)
    * - ``islet worker``
      - serves one simulation worker. The engine starts it, so you do not
        need to.

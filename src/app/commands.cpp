@@ -17,6 +17,7 @@
 #include <set>
 #include <sstream>
 
+#include "app/bench.h"
 #include "char/char.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -305,69 +306,127 @@ std::string shell_word(const std::string& text) {
   return quoted + "'";
 }
 
+// Sums of one pairing of the engine and batch ngspice over every point
+struct BenchRun {
+  double engine_cpu = 0;
+  double engine_setup = 0;                // worker start-up and one deck load per job, inside engine_cpu
+  double engine_analysis = 0;
+  double batch_cpu = 0;
+  double batch_analysis = 0;
+};
+
 }  // namespace
 
-int command_bench_engine(const Config& config, const std::string& cell) {
+int command_bench_engine(const Config& config, const std::string& cell, int runs) {
   auto record = import_for(config, {cell});
   const std::string corner = config.corners.front();
   auto jobs = characterise::initial_grid_jobs(record, cell, corner, config.char_settings);
   size_t points = 0;
   for (const auto& job : jobs) points += job.points.size();
   std::cout << "bench-engine: " << cell << " at " << corner << ", " << jobs.size() << " jobs, " << points
-            << " points, one worker, no cache\n" << std::flush;
+            << " points, " << runs << " runs of engine and batch ngspice in turn point by point, one worker, no cache\n"
+            << std::flush;
 
-  // engine, one worker, cache off
-  double engine_cpu = 0, engine_wall = 0;
-  {
-    auto options = pool_options(config, record);
-    options.jobs = 1;
-    options.use_cache = false;
-    options.run_root = config.build + "/bench/run";
-    double before = children_cpu_seconds();
-    auto start = std::chrono::steady_clock::now();
-    {
-      engine::Pool pool(options);
-      pool.run(jobs);
-      if (!pool.failed().empty()) throw Error("bench-engine: a point failed in the engine");
-    }
-    engine_wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    engine_cpu = children_cpu_seconds() - before;
-  }
+  // set up the engine with one worker, the cache off and one point per pool run
+  auto options = pool_options(config, record);
+  options.jobs = 1;
+  options.use_cache = false;
+  options.run_root = config.build + "/bench/run";
+  options.progress = nullptr;
 
-  // one batch ngspice per point
+  // set up the batch folder, where each point runs in its own ngspice process
   const std::string folder = config.build + "/bench/batch";
   make_dirs(folder);
   write_file_atomic(folder + "/.spiceinit", "set num_threads=1\n" + engine::osdi_command(record.osdi) + "\n");
-  double batch_cpu = 0, analysis = 0;
-  double before = children_cpu_seconds();
   std::regex analysis_line(R"(Total analysis time \(seconds\) = ([0-9.eE+-]+))");
-  size_t index = 0;
-  for (const auto& job : jobs)
-    for (const auto& point : job.points) {
-      const std::string deck = folder + "/point" + std::to_string(index++) + ".sp";
-      write_file_atomic(deck, batch_deck(job, point));
-      const std::string log = deck + ".out";
-      // batch mode runs nothing without an output request, so each run writes a raw file
-      const std::string name = deck.substr(folder.size() + 1);
-      std::string command = "cd " + shell_word(folder) + " && ngspice -b -r " + shell_word(name + ".raw") + " " +
-                            shell_word(name) + " > " + shell_word(log.substr(folder.size() + 1)) + " 2>&1";
-      int status = std::system(command.c_str());
-      if (status != 0) throw Error("bench-engine: batch ngspice failed on " + deck);
-      std::string text = read_file(log);
-      std::smatch match;
-      if (!std::regex_search(text, match, analysis_line))
-        throw Error("bench-engine: no analysis time in " + log);
-      analysis += std::stod(match[1]);
-    }
-  batch_cpu = children_cpu_seconds() - before;
 
-  std::printf("bench-engine: engine     %8.2f CPU-s  %8.2f wall-s\n", engine_cpu, engine_wall);
-  std::printf("bench-engine: batch      %8.2f CPU-s  (one ngspice process per point)\n", batch_cpu);
-  std::printf("bench-engine: analysis   %8.2f s      (ngspice's own analysis time, summed over the batch runs)\n",
-              analysis);
-  if (analysis > 0 && engine_cpu > 0)
-    std::printf("bench-engine: batch/engine CPU %.2f, engine CPU/analysis %.2f\n", batch_cpu / engine_cpu,
-                engine_cpu / analysis);
+  std::vector<BenchRun> totals;
+  for (int run = 1; run <= runs; ++run) {
+    BenchRun sums;
+    size_t done = 0, reported_tenths = 0;
+    // start a new pool per run, so that each run pays one worker start-up
+    engine::Pool pool(options);
+    for (const auto& job : jobs)
+      for (size_t p = 0; p < job.points.size(); ++p) {
+        // Run the point in the engine and take the CPU time the worker measured.
+        // Every point reloads the deck, so only the first load of a job is
+        // counted, as in a pool run over the whole job.
+        engine::Job single = job;
+        single.points = {job.points[p]};
+        const engine::WorkerCpu before = pool.worker_cpu();
+        const engine::PointResult result = pool.run({single})[0][0];
+        const engine::WorkerCpu& after = pool.worker_cpu();
+        const std::string where = job.name + " point " + std::to_string(p);
+        if (!result.ok) throw Error("bench-engine: " + where + " failed in the engine: " + result.reason);
+        if (!pool.retried().empty()) throw Error("bench-engine: a worker crashed on " + where);
+        if (after.unmeasured > 0 || result.cpu_seconds < 0)
+          throw Error("bench-engine: the worker sent no CPU time for " + where);
+        if (result.stats.analysis_seconds < 0) throw Error("bench-engine: no analysis time from the engine for " + where);
+        double setup = after.start - before.start;
+        if (p == 0) setup += after.load - before.load;
+        sums.engine_cpu += result.cpu_seconds + setup;
+        sums.engine_setup += setup;
+        sums.engine_analysis += result.stats.analysis_seconds;
+
+        // run the same point in batch ngspice
+        const std::string name = "point" + std::to_string(done);
+        const std::string deck = folder + "/" + name + ".sp";
+        write_file_atomic(deck, batch_deck(job, job.points[p]));
+        const std::string log = deck + ".out";
+        // batch mode runs nothing without an output request, so each run writes a raw file
+        std::string command = "cd " + shell_word(folder) + " && ngspice -b -r " + shell_word(name + ".sp.raw") + " " +
+                              shell_word(name + ".sp") + " > " + shell_word(name + ".sp.out") + " 2>&1";
+        const double cpu_before = children_cpu_seconds();
+        int status = std::system(command.c_str());
+        sums.batch_cpu += children_cpu_seconds() - cpu_before;
+        if (status != 0) throw Error("bench-engine: batch ngspice failed on " + deck);
+        std::string text = read_file(log);
+        std::smatch match;
+        if (!std::regex_search(text, match, analysis_line)) throw Error("bench-engine: no analysis time in " + log);
+        sums.batch_analysis += std::stod(match[1]);
+
+        // report each tenth of the points
+        ++done;
+        const size_t tenths = done * 10 / points;
+        if (tenths > reported_tenths && done < points) {
+          reported_tenths = tenths;
+          std::cout << "bench-engine: run " << run << " of " << runs << ", " << done << " of " << points
+                    << " points\n" << std::flush;
+        }
+      }
+    char line[200];
+    std::snprintf(line, sizeof line,
+                  "bench-engine: run %d of %d done, engine %.2f CPU-s (%.2f of it start-up and deck loads), "
+                  "batch %.2f CPU-s\n",
+                  run, runs, sums.engine_cpu, sums.engine_setup, sums.batch_cpu);
+    std::cout << line << std::flush;
+    totals.push_back(sums);
+  }
+
+  // print one row per run, then the least and median over the runs
+  std::vector<double> engine_cpu, batch_cpu, ratio, engine_analysis, batch_analysis;
+  std::printf("bench-engine: %-8s %12s %12s %13s %18s %17s\n", "", "engine CPU-s", "batch CPU-s", "batch/engine",
+              "engine analysis-s", "batch analysis-s");
+  for (size_t run = 0; run < totals.size(); ++run) {
+    const BenchRun& sums = totals[run];
+    if (sums.engine_cpu <= 0)
+      throw Error("bench-engine: the engine used no CPU time in run " + std::to_string(run + 1));
+    engine_cpu.push_back(sums.engine_cpu);
+    batch_cpu.push_back(sums.batch_cpu);
+    ratio.push_back(sums.batch_cpu / sums.engine_cpu);
+    engine_analysis.push_back(sums.engine_analysis);
+    batch_analysis.push_back(sums.batch_analysis);
+    const std::string label = "run " + std::to_string(run + 1);
+    std::printf("bench-engine: %-8s %12.2f %12.2f %13.3f %18.2f %17.2f\n", label.c_str(), sums.engine_cpu,
+                sums.batch_cpu, ratio.back(), sums.engine_analysis, sums.batch_analysis);
+  }
+  const Spread spreads[] = {spread_of(engine_cpu), spread_of(batch_cpu), spread_of(ratio), spread_of(engine_analysis),
+                            spread_of(batch_analysis)};
+  std::printf("bench-engine: %-8s %12.2f %12.2f %13.3f %18.2f %17.2f\n", "min", spreads[0].least, spreads[1].least,
+              spreads[2].least, spreads[3].least, spreads[4].least);
+  std::printf("bench-engine: %-8s %12.2f %12.2f %13.3f %18.2f %17.2f\n", "median", spreads[0].median,
+              spreads[1].median, spreads[2].median, spreads[3].median, spreads[4].median);
+  std::fflush(stdout);
   return 0;
 }
 

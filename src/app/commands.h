@@ -11,6 +11,6 @@ int command_kit(const Config& config, bool print);
 int command_write_manifest(const Config& config);
 int command_char(const Config& config, const std::vector<std::string>& cells, const std::string& sample);
 int command_run(const Config& config);
-int command_bench_engine(const Config& config, const std::string& cell);
+int command_bench_engine(const Config& config, const std::string& cell, int runs);
 
 }  // namespace islet::app

@@ -11,6 +11,7 @@
 
 #include <CLI/CLI.hpp>
 
+#include "app/bench.h"
 #include "app/commands.h"
 #include "app/config.h"
 #include "common/error.h"
@@ -46,6 +47,8 @@ int main(int argc, char** argv) {
   auto* bench = app.add_subcommand("bench-engine", "CPU time of the engine against one batch ngspice per point");
   std::string bench_cell = "INVx1_ASAP7_75t_R";
   bench->add_option("--cell", bench_cell, "cell whose first arc table is timed");
+  long long bench_runs = 3;
+  bench->add_option("--runs", bench_runs, "pairings of the engine and batch ngspice over every point (default 3)");
 
   // worker process of the engine pool
   auto* worker = app.add_subcommand("worker", "serve simulation requests on stdin (started by the pool)");
@@ -57,6 +60,7 @@ int main(int argc, char** argv) {
 
   try {
     if (*worker) return islet::engine::worker_main(run_dir, osdi);
+    const int runs = *bench ? islet::app::runs_option(bench_runs) : 0;
 
     islet::app::Config config = islet::app::load_config(config_path);
     if (jobs_option->count() > 0) config.jobs = islet::app::jobs_option(jobs);
@@ -67,7 +71,7 @@ int main(int argc, char** argv) {
     if (*kit) return islet::app::command_kit(config, true);
     if (*char_command) return islet::app::command_char(config, cells, sample);
     if (*run) return islet::app::command_run(config);
-    if (*bench) return islet::app::command_bench_engine(config, bench_cell);
+    if (*bench) return islet::app::command_bench_engine(config, bench_cell, runs);
   } catch (const islet::Error& error) {
     std::cerr << "islet: " << error.what() << "\n";
     return 1;

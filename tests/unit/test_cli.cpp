@@ -4,6 +4,7 @@
 #include <unistd.h>
 
 #include <cstdlib>
+#include <iostream>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -187,6 +188,35 @@ TEST(Cli, GoodKitPrintsEachCorner) {
   EXPECT_EQ(outcome.status, 0) << outcome.output;
   EXPECT_NE(outcome.output.find("corner TT"), std::string::npos) << outcome.output;
   EXPECT_NE(outcome.output.find("0.7 V"), std::string::npos) << outcome.output;
+}
+
+TEST(Cli, BenchEngineBadRunsFails) {
+  std::cout << "cli: bench-engine --runs 0 and 101\n";
+  auto folder = scratch("bench_runs");
+  for (const char* runs : {"0", "101"}) {
+    auto outcome = run_islet(folder, config_text("asap7", "INVx1", folder / "build"), "",
+                             std::string("bench-engine --runs ") + runs);
+    std::cout << "cli: exit " << outcome.status << ": " << outcome.output;
+    EXPECT_NE(outcome.status, 0);
+    EXPECT_NE(outcome.output.find(std::string("islet: --runs ") + runs + " is outside 1 to 100"), std::string::npos)
+        << outcome.output;
+    EXPECT_EQ(outcome.output.find("bench-engine: INVx1"), std::string::npos) << outcome.output;
+  }
+}
+
+TEST(Cli, BenchEngineUnknownCellFails) {
+  std::cout << "cli: bench-engine on cells the kit does not have\n";
+  auto folder = scratch("bench_cell");
+  for (const char* cell : {"INVx9000_ASAP7_75t_R", "nokit"}) {
+    auto outcome = run_islet(folder, config_text("asap7", "INVx1", folder / "build"), "",
+                             std::string("bench-engine --runs 1 --cell ") + cell);
+    std::cout << "cli: exit " << outcome.status << ": " << outcome.output;
+    EXPECT_NE(outcome.status, 0);
+    EXPECT_NE(outcome.output.find(std::string("islet: cell ") + (cell[0] == 'n' ? "name " : "") + cell),
+              std::string::npos)
+        << outcome.output;
+    EXPECT_EQ(outcome.output.find("bench-engine: run"), std::string::npos) << outcome.output;
+  }
 }
 
 TEST(Runs, ACellLeftOutLeavesNoOlderLibrary) {

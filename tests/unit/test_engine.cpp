@@ -1,4 +1,5 @@
 // Simulation engine tests
+#include <algorithm>
 #include <cmath>
 #include <csignal>
 #include <cstdarg>
@@ -1178,7 +1179,33 @@ TEST(EngineKit, PathsWithSpaces) {
                               sandbox.root + "/bench.out");
   progress("exit %d: %s", outcome.status, outcome.output.c_str());
   EXPECT_EQ(outcome.status, 0);
-  EXPECT_NE(outcome.output.find("bench-engine: batch/engine CPU"), std::string::npos);
+
+  // three runs with their progress, then the least and median of each column
+  for (int run = 1; run <= 3; ++run) {
+    const std::string label = "bench-engine: run " + std::to_string(run) + " of 3";
+    EXPECT_NE(outcome.output.find(label + ", "), std::string::npos) << run;
+    EXPECT_NE(outcome.output.find(label + " done, "), std::string::npos) << run;
+  }
+  std::map<std::string, std::vector<double>> rows;
+  std::istringstream lines(outcome.output);
+  for (std::string line; std::getline(lines, line);) {
+    std::smatch match;
+    static const std::regex pattern(R"(bench-engine: (run \d+|min|median)((\s+\S+){5}))");
+    if (!std::regex_match(line, match, pattern)) continue;
+    std::istringstream numbers(match[2].str());
+    std::vector<double>& row = rows[match[1].str()];
+    for (double number; numbers >> number;) row.push_back(number);
+  }
+  for (const char* label : {"run 1", "run 2", "run 3", "min", "median"}) {
+    ASSERT_EQ(rows[label].size(), 5u) << label;
+    for (double number : rows[label]) EXPECT_GT(number, 0) << label;
+  }
+  for (size_t column = 0; column < 5; ++column) {
+    std::vector<double> runs = {rows["run 1"][column], rows["run 2"][column], rows["run 3"][column]};
+    std::sort(runs.begin(), runs.end());
+    EXPECT_EQ(rows["min"][column], runs[0]) << column;
+    EXPECT_EQ(rows["median"][column], runs[1]) << column;
+  }
 }
 
 }  // namespace
