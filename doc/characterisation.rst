@@ -290,9 +290,9 @@ the same machine speed, and a machine whose speed drifts during the benchmark
 does not move the ratio. The whole pairing is repeated ``--runs N`` times
 (default 3, at most 100).
 
-The engine side is the CPU time that the worker measures on its own process.
-It is the sum of the points, one worker start-up per run, and one deck load
-per job. The benchmark hands the worker one point at a time, so the deck is
+The engine side is the CPU time that the worker measures on its own process,
+for each request from reading it to encoding the reply. It is the sum of the
+points, one worker start-up per run, and one deck load per job. The benchmark hands the worker one point at a time, so the deck is
 loaded again for every point, and those extra loads are not counted. The batch
 side is the CPU time of the shell and the ngspice process of each point. The
 time that the parent spends decoding results is not counted on either side.

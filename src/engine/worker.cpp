@@ -260,8 +260,7 @@ double process_cpu_seconds() {
   return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
 }
 
-void send_line(int fd, const json& message) {
-  std::string text = message.dump() + "\n";
+void send_text(int fd, const std::string& text) {
   size_t done = 0;
   while (done < text.size()) {
     ssize_t count = ::write(fd, text.data() + done, text.size() - done);
@@ -270,6 +269,8 @@ void send_line(int fd, const json& message) {
     done += static_cast<size_t>(count);
   }
 }
+
+void send_line(int fd, const json& message) { send_text(fd, message.dump() + "\n"); }
 
 }  // namespace
 
@@ -362,13 +363,17 @@ int worker_main(const std::string& run_dir, const std::string& osdi) {
   if (!problems.empty()) return 1;
 
   // serve requests until the pool closes the channel
-  for (std::string line; std::getline(std::cin, line);) {
+  for (;;) {
+    // Take the CPU clock before the read, because waiting costs nothing and the
+    // read and parse of a request belong to it.
+    const double cpu_before = process_cpu_seconds();
+    std::string line;
+    if (!std::getline(std::cin, line)) break;
     if (line.empty()) continue;
     json request = json::parse(line, nullptr, false);
     if (request.is_discarded() || !request.contains("type")) throw Error("worker: bad request");
 
     std::string type = request["type"].get<std::string>();
-    const double cpu_before = process_cpu_seconds();
     json reply;
     if (type == "load")
       reply = session.load(request.at("deck").get<std::string>());
@@ -379,12 +384,16 @@ int worker_main(const std::string& run_dir, const std::string& osdi) {
     else
       throw Error("worker: unknown request " + type);
 
-    const double cpu_after = process_cpu_seconds();
-    reply["cpu_s"] = cpu_before < 0 || cpu_after < 0 ? -1.0 : cpu_after - cpu_before;
-
     // an ngspice that asked to exit cannot be trusted with the next request
     reply["exit"] = session.exited();
-    send_line(channel, reply);
+
+    // Append the CPU time to the encoded reply, so that it covers the encoding
+    // of the vectors too. Only the write itself is left out.
+    std::string text = reply.dump();
+    const double cpu_after = process_cpu_seconds();
+    const double cpu = cpu_before < 0 || cpu_after < 0 ? -1.0 : cpu_after - cpu_before;
+    text.insert(text.size() - 1, ",\"cpu_s\":" + json(cpu).dump());
+    send_text(channel, text + "\n");
     if (session.exited()) return 3;
   }
   return 0;
