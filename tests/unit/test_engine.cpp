@@ -1,4 +1,5 @@
 // Simulation engine tests
+#include <algorithm>
 #include <cmath>
 #include <csignal>
 #include <cstdarg>
@@ -416,6 +417,40 @@ TEST(Engine, CorruptCacheEntryIsRewritten) {
   // no temporary names left behind
   for (const auto& file : fs::directory_iterator(cache))
     EXPECT_EQ(file.path().filename().string().find(".tmp"), std::string::npos) << file.path();
+}
+
+TEST(Engine, NextPointStartsBeforeTheCacheEntryIsWritten) {
+  Sandbox sandbox("handoff");
+  Job job = rc_job("rc", {1e3, 2e3, 3e3, 4e3});
+
+  // note at each start whether the previous point's cache entry is on disk
+  std::vector<std::string> entries;
+  std::vector<std::pair<size_t, bool>> starts;
+  PoolOptions options = sandbox.options();
+  options.on_point_start = [&](int, const std::string&, size_t point) {
+    if (point > 0) starts.push_back({point, islet::file_exists(entries.at(point - 1))});
+  };
+  Pool pool(options);
+  for (const auto& point : job.points)
+    entries.push_back(sandbox.root + "/cache/" + islet::engine::cache_key(job, point, pool.ngspice_version()));
+
+  progress("running four RC points on one worker with the cache on");
+  auto results = pool.run({job});
+  ASSERT_EQ(starts.size(), 3u);
+  for (const auto& [point, written] : starts) {
+    progress("point %zu started %s the entry of point %zu was written", point, written ? "after" : "before",
+             point - 1);
+    EXPECT_FALSE(written) << "point " << point;
+  }
+
+  // every entry is written in the end
+  for (size_t p = 0; p < job.points.size(); ++p) {
+    ASSERT_TRUE(results[0][p].ok) << results[0][p].reason;
+    EXPECT_EQ(results[0][p].cache_entry, entries[p]);
+    EXPECT_TRUE(islet::file_exists(entries[p])) << entries[p];
+    EXPECT_GE(results[0][p].cpu_seconds, 0.0);
+  }
+  EXPECT_EQ(pool.worker_cpu().unmeasured, 0);
 }
 
 TEST(Engine, TwoWorkersGiveIdenticalNumbers) {
@@ -1144,7 +1179,33 @@ TEST(EngineKit, PathsWithSpaces) {
                               sandbox.root + "/bench.out");
   progress("exit %d: %s", outcome.status, outcome.output.c_str());
   EXPECT_EQ(outcome.status, 0);
-  EXPECT_NE(outcome.output.find("bench-engine: batch/engine CPU"), std::string::npos);
+
+  // three runs with their progress, then the least and median of each column
+  for (int run = 1; run <= 3; ++run) {
+    const std::string label = "bench-engine: run " + std::to_string(run) + " of 3";
+    EXPECT_NE(outcome.output.find(label + ", "), std::string::npos) << run;
+    EXPECT_NE(outcome.output.find(label + " done, "), std::string::npos) << run;
+  }
+  std::map<std::string, std::vector<double>> rows;
+  std::istringstream lines(outcome.output);
+  for (std::string line; std::getline(lines, line);) {
+    std::smatch match;
+    static const std::regex pattern(R"(bench-engine: (run \d+|min|median)((\s+\S+){5}))");
+    if (!std::regex_match(line, match, pattern)) continue;
+    std::istringstream numbers(match[2].str());
+    std::vector<double>& row = rows[match[1].str()];
+    for (double number; numbers >> number;) row.push_back(number);
+  }
+  for (const char* label : {"run 1", "run 2", "run 3", "min", "median"}) {
+    ASSERT_EQ(rows[label].size(), 5u) << label;
+    for (double number : rows[label]) EXPECT_GT(number, 0) << label;
+  }
+  for (size_t column = 0; column < 5; ++column) {
+    std::vector<double> runs = {rows["run 1"][column], rows["run 2"][column], rows["run 3"][column]};
+    std::sort(runs.begin(), runs.end());
+    EXPECT_EQ(rows["min"][column], runs[0]) << column;
+    EXPECT_EQ(rows["median"][column], runs[1]) << column;
+  }
 }
 
 }  // namespace
