@@ -122,23 +122,6 @@ void clear_run_outputs(const Config& config) {
   }
 }
 
-// Median and worst Newton iterations per accepted time point of the points just simulated
-std::string solver_summary(const std::vector<engine::PointStats>& points) {
-  std::vector<std::pair<double, const engine::PointStats*>> ratios;
-  for (const auto& point : points)
-    if (!point.cached && point.stats.accepted > 0)
-      ratios.push_back({static_cast<double>(point.stats.iterations) / static_cast<double>(point.stats.accepted), &point});
-  if (ratios.empty()) return "";
-  std::sort(ratios.begin(), ratios.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
-  const auto& worst = ratios.back();
-  char line[400];
-  std::snprintf(line, sizeof line,
-                "char: Newton iterations per accepted time point over %zu points: median %.2f, worst %.2f (%s point %zu)\n",
-                ratios.size(), ratios[ratios.size() / 2].first, worst.first, worst.second->job.c_str(),
-                worst.second->point);
-  return line;
-}
-
 }  // namespace
 
 int command_kit(const Config& config, bool print) {
@@ -248,7 +231,7 @@ int command_char(const Config& config, const std::vector<std::string>& requested
   std::cout << "char: " << pool.simulated_points() << " points simulated, " << pool.cached_points()
             << " from cache, " << failed.size() << " failed, " << misses.size() << " tables missing the bound, "
             << seconds << " s\n";
-  std::cout << solver_summary(pool.solved());
+  std::cout << engine::solver_summary(pool.solved());
   for (const auto& miss : misses) std::cout << "char: left out: " << miss << "\n";
   for (const auto& point : failed) std::cout << "char: failed: " << point.job << ": " << point.reason << "\n";
   for (const auto& crash : pool.retried())

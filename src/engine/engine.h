@@ -148,6 +148,11 @@ void write_failed_csv(const std::string& path, const std::vector<FailedPoint>& f
 // cached, iterations, accepted, rejected, iterations per accepted point, analysis seconds)
 void write_solver_csv(const std::string& path, const std::vector<PointStats>& points);
 
+// One console line with the median and the worst Newton iterations per
+// accepted time point of the simulated points, naming the worst; empty when
+// no simulated point has counts
+std::string solver_summary(const std::vector<PointStats>& points);
+
 // Append worker crashes to a CSV (job, point, params, stage, reason, outcome)
 void write_retried_csv(const std::string& path, const std::vector<RetriedPoint>& retried);
 

@@ -1,6 +1,7 @@
 // Message scan, deck load errors and point records
 #include <algorithm>
 #include <cctype>
+#include <cstdio>
 #include <cstdlib>
 #include <regex>
 #include <sstream>
@@ -249,6 +250,25 @@ void write_solver_csv(const std::string& path, const std::vector<PointStats>& po
                std::to_string(stats.rejected) + "," + ratio + "," + exact_number(stats.analysis_seconds) + "\n";
   }
   write_file_atomic(path, content);
+}
+
+std::string solver_summary(const std::vector<PointStats>& points) {
+  std::vector<std::pair<double, const PointStats*>> ratios;
+  for (const auto& point : points)
+    if (!point.cached && point.stats.accepted > 0 && point.stats.iterations >= 0)
+      ratios.push_back({static_cast<double>(point.stats.iterations) / static_cast<double>(point.stats.accepted), &point});
+  if (ratios.empty()) return "";
+
+  // stable, so that the first of equal worst points is named
+  std::stable_sort(ratios.begin(), ratios.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
+  auto worst = std::find_if(ratios.begin(), ratios.end(), [&](const auto& r) { return r.first == ratios.back().first; });
+  const size_t n = ratios.size();
+  const double median = n % 2 ? ratios[n / 2].first : (ratios[n / 2 - 1].first + ratios[n / 2].first) / 2;
+  char line[512];
+  std::snprintf(line, sizeof line,
+                "char: Newton iterations per accepted time point over %zu points: median %.2f, worst %.2f (%s point %zu)\n",
+                n, median, worst->first, worst->second->job.c_str(), worst->second->point);
+  return line;
 }
 
 void write_retried_csv(const std::string& path, const std::vector<RetriedPoint>& retried) {

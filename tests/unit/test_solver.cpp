@@ -126,3 +126,29 @@ TEST(Solver, CsvHoldsTheRatio) {
   EXPECT_NE(text.find("INVx1_ASAP7_75t_R/TT/A,2,load=7.2e-16 slew=5e-12,no,900,400,2,2.25,0.25\n"), std::string::npos);
   EXPECT_NE(text.find("INVx1_ASAP7_75t_R/TT/leakage,0,,yes,7,-1,-1,,0.001\n"), std::string::npos);
 }
+
+TEST(Solver, SummaryNamesTheWorstInEitherOrder) {
+  engine::PointStats low{"INV/TT/A->Y", 0, {}, false, {}};
+  low.stats = {200, 100, 0, 0.1};
+  engine::PointStats high{"FA/TT/A->SN", 3, {}, false, {}};
+  high.stats = {290, 100, 0, 0.4};
+  engine::PointStats middle{"NAND/TT/B->Y", 1, {}, false, {}};
+  middle.stats = {250, 100, 0, 0.2};
+  engine::PointStats cached{"FA/TT/B->SN", 2, {}, true, {}};
+  cached.stats = {3000, 100, 0, 4};
+  engine::PointStats op{"FA/TT/leakage", 0, {}, false, {}};
+  op.stats = {9, -1, -1, 0.01};
+
+  const std::string expected =
+      "char: Newton iterations per accepted time point over 3 points: median 2.50, worst 2.90 (FA/TT/A->SN point 3)\n";
+  EXPECT_EQ(engine::solver_summary({low, high, middle, cached, op}), expected);
+  EXPECT_EQ(engine::solver_summary({op, cached, middle, high, low}), expected);
+
+  // an even count takes the mean of the middle two
+  EXPECT_NE(engine::solver_summary({low, high}).find("median 2.45, worst 2.90"), std::string::npos);
+  EXPECT_NE(engine::solver_summary({high, low}).find("median 2.45, worst 2.90"), std::string::npos);
+
+  // cached points and points without counts are not judged
+  EXPECT_EQ(engine::solver_summary({cached, op}), "");
+  EXPECT_EQ(engine::solver_summary({}), "");
+}
