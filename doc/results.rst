@@ -33,7 +33,7 @@ points that changed.
        the worker was loading the deck or running the point, the reason and
        how the point ended on the retry
    * - ``build/reports/solver.csv``
-     - one row per passed point: ngspice's Newton iterations, accepted and
+     - one row per point, failed ones included: ngspice's Newton iterations, accepted and
        rejected time points, iterations per accepted time point and analysis
        seconds, from the run that made the point, also where it was read
        from the cache

@@ -76,13 +76,15 @@ struct WorkerCpu {
   long unmeasured = 0;                // hellos and replies that came without a CPU time
 };
 
-// Solver counts of one point that this pool returned
+// Solver counts of one point that this pool returned; -1 where a failed
+// point has none (a crash, or an ngspice that asked to exit)
 struct PointStats {
   std::string job;
   size_t point = 0;
   std::map<std::string, double> params;
   bool cached = false;
   SolverStats stats;
+  bool passed = true;
 };
 
 struct FailedPoint {
@@ -117,7 +119,7 @@ class Pool {
   // failed points and counts add up over every run of this pool
   const std::vector<FailedPoint>& failed() const { return failed_; }
   const std::vector<RetriedPoint>& retried() const { return retried_; }
-  const std::vector<PointStats>& solved() const { return solved_; }  // every passed point
+  const std::vector<PointStats>& solved() const { return solved_; }  // every point, failed ones too
   std::string ngspice_version();      // as the workers report it
   long simulated_points() const { return simulated_; }
   const WorkerCpu& worker_cpu() const;  // summed over every worker and run of this pool
@@ -144,7 +146,7 @@ std::string cache_key(const Job& job, const Point& point, const std::string& ngs
 // Append failed points to a CSV (job, point, params, reason, messages)
 void write_failed_csv(const std::string& path, const std::vector<FailedPoint>& failed);
 
-// Append passed points with their solver counts to a CSV (job, point, params,
+// Append points with their solver counts to a CSV (job, point, params, passed,
 // cached, iterations, accepted, rejected, iterations per accepted point, analysis seconds)
 void write_solver_csv(const std::string& path, const std::vector<PointStats>& points);
 

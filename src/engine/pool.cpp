@@ -456,8 +456,16 @@ struct Pool::Impl {
 
   // Decode a result message into its point and write the cache entry
   void record_result(size_t job, size_t point, const json& message, const std::vector<std::string>& messages) {
+    auto read_stats = [&](PointResult& result) {
+      const json& stats = message.at("stats");
+      result.stats.iterations = stats.at("iterations").get<long>();
+      result.stats.accepted = stats.at("accepted").get<long>();
+      result.stats.rejected = stats.at("rejected").get<long>();
+      result.stats.analysis_seconds = stats.at("analysis_s").get<double>();
+    };
     if (!message.value("ok", false)) {
       fail_point(job, point, message.value("reason", "failed"), messages);
+      if (message.contains("stats")) read_stats((*results)[job][point]);
       ++failing;
       return;
     }
@@ -466,11 +474,7 @@ struct Pool::Impl {
     result.ok = true;
     for (auto it = message.at("vectors").begin(); it != message.at("vectors").end(); ++it)
       result.vectors[it.key()] = decode_vector(it.value().get<std::string>());
-    const json& stats = message.at("stats");
-    result.stats.iterations = stats.at("iterations").get<long>();
-    result.stats.accepted = stats.at("accepted").get<long>();
-    result.stats.rejected = stats.at("rejected").get<long>();
-    result.stats.analysis_seconds = stats.at("analysis_s").get<double>();
+    read_stats(result);
     result.cpu_seconds = add_cpu(cpu.points, message);
     if (options.use_cache) {
       result.cache_entry = options.cache_dir + "/" + keys[job][point];
@@ -630,9 +634,9 @@ std::vector<std::vector<PointResult>> Pool::run(const std::vector<Job>& jobs) {
   for (size_t j = 0; j < jobs.size(); ++j)
     for (size_t p = 0; p < results[j].size(); ++p) {
       const PointResult& result = results[j][p];
+      solved_.push_back({jobs[j].name, p, jobs[j].points[p].params, result.cached, result.stats, result.ok});
       if (result.ok) {
         if (result.cached) ++cached_;
-        solved_.push_back({jobs[j].name, p, jobs[j].points[p].params, result.cached, result.stats});
         continue;
       }
       failed_.push_back({jobs[j].name, p, jobs[j].points[p].params, result.reason, result.messages});

@@ -237,7 +237,7 @@ void write_failed_csv(const std::string& path, const std::vector<FailedPoint>& f
 }
 
 void write_solver_csv(const std::string& path, const std::vector<PointStats>& points) {
-  std::string content = csv_start(path, "job,point,params,cached,iterations,accepted,rejected,"
+  std::string content = csv_start(path, "job,point,params,passed,cached,iterations,accepted,rejected,"
                                         "iterations_per_accepted,analysis_s");
   for (const auto& record : points) {
     const SolverStats& stats = record.stats;
@@ -245,7 +245,8 @@ void write_solver_csv(const std::string& path, const std::vector<PointStats>& po
                                                           static_cast<double>(stats.accepted))
                                            : "";
     content += csv_field(record.job) + "," + std::to_string(record.point) + "," +
-               csv_field(params_text(record.params)) + "," + (record.cached ? "yes" : "no") + "," +
+               csv_field(params_text(record.params)) + "," + (record.passed ? "yes" : "no") + "," +
+               (record.cached ? "yes" : "no") + "," +
                std::to_string(stats.iterations) + "," + std::to_string(stats.accepted) + "," +
                std::to_string(stats.rejected) + "," + ratio + "," + exact_number(stats.analysis_seconds) + "\n";
   }
@@ -255,7 +256,7 @@ void write_solver_csv(const std::string& path, const std::vector<PointStats>& po
 std::string solver_summary(const std::vector<PointStats>& points) {
   std::vector<std::pair<double, const PointStats*>> ratios;
   for (const auto& point : points)
-    if (!point.cached && point.stats.accepted > 0 && point.stats.iterations >= 0)
+    if (point.passed && !point.cached && point.stats.accepted > 0 && point.stats.iterations >= 0)
       ratios.push_back({static_cast<double>(point.stats.iterations) / static_cast<double>(point.stats.accepted), &point});
   if (ratios.empty()) return "";
 

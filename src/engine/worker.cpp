@@ -130,10 +130,11 @@ class Session {
       json vectors = json::object();
       for (size_t i = 0; i < names_.size(); ++i) vectors[names_[i]] = encode_vector(vectors_[i]);
       reply["vectors"] = std::move(vectors);
-      reply["stats"] = solver_stats();
     } else {
       reply["reason"] = reason;
     }
+    // a failed point keeps its counts too, because they tell how it failed
+    if (!exited_) reply["stats"] = solver_stats();
 
     // free the plot, because every run adds one
     if (!exited_) command("destroy all");

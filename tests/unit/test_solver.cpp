@@ -116,15 +116,16 @@ TEST(Solver, CsvHoldsTheRatio) {
   fs::remove_all(path.parent_path());
   engine::PointStats quick{"INVx1_ASAP7_75t_R/TT/A", 2, {{"load", 7.2e-16}, {"slew", 5e-12}}, false, {}};
   quick.stats = {900, 400, 2, 0.25};
-  engine::PointStats op{"INVx1_ASAP7_75t_R/TT/leakage", 0, {}, true, {}};
+  engine::PointStats op{"INVx1_ASAP7_75t_R/TT/leakage", 0, {}, true, {}, false};
   op.stats = {7, -1, -1, 0.001};
   engine::write_solver_csv(path.string(), {quick, op});
   const std::string text = read_file(path.string());
   std::cout << text;
-  EXPECT_NE(text.find("job,point,params,cached,iterations,accepted,rejected,iterations_per_accepted,analysis_s\n"),
+  EXPECT_NE(text.find("job,point,params,passed,cached,iterations,accepted,rejected,iterations_per_accepted,analysis_s\n"),
             std::string::npos);
-  EXPECT_NE(text.find("INVx1_ASAP7_75t_R/TT/A,2,load=7.2e-16 slew=5e-12,no,900,400,2,2.25,0.25\n"), std::string::npos);
-  EXPECT_NE(text.find("INVx1_ASAP7_75t_R/TT/leakage,0,,yes,7,-1,-1,,0.001\n"), std::string::npos);
+  EXPECT_NE(text.find("INVx1_ASAP7_75t_R/TT/A,2,load=7.2e-16 slew=5e-12,yes,no,900,400,2,2.25,0.25\n"),
+            std::string::npos);
+  EXPECT_NE(text.find("INVx1_ASAP7_75t_R/TT/leakage,0,,no,yes,7,-1,-1,,0.001\n"), std::string::npos);
 }
 
 TEST(Solver, SummaryNamesTheWorstInEitherOrder) {
@@ -138,17 +139,37 @@ TEST(Solver, SummaryNamesTheWorstInEitherOrder) {
   cached.stats = {3000, 100, 0, 4};
   engine::PointStats op{"FA/TT/leakage", 0, {}, false, {}};
   op.stats = {9, -1, -1, 0.01};
+  engine::PointStats failed{"FA/TT/CI->SN", 5, {}, false, {}, false};
+  failed.stats = {9000, 100, 40, 2};
 
   const std::string expected =
       "char: Newton iterations per accepted time point over 3 points: median 2.50, worst 2.90 (FA/TT/A->SN point 3)\n";
-  EXPECT_EQ(engine::solver_summary({low, high, middle, cached, op}), expected);
-  EXPECT_EQ(engine::solver_summary({op, cached, middle, high, low}), expected);
+  EXPECT_EQ(engine::solver_summary({low, high, middle, cached, op, failed}), expected);
+  EXPECT_EQ(engine::solver_summary({failed, op, cached, middle, high, low}), expected);
 
   // an even count takes the mean of the middle two
   EXPECT_NE(engine::solver_summary({low, high}).find("median 2.45, worst 2.90"), std::string::npos);
   EXPECT_NE(engine::solver_summary({high, low}).find("median 2.45, worst 2.90"), std::string::npos);
 
-  // cached points and points without counts are not judged
-  EXPECT_EQ(engine::solver_summary({cached, op}), "");
+  // cached points, failed points and points without counts are not judged
+  EXPECT_EQ(engine::solver_summary({cached, op, failed}), "");
   EXPECT_EQ(engine::solver_summary({}), "");
+}
+
+TEST(Solver, FailedPointKeepsItsCounts) {
+  auto options = sandbox_options("failed");
+  engine::Job job = rc_job();
+  // a zero resistance draws a warning when the point resets, which fails it after its run
+  job.points = {engine::Point{{{"rr", 1e3}}, ""}, engine::Point{{{"rr", 0.0}}, ""}};
+  engine::Pool pool(options);
+  auto results = pool.run({job}).front();
+  ASSERT_TRUE(results[0].ok) << results[0].reason;
+  ASSERT_FALSE(results[1].ok);
+  std::cout << "solver: failed point: " << results[1].reason << "; " << results[1].stats.iterations
+            << " iterations, " << results[1].stats.accepted << " accepted\n";
+  ASSERT_EQ(pool.solved().size(), 2u);
+  EXPECT_TRUE(pool.solved()[0].passed);
+  EXPECT_FALSE(pool.solved()[1].passed);
+  EXPECT_TRUE(pool.solved()[1].stats.known());
+  EXPECT_GT(pool.solved()[1].stats.accepted, 0);
 }
