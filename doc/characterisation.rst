@@ -118,10 +118,17 @@ At the end of each window the output must lie within 1% of the supply voltage
 from the rail it is heading for. A point whose output has not settled fails, and its
 reason says which window was short.
 
-The maximum transient step of the arc deck family is 0.5 ps. It is chosen so
-that halving it moves a delay by less than 0.1% at the fastest point of the
-INVx1 table, and the unit test
-``CharKit.HalvingTheStepMovesADelayLessThanATenthPercent`` holds it to that.
+The maximum transient step of the arc deck family follows the input slew. It
+is 2% of the slew, but never below 0.15 ps or above 0.25 ps, so the fastest
+ramps run at 0.15 ps and ramps of 12.5 ps and more at 0.25 ps. Halving it
+moves no delay or output transition of either edge by 0.1% or more. The unit
+tests ``CharKit.HalvingTheStepHoldsOnINVx1RAtTT``,
+``CharKit.HalvingTheStepHoldsOnINVx1SLAtFF`` and
+``CharKit.HalvingTheStepHoldsOnFAx1RAtTT`` (arc A to SN when ``B & !CI``)
+check this at the smallest load, where the output edge is fastest. The
+ceiling cannot go much higher, because at a small load the output edge stays
+fast however slow the ramp is. At 0.3 ps the output transition of INVx1_SL
+at FF moves by 0.11% at a 16 ps ramp.
 
 The grid
 ========
@@ -230,7 +237,8 @@ Settings
 
 The ``[char]`` table of ``islet.toml`` sets the grid and the window. Every key
 must be present and within its range. The first three keys take integers.
-``max_points`` must not be below ``initial_points``.
+``max_points`` must not be below ``initial_points``, and ``step_max_ps``
+must not be below ``step_ps``.
 
 .. list-table::
    :header-rows: 1
@@ -261,9 +269,18 @@ must be present and within its range. The first three keys take integers.
      - 0.1 to 50
      - the absolute arc bound. A centre is checked at half of it.
    * - ``step_ps``
-     - 0.5
+     - 0.15
      - 0.05 to 5
-     - maximum transient step of the arc deck family
+     - maximum transient step of the arc deck family at the fastest ramps
+   * - ``step_per_slew``
+     - 0.02
+     - 0 to 0.5
+     - maximum step as a fraction of the input slew, above ``step_ps``.
+       At 0 every point runs at ``step_ps``.
+   * - ``step_max_ps``
+     - 0.25
+     - 0.05 to 5
+     - largest maximum step
    * - ``settle_base_ps``
      - 100
      - 10 to 5000

@@ -183,9 +183,12 @@ Findings on the plan
      - Halving the step from 0.4 ps to 0.2 ps moved an INVx1 delay by 0.04%,
        so the step rule is affordable.
      - note
-     - No change. The arc deck family uses a 0.5 ps maximum step.
-     - built (``tests/unit/test_char.cpp``,
-       ``CharKit.HalvingTheStepMovesADelayLessThanATenthPercent``)
+     - The rule covers the output transition as well as the delay. The arc
+       deck family's maximum step is 2% of the input slew, between 0.15 ps
+       and 0.25 ps, because 0.5 ps moved the output transition of INVx1_SL
+       at FF by 0.7%.
+     - built (``tests/unit/test_char.cpp``, ``CharKit.HalvingTheStepHoldsOn*``
+       on INVx1_R at TT, INVx1_SL at FF and FAx1_R at TT)
 
 Cases from a second review
 ==========================

@@ -23,6 +23,8 @@ const std::vector<Limit>& limits() {
       {"char.bound_pct", false, 0.1, 25},
       {"char.bound_ps", false, 0.1, 50},
       {"char.step_ps", false, 0.05, 5},
+      {"char.step_per_slew", false, 0, 0.5},
+      {"char.step_max_ps", false, 0.05, 5},
       {"char.settle_base_ps", false, 10, 5000},
       {"char.settle_per_load_ps", false, 100, 50000},
       {"char.settle_margin", false, 1, 4},
@@ -88,7 +90,7 @@ const std::vector<std::string> kTopKeys = {"kit", "build", "jobs", "cells", "sam
 const std::vector<std::string> kCellsKeys = {"names", "flavours", "corners"};
 const std::vector<std::string> kSampleKeys = {"cells"};
 const std::vector<std::string> kCharKeys = {"initial_points", "max_points", "passes",
-                                            "bound_pct", "bound_ps", "step_ps",
+                                            "bound_pct", "bound_ps", "step_ps", "step_per_slew", "step_max_ps",
                                             "settle_base_ps", "settle_per_load_ps", "settle_margin"};
 
 // One file being read; every message starts with the file and the line
@@ -260,6 +262,8 @@ Config load_config(const std::string& path) {
   settings.bound_fraction = reader.number(table, "char.", "bound_pct") / 100;
   settings.bound_ps = reader.number(table, "char.", "bound_ps");
   settings.step_ps = reader.number(table, "char.", "step_ps");
+  settings.step_per_slew = reader.number(table, "char.", "step_per_slew");
+  settings.step_max_ps = reader.number(table, "char.", "step_max_ps");
   settings.settle_base_ps = reader.number(table, "char.", "settle_base_ps");
   settings.settle_per_load_ps = reader.number(table, "char.", "settle_per_load_ps");
   settings.settle_margin = reader.number(table, "char.", "settle_margin");
@@ -269,6 +273,12 @@ Config load_config(const std::string& path) {
     reader.fail(table.get("max_points")->source(),
                 "char.max_points = " + std::to_string(settings.max_points) +
                     " is below char.initial_points = " + std::to_string(settings.initial_points));
+
+  // the step's ceiling is not below its floor
+  if (settings.step_max_ps < settings.step_ps)
+    reader.fail(table.get("step_max_ps")->source(),
+                "char.step_max_ps = " + number_text(settings.step_max_ps) + " is below char.step_ps = " +
+                    number_text(settings.step_ps));
   return config;
 }
 

@@ -92,6 +92,16 @@ measure::Thresholds thresholds_of(const kit::Conventions& conventions) {
   return thresholds;
 }
 
+double max_step_ps(const Settings& settings, double slew_ps) {
+  if (!std::isfinite(slew_ps) || !(slew_ps > 0))
+    throw Error("step: input slew " + number(slew_ps) + " ps is not a positive number");
+  if (!(settings.step_ps > 0) || !(settings.step_max_ps >= settings.step_ps) || !(settings.step_per_slew >= 0) ||
+      !std::isfinite(settings.step_max_ps) || !std::isfinite(settings.step_per_slew))
+    throw Error("step: step_ps " + number(settings.step_ps) + ", step_max_ps " + number(settings.step_max_ps) +
+                " and step_per_slew " + number(settings.step_per_slew) + " do not make a range");
+  return std::clamp(settings.step_per_slew * slew_ps, settings.step_ps, settings.step_max_ps);
+}
+
 EdgePair measure_point(const engine::PointResult& result, const std::string& input_node,
                        const std::string& output_node, const PointSetup& setup,
                        const measure::Thresholds& thresholds) {
@@ -446,16 +456,19 @@ void make_jobs(const Environment& env, const std::vector<CellTask>& cells, const
         entry.timing.push_back(timing);
         tstop = std::max(tstop, timing.tstop);
       }
-      // each point stops at the end of its own window
+      // each point stops at the end of its own window, with its own step
+      double step = env.settings.step_max_ps;
       for (size_t k = 0; k < row.size(); ++k) {
         engine::Point point;
         point.params["slew"] = row[k].first * c.time_scale;
         point.params["load"] = row[k].second * c.capacitance_scale;
         point.params["t2"] = entry.timing[k].t2;
-        point.analysis = tran_line(env.settings.step_ps, entry.timing[k].tstop);
+        const double point_step = max_step_ps(env.settings, row[k].first * c.time_scale / 1e-12);
+        point.analysis = tran_line(point_step, entry.timing[k].tstop);
+        step = std::min(step, point_step);
         job.points.push_back(point);
       }
-      job.analysis = tran_line(env.settings.step_ps, tstop);
+      job.analysis = tran_line(step, tstop);
       jobs.push_back(std::move(job));
       pending.push_back(std::move(entry));
     }
@@ -670,7 +683,7 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
       point.params["load"] = load * c.capacitance_scale;
       point.params["t2"] = timing.t2;
       job.points.push_back(point);
-      job.analysis = tran_line(settings.step_ps, timing.tstop);
+      job.analysis = tran_line(max_step_ps(settings, slew * c.time_scale / 1e-12), timing.tstop);
       jobs.push_back(std::move(job));
       calibrated.push_back({a, timing});
     }

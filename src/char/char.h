@@ -20,7 +20,9 @@ struct Settings {
   int passes = 3;                  // refinement passes
   double bound_fraction = 0.05;    // arc bound; a midpoint is checked at half of it
   double bound_ps = 2.0;
-  double step_ps = 0.5;            // maximum transient step of the arc deck family
+  double step_ps = 0.15;           // arc deck family's maximum transient step, at the fastest ramps
+  double step_per_slew = 0.02;     // maximum step as a fraction of the input slew, above step_ps
+  double step_max_ps = 0.25;       // and never above this
   double lead_ps = 20;             // first input edge starts here
   double settle_base_ps = 100;     // window after a ramp: base + per_load * load / table maximum
   double settle_per_load_ps = 2500;
@@ -59,6 +61,11 @@ EdgePair measure_point(const engine::PointResult& result, const std::string& inp
                        const measure::Thresholds& thresholds);
 
 measure::Thresholds thresholds_of(const kit::Conventions& conventions);
+
+// Maximum transient step (ps) of an arc point whose input slew is slew_ps:
+// step_per_slew of the slew, clamped to [step_ps, step_max_ps]. Throws Error
+// on a slew that is not a positive number or bounds out of order.
+double max_step_ps(const Settings& settings, double slew_ps);
 
 // Time from `from` until the trace last lies outside rail +- tolerance, within
 // [from, to]; throws Error when it is still outside at `to`

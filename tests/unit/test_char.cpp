@@ -1,6 +1,7 @@
 // Characterisation measurements and kit decks
 #include <gtest/gtest.h>
 
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -9,7 +10,9 @@
 #include <functional>
 #include <sstream>
 
+#include "app/config.h"
 #include "char/char.h"
+#include "char/logic.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "engine/engine.h"
@@ -209,6 +212,96 @@ characterise::Settings corner_settings() {
   settings.bound_fraction = 10;
   settings.bound_ps = 1e6;
   return settings;
+}
+
+// Delay and transition in ps of both edges at one point of an arc's initial
+// grid (load column, slew row); the first edge follows the rising input
+struct EdgeFigures {
+  double slew_ps = 0, load_ff = 0, step_ps = 0;
+  std::array<double, 4> values{};
+};
+
+EdgeFigures edge_figures(const std::string& cell, const std::string& corner, const std::string& arc, size_t column,
+                         size_t row, const characterise::Settings& settings) {
+  static int runs = 0;
+  const auto& fixture = kit_fixture();
+
+  // the point's job, alone
+  std::vector<engine::Job> columns;
+  for (const auto& job : characterise::initial_grid_jobs(fixture.record, cell, corner, settings))
+    if (job.name == cell + "/" + corner + "/" + arc) columns.push_back(job);
+  if (column >= columns.size())
+    throw Error(cell + "/" + corner + " " + arc + " has no load column " + std::to_string(column));
+  engine::Job job = columns[column];
+  if (row >= job.points.size()) throw Error(job.name + " has no slew row " + std::to_string(row));
+  job.points = {job.points[row]};
+
+  // sense of the arc from the cell's function
+  const auto& record = fixture.record.cell(cell);
+  const std::string pins = arc.substr(0, arc.find('/'));
+  const std::string when = arc.find('/') == std::string::npos ? "" : arc.substr(arc.find('/') + 1);
+  const std::string input_pin = pins.substr(0, pins.find("->")), output_pin = pins.substr(pins.find("->") + 2);
+  const logic::ArcState* state = nullptr;
+  const auto states =
+      logic::derive_arcs(output_pin, logic::Function::parse(record.functions.at(output_pin)), record.inputs);
+  for (const auto& candidate : states)
+    if (candidate.input == input_pin && candidate.when == when) state = &candidate;
+  if (!state) throw Error(cell + " has no arc " + arc);
+
+  engine::Pool pool(pool_options("step" + std::to_string(runs++)));
+  const auto result = pool.run({job}).front().front();
+  if (!result.ok) throw Error(job.name + " " + engine::analysis_of(job, job.points[0]) + " failed: " + result.reason);
+  auto lower = [](std::string text) {
+    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+  };
+  const auto& conventions = fixture.record.corner(corner).conventions;
+  const auto thresholds = characterise::thresholds_of(conventions);
+  const double vdd = conventions.nom_voltage, ps = 1e-12;
+  const double t1 = settings.lead_ps * ps, t2 = job.points[0].params.at("t2");
+  measure::Trace input{result.vectors.at("time"), result.vectors.at("v(" + lower(input_pin) + ")")};
+  measure::Trace output{result.vectors.at("time"), result.vectors.at("v(" + lower(output_pin) + ")")};
+  const auto first = state->positive ? measure::Edge::Rise : measure::Edge::Fall;
+  const auto second = state->positive ? measure::Edge::Fall : measure::Edge::Rise;
+  EdgeFigures figures;
+  figures.step_ps = characterise::max_step_ps(settings, job.points[0].params.at("slew") / ps);
+  figures.slew_ps = job.points[0].params.at("slew") / ps;
+  figures.load_ff = job.points[0].params.at("load") / 1e-15;
+  figures.values = {measure::delay(input, measure::Edge::Rise, output, first, vdd, thresholds, t1) / ps,
+                    measure::slew(output, first, vdd, thresholds, t1) / ps,
+                    measure::delay(input, measure::Edge::Fall, output, second, vdd, thresholds, t2) / ps,
+                    measure::slew(output, second, vdd, thresholds, t2) / ps};
+  return figures;
+}
+
+// Run each (load column, slew row) point at islet.toml's step and again with
+// its floor, fraction and ceiling halved; no delay or transition may move by
+// 0.1% or more
+void expect_step_rule(const std::string& cell, const std::string& corner, const std::string& arc,
+                      const std::vector<std::pair<size_t, size_t>>& points) {
+  const auto project = app::load_config(std::string(ISLET_SOURCE_DIR) + "/islet.toml").char_settings;
+  auto coarse_settings = source_settings(), fine_settings = source_settings();
+  coarse_settings.step_ps = project.step_ps;
+  coarse_settings.step_per_slew = project.step_per_slew;
+  coarse_settings.step_max_ps = project.step_max_ps;
+  fine_settings.step_ps = project.step_ps / 2;
+  fine_settings.step_per_slew = project.step_per_slew / 2;
+  fine_settings.step_max_ps = project.step_max_ps / 2;
+
+  const char* names[] = {"first delay", "first transition", "second delay", "second transition"};
+  for (const auto& [column, row] : points) {
+    const auto coarse = edge_figures(cell, corner, arc, column, row, coarse_settings);
+    const auto fine = edge_figures(cell, corner, arc, column, row, fine_settings);
+    for (size_t k = 0; k < 4; ++k) {
+      const double change = std::fabs(coarse.values[k] - fine.values[k]) / std::fabs(fine.values[k]);
+      char line[256];
+      std::snprintf(line, sizeof line, "%s/%s %s at %.4g ps, %.4g fF: %s %.5f ps at %g ps, %.5f ps at %g ps, %.4f %%",
+                    cell.c_str(), corner.c_str(), arc.c_str(), coarse.slew_ps, coarse.load_ff, names[k],
+                    coarse.values[k], coarse.step_ps, fine.values[k], fine.step_ps, 100 * change);
+      std::cout << "char: " << line << "\n";
+      EXPECT_LT(change, 0.001) << line;
+    }
+  }
 }
 
 }  // namespace
@@ -435,35 +528,83 @@ TEST(CharKit, CrossingAgreesWithNgspiceMeas) {
   EXPECT_GT(std::fabs(fall_own - rise_own), 1e-13);
 }
 
-TEST(CharKit, HalvingTheStepMovesADelayLessThanATenthPercent) {
-  std::cout << "char: step rule on the fastest INVx1 point\n";
+TEST(CharStep, MaxStepFollowsTheSlewWithinItsBounds) {
+  std::cout << "char: maximum step against the input slew, at and just past each bound\n";
+  characterise::Settings settings;  // 0.02 of the slew, 0.15 to 0.25 ps
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 5), 0.15);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 7.5), 0.15);
+  EXPECT_GT(characterise::max_step_ps(settings, 7.5 * (1 + 1e-9)), 0.15);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 10), 0.2);
+  EXPECT_LT(characterise::max_step_ps(settings, 12.5 * (1 - 1e-9)), 0.25);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 12.5), 0.25);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 320), 0.25);
+
+  // no fraction keeps the floor at every slew
+  auto fixed = settings;
+  fixed.step_per_slew = 0;
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(fixed, 320), 0.15);
+
+  // garbled slews and bounds
+  for (double slew : {0.0, -5.0, std::nan(""), std::numeric_limits<double>::infinity()})
+    EXPECT_THROW(characterise::max_step_ps(settings, slew), Error) << slew;
+  auto crossed = settings;
+  crossed.step_max_ps = std::nextafter(crossed.step_ps, 0.0);
+  EXPECT_THROW(characterise::max_step_ps(crossed, 10), Error);
+  crossed.step_max_ps = crossed.step_ps;
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(crossed, 320), 0.15);
+  auto garbled = settings;
+  garbled.step_per_slew = std::nan("");
+  EXPECT_THROW(characterise::max_step_ps(garbled, 10), Error);
+  garbled = settings;
+  garbled.step_ps = 0;
+  EXPECT_THROW(characterise::max_step_ps(garbled, 10), Error);
+}
+
+TEST(CharKit, InitialGridPointsTakeTheirOwnStep) {
+  std::cout << "char: tran lines of the INVx1_R TT initial grid\n";
   const auto& fixture = kit_fixture();
-  auto settings = source_settings();
-  auto delays = [&](double step_ps) {
-    settings.step_ps = step_ps;
-    auto jobs = characterise::initial_grid_jobs(fixture.record, "INVx1_ASAP7_75t_R", "TT", settings);
-    // first load column, first slew: the fastest edge of the table
-    engine::Job job = jobs.front();
-    job.points.resize(1);
-    engine::Pool pool(pool_options("step" + std::to_string(step_ps)));
-    auto result = pool.run({job}).front().front();
-    if (!result.ok) throw Error("step point failed: " + result.reason);
-    measure::Trace input{result.vectors.at("time"), result.vectors.at("v(a)")};
-    measure::Trace output{result.vectors.at("time"), result.vectors.at("v(y)")};
-    measure::Thresholds thresholds;
-    double fall = measure::delay(input, measure::Edge::Rise, output, measure::Edge::Fall, 0.7, thresholds, 0);
-    double rise = measure::delay(input, measure::Edge::Fall, output, measure::Edge::Rise, 0.7, thresholds,
-                                 job.points[0].params.at("t2"));
-    return std::make_pair(fall, rise);
-  };
-  const double step = 0.5;  // islet.toml char.step_ps
-  auto coarse = delays(step);
-  auto fine = delays(step / 2);
-  double fall_change = std::fabs(coarse.first - fine.first) / fine.first;
-  double rise_change = std::fabs(coarse.second - fine.second) / fine.second;
-  std::cout << "char: fall delay moves " << 100 * fall_change << " %, rise " << 100 * rise_change << " %\n";
-  EXPECT_LT(fall_change, 0.001);
-  EXPECT_LT(rise_change, 0.001);
+  const auto settings = source_settings();
+  const auto jobs = characterise::initial_grid_jobs(fixture.record, "INVx1_ASAP7_75t_R", "TT", settings);
+  ASSERT_EQ(jobs.size(), 8u);
+  for (const auto& job : jobs) {
+    ASSERT_EQ(job.points.size(), 8u);
+    for (const auto& point : job.points) {
+      const double step = characterise::max_step_ps(settings, point.params.at("slew") / 1e-12);
+      std::istringstream words(point.analysis);
+      std::string tran;
+      double first = 0, tstop = 0, start = -1, maximum = 0;
+      words >> tran >> first >> tstop >> start >> maximum;
+      EXPECT_EQ(tran, "tran") << point.analysis;
+      EXPECT_NEAR(maximum, step * 1e-12, 1e-21) << point.analysis;
+      EXPECT_NEAR(first, step * 1e-13, 1e-22) << point.analysis;
+    }
+    // the job's own line takes the column's smallest step
+    EXPECT_NE(job.analysis.find(" 0 1.5e-13"), std::string::npos) << job.analysis;
+  }
+  std::cout << "char: fastest " << jobs.front().points.front().analysis << ", slowest "
+            << jobs.back().points.back().analysis << "\n";
+  EXPECT_NE(jobs.front().points.front().analysis.find(" 0 1.5e-13"), std::string::npos);
+  EXPECT_NE(jobs.back().points.back().analysis.find(" 0 2.5e-13"), std::string::npos);
+}
+
+TEST(CharKit, HalvingTheStepHoldsOnINVx1RAtTT) {
+  // The largest slew is left out at this corner, because ngspice stops its
+  // window with "timestep too small" at the last time point at 0.125 ps. The
+  // slew below it runs the same 0.25 ps step.
+  std::cout << "char: step rule on INVx1_R at TT, smallest load, slews 5, 16 and 177 ps\n";
+  expect_step_rule("INVx1_ASAP7_75t_R", "TT", "A->Y", {{0, 0}, {0, 2}, {0, 6}});
+}
+
+TEST(CharKit, HalvingTheStepHoldsOnINVx1SLAtFF) {
+  std::cout << "char: step rule on INVx1_SL at FF, smallest load, slews 5, 16 and 320 ps\n";
+  expect_step_rule("INVx1_ASAP7_75t_SL", "FF", "A->Y", {{0, 0}, {0, 2}, {0, 7}});
+}
+
+TEST(CharKit, HalvingTheStepHoldsOnFAx1RAtTT) {
+  // A reaches SN through CON only where B and CI differ, so this arc has the
+  // cell's two stages and an internal edge between the ramp and the output
+  std::cout << "char: step rule on FAx1_R at TT, A->SN when B & !CI, smallest load, slews 5 and 16 ps\n";
+  expect_step_rule("FAx1_ASAP7_75t_R", "TT", "A->SN/B & !CI", {{0, 0}, {0, 2}});
 }
 
 TEST(CharKit, CapacitanceAndLeakageAgainstNgspiceMeas) {

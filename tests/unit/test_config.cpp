@@ -39,7 +39,9 @@ const std::vector<std::string> kGood = {
     "passes = 3",
     "bound_pct = 5",
     "bound_ps = 2",
-    "step_ps = 0.5",
+    "step_ps = 0.15",
+    "step_per_slew = 0.02",
+    "step_max_ps = 0.25",
     "settle_base_ps = 100",
     "settle_per_load_ps = 1500",
     "settle_margin = 1.25",
@@ -180,6 +182,8 @@ const std::vector<Range> kRanges = {
     {"char.bound_pct", false, 0.1, 25, "0.1 to 25"},
     {"char.bound_ps", false, 0.1, 50, "0.1 to 50"},
     {"char.step_ps", false, 0.05, 5, "0.05 to 5"},
+    {"char.step_per_slew", false, 0, 0.5, "0 to 0.5"},
+    {"char.step_max_ps", false, 0.05, 5, "0.05 to 5"},
     {"char.settle_base_ps", false, 10, 5000, "10 to 5000"},
     {"char.settle_per_load_ps", false, 100, 50000, "100 to 50000"},
     {"char.settle_margin", false, 1, 4, "1 to 4"},
@@ -265,8 +269,10 @@ TEST(Config, NumericRangesHoldAtEachEnd) {
   std::cout << "config: each numeric key at and just past each end of its range\n";
   ASSERT_EQ(islet::app::limits().size(), kRanges.size());
 
-  // Loose enough that initial_points and max_points reach their ends alone
-  const auto base = with(with(kGood, "char.initial_points", "2"), "char.max_points", "64");
+  // Loose enough that the points and the step bounds reach their ends alone
+  const auto base = with(with(with(with(kGood, "char.initial_points", "2"), "char.max_points", "64"), "char.step_ps",
+                                   "0.05"),
+                         "char.step_max_ps", "5");
   for (const auto& range : kRanges) {
     const int line = line_of(range.key);
     const std::string low = range.integer ? std::to_string(static_cast<long long>(range.low)) : number_text(range.low);
@@ -344,10 +350,16 @@ TEST(Config, WrongTypesFail) {
 }
 
 TEST(Config, CrossChecksNameTheKeys) {
-  std::cout << "config: max_points against initial_points, settle_margin against 1\n";
+  std::cout << "config: max_points against initial_points, step_max_ps against step_ps, settle_margin against 1\n";
   expect_message("max_below_initial", with(kGood, "char.max_points", "7"), line_of("char.max_points"),
                  "char.max_points = 7 is below char.initial_points = 8");
   EXPECT_EQ(error_of_lines("max_equals_initial", with(kGood, "char.max_points", "8")), "");
+  const std::string under = number_text(std::nextafter(0.15, 0.0)), over = number_text(std::nextafter(0.25, 1.0));
+  expect_message("step_max_below_step", with(kGood, "char.step_max_ps", under), line_of("char.step_max_ps"),
+                 "char.step_max_ps = " + under + " is below char.step_ps = 0.15");
+  expect_message("step_above_step_max", with(kGood, "char.step_ps", over), line_of("char.step_max_ps"),
+                 "char.step_max_ps = 0.25 is below char.step_ps = " + over);
+  EXPECT_EQ(error_of_lines("step_max_equals_step", with(kGood, "char.step_max_ps", "0.15")), "");
   expect_message("margin_below_one", with(kGood, "char.settle_margin", "0.9"), line_of("char.settle_margin"),
                  "char.settle_margin = 0.9 is outside 1 to 4");
 }
