@@ -1004,7 +1004,12 @@ TEST(CharKit, ShortedJoinsMoveNoFigureOfTheAdder) {
   const std::vector<Pick> picks = {{"FAx1_ASAP7_75t_R/TT/A->SN/!B & !CI", false, false},
                                    {"FAx1_ASAP7_75t_R/TT/A->SN/!B & !CI", true, false},
                                    {"FAx1_ASAP7_75t_R/TT/CI->CON/A & !B", false, false}};
-  auto jobs = characterise::initial_grid_jobs(fixture.record, "FAx1_ASAP7_75t_R", "TT", source_settings());
+  // Both netlists run at one fixed 0.5 ps step. The comparison is of the
+  // circuits, and the finer product step would triple the joined runs' time.
+  auto settings = source_settings();
+  settings.step_ps = settings.step_max_ps = 0.5;
+  settings.step_per_slew = 0;
+  auto jobs = characterise::initial_grid_jobs(fixture.record, "FAx1_ASAP7_75t_R", "TT", settings);
   std::vector<engine::Job> runs;
   for (const auto& pick : picks) {
     const engine::Job* found = nullptr;
@@ -1035,7 +1040,7 @@ TEST(CharKit, ShortedJoinsMoveNoFigureOfTheAdder) {
     setup.vdd = c.nom_voltage;
     setup.slew = point.params.at("slew");
     setup.load = point.params.at("load");
-    setup.t1 = source_settings().lead_ps * 1e-12;
+    setup.t1 = settings.lead_ps * 1e-12;
     setup.t2 = point.params.at("t2");
     std::istringstream analysis(engine::analysis_of(runs[2 * k], point));
     std::string word, step;
