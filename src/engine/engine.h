@@ -140,6 +140,11 @@ inline const std::string& analysis_of(const Job& job, const Point& point) {
   return point.analysis.empty() ? job.analysis : point.analysis;
 }
 
+// Relative cost of an analysis line for scheduling: the time points that
+// "tran TSTEP TSTOP [TSTART [TMAX]]" takes at its largest step, and 1 for any
+// other analysis or a line that does not parse
+double analysis_weight(const std::string& analysis);
+
 // Cache key: SHA-256 over the deck, point, analysis, version and file contents
 std::string cache_key(const Job& job, const Point& point, const std::string& ngspice_version);
 

@@ -449,9 +449,11 @@ struct Pool::Impl {
         return;
       }
       worker.unit = -1;
+      assign(worker);
       return;
     }
     dispatch(worker);
+    if (!busy(worker)) assign(worker);
   }
 
   // Decode a result message into its point and write the cache entry
@@ -566,17 +568,27 @@ struct Pool::Impl {
                         << std::flush;
     }
 
-    // split jobs into units so that a short job list still keeps every worker busy
-    size_t chunk = std::max<size_t>(1, (total + workers.size() - 1) / workers.size());
+    // Split jobs into units of about a quarter of each worker's share, and
+    // queue the longest units first, so that no long unit starts last while
+    // the other workers stand idle
+    const size_t shares = workers.size() > 1 ? 4 * workers.size() : 1;
+    const size_t chunk = std::max<size_t>(1, (total + shares - 1) / shares);
+    std::vector<double> weights;
     for (size_t j = 0; j < given.size(); ++j)
       for (size_t start = 0; start < pending[j].size(); start += chunk) {
         Unit unit;
         unit.job = j;
         size_t end = std::min(pending[j].size(), start + chunk);
         unit.points.assign(pending[j].begin() + static_cast<long>(start), pending[j].begin() + static_cast<long>(end));
+        double weight = 0;
+        for (size_t point : unit.points) weight += analysis_weight(analysis_of(given[j], given[j].points[point]));
+        weights.push_back(weight);
         units.push_back(std::move(unit));
         queue.push_back(static_cast<int>(units.size() - 1));
       }
+    std::stable_sort(queue.begin(), queue.end(), [&](int a, int b) {
+      return weights[static_cast<size_t>(a)] > weights[static_cast<size_t>(b)];
+    });
 
     // serve workers until every unit is done
     for (;;) {

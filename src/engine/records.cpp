@@ -1,6 +1,7 @@
 // Message scan, deck load errors and point records
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <regex>
@@ -191,6 +192,42 @@ std::string deck_load_reason(const Job& job, const std::vector<std::string>& out
       return "deck load: " + where + ": " + trimmed(found->first) + ": " + detail;
     }
   return "";
+}
+
+namespace {
+
+// SPICE number with an optional scale suffix; NaN when it does not parse
+double spice_number(const std::string& word) {
+  const char* text = word.c_str();
+  char* stop = nullptr;
+  double value = std::strtod(text, &stop);
+  if (stop == text) return std::nan("");
+  std::string suffix(stop);
+  std::transform(suffix.begin(), suffix.end(), suffix.begin(),
+                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+  static const std::pair<const char*, double> scales[] = {{"meg", 1e6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3},
+                                                           {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12},
+                                                           {"f", 1e-15}};
+  for (const auto& [name, scale] : scales)
+    if (suffix.rfind(name, 0) == 0) return value * scale;
+  return suffix.empty() ? value : std::nan("");
+}
+
+}  // namespace
+
+double analysis_weight(const std::string& analysis) {
+  std::istringstream words(analysis);
+  std::string name;
+  std::vector<double> values;
+  words >> name;
+  for (std::string word; words >> word;) values.push_back(spice_number(word));
+  std::transform(name.begin(), name.end(), name.begin(),
+                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+  if (name != "tran" || values.size() < 2 || values.size() > 4) return 1;
+  const double step = values.size() == 4 ? values[3] : values[0];
+  const double span = values[1] - (values.size() >= 3 ? values[2] : 0);
+  const double weight = span / step;
+  return std::isfinite(weight) && weight >= 1 ? weight : 1;
 }
 
 SolverStats parse_solver_stats(const std::vector<std::string>& lines) {

@@ -1209,3 +1209,42 @@ TEST(EngineKit, PathsWithSpaces) {
 }
 
 }  // namespace
+
+TEST(Engine, AnalysisWeightCountsTimePointsAtTheLargestStep) {
+  using islet::engine::analysis_weight;
+  EXPECT_DOUBLE_EQ(analysis_weight("tran 0.05p 100p 0 0.5p"), 200);
+  EXPECT_DOUBLE_EQ(analysis_weight("tran 1e-13 1e-10 0 2.5e-13"), 400);
+  EXPECT_DOUBLE_EQ(analysis_weight("TRAN 0.2p 1000p"), 5000);
+  EXPECT_DOUBLE_EQ(analysis_weight("tran 0.2p 1000p 200p"), 4000);
+  EXPECT_DOUBLE_EQ(analysis_weight("tran 1p 1n 0 1p"), 1000);
+  EXPECT_DOUBLE_EQ(analysis_weight("op"), 1);
+
+  // a line that does not parse weighs like an operating point
+  EXPECT_DOUBLE_EQ(analysis_weight("tran"), 1);
+  EXPECT_DOUBLE_EQ(analysis_weight("tran 0.1p"), 1);
+  EXPECT_DOUBLE_EQ(analysis_weight("tran 0.1p 10x"), 1);
+  EXPECT_DOUBLE_EQ(analysis_weight("tran 0.1p 100p 0 0"), 1);
+  EXPECT_DOUBLE_EQ(analysis_weight("tran 0.1p 100p 0 0.5p 7"), 1);
+  EXPECT_DOUBLE_EQ(analysis_weight(""), 1);
+}
+
+TEST(Engine, LongestUnitStartsFirst) {
+  Sandbox sandbox("order");
+  Job quick = rc_job("quick", {1e3});
+  Job slow = rc_job("slow", {1e3});
+  slow.analysis = "tran 0.2p 4000p";
+  Job middle = rc_job("middle", {1e3});
+  middle.analysis = "tran 0.2p 2000p";
+  for (const auto& order : {std::vector<Job>{quick, middle, slow}, std::vector<Job>{slow, quick, middle}}) {
+    auto options = sandbox.options();
+    options.use_cache = false;
+    std::vector<std::string> started;
+    options.on_point_start = [&](int, const std::string& job, size_t) { started.push_back(job); };
+    Pool pool(options);
+    auto results = pool.run(order);
+    for (const auto& job : results) ASSERT_TRUE(job[0].ok) << job[0].reason;
+    progress("jobs given as %s, %s, %s started as %s, %s, %s", order[0].name.c_str(), order[1].name.c_str(),
+             order[2].name.c_str(), started[0].c_str(), started[1].c_str(), started[2].c_str());
+    EXPECT_EQ(started, (std::vector<std::string>{"slow", "middle", "quick"}));
+  }
+}
