@@ -934,7 +934,14 @@ TEST(CharKit, FullAdderQuietStartIsCheap) {
     if (job.name == "FAx1_ASAP7_75t_R/TT/A->SN/!B & !CI") quiet = job;
   ASSERT_FALSE(quiet.points.empty()) << "no A->SN arc with B and CI low";
   quiet.points.resize(1);
-  quiet.points[0].analysis = "tran 0.05p 19p 0 0.5p";
+
+  // the point's own step, stopped at 19 ps
+  std::istringstream words(engine::analysis_of(quiet, quiet.points[0]));
+  std::string name, tstep, tstop, tstart, largest;
+  words >> name >> tstep >> tstop >> tstart >> largest;
+  const double tmax = std::atof(largest.c_str());
+  ASSERT_GT(tmax, 0) << engine::analysis_of(quiet, quiet.points[0]);
+  quiet.points[0].analysis = name + " " + tstep + " 19e-12 " + tstart + " " + largest;
   std::cout << "char: " << quiet.name << " at " << quiet.points[0].analysis << ", before the first edge at 20 ps\n";
 
   engine::Pool pool(pool_options("quiet"));
@@ -943,8 +950,10 @@ TEST(CharKit, FullAdderQuietStartIsCheap) {
   std::cout << "char: " << counts_text(result.stats) << "\n";
   ASSERT_TRUE(result.stats.known());
 
-  // 38 steps of 0.5 ps reach 19 ps; twice that allows the start-up steps
-  EXPECT_LE(result.stats.accepted, 76);
+  // 19 ps at the largest step, and as many again for the start-up steps
+  const long least = static_cast<long>(std::ceil(19e-12 / tmax));
+  std::cout << "char: at least " << least << " time points\n";
+  EXPECT_LE(result.stats.accepted, 2 * least);
   EXPECT_LE(result.stats.iterations, 3 * result.stats.accepted);
 }
 
