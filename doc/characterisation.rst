@@ -118,17 +118,53 @@ At the end of each window the output must lie within 1% of the supply voltage
 from the rail it is heading for. A point whose output has not settled fails, and its
 reason says which window was short.
 
-The maximum transient step of the arc deck family follows the input slew. It
-is 2% of the slew, but never below 0.15 ps or above 0.25 ps, so the fastest
-ramps run at 0.15 ps and ramps of 12.5 ps and more at 0.25 ps. Halving it
-moves no delay or output transition of either edge by 0.1% or more. The unit
-tests ``CharKit.HalvingTheStepHoldsOnINVx1RAtTT``,
-``CharKit.HalvingTheStepHoldsOnINVx1SLAtFF`` and
-``CharKit.HalvingTheStepHoldsOnFAx1RAtTT`` (arc A to SN when ``B & !CI``)
-check this at the smallest load, where the output edge is fastest. The
-ceiling cannot go much higher, because at a small load the output edge stays
-fast however slow the ramp is. At 0.3 ps the output transition of INVx1_SL
-at FF moves by 0.11% at a 16 ps ramp.
+The maximum transient step of the arc deck family follows the input slew
+and the load. The slew term is 2% of the slew, but never below 0.15 ps or
+above 0.25 ps. The load term is 1.5 ps times the ratio of the load to the
+largest load of the cell's shipped template, so a strong driver such as
+BUFx4f, whose table reaches 184 fF, scales with its own table. Each point
+runs at the larger of the two terms. At small loads the fastest ramps run at
+0.15 ps and ramps of 12.5 ps and more at 0.25 ps. The load term takes over
+above a tenth of the largest load at the fastest ramps and above a sixth at
+the slow ones, and every point at the largest load runs at 1.5 ps.
+
+Halving the step moves no delay or output transition of either edge by 0.1%
+or more. This was measured on INVx1_R at TT, INVx1_SL at FF, FAx1_R at TT
+(arc A to SN when ``B & !CI``), BUFx4f_R at TT and NAND2xp5_R at FF and TT
+(arcs A and B to Y), at the 5 ps, 16 ps and 320 ps ramps of each of the
+eight loads of the initial grid and where the load term takes over. At a 320
+ps ramp and the smallest load, INVx1_R, FAx1_R and NAND2xp5_R were compared
+with 0.1249 ps instead of 0.125 ps, because ngspice stops that window with
+"timestep too small" at 0.125 ps. The largest change was 0.062%, in the
+output transition of INVx1_SL at FF at 0.72 fF and a 16 ps ramp. Where the
+load term sets the step, the largest was 0.047%, in the delay of NAND2xp5_R
+at FF (arc A to Y) after the falling input at 23 fF and a 5 ps ramp. The
+unit tests below check this on a subset of those points and print every
+figure.
+
+.. code-block:: sh
+
+   ./build/cmake/islet_tests --gtest_filter='CharKit.HalvingTheStepHolds*'
+
+Neither term can go much higher. At a small load the output edge stays fast
+however slow the ramp is, and a 0.3 ps ceiling on the slew term moves the
+output transition of INVx1_SL at FF by 0.11% at a 16 ps ramp. The delay at
+a fast ramp and a large load is the most sensitive figure of the load term.
+A 2 ps load term moves the NAND2xp5_R delay above by 0.083%, and a 4 ps one
+moves the delay of BUFx4f_R at 184 fF by 0.11%.
+
+The load term matters because most of the analysis time is spent in the long
+windows of the large loads. Summed over the 64 points of the initial grid on
+three workers, it cut ngspice's analysis time of INVx1_R at TT (arc A to Y)
+from 38.9 s to 16.7 s and of FAx1_R at TT (arc A to SN when ``B & !CI``)
+from 458 s to 253 s. The CI sample below took 264 s against 486 s, and the
+``analysis_s`` column of its ``char.csv`` came to 749 s against 1385 s. No
+delay or transition of its libraries moved by more than 0.063% between the
+two rules.
+
+.. code-block:: sh
+
+   islet --jobs 3 char --sample ci
 
 The grid
 ========
@@ -271,7 +307,8 @@ must not be below ``step_ps``.
    * - ``step_ps``
      - 0.15
      - 0.05 to 5
-     - maximum transient step of the arc deck family at the fastest ramps
+     - floor of the slew term, the maximum transient step of the fastest
+       ramps at small loads
    * - ``step_per_slew``
      - 0.02
      - 0 to 0.5
@@ -280,7 +317,12 @@ must not be below ``step_ps``.
    * - ``step_max_ps``
      - 0.25
      - 0.05 to 5
-     - largest maximum step
+     - ceiling of the slew term
+   * - ``step_per_load_ps``
+     - 1.5
+     - 0 to 5
+     - load term at the template's largest load, in proportion to the load
+       below it. At 0 only the slew term applies.
    * - ``settle_base_ps``
      - 100
      - 10 to 5000

@@ -186,9 +186,12 @@ Findings on the plan
      - The rule covers the output transition as well as the delay. The arc
        deck family's maximum step is 2% of the input slew, between 0.15 ps
        and 0.25 ps, because 0.5 ps moved the output transition of INVx1_SL
-       at FF by 0.7%.
+       at FF by 0.7%. Above that, a load term of 1.5 ps times the load over
+       the table's largest load takes over, because the large loads hold
+       most of the analysis time.
      - built (``tests/unit/test_char.cpp``, ``CharKit.HalvingTheStepHoldsOn*``
-       on INVx1_R at TT, INVx1_SL at FF and FAx1_R at TT)
+       on INVx1_R at TT, INVx1_SL at FF, FAx1_R at TT, BUFx4f_R at TT and
+       NAND2xp5_R at FF)
 
 Cases from a second review
 ==========================

@@ -25,6 +25,7 @@ const std::vector<Limit>& limits() {
       {"char.step_ps", false, 0.05, 5},
       {"char.step_per_slew", false, 0, 0.5},
       {"char.step_max_ps", false, 0.05, 5},
+      {"char.step_per_load_ps", false, 0, 5},
       {"char.settle_base_ps", false, 10, 5000},
       {"char.settle_per_load_ps", false, 100, 50000},
       {"char.settle_margin", false, 1, 4},
@@ -91,7 +92,8 @@ const std::vector<std::string> kCellsKeys = {"names", "flavours", "corners"};
 const std::vector<std::string> kSampleKeys = {"cells"};
 const std::vector<std::string> kCharKeys = {"initial_points", "max_points", "passes",
                                             "bound_pct", "bound_ps", "step_ps", "step_per_slew", "step_max_ps",
-                                            "settle_base_ps", "settle_per_load_ps", "settle_margin"};
+                                            "step_per_load_ps", "settle_base_ps", "settle_per_load_ps",
+                                            "settle_margin"};
 
 // One file being read; every message starts with the file and the line
 class Reader {
@@ -264,6 +266,7 @@ Config load_config(const std::string& path) {
   settings.step_ps = reader.number(table, "char.", "step_ps");
   settings.step_per_slew = reader.number(table, "char.", "step_per_slew");
   settings.step_max_ps = reader.number(table, "char.", "step_max_ps");
+  settings.step_per_load_ps = reader.number(table, "char.", "step_per_load_ps");
   settings.settle_base_ps = reader.number(table, "char.", "settle_base_ps");
   settings.settle_per_load_ps = reader.number(table, "char.", "settle_per_load_ps");
   settings.settle_margin = reader.number(table, "char.", "settle_margin");

@@ -92,14 +92,19 @@ measure::Thresholds thresholds_of(const kit::Conventions& conventions) {
   return thresholds;
 }
 
-double max_step_ps(const Settings& settings, double slew_ps) {
+double max_step_ps(const Settings& settings, double slew_ps, double load_ratio) {
   if (!std::isfinite(slew_ps) || !(slew_ps > 0))
     throw Error("step: input slew " + number(slew_ps) + " ps is not a positive number");
+  if (!std::isfinite(load_ratio) || !(load_ratio > 0))
+    throw Error("step: load ratio " + number(load_ratio) + " is not a positive number");
   if (!(settings.step_ps > 0) || !(settings.step_max_ps >= settings.step_ps) || !(settings.step_per_slew >= 0) ||
       !std::isfinite(settings.step_max_ps) || !std::isfinite(settings.step_per_slew))
     throw Error("step: step_ps " + number(settings.step_ps) + ", step_max_ps " + number(settings.step_max_ps) +
                 " and step_per_slew " + number(settings.step_per_slew) + " do not make a range");
-  return std::clamp(settings.step_per_slew * slew_ps, settings.step_ps, settings.step_max_ps);
+  if (!std::isfinite(settings.step_per_load_ps) || !(settings.step_per_load_ps >= 0))
+    throw Error("step: step_per_load_ps " + number(settings.step_per_load_ps) + " is not a number of 0 or more");
+  const double slew_term = std::clamp(settings.step_per_slew * slew_ps, settings.step_ps, settings.step_max_ps);
+  return std::max(slew_term, settings.step_per_load_ps * std::min(load_ratio, 1.0));
 }
 
 EdgePair measure_point(const engine::PointResult& result, const std::string& input_node,
@@ -457,13 +462,14 @@ void make_jobs(const Environment& env, const std::vector<CellTask>& cells, const
         tstop = std::max(tstop, timing.tstop);
       }
       // each point stops at the end of its own window, with its own step
-      double step = env.settings.step_max_ps;
+      double step = std::numeric_limits<double>::infinity();
       for (size_t k = 0; k < row.size(); ++k) {
         engine::Point point;
         point.params["slew"] = row[k].first * c.time_scale;
         point.params["load"] = row[k].second * c.capacitance_scale;
         point.params["t2"] = entry.timing[k].t2;
-        const double point_step = max_step_ps(env.settings, row[k].first * c.time_scale / 1e-12);
+        const double point_step =
+            max_step_ps(env.settings, row[k].first * c.time_scale / 1e-12, row[k].second / cell.table_max_load);
         point.analysis = tran_line(point_step, entry.timing[k].tstop);
         step = std::min(step, point_step);
         job.points.push_back(point);
@@ -683,7 +689,8 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
       point.params["load"] = load * c.capacitance_scale;
       point.params["t2"] = timing.t2;
       job.points.push_back(point);
-      job.analysis = tran_line(max_step_ps(settings, slew * c.time_scale / 1e-12), timing.tstop);
+      job.analysis =
+          tran_line(max_step_ps(settings, slew * c.time_scale / 1e-12, load / cell.table_max_load), timing.tstop);
       jobs.push_back(std::move(job));
       calibrated.push_back({a, timing});
     }

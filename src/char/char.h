@@ -20,9 +20,10 @@ struct Settings {
   int passes = 3;                  // refinement passes
   double bound_fraction = 0.05;    // arc bound; a midpoint is checked at half of it
   double bound_ps = 2.0;
-  double step_ps = 0.15;           // arc deck family's maximum transient step, at the fastest ramps
+  double step_ps = 0.15;           // arc deck family's maximum transient step, at fast ramps and small loads
   double step_per_slew = 0.02;     // maximum step as a fraction of the input slew, above step_ps
-  double step_max_ps = 0.25;       // and never above this
+  double step_max_ps = 0.25;       // and never above this, unless the load term is larger
+  double step_per_load_ps = 1.5;   // load term: this times the load over the table's largest load
   double lead_ps = 20;             // first input edge starts here
   double settle_base_ps = 100;     // window after a ramp: base + per_load * load / table maximum
   double settle_per_load_ps = 2500;
@@ -62,10 +63,12 @@ EdgePair measure_point(const engine::PointResult& result, const std::string& inp
 
 measure::Thresholds thresholds_of(const kit::Conventions& conventions);
 
-// Maximum transient step (ps) of an arc point whose input slew is slew_ps:
-// step_per_slew of the slew, clamped to [step_ps, step_max_ps]. Throws Error
-// on a slew that is not a positive number or bounds out of order.
-double max_step_ps(const Settings& settings, double slew_ps);
+// Maximum transient step (ps) of an arc point whose input slew is slew_ps and
+// whose load is load_ratio times the table's largest load: step_per_slew of
+// the slew clamped to [step_ps, step_max_ps], or step_per_load_ps times the
+// ratio (at most 1) where that is larger. Throws Error on a slew or ratio
+// that is not a positive number, or on bounds out of order.
+double max_step_ps(const Settings& settings, double slew_ps, double load_ratio);
 
 // Time from `from` until the trace last lies outside rail +- tolerance, within
 // [from, to]; throws Error when it is still outside at `to`

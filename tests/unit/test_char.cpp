@@ -266,7 +266,11 @@ EdgeFigures edge_figures(const std::string& cell, const std::string& corner, con
   const auto first = state->positive ? measure::Edge::Rise : measure::Edge::Fall;
   const auto second = state->positive ? measure::Edge::Fall : measure::Edge::Rise;
   EdgeFigures figures;
-  figures.step_ps = characterise::max_step_ps(settings, job.points[0].params.at("slew") / ps);
+  std::istringstream words(engine::analysis_of(job, job.points[0]));
+  std::string tran;
+  double first_step = 0, tstop = 0, start = 0;
+  words >> tran >> first_step >> tstop >> start >> figures.step_ps;
+  figures.step_ps /= ps;
   figures.slew_ps = job.points[0].params.at("slew") / ps;
   figures.load_ff = job.points[0].params.at("load") / 1e-15;
   figures.values = {measure::delay(input, measure::Edge::Rise, output, first, vdd, thresholds, t1) / ps,
@@ -277,8 +281,8 @@ EdgeFigures edge_figures(const std::string& cell, const std::string& corner, con
 }
 
 // Run each (load column, slew row) point at islet.toml's step and again with
-// its floor, fraction and ceiling halved; no delay or transition may move by
-// 0.1% or more
+// its floor, fraction, ceiling and load term halved; no delay or transition
+// may move by 0.1% or more
 void expect_step_rule(const std::string& cell, const std::string& corner, const std::string& arc,
                       const std::vector<std::pair<size_t, size_t>>& points) {
   const auto project = app::load_config(std::string(ISLET_SOURCE_DIR) + "/islet.toml").char_settings;
@@ -286,9 +290,11 @@ void expect_step_rule(const std::string& cell, const std::string& corner, const 
   coarse_settings.step_ps = project.step_ps;
   coarse_settings.step_per_slew = project.step_per_slew;
   coarse_settings.step_max_ps = project.step_max_ps;
+  coarse_settings.step_per_load_ps = project.step_per_load_ps;
   fine_settings.step_ps = project.step_ps / 2;
   fine_settings.step_per_slew = project.step_per_slew / 2;
   fine_settings.step_max_ps = project.step_max_ps / 2;
+  fine_settings.step_per_load_ps = project.step_per_load_ps / 2;
 
   const char* names[] = {"first delay", "first transition", "second delay", "second transition"};
   for (const auto& [column, row] : points) {
@@ -531,35 +537,78 @@ TEST(CharKit, CrossingAgreesWithNgspiceMeas) {
 }
 
 TEST(CharStep, MaxStepFollowsTheSlewWithinItsBounds) {
-  std::cout << "char: maximum step against the input slew, at and just past each bound\n";
-  characterise::Settings settings;  // 0.02 of the slew, 0.15 to 0.25 ps
-  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 5), 0.15);
-  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 7.5), 0.15);
-  EXPECT_GT(characterise::max_step_ps(settings, 7.5 * (1 + 1e-9)), 0.15);
-  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 10), 0.2);
-  EXPECT_LT(characterise::max_step_ps(settings, 12.5 * (1 - 1e-9)), 0.25);
-  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 12.5), 0.25);
-  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 320), 0.25);
+  std::cout << "char: maximum step against the input slew at the smallest load, at and just past each bound\n";
+  characterise::Settings settings;  // 0.02 of the slew, 0.15 to 0.25 ps; the load term is 1.5 ps / 64 here
+  const double small = 1.0 / 64;
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 5, small), 0.15);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 7.5, small), 0.15);
+  EXPECT_GT(characterise::max_step_ps(settings, 7.5 * (1 + 1e-9), small), 0.15);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 10, small), 0.2);
+  EXPECT_LT(characterise::max_step_ps(settings, 12.5 * (1 - 1e-9), small), 0.25);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 12.5, small), 0.25);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 320, small), 0.25);
 
   // no fraction keeps the floor at every slew
   auto fixed = settings;
   fixed.step_per_slew = 0;
-  EXPECT_DOUBLE_EQ(characterise::max_step_ps(fixed, 320), 0.15);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(fixed, 320, small), 0.15);
 
   // garbled slews and bounds
   for (double slew : {0.0, -5.0, std::nan(""), std::numeric_limits<double>::infinity()})
-    EXPECT_THROW(characterise::max_step_ps(settings, slew), Error) << slew;
+    EXPECT_THROW(characterise::max_step_ps(settings, slew, small), Error) << slew;
   auto crossed = settings;
   crossed.step_max_ps = std::nextafter(crossed.step_ps, 0.0);
-  EXPECT_THROW(characterise::max_step_ps(crossed, 10), Error);
+  EXPECT_THROW(characterise::max_step_ps(crossed, 10, small), Error);
   crossed.step_max_ps = crossed.step_ps;
-  EXPECT_DOUBLE_EQ(characterise::max_step_ps(crossed, 320), 0.15);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(crossed, 320, small), 0.15);
   auto garbled = settings;
   garbled.step_per_slew = std::nan("");
-  EXPECT_THROW(characterise::max_step_ps(garbled, 10), Error);
+  EXPECT_THROW(characterise::max_step_ps(garbled, 10, small), Error);
   garbled = settings;
   garbled.step_ps = 0;
-  EXPECT_THROW(characterise::max_step_ps(garbled, 10), Error);
+  EXPECT_THROW(characterise::max_step_ps(garbled, 10, small), Error);
+}
+
+TEST(CharStep, MaxStepRisesWithTheLoad) {
+  std::cout << "char: maximum step against the load, where the load term takes over and at each end\n";
+  characterise::Settings settings;  // 1.5 ps times the load over the table's largest load
+
+  // takes over from the floor at a tenth of the largest load
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 5, 0.1), 0.15);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 5, 0.1 * (1 - 1e-9)), 0.15);
+  EXPECT_GT(characterise::max_step_ps(settings, 5, 0.1 * (1 + 1e-9)), 0.15);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 5, 0.12), 0.18);
+
+  // and from the slew term's ceiling at a sixth
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 320, (1 - 1e-9) / 6), 0.25);
+  EXPECT_GT(characterise::max_step_ps(settings, 320, (1 + 1e-9) / 6), 0.25);
+
+  // the larger term wins, in either order
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 10, 0.05), 0.2);    // slew term 0.2, load term 0.075
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 5, 0.2), 0.3);      // slew term 0.15, load term 0.3
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 320, 0.1), 0.25);   // slew term 0.25, load term 0.15
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 320, 0.5), 0.75);   // slew term 0.25, load term 0.75
+
+  // the largest load reaches step_per_load_ps, and a larger one goes no higher
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 5, 1), 1.5);
+  EXPECT_LT(characterise::max_step_ps(settings, 5, 1 - 1e-9), 1.5);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 5, 1 + 1e-9), 1.5);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(settings, 320, 4), 1.5);
+
+  // no load term leaves the slew rule alone
+  auto slew_only = settings;
+  slew_only.step_per_load_ps = 0;
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(slew_only, 5, 1), 0.15);
+  EXPECT_DOUBLE_EQ(characterise::max_step_ps(slew_only, 320, 1), 0.25);
+
+  // garbled ratios and load terms
+  for (double ratio : {0.0, -0.5, std::nan(""), std::numeric_limits<double>::infinity()})
+    EXPECT_THROW(characterise::max_step_ps(settings, 10, ratio), Error) << ratio;
+  for (double term : {-1e-9, std::nan(""), std::numeric_limits<double>::infinity()}) {
+    auto garbled = settings;
+    garbled.step_per_load_ps = term;
+    EXPECT_THROW(characterise::max_step_ps(garbled, 10, 0.5), Error) << term;
+  }
 }
 
 TEST(CharKit, InitialGridPointsTakeTheirOwnStep) {
@@ -568,45 +617,78 @@ TEST(CharKit, InitialGridPointsTakeTheirOwnStep) {
   const auto settings = source_settings();
   const auto jobs = characterise::initial_grid_jobs(fixture.record, "INVx1_ASAP7_75t_R", "TT", settings);
   ASSERT_EQ(jobs.size(), 8u);
+  const double largest_load = jobs.back().points.front().params.at("load");
+  EXPECT_NEAR(largest_load, 46.08e-15, 1e-20);
   for (const auto& job : jobs) {
     ASSERT_EQ(job.points.size(), 8u);
+    double smallest = 1e9;
     for (const auto& point : job.points) {
-      const double step = characterise::max_step_ps(settings, point.params.at("slew") / 1e-12);
+      const double step = characterise::max_step_ps(settings, point.params.at("slew") / 1e-12,
+                                                    point.params.at("load") / largest_load);
+      smallest = std::min(smallest, step);
       std::istringstream words(point.analysis);
       std::string tran;
       double first = 0, tstop = 0, start = -1, maximum = 0;
       words >> tran >> first >> tstop >> start >> maximum;
       EXPECT_EQ(tran, "tran") << point.analysis;
-      EXPECT_NEAR(maximum, step * 1e-12, 1e-21) << point.analysis;
-      EXPECT_NEAR(first, step * 1e-13, 1e-22) << point.analysis;
+      // the line carries nine significant digits
+      EXPECT_NEAR(maximum, step * 1e-12, step * 1e-20) << point.analysis;
+      EXPECT_NEAR(first, step * 1e-13, step * 1e-21) << point.analysis;
     }
     // the job's own line takes the column's smallest step
-    EXPECT_NE(job.analysis.find(" 0 1.5e-13"), std::string::npos) << job.analysis;
+    std::istringstream words(job.analysis);
+    std::string tran;
+    double first = 0, tstop = 0, start = -1, maximum = 0;
+    words >> tran >> first >> tstop >> start >> maximum;
+    EXPECT_NEAR(maximum, smallest * 1e-12, smallest * 1e-20) << job.analysis;
   }
-  std::cout << "char: fastest " << jobs.front().points.front().analysis << ", slowest "
-            << jobs.back().points.back().analysis << "\n";
+  std::cout << "char: fastest at the smallest load " << jobs.front().points.front().analysis
+            << ", slowest at the smallest load " << jobs.front().points.back().analysis << ", fastest at the largest load "
+            << jobs.back().points.front().analysis << "\n";
   EXPECT_NE(jobs.front().points.front().analysis.find(" 0 1.5e-13"), std::string::npos);
-  EXPECT_NE(jobs.back().points.back().analysis.find(" 0 2.5e-13"), std::string::npos);
+  EXPECT_NE(jobs.front().points.back().analysis.find(" 0 2.5e-13"), std::string::npos);
+  EXPECT_NE(jobs.back().points.front().analysis.find(" 0 1.5e-12"), std::string::npos);
+  EXPECT_NE(jobs.back().points.back().analysis.find(" 0 1.5e-12"), std::string::npos);
 }
 
+// Grid points of the step tests, as (load column, slew row) of the 8 x 8
+// initial grid. The load term first lifts the step in column 4, to 0.252 ps
+// at every slew, and reaches 1.5 ps in column 7.
 TEST(CharKit, HalvingTheStepHoldsOnINVx1RAtTT) {
-  // The largest slew is left out at this corner, because ngspice stops its
-  // window with "timestep too small" at the last time point at 0.125 ps. The
-  // slew below it runs the same 0.25 ps step.
-  std::cout << "char: step rule on INVx1_R at TT, smallest load, slews 5, 16 and 177 ps\n";
-  expect_step_rule("INVx1_ASAP7_75t_R", "TT", "A->Y", {{0, 0}, {0, 2}, {0, 6}});
+  // The largest slew at the smallest load is left out at this corner, because
+  // ngspice stops its window with "timestep too small" at the last time point
+  // at 0.125 ps. The slew below it runs the same 0.25 ps step.
+  std::cout << "char: step rule on INVx1_R at TT, smallest load at slews 5, 16 and 177 ps, where the load term "
+               "takes over, and the largest load\n";
+  expect_step_rule("INVx1_ASAP7_75t_R", "TT", "A->Y", {{0, 0}, {0, 2}, {0, 6}, {4, 0}, {4, 6}, {7, 0}});
 }
 
 TEST(CharKit, HalvingTheStepHoldsOnINVx1SLAtFF) {
-  std::cout << "char: step rule on INVx1_SL at FF, smallest load, slews 5, 16 and 320 ps\n";
-  expect_step_rule("INVx1_ASAP7_75t_SL", "FF", "A->Y", {{0, 0}, {0, 2}, {0, 7}});
+  std::cout << "char: step rule on INVx1_SL at FF, smallest load at slews 5, 16 and 320 ps, where the load term "
+               "takes over, and the largest load\n";
+  expect_step_rule("INVx1_ASAP7_75t_SL", "FF", "A->Y", {{0, 0}, {0, 2}, {0, 7}, {4, 0}, {4, 7}, {7, 0}});
 }
 
 TEST(CharKit, HalvingTheStepHoldsOnFAx1RAtTT) {
   // A reaches SN through CON only where B and CI differ, so this arc has the
   // cell's two stages and an internal edge between the ramp and the output
-  std::cout << "char: step rule on FAx1_R at TT, A->SN when B & !CI, smallest load, slews 5 and 16 ps\n";
-  expect_step_rule("FAx1_ASAP7_75t_R", "TT", "A->SN/B & !CI", {{0, 0}, {0, 2}});
+  std::cout << "char: step rule on FAx1_R at TT, A->SN when B & !CI, smallest load at slews 5 and 16 ps, and the "
+               "largest load at 5 ps\n";
+  expect_step_rule("FAx1_ASAP7_75t_R", "TT", "A->SN/B & !CI", {{0, 0}, {0, 2}, {7, 0}});
+}
+
+TEST(CharKit, HalvingTheStepHoldsOnBUFx4fRAtTT) {
+  // The buffer's table reaches 184 fF, four times INVx1's, so its load term
+  // follows its own largest load
+  std::cout << "char: step rule on BUFx4f_R at TT, 5 ps ramps at 2.9, 31, 101 and 184 fF\n";
+  expect_step_rule("BUFx4f_ASAP7_75t_R", "TT", "A->Y", {{0, 0}, {4, 0}, {6, 0}, {7, 0}});
+}
+
+TEST(CharKit, HalvingTheStepHoldsOnNAND2xp5RAtFF) {
+  // Of the points measured where the load term sets the step, the fastest
+  // ramp at the largest load (23 fF) moved most
+  std::cout << "char: step rule on NAND2xp5_R at FF, 5 ps ramps at 0.36, 3.9 and 23 fF\n";
+  expect_step_rule("NAND2xp5_ASAP7_75t_R", "FF", "A->Y", {{0, 0}, {4, 0}, {7, 0}});
 }
 
 TEST(CharKit, CapacitanceAndLeakageAgainstNgspiceMeas) {
@@ -1008,7 +1090,7 @@ TEST(CharKit, ShortedJoinsMoveNoFigureOfTheAdder) {
   // circuits, and the finer product step would triple the joined runs' time.
   auto settings = source_settings();
   settings.step_ps = settings.step_max_ps = 0.5;
-  settings.step_per_slew = 0;
+  settings.step_per_slew = settings.step_per_load_ps = 0;
   auto jobs = characterise::initial_grid_jobs(fixture.record, "FAx1_ASAP7_75t_R", "TT", settings);
   std::vector<engine::Job> runs;
   for (const auto& pick : picks) {

@@ -30,7 +30,7 @@ std::string config_text(const std::string& kit, const std::string& cell, const f
   return "kit = \"" + kit + "\"\nbuild = \"" + build.string() +
          "\"\njobs = 1\n[cells]\nnames = [\"" + cell +
          "\"]\nflavours = [\"R\"]\ncorners = [\"TT\"]\n[char]\ninitial_points = 8\nmax_points = 14\n"
-         "passes = 3\nbound_pct = 5\nbound_ps = 2\nstep_ps = 0.15\nstep_per_slew = 0.02\nstep_max_ps = 0.25\nsettle_base_ps = 100\n"
+         "passes = 3\nbound_pct = 5\nbound_ps = 2\nstep_ps = 0.15\nstep_per_slew = 0.02\nstep_max_ps = 0.25\nstep_per_load_ps = 1.5\nsettle_base_ps = 100\n"
          "settle_per_load_ps = 1500\nsettle_margin = 1.25\n";
 }
 
@@ -55,7 +55,7 @@ std::string char_config(const fs::path& build, double bound_pct, double bound_ps
          "\"\njobs = 2\n[cells]\nnames = [\"INVx1\"]\nflavours = [\"R\"]\ncorners = [\"TT\"]\n"
          "[char]\ninitial_points = 3\nmax_points = 3\npasses = 0\nbound_pct = " +
          std::to_string(bound_pct) + "\nbound_ps = " + std::to_string(bound_ps) +
-         "\nstep_ps = 0.15\nstep_per_slew = 0.02\nstep_max_ps = 0.25\nsettle_base_ps = 100\nsettle_per_load_ps = 1500\nsettle_margin = 1.25\n";
+         "\nstep_ps = 0.15\nstep_per_slew = 0.02\nstep_max_ps = 0.25\nstep_per_load_ps = 1.5\nsettle_base_ps = 100\nsettle_per_load_ps = 1500\nsettle_margin = 1.25\n";
 }
 
 }  // namespace

@@ -718,7 +718,7 @@ Outcome run_islet(const std::string& arguments, const std::vector<std::pair<std:
 std::string small_config(const std::string& build) {
   return "kit = \"asap7\"\nbuild = \"" + build + "\"\njobs = 1\n[cells]\nnames = [\"INVx1\"]\n"
          "flavours = [\"R\"]\ncorners = [\"TT\"]\n[char]\ninitial_points = 2\nmax_points = 14\npasses = 3\n"
-         "bound_pct = 5\nbound_ps = 2\nstep_ps = 0.15\nstep_per_slew = 0.02\nstep_max_ps = 0.25\nsettle_base_ps = 100\nsettle_per_load_ps = 1500\n"
+         "bound_pct = 5\nbound_ps = 2\nstep_ps = 0.15\nstep_per_slew = 0.02\nstep_max_ps = 0.25\nstep_per_load_ps = 1.5\nsettle_base_ps = 100\nsettle_per_load_ps = 1500\n"
          "settle_margin = 1.25\n";
 }
 
