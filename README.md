@@ -23,3 +23,11 @@ The project needs the `signoff` command, which is installed on the machine. It j
 | --- | --- |
 | `signoff/ci.toml` | the CI sample, run by `make test` |
 | `signoff/islet.toml` | all 18 cells, run before a release |
+
+## Reports
+
+Committed reports give measured figures, each with the command and commit that made it.
+
+| Report | Content |
+| --- | --- |
+| `reports/engine.md` | solver iterations per time point, the engine against batch ngspice, parallel efficiency and the maximum step of the arc decks |
