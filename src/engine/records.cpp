@@ -10,6 +10,7 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/spice.h"
 #include "engine/cache.h"
 #include "engine/engine.h"
 
@@ -193,27 +194,6 @@ std::string deck_load_reason(const Job& job, const std::vector<std::string>& out
     }
   return "";
 }
-
-namespace {
-
-// SPICE number with an optional scale suffix; NaN when it does not parse
-double spice_number(const std::string& word) {
-  const char* text = word.c_str();
-  char* stop = nullptr;
-  double value = std::strtod(text, &stop);
-  if (stop == text) return std::nan("");
-  std::string suffix(stop);
-  std::transform(suffix.begin(), suffix.end(), suffix.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  static const std::pair<const char*, double> scales[] = {{"meg", 1e6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3},
-                                                           {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12},
-                                                           {"f", 1e-15}};
-  for (const auto& [name, scale] : scales)
-    if (suffix.rfind(name, 0) == 0) return value * scale;
-  return suffix.empty() ? value : std::nan("");
-}
-
-}  // namespace
 
 double analysis_weight(const std::string& analysis) {
   std::istringstream words(analysis);

@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "common/error.h"
+#include "common/spice.h"
 #include "kit/kit.h"
 
 namespace islet::kit {
@@ -95,21 +96,6 @@ std::string drop_width(const std::string& line) {
   return kept;
 }
 
-// SPICE value with an optional scale suffix; NaN when it is not a number
-double spice_value(const std::string& word) {
-  const char* text = word.c_str();
-  char* stop = nullptr;
-  double value = std::strtod(text, &stop);
-  if (stop == text) return std::nan("");
-  std::string suffix = lower(stop);
-  static const std::pair<const char*, double> scales[] = {{"meg", 1e6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3},
-                                                           {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12},
-                                                           {"f", 1e-15}};
-  for (const auto& [name, scale] : scales)
-    if (suffix.rfind(name, 0) == 0) return value * scale;
-  return suffix.empty() || std::isalpha(static_cast<unsigned char>(suffix[0])) ? value : std::nan("");
-}
-
 // A resistor "Rname n1 n2 value" below the floor, written as a 0 V source
 // joining its nodes. The extractor joins terminals of one net with 10 uOhm; a
 // conductance that large leaves one ulp of node voltage worth more than
@@ -117,7 +103,7 @@ double spice_value(const std::string& word) {
 bool short_of(const std::string& line, std::string& out) {
   std::vector<std::string> words = split_words(line);
   if (words.size() != 4 || std::tolower(static_cast<unsigned char>(words[0][0])) != 'r') return false;
-  double value = spice_value(words[3]);
+  double value = spice_number(words[3]);
   if (!(value >= 0) || value >= kResistanceFloor) return false;
   out = "vshort_" + words[0] + " " + words[1] + " " + words[2] + " 0";
   return true;

@@ -1222,7 +1222,8 @@ TEST(Engine, AnalysisWeightCountsTimePointsAtTheLargestStep) {
   // a line that does not parse weighs like an operating point
   EXPECT_DOUBLE_EQ(analysis_weight("tran"), 1);
   EXPECT_DOUBLE_EQ(analysis_weight("tran 0.1p"), 1);
-  EXPECT_DOUBLE_EQ(analysis_weight("tran 0.1p 10x"), 1);
+  EXPECT_DOUBLE_EQ(analysis_weight("tran 0.1p stop"), 1);
+  EXPECT_DOUBLE_EQ(analysis_weight("tran 0.1p 10p+"), 1);
   EXPECT_DOUBLE_EQ(analysis_weight("tran 0.1p 100p 0 0"), 1);
   EXPECT_DOUBLE_EQ(analysis_weight("tran 0.1p 100p 0 0.5p 7"), 1);
   EXPECT_DOUBLE_EQ(analysis_weight(""), 1);

@@ -1,0 +1,12 @@
+// SPICE number text
+#pragma once
+#include <string>
+
+namespace islet {
+
+// Value of a SPICE number with an optional scale suffix (f p n u m k meg g t,
+// any case); letters after it, such as a unit, are ignored as SPICE does.
+// NaN when the text does not start with a number or other characters follow.
+double spice_number(const std::string& word);
+
+}  // namespace islet
