@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <map>
 #include <set>
 #include <sstream>
 #include <tuple>
@@ -999,6 +1000,22 @@ std::vector<engine::Job> first_job_per_arc(const std::string& cell, const std::s
   return firsts;
 }
 
+// Last job of every arc: the largest load, where the load term sets the step
+std::vector<engine::Job> last_job_per_arc(const std::string& cell, const std::string& corner) {
+  std::vector<engine::Job> lasts;
+  std::map<std::string, size_t> arcs;
+  for (auto& job : characterise::initial_grid_jobs(kit_fixture().record, cell, corner, source_settings())) {
+    auto found = arcs.find(job.name);
+    if (found == arcs.end()) {
+      arcs[job.name] = lasts.size();
+      lasts.push_back(job);
+    } else {
+      lasts[found->second] = job;
+    }
+  }
+  return lasts;
+}
+
 std::string counts_text(const engine::SolverStats& stats) {
   char text[160];
   std::snprintf(text, sizeof text, "%ld iterations over %ld accepted and %ld rejected time points, %.3f s",
@@ -1043,11 +1060,13 @@ TEST(CharKit, EveryArcDeckNeedsAtMostThreeIterationsPerTimePoint) {
   std::vector<engine::Job> jobs;
   for (const char* cell : {"INVx1_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_R",
                            "XOR2xp5_ASAP7_75t_R", "FAx1_ASAP7_75t_R"})
-    for (auto job : first_job_per_arc(cell, "TT")) {
-      job.points.resize(1);
-      jobs.push_back(job);
-    }
-  std::cout << "char: the fastest point of " << jobs.size() << " arcs of six cells at TT\n";
+    for (const auto& arcs : {first_job_per_arc(cell, "TT"), last_job_per_arc(cell, "TT")})
+      for (auto job : arcs) {
+        job.points.resize(1);
+        jobs.push_back(job);
+      }
+  std::cout << "char: the fastest ramp at the smallest and the largest load of every arc of six cells at TT, "
+            << jobs.size() << " points\n";
   auto options = pool_options("iterations");
   options.jobs = 3;
   engine::Pool pool(options);
@@ -1057,7 +1076,8 @@ TEST(CharKit, EveryArcDeckNeedsAtMostThreeIterationsPerTimePoint) {
     ASSERT_TRUE(result.ok) << jobs[j].name << ": " << result.reason;
     ASSERT_TRUE(result.stats.known()) << jobs[j].name;
     const double ratio = static_cast<double>(result.stats.iterations) / static_cast<double>(result.stats.accepted);
-    std::printf("char: %-44s %5.2f per point, %s\n", jobs[j].name.c_str(), ratio, counts_text(result.stats).c_str());
+    std::printf("char: %-44s %6.2f fF %5.2f per point, %s\n", jobs[j].name.c_str(),
+                jobs[j].points[0].params.at("load") / 1e-15, ratio, counts_text(result.stats).c_str());
     EXPECT_LE(ratio, 3.0) << jobs[j].name;
   }
 }
