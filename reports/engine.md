@@ -17,16 +17,16 @@ The same test holds every delay, transition, energy and input charge of three FA
 
 The quiet start, stopped at 19 ps before the first edge, took 907 accepted and 286 rejected time points and 30,895 iterations (6.8 s) in a batch ngspice run of a deck written like decks/arc.sp, with the joins and a 0.5 ps step (the deck is not committed). With the 0 V sources, at the point's own maximum step of 0.15 ps, it takes 138 accepted time points and 308 iterations (0.12 s), as `build/cmake/islet_tests --gtest_filter=CharKit.FullAdderQuietStartIsCheap` printed at commit 2689708. `CharKit.FullAdderQuietStartIsCheap` holds it to twice the time points that 19 ps needs at that step and to three iterations per accepted point.
 
-`CharKit.EveryArcDeckNeedsAtMostThreeIterationsPerTimePoint` runs the fastest point of all 38 arcs of the six R cells at TT. Commit 5716abb:
+`CharKit.EveryArcDeckNeedsAtMostThreeIterationsPerTimePoint` runs the fastest ramp of all 38 arcs of the six R cells at TT, at the smallest load and at the largest load of each cell's table (where the load term of the step gives 1.5 ps). Command: `build/cmake/islet_tests --gtest_filter=CharKit.EveryArcDeckNeedsAtMostThreeIterationsPerTimePoint`, commit 3058541, three workers:
 
-| cell | arcs | iterations per accepted point | analysis per edge pair |
-|---|---|---|---|
-| INVx1 | 1 | 2.11 | 0.10 s |
-| BUFx4f | 1 | 2.35 | 0.46 s |
-| NAND2xp5 | 2 | 2.11 to 2.13 | 0.17 to 0.27 s |
-| AOI22xp5 | 12 | 2.12 to 2.19 | 0.30 to 0.55 s |
-| XOR2xp5 | 4 | 2.21 to 2.29 | 0.61 to 0.73 s |
-| FAx1 | 18 | 2.19 to 2.48 | 1.36 to 2.54 s |
+| cell | arcs | iterations per accepted point, smallest load | analysis per edge pair | iterations per accepted point, largest load | analysis per edge pair |
+|---|---|---|---|---|---|
+| INVx1 | 1 | 2.11 | 0.14 s | 2.08 | 0.30 s |
+| BUFx4f | 1 | 2.35 | 0.81 s | 2.24 | 1.58 s |
+| NAND2xp5 | 2 | 2.11 to 2.13 | 0.30 to 0.31 s | 2.09 to 2.11 | 0.57 to 0.58 s |
+| AOI22xp5 | 12 | 2.12 to 2.19 | 0.46 to 0.74 s | 2.11 to 2.15 | 0.74 to 1.04 s |
+| XOR2xp5 | 4 | 2.21 to 2.29 | 0.69 to 0.98 s | 2.17 to 2.19 | 1.24 to 1.37 s |
+| FAx1 | 18 | 2.19 to 2.48 | 1.82 to 3.06 s | 2.13 to 2.45 | 3.82 to 4.81 s |
 
 Over a whole table the figure stays as low. `islet --jobs 3 char --cells FAx1_ASAP7_75t_R`, with the configuration's corners reduced to TT, at commit 5ca72f0 (0.5 ps step) simulated 2690 points in 49.6 min. Its 2682 transient points needed a median of 2.52 and at most 2.86 iterations per accepted point, and 8623 s of analysis in all. Every char run prints the median and the worst of this figure over its simulated points, and `build/reports/solver.csv` keeps the counts of each point.
 
