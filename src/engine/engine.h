@@ -156,8 +156,8 @@ void write_failed_csv(const std::string& path, const std::vector<FailedPoint>& f
 void write_solver_csv(const std::string& path, const std::vector<PointStats>& points);
 
 // One console line with the median and the worst Newton iterations per
-// accepted time point of the simulated points, naming the worst; empty when
-// no simulated point has counts
+// accepted time point of the simulated points, naming the worst, and a line
+// counting passed points whose counts are missing; empty when neither applies
 std::string solver_summary(const std::vector<PointStats>& points);
 
 // Append worker crashes to a CSV (job, point, params, stage, reason, outcome)

@@ -272,10 +272,19 @@ void write_solver_csv(const std::string& path, const std::vector<PointStats>& po
 
 std::string solver_summary(const std::vector<PointStats>& points) {
   std::vector<std::pair<double, const PointStats*>> ratios;
-  for (const auto& point : points)
-    if (point.passed && !point.cached && point.stats.accepted > 0 && point.stats.iterations >= 0)
+  size_t missing = 0;
+  for (const auto& point : points) {
+    if (!point.passed || point.cached) continue;
+    if (!point.stats.known()) ++missing;
+    if (point.stats.accepted > 0 && point.stats.iterations >= 0)
       ratios.push_back({static_cast<double>(point.stats.iterations) / static_cast<double>(point.stats.accepted), &point});
-  if (ratios.empty()) return "";
+  }
+
+  // a point whose counts did not come back is said, never passed over
+  std::string out;
+  if (missing > 0)
+    out = "char: " + std::to_string(missing) + " simulated points came back without ngspice's solver counts\n";
+  if (ratios.empty()) return out;
 
   // stable, so that the first of equal worst points is named
   std::stable_sort(ratios.begin(), ratios.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
@@ -286,7 +295,7 @@ std::string solver_summary(const std::vector<PointStats>& points) {
   std::snprintf(line, sizeof line,
                 "char: Newton iterations per accepted time point over %zu points: median %.2f, worst %.2f (%s point %zu)\n",
                 n, median, worst->first, worst->second->job.c_str(), worst->second->point);
-  return line;
+  return line + out;
 }
 
 void write_retried_csv(const std::string& path, const std::vector<RetriedPoint>& retried) {

@@ -151,9 +151,17 @@ TEST(Solver, SummaryNamesTheWorstInEitherOrder) {
   EXPECT_NE(engine::solver_summary({low, high}).find("median 2.45, worst 2.90"), std::string::npos);
   EXPECT_NE(engine::solver_summary({high, low}).find("median 2.45, worst 2.90"), std::string::npos);
 
-  // cached points, failed points and points without counts are not judged
+  // cached points, failed points and points without time points are not judged
   EXPECT_EQ(engine::solver_summary({cached, op, failed}), "");
   EXPECT_EQ(engine::solver_summary({}), "");
+
+  // a passed point whose counts did not come back is counted aloud
+  engine::PointStats lost{"INV/TT/A->Y", 4, {}, false, {}};
+  const std::string told = "char: 1 simulated points came back without ngspice's solver counts\n";
+  EXPECT_EQ(engine::solver_summary({lost}), told);
+  EXPECT_EQ(engine::solver_summary({low, lost}),
+            "char: Newton iterations per accepted time point over 1 points: median 2.00, worst 2.00 (INV/TT/A->Y point 0)\n" +
+                told);
 }
 
 TEST(Solver, FailedPointKeepsItsCounts) {
