@@ -8,6 +8,7 @@
 #include <memory>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "char/grid.h"
 #include "common/error.h"
@@ -502,6 +503,24 @@ std::vector<std::pair<size_t, std::vector<std::pair<double, double>>>> grid_poin
 
 }  // namespace
 
+EdgeTable slowest_state(const std::vector<EdgeTable>& states) {
+  if (states.empty()) throw Error("slowest state of no states");
+  EdgeTable result = states.front();
+  for (const auto& state : states) {
+    if (state.delay.index1 != result.delay.index1 || state.delay.index2 != result.delay.index2 ||
+        state.transition.index1 != result.delay.index1 || state.transition.index2 != result.delay.index2 ||
+        state.delay.values.size() != result.delay.values.size() ||
+        state.transition.values.size() != result.delay.values.size())
+      throw Error("states of one input have different grids");
+    for (size_t k = 0; k < state.delay.values.size(); ++k)
+      if (state.delay.values[k] > result.delay.values[k]) {
+        result.delay.values[k] = state.delay.values[k];
+        result.transition.values[k] = state.transition.values[k];
+      }
+  }
+  return result;
+}
+
 std::vector<engine::Job> initial_grid_jobs(const kit::KitRecord& kit, const std::string& cell,
                                            const std::string& corner, const Settings& settings) {
   const std::string arc_path = settings.deck_dir + "/arc.sp";
@@ -805,6 +824,42 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
     }
   }
 
+  // The states of one input share one grid, the union of their refined
+  // grids, so that the default group takes the slowest state at every entry.
+  std::map<std::tuple<size_t, std::string, std::string>, std::vector<size_t>> siblings;
+  for (size_t a = 0; a < arcs.size(); ++a)
+    siblings[{arcs[a].cell_index, arcs[a].state.output, arcs[a].state.input}].push_back(a);
+  std::vector<std::pair<size_t, std::vector<std::pair<double, double>>>> shared;
+  size_t shared_points = 0;
+  for (const auto& [key, members] : siblings) {
+    if (members.size() < 2) continue;
+    bool usable = true;
+    std::set<double> slews, loads;
+    for (size_t a : members) {
+      if (!arcs[a].failed.empty() || arcs[a].missed) usable = false;
+      slews.insert(arcs[a].slew.begin(), arcs[a].slew.end());
+      loads.insert(arcs[a].load.begin(), arcs[a].load.end());
+    }
+    if (!usable) continue;
+    for (size_t a : members) {
+      ArcTask& arc = arcs[a];
+      arc.slew.assign(slews.begin(), slews.end());
+      arc.load.assign(loads.begin(), loads.end());
+      std::vector<std::pair<double, double>> points;
+      for (double slew : arc.slew)
+        for (double load : arc.load)
+          if (!arc.results.count({slew, load})) points.push_back({slew, load});
+      if (points.empty()) continue;
+      shared_points += points.size();
+      shared.push_back({a, points});
+    }
+  }
+  if (!shared.empty()) {
+    std::cout << "char: shared grids, " << shared_points << " points in " << shared.size() << " tables\n"
+              << std::flush;
+    run_points(shared);
+  }
+
   // assemble the models
   std::vector<CellResult> out;
   for (auto& cell : cells) {
@@ -826,9 +881,38 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
       liberty::OutputPin pin;
       pin.name = output;
       pin.function = cell.record->functions.at(output);
-      for (size_t a : cell.arcs) {
-        const ArcTask& arc = arcs[a];
-        if (arc.state.output != output) continue;
+      std::vector<size_t> members;
+      std::vector<logic::ArcState> states;
+      for (size_t a : cell.arcs)
+        if (arcs[a].state.output == output) {
+          members.push_back(a);
+          states.push_back(arcs[a].state);
+        }
+      std::map<size_t, std::pair<EdgeTable, EdgeTable>> written;  // member -> rise and fall tables
+      for (const auto& group : logic::timing_groups(states)) {
+        // default group, the slowest state at every entry
+        if (group.states.size() > 1) {
+          std::vector<EdgeTable> rise, fall;
+          for (size_t m : group.states)
+            if (written.count(m)) {
+              rise.push_back(written.at(m).first);
+              fall.push_back(written.at(m).second);
+            }
+          if (rise.size() != group.states.size()) continue;
+          liberty::TimingArc timing;
+          timing.related_pin = group.input;
+          timing.sense = group.sense;
+          const EdgeTable slow_rise = slowest_state(rise), slow_fall = slowest_state(fall);
+          timing.cell_rise = slow_rise.delay;
+          timing.rise_transition = slow_rise.transition;
+          timing.cell_fall = slow_fall.delay;
+          timing.fall_transition = slow_fall.transition;
+          pin.timing.push_back(timing);
+          continue;
+        }
+
+        const size_t member = group.states.front();
+        const ArcTask& arc = arcs[members[member]];
         if (!arc.failed.empty()) complete = false;
         if (arc.missed) {
           complete = false;
@@ -881,6 +965,7 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
           power.fall_power = energy_first;
           power.rise_power = energy_second;
         }
+        written[member] = {{timing.cell_rise, timing.rise_transition}, {timing.cell_fall, timing.fall_transition}};
         pin.timing.push_back(timing);
         pin.power.push_back(power);
       }

@@ -98,6 +98,15 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
                                      engine::Pool& pool, const Settings& settings,
                                      std::vector<engine::FailedPoint>& failed);
 
+// Delay and transition tables of one output edge of one state
+struct EdgeTable {
+  liberty::Table delay, transition;
+};
+
+// At every entry, the greatest delay over the states and the transition of
+// that state; the states must share one grid
+EdgeTable slowest_state(const std::vector<EdgeTable>& states);
+
 // Liberty header for one corner from its conventions
 liberty::LibraryHeader header_for(const kit::CornerRecord& corner, const std::string& library_name,
                                   const std::string& comment);

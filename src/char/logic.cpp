@@ -1,6 +1,7 @@
 // Liberty functions and arcs
 #include "char/logic.h"
 
+#include <algorithm>
 #include <cctype>
 #include <set>
 
@@ -247,6 +248,32 @@ std::vector<ArcState> derive_arcs(const std::string& output, const Function& fun
     arcs.insert(arcs.end(), states.begin(), states.end());
   }
   return arcs;
+}
+
+std::vector<TimingGroup> timing_groups(const std::vector<ArcState>& arcs) {
+  std::vector<TimingGroup> groups;
+  std::vector<std::pair<std::string, std::string>> pairs;
+  for (const auto& arc : arcs)
+    if (std::find(pairs.begin(), pairs.end(), std::make_pair(arc.output, arc.input)) == pairs.end())
+      pairs.push_back({arc.output, arc.input});
+
+  for (const auto& [output, input] : pairs) {
+    TimingGroup fallback{input, output, "", "", "", {}};
+    bool positive = false, negative = false;
+    for (size_t a = 0; a < arcs.size(); ++a) {
+      if (arcs[a].output != output || arcs[a].input != input) continue;
+      const std::string sense = arcs[a].positive ? "positive_unate" : "negative_unate";
+      groups.push_back({input, output, arcs[a].when, arcs[a].sdf_cond, sense, {a}});
+      fallback.states.push_back(a);
+      (arcs[a].positive ? positive : negative) = true;
+    }
+
+    // default group of an input with several states
+    if (fallback.states.size() < 2) continue;
+    fallback.sense = positive && negative ? "non_unate" : positive ? "positive_unate" : "negative_unate";
+    groups.push_back(fallback);
+  }
+  return groups;
 }
 
 }  // namespace islet::logic

@@ -1,5 +1,6 @@
 // Liberty functions and the arcs they imply
 #pragma once
+#include <cstddef>
 #include <map>
 #include <memory>
 #include <string>
@@ -36,6 +37,22 @@ struct ArcState {
 // has more than one sensitising state.
 std::vector<ArcState> derive_arcs(const std::string& output, const Function& function,
                                   const std::vector<std::string>& inputs);
+
+// One timing group of an output: a sensitising state, or the default group
+// (no when) of an input with more than one state, which holds the slowest
+// state at every table entry
+struct TimingGroup {
+  std::string input;
+  std::string output;
+  std::string when;
+  std::string sdf_cond;
+  std::string sense;                  // positive_unate, negative_unate or non_unate
+  std::vector<std::size_t> states;    // indices into the arcs it was built from
+};
+
+// Groups of derived arcs: each state's own, then a default group per input
+// that has more than one state
+std::vector<TimingGroup> timing_groups(const std::vector<ArcState>& arcs);
 
 // Liberty when and SDF condition for a side-input state ("A2 & !B1", "A2 & ~B1")
 std::string when_text(const std::map<std::string, bool>& side, const std::vector<std::string>& order);

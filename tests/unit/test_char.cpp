@@ -1,6 +1,7 @@
 // Characterisation measurements and kit decks
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <cstdio>
@@ -1186,5 +1187,201 @@ TEST(CharKit, ShortedJoinsMoveNoFigureOfTheAdder) {
       std::printf("char:   %-36s %12.6g %12.6g  %.4f %%\n", name, shorted, with_joins, 100 * change);
       EXPECT_LE(change, 0.001) << picks[k].arc << ": " << name;
     }
+  }
+}
+
+namespace {
+
+liberty::Table grid_table(std::vector<double> values) {
+  liberty::Table table;
+  table.index1 = {5, 10};
+  table.index2 = {1, 2};
+  table.values = std::move(values);
+  return table;
+}
+
+}  // namespace
+
+TEST(CharGroups, SlowestStateTakesEachEntryFromItsSlowerState) {
+  characterise::EdgeTable first{grid_table({10, 20, 30, 40}), grid_table({1, 2, 3, 4})};
+  characterise::EdgeTable second{grid_table({11, 19, 31, 39}), grid_table({5, 6, 7, 8})};
+  const std::vector<double> delay{11, 20, 31, 40}, transition{5, 2, 7, 4};
+  for (const auto& states : {std::vector<characterise::EdgeTable>{first, second},
+                             std::vector<characterise::EdgeTable>{second, first}}) {
+    auto slow = characterise::slowest_state(states);
+    EXPECT_EQ(slow.delay.values, delay);
+    EXPECT_EQ(slow.transition.values, transition);
+    EXPECT_EQ(slow.delay.index1, first.delay.index1);
+  }
+}
+
+TEST(CharGroups, SlowestStateRefusesOtherGridsAndNoStates) {
+  characterise::EdgeTable first{grid_table({10, 20, 30, 40}), grid_table({1, 2, 3, 4})};
+  characterise::EdgeTable other = first;
+  other.delay.index2 = {1, 3};
+  EXPECT_THROW(characterise::slowest_state({first, other}), Error);
+  characterise::EdgeTable short_table = first;
+  short_table.transition.values.pop_back();
+  EXPECT_THROW(characterise::slowest_state({first, short_table}), Error);
+  EXPECT_THROW(characterise::slowest_state({}), Error);
+}
+
+namespace {
+
+// Side states (bit k = input k other than `input`) for which a condition holds;
+// an empty condition is written as no states
+std::vector<int> condition_states(const std::string& text, const std::string& input,
+                                  const std::vector<std::string>& inputs) {
+  std::vector<int> states;
+  if (text.empty()) return states;
+  std::string liberty_text = text;
+  for (auto& c : liberty_text)
+    if (c == '~') c = '!';
+  auto function = logic::Function::parse(liberty_text);
+  std::vector<std::string> side;
+  for (const auto& pin : inputs)
+    if (pin != input) side.push_back(pin);
+  for (int code = 0; code < (1 << side.size()); ++code) {
+    std::map<std::string, bool> values{{input, false}};
+    for (size_t k = 0; k < side.size(); ++k) values[side[k]] = (code >> k) & 1;
+    if (function.evaluate(values)) states.push_back(code);
+  }
+  return states;
+}
+
+using GroupKey = std::tuple<std::string, std::string, std::string, std::vector<int>, std::vector<int>>;
+
+std::string group_text(const GroupKey& key) {
+  std::string text = std::get<0>(key) + " from " + std::get<1>(key) + " " + std::get<2>(key) + " when";
+  for (int state : std::get<3>(key)) text += " " + std::to_string(state);
+  return text;
+}
+
+}  // namespace
+
+TEST(CharKit, TimingGroupsMatchTheShippedLibrary) {
+  // Two known differences. The kit's XOR2xp5 has no default group beside its
+  // two states per input, while its AOI22xp5 and FAx1 have one, and ISLET
+  // writes one for every such input. The kit's FAx1 also times SN from the
+  // output CON (seven groups); ISLET's arcs start at input pins only.
+  const auto& fixture = kit_fixture();
+  std::map<std::string, liberty::Group> parsed;
+  int cells = 0;
+  for (const auto& [name, cell] : fixture.record.cells) {
+    const std::string flavour = name.substr(name.rfind('_') + 1);
+    const liberty::Group* shipped_cell = nullptr;
+    std::string shipped_file;
+    for (const auto& file : fixture.record.corner("TT").liberty.at(flavour)) {
+      if (!parsed.count(file)) parsed.emplace(file, liberty::parse(read_file(file), file));
+      if ((shipped_cell = parsed.at(file).child("cell", name))) {
+        shipped_file = file;
+        break;
+      }
+    }
+    ASSERT_NE(shipped_cell, nullptr) << name;
+
+    std::set<GroupKey> shipped;
+    int from_outputs = 0;
+    for (const auto* pin : shipped_cell->children("pin")) {
+      const std::string* direction = pin->attribute("direction");
+      if (!direction || *direction != "output") continue;
+      for (const auto* timing : pin->children("timing")) {
+        const std::string* related = timing->attribute("related_pin");
+        const std::string* sense = timing->attribute("timing_sense");
+        ASSERT_TRUE(related && sense) << shipped_file << " " << name;
+        if (std::find(cell.inputs.begin(), cell.inputs.end(), *related) == cell.inputs.end()) {
+          ++from_outputs;
+          continue;
+        }
+        const std::string* when = timing->attribute("when");
+        const std::string* sdf = timing->attribute("sdf_cond");
+        shipped.insert({pin->args.at(0), *related, *sense, condition_states(when ? *when : "", *related, cell.inputs),
+                        condition_states(sdf ? *sdf : "", *related, cell.inputs)});
+      }
+    }
+
+    std::vector<logic::ArcState> states;
+    for (const auto& output : cell.outputs) {
+      auto arcs = logic::derive_arcs(output, logic::Function::parse(cell.functions.at(output)), cell.inputs);
+      states.insert(states.end(), arcs.begin(), arcs.end());
+    }
+    std::set<GroupKey> derived;
+    for (const auto& group : logic::timing_groups(states))
+      derived.insert({group.output, group.input, group.sense, condition_states(group.when, group.input, cell.inputs),
+                      condition_states(group.sdf_cond, group.input, cell.inputs)});
+
+    std::set<GroupKey> expected = shipped;
+    if (name.rfind("XOR2xp5", 0) == 0) {
+      expected.insert({"Y", "A", "non_unate", {}, {}});
+      expected.insert({"Y", "B", "non_unate", {}, {}});
+    }
+    for (const auto& key : derived)
+      EXPECT_TRUE(expected.count(key)) << name << ": ISLET writes " << group_text(key) << ", the kit does not";
+    for (const auto& key : expected)
+      EXPECT_TRUE(derived.count(key)) << name << ": the kit has " << group_text(key) << ", ISLET does not";
+    EXPECT_EQ(from_outputs, name.rfind("FAx1", 0) == 0 ? 7 : 0) << name;
+    std::cout << "char: " << name << ": " << derived.size() << " timing groups, kit " << shipped.size()
+              << " from inputs and " << from_outputs << " from an output\n";
+    ++cells;
+  }
+  EXPECT_EQ(cells, 12);
+}
+
+TEST(CharKit, StatesOfOneInputShareOneGridAndTheDefaultIsTheSlowest) {
+  std::cout << "char: XOR2xp5_R at TT on a coarse grid; each input's two states and default share one grid\n";
+  const auto& fixture = kit_fixture();
+  auto settings = source_settings();
+  settings.initial_points = 3;
+  settings.max_points = 5;
+  settings.passes = 2;
+  settings.calibrate = false;
+  settings.bound_fraction = 0.2;
+  settings.bound_ps = 4;
+  auto options = pool_options("shared");
+  options.jobs = 2;
+  engine::Pool pool(options);
+  std::vector<engine::FailedPoint> failed;
+  auto results = characterise::characterise(fixture.record, {{"XOR2xp5_ASAP7_75t_R", "TT"}}, pool, settings, failed);
+  ASSERT_EQ(results.size(), 1u);
+  EXPECT_TRUE(failed.empty());
+  for (const auto& miss : results[0].misses) std::cout << "char: " << miss << "\n";
+  ASSERT_EQ(results[0].model.outputs.size(), 1u);
+  const auto& pin = results[0].model.outputs[0];
+  ASSERT_EQ(pin.timing.size(), 6u);
+
+  for (const char* input : {"A", "B"}) {
+    std::vector<const liberty::TimingArc*> states;
+    const liberty::TimingArc* fallback = nullptr;
+    for (const auto& arc : pin.timing)
+      if (arc.related_pin == input) {
+        if (arc.when.empty())
+          fallback = &arc;
+        else
+          states.push_back(&arc);
+      }
+    ASSERT_NE(fallback, nullptr);
+    ASSERT_EQ(states.size(), 2u);
+    EXPECT_EQ(fallback->sense, "non_unate");
+    EXPECT_TRUE(fallback->sdf_cond.empty());
+    std::cout << "char: " << input << ": " << fallback->cell_rise.index1.size() << " slews by "
+              << fallback->cell_rise.index2.size() << " loads\n";
+    int from_each[2] = {0, 0};
+    for (auto member : {&liberty::TimingArc::cell_rise, &liberty::TimingArc::cell_fall}) {
+      const auto transition =
+          member == &liberty::TimingArc::cell_rise ? &liberty::TimingArc::rise_transition : &liberty::TimingArc::fall_transition;
+      for (const auto* state : states) {
+        EXPECT_EQ((state->*member).index1, (fallback->*member).index1);
+        EXPECT_EQ((state->*member).index2, (fallback->*member).index2);
+      }
+      for (size_t k = 0; k < (fallback->*member).values.size(); ++k) {
+        const double first = (states[0]->*member).values[k], second = (states[1]->*member).values[k];
+        const int slower = second > first ? 1 : 0;
+        ++from_each[slower];
+        EXPECT_EQ((fallback->*member).values[k], std::max(first, second));
+        EXPECT_EQ((fallback->*transition).values[k], (states[slower]->*transition).values[k]);
+      }
+    }
+    std::cout << "char: " << input << ": default entries from the first state " << from_each[0] << ", from the second "
+              << from_each[1] << "\n";
   }
 }

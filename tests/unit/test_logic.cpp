@@ -92,3 +92,69 @@ TEST(Logic, FullAdderArcsToBothOutputs) {
 TEST(Logic, UnknownPinInFunctionFails) {
   EXPECT_THROW(derive_arcs("Y", Function::parse("A * C"), {"A", "B"}), islet::Error);
 }
+
+namespace {
+
+// (output, input, when, sense) of every timing group
+std::set<std::tuple<std::string, std::string, std::string, std::string>> group_set(
+    const std::vector<std::pair<std::string, std::string>>& functions, const std::vector<std::string>& inputs) {
+  std::vector<islet::logic::ArcState> states;
+  for (const auto& [output, text] : functions) {
+    auto arcs = derive_arcs(output, Function::parse(text), inputs);
+    states.insert(states.end(), arcs.begin(), arcs.end());
+  }
+  std::set<std::tuple<std::string, std::string, std::string, std::string>> groups;
+  for (const auto& group : islet::logic::timing_groups(states))
+    groups.insert({group.output, group.input, group.when, group.sense});
+  return groups;
+}
+
+}  // namespace
+
+TEST(Logic, SingleStateInputsGetNoDefaultGroup) {
+  auto groups = group_set({{"Y", "(!A) + (!B)"}}, {"A", "B"});
+  std::set<std::tuple<std::string, std::string, std::string, std::string>> expected{
+      {"Y", "A", "", "negative_unate"}, {"Y", "B", "", "negative_unate"}};
+  EXPECT_EQ(groups, expected);
+}
+
+TEST(Logic, DefaultGroupOfMixedStatesIsNonUnate) {
+  auto groups = group_set({{"Y", "(A * !B) + (!A * B)"}}, {"A", "B"});
+  EXPECT_EQ(groups.size(), 6u);
+  EXPECT_TRUE(groups.count({"Y", "A", "", "non_unate"}));
+  EXPECT_TRUE(groups.count({"Y", "B", "", "non_unate"}));
+  EXPECT_TRUE(groups.count({"Y", "A", "!B", "positive_unate"}));
+}
+
+TEST(Logic, DefaultGroupOfNegativeStatesIsNegative) {
+  const std::string f = "(!A1 * !B1) + (!A1 * !B2) + (!A2 * !B1) + (!A2 * !B2)";
+  auto groups = group_set({{"Y", f}}, {"A1", "A2", "B1", "B2"});
+  EXPECT_EQ(groups.size(), 16u);
+  for (const char* input : {"A1", "A2", "B1", "B2"})
+    EXPECT_TRUE(groups.count({"Y", input, "", "negative_unate"})) << input;
+}
+
+TEST(Logic, DefaultGroupListsItsStates) {
+  std::vector<islet::logic::ArcState> states;
+  for (const auto& [output, text] : std::vector<std::pair<std::string, std::string>>{
+           {"CON", "(!A * !B) + (!A * !CI) + (!B * !CI)"},
+           {"SN", "(A * B * !CI) + (A * !B * CI) + (!A * B * CI) + (!A * !B * !CI)"}}) {
+    auto arcs = derive_arcs(output, Function::parse(text), {"A", "B", "CI"});
+    states.insert(states.end(), arcs.begin(), arcs.end());
+  }
+  auto groups = islet::logic::timing_groups(states);
+  EXPECT_EQ(groups.size(), 24u);
+  for (const auto& group : groups) {
+    if (!group.when.empty()) {
+      ASSERT_EQ(group.states.size(), 1u);
+      EXPECT_EQ(states[group.states[0]].when, group.when);
+      continue;
+    }
+    EXPECT_EQ(group.states.size(), group.output == "SN" ? 4u : 2u);
+    for (size_t s : group.states) {
+      EXPECT_EQ(states[s].input, group.input);
+      EXPECT_EQ(states[s].output, group.output);
+    }
+    EXPECT_EQ(group.sense, group.output == "SN" ? "non_unate" : "negative_unate");
+  }
+}
