@@ -102,6 +102,13 @@ engine::PoolOptions pool_options(const Config& config, const kit::KitRecord& rec
   return options;
 }
 
+// Command line that wrote a run's files, without the worker count
+std::string command_text(const Config& config, const std::string& command) {
+  std::string text = "islet";
+  if (config.source != "islet.toml") text += " --config " + config.source;
+  return text + " " + command;
+}
+
 std::string csv_field(const std::string& text) {
   if (text.find_first_of(",\"\n") == std::string::npos) return text;
   std::string out = "\"";
@@ -115,6 +122,8 @@ void clear_run_outputs(const Config& config) {
   std::error_code error;
   std::filesystem::remove_all(config.build + "/lib", error);
   if (error) throw Error("cannot remove the previous libraries in " + config.build + "/lib: " + error.message());
+  std::filesystem::remove_all(config.build + "/samples", error);
+  if (error) throw Error("cannot remove the previous samples in " + config.build + "/samples: " + error.message());
   for (const char* name : {"char.csv", "misses.csv", "failed.csv", "windows.csv", "retried.csv", "solver.csv"}) {
     const std::string path = config.build + "/reports/" + name;
     std::filesystem::remove(path, error);
@@ -141,7 +150,8 @@ int command_write_manifest(const Config& config) {
   return 0;
 }
 
-int command_char(const Config& config, const std::vector<std::string>& requested, const std::string& sample) {
+int command_char(const Config& config, const std::vector<std::string>& requested, const std::string& sample,
+                 const std::string& command) {
   clear_run_outputs(config);
 
   // cells to characterise
@@ -216,6 +226,22 @@ int command_char(const Config& config, const std::vector<std::string>& requested
       make_dirs(config.build + "/lib/" + lower(corner));
       write_file_atomic(path, liberty::write_library(header, it->second));
       std::cout << "char: wrote " << path << " (" << it->second.size() << " cells)\n";
+
+      // committed sample of the same library
+      std::vector<liberty::CellModel> sample_cells;
+      for (const auto& model : it->second)
+        if (std::find(config.liberty_sample.begin(), config.liberty_sample.end(), base_of(model.name)) !=
+            config.liberty_sample.end())
+          sample_cells.push_back(model);
+      if (sample_cells.empty()) continue;
+      std::string names;
+      for (const auto& model : sample_cells) names += (names.empty() ? "" : ", ") + model.name;
+      const std::string sample_path = config.build + "/samples/" + lower(corner) + "/" + name + ".lib";
+      auto sample_header = characterise::header_for(
+          record.corner(corner), name, "Sample of " + names + ", written by " + command_text(config, command));
+      make_dirs(config.build + "/samples/" + lower(corner));
+      write_file_atomic(sample_path, liberty::write_library(sample_header, sample_cells));
+      std::cout << "char: wrote " << sample_path << " (" << sample_cells.size() << " cells)\n";
     }
 
   make_dirs(config.build + "/reports");
@@ -243,7 +269,7 @@ int command_char(const Config& config, const std::vector<std::string>& requested
 int command_run(const Config& config) {
   clear_run_outputs(config);
   if (int status = command_kit(config, false)) return status;
-  return command_char(config, {}, "");
+  return command_char(config, {}, "", "run");
 }
 
 namespace {

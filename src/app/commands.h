@@ -9,7 +9,9 @@ namespace islet::app {
 
 int command_kit(const Config& config, bool print);
 int command_write_manifest(const Config& config);
-int command_char(const Config& config, const std::vector<std::string>& cells, const std::string& sample);
+// `command` is the subcommand as typed, e.g. "char --sample ci"; the samples name it
+int command_char(const Config& config, const std::vector<std::string>& cells, const std::string& sample,
+                 const std::string& command);
 int command_run(const Config& config);
 int command_bench_engine(const Config& config, const std::string& cell, int runs);
 

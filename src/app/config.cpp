@@ -88,7 +88,7 @@ std::string joined(const std::vector<std::string>& words) {
 
 // Keys of islet.toml by table; sample.NAME holds cells only
 const std::vector<std::string> kTopKeys = {"kit", "build", "jobs", "cells", "sample", "char"};
-const std::vector<std::string> kCellsKeys = {"names", "flavours", "corners"};
+const std::vector<std::string> kCellsKeys = {"names", "flavours", "corners", "liberty_sample"};
 const std::vector<std::string> kSampleKeys = {"cells"};
 const std::vector<std::string> kCharKeys = {"initial_points", "max_points", "passes",
                                             "bound_pct", "bound_ps", "step_ps", "step_per_slew", "step_max_ps",
@@ -226,6 +226,7 @@ Config load_config(const std::string& path) {
   }
   const Reader reader(path);
   Config config;
+  config.source = path;
 
   // top level
   reader.known_keys(root, "", kTopKeys);
@@ -239,6 +240,14 @@ Config load_config(const std::string& path) {
   config.cells = reader.list(cells, "cells.", "names");
   config.flavours = reader.list(cells, "cells.", "flavours", "flavour", kit::kFlavours);
   config.corners = reader.list(cells, "cells.", "corners", "corner", kit::kCorners);
+  if (cells.contains("liberty_sample")) {
+    config.liberty_sample = reader.list(cells, "cells.", "liberty_sample");
+    const auto& array = *cells.get("liberty_sample")->as_array();
+    for (size_t index = 0; index < array.size(); ++index)
+      if (std::find(config.cells.begin(), config.cells.end(), config.liberty_sample[index]) == config.cells.end())
+        reader.fail(array.get(index)->source(),
+                    "cells.liberty_sample names " + config.liberty_sample[index] + ", which is not in cells.names");
+  }
 
   // samples, each a list of full cell names
   if (root.contains("sample")) {

@@ -19,7 +19,9 @@ struct Config {
   std::vector<std::string> cells;      // base names
   std::vector<std::string> flavours;
   std::vector<std::string> corners;
+  std::vector<std::string> liberty_sample;  // base names cut from each written library into build/samples
   std::map<std::string, std::vector<std::string>> samples;  // name -> full cell names
+  std::string source = "islet.toml";        // file it was read from
   characterise::Settings char_settings;
 };
 

@@ -69,7 +69,13 @@ int main(int argc, char** argv) {
 
     if (*kit && write_manifest) return islet::app::command_write_manifest(config);
     if (*kit) return islet::app::command_kit(config, true);
-    if (*char_command) return islet::app::command_char(config, cells, sample);
+    if (*char_command) {
+      std::string command = "char";
+      if (!sample.empty()) command += " --sample " + sample;
+      if (!cells.empty()) command += " --cells";
+      for (const auto& cell : cells) command += " " + cell;
+      return islet::app::command_char(config, cells, sample, command);
+    }
     if (*run) return islet::app::command_run(config);
     if (*bench) return islet::app::command_bench_engine(config, bench_cell, runs);
   } catch (const islet::Error& error) {

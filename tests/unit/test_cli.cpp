@@ -265,3 +265,31 @@ TEST(Runs, AFailingRerunLeavesNoOlderLibrary) {
     EXPECT_FALSE(fs::exists(build / "reports" / "char.csv")) << command;
   }
 }
+
+TEST(Runs, SampleHoldsTheNamedCellsAndNamesItsCommand) {
+  std::cout << "runs: a Liberty sample of INVx1 cut from a library of INVx1 and NAND2xp5\n";
+  auto folder = scratch("sample");
+  const fs::path build = folder / "build";
+  const fs::path sample = build / "samples" / "tt" / "islet_R_tt.lib";
+  std::string config = char_config(build, 25, 50);
+  const std::string names = "names = [\"INVx1\"]\n";
+  config.replace(config.find(names), names.size(), "names = [\"INVx1\", \"NAND2xp5\"]\nliberty_sample = [\"INVx1\"]\n");
+
+  auto first = run_islet(folder, config, "", "char");
+  ASSERT_EQ(first.status, 0) << first.output;
+  ASSERT_TRUE(fs::exists(sample)) << first.output;
+  const std::string text = islet::read_file(sample.string());
+  const std::string first_line = text.substr(0, text.find('\n'));
+  std::cout << "runs: " << first_line << "\n";
+  EXPECT_EQ(first_line, "/* Sample of INVx1_ASAP7_75t_R, written by islet --config " + (folder / "islet.toml").string() +
+                            " char */");
+  EXPECT_NE(text.find("cell (INVx1_ASAP7_75t_R)"), std::string::npos);
+  EXPECT_EQ(text.find("NAND2xp5"), std::string::npos);
+  EXPECT_NE(islet::read_file((build / "lib" / "tt" / "islet_R_tt.lib").string()).find("cell (NAND2xp5_ASAP7_75t_R)"),
+            std::string::npos);
+
+  // a rerun that fails in the kit stage leaves no sample behind
+  auto second = run_islet(folder, config, "PDK_ROOT=" + (folder / "nokit").string(), "char");
+  EXPECT_NE(second.status, 0) << second.output;
+  EXPECT_FALSE(fs::exists(build / "samples"));
+}

@@ -31,6 +31,7 @@ const std::vector<std::string> kGood = {
     "names = [\"INVx1\", \"NAND2xp5\"]",
     "flavours = [\"R\", \"L\", \"SL\"]",
     "corners = [\"TT\", \"FF\", \"SS\"]",
+    "liberty_sample = [\"INVx1\"]",
     "[sample.ci]",
     "cells = [\"INVx1_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_SL\"]",
     "[char]",
@@ -202,6 +203,8 @@ TEST(Config, GoodFileLoads) {
   EXPECT_EQ(config.jobs, 0);
   EXPECT_EQ(config.corners, (std::vector<std::string>{"TT", "FF", "SS"}));
   EXPECT_EQ(config.samples.at("ci").size(), 2u);
+  EXPECT_EQ(config.liberty_sample, std::vector<std::string>{"INVx1"});
+  EXPECT_EQ(config.source, path);
   EXPECT_EQ(config.char_settings.initial_points, 8);
   EXPECT_EQ(config.char_settings.max_points, 14u);
   EXPECT_DOUBLE_EQ(config.char_settings.bound_fraction, 0.05);
@@ -263,7 +266,7 @@ TEST(Config, MissingKeysFail) {
   std::vector<std::string> no_char(kGood.begin(), kGood.begin() + line_of("char.initial_points") - 2);
   expect_message("missing_char", no_char, 0, "missing key char");
   std::vector<std::string> no_cells(kGood.begin(), kGood.begin() + 3);
-  no_cells.insert(no_cells.end(), kGood.begin() + 7, kGood.end());
+  no_cells.insert(no_cells.end(), kGood.begin() + 8, kGood.end());
   expect_message("missing_cells", no_cells, 0, "missing key cells");
 }
 
@@ -377,6 +380,19 @@ TEST(Config, RepeatedEntriesFail) {
   expect_message("repeated_sample_cell",
                  with(kGood, "sample.ci.cells", "[\"INVx1_ASAP7_75t_R\",\n  \"INVx1_ASAP7_75t_R\"]"),
                  line_of("sample.ci.cells") + 1, "sample.ci.cells repeats INVx1_ASAP7_75t_R");
+}
+
+TEST(Config, LibertySampleNamesCellsOfTheRun) {
+  std::cout << "config: cells.liberty_sample inside cells.names, and optional\n";
+  expect_message("sample_outside_names", with(kGood, "cells.liberty_sample", "[\"INVx1\", \"XOR2xp5\"]"),
+                 line_of("cells.liberty_sample"), "cells.liberty_sample names XOR2xp5, which is not in cells.names");
+  expect_message("sample_repeat", with(kGood, "cells.liberty_sample", "[\"INVx1\", \"INVx1\"]"),
+                 line_of("cells.liberty_sample"), "cells.liberty_sample repeats INVx1");
+  expect_message("sample_not_list", with(kGood, "cells.liberty_sample", "\"INVx1\""), line_of("cells.liberty_sample"),
+                 "cells.liberty_sample must be a list of strings");
+  const std::string path = written("sample_absent", joined(without(kGood, "cells.liberty_sample")));
+  ASSERT_EQ(error_of(path), "");
+  EXPECT_TRUE(load_config(path).liberty_sample.empty());
 }
 
 TEST(Config, UnknownFlavoursAndCornersFail) {
