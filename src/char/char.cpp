@@ -312,22 +312,32 @@ std::string arc_deck(const Environment& env, const CellTask& cell, const logic::
   std::string side;
   for (const auto& [pin, high] : state.side)
     side += "v" + node_of(pin) + " " + node_of(pin) + " 0 " + (high ? number(c.nom_voltage) : "0") + "\n";
+  // A cell with several outputs gets one deck per input state that loads and
+  // saves every output, so that arcs of one input edge share their points.
+  const auto& outputs = cell.record->outputs;
+  const std::string named = outputs.size() > 1 ? outputs.front() : state.output;
+  std::string all_outputs = state.output;
   std::string other_loads;
-  for (const auto& output : cell.record->outputs)
-    if (output != state.output)
-      other_loads += "cother_" + node_of(output) + " " + node_of(output) + " 0 {load}\n";
+  if (outputs.size() > 1) {
+    all_outputs = outputs.front();
+    for (size_t k = 1; k < outputs.size(); ++k) {
+      all_outputs += " and " + outputs[k];
+      other_loads += "cother_" + node_of(outputs[k]) + " " + node_of(outputs[k]) + " 0 {load}\n.save v(" +
+                     node_of(outputs[k]) + ")\n";
+    }
+  }
 
   std::map<std::string, std::string> fields{
       {"CELL", cell.cell},
       {"INPUT", state.input},
-      {"OUTPUT", state.output},
+      {"OUTPUT", all_outputs},
       {"CORNER", cell.corner},
       {"MODEL", cell.corner_record->model_copy},
       {"NETLIST", cell.record->netlist},
       {"TEMP", number(c.nom_temperature)},
       {"VDD", number(c.nom_voltage)},
       {"INPUT_NODE", node_of(state.input)},
-      {"OUTPUT_NODE", node_of(state.output)},
+      {"OUTPUT_NODE", node_of(named)},
       {"T1", number(env.settings.lead_ps * 1e-12)},
       {"RISE_SCALE", number(ramp_scale(c.slew_lower_threshold_pct_rise, c.slew_upper_threshold_pct_rise,
                                        c.slew_derate_from_library))},
@@ -749,6 +759,13 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
         cell.failures.push_back(jobs[j].name + ": " + reason);
       }
     }
+
+    // arcs that time one deck at several outputs share its widest window
+    std::map<std::string, double> widest;
+    for (const auto& arc : arcs)
+      if (arc.settle_per_load_ps > 0) widest[arc.deck] = std::max(widest[arc.deck], arc.settle_per_load_ps);
+    for (auto& arc : arcs)
+      if (arc.settle_per_load_ps > 0) arc.settle_per_load_ps = widest.at(arc.deck);
   }
 
   // grid and midpoint passes

@@ -123,7 +123,8 @@ class Pool {
   std::string ngspice_version();      // as the workers report it
   long simulated_points() const { return simulated_; }
   const WorkerCpu& worker_cpu() const;  // summed over every worker and run of this pool
-  long cached_points() const { return cached_; }
+  long cached_points() const { return cached_; }     // from the cache, or repeated within a run
+  long repeated_points() const { return repeated_; } // of the cached points, those repeated within a run
 
  private:
   struct Impl;
@@ -133,6 +134,7 @@ class Pool {
   std::vector<PointStats> solved_;
   long simulated_ = 0;
   long cached_ = 0;
+  long repeated_ = 0;
 };
 
 // Analysis line of one point

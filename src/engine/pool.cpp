@@ -119,6 +119,7 @@ struct Pool::Impl {
   std::vector<Crash> crashes;
   long dispatched = 0;
   long simulated = 0;
+  long repeated = 0;                  // points equal to another point of the run, not simulated again
 
   // progress of the current run
   size_t to_simulate = 0;
@@ -527,6 +528,7 @@ struct Pool::Impl {
     crashes.clear();
     dispatched = 0;
     simulated = 0;
+    repeated = 0;
     failing = 0;
     reported_tenths = 0;
 
@@ -538,6 +540,8 @@ struct Pool::Impl {
     std::map<std::string, std::string> file_hashes;
     std::vector<std::vector<size_t>> pending(given.size());
     size_t total = 0;
+    std::map<std::string, std::pair<size_t, size_t>> first_of_key;
+    std::vector<std::pair<std::pair<size_t, size_t>, std::pair<size_t, size_t>>> repeats;  // point, its first
     for (size_t j = 0; j < given.size(); ++j) {
       const Job& job = given[j];
       std::vector<std::string> hashes;
@@ -553,6 +557,13 @@ struct Pool::Impl {
         keys[j][p] = cache_key_from_hashes(job, job.points[p], version, hashes);
         if (options.use_cache && read_cache_entry(options.cache_dir + "/" + keys[j][p], keys[j][p], out[j][p]))
           continue;
+
+        // a point equal to one already queued takes that point's result
+        auto first = first_of_key.emplace(keys[j][p], std::make_pair(j, p));
+        if (!first.second) {
+          repeats.push_back({{j, p}, first.first->second});
+          continue;
+        }
         pending[j].push_back(p);
       }
       total += pending[j].size();
@@ -563,8 +574,9 @@ struct Pool::Impl {
     if (options.progress) {
       size_t points = 0;
       for (const auto& job : given) points += job.points.size();
-      *options.progress << "engine: " << points << " points, " << points - total << " from the cache, " << total
-                        << " to simulate on " << workers.size() << " workers\n"
+      *options.progress << "engine: " << points << " points, " << points - total - repeats.size()
+                        << " from the cache, " << repeats.size() << " repeated, " << total << " to simulate on "
+                        << workers.size() << " workers\n"
                         << std::flush;
     }
 
@@ -622,6 +634,14 @@ struct Pool::Impl {
       }
     }
 
+    for (const auto& [point, first] : repeats) {
+      PointResult& result = out[point.first][point.second];
+      result = out[first.first][first.second];
+      result.cached = true;
+      result.cpu_seconds = -1;
+    }
+    repeated = static_cast<long>(repeats.size());
+
     jobs = nullptr;
     results = nullptr;
   }
@@ -661,6 +681,7 @@ std::vector<std::vector<PointResult>> Pool::run(const std::vector<Job>& jobs) {
                         crash.reason, result.ok ? "passed on the retry" : result.reason});
   }
   simulated_ += impl_->simulated;
+  repeated_ += impl_->repeated;
   return results;
 }
 

@@ -1249,3 +1249,37 @@ TEST(Engine, LongestUnitStartsFirst) {
     EXPECT_EQ(started, (std::vector<std::string>{"slow", "middle", "quick"}));
   }
 }
+
+TEST(Engine, RepeatedPointIsSimulatedOnce) {
+  Sandbox sandbox("repeated");
+  // job b repeats job a's second point under another name; c differs in one parameter
+  std::vector<Job> jobs = {rc_job("a", {1e3, 2e3}), rc_job("b", {2e3}), rc_job("c", {2e3 * (1 + 1e-12)})};
+  for (bool cache : {true, false}) {
+    progress("three jobs, one repeated point, cache %s", cache ? "on" : "off");
+    PoolOptions options = sandbox.options(2);
+    options.use_cache = cache;
+    std::vector<std::string> started;
+    options.on_point_start = [&](int, const std::string& job, size_t point) {
+      started.push_back(job + "/" + std::to_string(point));
+    };
+    std::ostringstream progress_text;
+    options.progress = &progress_text;
+    fs::remove_all(sandbox.root + "/cache");
+    Pool pool(options);
+    auto results = pool.run(jobs);
+    EXPECT_TRUE(pool.failed().empty());
+    EXPECT_EQ(pool.simulated_points(), 3);
+    EXPECT_EQ(pool.repeated_points(), 1);
+    EXPECT_EQ(std::count(started.begin(), started.end(), "b/0"), 0);
+    EXPECT_NE(progress_text.str().find("4 points, 0 from the cache, 1 repeated, 3 to simulate"), std::string::npos)
+        << progress_text.str();
+    const auto& first = results[0][1];
+    const auto& repeat = results[1][0];
+    ASSERT_TRUE(first.ok && repeat.ok);
+    EXPECT_FALSE(first.cached);
+    EXPECT_TRUE(repeat.cached);
+    for (const auto& [name, values] : first.vectors) EXPECT_TRUE(same_bits(values, repeat.vectors.at(name))) << name;
+    EXPECT_FALSE(same_bits(first.vectors.at("v(y)"), results[2][0].vectors.at("v(y)")));
+    EXPECT_EQ(repeat.stats.accepted, first.stats.accepted);
+  }
+}
