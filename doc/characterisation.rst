@@ -86,17 +86,66 @@ inputs and keeps those in which the output follows the input. Each such state
 becomes one timing group. Where an input has more than one sensitising state,
 each group carries ``when`` and ``sdf_cond`` for its state, as the shipped
 library does. The timing sense belongs to the state, so XOR2xp5 gets a
-``positive_unate`` and a ``negative_unate`` group per input. INVx1 and
-NAND2xp5 have one state per input and are written without ``when``.
+``positive_unate`` and a ``negative_unate`` group per input. INVx1, BUFx4f
+and NAND2xp5 have one state per input and are written without ``when``.
+
+An input with more than one state also gets a default group, without
+``when`` or ``sdf_cond``, for tools that do not evaluate conditions and for
+SDF paths without ``COND``. At every table entry it holds the delay of the
+slowest state and that state's transition. Its sense is the states' sense
+where they agree and ``non_unate`` where they do not. The default group is
+built from the state tables, so it costs no simulation, but the states of
+one input must share one grid. After refinement, each state's grid is
+widened to the union of its siblings' grids and the missing points are
+simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - Cell
+     - Timing groups
+     - States per input
+   * - INVx1, BUFx4f
+     - 1
+     - one
+   * - NAND2xp5
+     - 2
+     - one
+   * - AOI22xp5
+     - 16
+     - three, each negative, and a negative default
+   * - XOR2xp5
+     - 6
+     - one positive and one negative, and a ``non_unate`` default
+   * - FAx1
+     - 24
+     - to CON two negative states and a default; to SN four states, two of each
+       sense, and a ``non_unate`` default
+
+``CharKit.TimingGroupsMatchTheShippedLibrary`` compares, for every cell in
+the R and SL flavours, the set of output, input, condition and sense with the
+shipped library at TT. Conditions are compared by the side states they allow,
+so ``B & !CI`` and ``(B * !CI)`` are the same. There are two known
+differences. The shipped XOR2xp5 has no default group, although the shipped
+AOI22xp5 and FAx1 have one. The shipped FAx1 also times SN from the output
+CON in seven groups, while ISLET's arcs start at input pins only, and its
+input-to-SN arcs include the path through CON.
+
+A cell with more than one output (FAx1) gets one deck per input state that
+loads every output with the point's load and saves every output. The arcs of
+one input edge to CON and to SN in the same side state then run the same deck
+at the same points, with the wider of their two calibrated windows, and the
+engine simulates each such point once. This saves six of the adder's 18 arc
+tables.
 
 The testbench
 =============
 
-Each arc has a deck of its own, built from ``decks/arc.sp``. It holds the
-supply at the corner's nominal voltage, the side inputs tied to the rails of
-the state, a load capacitor on the output and the same load on each other
-output. One point is one rising and one falling input edge at one slew and
-one load.
+Each arc has a deck built from ``decks/arc.sp``. It holds the supply at the
+corner's nominal voltage, the side inputs tied to the rails of the state, a
+load capacitor on the output and the same load on each other output. One
+point is one rising and one falling input edge at one slew and one load.
 
 The input edge is a straight ramp whose 10% to 90% time equals the index
 value, which is ``signoff``'s default waveform. The first edge starts at

@@ -22,6 +22,9 @@ points that changed.
      - Content
    * - ``build/lib/CORNER/islet_FLAVOUR_CORNER.lib``
      - one Liberty file per flavour and corner, with the complete cells
+   * - ``build/samples/CORNER/islet_FLAVOUR_CORNER.lib``
+     - the cells of ``cells.liberty_sample`` (INVx1 and NAND2xp5) cut from each
+       library; its first line names the command that wrote it
    * - ``build/reports/char.csv``
      - one row per cell and corner
    * - ``build/reports/misses.csv``
@@ -41,7 +44,7 @@ points that changed.
      - one row per arc: its calibrated window past the ramp at the largest
        load, in ps
    * - ``build/tools/``
-     - the statistics and logs of the Yosys adder check
+     - the statistics, netlists, SDF files and logs of the adder check
    * - ``build/signoff/ci/report.json``
      - the sign-off report of ``signoff run signoff/ci.toml``
 
@@ -92,8 +95,9 @@ on a point read from the cache names the cache entry, so that you can look at
 it or remove it.
 
 The console prints each refinement pass and, for each run of the engine, a
-line with its points, how many come from the cache and how many are left to
-simulate. At each tenth of those it prints the points done, the failures so
+line with its points, how many come from the cache, how many repeat another
+point of the same run (the adder's CON and SN arcs of one input edge) and how
+many are left to simulate. At each tenth of those it prints the points done, the failures so
 far and an estimate of the time left, for example
 ``engine: 1200 of 3002 points, 0 failed, about 2 min left``. It then prints
 each library written, and a closing line with the points simulated, the points read from the cache, the failed
@@ -182,17 +186,27 @@ test ``CharKit.EnergyAtTheLargestLoadAgainstALongWindowAndTheKit`` holds the
 times as long, and within 35% of the kit's sum, the factor that ``signoff``
 allows for energy.
 
-The Yosys adder check
-=====================
+The adder check
+===============
 
 ``tests/tools/map_adder.sh`` maps the four-bit adder ``tests/cases/adder4.v``
 onto each Liberty file under ``build/lib`` with ``yosys/map_adder.tcl``.
 It fails a library when Yosys fails, when a gate stays unmapped, or when the
-mapped netlist uses a cell from outside that library. For each library it
-prints the cells used, and the statistics and log go to ``build/tools/``.
-``make test`` runs it after the CI sample is characterised. NAND2xp5 is in
-every flavour of the CI sample because Yosys cannot map an adder from INVx1
-alone.
+mapped netlist uses a cell from outside that library. NAND2xp5 is in every
+flavour of the CI sample because Yosys cannot map an adder from INVx1 alone.
+In the R flavour the sample adds XOR2xp5, so ABC maps the adder onto XOR2xp5
+and NAND2xp5 there.
+
+OpenSTA then reads each library with the mapped netlist
+(``sta/sdf_adder.tcl``), sets a 20 ps input transition and a 2 fF output
+load, writes the adder's SDF and reads it back. The check fails the library
+when ``sta`` fails, when its log holds any line with ``warning`` or ``error``
+in it, or when ``report_annotated_delay`` leaves an arc unannotated or prints
+no total. XOR2xp5's conditional groups appear in the SDF as ``COND``
+entries, and its default groups as plain ``IOPATH`` entries. For each library
+the check prints the cells used, the arcs annotated and the conditional
+delays. The statistics, netlists, SDF files and logs go to ``build/tools/``.
+``make test`` runs the check after the CI sample is characterised.
 
 The sign-off report
 ===================
