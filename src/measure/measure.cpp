@@ -131,8 +131,23 @@ double slew(const Trace& output, Edge edge, double vdd, const Thresholds& thresh
   if (thresholds.slew_derate <= 0.0)
     throw Error("slew derate " + format(thresholds.slew_derate) + " is not positive");
 
-  // A falling edge passes the upper threshold first
-  double first = crossing(output, rise ? lower : upper, edge, after);
+  // A falling edge passes the upper threshold first. The edge starts at the
+  // last such crossing before the output passes the middle of the two
+  // thresholds, so that a dip through the first threshold ahead of the edge
+  // (FAx1's SN when CI falls) is not taken as its start.
+  const double start_level = rise ? lower : upper;
+  const double middle = crossing(output, 0.5 * (lower + upper), edge, after);
+  double first = crossing(output, start_level, edge, after);
+  for (;;) {
+    double next = 0;
+    try {
+      next = crossing_unchecked(output, start_level, edge, std::nextafter(first, middle + 1.0));
+    } catch (const Error&) {
+      break;
+    }
+    if (next > middle) break;
+    first = next;
+  }
   double second = crossing(output, rise ? upper : lower, edge, first);
   return divide(second - first, thresholds.slew_derate, "slew derate");
 }

@@ -201,6 +201,33 @@ TEST(MeasureSlew, LimitsThrow) {
   expect_error([&] { slew({time, short_rise}, Edge::Rise, 1.0, Thresholds()); }, {"rising", "0.9"});
 }
 
+TEST(MeasureSlew, DipBeforeTheEdgeIsNotItsStart) {
+  progress("slew of a falling output that dips through 90% before its edge");
+  // dips to 0.8 at 20 (through 0.9 at 10), back to 1 at 40, then falls from 60 to 160
+  std::vector<double> time{0, 20, 40, 60, 160, 200};
+  std::vector<double> dip{1, 0.8, 1, 1, 0, 0};
+  EXPECT_NEAR(slew({time, dip}, Edge::Fall, 1.0, Thresholds()), 80.0, 1e-9);
+
+  // a dip that stays above 0.9 leaves the same slew
+  std::vector<double> shallow{1, 0.95, 1, 1, 0, 0};
+  EXPECT_NEAR(slew({time, shallow}, Edge::Fall, 1.0, Thresholds()), 80.0, 1e-9);
+
+  // the rising mirror: a bump through 10% before the edge
+  std::vector<double> bump{0, 0.2, 0, 0, 1, 1};
+  EXPECT_NEAR(slew({time, bump}, Edge::Rise, 1.0, Thresholds()), 80.0, 1e-9);
+
+  // a dip through 50% is the edge's own middle: the slew starts at the first
+  // crossing of 0.9 and ends at the first crossing of 0.1 after it
+  std::vector<double> deep{1, 0.4, 1, 1, 0, 0};
+  EXPECT_NEAR(slew({time, deep}, Edge::Fall, 1.0, Thresholds()), 60 + 90 - 20.0 / 6, 1e-9);
+
+  // the dip's own return crossing of 0.9 comes after its fall, so a dip that
+  // recovers before the middle leaves only the last fall through 0.9
+  std::vector<double> late_time{0, 20, 25, 30, 130, 200};
+  std::vector<double> late{1, 0.85, 0.95, 1, 0, 0};
+  EXPECT_NEAR(slew({late_time, late}, Edge::Fall, 1.0, Thresholds()), 80.0, 1e-9);
+}
+
 TEST(MeasureIntegral, TriangleAndConstant) {
   progress("integrals with ends between samples");
   std::vector<double> time{0, 10, 20};
