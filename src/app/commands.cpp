@@ -18,6 +18,7 @@
 #include <sstream>
 
 #include "app/bench.h"
+#include "app/library_report.h"
 #include "char/char.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -436,6 +437,18 @@ int command_bench_engine(const Config& config, const std::string& cell, int runs
   std::printf("bench-engine: %-8s %12.2f %12.2f %13.3f %18.2f %17.2f\n", "median", spreads[0].median,
               spreads[1].median, spreads[2].median, spreads[3].median, spreads[4].median);
   std::fflush(stdout);
+  return 0;
+}
+
+int command_report_library(const Config& config, const std::string& report_json, const std::string& char_csv,
+                           const std::string& out, const std::string& run_text) {
+  const auto& settings = config.char_settings;
+  auto report = read_library_report(read_file(report_json), report_json, 100 * settings.bound_fraction,
+                                    settings.bound_ps);
+  auto cpu = analysis_per_kind(read_file(char_csv), char_csv);
+  write_file_atomic(out, library_markdown(report, run_text, cpu));
+  std::cout << "report-library: wrote " << out << " (" << report.cells.size() << " cells at " << report.corners.size()
+            << " corners, verdict " << report.verdict << ")\n";
   return 0;
 }
 

@@ -13,6 +13,8 @@ int command_write_manifest(const Config& config);
 int command_char(const Config& config, const std::vector<std::string>& cells, const std::string& sample,
                  const std::string& command);
 int command_run(const Config& config);
+int command_report_library(const Config& config, const std::string& report_json, const std::string& char_csv,
+                           const std::string& out, const std::string& run_text);
 int command_bench_engine(const Config& config, const std::string& cell, int runs);
 
 }  // namespace islet::app

@@ -50,6 +50,16 @@ int main(int argc, char** argv) {
   long long bench_runs = 3;
   bench->add_option("--runs", bench_runs, "pairings of the engine and batch ngspice over every point (default 3)");
 
+  // library report from a sign-off run
+  auto* report = app.add_subcommand("report-library", "write the library report from a sign-off report");
+  std::string report_json = "build/signoff/islet/report.json", report_csv = "build/reports/char.csv",
+              report_out = "reports/library.md", report_run;
+  report->add_option("--signoff", report_json, "signoff's report.json (default build/signoff/islet/report.json)");
+  report->add_option("--char", report_csv, "char.csv of the characterisation run (default build/reports/char.csv)");
+  report->add_option("--out", report_out, "Markdown file to write (default reports/library.md)");
+  report->add_option("--run", report_run, "the runs that made the figures, as the report should name them")
+      ->required();
+
   // worker process of the engine pool
   auto* worker = app.add_subcommand("worker", "serve simulation requests on stdin (started by the pool)");
   std::string run_dir, osdi;
@@ -78,6 +88,7 @@ int main(int argc, char** argv) {
     }
     if (*run) return islet::app::command_run(config);
     if (*bench) return islet::app::command_bench_engine(config, bench_cell, runs);
+    if (*report) return islet::app::command_report_library(config, report_json, report_csv, report_out, report_run);
   } catch (const islet::Error& error) {
     std::cerr << "islet: " << error.what() << "\n";
     return 1;
