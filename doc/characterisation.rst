@@ -251,7 +251,15 @@ conventions.
        its output threshold
    * - Slew
      - time between the lower and upper slew thresholds, divided by the
-       slew derate
+       slew derate. The edge starts at the last crossing of its first
+       threshold before the output passes the middle of the two thresholds,
+       so a dip through 90% ahead of a falling edge is not its start. When
+       CI falls with A and B apart, FAx1's SN dips to about 90% while CON
+       rises and then falls. In a batch ngspice run of FAx1_R at TT with A
+       high and B low at 1.97 fF, taking the dip's crossing made the fall
+       transition jump from 41 ps at a 7.0 ps ramp to 79 ps at 6.5 ps. With
+       that rule, ``islet char --cells FAx1`` at TT (commit 88dcd5e) left
+       out CI to SN in both of these states in every flavour.
    * - Crossing
      - linear interpolation between the two accepted time points that
        bracket the threshold. A missing crossing fails the point.

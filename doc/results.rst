@@ -261,6 +261,37 @@ check with its items. An item of the arcs check gives the library's value
 holds each tool's script, command line and log, and it is emptied at the start
 of each run. Add ``-v`` to print the passed items as well.
 
+The library report
+==================
+
+``reports/library.md`` is the committed summary of the full library. It is
+written from the sign-off report of ``signoff/islet.toml`` and from
+``build/reports/char.csv`` of the run that made the libraries:
+
+.. code-block:: sh
+
+   make run
+   signoff run signoff/islet.toml
+   build/bin/islet report-library --run "islet run at commit ABC and signoff run signoff/islet.toml"
+
+The table has one row per cell and one column per corner. An entry reads
+``pass`` when every item of ``signoff`` for that cell and corner passed, or
+gives how many of its items failed. ``left out`` means that ISLET left the
+cell out of that library because one of its tables missed the bound after
+refinement (the cell then stands on ``signoff/pending`` with its measured
+error). After the verdict comes the cell's worst delay or slew item of the
+arcs check, as a percentage and in ps. An item's error is the distance from the
+table value to the nearest ngspice figure of the states its group allows,
+which for a state group is its one figure and for a default group the range
+of its states. The worst item is the one that uses most of the bound of 5% or
+2 ps. The last row gives the median error of the delays and slews against
+the kit's tables at each corner, which ``signoff`` holds to 25%.
+
+Below the table the report names the worst item of the whole library and
+gives the ngspice analysis time of each cell kind, summed over its flavours
+and corners, so that you can see where a full run spends its time. The
+report's second line names the runs that made it.
+
 The pending list
 ================
 

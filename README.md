@@ -10,8 +10,8 @@ On a fresh machine these two commands do all set-up. Each installs the Debian pa
 
 | Command | Effect |
 | --- | --- |
-| `make run` | characterises the default configuration in `islet.toml` (INVx1 and NAND2xp5 in the R, L and SL flavours at TT, FF and SS) and writes `build/lib/CORNER/islet_FLAVOUR_CORNER.lib` |
-| `make test` | builds, runs the unit tests, characterises the CI sample, maps a test adder with Yosys onto each written library, runs `signoff run signoff/ci.toml` and prints `signoff/pending` |
+| `make run` | characterises the default configuration in `islet.toml` (INVx1, BUFx4f, NAND2xp5, AOI22xp5, XOR2xp5 and FAx1 in the R, L and SL flavours at TT, FF and SS) and writes `build/lib/CORNER/islet_FLAVOUR_CORNER.lib`. On a cold cache this takes about 1.5 hours on 8 cores, most of it for FAx1. |
+| `make test` | builds, runs the unit tests, characterises the CI sample (INVx1 and NAND2xp5 in every flavour and XOR2xp5 in R), maps a test adder with Yosys onto each written library and has OpenSTA write and read back its SDF, runs `signoff run signoff/ci.toml` and prints `signoff/pending` |
 
 The machine must provide ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. The user guide in `doc/` explains each stage and how to read its results.
 
@@ -22,7 +22,9 @@ The project needs the `signoff` command, which is installed on the machine. It j
 | Configuration | Content |
 | --- | --- |
 | `signoff/ci.toml` | the CI sample, run by `make test` |
-| `signoff/islet.toml` | all 18 cells, run before a release |
+| `signoff/islet.toml` | all 18 cells, run after `make run` and before a release |
+
+`signoff/ci.toml` also compares the Liberty samples in `samples/liberty/` (INVx1 and NAND2xp5 cut from each library of the CI sample) with the ones that `make test` has just written.
 
 ## Reports
 
@@ -31,3 +33,4 @@ Committed reports give measured figures, each with the command and commit that m
 | Report | Content |
 | --- | --- |
 | `reports/engine.md` | solver iterations per time point, the engine against batch ngspice, parallel efficiency and the maximum step of the arc decks |
+| `reports/library.md` | the full library by cell and corner: `signoff`'s verdict, the worst arc item and the median error against the kit, written by `islet report-library` |
