@@ -686,6 +686,21 @@ TEST(CharKit, HalvingTheStepHoldsOnBUFx4fRAtTT) {
   expect_step_rule("BUFx4f_ASAP7_75t_R", "TT", "A->Y", {{0, 0}, {4, 0}, {6, 0}, {7, 0}});
 }
 
+TEST(CharKit, HalvingTheStepHoldsOnAOI22xp5RAtTT) {
+  // A1 passes with A2 high and both B inputs low, the state with two
+  // parallel pull-up paths on the B side
+  std::cout << "char: step rule on AOI22xp5_R at TT, A1->Y when A2 & !B2 & !B1, 5 and 16 ps ramps at the smallest "
+               "load and a 5 ps ramp at the largest\n";
+  expect_step_rule("AOI22xp5_ASAP7_75t_R", "TT", "A1->Y/A2 & !B2 & !B1", {{0, 0}, {0, 2}, {7, 0}});
+}
+
+TEST(CharKit, HalvingTheStepHoldsOnXOR2xp5RAtTT) {
+  std::cout << "char: step rule on XOR2xp5_R at TT, A->Y in both states, 5 and 16 ps ramps at the smallest load "
+               "and a 5 ps ramp at the largest\n";
+  expect_step_rule("XOR2xp5_ASAP7_75t_R", "TT", "A->Y/B", {{0, 0}, {0, 2}, {7, 0}});
+  expect_step_rule("XOR2xp5_ASAP7_75t_R", "TT", "A->Y/!B", {{0, 0}, {0, 2}, {7, 0}});
+}
+
 TEST(CharKit, HalvingTheStepHoldsOnNAND2xp5RAtFF) {
   // Of the points measured where the load term sets the step, the fastest
   // ramp at the largest load (23 fF) moved most

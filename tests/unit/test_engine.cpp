@@ -216,12 +216,17 @@ TEST(Engine, ProgressCountsPointsAndFailures) {
   PoolOptions options = sandbox.options();
   options.progress = &lines;
 
-  // 40 RC points, every fourth with a zero resistance, which fails with a warning
+  // 40 RC points, every fourth with a zero resistance, which fails with a
+  // warning; a second parameter keeps the failing points apart, so that none
+  // repeats another
   std::vector<double> resistances;
   for (int k = 0; k < 40; ++k) resistances.push_back(k % 4 == 3 ? 0.0 : 1e3 + k);
+  Job job = rc_job("rc", resistances);
+  job.deck = std::string(kRcDeck).replace(std::string(kRcDeck).find(".param rr=1k"), 12, ".param rr=1k tag=0");
+  for (size_t k = 0; k < job.points.size(); ++k) job.points[k].params["tag"] = static_cast<double>(k);
   progress("running 40 RC points, 10 of them failing");
   Pool pool(options);
-  pool.run({rc_job("rc", resistances)});
+  pool.run({job});
   const std::string text = lines.str();
   progress("%s", text.c_str());
 
@@ -229,7 +234,7 @@ TEST(Engine, ProgressCountsPointsAndFailures) {
   std::istringstream stream(text);
   std::string line;
   ASSERT_TRUE(std::getline(stream, line));
-  EXPECT_EQ(line, "engine: 40 points, 0 from the cache, 40 to simulate on 1 workers");
+  EXPECT_EQ(line, "engine: 40 points, 0 from the cache, 0 repeated, 40 to simulate on 1 workers");
   long last_done = 0, last_failed = 0, count = 0;
   while (std::getline(stream, line)) {
     long done = 0, total = 0, failed = 0;
@@ -248,8 +253,8 @@ TEST(Engine, ProgressCountsPointsAndFailures) {
 
   // a second run of the same points reads them all from the cache and prints no tenths
   lines.str("");
-  pool.run({rc_job("rc", resistances)});
-  EXPECT_EQ(lines.str(), "engine: 40 points, 30 from the cache, 10 to simulate on 1 workers\n");
+  pool.run({job});
+  EXPECT_EQ(lines.str(), "engine: 40 points, 30 from the cache, 0 repeated, 10 to simulate on 1 workers\n");
 }
 
 TEST(Engine, MissingIncludeReplacesWorker) {
