@@ -189,7 +189,11 @@ output transition of INVx1_SL at FF at 0.72 fF and a 16 ps ramp. Where the
 load term sets the step, the largest was 0.047%, in the delay of NAND2xp5_R
 at FF (arc A to Y) after the falling input at 23 fF and a 5 ps ramp. The
 unit tests below check this on a subset of those points and print every
-figure.
+figure. They also cover AOI22xp5_R at TT (A1 to Y when ``A2 & !B2 & !B1``)
+and XOR2xp5_R at TT (A to Y in both states) at the 5 ps and 16 ps ramps at
+the smallest load and the 5 ps ramp at the largest, so that every cell kind
+of the library has its own check. Their largest change is 0.050%, in the
+output transition of XOR2xp5_R when ``!B`` at 0.36 fF and a 16 ps ramp.
 
 .. code-block:: sh
 

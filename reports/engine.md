@@ -64,6 +64,8 @@ The plan's rule is that halving the maximum step moves no delay or output transi
 
     build/cmake/islet_tests --gtest_filter='CharKit.HalvingTheStepHolds*'
 
+The AOI22xp5 and XOR2xp5 rows come from the same command at commit d269802.
+
 | deck | worst change at half the step | where |
 |---|---|---|
 | INVx1_R TT | 0.050% | transition, 0.72 fF, 16 ps ramp |
@@ -72,6 +74,8 @@ The plan's rule is that halving the maximum step moves no delay or output transi
 | BUFx4f_R TT | 0.029% | transition, 2.88 fF, 16 ps ramp |
 | NAND2xp5_R FF (A to Y) | 0.057% | transition, smallest load, 16 ps ramp |
 | NAND2xp5_R FF (A to Y), load term | 0.047% | delay, 23.04 fF, 5 ps ramp |
+| AOI22xp5_R TT (A1 to Y when A2 & !B2 & !B1) | 0.037% | delay, 23.04 fF, 5 ps ramp |
+| XOR2xp5_R TT (A to Y when B and when !B) | 0.050% | transition, 0.36 fF, 16 ps ramp (when !B) |
 
 The whole study covered the 5, 16 and 320 ps ramps at each of the eight loads of the initial grid and the points where the load term takes over. A slew term above 0.25 ps fails (0.11% at a 0.3 ps ceiling), because at a small load the output edge stays fast however slow the ramp is. A 4 ps load term fails on BUFx4f_R (0.11%) and on NAND2xp5_R FF (0.14%).
 
