@@ -74,7 +74,8 @@ Characterisation reports
    * - ``analysis_s``
      - ngspice's own analysis seconds over the cell's points at that corner,
        summed over the runs that made them, so a cached point counts with the
-       time it took when it ran
+       time it took when it ran. A point that the adder's CON and SN arcs
+       share counts once.
 
 ``misses.csv`` has one column, ``table``. Each row names the cell, corner,
 arc and ``when`` state, and the worst centre with the table's value against

@@ -192,15 +192,9 @@ int command_char(const Config& config, const std::vector<std::string>& requested
 
   // one library per flavour and corner, with the cells that passed
   std::map<std::pair<std::string, std::string>, std::vector<liberty::CellModel>> libraries;
-  // ngspice analysis seconds per cell and corner, cached points as measured when they ran
-  std::map<std::pair<std::string, std::string>, double> analysis;
-  for (const auto& point : pool.solved()) {
-    auto first = point.job.find('/');
-    auto second = point.job.find('/', first + 1);
-    if (first == std::string::npos || second == std::string::npos) continue;
-    analysis[{point.job.substr(0, first), point.job.substr(first + 1, second - first - 1)}] +=
-        std::max(0.0, point.stats.analysis_seconds);
-  }
+  // ngspice analysis seconds per cell and corner, cached points as measured
+  // when they ran, and a point that two arcs share once
+  auto analysis = characterise::analysis_by_cell(pool.solved());
 
   std::ostringstream report;
   report << "cell,corner,points,complete,misses,analysis_s\n";

@@ -513,6 +513,20 @@ std::vector<std::pair<size_t, std::vector<std::pair<double, double>>>> grid_poin
 
 }  // namespace
 
+std::map<std::pair<std::string, std::string>, double> analysis_by_cell(const std::vector<engine::PointStats>& points) {
+  std::map<std::pair<std::string, std::string>, double> seconds;
+  std::set<std::string> counted;
+  for (const auto& point : points) {
+    const auto first = point.job.find('/');
+    const auto second = point.job.find('/', first == std::string::npos ? first : first + 1);
+    if (first == std::string::npos || second == std::string::npos) continue;
+    if (!point.key.empty() && !counted.insert(point.key).second) continue;
+    seconds[{point.job.substr(0, first), point.job.substr(first + 1, second - first - 1)}] +=
+        std::max(0.0, point.stats.analysis_seconds);
+  }
+  return seconds;
+}
+
 EdgeTable slowest_state(const std::vector<EdgeTable>& states) {
   if (states.empty()) throw Error("slowest state of no states");
   EdgeTable result = states.front();

@@ -107,6 +107,11 @@ struct EdgeTable {
 // that state; the states must share one grid
 EdgeTable slowest_state(const std::vector<EdgeTable>& states);
 
+// ngspice analysis seconds per (cell, corner) of characterisation points,
+// whose jobs are named CELL/CORNER/...; a point that several arcs share (one
+// cache key) counts once, for the first arc that used it
+std::map<std::pair<std::string, std::string>, double> analysis_by_cell(const std::vector<engine::PointStats>& points);
+
 // Liberty header for one corner from its conventions
 liberty::LibraryHeader header_for(const kit::CornerRecord& corner, const std::string& library_name,
                                   const std::string& comment);

@@ -85,6 +85,7 @@ struct PointStats {
   bool cached = false;
   SolverStats stats;
   bool passed = true;
+  std::string key;                    // cache key; points of equal key ran once
 };
 
 struct FailedPoint {

@@ -666,7 +666,8 @@ std::vector<std::vector<PointResult>> Pool::run(const std::vector<Job>& jobs) {
   for (size_t j = 0; j < jobs.size(); ++j)
     for (size_t p = 0; p < results[j].size(); ++p) {
       const PointResult& result = results[j][p];
-      solved_.push_back({jobs[j].name, p, jobs[j].points[p].params, result.cached, result.stats, result.ok});
+      solved_.push_back(
+          {jobs[j].name, p, jobs[j].points[p].params, result.cached, result.stats, result.ok, impl_->keys[j][p]});
       if (result.ok) {
         if (result.cached) ++cached_;
         continue;

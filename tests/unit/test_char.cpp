@@ -1438,3 +1438,27 @@ TEST(CharKit, ArcsOfOneInputEdgeShareTheirDeckAndPoints) {
   EXPECT_NE(inverter.front().deck.find("cload y 0 {load}\n\n.save"), std::string::npos) << inverter.front().deck;
   EXPECT_EQ(inverter.front().deck.find("cother"), std::string::npos);
 }
+
+TEST(CharAnalysis, SharedPointsCountOnce) {
+  std::cout << "char: analysis seconds per cell and corner, a shared point once\n";
+  auto point = [](const std::string& job, const std::string& key, double seconds) {
+    engine::PointStats stats;
+    stats.job = job;
+    stats.key = key;
+    stats.stats.analysis_seconds = seconds;
+    return stats;
+  };
+  const std::vector<engine::PointStats> points = {
+      point("FAx1_ASAP7_75t_R/TT/A->CON/B & !CI", "k1", 2.0),
+      point("FAx1_ASAP7_75t_R/TT/A->SN/B & !CI", "k1", 2.0),   // the same deck and point
+      point("FAx1_ASAP7_75t_R/TT/A->SN/B & CI", "k2", 3.0),
+      point("FAx1_ASAP7_75t_R/FF/A->SN/B & CI", "k3", 1.5),
+      point("INVx1_ASAP7_75t_R/TT/A->Y", "k4", -1.0),           // no counts came back
+      point("bench", "k5", 9.0),                                 // not a cell's job
+  };
+  auto seconds = characterise::analysis_by_cell(points);
+  EXPECT_DOUBLE_EQ(seconds.at({"FAx1_ASAP7_75t_R", "TT"}), 5.0);
+  EXPECT_DOUBLE_EQ(seconds.at({"FAx1_ASAP7_75t_R", "FF"}), 1.5);
+  EXPECT_DOUBLE_EQ(seconds.at({"INVx1_ASAP7_75t_R", "TT"}), 0.0);
+  EXPECT_EQ(seconds.size(), 3u);
+}

@@ -1286,5 +1286,9 @@ TEST(Engine, RepeatedPointIsSimulatedOnce) {
     for (const auto& [name, values] : first.vectors) EXPECT_TRUE(same_bits(values, repeat.vectors.at(name))) << name;
     EXPECT_FALSE(same_bits(first.vectors.at("v(y)"), results[2][0].vectors.at("v(y)")));
     EXPECT_EQ(repeat.stats.accepted, first.stats.accepted);
+    ASSERT_EQ(pool.solved().size(), 4u);
+    EXPECT_EQ(pool.solved()[1].key, pool.solved()[2].key);
+    EXPECT_NE(pool.solved()[2].key, pool.solved()[3].key);
+    EXPECT_FALSE(pool.solved()[1].key.empty());
   }
 }
