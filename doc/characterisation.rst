@@ -21,7 +21,8 @@ processes with a content-keyed cache.
    * - ``islet char --cells INVx1_ASAP7_75t_R``
      - one cell at the configured corners
    * - ``islet char --sample ci``
-     - the CI sample (INVx1 and NAND2xp5 in the R, L and SL flavours)
+     - the CI sample (INVx1 and NAND2xp5 in the R, L and SL flavours, and
+       XOR2xp5_R)
    * - ``islet --jobs 2 char``
      - the same with two workers
 

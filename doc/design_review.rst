@@ -10,12 +10,13 @@ test or run that covers it today. The findings are grouped as in "Design review 
 Held but noted).
 
 The parts built today are the kit stage, the simulation engine, the
-measurements, the characterisation of INVx1 and NAND2xp5 in the R, L and SL
-flavours at TT, FF and SS, the Liberty writer and the sign-off configurations.
+measurements, the characterisation of all six cell kinds in the R, L and SL
+flavours at TT, FF and SS, the Liberty writer, the SDF check of the mapped
+adder and the sign-off configurations.
 Not built yet are the nets (``islet nets``), the rings of use case 1, the
 table QA of use case 2, the reduced models of use case 3, the driver
-resistance fit of use case 4, the three planted faults, the SPEF and SDF
-reading checks, and ``islet plan``, ``shard`` and ``merge``. A finding whose
+resistance fit of use case 4, the three planted faults, the SPEF reading
+check, and ``islet plan``, ``shard`` and ``merge``. A finding whose
 fix lives in an unbuilt part gives the key of its row on ``signoff/pending``.
 
 Findings on the plan

@@ -83,12 +83,15 @@ and builds first.
      - Effect
    * - ``make run``
      - runs ``islet run`` on the default configuration in ``islet.toml``,
-       which characterises INVx1 and NAND2xp5 in the R, L and SL flavours at
-       TT, FF and SS and writes ``build/lib/CORNER/islet_FLAVOUR_CORNER.lib``
+       which characterises INVx1, BUFx4f, NAND2xp5, AOI22xp5, XOR2xp5 and
+       FAx1 in the R, L and SL flavours at TT, FF and SS and writes
+       ``build/lib/CORNER/islet_FLAVOUR_CORNER.lib``. FAx1 takes most of the
+       time.
    * - ``make test``
      - runs the unit tests, characterises the CI sample, maps a test adder
-       with Yosys onto each written library, runs
-       ``signoff run signoff/ci.toml`` and prints ``signoff/pending``
+       with Yosys onto each written library and has OpenSTA write and read
+       back its SDF, runs ``signoff run signoff/ci.toml`` and prints
+       ``signoff/pending``
 
 The CMake build folder is ``build/cmake``, and the make targets call the
 program as ``build/bin/islet``. ``make bench-engine`` runs the engine benchmark
@@ -172,7 +175,10 @@ The message names the file, the line and the key, for example
    * - ``[sample.NAME]`` ``cells``
      - full names
      - a sample for ``islet char --sample NAME``. ``[sample.ci]`` holds the
-       CI sample: INVx1 and NAND2xp5 in the three flavours.
+       CI sample: INVx1 and NAND2xp5 in the three flavours and XOR2xp5_R.
+   * - ``[cells]`` ``liberty_sample``
+     - base names from ``names``
+     - cells cut from each written library into ``build/samples``; optional
    * - ``[char]``
      - see the chapter on characterisation
      - the grid, the bound and the simulation window
