@@ -284,10 +284,13 @@ conventions.
        crossing to its value at the window's end, and for a falling output
        it is the creep that ends the previous rising edge. The energy therefore
        stays the same once the output has settled, however long the window
-       runs. The unit is fJ. Where one input edge switches several outputs
-       (FAx1), the energy must be shared among their groups so that it sums
-       to the cell's energy once. That rule is not built yet, because no
-       such cell is characterised yet (``char:fax1_energy_shared`` on the
+       runs. The unit is fJ. Every output carries the point's load, so the
+       charge that the supply puts on each other output that switches in the
+       window comes off as well, by the same rule. Where one input edge
+       switches several outputs (FAx1), the remaining energy must also be
+       shared among their groups so that it sums to the cell's energy once.
+       That rule is not built yet, so today both the CON and the SN group of
+       such an edge hold the whole of it (``char:fax1_energy_shared`` on the
        pending list).
    * - Leakage
      - supply current times voltage at an operating point, once for each

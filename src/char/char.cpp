@@ -159,7 +159,16 @@ EdgePair measure_point(const engine::PointResult& result, const std::string& inp
     const double switched = measure::crossing(input, input_level, input_edge, from);
     const double drawn = -measure::integral(supply, from, to);
     const double leaked = leak_before * (switched - from) + leak_after * (to - switched);
-    const double load_charge = setup.load * supply_swing(output, from, to, output_edge, vdd, thresholds);
+    double load_charge = setup.load * supply_swing(output, from, to, output_edge, vdd, thresholds);
+
+    // another output that switches in the window, by where it starts and ends
+    for (const auto& node : setup.other_output_nodes) {
+      Trace other{time, vector_of(result, "v(" + node + ")")};
+      const double start = value_at(other, from), end = value_at(other, to);
+      if (std::fabs(end - start) < 0.5 * vdd) continue;
+      const Edge edge = end > start ? Edge::Rise : Edge::Fall;
+      load_charge += setup.load * supply_swing(other, from, to, edge, vdd, thresholds);
+    }
     return vdd * (drawn - leaked - load_charge) / setup.energy_scale;
   };
   pair.energy_first = energy(setup.t1, end_first, Edge::Rise, first);
@@ -694,6 +703,8 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
         setup.settle_tolerance = settings.settle_tolerance;
         setup.leakage_input_low = state_current(cell, arc.state, false);
         setup.leakage_input_high = state_current(cell, arc.state, true);
+        for (const auto& other : cell.record->outputs)
+          if (other != arc.state.output) setup.other_output_nodes.push_back(node_of(other));
         try {
           arc.results[point] = measure_point(result, node_of(arc.state.input), node_of(arc.state.output), setup,
                                              thresholds_of(c));

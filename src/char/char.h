@@ -53,6 +53,9 @@ struct PointSetup {
   // operating points; NaN until measured, which fails the energy
   double leakage_input_low = std::numeric_limits<double>::quiet_NaN();
   double leakage_input_high = std::numeric_limits<double>::quiet_NaN();
+  // the cell's other outputs, each loaded with `load`; the charge the supply
+  // puts on their loads comes off the energy too
+  std::vector<std::string> other_output_nodes;
 };
 
 // Measure one point's vectors; throws Error when a crossing is missing, the

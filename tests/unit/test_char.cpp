@@ -356,6 +356,31 @@ TEST(CharMeasure, EdgePairAgainstHandValues) {
   EXPECT_NEAR(pair.charge_fall, 0.01, 1e-9);
 }
 
+TEST(CharMeasure, OtherOutputsLoadChargeComesOffTheEnergy) {
+  std::cout << "char: an edge that switches a second output, whose load the supply charges too\n";
+  const double ps = 1e-12;
+  auto result = synthetic_pair();
+  const auto& time = result.vectors.at("time");
+  // z rises with the first input edge and falls with the second
+  result.vectors["v(z)"] = sample({{0, 0}, {15 * ps, 0}, {35 * ps, 0.7}, {105 * ps, 0.7}, {125 * ps, 0}}, time);
+  // w only glitches, and ends where it started
+  result.vectors["v(w)"] = sample({{0, 0}, {20 * ps, 0}, {25 * ps, 0.3}, {30 * ps, 0}}, time);
+  auto setup = synthetic_setup();
+  const auto alone = characterise::measure_point(result, "a", "y", setup, measure::Thresholds{});
+  setup.other_output_nodes = {"z", "w"};
+  const auto both = characterise::measure_point(result, "a", "y", setup, measure::Thresholds{});
+  // 1 fF x 0.7 V x 0.7 V = 0.49 fJ comes off the first window, where z rises
+  std::cout << "char: energy of the first window " << alone.energy_first << " fJ alone, " << both.energy_first
+            << " fJ with z; second " << alone.energy_second << " and " << both.energy_second << "\n";
+  EXPECT_NEAR(alone.energy_first - both.energy_first, 0.49, 1e-6);
+  EXPECT_NEAR(both.energy_second, alone.energy_second, 1e-9);
+  EXPECT_DOUBLE_EQ(both.delay_first, alone.delay_first);
+
+  // a named output without its vector fails the point
+  setup.other_output_nodes = {"q"};
+  EXPECT_THROW(characterise::measure_point(result, "a", "y", setup, measure::Thresholds{}), Error);
+}
+
 TEST(CharMeasure, SwappedSenseOrMissingVectorFails) {
   std::cout << "char: swapped sense and missing vectors fail\n";
   auto result = synthetic_pair();
