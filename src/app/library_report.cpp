@@ -87,13 +87,15 @@ LibraryReport read_library_report(const std::string& json_text, const std::strin
         high = std::max(high, value.get<double>());
       }
       const double table_ps = table.get<double>();
-      if (!std::isfinite(table_ps) || !std::isfinite(low) || !std::isfinite(high) || !(low > 0))
-        throw Error(where + " item " + name + ": a figure is not finite and positive");
+      if (!std::isfinite(table_ps) || !std::isfinite(low) || !std::isfinite(high))
+        throw Error(where + " item " + name + ": a figure is not finite");
+
+      // a slow ramp into a fast cell can give a negative delay
       ArcError error;
       error.item = name;
       const double nearest = std::clamp(table_ps, low, high);
       error.error_ps = std::fabs(table_ps - nearest);
-      error.error_pct = 100 * error.error_ps / nearest;
+      error.error_pct = error.error_ps == 0 ? 0 : nearest == 0 ? INFINITY : 100 * error.error_ps / std::fabs(nearest);
       error.bound_use = std::min(error.error_pct / bound_pct, error.error_ps / bound_ps);
       if (!entry.has_worst || error.bound_use > entry.worst.bound_use) {
         entry.worst = error;

@@ -57,6 +57,17 @@ TEST(LibraryReport, TableInsideTheStatesRangeHasNoError) {
   EXPECT_NEAR(past.entries.at({"XOR2xp5_ASAP7_75t_R", "tt"}).worst.error_pct, 1, 1e-9);
 }
 
+TEST(LibraryReport, NegativeDelayTakesItsSize) {
+  // a slow ramp into a fast cell: the output crosses 50% before the input
+  auto report = read_library_report(
+      report_json(arc_item("FAx1_ASAP7_75t_SL/ff/delay/CI-SN@!A&!B/fall/between", -9.0, "[-10.0]")), "report.json", 5,
+      2);
+  const auto& worst = report.entries.at({"FAx1_ASAP7_75t_SL", "ff"}).worst;
+  EXPECT_NEAR(worst.error_ps, 1.0, 1e-9);
+  EXPECT_NEAR(worst.error_pct, 10.0, 1e-9);
+  EXPECT_NEAR(worst.bound_use, 0.5, 1e-9);
+}
+
 TEST(LibraryReport, FailedAndAbsentCellsAreMarked) {
   const std::string arcs = arc_item("NAND2xp5_ASAP7_75t_R/ss/delay/A-Y/fall", 70, "[60]", "fail") + "," +
                            arc_item("NAND2xp5_ASAP7_75t_R/tt/delay/A-Y/fall", 60, "[60]");
@@ -90,6 +101,9 @@ TEST(LibraryReport, MissingOrGarbledInputFails) {
                                    "report.json", 5, 2),
                islet::Error);
   EXPECT_THROW(read_library_report(report_json(arc_item("INVx1_ASAP7_75t_R/tt/delay/A-Y/fall", 52, "[\"x\"]")),
+                                   "report.json", 5, 2),
+               islet::Error);
+  EXPECT_THROW(read_library_report(report_json(arc_item("INVx1_ASAP7_75t_R/tt/delay/A-Y/fall", 52, "[1e999]")),
                                    "report.json", 5, 2),
                islet::Error);
   EXPECT_THROW(read_library_report(report_json(good, "", R"({"kit_median_error_tt_plain_pct": "high"})"),
