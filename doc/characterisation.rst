@@ -137,8 +137,9 @@ A cell with more than one output (FAx1) gets one deck per input state that
 loads every output with the point's load and saves every output. The arcs of
 one input edge to CON and to SN in the same side state then run the same deck
 at the same points, with the wider of their two calibrated windows, and the
-engine simulates each such point once. This saves six of the adder's 18 arc
-tables.
+engine simulates each such point once. In the FAx1 runs of the three
+flavours at TT (``islet char --cells FAx1`` with the corners cut to TT,
+commit 88dcd5e), 2052 of 8138 points were such repeats.
 
 The testbench
 =============
