@@ -13,7 +13,7 @@ FAx1_ASAP7_75t_R at TT, arc A to SN with B and CI low, 5 ps and 0.72 fF, at a fi
 | 10 uOhm joins (as shipped) | 32316 | 1501 | 286 | 21.5 | 10.87 s |
 | 0 V sources | 1523 | 643 | 0 | 2.37 | 0.64 s |
 
-The same test holds every delay, transition, energy and input charge of three FAx1 points (two arcs, the smallest and the largest load) within 0.1% of the netlist with the joins. The largest change is 0.017%, in the energy after the rising input at 46.08 fF. INVx1 and NAND2xp5 have no such resistor, so their imported netlists are unchanged byte for byte. Since the adder's decks load every output (commit 88dcd5e), the joined netlist's own rounding noise moves two figures of the small-load point past 0.1%: the energy after the rising input by 0.18% and the rising input charge by 0.14%, while the 0 V figures stayed the same to six digits. Both stand on `signoff/pending` as `test:joined_adder_rise_energy`. The joined netlist at the largest load did not finish in 300 s of batch ngspice with the new deck, so the test's reference there loads SN first (`test:joined_adder_large_load`).
+At commit 5716abb the same test held every delay, transition, energy and input charge of three FAx1 points (two arcs, the smallest and the largest load) within 0.1% of the netlist with the joins. The largest change is 0.017%, in the energy after the rising input at 46.08 fF. INVx1 and NAND2xp5 have no such resistor, so their imported netlists are unchanged byte for byte. Since the adder's decks load every output (commit 88dcd5e), the joined netlist's own rounding noise moves two figures of the small-load point past 0.1%: the energy after the rising input by 0.18% and the rising input charge by 0.14%, while the 0 V figures stayed the same to six digits. Both stand on `signoff/pending` as `test:joined_adder_rise_energy`. The joined netlist at the largest load did not finish in 300 s of batch ngspice with the new deck, so the test's reference there loads SN first (`test:joined_adder_large_load`).
 
 The quiet start, stopped at 19 ps before the first edge, took 907 accepted and 286 rejected time points and 30,895 iterations (6.8 s) in a batch ngspice run of a deck written like decks/arc.sp, with the joins and a 0.5 ps step (the deck is not committed). With the 0 V sources, at the point's own maximum step of 0.15 ps, it takes 138 accepted time points and 308 iterations (0.12 s), as `build/cmake/islet_tests --gtest_filter=CharKit.FullAdderQuietStartIsCheap` printed at commit 2689708. `CharKit.FullAdderQuietStartIsCheap` holds it to twice the time points that 19 ps needs at that step and to three iterations per accepted point.
 
