@@ -25,6 +25,10 @@ char-ci: build
 
 tool-checks: char-ci
 	tests/tools/map_adder.sh
+	for corner in tt ff ss; do \
+	  tests/tools/check_nets.sh --cases tests/cases --lib build/lib/$$corner/islet_R_$$corner.lib \
+	    --logs build/tools/nets/$$corner || exit 1; \
+	done
 
 signoff: char-ci
 	signoff run signoff/ci.toml

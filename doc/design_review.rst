@@ -12,11 +12,12 @@ Held but noted).
 The parts built today are the kit stage, the simulation engine, the
 measurements, the characterisation of all six cell kinds in the R, L and SL
 flavours at TT, FF and SS, the Liberty writer, the SDF check of the mapped
-adder and the sign-off configurations.
-Not built yet are the nets (``islet nets``), the rings of use case 1, the
+adder, the layer model, the nets of ``islet nets`` on M2 with their SPEF
+check in OpenSTA, and the sign-off configurations.
+Not built yet are the nets on M3 to M7, the rings of use case 1, the
 table QA of use case 2, the reduced models of use case 3, the driver
-resistance fit of use case 4, the three planted faults, the SPEF reading
-check, and ``islet plan``, ``shard`` and ``merge``. A finding whose
+resistance fit of use case 4, the three planted faults, and ``islet plan``,
+``shard`` and ``merge``. A finding whose
 fix lives in an unbuilt part gives the key of its row on ``signoff/pending``.
 
 Findings on the plan
@@ -74,7 +75,13 @@ Findings on the plan
      - R and C take the units of the shipped Liberty header, as OpenROAD
        does, and the total C is checked against rcx_patterns.rules within
        10%.
-     - not built yet (``nets:generator``)
+     - built. ``WireLayers.WrongCapacitanceUnitIsCaught`` in
+       ``tests/unit/test_wire.cpp`` reads setRC.tcl in pF and sees M2 miss
+       the rules by 99.9%. ``WireLayers.AgreementHoldsJustInsideTenPercentAndFailsJustPast``
+       holds the 10% bound on both sides, and
+       ``WireLayers.KitStageStopsForANetOnARefusedLayer`` shows the message
+       with both files and both values. The bound leaves M3 to M7 out
+       (``nets:layer_agreement``).
    * - L1
      - A point that failed in CI led ISLET to write a pending row, so
        ``signoff`` ended OPEN with exit status 0 and CI passed.
@@ -106,7 +113,10 @@ Findings on the plan
      - The SPEF is written with its coupling already grounded and scaled
        and is read with no factor. The bisection starts at the lowest
        feasible value, and a target below it is a finding.
-     - not built yet (``ring:bisection``, ``tools:spef_read``)
+     - partly built. OpenSTA reads every written SPEF with no warning and
+       no factor (``tests/tools/check_nets.sh`` in ``make test``). The
+       grounded and scaled SPEF of the QA stage and the bisection are not
+       built yet (``qa:pi_ceff_worst``, ``ring:bisection``).
    * - L4
      - A 160 um M2 net in anti-phase loads NAND2xp5 with about 56 fF
        against a table that stops at 23.04 fF, so each method extrapolates
@@ -118,7 +128,10 @@ Findings on the plan
        point.
      - partly built. A lookup outside the range fails
        (``tests/unit/test_table.cpp``, ``Table.OutsideTheRangeThrows``).
-       The axis extension is not built yet (``nets:generator``).
+       The generator limits each length so that the load at the Miller
+       bound of 3 plus the receiver pin stays within twice the shipped
+       table's largest load (``WireNets.LengthLimitByHandAndJustPastIt``).
+       The axis extension is not built yet (``char:axes_to_net_set``).
    * - L5
      - Divisions by zero. A spacing without coupling makes C1 and k 0/0, a
        NaN drops out of a worst-of figure, a dropped y2 gives an infinite
@@ -129,8 +142,12 @@ Findings on the plan
        checks its denominator. The π builder returns its lumped limit when
        y2 is negligible, and the C1 fault is planted on M4 at minimum
        spacing (C1 of 0.883).
-     - not built yet (``nets:generator``, ``reduce:pi_driver``,
-       ``fault:c1_forced_one``)
+     - partly built. The generator refuses a spacing without coupling
+       with the rules file and line (``WireLayers.SpacingWithoutCouplingIsRefused``
+       and ``WireLayers.KitStageStopsForANetOnARefusedLayer``). The π
+       builder and the C1 fault are not built yet (``reduce:pi_driver``,
+       ``fault:c1_forced_one``), and M4 is not modelled
+       (``nets:m4_nets``).
    * - B1
      - One ring per QA net at three corners takes 70 to 130 minutes on two
        cores for twelve INVx1 nets, so CI cannot end within 60 minutes.

@@ -9,7 +9,7 @@ thresholds. OpenSTA and Yosys read those files, and the ``signoff`` command
 judges them against fresh ngspice runs and against the kit's tables.
 
 A run moves through stages, and each stage reads only what earlier stages
-wrote, so you can rerun one stage alone. Two stages are built today.
+wrote, so you can rerun one stage alone. Three stages are built today.
 
 .. list-table::
    :header-rows: 1
@@ -25,10 +25,15 @@ wrote, so you can rerun one stage alone. Two stages are built today.
      - the kit record and the cell netlists
      - ``build/lib/CORNER/islet_FLAVOUR_CORNER.lib`` and the reports in
        ``build/reports/``
+   * - nets
+     - the kit record and its layer model
+     - ``tests/cases/NAME.spef``, ``NAME.v`` and ``index.csv``
 
-The wire stages (``islet nets``, the ring bench of use case 1, table QA of use
-case 2, reduced models of use case 3 and the driver resistance fit of use
-case 4) are not built yet. Each has a row on ``signoff/pending``.
+The nets are committed, so ``islet run`` does not rewrite them. Run
+``islet nets`` after a change to the ``[nets]`` table. The ring bench of use
+case 1, the table QA of use case 2, the reduced models of use case 3 and the
+driver resistance fit of use case 4 are not built yet. Each has a row on
+``signoff/pending``.
 
 What the machine must provide
 =============================
@@ -122,8 +127,11 @@ The islet command
        by base name in every configured flavour (``INVx1``)
    * - ``islet char --sample ci``
      - characterises a sample named in the configuration
+   * - ``islet nets``
+     - writes the configured coupled nets into ``tests/cases`` (``--out DIR``
+       writes elsewhere)
    * - ``islet run``
-     - runs the built stages on the configuration
+     - runs the kit and char stages on the configuration
    * - ``islet bench-engine --cell NAME --runs N``
      - times the engine against batch ngspice on one cell, point by point,
        N times (default 3)
@@ -182,6 +190,10 @@ The message names the file, the line and the key, for example
    * - ``[char]``
      - see the chapter on characterisation
      - the grid, the bound and the simulation window
+   * - ``[nets]``
+     - see the chapter on wire data and nets
+     - the section count, the seed, the range of drawn lengths and one
+       ``[[nets.group]]`` per driver, receiver, layer and spacing; optional
 
 Sign-off
 ========

@@ -30,6 +30,9 @@ Contents
    * - `Characterisation <characterisation.rst>`__
      - ``islet char``, the simulation engine, the grid, the measurements and
        the Liberty files written
+   * - `Wire data and nets <wire.rst>`__
+     - the layer model, ``islet nets``, the SPEF files and their OpenSTA
+       check
    * - `Reading the results <results.rst>`__
      - the reports, the Yosys adder check and the sign-off report
    * - `Design review <design_review.rst>`__

@@ -38,6 +38,10 @@ Inputs
    * - Area
      - the LEF named by ``SC_LEF`` in ``config.mk`` for the flavour
      - the ``SIZE`` of each cell
+   * - Layer R and C
+     - ``$FLOW_HOME/platforms/asap7/setRC.tcl`` and
+       ``$FLOW_HOME/platforms/asap7/rcx_patterns.rules``
+     - the layer model of the chapter `Wire data and nets <wire.rst>`__
 
 The netlists are the extracted ``.sp`` files and never the ``.cdl``, because
 ``signoff`` simulates the ``.sp``. The corner picks the shipped Liberty files
@@ -62,9 +66,7 @@ the kit at another root with the same content passes. The manifest covers the
 58 files of all three flavours and all three corners: ``config.mk``,
 ``setRC.tcl``, ``rcx_patterns.rules``, ``bsimcmg.osdi``, the three model
 cards, the three netlists, the three LEF files and the 45 shipped Liberty
-files. ``setRC.tcl`` and ``rcx_patterns.rules`` are not read yet, but they are
-checked already because the layer model will be built from them. Links are
-followed, so a link is hashed as the file it points to.
+files. Links are followed, so a link is hashed as the file it points to.
 
 The kit stage reads and hashes each file once, and it uses the bytes that it
 checked. It checks only the files of the configured flavours and corners,
@@ -183,9 +185,11 @@ thresholds and a slew derate of 1. The units are 1 ps, 1 fF, 1 kohm, 1 mA and
 
 For each cell the kit stage also takes from the shipped Liberty the direction
 of each pin, the ``function`` of each output, the ``max_capacitance`` of the
-outputs and the index ranges of the cell's delay template at each corner. The
-function is taken as logic only, and no table value of the shipped library is
-read.
+outputs, the capacitance of each input (the largest of ``capacitance``,
+``rise_capacitance`` and ``fall_capacitance``) and the index ranges of the
+cell's delay template at each corner. The function is taken as logic only,
+the input capacitance only bounds the length of a generated net, and no table
+value of the shipped library is read.
 
 On this machine ``config.mk`` names ``asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz``,
 which is a link to a 2025 recharacterisation of that library. Its operating

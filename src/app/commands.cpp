@@ -25,6 +25,8 @@
 #include "engine/engine.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
+#include "spef/spef.h"
+#include "wire/nets.h"
 
 namespace islet::app {
 
@@ -82,6 +84,7 @@ kit::KitRecord import_for(const Config& config, const std::vector<std::string>& 
     if (std::find(options.flavours.begin(), options.flavours.end(), flavour) == options.flavours.end())
       options.flavours.push_back(flavour);
   options.corners = config.corners;
+  for (const auto& group : config.nets.groups) options.net_splits.push_back({group.layer, group.spacing});
   return kit::import_kit(options);
 }
 
@@ -137,6 +140,49 @@ void clear_run_outputs(const Config& config) {
 int command_kit(const Config& config, bool print) {
   auto record = import_for(config, default_cells(config));
   if (print) std::cout << kit::summary(record);
+  return 0;
+}
+
+int command_nets(const Config& config, const std::string& folder) {
+  if (config.nets.groups.empty()) throw Error(config.source + " has no [nets] table, so there is no net to write");
+  std::vector<std::string> cells;
+  for (const auto& group : config.nets.groups)
+    for (const auto& cell : {group.driver, group.receiver})
+      if (std::find(cells.begin(), cells.end(), cell) == cells.end()) cells.push_back(cell);
+  auto record = import_for(config, cells);
+
+  // Plan every net before writing any
+  auto nets = wire::plan_nets(config.nets, record);
+  const std::string command = command_text(config, "nets");
+  std::cout << "nets: " << nets.size() << " nets of " << config.nets.sections << " sections into " << folder << "\n";
+  int holdout = 0;
+  for (const auto& net : nets) {
+    holdout += net.role == "holdout";
+    std::printf("  %-26s %-3s %6.3f um %6g um  %-7s  limit %5.0f um\n", net.name.c_str(), net.layer.c_str(),
+                net.spacing, net.length, net.role.c_str(), net.length_limit);
+  }
+  std::cout << std::flush;
+  auto written = wire::write_nets(nets, config.nets, record.layers, folder, command);
+  std::cout << "nets: wrote " << written.size() << " files, " << nets.size() << " nets (" << holdout
+            << " holdout) and " << folder << "/index.csv\n";
+  return 0;
+}
+
+int command_read_spef(const std::vector<std::string>& files) {
+  for (size_t f = 0; f < files.size(); ++f) {
+    const auto spef = spef::read_file(files[f]);
+    std::cout << "read-spef: " << f + 1 << " of " << files.size() << " " << files[f] << ": design " << spef.design
+              << ", " << spef.nets.size() << " nets, C in " << spef.capacitance.multiplier << " "
+              << spef.capacitance.name << ", R in " << spef.resistance.multiplier << " " << spef.resistance.name
+              << "\n";
+    for (const auto& net : spef.nets) {
+      double resistance = 0, coupling = 0;
+      for (const auto& r : net.resistors) resistance += r.value;
+      for (const auto& c : net.coupling) coupling += c.value;
+      std::printf("  %-12s total C %-10.6g coupling %-10.6g R %-10.6g pins %zu\n", net.name.c_str(), net.total_cap,
+                  coupling, resistance, net.connections.size());
+    }
+  }
   return 0;
 }
 

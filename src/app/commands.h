@@ -13,6 +13,10 @@ int command_write_manifest(const Config& config);
 int command_char(const Config& config, const std::vector<std::string>& cells, const std::string& sample,
                  const std::string& command);
 int command_run(const Config& config);
+// Write the configured nets as SPEF and Verilog with index.csv into `folder`
+int command_nets(const Config& config, const std::string& folder);
+// Read detailed SPEF files and print each net's totals; exits 1 at the first bad file
+int command_read_spef(const std::vector<std::string>& files);
 int command_report_library(const Config& config, const std::string& report_json, const std::string& char_csv,
                            const std::string& out, const std::string& run_text);
 int command_bench_engine(const Config& config, const std::string& cell, int runs);

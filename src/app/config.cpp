@@ -29,6 +29,12 @@ const std::vector<Limit>& limits() {
       {"char.settle_base_ps", false, 10, 5000},
       {"char.settle_per_load_ps", false, 100, 50000},
       {"char.settle_margin", false, 1, 4},
+      {"nets.sections", true, 1, 100},
+      {"nets.seed", true, 0, 9e15},
+      {"nets.holdout_from_um", false, 1, 10000},
+      {"nets.holdout_to_um", false, 1, 10000},
+      {"nets.group.spacing_um", false, 0.001, 10},
+      {"nets.group.holdout", true, 0, 50},
   };
   return table;
 }
@@ -87,7 +93,10 @@ std::string joined(const std::vector<std::string>& words) {
 }
 
 // Keys of islet.toml by table; sample.NAME holds cells only
-const std::vector<std::string> kTopKeys = {"kit", "build", "jobs", "cells", "sample", "char"};
+const std::vector<std::string> kTopKeys = {"kit", "build", "jobs", "cells", "sample", "char", "nets"};
+const std::vector<std::string> kNetsKeys = {"sections", "seed", "holdout_from_um", "holdout_to_um", "group"};
+constexpr double kTuningLowUm = 0.1, kTuningHighUm = 10000;
+const std::vector<std::string> kGroupKeys = {"driver", "receiver", "layer", "spacing_um", "tuning_um", "holdout"};
 const std::vector<std::string> kCellsKeys = {"names", "flavours", "corners", "liberty_sample"};
 const std::vector<std::string> kSampleKeys = {"cells"};
 const std::vector<std::string> kCharKeys = {"initial_points", "max_points", "passes",
@@ -214,6 +223,8 @@ void check_full_names(const Reader& reader, const toml::array& array, const std:
 
 }  // namespace
 
+void read_nets(const Reader& reader, const toml::table& root, Config& config);
+
 Config load_config(const std::string& path) {
   toml::table root;
   try {
@@ -291,7 +302,66 @@ Config load_config(const std::string& path) {
     reader.fail(table.get("step_max_ps")->source(),
                 "char.step_max_ps = " + number_text(settings.step_max_ps) + " is below char.step_ps = " +
                     number_text(settings.step_ps));
+
+  if (root.contains("nets")) read_nets(reader, root, config);
   return config;
+}
+
+// [nets] and its [[nets.group]] entries
+void read_nets(const Reader& reader, const toml::table& root, Config& config) {
+  const toml::table& table = reader.table(root, "", "nets");
+  reader.known_keys(table, "nets.", kNetsKeys);
+  auto& nets = config.nets;
+  nets.sections = static_cast<int>(reader.number(table, "nets.", "sections"));
+  nets.seed = static_cast<std::uint64_t>(reader.number(table, "nets.", "seed"));
+  nets.holdout_from = reader.number(table, "nets.", "holdout_from_um");
+  nets.holdout_to = reader.number(table, "nets.", "holdout_to_um");
+  if (nets.holdout_to < nets.holdout_from)
+    reader.fail(table.get("holdout_to_um")->source(),
+                "nets.holdout_to_um = " + number_text(nets.holdout_to) + " is below nets.holdout_from_um = " +
+                    number_text(nets.holdout_from));
+  const toml::node& groups_node = reader.need(table, "nets.", "group", "one or more [[nets.group]] tables");
+  const auto* groups = groups_node.as_array();
+  if (!groups || groups->empty() || !groups->is_array_of_tables())
+    reader.fail(groups_node.source(), "nets.group must be one or more [[nets.group]] tables");
+  for (const auto& node : *groups) {
+    const toml::table& entry = *node.as_table();
+    reader.known_keys(entry, "nets.group.", kGroupKeys);
+    wire::NetGroup group;
+    group.line = static_cast<int>(entry.source().begin.line);
+    for (const char* key : {"driver", "receiver"}) {
+      const std::string cell = reader.text(entry, key);
+      const std::string suffix = "_ASAP7_75t_";
+      const auto at = cell.find(suffix);
+      const std::string flavour = at == std::string::npos ? "" : cell.substr(at + suffix.size());
+      if (at == std::string::npos || at == 0 ||
+          std::find(kit::kFlavours.begin(), kit::kFlavours.end(), flavour) == kit::kFlavours.end())
+        reader.fail(entry.get(key)->source(), std::string("nets.group.") + key + " = \"" + cell +
+                                                  "\" is not a full cell name of a kit flavour (INVx1_ASAP7_75t_R)");
+      (std::string(key) == "driver" ? group.driver : group.receiver) = cell;
+    }
+    group.layer = reader.text(entry, "layer");
+    group.spacing = reader.number(entry, "nets.group.", "spacing_um");
+    group.holdout = static_cast<int>(reader.number(entry, "nets.group.", "holdout"));
+    if (entry.contains("tuning_um")) {
+      const toml::node& lengths = *entry.get("tuning_um");
+      const auto* array = lengths.as_array();
+      if (!array) reader.fail(lengths.source(), "nets.group.tuning_um must be a list of lengths in um");
+      const Limit limit{"nets.group.tuning_um", false, kTuningLowUm, kTuningHighUm};
+      for (const auto& item : *array) {
+        std::optional<double> value = item.value<double>();
+        if (!value || *value < limit.low || *value > limit.high)
+          reader.fail(item.source(), "nets.group.tuning_um entry " + value_text(item) + " must be " +
+                                         kind_text(limit));
+        if (std::find(group.tuning.begin(), group.tuning.end(), *value) != group.tuning.end())
+          reader.fail(item.source(), "nets.group.tuning_um repeats " + value_text(item));
+        group.tuning.push_back(*value);
+      }
+    }
+    if (group.tuning.empty() && group.holdout == 0)
+      reader.fail(entry.source(), "nets.group has no tuning_um lengths and holdout = 0, so it makes no net");
+    nets.groups.push_back(group);
+  }
 }
 
 int jobs_option(long long value) {

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "char/char.h"
+#include "wire/nets.h"
 
 namespace islet::app {
 
@@ -23,6 +24,7 @@ struct Config {
   std::map<std::string, std::vector<std::string>> samples;  // name -> full cell names
   std::string source = "islet.toml";        // file it was read from
   characterise::Settings char_settings;
+  wire::NetSettings nets;                   // [nets]; no groups when the table is absent
 };
 
 // Allowed range of one numeric key of islet.toml

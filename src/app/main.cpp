@@ -40,6 +40,16 @@ int main(int argc, char** argv) {
   char_command->add_option("--cells", cells, "cells by full or base name (default: the configuration's)");
   char_command->add_option("--sample", sample, "a named sample of the configuration, e.g. ci");
 
+  // coupled nets
+  auto* nets = app.add_subcommand("nets", "write the configured coupled nets as SPEF, Verilog and index.csv");
+  std::string nets_out = "tests/cases";
+  nets->add_option("--out", nets_out, "folder to write (default tests/cases)");
+
+  // SPEF reading
+  auto* read_spef = app.add_subcommand("read-spef", "read detailed SPEF files and print each net's totals");
+  std::vector<std::string> spef_files;
+  read_spef->add_option("files", spef_files, "SPEF files")->required();
+
   // whole flow on the configuration
   auto* run = app.add_subcommand("run", "run every built stage on the configuration");
 
@@ -72,6 +82,8 @@ int main(int argc, char** argv) {
     if (*worker) return islet::engine::worker_main(run_dir, osdi);
     const int runs = *bench ? islet::app::runs_option(bench_runs) : 0;
 
+    if (*read_spef) return islet::app::command_read_spef(spef_files);
+
     islet::app::Config config = islet::app::load_config(config_path);
     if (jobs_option->count() > 0) config.jobs = islet::app::jobs_option(jobs);
     config.jobs = islet::app::worker_count(config.jobs);
@@ -86,6 +98,7 @@ int main(int argc, char** argv) {
       for (const auto& cell : cells) command += " " + cell;
       return islet::app::command_char(config, cells, sample, command);
     }
+    if (*nets) return islet::app::command_nets(config, nets_out);
     if (*run) return islet::app::command_run(config);
     if (*bench) return islet::app::command_bench_engine(config, bench_cell, runs);
     if (*report) return islet::app::command_report_library(config, report_json, report_csv, report_out, report_run);

@@ -298,6 +298,7 @@ struct ShippedCell {
   std::map<std::string, std::string> functions;
   TableIndex index;
   double max_capacitance = 0;
+  std::map<std::string, double> pin_capacitance;  // input pin -> largest capacitance attribute
 };
 
 std::vector<double> index_numbers(const liberty::Group& group, const char* name, const std::string& where) {
@@ -329,6 +330,18 @@ ShippedCell read_shipped_cell(const liberty::Group& library, const liberty::Grou
     if (*direction != "input" && *direction != "output")
       throw Error(where + ": pin " + name + " is " + *direction + "; only input and output pins are supported");
     shipped.directions[name] = *direction;
+    if (*direction == "input") {
+      bool have_capacitance = false;
+      for (const char* attribute : {"capacitance", "rise_capacitance", "fall_capacitance"}) {
+        const std::string* value = pin->attribute(attribute);
+        if (!value) continue;
+        auto numbers = liberty::parse_numbers(*value, where + " pin " + name + " " + attribute);
+        if (numbers.size() != 1) throw Error(where + ": pin " + name + " " + attribute + " is not one number");
+        double& largest = shipped.pin_capacitance[name];
+        largest = have_capacitance ? std::max(largest, numbers.front()) : numbers.front();
+        have_capacitance = true;
+      }
+    }
     if (*direction != "output") continue;
 
     const std::string* function = pin->attribute("function");
@@ -373,6 +386,15 @@ ShippedCell read_shipped_cell(const liberty::Group& library, const liberty::Grou
   if (shipped.index.slew.empty() || shipped.index.load.empty())
     throw Error(table_where + ": delay table has no two-axis index");
   return shipped;
+}
+
+// Unit of a scale for the layer table: 1e3 ohm -> kohm, 1e-15 F -> fF
+std::string unit_name(double scale, const std::string& base) {
+  static const std::vector<std::pair<double, std::string>> prefixes = {
+      {1e-15, "f"}, {1e-12, "p"}, {1e-9, "n"}, {1e-6, "u"}, {1e-3, "m"}, {1, ""}, {1e3, "k"}, {1e6, "M"}};
+  for (const auto& [size, prefix] : prefixes)
+    if (std::fabs(scale / size - 1) < 1e-9) return prefix + base;
+  return std::to_string(scale) + " " + base;
 }
 
 // One corner and flavour: the shipped files that hold the requested cells
@@ -718,6 +740,22 @@ KitRecord import_kit(const KitOptions& options) {
       }
       cell.delay_index[corner] = lib.index;
       cell.max_capacitance[corner] = lib.max_capacitance;
+      cell.pin_capacitance[corner] = lib.pin_capacitance;
+    }
+  }
+
+  // Build the layer model in the first header's units, as OpenROAD reads setRC.tcl
+  const auto layer_sources = layer_files(platform_dir);
+  const Conventions& units = record.corners.front().conventions;
+  record.layers = wire::build_layer_model(contents.at(layer_sources[0]), layer_sources[0],
+                                          contents.at(layer_sources[1]), layer_sources[1], units.capacitance_scale,
+                                          unit_name(units.resistance_scale, "ohm"),
+                                          unit_name(units.capacitance_scale, "F"));
+  for (const auto& [layer, spacing] : options.net_splits) {
+    try {
+      record.layers.split(layer, spacing);
+    } catch (const Error& error) {
+      throw Error(std::string("a configured net cannot be built: ") + error.what());
     }
   }
 
@@ -757,6 +795,7 @@ std::string summary(const KitRecord& record) {
           << " points), max_capacitance " << format_number(cell.max_capacitance.at(corner.name)) << "\n";
     }
   }
+  if (!record.layers.layers.empty()) out << "\n" << wire::layer_table(record.layers);
   return out.str();
 }
 

@@ -6,6 +6,8 @@
 
 #include <nlohmann/json.hpp>
 
+#include "wire/layers.h"
+
 namespace islet::kit {
 
 // Liberty index of a delay table: input_net_transition by total_output_net_capacitance
@@ -51,6 +53,9 @@ struct CellRecord {
   std::map<std::string, std::string> functions;      // output pin -> Liberty function
   std::map<std::string, TableIndex> delay_index;     // corner -> shipped template index
   std::map<std::string, double> max_capacitance;     // corner -> shipped output limit
+  // corner -> input pin -> shipped pin capacitance, the largest of capacitance,
+  // rise_capacitance and fall_capacitance; it only bounds net lengths
+  std::map<std::string, std::map<std::string, double>> pin_capacitance;
   std::string netlist;                // run-time copy, build/kit/netlist/FLAVOUR/CELL.sp
 };
 
@@ -70,6 +75,7 @@ struct KitRecord {
   std::map<std::string, CellRecord> cells;  // full cell name -> record
   std::string manifest;               // manifest the files were checked against
   std::map<std::string, std::string> files;  // kit or platform file read -> SHA-256
+  wire::LayerModel layers;            // setRC.tcl and rcx_patterns.rules in the first header's units
 
   const CornerRecord& corner(const std::string& name) const;  // throws Error
   const CellRecord& cell(const std::string& name) const;      // throws Error
@@ -88,6 +94,9 @@ struct KitOptions {
   std::vector<std::string> flavours;  // R, L, SL
   std::vector<std::string> corners;   // TT, FF, SS
   std::string manifest = "kit/asap7.sha256";
+  // Layer and spacing (um) of every configured net; a layer that is not
+  // modelled or a spacing without coupling stops the kit stage
+  std::vector<std::pair<std::string, double>> net_splits;
 };
 
 // Import everything the later stages need and write build/kit/kit.json

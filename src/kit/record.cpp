@@ -110,6 +110,7 @@ json to_json(const KitRecord& record) {
                    {"functions", cell.functions},
                    {"delay_index", indexes},
                    {"max_capacitance", cell.max_capacitance},
+                   {"pin_capacitance", cell.pin_capacitance},
                    {"netlist", cell.netlist}};
   }
 
@@ -119,7 +120,8 @@ json to_json(const KitRecord& record) {
           {"corners", corners},
           {"cells", cells},
           {"manifest", record.manifest},
-          {"files", record.files}};
+          {"files", record.files},
+          {"layers", wire::to_json(record.layers)}};
 }
 
 KitRecord from_json(const json& j) {
@@ -149,11 +151,13 @@ KitRecord from_json(const json& j) {
     entry.at("functions").get_to(cell.functions);
     for (const auto& index : entry.at("delay_index").items()) cell.delay_index[index.key()] = index_from(index.value());
     entry.at("max_capacitance").get_to(cell.max_capacitance);
+    entry.at("pin_capacitance").get_to(cell.pin_capacitance);
     entry.at("netlist").get_to(cell.netlist);
     record.cells.emplace(cell.name, cell);
   }
   j.at("manifest").get_to(record.manifest);
   j.at("files").get_to(record.files);
+  record.layers = wire::layer_model_from(j.at("layers"));
   return record;
 }
 

@@ -293,3 +293,47 @@ TEST(Runs, SampleHoldsTheNamedCellsAndNamesItsCommand) {
   EXPECT_NE(second.status, 0) << second.output;
   EXPECT_FALSE(fs::exists(build / "samples"));
 }
+
+TEST(Cli, KitPrintsTheLayerTable) {
+  std::cout << "cli: kit prints M1 to M7 with C1\n";
+  auto folder = scratch("layers");
+  auto outcome = run_islet(folder, config_text("asap7", "INVx1", folder / "build"));
+  ASSERT_EQ(outcome.status, 0) << outcome.output;
+  for (const char* row : {"  M1 ", "  M2     0.0462311   0.184542   0.08326    0.01802    0.902  0.018",
+                          "  M4     0.0203083   0.189434   0.08360    0.02223    0.883  0.024", "  M7 "})
+    EXPECT_NE(outcome.output.find(row), std::string::npos) << row << "\n" << outcome.output;
+}
+
+TEST(Cli, NetOnARefusedLayerStopsTheKitStage) {
+  std::cout << "cli: islet nets with a group on M4\n";
+  auto folder = scratch("nets_m4");
+  const std::string group =
+      "[nets]\nsections = 4\nseed = 1\nholdout_from_um = 20\nholdout_to_um = 40\n[[nets.group]]\n"
+      "driver = \"INVx1_ASAP7_75t_R\"\nreceiver = \"INVx1_ASAP7_75t_R\"\nlayer = \"M4\"\nspacing_um = 0.024\n"
+      "tuning_um = [20]\nholdout = 0\n";
+  auto outcome = run_islet(folder, config_text("asap7", "INVx1", folder / "build") + group, "",
+                           "nets --out " + (folder / "cases").string());
+  EXPECT_EQ(outcome.status, 1) << outcome.output;
+  EXPECT_NE(outcome.output.find("a configured net cannot be built: layer M4 is not modelled"), std::string::npos)
+      << outcome.output;
+  EXPECT_FALSE(fs::exists(folder / "cases"));
+  std::cout << "  " << outcome.output;
+}
+
+TEST(Cli, ReadSpefNamesTheFileAndLine) {
+  std::cout << "cli: read-spef on a written net and on a bad file\n";
+  auto folder = scratch("read_spef");
+  const std::string good = std::string(ISLET_SOURCE_DIR) + "/tests/cases/INVx1_R_M2_s18_l40.spef";
+  auto outcome = run_islet(folder, "", "", "read-spef " + good);
+  EXPECT_EQ(outcome.status, 0) << outcome.output;
+  EXPECT_NE(outcome.output.find("v            total C 7.38168"), std::string::npos) << outcome.output;
+
+  const fs::path bad = folder / "bad.spef";
+  std::string text = islet::read_file(good);
+  text.resize(text.rfind("*END"));
+  std::ofstream(bad) << text;
+  outcome = run_islet(folder, "", "", "read-spef " + good + " " + bad.string());
+  EXPECT_EQ(outcome.status, 1) << outcome.output;
+  EXPECT_NE(outcome.output.find("islet: " + bad.string() + ":"), std::string::npos) << outcome.output;
+  std::cout << "  " << outcome.output.substr(outcome.output.rfind("islet:"));
+}

@@ -47,6 +47,18 @@ const std::vector<std::string> kGood = {
     "settle_base_ps = 100",
     "settle_per_load_ps = 1500",
     "settle_margin = 1.25",
+    "[nets]",
+    "sections = 10",
+    "seed = 7",
+    "holdout_from_um = 20",
+    "holdout_to_um = 160",
+    "[[nets.group]]",
+    "driver = \"INVx1_ASAP7_75t_R\"",
+    "receiver = \"INVx1_ASAP7_75t_R\"",
+    "layer = \"M2\"",
+    "spacing_um = 0.018",
+    "tuning_um = [40]",
+    "holdout = 2",
 };
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
@@ -67,7 +79,7 @@ size_t index_of(const std::vector<std::string>& lines, const std::string& dotted
     const std::string& line = lines[index];
     if (!line.empty() && line[0] == '[') {
       if (!table.empty() && inside) break;
-      inside = line == "[" + table + "]";
+      inside = line == "[" + table + "]" || line == "[[" + table + "]]";
       if (table.empty()) break;
       continue;
     }
@@ -190,7 +202,21 @@ const std::vector<Range> kRanges = {
     {"char.settle_base_ps", false, 10, 5000, "10 to 5000"},
     {"char.settle_per_load_ps", false, 100, 50000, "100 to 50000"},
     {"char.settle_margin", false, 1, 4, "1 to 4"},
+    {"nets.sections", true, 1, 100, "1 to 100"},
+    {"nets.seed", true, 0, 9e15, "0 to 9e+15"},
+    {"nets.holdout_from_um", false, 1, 10000, "1 to 10000"},
+    {"nets.holdout_to_um", false, 1, 10000, "1 to 10000"},
+    {"nets.group.spacing_um", false, 0.001, 10, "0.001 to 10"},
+    {"nets.group.holdout", true, 0, 50, "0 to 50"},
 };
+
+// Line of the header of a key's table
+int header_line_of(const std::string& dotted) {
+  const std::string table = dotted.substr(0, dotted.rfind('.'));
+  for (size_t index = 0; index < kGood.size(); ++index)
+    if (kGood[index] == "[" + table + "]" || kGood[index] == "[[" + table + "]]") return static_cast<int>(index) + 1;
+  throw std::runtime_error("test configuration has no table " + table);
+}
 
 }  // namespace
 
@@ -257,7 +283,7 @@ TEST(Config, MissingKeysFail) {
                  "missing key sample.ci.cells");
   for (const auto& range : kRanges) {
     if (range.key == "jobs") continue;
-    expect_message("missing_" + range.key, without(kGood, range.key), line_of("char.initial_points") - 1,
+    expect_message("missing_" + range.key, without(kGood, range.key), header_line_of(range.key),
                    "missing key " + range.key + " (" + (range.integer ? "an integer" : "a number") + " from " +
                        range.text + ")");
   }
@@ -275,9 +301,11 @@ TEST(Config, NumericRangesHoldAtEachEnd) {
   ASSERT_EQ(islet::app::limits().size(), kRanges.size());
 
   // Loose enough that the points and the step bounds reach their ends alone
-  const auto base = with(with(with(with(kGood, "char.initial_points", "2"), "char.max_points", "64"), "char.step_ps",
-                                   "0.05"),
-                         "char.step_max_ps", "5");
+  const auto base = with(with(with(with(with(with(kGood, "char.initial_points", "2"), "char.max_points", "64"),
+                                             "char.step_ps", "0.05"),
+                                        "char.step_max_ps", "5"),
+                              "nets.holdout_from_um", "1"),
+                         "nets.holdout_to_um", "10000");
   for (const auto& range : kRanges) {
     const int line = line_of(range.key);
     const std::string low = range.integer ? std::to_string(static_cast<long long>(range.low)) : number_text(range.low);
@@ -469,4 +497,41 @@ TEST(ConfigCli, RepeatedCellOfCellsOptionFails) {
   EXPECT_NE(outcome.status, 0) << outcome.output;
   EXPECT_TRUE(contains(outcome.output, "--cells names INVx1_ASAP7_75t_R twice")) << outcome.output;
   EXPECT_FALSE(contains(outcome.output, "char:")) << outcome.output;
+}
+
+TEST(Config, NetsTableIsChecked) {
+  std::cout << "config: the nets table and its groups\n";
+  const Config config = load_config(written("nets_good", joined(kGood)));
+  ASSERT_EQ(config.nets.groups.size(), 1u);
+  EXPECT_EQ(config.nets.sections, 10);
+  EXPECT_EQ(config.nets.seed, 7u);
+  EXPECT_EQ(config.nets.groups[0].driver, "INVx1_ASAP7_75t_R");
+  EXPECT_EQ(config.nets.groups[0].tuning, std::vector<double>{40});
+  EXPECT_EQ(config.nets.groups[0].line, header_line_of("nets.group.layer"));
+
+  const int group = header_line_of("nets.group.layer");
+  expect_message("nets_unknown_key", inserted(kGood, static_cast<size_t>(group), "lenght = 3"), group + 1,
+                 "unknown key nets.group.lenght");
+  expect_message("nets_cell", with(kGood, "nets.group.driver", "\"INVx1\""), line_of("nets.group.driver"),
+                 "nets.group.driver = \"INVx1\" is not a full cell name of a kit flavour (INVx1_ASAP7_75t_R)");
+  expect_message("nets_flavour", with(kGood, "nets.group.receiver", "\"INVx1_ASAP7_75t_X\""),
+                 line_of("nets.group.receiver"),
+                 "nets.group.receiver = \"INVx1_ASAP7_75t_X\" is not a full cell name of a kit flavour "
+                 "(INVx1_ASAP7_75t_R)");
+  expect_message("nets_order", with(kGood, "nets.holdout_to_um", "19.5"), line_of("nets.holdout_to_um"),
+                 "nets.holdout_to_um = 19.5 is below nets.holdout_from_um = 20");
+  expect_message("nets_tuning_bad", with(kGood, "nets.group.tuning_um", "[40, 0.05]"),
+                 line_of("nets.group.tuning_um"), "nets.group.tuning_um entry 0.05 must be a number from 0.1 to 10000");
+  expect_message("nets_tuning_text", with(kGood, "nets.group.tuning_um", "[\"40\"]"),
+                 line_of("nets.group.tuning_um"),
+                 "nets.group.tuning_um entry \"40\" must be a number from 0.1 to 10000");
+  expect_message("nets_tuning_repeat", with(kGood, "nets.group.tuning_um", "[40, 40]"),
+                 line_of("nets.group.tuning_um"), "nets.group.tuning_um repeats 40");
+  expect_message("nets_nothing", with(without(kGood, "nets.group.tuning_um"), "nets.group.holdout", "0"), group,
+                 "nets.group has no tuning_um lengths and holdout = 0, so it makes no net");
+  std::vector<std::string> no_group(kGood.begin(), kGood.begin() + group - 1);
+  expect_message("nets_no_group", no_group, header_line_of("nets.sections"),
+                 "missing key nets.group (one or more [[nets.group]] tables)");
+  expect_message("nets_group_table", inserted(no_group, no_group.size(), "group = 3"), no_group.size() + 1,
+                 "nets.group must be one or more [[nets.group]] tables");
 }

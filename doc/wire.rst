@@ -1,0 +1,304 @@
+==================
+Wire data and nets
+==================
+
+Every use case of ISLET times a cell that drives a coupled net: a victim wire
+between two aggressor wires of the same layer, length and spacing. The kit
+stage builds a layer model from the platform files, and ``islet nets`` cuts
+each configured net into π sections and writes it as a detailed SPEF file
+with a small Verilog netlist, so that OpenSTA can time the same stage that
+ngspice simulates.
+
+Layer model
+===========
+
+R and the total C per um of each routing layer come from
+``$FLOW_HOME/platforms/asap7/setRC.tcl``. The file states no unit. OpenROAD
+reads it in the units of the first Liberty file it loads, so the kit stage
+reads it in the units of the shipped Liberty header of the first corner
+(kohm and fF here). The total C is split with the shares that
+``$FLOW_HOME/platforms/asap7/rcx_patterns.rules`` gives for the net's
+spacing, in the block ``Metal N OVER N-1``, which takes the layer below as
+the ground plane. A DIST row of that block gives, in pF per um, the coupling
+to one neighbour (Cc) and the ground part (Cg). The split keeps setRC.tcl's
+total, so C = 2 Cc + Cg with Cc per side, and the coupling share is
+C1 = 2 Cc / C.
+
+The rules' own total 2 Cc + Cg at minimum spacing must lie within 10% of
+setRC.tcl's C. This catches a unit read wrongly, which would move R and C by
+a factor of 1000. A layer that misses is not modelled. A layer that a comment
+of setRC.tcl names is not modelled either, with that comment as the reason.
+``islet kit`` prints the table and writes it into ``build/kit/kit.json``.
+At commit 9f5d6b1 it prints the following (paths shortened).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 12 11 11 8 10 11 9 8
+
+   * - Layer
+     - R (kohm/um)
+     - C (fF/um)
+     - Cc
+     - Cg
+     - C1
+     - Spacing (um)
+     - Rules C
+     - Difference
+     - Status
+   * - M1
+     - 0.0704175
+     - 1e-10
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - not modelled
+   * - M2
+     - 0.0462311
+     - 0.184542
+     - 0.08326
+     - 0.01802
+     - 0.902
+     - 0.018
+     - 0.193253
+     - +4.7%
+     - modelled
+   * - M3
+     - 0.0363251
+     - 0.153955
+     - 0.06950
+     - 0.01495
+     - 0.903
+     - 0.018
+     - 0.198485
+     - +28.9%
+     - not modelled
+   * - M4
+     - 0.0203083
+     - 0.189434
+     - 0.08360
+     - 0.02223
+     - 0.883
+     - 0.024
+     - 0.225361
+     - +19.0%
+     - not modelled
+   * - M5
+     - 0.0193005
+     - 0.171593
+     - 0.07679
+     - 0.01802
+     - 0.895
+     - 0.024
+     - 0.22778
+     - +32.7%
+     - not modelled
+   * - M6
+     - 0.0118619
+     - 0.176146
+     - 0.07911
+     - 0.01794
+     - 0.898
+     - 0.024
+     - 0.289983
+     - +64.6%
+     - not modelled
+   * - M7
+     - 0.0125311
+     - 0.147030
+     - 0.06859
+     - 0.00986
+     - 0.933
+     - 0.024
+     - 0.284547
+     - +93.5%
+     - not modelled
+
+M1 is not modelled because setRC.tcl says that its capacitance was "fixed up
+from -4.8e-02 to 1e-10 as a minuscule positive value". Only M2 meets the
+10% bound. On M3 to M7 the rules at minimum spacing give 19% to 94% more than
+setRC.tcl, which is a correlation over routed designs. These layers stand on
+``signoff/pending`` (row ``nets:layer_agreement``), and no net is built on
+them, so the M4 nets of the plan are not built yet (row ``nets:m4_nets``).
+The C1 column is still printed for each of them. M2, M3 and M4 give 0.902,
+0.903 and 0.883, the figures of the design review.
+
+A spacing must be a row of the DIST block. The rules give no coupling from
+0.081 um on M2 and M3 and from 0.144 um on M4 and M5, and such a spacing is
+refused with the rules file and line, because C1 and the Miller factors of
+use case 1 would be 0/0 there.
+
+Nets
+====
+
+``islet nets`` writes every net of the ``[nets]`` table of ``islet.toml`` into
+``tests/cases/`` (``--out DIR`` writes elsewhere). The folder is committed,
+and the unit test ``WireNets.CommittedCasesAreTheGeneratorsOutput`` fails when
+the committed files differ from what the generator writes. Run ``islet nets``
+and commit the result after you change the table.
+
+Each ``[[nets.group]]`` names a driver cell, a receiver cell, a layer and a
+spacing. The lengths listed in ``tuning_um`` give nets with the role tuning.
+``holdout`` further lengths are drawn by ``seed`` in whole um from
+``holdout_from_um`` to ``holdout_to_um`` (or to the driver's length limit
+where that is lower), never equal to a tuning length or to each other, and
+these nets take the role holdout. The draws depend only on the seed and the
+order of the groups, never on the commit. Miller factors are measured on
+tuning nets only, and the acceptance figures of the table QA are computed on
+holdout nets only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - Key
+     - Range
+     - Meaning
+   * - ``[nets]`` ``sections``
+     - 1 to 100
+     - π sections of each wire
+   * - ``[nets]`` ``seed``
+     - 0 to 9e15
+     - seed of the drawn lengths
+   * - ``[nets]`` ``holdout_from_um``, ``holdout_to_um``
+     - 1 to 10000
+     - range of the drawn lengths
+   * - ``[[nets.group]]`` ``driver``, ``receiver``
+     - full names
+     - cells at the near and far ends
+   * - ``[[nets.group]]`` ``layer``, ``spacing_um``
+     - a modelled layer, 0.001 to 10
+     - the wire; the spacing must be a row with coupling
+   * - ``[[nets.group]]`` ``tuning_um``
+     - 0.1 to 10000 each
+     - lengths of the tuning nets; optional
+   * - ``[[nets.group]]`` ``holdout``
+     - 0 to 50
+     - number of drawn holdout lengths
+
+A driver's length limit keeps its lumped load inside twice the largest load
+of its shipped delay table, with the coupling at the Miller bound of 3:
+
+   L × (Cg + 2 × 3 × Cc) + Cpin ≤ 2 × largest table load
+
+Cpin is the receiver's input capacitance in the shipped Liberty, the largest
+over its corners. A listed length past the limit is refused with the load, the
+table load and the limit. On M2 at 0.018 um INVx1_ASAP7_75t_R may drive
+176.7 um and NAND2xp5_ASAP7_75t_R 87.7 um.
+
+A net is named after its driver, layer, spacing in nm and length in um
+(``INVx1_R_M2_s18_l40``). ``tests/cases/index.csv`` lists every net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Column
+     - Content
+   * - ``name``
+     - net name, also the SPEF design and the Verilog module
+   * - ``layer``, ``spacing_um``, ``length_um``
+     - the wire
+   * - ``sections``
+     - π sections of each of the three wires
+   * - ``driver``, ``receiver``
+     - full cell names
+   * - ``role``
+     - ``tuning`` or ``holdout``
+
+The net set of ``islet.toml`` has nine nets on M2, five of them holdout.
+
+Files of a net
+--------------
+
+``NAME.v`` holds the module ``NAME`` with the victim driver ``dv`` and the
+aggressor drivers ``da1`` and ``da2`` (inputs ``in_v``, ``in_a1`` and
+``in_a2``), which drive the wires ``v``, ``a1`` and ``a2`` into the receivers
+``rv``, ``ra1`` and ``ra2`` (outputs ``out_v``, ``out_a1`` and ``out_a2``).
+A driver or receiver input other than the first is tied to the port
+``side``. The driver's first output drives the wire.
+
+``NAME.spef`` is an IEEE 1481 detailed SPEF in ps, fF and kohm with one
+``*D_NET`` for each wire. Its first comment lines name the command that wrote
+it and give the net's parameters, the seed, the layer figures with their file
+lines and the length limit. A wire of N sections has nodes 0 to N. Node 0 is
+the driver pin (``dv:Y``), node N the receiver pin (``rv:A``) and the others
+are ``v:1`` to ``v:N-1``. Each section has a resistor R L / N. Each node has
+a ground capacitor Cg L / N and coupling capacitors Cc L / N from the
+victim's node to the same node of each aggressor, all halved at nodes 0 and
+N. The aggressors couple to the victim only. As SPEF requires, each coupling
+capacitor is listed in the ``*CAP`` of both nets it joins, and each total
+counts the net's own ground and coupling capacitors. Values are rounded to
+six significant digits.
+
+Section count
+-------------
+
+The default is 10 sections (``sections`` in ``[nets]``). On the longest net
+of the set, INVx1_R_M2_s36_l158, an ideal 5 ps ramp at 0.7 V drives the
+victim's near end, the aggressors are held at 0 V and each far end carries the
+receiver's pin capacitance (0.684 fF). The far-end 50% delay is 69.7025 ps
+with 10 sections and 69.7875 ps with 20, a change of 0.12% against the 0.5%
+bound. The run is the unit test
+``islet_tests --gtest_filter=WireLadder.DefaultSectionsHoldOnTheLongestNet``
+at commit 9f5d6b1. The deck template is ``decks/ladder.sp``.
+
+Writing a net of your own
+=========================
+
+For a net that the generator can make, add a ``[[nets.group]]`` to your
+configuration and run ``islet --config FILE nets --out DIR``. The layer must
+be modelled and the spacing must be a row with coupling, or the kit stage
+stops with both files and both values.
+
+A net written by hand must have the shape described above: the wire names
+``v``, ``a1`` and ``a2``, the instance names of the Verilog netlist, each
+coupling capacitor in both nets, and a row in the folder's ``index.csv``.
+``tests/fixtures/nets_example/`` holds one such net made by hand. Check the
+folder with OpenSTA as described below.
+
+OpenSTA check
+=============
+
+``tests/tools/check_nets.sh --cases DIR --lib LIB`` links each net of
+``DIR/index.csv`` with the Liberty files given and reads its SPEF, one
+OpenSTA run per net. A Warning or Error line, a failed link, a missing file,
+an unannotated wire or a malformed index fails the check. The script also
+checks the SPEF text for what OpenSTA lets through without a word: OpenSTA
+counts a coupling capacitor only in the net that lists it and ignores the
+``*D_NET`` total, so each coupling capacitor must appear in both nets with
+one value, and each total must match its capacitors.
+
+At one net (``--hand NET``, by default the first row) it compares the
+victim's wire capacitance and resistance that OpenSTA reports with the layer's
+R and C read from setRC.tcl by ``awk`` times the length, within 1%. OpenSTA
+has no command for resistance, so the script takes the Elmore delay from
+``dv/Y`` to ``rv/A`` twice, with and without the receiver pin capacitance,
+and divides the difference by that capacitance. ``make test`` runs the check
+on ``tests/cases`` with the CI sample's R library at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Figure at INVx1_R_M2_s18_l40
+     - OpenSTA
+     - Hand
+     - Difference
+   * - wire capacitance of ``v``
+     - 7.38168 fF
+     - 7.38168 fF
+     - below 0.001%
+   * - resistance of ``v``
+     - 1.84924 kohm
+     - 1.84924 kohm
+     - below 0.001%
+
+These figures come from
+``tests/tools/check_nets.sh --cases tests/cases --lib tests/fixtures/islet_R_tt.lib``
+at commit 9f5d6b1. ``tests/tools/test_check_nets.sh`` runs the check on the
+example net and on broken copies of it. A garbled or cut SPEF, doubled
+capacitors, doubled resistors, a coupling capacitor listed by one net only, a
+wrong total, an unknown pin and missing files must each fail.

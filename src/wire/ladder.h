@@ -1,0 +1,24 @@
+// Coupled ladder decks
+#pragma once
+#include <string>
+
+#include "engine/engine.h"
+#include "spef/spef.h"
+
+namespace islet::wire {
+
+// SPICE subcircuit of a coupled net's detailed SPEF with the ports
+// v_near v_far a1_near a1_far a2_near a2_far, near being the driver pin of
+// each net and far its receiver pin. A coupling capacitor that both nets list
+// is placed once. Throws Error naming the SPEF for a net or pin it lacks.
+std::string ladder_subckt(const spef::Spef& spef, const std::string& name);
+
+// Ideal ramp from 0 to vdd (10-90 time `slew`, seconds) on the victim's near
+// end, aggressors held at 0 at their near ends, and `load` farads on each far end
+engine::Job ramp_job(const spef::Spef& spef, const std::string& deck_dir, double vdd, double slew, double load,
+                     double step);
+
+// Far-end 50% delay of a ramp job's result, seconds
+double far_end_delay(const engine::PointResult& result, double vdd);
+
+}  // namespace islet::wire

@@ -1,0 +1,297 @@
+// Coupled net generator
+#include "wire/nets.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "common/error.h"
+#include "common/files.h"
+
+namespace islet::wire {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+const char* kWrittenBy = "Written by";
+
+std::string general(double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, "%.6g", value);
+  return text;
+}
+
+// Name part of a full cell name: INVx1_ASAP7_75t_R -> INVx1_R
+std::string short_cell(const std::string& cell) {
+  const std::string suffix = "_ASAP7_75t_";
+  const auto at = cell.find(suffix);
+  if (at == std::string::npos) return cell;
+  return cell.substr(0, at) + "_" + cell.substr(at + suffix.size());
+}
+
+std::string net_name(const std::string& driver, const std::string& layer, double spacing, double length) {
+  return short_cell(driver) + "_" + layer + "_s" + general(std::round(spacing * 1000)) + "_l" + general(length);
+}
+
+std::uint64_t split_mix(std::uint64_t& state) {
+  std::uint64_t z = (state += 0x9e3779b97f4a7c15ULL);
+  z = (z ^ (z >> 30)) * 0xbf58476d1ce4e5b9ULL;
+  z = (z ^ (z >> 27)) * 0x94d049bb133111ebULL;
+  return z ^ (z >> 31);
+}
+
+std::string file_first_line(const std::string& path) {
+  std::ifstream in(path);
+  std::string line;
+  std::getline(in, line);
+  return line;
+}
+
+std::string spef_unit(const std::string& unit) {
+  if (unit == "fF") return "FF";
+  if (unit == "pF") return "PF";
+  if (unit == "kohm") return "KOHM";
+  if (unit == "ohm") return "OHM";
+  throw Error("the library unit " + unit + " has no SPEF name here");
+}
+
+double spef_si(const std::string& unit) {
+  if (unit == "FF") return 1e-15;
+  if (unit == "PF") return 1e-12;
+  if (unit == "KOHM") return 1e3;
+  return 1;
+}
+
+}  // namespace
+
+double length_limit(double table_load, double receiver_pin, const Spacing& split) {
+  const double per_um = split.ground + 2 * kMillerBound * split.coupling;
+  if (!(per_um > 0)) throw Error("length limit: the split gives no capacitance per um");
+  return (kLoadOverTable * table_load - receiver_pin) / per_um;
+}
+
+std::vector<double> draw_lengths(std::uint64_t& state, int count, double from, double to,
+                                 const std::vector<double>& taken) {
+  const double low = std::ceil(from), high = std::floor(to);
+  std::vector<double> free;
+  for (double length = low; length <= high; length += 1)
+    if (std::find(taken.begin(), taken.end(), length) == taken.end()) free.push_back(length);
+  if (static_cast<int>(free.size()) < count)
+    throw Error("cannot draw " + std::to_string(count) + " lengths from " + general(from) + " to " + general(to) +
+                " um: " + std::to_string(free.size()) + " whole lengths are free");
+  std::vector<double> drawn;
+  for (int n = 0; n < count; ++n) {
+    const std::size_t pick = split_mix(state) % free.size();
+    drawn.push_back(free[pick]);
+    free.erase(free.begin() + static_cast<long>(pick));
+  }
+  return drawn;
+}
+
+std::vector<Net> plan_nets(const NetSettings& settings, const kit::KitRecord& record) {
+  if (settings.sections < 1) throw Error("nets: sections must be at least 1");
+  std::uint64_t state = settings.seed;
+  std::vector<Net> nets;
+  std::set<std::string> names;
+  for (const auto& group : settings.groups) {
+    const std::string at = "nets group of line " + std::to_string(group.line) + ": ";
+    const kit::CellRecord& driver = record.cell(group.driver);
+    const kit::CellRecord& receiver = record.cell(group.receiver);
+    if (driver.inputs.empty() || driver.outputs.empty() || receiver.inputs.empty() || receiver.outputs.empty())
+      throw Error(at + "driver and receiver need an input and an output");
+
+    // Bound the length by the driver's table
+    Net base;
+    base.driver = group.driver;
+    base.receiver = group.receiver;
+    base.driver_input = driver.inputs.front();
+    base.driver_output = driver.outputs.front();
+    base.driver_sides.assign(driver.inputs.begin() + 1, driver.inputs.end());
+    base.receiver_input = receiver.inputs.front();
+    base.receiver_output = receiver.outputs.front();
+    base.receiver_sides.assign(receiver.inputs.begin() + 1, receiver.inputs.end());
+    base.layer = group.layer;
+    base.spacing = group.spacing;
+    base.sections = settings.sections;
+    base.resistance = record.layers.layer(group.layer).resistance;
+    try {
+      base.split = record.layers.split(group.layer, group.spacing);
+    } catch (const Error& error) {
+      throw Error(at + error.what());
+    }
+    for (const auto& [corner, index] : driver.delay_index)
+      base.table_load = std::max(base.table_load, index.load.empty() ? 0.0 : index.load.back());
+    if (!(base.table_load > 0)) throw Error(at + group.driver + " has no shipped load index");
+    for (const auto& [corner, pins] : receiver.pin_capacitance) {
+      auto pin = pins.find(base.receiver_input);
+      if (pin != pins.end()) base.receiver_pin = std::max(base.receiver_pin, pin->second);
+    }
+    if (!(base.receiver_pin > 0))
+      throw Error(at + group.receiver + " pin " + base.receiver_input + " has no shipped capacitance");
+    base.length_limit = length_limit(base.table_load, base.receiver_pin, base.split);
+
+    // Tuning lengths as listed, holdout lengths drawn below the limit
+    std::vector<std::pair<double, std::string>> lengths;
+    for (double length : group.tuning) lengths.push_back({length, "tuning"});
+    const double top = std::min(settings.holdout_to, std::floor(base.length_limit));
+    if (group.holdout > 0)
+      for (double length : draw_lengths(state, group.holdout, settings.holdout_from, top, group.tuning))
+        lengths.push_back({length, "holdout"});
+    for (const auto& [length, role] : lengths) {
+      if (!(length > 0)) throw Error(at + "length " + general(length) + " um is not positive");
+      if (length > base.length_limit)
+        throw Error(at + general(length) + " um of " + group.layer + " is longer than " + group.driver +
+                    " may drive: at the Miller bound of " + general(kMillerBound) + " the load is " +
+                    general(length * (base.split.ground + 2 * kMillerBound * base.split.coupling) +
+                            base.receiver_pin) +
+                    " fF against " + general(kLoadOverTable) + " x " + general(base.table_load) +
+                    " fF of the shipped table, so the limit is " + general(base.length_limit) + " um");
+      Net net = base;
+      net.length = length;
+      net.role = role;
+      net.name = net_name(group.driver, group.layer, group.spacing, length);
+      if (!names.insert(net.name).second) throw Error(at + "net " + net.name + " is configured twice");
+      nets.push_back(net);
+    }
+  }
+  return nets;
+}
+
+spef::Spef net_spef(const Net& net, const NetSettings& settings, const wire::LayerModel& model,
+                    const std::string& command) {
+  spef::Spef out;
+  const Layer& layer = model.layer(net.layer);
+  const std::string c_unit = model.capacitance_unit, r_unit = model.resistance_unit;
+  out.comments = {
+      kWrittenBy + std::string(" `") + command + "`; do not edit",
+      "net " + net.name + ", role " + net.role + ": " + net.driver + " drives " + general(net.length) + " um of " +
+          net.layer + " at " + general(net.spacing) + " um spacing into " + net.receiver,
+      "victim v between aggressors a1 and a2, " + std::to_string(net.sections) +
+          " pi sections each, coupling between matching nodes",
+      "generator: seed " + std::to_string(settings.seed) + ", holdout lengths drawn from " +
+          general(settings.holdout_from) + " to " + general(settings.holdout_to) + " um",
+      net.layer + " per um: R " + general(net.resistance) + " " + r_unit + ", C " + general(layer.capacitance) +
+          " " + c_unit + " = 2 x Cc " + general(net.split.coupling) + " + Cg " + general(net.split.ground) +
+          ", C1 " + general(net.split.share) + " (setRC.tcl line " + std::to_string(layer.set_rc_line) +
+          ", rcx_patterns.rules line " + std::to_string(net.split.line) + ")",
+      "length limit " + general(net.length_limit) + " um: " + general(kLoadOverTable) + " x " +
+          general(net.table_load) + " " + c_unit + " shipped table load less the receiver pin " +
+          general(net.receiver_pin) + " " + c_unit + ", over Cg + 2 x " + general(kMillerBound) + " x Cc"};
+  out.design = net.name;
+  out.date = "not recorded";
+  out.vendor = "ISLET";
+  out.program = "islet nets";
+  out.version = "1";
+  out.design_flow = "NETLIST_TYPE_VERILOG";
+  out.capacitance = {1, spef_unit(c_unit), spef_si(spef_unit(c_unit))};
+  out.resistance = {1, spef_unit(r_unit), spef_si(spef_unit(r_unit))};
+
+  // Build the three ladders
+  const int n = net.sections;
+  const double section = net.length / n;
+  const std::vector<std::string> wires = {"v", "a1", "a2"};
+  const std::vector<std::string> drivers = {"dv", "da1", "da2"};
+  const std::vector<std::string> receivers = {"rv", "ra1", "ra2"};
+  auto node = [&](size_t wire, int k) {
+    if (k == 0) return drivers[wire] + ":" + net.driver_output;
+    if (k == n) return receivers[wire] + ":" + net.receiver_input;
+    return wires[wire] + ":" + std::to_string(k);
+  };
+  auto end_weight = [&](int k) { return (k == 0 || k == n) ? 0.5 : 1.0; };
+  auto rounded = [](double value) { return std::stod(general(value)); };
+  for (size_t wire = 0; wire < wires.size(); ++wire) {
+    spef::Net ladder;
+    ladder.name = wires[wire];
+    ladder.connections.push_back({'I', node(wire, 0), 'O', net.driver});
+    ladder.connections.push_back({'I', node(wire, n), 'I', net.receiver});
+    for (int k = 0; k <= n; ++k)
+      ladder.ground.push_back({node(wire, k), rounded(net.split.ground * section * end_weight(k))});
+    for (int k = 0; k <= n; ++k) {
+      const double value = rounded(net.split.coupling * section * end_weight(k));
+      if (wire == 0) {
+        ladder.coupling.push_back({node(0, k), node(1, k), value});
+        ladder.coupling.push_back({node(0, k), node(2, k), value});
+      } else {
+        ladder.coupling.push_back({node(wire, k), node(0, k), value});
+      }
+    }
+    for (int k = 1; k <= n; ++k)
+      ladder.resistors.push_back({node(wire, k - 1), node(wire, k), rounded(net.resistance * section)});
+    double total = 0;
+    for (const auto& cap : ladder.ground) total += cap.value;
+    for (const auto& cap : ladder.coupling) total += cap.value;
+    ladder.total_cap = rounded(total);
+    out.nets.push_back(ladder);
+  }
+  return out;
+}
+
+std::string net_verilog(const Net& net, const std::string& command) {
+  std::ostringstream out;
+  out << "// " << kWrittenBy << " `" << command << "`; do not edit\n";
+  out << "// Stage of net " << net.name << ": " << net.driver << " drives v between aggressors a1 and a2\n";
+  out << "module " << net.name << " (in_v, in_a1, in_a2, side, out_v, out_a1, out_a2);\n";
+  out << "  input in_v, in_a1, in_a2, side;\n";
+  out << "  output out_v, out_a1, out_a2;\n";
+  out << "  wire v, a1, a2;\n\n";
+  const std::vector<std::string> wires = {"v", "a1", "a2"};
+  for (const auto& wire : wires) {
+    out << "  " << net.driver << " d" << wire << " (." << net.driver_input << "(in_" << wire << ")";
+    for (const auto& side : net.driver_sides) out << ", ." << side << "(side)";
+    out << ", ." << net.driver_output << "(" << wire << "));\n";
+  }
+  for (const auto& wire : wires) {
+    out << "  " << net.receiver << " r" << wire << " (." << net.receiver_input << "(" << wire << ")";
+    for (const auto& side : net.receiver_sides) out << ", ." << side << "(side)";
+    out << ", ." << net.receiver_output << "(out_" << wire << "));\n";
+  }
+  out << "endmodule\n";
+  return out.str();
+}
+
+std::string index_csv(const std::vector<Net>& nets, const std::string& command) {
+  std::ostringstream out;
+  out << "# " << kWrittenBy << " `" << command << "`; do not edit\n";
+  out << "name,layer,spacing_um,length_um,sections,driver,receiver,role\n";
+  for (const auto& net : nets)
+    out << net.name << "," << net.layer << "," << general(net.spacing) << "," << general(net.length) << ","
+        << net.sections << "," << net.driver << "," << net.receiver << "," << net.role << "\n";
+  return out.str();
+}
+
+std::vector<std::string> write_nets(const std::vector<Net>& nets, const NetSettings& settings,
+                                    const wire::LayerModel& model, const std::string& folder,
+                                    const std::string& command) {
+  make_dirs(folder);
+  std::vector<std::string> written;
+  for (const auto& net : nets) {
+    const std::string stem = folder + "/" + net.name;
+    write_file_atomic(stem + ".spef", spef::write(net_spef(net, settings, model, command)));
+    write_file_atomic(stem + ".v", net_verilog(net, command));
+    written.push_back(stem + ".spef");
+    written.push_back(stem + ".v");
+  }
+  write_file_atomic(folder + "/index.csv", index_csv(nets, command));
+  written.push_back(folder + "/index.csv");
+
+  // Remove what an earlier run wrote for nets that are gone
+  for (const auto& entry : fs::directory_iterator(folder)) {
+    const std::string path = entry.path().string();
+    const std::string extension = entry.path().extension().string();
+    if (extension != ".spef" && extension != ".v") continue;
+    if (std::find(written.begin(), written.end(), path) != written.end()) continue;
+    const std::string first = file_first_line(path);
+    if (first.find(std::string(kWrittenBy) + " `islet") == std::string::npos ||
+        first.find(" nets") == std::string::npos)
+      continue;
+    fs::remove(path);
+  }
+  return written;
+}
+
+}  // namespace islet::wire

@@ -1,0 +1,79 @@
+// Coupled net generator
+#pragma once
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "kit/kit.h"
+#include "spef/spef.h"
+
+namespace islet::wire {
+
+// Aggressor switching bound on the victim's coupling when its length is limited
+constexpr double kMillerBound = 3;
+// Largest lumped load a net may put on its driver, over the shipped table's largest
+constexpr double kLoadOverTable = 2;
+
+// Nets of one driver, receiver, layer and spacing
+struct NetGroup {
+  std::string driver, receiver;     // full cell names
+  std::string layer;                // M2
+  double spacing = 0;               // um
+  std::vector<double> tuning;       // um; these lengths take the role tuning
+  int holdout = 0;                  // lengths drawn by the seed, role holdout
+  int line = 0;                     // configuration line, for messages
+};
+
+struct NetSettings {
+  int sections = 10;                // pi sections per net
+  std::uint64_t seed = 1;
+  double holdout_from = 20, holdout_to = 160;  // um, range of the drawn lengths
+  std::vector<NetGroup> groups;
+};
+
+struct Net {
+  std::string name;                 // INVx1_R_M2_s18_l40
+  std::string driver, receiver;
+  std::string driver_input, driver_output, receiver_input, receiver_output;
+  std::vector<std::string> driver_sides, receiver_sides;  // other inputs, tied to the port side
+  std::string layer;
+  double spacing = 0, length = 0;   // um
+  int sections = 0;
+  std::string role;                 // tuning or holdout
+  double resistance = 0;            // per um, library unit
+  Spacing split;                    // per um
+  double length_limit = 0;          // um, from the driver's table
+  double table_load = 0;            // shipped table's largest load of the driver
+  double receiver_pin = 0;          // shipped receiver pin capacitance
+};
+
+// Nets of the settings, in configuration order; tuning lengths first within a
+// group, then the drawn ones. Throws Error for a length past the driver's
+// limit, a layer or spacing the model refuses, or a name given twice.
+std::vector<Net> plan_nets(const NetSettings& settings, const kit::KitRecord& record);
+
+// Largest length of a driver and receiver on a split (um)
+double length_limit(double table_load, double receiver_pin, const Spacing& split);
+
+// Lengths drawn for one group: whole um from `from` to `to`, distinct and not
+// in `taken`. Throws Error when the range holds too few.
+std::vector<double> draw_lengths(std::uint64_t& state, int count, double from, double to,
+                                 const std::vector<double>& taken);
+
+// Detailed SPEF of a net: victim v between aggressors a1 and a2
+spef::Spef net_spef(const Net& net, const NetSettings& settings, const wire::LayerModel& model,
+                    const std::string& command);
+
+// Stage netlist that OpenSTA links with the SPEF
+std::string net_verilog(const Net& net, const std::string& command);
+
+// tests/cases/index.csv
+std::string index_csv(const std::vector<Net>& nets, const std::string& command);
+
+// Write every net into a folder and remove the files an earlier run of the
+// generator left there for nets no longer configured; returns the files written
+std::vector<std::string> write_nets(const std::vector<Net>& nets, const NetSettings& settings,
+                                    const wire::LayerModel& model, const std::string& folder,
+                                    const std::string& command);
+
+}  // namespace islet::wire
