@@ -29,7 +29,7 @@ setRC.tcl's C. This catches a unit read wrongly, which would move R and C by
 a factor of 1000. A layer that misses is not modelled. A layer that a comment
 of setRC.tcl names is not modelled either, with that comment as the reason.
 ``islet kit`` prints the table and writes it into ``build/kit/kit.json``.
-At commit 9f5d6b1 it prints the following (paths shortened).
+At commit ad0a440 it prints the following (paths shortened).
 
 .. list-table::
    :header-rows: 1
@@ -241,9 +241,12 @@ of the set, INVx1_R_M2_s36_l158, an ideal 5 ps ramp at 0.7 V drives the
 victim's near end, the aggressors are held at 0 V and each far end carries the
 receiver's pin capacitance (0.684 fF). The far-end 50% delay is 69.7025 ps
 with 10 sections and 69.7875 ps with 20, a change of 0.12% against the 0.5%
-bound. The run is the unit test
+bound. The 20-section delay is 0.83 of the step delay of the distributed
+line with its coupling grounded (0.377 R C + 0.69 R Cload, 83.74 ps), because
+the far parts of the quiet aggressors follow the victim a little. The run is
+the unit test
 ``islet_tests --gtest_filter=WireLadder.DefaultSectionsHoldOnTheLongestNet``
-at commit 9f5d6b1. The deck template is ``decks/ladder.sp``.
+at commit ad0a440. The deck template is ``decks/ladder.sp``.
 
 Writing a net of your own
 =========================
@@ -298,7 +301,7 @@ on ``tests/cases`` with the CI sample's R library at each corner.
 
 These figures come from
 ``tests/tools/check_nets.sh --cases tests/cases --lib tests/fixtures/islet_R_tt.lib``
-at commit 9f5d6b1. ``tests/tools/test_check_nets.sh`` runs the check on the
+at commit ad0a440. ``tests/tools/test_check_nets.sh`` runs the check on the
 example net and on broken copies of it. A garbled or cut SPEF, doubled
 capacitors, doubled resistors, a coupling capacitor listed by one net only, a
 wrong total, an unknown pin and missing files must each fail.
