@@ -256,10 +256,10 @@ configuration and run ``islet --config FILE nets --out DIR``. The layer must
 be modelled and the spacing must be a row with coupling, or the kit stage
 stops with both files and both values.
 
-A net written by hand must have the shape described above: the wire names
+A net written without the generator must have the shape described above: the wire names
 ``v``, ``a1`` and ``a2``, the instance names of the Verilog netlist, each
 coupling capacitor in both nets, and a row in the folder's ``index.csv``.
-``tests/fixtures/nets_example/`` holds one such net made by hand. Check the
+``tests/fixtures/nets_example/`` holds one such net, written without the generator. Check the
 folder with OpenSTA as described below.
 
 OpenSTA check

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Coupled nets read by OpenSTA, one checked by hand
+# Coupled nets read by OpenSTA, one held to the layer table times its length
 set -euo pipefail
 
 usage() {

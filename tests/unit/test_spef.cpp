@@ -183,7 +183,7 @@ TEST(Spef, RoundTrip) {
 }
 
 TEST(Spef, ReadsNameMapAndPorts) {
-  const std::string text = R"(// extracted by hand
+  const std::string text = R"(// test input
 *SPEF "IEEE 1481-1998"
 *DESIGN "inv_chain"
 *DATE "unknown"
@@ -236,7 +236,7 @@ out O
 *END
 )";
   Spef spef = read(text, "hand.spef");
-  EXPECT_EQ(spef.comments, std::vector<std::string>{"extracted by hand"});
+  EXPECT_EQ(spef.comments, std::vector<std::string>{"test input"});
   EXPECT_EQ(spef.design, "inv_chain");
   EXPECT_EQ(spef.design_flow, "NAME_SCOPE LOCAL\" \"PIN_CAP NONE");
   EXPECT_EQ(spef.bus_delimiter, "[]");

@@ -119,7 +119,7 @@ const KitFixture& kit_fixture() {
 }  // namespace
 
 TEST(WireLayers, SplitsTheSetRcCapacitanceByTheRulesShares) {
-  std::cout << "layers: M2 split at minimum spacing, by hand\n";
+  std::cout << "layers: M2 split at minimum spacing against the hand calculation\n";
   const auto model = model_of(with_m3(0.19));
   const auto& m2 = model.layer("M2");
   const double total = 2 * 8.71921e-05 + 1.88692e-05;
