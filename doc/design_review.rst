@@ -41,7 +41,11 @@ Findings on the plan
      - Tp grounds its coupling capacitors (ideal quiet). The driver-held
        case is reported with its own Miller factor, which table QA uses for
        its quiet mode.
-     - not built yet (``ring:ceff_reproduction``, ``ring:bisection``)
+     - partly built. The Tp deck ties the victim's coupling capacitors to
+       ground and places no aggressor
+       (``RingDeck.CasesPlaceTheirWireAndAggressors``), and the quiet case
+       is run and reported beside it. Its Miller factor and the two checks
+       are not built yet (``ring:ceff_reproduction``, ``ring:bisection``).
    * - O2
      - A π model with a one-pole receiver side misses the slew at the
        receiver, by +15.5% for BUFx4f_R on 160 um of M2, while the two-pole
@@ -59,7 +63,12 @@ Findings on the plan
      - The copies are fed from the input pin of the victim's driver, and
        each ring must show the in-phase delay below Tp and Tp below the
        anti-phase delay.
-     - not built yet (``ring:phase_order``)
+     - built. The sources read the driver's own input, ``mid<k>`` in the
+       BUFx4f ring (``RingDeck.BufferStageFeedsItsAggressorsFromTheInverterOutput``).
+       The rows ``ring_m2_in_below_tp`` and ``ring_m2_anti_above_tp`` of
+       ``signoff/ci.toml`` hold the order at every corner, and the planted
+       fault ``ring_phase_swapped`` fails the first. The M4 ring is not built
+       (``*:spec:ring_m4_*``).
    * - O4
      - The median of shipped NLDM plus Elmore put a plain lumped load
        (k = 1) under each switching mode, so the large in-phase errors broke
@@ -155,8 +164,9 @@ Findings on the plan
      - The CI content is fixed and small. AOI22xp5 and FAx1 run only in the
        release configuration.
      - partly built. The characterisation part of the CI content is fixed
-       in ``signoff/ci.toml``. The benches are not built yet
-       (``ring:phase_order``, ``qa:pi_ceff_worst``, ``reduce:pi_driver``).
+       in ``signoff/ci.toml``, and so is the ring bench of INVx1_R on the M2
+       ring net. The M4 ring, the QA and the reduce benches are not built
+       yet (``*:spec:ring_m4_*``, ``qa:pi_ceff_worst``, ``reduce:pi_driver``).
    * - B2
      - A CMake build folder copied with the project rebuilds the original
        tree, so the patch of a planted fault is never compiled.
@@ -164,9 +174,10 @@ Findings on the plan
      - Each fault's build configures a fresh folder inside the copy by a
        relative path, and the benches call islet by a relative path.
      - partly built. Every build folder writes islet to ``build/bin`` of
-       its own source tree, and the make targets call it there by a
-       relative path. The faults are not built yet
-       (``fault:ring_phase_swapped``, ``fault:c1_forced_one``,
+       its own source tree, and the make targets and the ring benches call it
+       there by a relative path. The fault ``ring_phase_swapped`` configures
+       ``build/fault`` inside the copy and is caught. The other two faults
+       are not built yet (``fault:c1_forced_one``,
        ``fault:pi_second_moment_dropped``).
    * - B3
      - The full library takes about 60 core-hours, and one corner's ring
@@ -187,7 +198,10 @@ Findings on the plan
      - medium
      - The bisection stops at 0.005 x (Tp - T0) x C1, about ten steps, and
        rings use a maximum step of 1 ps or less.
-     - not built yet (``ring:bisection``)
+     - partly built. Rings step at 1 ps, and T0 at 0.5 ps, because at 1 ps
+       its stage delay moved by 0.115% when the step was halved
+       (``RingSim.HalvingTheStepMovesNoStageDelay``). The bisection is not
+       built yet (``ring:bisection``).
    * - Note
      - Bilinear interpolation on the planned grid met the arc bound on the
        shipped INVx1 table with a wide margin.

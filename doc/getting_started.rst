@@ -30,8 +30,9 @@ wrote, so you can rerun one stage alone. Three stages are built today.
      - ``tests/cases/NAME.spef``, ``NAME.v`` and ``index.csv``
 
 The nets are committed, so ``islet run`` does not rewrite them. Run
-``islet nets`` after a change to the ``[nets]`` table. The ring bench of use
-case 1, the table QA of use case 2, the reduced models of use case 3 and the
+``islet nets`` after a change to the ``[nets]`` table. ``islet ring`` runs
+the ring of use case 1 on named nets (see the ring chapter), and ``islet run``
+does not run it. The coupling figures of use case 1, the table QA of use case 2, the reduced models of use case 3 and the
 driver resistance fit of use case 4 are not built yet. Each has a row on
 ``signoff/pending``.
 

@@ -33,6 +33,9 @@ Contents
    * - `Wire data and nets <wire.rst>`__
      - the layer model, ``islet nets``, the SPEF files and their OpenSTA
        check
+   * - `The ring bench <ring.rst>`__
+     - ``islet ring``, the ring circuit, its seven cases and how the stage
+       delay is measured
    * - `Reading the results <results.rst>`__
      - the reports, the Yosys adder check and the sign-off report
    * - `Design review <design_review.rst>`__

@@ -24,6 +24,7 @@
 #include "common/files.h"
 #include "engine/engine.h"
 #include "kit/kit.h"
+#include "ring/ring.h"
 #include "liberty/liberty.h"
 #include "spef/spef.h"
 #include "wire/nets.h"
@@ -305,6 +306,144 @@ int command_char(const Config& config, const std::vector<std::string>& requested
     std::cout << "char: worker crash: " << crash.job << " point " << crash.point << ": " << crash.reason << ", "
               << crash.outcome << "\n";
   return failed.empty() ? 0 : 1;
+}
+
+int command_ring(const Config& config, const RingOptions& options) {
+  // Rings of the cell
+  const std::string base = base_of(options.cell);
+  std::vector<ring::StageKind> kinds;
+  for (const auto& kind : ring::stage_kinds(base))
+    if (options.output.empty() || kind.output == options.output) kinds.push_back(kind);
+  if (kinds.empty()) throw Error("ring: " + options.cell + " has no ring with output " + options.output);
+
+  std::vector<std::string> corners;
+  for (auto corner : options.corners) {
+    std::transform(corner.begin(), corner.end(), corner.begin(), [](unsigned char c) { return std::toupper(c); });
+    if (std::find(config.corners.begin(), config.corners.end(), corner) == config.corners.end())
+      throw Error("ring: corner " + corner + " is not one of the configuration's corners");
+    corners.push_back(corner);
+  }
+  if (corners.empty()) corners = config.corners;
+
+  std::vector<ring::Case> cases;
+  for (const auto& name : options.cases) cases.push_back(ring::case_from_name(name));
+  if (cases.empty()) cases = ring::all_cases();
+
+  // Nets from the cases folder
+  if (options.nets.empty()) throw Error("ring: name at least one net with --net");
+  const std::string index_path = options.cases_dir + "/index.csv";
+  const auto index = wire::read_index(read_file(index_path), index_path);
+  std::vector<std::string> cells = {options.cell};
+  if (kinds.front().pre_inverter) cells.push_back("INVx1_ASAP7_75t_" + flavour_of(options.cell));
+  auto record = import_for(config, cells);
+  std::vector<spef::Spef> spefs;
+  std::vector<const wire::IndexRow*> rows;
+  for (const auto& name : options.nets) {
+    auto row = std::find_if(index.begin(), index.end(), [&](const auto& r) { return r.name == name; });
+    if (row == index.end()) {
+      std::string text = "ring: net " + name + " is not in " + index_path;
+      std::smatch match;
+      if (std::regex_search(name, match, std::regex("_(M[0-9]+)_s")))
+        for (const auto& layer : record.layers.layers)
+          if (layer.name == match[1] && !layer.modelled)
+            text += "; " + layer.name + " is not modelled, so islet nets builds no net on it (" + layer.reason + ")";
+      throw Error(text);
+    }
+    rows.push_back(&*row);
+    spefs.push_back(spef::read_file(options.cases_dir + "/" + name + ".spef"));
+  }
+
+  std::vector<ring::Ring> rings;
+  for (const auto& kind : kinds)
+    for (const auto& corner : corners)
+      for (size_t n = 0; n < spefs.size(); ++n)
+        rings.push_back({options.cell, kind, corner, options.nets[n], &spefs[n]});
+  if (options.bench && (rings.size() != 1))
+    throw Error("ring: --bench prints the figures of one ring; name one output, one net and one corner");
+
+  // Run every case of every ring
+  ring::Settings settings;
+  ring::Sources sources{options.header, options.netlist};
+  std::ostream& progress = options.bench ? std::cerr : std::cout;
+  auto pool_settings = pool_options(config, record);
+  std::string run_name = "ring";
+  for (const auto& corner : corners) run_name += "-" + lower(corner);
+  pool_settings.run_root = config.build + "/run/" + run_name;
+  pool_settings.progress = &progress;
+  progress << "ring: " << rings.size() << " rings of " << options.cell << ", " << cases.size() << " cases each, on "
+           << config.jobs << " workers\n" << std::flush;
+  auto start = std::chrono::steady_clock::now();
+  engine::Pool pool(pool_settings);
+  auto results = ring::run_rings(record, rings, cases, pool, settings, sources, config.char_settings.deck_dir,
+                                 &progress);
+  const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+  // ring.csv
+  std::ostringstream csv;
+  csv << "cell,output,corner,net,layer,spacing_um,length_um,case,stage_delay_ps,period_ps,window_spread,runs,"
+         "tstop_ns,analysis_s,quiet_far_end_mv,status,reason\n";
+  int failed = 0;
+  for (const auto& result : results) {
+    const auto* row = rows[std::find(options.nets.begin(), options.nets.end(), result.ring.net) - options.nets.begin()];
+    failed += !result.ok;
+    char figures[256] = ",,,";
+    if (result.ok)
+      std::snprintf(figures, sizeof figures, "%.6g,%.6g,%.3g,", result.fit.stage_delay * 1e12,
+                    result.fit.period * 1e12, result.fit.spread);
+    char runs[128];
+    std::snprintf(runs, sizeof runs, "%d,%.6g,%.4g,", result.runs, result.tstop * 1e9, result.analysis_seconds);
+    csv << result.ring.cell << "," << result.ring.kind.output << "," << result.ring.corner << "," << row->name << ","
+        << row->layer << "," << row->spacing << "," << row->length << "," << ring::case_name(result.c) << ","
+        << figures << runs;
+    if (std::isfinite(result.far_end_bump)) csv << result.far_end_bump * 1e3;
+    csv << "," << (result.ok ? "ok" : "failed") << "," << csv_field(result.reason) << "\n";
+  }
+  const std::string csv_path = options.csv.empty() ? config.build + "/reports/ring.csv" : options.csv;
+  make_dirs(std::filesystem::path(csv_path).parent_path().string().empty()
+                ? "."
+                : std::filesystem::path(csv_path).parent_path().string());
+  write_file_atomic(csv_path, csv.str());
+
+  progress << "ring: " << results.size() << " rings, " << pool.simulated_points() << " simulated, "
+           << pool.cached_points() << " from cache, " << failed << " failed, " << seconds << " s; wrote " << csv_path
+           << "\n";
+  for (const auto& result : results)
+    if (!result.ok)
+      progress << "ring: failed: " << result.ring.cell << " " << result.ring.kind.output << " "
+               << result.ring.corner << " " << result.ring.net << " " << ring::case_name(result.c) << ": "
+               << result.reason << "\n";
+
+  if (!options.bench) {
+    std::printf("%-20s %-4s %-3s %-24s %-6s %12s %12s %5s\n", "cell", "out", "corner", "net", "case", "stage ps",
+                "period ps", "runs");
+    for (const auto& result : results)
+      std::printf("%-20s %-4s %-3s %-24s %-6s %12.4f %12.3f %5d\n", result.ring.cell.c_str(),
+                  result.ring.kind.output.c_str(), result.ring.corner.c_str(), result.ring.net.c_str(),
+                  ring::case_name(result.c).c_str(), result.ok ? result.fit.stage_delay * 1e12 : NAN,
+                  result.ok ? result.fit.period * 1e12 : NAN, result.runs);
+    return failed ? 1 : 0;
+  }
+
+  // Figures for signoff, one ring
+  std::map<ring::Case, double> delay;
+  for (const auto& result : results)
+    if (result.ok) delay[result.c] = result.fit.stage_delay * 1e12;
+  const std::map<ring::Case, std::string> names = {
+      {ring::Case::T0, "t0_ps"},        {ring::Case::Tp, "tp_ps"},        {ring::Case::Quiet, "quiet_ps"},
+      {ring::Case::InPhase, "in_ps"},   {ring::Case::AntiPhase, "anti_ps"}, {ring::Case::TwiceCc, "twice_cc_ps"},
+      {ring::Case::NoCc, "no_cc_ps"}};
+  for (const auto& [c, value] : delay) std::printf("%s = %.6g\n", names.at(c).c_str(), value);
+  auto has = [&](ring::Case c) { return delay.count(c) > 0; };
+  if (has(ring::Case::Tp) && has(ring::Case::InPhase))
+    std::printf("tp_minus_in_ps = %.6g\n", delay[ring::Case::Tp] - delay[ring::Case::InPhase]);
+  if (has(ring::Case::Tp) && has(ring::Case::AntiPhase))
+    std::printf("anti_minus_tp_ps = %.6g\n", delay[ring::Case::AntiPhase] - delay[ring::Case::Tp]);
+  for (const auto& result : results)
+    if (result.ok && std::isfinite(result.far_end_bump))
+      std::printf("quiet_far_end_mv = %.6g\n", result.far_end_bump * 1e3);
+  std::printf("failed_points = %d\njudged_rings = %zu\n", failed, delay.size());
+  std::fflush(stdout);
+  return failed ? 1 : 0;
 }
 
 int command_run(const Config& config) {

@@ -19,6 +19,20 @@ int command_nets(const Config& config, const std::string& folder);
 int command_read_spef(const std::vector<std::string>& files);
 int command_report_library(const Config& config, const std::string& report_json, const std::string& char_csv,
                            const std::string& out, const std::string& run_text);
+// What `islet ring` runs
+struct RingOptions {
+  std::string cell;                       // full name
+  std::string output;                     // FAx1: CON or SN; empty for every ring of the kind
+  std::vector<std::string> nets;          // names in the cases folder
+  std::vector<std::string> corners;       // empty for the configuration's
+  std::vector<std::string> cases;         // empty for all seven
+  std::string cases_dir = "tests/cases";
+  std::string csv;                        // default build/reports/ring.csv
+  std::string header, netlist;            // signoff's model header and cell netlist
+  bool bench = false;                     // print figures as name = number
+};
+int command_ring(const Config& config, const RingOptions& options);
+
 int command_bench_engine(const Config& config, const std::string& cell, int runs);
 
 }  // namespace islet::app

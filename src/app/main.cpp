@@ -50,6 +50,20 @@ int main(int argc, char** argv) {
   std::vector<std::string> spef_files;
   read_spef->add_option("files", spef_files, "SPEF files")->required();
 
+  // ring oscillator on coupled nets
+  auto* ring = app.add_subcommand("ring", "run the seven ring cases of a cell on coupled nets");
+  islet::app::RingOptions ring_options;
+  ring->add_option("--cell", ring_options.cell, "cell under test by full name")->required();
+  ring->add_option("--output", ring_options.output, "output of a cell with two rings (FAx1: CON or SN)");
+  ring->add_option("--net", ring_options.nets, "net of the cases folder, repeatable")->required();
+  ring->add_option("--corner", ring_options.corners, "corner, repeatable (default: the configuration's)");
+  ring->add_option("--case", ring_options.cases, "case, repeatable: T0 Tp quiet in anti 2Cc 0 (default: all)");
+  ring->add_option("--cases-dir", ring_options.cases_dir, "folder of the nets (default tests/cases)");
+  ring->add_option("--csv", ring_options.csv, "report to write (default build/reports/ring.csv)");
+  ring->add_option("--header", ring_options.header, "model header to include in place of the kit's model copy");
+  ring->add_option("--netlist", ring_options.netlist, "cell netlist to include in place of the kit's copies");
+  ring->add_flag("--bench", ring_options.bench, "print the figures of one ring as name = number for signoff");
+
   // whole flow on the configuration
   auto* run = app.add_subcommand("run", "run every built stage on the configuration");
 
@@ -99,6 +113,7 @@ int main(int argc, char** argv) {
       return islet::app::command_char(config, cells, sample, command);
     }
     if (*nets) return islet::app::command_nets(config, nets_out);
+    if (*ring) return islet::app::command_ring(config, ring_options);
     if (*run) return islet::app::command_run(config);
     if (*bench) return islet::app::command_bench_engine(config, bench_cell, runs);
     if (*report) return islet::app::command_report_library(config, report_json, report_csv, report_out, report_run);

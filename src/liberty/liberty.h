@@ -36,6 +36,9 @@ struct Table {
   double at(size_t i, size_t j) const { return values[i * index2.size() + j]; }
   // Bilinear lookup; throws Error outside the index range
   double lookup(double x1, double x2) const;
+  // Bilinear inside the range, and outside it the straight continuation of
+  // the first or last interval of each axis, as STA tools extrapolate
+  double extrapolate(double x1, double x2) const;
 };
 
 Table read_table(const Group& table_group, const std::string& where);

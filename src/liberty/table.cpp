@@ -31,6 +31,17 @@ std::pair<size_t, double> locate(const std::vector<double>& axis, double x, cons
   return {lower, weight};
 }
 
+// Interval and weight for extrapolation: the edge interval outside the range
+std::pair<size_t, double> locate_extended(const std::vector<double>& axis, double x, const char* axis_name) {
+  if (axis.empty()) throw Error(std::string("table has an empty ") + axis_name);
+  if (!std::isfinite(x)) throw Error(std::string("extrapolation at a ") + axis_name + " that is not a number");
+  if (axis.size() == 1) return {0, 0.0};
+  if (x < axis.front()) return {0, (x - axis[0]) / (axis[1] - axis[0])};
+  const size_t last = axis.size() - 1;
+  if (x > axis.back()) return {last - 1, (x - axis[last - 1]) / (axis[last] - axis[last - 1])};
+  return locate(axis, x, axis_name);
+}
+
 void check_axis(const std::vector<double>& axis, const std::string& name, const std::string& where) {
   if (axis.empty()) throw Error(where + ": " + name + " is empty");
   for (size_t i = 1; i < axis.size(); ++i)
@@ -45,6 +56,18 @@ double Table::lookup(double x1, double x2) const {
                 " by " + std::to_string(index2.size()) + " index");
   auto [i, u] = locate(index1, x1, "index_1");
   auto [j, v] = locate(index2, x2, "index_2");
+
+  const size_t i1 = index1.size() > 1 ? i + 1 : i;
+  const size_t j1 = index2.size() > 1 ? j + 1 : j;
+  return (1 - u) * (1 - v) * at(i, j) + (1 - u) * v * at(i, j1) + u * (1 - v) * at(i1, j) + u * v * at(i1, j1);
+}
+
+double Table::extrapolate(double x1, double x2) const {
+  if (values.size() != index1.size() * index2.size())
+    throw Error("table holds " + std::to_string(values.size()) + " values for a " + std::to_string(index1.size()) +
+                " by " + std::to_string(index2.size()) + " index");
+  auto [i, u] = locate_extended(index1, x1, "index_1");
+  auto [j, v] = locate_extended(index2, x2, "index_2");
 
   const size_t i1 = index1.size() > 1 ? i + 1 : i;
   const size_t j1 = index2.size() > 1 ? j + 1 : j;

@@ -48,12 +48,13 @@ Ends ends_of(const spef::Spef& spef, const std::string& net_name) {
 
 }  // namespace
 
-std::string ladder_subckt(const spef::Spef& spef, const std::string& name) {
+std::string ladder_subckt(const spef::Spef& spef, const std::string& name, const LadderMode& mode) {
   const double farad = spef.capacitance.si, ohm = spef.resistance.si;
   std::ostringstream out;
   std::vector<std::string> ports;
   for (const char* net : {"v", "a1", "a2"}) {
     const Ends ends = ends_of(spef, net);
+    if (!mode.aggressors && std::string(net) != "v") continue;
     ports.push_back(spice_node(ends.near));
     ports.push_back(spice_node(ends.far));
   }
@@ -61,20 +62,44 @@ std::string ladder_subckt(const spef::Spef& spef, const std::string& name) {
   for (const auto& port : ports) out << " " << port;
   out << "\n";
 
+  // Nodes of the victim
+  std::set<std::string> victim_nodes;
+  if (const spef::Net* victim = spef.net("v")) {
+    for (const auto& connection : victim->connections) victim_nodes.insert(connection.name);
+    for (const auto& cap : victim->ground) victim_nodes.insert(cap.node);
+    for (const auto& resistor : victim->resistors) victim_nodes.insert(resistor.from), victim_nodes.insert(resistor.to);
+  }
+
   // Place every element; a coupling capacitor listed by both nets once
   std::set<std::pair<std::string, std::string>> placed;
   long count = 0;
   for (const auto& net : spef.nets) {
+    const bool victim = net.name == "v";
+    if (!mode.aggressors && !victim) continue;
     for (const auto& resistor : net.resistors)
       out << "r" << ++count << " " << spice_node(resistor.from) << " " << spice_node(resistor.to) << " "
           << si(resistor.value * ohm) << "\n";
-    for (const auto& cap : net.ground)
-      out << "c" << ++count << " " << spice_node(cap.node) << " 0 " << si(cap.value * farad) << "\n";
+    for (const auto& cap : net.ground) {
+      const double scale = victim ? mode.ground_scale : 1.0;
+      if (scale == 0) continue;
+      out << "c" << ++count << " " << spice_node(cap.node) << " 0 " << si(cap.value * farad * scale) << "\n";
+    }
+    if (mode.coupling_scale == 0) continue;
     for (const auto& cap : net.coupling) {
       auto pair = std::minmax(cap.node, cap.other);
       if (!placed.insert({pair.first, pair.second}).second) continue;
-      out << "c" << ++count << " " << spice_node(cap.node) << " " << spice_node(cap.other) << " "
-          << si(cap.value * farad) << "\n";
+      const double value = cap.value * farad * mode.coupling_scale;
+      if (mode.aggressors) {
+        out << "c" << ++count << " " << spice_node(cap.node) << " " << spice_node(cap.other) << " " << si(value)
+            << "\n";
+      } else {
+        // victim alone: the aggressor side goes to ground
+        const std::string& own = victim_nodes.count(cap.node) ? cap.node : cap.other;
+        if (!victim_nodes.count(own))
+          throw Error("SPEF " + spef.design + " net v lists a coupling capacitor between " + cap.node + " and " +
+                      cap.other + ", neither of them on v");
+        out << "c" << ++count << " " << spice_node(own) << " 0 " << si(value) << "\n";
+      }
     }
   }
   out << ".ends " << name << "\n";

@@ -7,11 +7,20 @@
 
 namespace islet::wire {
 
+// Which parts of a coupled net a ladder keeps
+struct LadderMode {
+  // false: the victim alone with its coupling capacitors tied to ground, and
+  // the ports v_near v_far only
+  bool aggressors = true;
+  double ground_scale = 1;    // times every grounded capacitor of the victim
+  double coupling_scale = 1;  // times every coupling capacitor; 0 removes them
+};
+
 // SPICE subcircuit of a coupled net's detailed SPEF with the ports
 // v_near v_far a1_near a1_far a2_near a2_far, near being the driver pin of
 // each net and far its receiver pin. A coupling capacitor that both nets list
 // is placed once. Throws Error naming the SPEF for a net or pin it lacks.
-std::string ladder_subckt(const spef::Spef& spef, const std::string& name);
+std::string ladder_subckt(const spef::Spef& spef, const std::string& name, const LadderMode& mode = {});
 
 // Ideal ramp from 0 to vdd (10-90 time `slew`, seconds) on the victim's near
 // end, aggressors held at 0 at their near ends, and `load` farads on each far end

@@ -264,6 +264,61 @@ std::string index_csv(const std::vector<Net>& nets, const std::string& command) 
   return out.str();
 }
 
+std::vector<IndexRow> read_index(const std::string& text, const std::string& source) {
+  static const std::string header = "name,layer,spacing_um,length_um,sections,driver,receiver,role";
+  std::vector<IndexRow> rows;
+  std::istringstream in(text);
+  std::string line;
+  int number = 0;
+  bool seen_header = false;
+  while (std::getline(in, line)) {
+    ++number;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (line.empty() || line[0] == '#') continue;
+    const std::string where = source + ":" + std::to_string(number);
+    if (!seen_header) {
+      if (line != header) throw Error(where + ": expected the header " + header);
+      seen_header = true;
+      continue;
+    }
+    std::vector<std::string> fields;
+    std::stringstream split(line);
+    std::string field;
+    while (std::getline(split, field, ',')) fields.push_back(field);
+    if (fields.size() != 8)
+      throw Error(where + ": " + std::to_string(fields.size()) + " fields where the header has 8");
+    IndexRow row;
+    row.name = fields[0];
+    row.layer = fields[1];
+    row.driver = fields[5];
+    row.receiver = fields[6];
+    row.role = fields[7];
+    row.line = number;
+    auto value = [&](const std::string& text, const char* key) {
+      size_t used = 0;
+      double parsed = 0;
+      try {
+        parsed = std::stod(text, &used);
+      } catch (const std::exception&) {
+        used = 0;
+      }
+      if (used != text.size() || text.empty() || !(parsed > 0))
+        throw Error(where + ": " + key + " '" + text + "' is not a positive number");
+      return parsed;
+    };
+    row.spacing = value(fields[2], "spacing_um");
+    row.length = value(fields[3], "length_um");
+    const double sections = value(fields[4], "sections");
+    if (sections != std::floor(sections)) throw Error(where + ": sections '" + fields[4] + "' is not a whole number");
+    row.sections = static_cast<int>(sections);
+    for (const auto& text : {row.name, row.layer, row.driver, row.receiver, row.role})
+      if (text.empty()) throw Error(where + ": an empty field");
+    rows.push_back(row);
+  }
+  if (!seen_header) throw Error(source + ": no header line, so it is not an index of nets");
+  return rows;
+}
+
 std::vector<std::string> write_nets(const std::vector<Net>& nets, const NetSettings& settings,
                                     const wire::LayerModel& model, const std::string& folder,
                                     const std::string& command) {

@@ -70,6 +70,18 @@ std::string net_verilog(const Net& net, const std::string& command);
 // tests/cases/index.csv
 std::string index_csv(const std::vector<Net>& nets, const std::string& command);
 
+// One row of index.csv
+struct IndexRow {
+  std::string name, layer, driver, receiver, role;
+  double spacing = 0, length = 0;   // um
+  int sections = 0;
+  int line = 0;
+};
+
+// Read index.csv; throws Error naming the file and line of a row that does
+// not parse, and the file when its header is not the generator's
+std::vector<IndexRow> read_index(const std::string& text, const std::string& source);
+
 // Write every net into a folder and remove the files an earlier run of the
 // generator left there for nets no longer configured; returns the files written
 std::vector<std::string> write_nets(const std::vector<Net>& nets, const NetSettings& settings,

@@ -337,3 +337,77 @@ TEST(Cli, ReadSpefNamesTheFileAndLine) {
   EXPECT_NE(outcome.output.find("islet: " + bad.string() + ":"), std::string::npos) << outcome.output;
   std::cout << "  " << outcome.output.substr(outcome.output.rfind("islet:"));
 }
+
+TEST(Cli, RingNamesANetThatIsNotBuiltAndItsLayer) {
+  std::cout << "cli: islet ring on the M4 ring net, which is not built\n";
+  auto folder = scratch("ring_m4");
+  auto outcome = run_islet(folder, config_text("asap7", "INVx1", folder / "build"), "",
+                           "ring --cell INVx1_ASAP7_75t_R --net INVx1_R_M4_s24_l40 --corner tt");
+  EXPECT_EQ(outcome.status, 1) << outcome.output;
+  EXPECT_NE(outcome.output.find("islet: ring: net INVx1_R_M4_s24_l40 is not in tests/cases/index.csv; M4 is not "
+                                "modelled, so islet nets builds no net on it"),
+            std::string::npos)
+      << outcome.output;
+  std::cout << "  " << outcome.output;
+}
+
+TEST(Cli, RingRefusesBadArgumentsByName) {
+  std::cout << "cli: islet ring with a second ring under --bench, a corner, a case and an index it cannot take\n";
+  auto folder = scratch("ring_arguments");
+  const std::string config = config_text("asap7", "INVx1", folder / "build");
+  const std::string ring = "ring --cell INVx1_ASAP7_75t_R --net INVx1_R_M2_s18_l40 ";
+  const std::pair<std::string, std::string> cases[] = {
+      {ring + "--net INVx1_R_M2_s18_l30 --bench", "--bench prints the figures of one ring"},
+      {ring + "--corner XX", "corner XX is not one of the configuration's corners"},
+      {ring + "--case T1", "unknown case T1 (cases: T0, Tp, quiet, in, anti, 2Cc, 0)"},
+      {"ring --cell FAx1_ASAP7_75t_R --output Y --net INVx1_R_M2_s18_l40", "has no ring with output Y"},
+      {"ring --cell DFFHQNx1_ASAP7_75t_R --net INVx1_R_M2_s18_l40", "no ring stage for cell kind DFFHQNx1"},
+  };
+  for (const auto& [arguments, message] : cases) {
+    auto outcome = run_islet(folder, config, "", arguments);
+    EXPECT_EQ(outcome.status, 1) << arguments << "\n" << outcome.output;
+    EXPECT_NE(outcome.output.find(message), std::string::npos) << arguments << "\n" << outcome.output;
+    std::cout << "  " << outcome.output;
+  }
+
+  // A garbled index names its file and line
+  const fs::path cases_dir = folder / "cases";
+  fs::create_directories(cases_dir);
+  std::ofstream(cases_dir / "index.csv") << "name,layer,spacing_um,length_um,sections,driver,receiver,role\n"
+                                          << "INVx1_R_M2_s18_l40,M2,0.018,forty,10,d,r,tuning\n";
+  auto outcome = run_islet(folder, config, "", ring + "--cases-dir " + cases_dir.string());
+  EXPECT_EQ(outcome.status, 1) << outcome.output;
+  EXPECT_NE(outcome.output.find((cases_dir / "index.csv").string() + ":2: length_um 'forty' is not a positive number"),
+            std::string::npos)
+      << outcome.output;
+}
+
+TEST(Cli, RingBenchPrintsNameEqualsNumber) {
+  std::cout << "cli: islet ring --bench on the T0 case alone\n";
+  auto folder = scratch("ring_bench");
+  const fs::path csv = folder / "ring.csv", config = folder / "islet.toml", out = folder / "stdout";
+  std::ofstream(config) << config_text("asap7", "INVx1", folder / "build");
+  const std::string command = std::string(ISLET_BINARY) + " --config " + config.string() +
+                              " ring --bench --case T0 --cell INVx1_ASAP7_75t_R --net INVx1_R_M2_s18_l40 --corner tt"
+                              " --csv " + csv.string() + " > " + out.string() + " 2> " + (folder / "stderr").string();
+  const int raw = std::system(command.c_str());
+  Outcome outcome;
+  outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+  outcome.output = islet::read_file(out.string());
+  EXPECT_EQ(outcome.status, 0) << outcome.output << islet::read_file((folder / "stderr").string());
+  // stdout holds the figures alone, the progress goes to stderr
+  std::istringstream lines(outcome.output);
+  std::string line;
+  std::vector<std::string> names;
+  while (std::getline(lines, line)) {
+    const auto equals = line.find(" = ");
+    ASSERT_NE(equals, std::string::npos) << line;
+    names.push_back(line.substr(0, equals));
+    EXPECT_GT(std::stod(line.substr(equals + 3)), -1) << line;
+  }
+  EXPECT_EQ(names, (std::vector<std::string>{"t0_ps", "failed_points", "judged_rings"})) << outcome.output;
+  EXPECT_NE(outcome.output.find("failed_points = 0\njudged_rings = 1\n"), std::string::npos) << outcome.output;
+  const std::string report = islet::read_file(csv.string());
+  EXPECT_EQ(report.rfind("cell,output,corner,net,layer,spacing_um,length_um,case,stage_delay_ps,period_ps,", 0), 0u);
+  EXPECT_NE(report.find("INVx1_ASAP7_75t_R,Y,TT,INVx1_R_M2_s18_l40,M2,0.018,40,T0,6."), std::string::npos) << report;
+}

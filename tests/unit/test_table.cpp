@@ -131,3 +131,28 @@ TEST(Table, ReadTableRejectsBadShapes) {
     EXPECT_THROW(islet::liberty::read_table(group, "inline"), Error) << text;
   }
 }
+
+TEST(Table, ExtrapolationContinuesTheEdgeIntervals) {
+  Table table = sample(curved);
+  // Inside the range it is the lookup: off the grid in both axes and in the last intervals
+  for (const auto& p : {std::pair{7.0, 1.0}, {250.0, 30.0}, {319.0, 45.0}, {33.3, 46.08}})
+    EXPECT_DOUBLE_EQ(table.extrapolate(p.first, p.second), table.lookup(p.first, p.second));
+
+  // Below the first load and slew, and past the last slew, by hand from the edge cells
+  const double below = table.extrapolate(7, 0.6);
+  const double v = (0.6 - 0.72) / (1.44 - 0.72), u = (7.0 - 5) / (10 - 5);
+  const double hand = (1 - u) * (1 - v) * table.at(0, 0) + (1 - u) * v * table.at(0, 1) +
+                      u * (1 - v) * table.at(1, 0) + u * v * table.at(1, 1);
+  EXPECT_NEAR(below, hand, 1e-12);
+  EXPECT_LT(below, table.lookup(7, 0.72));
+  const double past = table.extrapolate(400, 3.0);
+  EXPECT_NEAR(past, expanded(table, 5, 2, 400, 3.0), 1e-12);
+  EXPECT_GT(past, table.lookup(320, 3.0));
+  std::cout << "  extrapolate(7, 0.6) = " << below << ", extrapolate(400, 3) = " << past << "\n";
+
+  // The bilinear function is continued exactly in both directions at once
+  Table plane = sample(bilinear);
+  EXPECT_NEAR(plane.extrapolate(2, 0.5), bilinear(2, 0.5), 1e-9);
+  EXPECT_NEAR(plane.extrapolate(400, 60), bilinear(400, 60), 1e-9);
+  EXPECT_THROW(plane.extrapolate(NAN, 1), Error);
+}

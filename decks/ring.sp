@@ -1,0 +1,19 @@
+* ISLET ring of @CELL@ @OUTPUT@, case @CASE@, net @NET@, corner @CORNER@
+@INCLUDES@
+
+* supplies
+vdd vdd 0 @VDD@
+vss vss 0 0
+
+* wire of every stage
+@LADDER@
+
+* stage k: driver xd<k> from in<k> to the wire's near end out<k>, whose far
+* end is in<k+1>; aggressor drivers xa<k>_<j> fed from the victim driver's
+* own input, receivers xr<k>_<j> on the aggressor far ends
+@STAGES@
+
+* start from one node held low
+.ic v(in0)=0
+.save v(in0) @SAVES@
+.end
