@@ -14,6 +14,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "engine/engine.h"
+#include "kit_fixture.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
 #include "ring/ring.h"
@@ -68,12 +69,6 @@ std::vector<double> rises_of(double start, const std::vector<double>& periods) {
   std::vector<double> rises = {start};
   for (double period : periods) rises.push_back(rises.back() + period);
   return rises;
-}
-
-std::string environment(const char* name) {
-  const char* value = std::getenv(name);
-  if (!value || !*value) throw Error(std::string(name) + " is not set; the ring tests need it");
-  return value;
 }
 
 kit::CellRecord cell_of(const std::string& name, const std::vector<std::string>& inputs,
@@ -132,30 +127,9 @@ int count_of(const std::string& text, const std::string& part) {
   return count;
 }
 
-// Real kit: INVx1 in R at the configured corners
-struct KitFixture {
-  fs::path folder;
-  app::Config config;
-  kit::KitRecord record;
-};
-
-const KitFixture& kit_fixture() {
-  static KitFixture fixture = [] {
-    KitFixture f;
-    f.folder = fs::temp_directory_path() / ("islet_ring_test_" + std::to_string(getpid()));
-    fs::create_directories(f.folder);
-    f.config = app::load_config(kSource + "/islet.toml");
-    kit::KitOptions options;
-    options.pdk_root = environment("PDK_ROOT");
-    options.flow_home = environment("FLOW_HOME");
-    options.build_dir = (f.folder / "build").string();
-    options.cells = {"INVx1"};
-    options.flavours = {"R"};
-    options.corners = {"TT"};
-    options.manifest = kSource + "/kit/asap7.sha256";
-    f.record = kit::import_kit(options);
-    return f;
-  }();
+// Real kit: INVx1 in R at TT
+const test_kit::KitFixture& kit_fixture() {
+  static const test_kit::KitFixture fixture = test_kit::import_fixture("ring", {"INVx1"}, {"TT"});
   return fixture;
 }
 

@@ -138,7 +138,7 @@ TEST(Table, ExtrapolationContinuesTheEdgeIntervals) {
   for (const auto& p : {std::pair{7.0, 1.0}, {250.0, 30.0}, {319.0, 45.0}, {33.3, 46.08}})
     EXPECT_DOUBLE_EQ(table.extrapolate(p.first, p.second), table.lookup(p.first, p.second));
 
-  // Below the first load and slew, and past the last slew, by hand from the edge cells
+  // Below the first load and slew, and past the last slew: the edge cells' formula written out
   const double below = table.extrapolate(7, 0.6);
   const double v = (0.6 - 0.72) / (1.44 - 0.72), u = (7.0 - 5) / (10 - 5);
   const double hand = (1 - u) * (1 - v) * table.at(0, 0) + (1 - u) * v * table.at(0, 1) +

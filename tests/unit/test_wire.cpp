@@ -10,6 +10,7 @@
 #include <sstream>
 
 #include "app/config.h"
+#include "kit_fixture.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "engine/engine.h"
@@ -83,36 +84,12 @@ std::string message_of(const std::function<void()>& action) {
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
-std::string environment(const char* name) {
-  const char* value = std::getenv(name);
-  if (!value || !*value) throw Error(std::string(name) + " is not set; the wire tests need it");
-  return value;
-}
+using test_kit::environment;
+using test_kit::KitFixture;
 
 // One kit import of the project's net cells at the configured corners
-struct KitFixture {
-  fs::path folder;
-  app::Config config;
-  kit::KitRecord record;
-};
-
 const KitFixture& kit_fixture() {
-  static KitFixture fixture = [] {
-    KitFixture f;
-    f.folder = fs::temp_directory_path() / ("islet_wire_test_" + std::to_string(getpid()));
-    fs::create_directories(f.folder);
-    f.config = app::load_config(std::string(ISLET_SOURCE_DIR) + "/islet.toml");
-    kit::KitOptions options;
-    options.pdk_root = environment("PDK_ROOT");
-    options.flow_home = environment("FLOW_HOME");
-    options.build_dir = (f.folder / "build").string();
-    options.cells = {"INVx1", "NAND2xp5"};
-    options.flavours = {"R"};
-    options.corners = f.config.corners;
-    options.manifest = std::string(ISLET_SOURCE_DIR) + "/kit/asap7.sha256";
-    f.record = kit::import_kit(options);
-    return f;
-  }();
+  static const KitFixture fixture = test_kit::import_fixture("wire", {"INVx1", "NAND2xp5"});
   return fixture;
 }
 
