@@ -98,7 +98,8 @@ it or remove it.
 The console prints each refinement pass and, for each run of the engine, a
 line with its points, how many come from the cache, how many repeat another
 point of the same run (the adder's CON and SN arcs of one input edge) and how
-many are left to simulate. At each tenth of those it prints the points done, the failures so
+many are left to simulate. At each tenth of those (at each point when fewer
+than 20 are left, as in a ring run) it prints the points done, the failures so
 far and an estimate of the time left, for example
 ``engine: 1200 of 3002 points, 0 failed, about 2 min left``. It then prints
 each library written, and a closing line with the points simulated, the points read from the cache, the failed

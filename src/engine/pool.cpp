@@ -485,12 +485,15 @@ struct Pool::Impl {
     }
   }
 
-  // Print a line at each tenth of the points to simulate
+  // Print a line at each tenth of the points to simulate, or at each point
+  // of a run of fewer than 20, whose points can each take minutes (rings)
   void report_progress() {
-    if (!options.progress || to_simulate < 20) return;
-    const size_t tenths = static_cast<size_t>(simulated) * 10 / to_simulate;
-    if (tenths <= reported_tenths || tenths >= 10) return;
-    reported_tenths = tenths;
+    if (!options.progress || simulated >= static_cast<long>(to_simulate)) return;
+    if (to_simulate >= 20) {
+      const size_t tenths = static_cast<size_t>(simulated) * 10 / to_simulate;
+      if (tenths <= reported_tenths || tenths >= 10) return;
+      reported_tenths = tenths;
+    }
     const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     const double left = elapsed / static_cast<double>(simulated) * static_cast<double>(to_simulate - simulated);
     char line[160];

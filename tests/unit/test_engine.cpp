@@ -251,10 +251,24 @@ TEST(Engine, ProgressCountsPointsAndFailures) {
   }
   EXPECT_EQ(count, 9);
 
-  // a second run of the same points reads them all from the cache and prints no tenths
+  // a second run of the same points reads the passed ones from the cache; with
+  // fewer than 20 to simulate, every point but the last gets a line
   lines.str("");
   pool.run({job});
-  EXPECT_EQ(lines.str(), "engine: 40 points, 30 from the cache, 0 repeated, 10 to simulate on 1 workers\n");
+  std::istringstream again(lines.str());
+  ASSERT_TRUE(std::getline(again, line));
+  EXPECT_EQ(line, "engine: 40 points, 30 from the cache, 0 repeated, 10 to simulate on 1 workers");
+  count = 0;
+  while (std::getline(again, line)) {
+    long done = 0, total = 0, failed = 0;
+    ASSERT_EQ(std::sscanf(line.c_str(), "engine: %ld of %ld points, %ld failed, about", &done, &total, &failed), 3)
+        << line;
+    EXPECT_EQ(total, 10);
+    EXPECT_EQ(done, count + 1) << line;
+    EXPECT_EQ(failed, done) << line;
+    ++count;
+  }
+  EXPECT_EQ(count, 9);
 }
 
 TEST(Engine, MissingIncludeReplacesWorker) {
