@@ -477,3 +477,16 @@ TEST(RingSim, T0AgreesWithTheLibraryAtTheRingsOwnSlew) {
   else
     std::cout << "ring: the listed miss test:ring_t0_rise_fall_swap is now caught; remove its row\n";
 }
+
+TEST(RingSim, RingThatDoesNotSettleFailsAfterItsLastRun) {
+  // 50 ps holds no full period of T0 (63 ps), and the second run stops at 100 ps
+  ring::Settings settings;
+  settings.tstop_ns = 0.05;
+  settings.max_runs = 2;
+  const auto result = run_cases({ring::Case::T0}, settings, "unsettled").front();
+  EXPECT_FALSE(result.ok);
+  EXPECT_EQ(result.runs, 2);
+  EXPECT_DOUBLE_EQ(result.tstop, 0.1e-9);
+  EXPECT_EQ(result.reason.rfind("not settled after 2 runs: ", 0), 0u) << result.reason;
+  std::cout << "ring: " << result.reason << "\n";
+}
