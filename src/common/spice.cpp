@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <utility>
 
@@ -27,6 +28,12 @@ double spice_number(const std::string& word) {
   for (const auto& [name, scale] : scales)
     if (suffix.rfind(name, 0) == 0) return value * scale;
   return value;
+}
+
+std::string spice_text(double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, "%.10g", value);
+  return text;
 }
 
 }  // namespace islet

@@ -9,4 +9,7 @@ namespace islet {
 // NaN when the text does not start with a number or other characters follow.
 double spice_number(const std::string& word);
 
+// Deck text of a value in SI units, ten significant digits
+std::string spice_text(double value);
+
 }  // namespace islet

@@ -13,17 +13,12 @@
 #include "char/char.h"
 #include "char/logic.h"
 #include "common/files.h"
+#include "common/spice.h"
 #include "wire/ladder.h"
 
 namespace islet::ring {
 
 namespace {
-
-std::string number(double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, "%.10g", value);
-  return text;
-}
 
 std::string flavour_of(const std::string& cell) { return cell.substr(cell.rfind('_') + 1); }
 
@@ -78,9 +73,9 @@ std::string aggressor_source(Case c, const std::string& node, const std::string&
     case Case::InPhase:
       return "b" + node + " " + node + " 0 v = v(" + victim_input + ")";
     case Case::AntiPhase:
-      return "b" + node + " " + node + " 0 v = " + number(vdd) + " - v(" + victim_input + ")";
+      return "b" + node + " " + node + " 0 v = " + spice_text(vdd) + " - v(" + victim_input + ")";
     default:
-      return "v" + node + " " + node + " 0 " + number(quiet_level);
+      return "v" + node + " " + node + " 0 " + spice_text(quiet_level);
   }
 }
 
@@ -142,7 +137,7 @@ std::string header_text(const std::string& path, const kit::CornerRecord& corner
       const double temp = std::strtod(value.c_str(), &end);
       if (value.empty() || *end || std::fabs(temp - corner.conventions.nom_temperature) > 1e-9)
         throw Error(where + ": .temp " + value + " is not corner " + corner.name + "'s " +
-                    number(corner.conventions.nom_temperature));
+                    spice_text(corner.conventions.nom_temperature));
     }
     out += line + "\n";
   }
@@ -225,7 +220,7 @@ PeriodFit measure_period(const measure::Trace& trace, double vdd, const Settings
     if (reached_high < 0 && value[i] >= high) reached_high = time[i];
   }
   if (reached_low < 0 || reached_high < 0)
-    throw NotSettled("no full swing by " + number(time.back() * 1e12) + " ps", 0);
+    throw NotSettled("no full swing by " + spice_text(time.back() * 1e12) + " ps", 0);
 
   PeriodFit fit;
   fit.swing_time = std::max(reached_low, reached_high);
@@ -265,8 +260,8 @@ PeriodFit measure_period(const measure::Trace& trace, double vdd, const Settings
     const double last = crossings[fit.crossings - 1] - crossings[fit.crossings - 2];
     needed = fit.swing_time + (settings.settle_periods + settings.window_periods + 2) * last;
   }
-  throw NotSettled("period did not repeat within " + number(settings.period_tolerance * 100) + "% by " +
-                       number(time.back() * 1e12) + " ps: " + text,
+  throw NotSettled("period did not repeat within " + spice_text(settings.period_tolerance * 100) + "% by " +
+                       spice_text(time.back() * 1e12) + " ps: " + text,
                    needed);
 }
 
@@ -296,7 +291,7 @@ engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double
   std::vector<std::string> files;
   std::string includes;
   if (sources.header.empty()) {
-    includes = ".include \"" + corner.model_copy + "\"\n.temp " + number(corner.conventions.nom_temperature) + "\n";
+    includes = ".include \"" + corner.model_copy + "\"\n.temp " + spice_text(corner.conventions.nom_temperature) + "\n";
     files.push_back(corner.model_copy);
   } else {
     includes = header_text(sources.header, corner);
@@ -374,14 +369,14 @@ engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double
                                           {"NET", ring.net.empty() ? "none" : ring.net},
                                           {"CORNER", ring.corner},
                                           {"INCLUDES", includes},
-                                          {"VDD", number(vdd)},
+                                          {"VDD", spice_text(vdd)},
                                           {"LADDER", ladder.empty() ? "* none: outputs tied to the next inputs" : ladder},
                                           {"STAGES", stages.str()},
                                           {"SAVES", saves}},
                                          path);
   job.files = files;
   const double step = step_of(c, settings) * 1e-12;
-  job.analysis = "tran " + number(step) + " " + number(tstop) + " 0 " + number(step);
+  job.analysis = "tran " + spice_text(step) + " " + spice_text(tstop) + " 0 " + spice_text(step);
   job.points.push_back({});
   return job;
 }

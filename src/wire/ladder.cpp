@@ -10,17 +10,12 @@
 #include "char/char.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "common/spice.h"
 #include "measure/measure.h"
 
 namespace islet::wire {
 
 namespace {
-
-std::string si(double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, "%.10g", value);
-  return text;
-}
 
 std::string spice_node(const std::string& node) {
   std::string name = "n_" + node;
@@ -78,11 +73,11 @@ std::string ladder_subckt(const spef::Spef& spef, const std::string& name, const
     if (!mode.aggressors && !victim) continue;
     for (const auto& resistor : net.resistors)
       out << "r" << ++count << " " << spice_node(resistor.from) << " " << spice_node(resistor.to) << " "
-          << si(resistor.value * ohm) << "\n";
+          << spice_text(resistor.value * ohm) << "\n";
     for (const auto& cap : net.ground) {
       const double scale = victim ? mode.ground_scale : 1.0;
       if (scale == 0) continue;
-      out << "c" << ++count << " " << spice_node(cap.node) << " 0 " << si(cap.value * farad * scale) << "\n";
+      out << "c" << ++count << " " << spice_node(cap.node) << " 0 " << spice_text(cap.value * farad * scale) << "\n";
     }
     if (mode.coupling_scale == 0) continue;
     for (const auto& cap : net.coupling) {
@@ -90,7 +85,7 @@ std::string ladder_subckt(const spef::Spef& spef, const std::string& name, const
       if (!placed.insert({pair.first, pair.second}).second) continue;
       const double value = cap.value * farad * mode.coupling_scale;
       if (mode.aggressors) {
-        out << "c" << ++count << " " << spice_node(cap.node) << " " << spice_node(cap.other) << " " << si(value)
+        out << "c" << ++count << " " << spice_node(cap.node) << " " << spice_node(cap.other) << " " << spice_text(value)
             << "\n";
       } else {
         // victim alone: the aggressor side goes to ground
@@ -98,7 +93,7 @@ std::string ladder_subckt(const spef::Spef& spef, const std::string& name, const
         if (!victim_nodes.count(own))
           throw Error("SPEF " + spef.design + " net v lists a coupling capacitor between " + cap.node + " and " +
                       cap.other + ", neither of them on v");
-        out << "c" << ++count << " " << spice_node(own) << " 0 " << si(value) << "\n";
+        out << "c" << ++count << " " << spice_node(own) << " 0 " << spice_text(value) << "\n";
       }
     }
   }
@@ -115,14 +110,14 @@ engine::Job ramp_job(const spef::Spef& spef, const std::string& deck_dir, double
   job.source = path;
   job.deck = characterise::fill_template(read_file(path),
                                          {{"NET", spef.design},
-                                          {"SLEW", si(slew)},
-                                          {"LOAD", si(load)},
-                                          {"VDD", si(vdd)},
+                                          {"SLEW", spice_text(slew)},
+                                          {"LOAD", spice_text(load)},
+                                          {"VDD", spice_text(vdd)},
                                           {"LADDER", ladder_subckt(spef, subckt)},
                                           {"SUBCKT", subckt}},
                                          path);
   job.files = {path};
-  job.analysis = "tran " + si(step) + " 3n 0 " + si(step);
+  job.analysis = "tran " + spice_text(step) + " 3n 0 " + spice_text(step);
   job.points.push_back({});
   return job;
 }

@@ -39,3 +39,11 @@ TEST(SpiceNumber, GarbledTextIsNotANumber) {
   EXPECT_TRUE(std::isnan(spice_number("1.5x2")));
   EXPECT_TRUE(std::isnan(spice_number("{load}")));
 }
+
+TEST(SpiceNumber, DeckTextKeepsTenDigitsAndReadsBack) {
+  EXPECT_EQ(islet::spice_text(6.66094e-16), "6.66094e-16");
+  EXPECT_EQ(islet::spice_text(1e-12), "1e-12");
+  EXPECT_EQ(islet::spice_text(0.7), "0.7");
+  EXPECT_EQ(islet::spice_text(1.0 / 3), "0.3333333333");
+  EXPECT_DOUBLE_EQ(islet::spice_number(islet::spice_text(4.48698e-9)), 4.48698e-9);
+}
