@@ -50,28 +50,35 @@ void check_axis(const std::vector<double>& axis, const std::string& name, const 
 
 }  // namespace
 
-double Table::lookup(double x1, double x2) const {
-  if (values.size() != index1.size() * index2.size())
-    throw Error("table holds " + std::to_string(values.size()) + " values for a " + std::to_string(index1.size()) +
-                " by " + std::to_string(index2.size()) + " index");
-  auto [i, u] = locate(index1, x1, "index_1");
-  auto [j, v] = locate(index2, x2, "index_2");
+namespace {
 
-  const size_t i1 = index1.size() > 1 ? i + 1 : i;
-  const size_t j1 = index2.size() > 1 ? j + 1 : j;
-  return (1 - u) * (1 - v) * at(i, j) + (1 - u) * v * at(i, j1) + u * (1 - v) * at(i1, j) + u * v * at(i1, j1);
+// Bilinear blend of the cell at (i, j) with the weights u and v, which lie
+// outside [0, 1] when extrapolating
+double blend(const Table& table, std::pair<size_t, double> row, std::pair<size_t, double> column) {
+  const auto [i, u] = row;
+  const auto [j, v] = column;
+  const size_t i1 = table.index1.size() > 1 ? i + 1 : i;
+  const size_t j1 = table.index2.size() > 1 ? j + 1 : j;
+  return (1 - u) * (1 - v) * table.at(i, j) + (1 - u) * v * table.at(i, j1) + u * (1 - v) * table.at(i1, j) +
+         u * v * table.at(i1, j1);
+}
+
+void check_shape(const Table& table) {
+  if (table.values.size() != table.index1.size() * table.index2.size())
+    throw Error("table holds " + std::to_string(table.values.size()) + " values for a " +
+                std::to_string(table.index1.size()) + " by " + std::to_string(table.index2.size()) + " index");
+}
+
+}  // namespace
+
+double Table::lookup(double x1, double x2) const {
+  check_shape(*this);
+  return blend(*this, locate(index1, x1, "index_1"), locate(index2, x2, "index_2"));
 }
 
 double Table::extrapolate(double x1, double x2) const {
-  if (values.size() != index1.size() * index2.size())
-    throw Error("table holds " + std::to_string(values.size()) + " values for a " + std::to_string(index1.size()) +
-                " by " + std::to_string(index2.size()) + " index");
-  auto [i, u] = locate_extended(index1, x1, "index_1");
-  auto [j, v] = locate_extended(index2, x2, "index_2");
-
-  const size_t i1 = index1.size() > 1 ? i + 1 : i;
-  const size_t j1 = index2.size() > 1 ? j + 1 : j;
-  return (1 - u) * (1 - v) * at(i, j) + (1 - u) * v * at(i, j1) + u * (1 - v) * at(i1, j) + u * v * at(i1, j1);
+  check_shape(*this);
+  return blend(*this, locate_extended(index1, x1, "index_1"), locate_extended(index2, x2, "index_2"));
 }
 
 Table read_table(const Group& table_group, const std::string& where) {
