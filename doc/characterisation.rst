@@ -52,7 +52,11 @@ list of points, and the pool spreads the points of its jobs over the workers.
        analysis line
    * - Vectors
      - arrive through the SendData callback. The deck saves only the nodes
-       and supply currents that the measurements need.
+       and supply currents that the measurements need. The parent measures
+       each point as its result arrives, from a worker or from the cache,
+       keeps the figures and solver counts and drops the vectors, so its
+       memory does not grow with the number of points beyond the figures
+       (see ``reports/engine.md``).
    * - Messages
      - each line that ngspice prints is scanned. A line that contains
        "error" or "warning" in any case, or "timestep too small", fails its

@@ -107,6 +107,12 @@ struct RetriedPoint {
   std::string outcome;                // "passed on the retry", or why the point failed in the end
 };
 
+// Called once for each passing point as its result is known: from the cache,
+// from a worker, or from an equal point of the same run. The pool drops the
+// point's vectors when it returns, so it must take every figure it needs.
+// Points may arrive in any order.
+using ResultHandler = std::function<void(size_t job, size_t point, const PointResult& result)>;
+
 class Pool {
  public:
   explicit Pool(PoolOptions options);
@@ -114,8 +120,14 @@ class Pool {
   Pool(const Pool&) = delete;
   Pool& operator=(const Pool&) = delete;
 
-  // Run every point of every job. Results are indexed [job][point].
-  std::vector<std::vector<PointResult>> run(const std::vector<Job>& jobs);
+  // Run every point of every job. Results are indexed [job][point]. With a
+  // handler, each passing point goes through it and its vectors are dropped,
+  // so that the returned results hold no vectors; without one they keep them.
+  std::vector<std::vector<PointResult>> run(const std::vector<Job>& jobs, const ResultHandler& handler = {});
+
+  // Values of the vectors that this pool's results hold now, over every point
+  // of the run under way; a handler sees only its own point's here
+  size_t held_values() const;
 
   // failed points and counts add up over every run of this pool
   const std::vector<FailedPoint>& failed() const { return failed_; }
@@ -137,6 +149,24 @@ class Pool {
   long cached_ = 0;
   long repeated_ = 0;
 };
+
+// Points of a run whose figures were measured as they arrived
+struct MeasuredRun {
+  std::vector<std::vector<PointResult>> results;   // [job][point], without vectors
+  std::vector<std::vector<std::string>> reasons;   // why each point has no figures; empty where it has
+  bool passed(size_t job, size_t point) const { return reasons.at(job).at(point).empty(); }
+};
+
+// Run jobs through the pool and measure each passing point as it arrives, so
+// that no point's vectors outlive its measurement. A point that fails in the
+// pool keeps the pool's reason (the pool records it). Where `measure` throws
+// Error, the reason is "STAGE: what" with the point's cache entry, and a
+// FailedPoint goes into `failed`, in job and point order.
+MeasuredRun run_measured(Pool& pool, const std::vector<Job>& jobs, const std::string& stage,
+                         const ResultHandler& measure, std::vector<FailedPoint>& failed);
+
+// Where a measurement fails on a point, the cache entry to look at or remove
+std::string cache_note(const PointResult& result);
 
 // Analysis line of one point
 inline const std::string& analysis_of(const Job& job, const Point& point) {

@@ -120,6 +120,8 @@ struct Pool::Impl {
   long dispatched = 0;
   long simulated = 0;
   long repeated = 0;                  // points equal to another point of the run, not simulated again
+  ResultHandler handler;
+  std::map<std::pair<size_t, size_t>, std::vector<std::pair<size_t, size_t>>> repeats_of;  // first point, its equals
 
   // progress of the current run
   size_t to_simulate = 0;
@@ -483,6 +485,37 @@ struct Pool::Impl {
       result.cache_entry = options.cache_dir + "/" + keys[job][point];
       write_cache_entry(result.cache_entry, keys[job][point], result);
     }
+    deliver(job, point);
+  }
+
+  // Hand a passing point and every equal point of the run to the handler, then drop their vectors
+  void deliver(size_t job, size_t point) {
+    if (!handler) return;
+    PointResult& result = (*results)[job][point];
+    handler(job, point, result);
+    auto equals = repeats_of.find({job, point});
+    if (equals != repeats_of.end())
+      for (const auto& [other_job, other_point] : equals->second) {
+        // lend the vectors to the equal point rather than copy them
+        PointResult& other = (*results)[other_job][other_point];
+        other = result;
+        other.cached = true;
+        other.cpu_seconds = -1;
+        other.vectors.clear();
+        other.vectors.swap(result.vectors);
+        handler(other_job, other_point, other);
+        other.vectors.swap(result.vectors);
+      }
+    result.vectors.clear();
+  }
+
+  size_t held_values() const {
+    size_t values = 0;
+    if (!results) return values;
+    for (const auto& job : *results)
+      for (const auto& result : job)
+        for (const auto& entry : result.vectors) values += entry.second.size();
+    return values;
   }
 
   // Print a line at each tenth of the points to simulate, or at each point
@@ -504,7 +537,8 @@ struct Pool::Impl {
 
   bool busy(const Worker& worker) const { return worker.unit >= 0; }
 
-  void run(const std::vector<Job>& given, std::vector<std::vector<PointResult>>& out) {
+  void run(const std::vector<Job>& given, std::vector<std::vector<PointResult>>& out, const ResultHandler& given_handler) {
+    handler = given_handler;
     try {
       run_units(given, out);
     } catch (...) {
@@ -517,6 +551,7 @@ struct Pool::Impl {
       for (auto& worker : workers) worker.unit = -1;
       jobs = nullptr;
       results = nullptr;
+      handler = nullptr;
       throw;
     }
   }
@@ -529,6 +564,7 @@ struct Pool::Impl {
     keys.assign(given.size(), {});
     attempts.assign(given.size(), {});
     crashes.clear();
+    repeats_of.clear();
     dispatched = 0;
     simulated = 0;
     repeated = 0;
@@ -558,13 +594,16 @@ struct Pool::Impl {
       attempts[j].assign(job.points.size(), 0);
       for (size_t p = 0; p < job.points.size(); ++p) {
         keys[j][p] = cache_key_from_hashes(job, job.points[p], version, hashes);
-        if (options.use_cache && read_cache_entry(options.cache_dir + "/" + keys[j][p], keys[j][p], out[j][p]))
+        if (options.use_cache && read_cache_entry(options.cache_dir + "/" + keys[j][p], keys[j][p], out[j][p])) {
+          deliver(j, p);
           continue;
+        }
 
         // a point equal to one already queued takes that point's result
         auto first = first_of_key.emplace(keys[j][p], std::make_pair(j, p));
         if (!first.second) {
           repeats.push_back({{j, p}, first.first->second});
+          repeats_of[first.first->second].push_back({j, p});
           continue;
         }
         pending[j].push_back(p);
@@ -647,6 +686,7 @@ struct Pool::Impl {
 
     jobs = nullptr;
     results = nullptr;
+    handler = nullptr;
   }
 };
 
@@ -661,9 +701,11 @@ std::string Pool::ngspice_version() {
 
 const WorkerCpu& Pool::worker_cpu() const { return impl_->cpu; }
 
-std::vector<std::vector<PointResult>> Pool::run(const std::vector<Job>& jobs) {
+size_t Pool::held_values() const { return impl_->held_values(); }
+
+std::vector<std::vector<PointResult>> Pool::run(const std::vector<Job>& jobs, const ResultHandler& handler) {
   std::vector<std::vector<PointResult>> results(jobs.size());
-  impl_->run(jobs, results);
+  impl_->run(jobs, results, handler);
 
   // records in job and point order, whichever worker finished first
   for (size_t j = 0; j < jobs.size(); ++j)

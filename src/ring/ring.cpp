@@ -381,6 +381,34 @@ engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double
   return job;
 }
 
+namespace {
+
+// Period, first-stage edges and quiet far end of one ring run
+void measure_ring(const engine::PointResult& point, double vdd, const Settings& settings, Result& result) {
+  const auto& time = point.vectors.at("time");
+  const measure::Trace in0{time, point.vectors.at("v(in0)")}, in1{time, point.vectors.at("v(in1)")};
+  result.fit = measure_period(in0, vdd, settings);
+
+  // First stage's own edges at the window's start
+  const measure::Thresholds thresholds;
+  const double rise = result.fit.window_start;
+  const double fall = measure::crossing(in0, vdd / 2, measure::Edge::Fall, rise);
+  result.fall_delay = measure::crossing(in1, vdd / 2, measure::Edge::Fall, rise) - rise;
+  result.rise_delay = measure::crossing(in1, vdd / 2, measure::Edge::Rise, fall) - fall;
+  result.rise_slew = measure::slew(in0, measure::Edge::Rise, vdd, thresholds, rise - result.fit.period / 4);
+  result.fall_slew = measure::slew(in0, measure::Edge::Fall, vdd, thresholds, fall - result.fit.period / 4);
+  if (result.c == Case::Quiet) {
+    // Far end of one quiet aggressor after the first full swing
+    const auto& far = point.vectors.at("v(af0_1)");
+    double bump = 0;
+    for (size_t i = 0; i < time.size(); ++i)
+      if (time[i] >= result.fit.swing_time) bump = std::max(bump, far[i]);
+    result.far_end_bump = bump;
+  }
+}
+
+}  // namespace
+
 std::vector<Result> run_rings(const kit::KitRecord& kit, const std::vector<Ring>& rings,
                               const std::vector<Case>& cases, engine::Pool& pool, const Settings& settings,
                               const Sources& sources, const std::string& deck_dir, std::ostream* progress) {
@@ -404,6 +432,7 @@ std::vector<Result> run_rings(const kit::KitRecord& kit, const std::vector<Ring>
     std::vector<engine::Job> jobs;
     for (size_t index : open) {
       auto& result = results[index];
+      unsettled[index] = false;
       if (run > 1) result.tstop = next_tstop(result.tstop, needed[index], settings);
       result.runs = run;
       jobs.push_back(ring_job(kit, result.ring, result.c, result.tstop, settings, sources, deck_dir));
@@ -411,52 +440,39 @@ std::vector<Result> run_rings(const kit::KitRecord& kit, const std::vector<Ring>
     if (progress)
       *progress << "ring: run " << run << " of at most " << settings.max_runs << ": " << jobs.size() << " rings\n"
                 << std::flush;
-    const auto outcomes = pool.run(jobs);
-
-    std::vector<size_t> again;
-    for (size_t n = 0; n < open.size(); ++n) {
+    // measure each ring as it arrives, so that no run's vectors outlive it
+    std::vector<bool> measured(open.size(), false);
+    const auto outcomes = pool.run(jobs, [&](size_t n, size_t, const engine::PointResult& point) {
       auto& result = results[open[n]];
-      const auto& point = outcomes[n].at(0);
-      unsettled[open[n]] = false;
-      if (point.stats.analysis_seconds > 0) result.analysis_seconds += point.stats.analysis_seconds;
-      if (!point.ok) {
-        result.reason = "simulation failed: " + point.reason;
-        continue;
-      }
+      measured[n] = true;
       const double vdd = kit.corner(result.ring.corner).conventions.nom_voltage;
       try {
-        const auto& time = point.vectors.at("time");
-        const measure::Trace in0{time, point.vectors.at("v(in0)")}, in1{time, point.vectors.at("v(in1)")};
-        result.fit = measure_period(in0, vdd, settings);
-
-        // First stage's own edges at the window's start
-        const measure::Thresholds thresholds;
-        const double rise = result.fit.window_start;
-        const double fall = measure::crossing(in0, vdd / 2, measure::Edge::Fall, rise);
-        result.fall_delay = measure::crossing(in1, vdd / 2, measure::Edge::Fall, rise) - rise;
-        result.rise_delay = measure::crossing(in1, vdd / 2, measure::Edge::Rise, fall) - fall;
-        result.rise_slew = measure::slew(in0, measure::Edge::Rise, vdd, thresholds, rise - result.fit.period / 4);
-        result.fall_slew = measure::slew(in0, measure::Edge::Fall, vdd, thresholds, fall - result.fit.period / 4);
-        if (result.c == Case::Quiet) {
-          // Far end of one quiet aggressor after the first full swing
-          const auto& far = point.vectors.at("v(af0_1)");
-          double bump = 0;
-          for (size_t i = 0; i < time.size(); ++i)
-            if (time[i] >= result.fit.swing_time) bump = std::max(bump, far[i]);
-          result.far_end_bump = bump;
-        }
+        measure_ring(point, vdd, settings, result);
         result.ok = true;
         result.reason.clear();
       } catch (const NotSettled& error) {
         result.reason = error.what();
         unsettled[open[n]] = true;
         needed[open[n]] = error.needed;
-        if (run < settings.max_runs) again.push_back(open[n]);
       } catch (const std::out_of_range&) {
         result.reason = "the run saved no v(in0) or far-end vector";
       } catch (const Error& error) {
         result.reason = error.what();
       }
+    });
+
+    std::vector<size_t> again;
+    for (size_t n = 0; n < open.size(); ++n) {
+      auto& result = results[open[n]];
+      const auto& point = outcomes[n].at(0);
+      if (point.stats.analysis_seconds > 0) result.analysis_seconds += point.stats.analysis_seconds;
+      if (!point.ok) {
+        unsettled[open[n]] = false;
+        result.reason = "simulation failed: " + point.reason;
+        continue;
+      }
+      if (!measured[n]) throw Error("ring: the pool passed " + jobs[n].name + " without measuring it");
+      if (unsettled[open[n]] && run < settings.max_runs) again.push_back(open[n]);
     }
     open = again;
   }
