@@ -292,11 +292,16 @@ conventions.
        runs. The unit is fJ. Every output carries the point's load, so the
        charge that the supply puts on each other output that switches in the
        window comes off as well, by the same rule. Where one input edge
-       switches several outputs (FAx1), the remaining energy must also be
-       shared among their groups so that it sums to the cell's energy once.
-       That rule is not built yet, so today both the CON and the SN group of
-       such an edge hold the whole of it (``char:fax1_energy_shared`` on the
-       pending list).
+       switches several outputs (FAx1), the remaining energy is shared
+       equally between the groups of the outputs that switch: the CON and
+       the SN group of an edge that switches both each hold half of it. An
+       output switches in a window when its end value differs from its start
+       value by more than half the supply, so a glitch does not count. STA
+       adds the internal energy of every output that toggles, so the sum is
+       the cell's energy once. At FAx1_L at FF (A rising while B is high and
+       CI low, 5 ps, 7.75 fF) the two halves add up to within 0.3% of a
+       second simulation with a window five times as long
+       (``CharKit.AdderEdgeThatSwitchesBothOutputsSharesItsEnergy``).
    * - Leakage
      - supply current times voltage at an operating point, once for each
        input state, from ``decks/leakage.sp``. The cell's average is the

@@ -247,8 +247,12 @@ rule that closes it and a row on ``signoff/pending``.
        is shared among their groups so that it sums to the energy once.
        OpenSTA's internal power of FAx1 is compared with ngspice in one such
        state.
-     - not built yet (``char:fax1_energy_shared``). FAx1 is not
-       characterised yet.
+     - built in part. The energy is shared equally between the outputs
+       that switch, and the sum is held within 2% of a second ngspice
+       simulation at FAx1_L at FF
+       (``CharKit.AdderEdgeThatSwitchesBothOutputsSharesItsEnergy``).
+       OpenSTA's power report is not compared yet
+       (``char:fax1_energy_sta``).
    * - R2-2
      - A refused or unbracketed case (a bisection bracket that does not
        straddle, a negative node, a refused two-pole fit) drops out of the

@@ -143,14 +143,19 @@ EdgePair measure_point(const engine::PointResult& result, const std::string& inp
     double load_charge = setup.load * supply_swing(output, from, to, output_edge, vdd, thresholds);
 
     // another output that switches in the window, by where it starts and ends
+    int switching = 1;
     for (const auto& node : setup.other_output_nodes) {
       Trace other{time, vector_of(result, "v(" + node + ")")};
       const double start = value_at(other, from), end = value_at(other, to);
       if (std::fabs(end - start) < 0.5 * vdd) continue;
       const Edge edge = end > start ? Edge::Rise : Edge::Fall;
       load_charge += setup.load * supply_swing(other, from, to, edge, vdd, thresholds);
+      ++switching;
     }
-    return vdd * (drawn - leaked - load_charge) / setup.energy_scale;
+
+    // Share the edge's energy equally between the outputs that switch,
+    // because STA adds the internal power of every output that toggles.
+    return vdd * (drawn - leaked - load_charge) / setup.energy_scale / switching;
   };
   pair.energy_first = energy(setup.t1, end_first, Edge::Rise, first);
   pair.energy_second = energy(setup.t2, end_second, Edge::Fall, second);

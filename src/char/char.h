@@ -36,7 +36,9 @@ struct Settings {
 struct EdgePair {
   double delay_first = 0, transition_first = 0;     // after the rising input edge
   double delay_second = 0, transition_second = 0;   // after the falling input edge
-  double energy_first = 0, energy_second = 0;       // library energy unit, leakage and load charge taken off
+  // library energy unit, leakage and load charge taken off, and shared
+  // equally between this output and every other output that switches
+  double energy_first = 0, energy_second = 0;
   double charge_rise = 0, charge_fall = 0;          // input charge, library capacitance unit x V
 };
 

@@ -17,6 +17,7 @@
 #include "app/config.h"
 #include "char/char.h"
 #include "char/logic.h"
+#include "char/stages.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "engine/engine.h"
@@ -372,8 +373,9 @@ TEST(CharMeasure, OtherOutputsLoadChargeComesOffTheEnergy) {
   // 1 fF x 0.7 V x 0.7 V = 0.49 fJ comes off the first window, where z rises
   std::cout << "char: energy of the first window " << alone.energy_first << " fJ alone, " << both.energy_first
             << " fJ with z; second " << alone.energy_second << " and " << both.energy_second << "\n";
-  EXPECT_NEAR(alone.energy_first - both.energy_first, 0.49, 1e-6);
-  EXPECT_NEAR(both.energy_second, alone.energy_second, 1e-9);
+  // and the rest is shared with z, which switches in both windows
+  EXPECT_NEAR(alone.energy_first - 2 * both.energy_first, 0.49, 1e-6);
+  EXPECT_NEAR(2 * both.energy_second, alone.energy_second, 1e-9);
   EXPECT_DOUBLE_EQ(both.delay_first, alone.delay_first);
 
   // a named output without its vector fails the point
@@ -1499,4 +1501,136 @@ TEST(CharAnalysis, SharedPointsCountOnce) {
   EXPECT_DOUBLE_EQ(seconds.at({"FAx1_ASAP7_75t_R", "FF"}), 1.5);
   EXPECT_DOUBLE_EQ(seconds.at({"INVx1_ASAP7_75t_R", "TT"}), 0.0);
   EXPECT_EQ(seconds.size(), 3u);
+}
+
+namespace {
+
+// FAx1 in L at FF, the corner of the adder's shared-energy case
+const kit::KitRecord& adder_l_ff() {
+  static kit::KitRecord record = [] {
+    kit::KitOptions options;
+    options.pdk_root = environment("PDK_ROOT");
+    options.flow_home = environment("FLOW_HOME");
+    options.build_dir = (kit_fixture().folder / "adder_l_ff" / "build").string();
+    options.cells = {"FAx1"};
+    options.flavours = {"L"};
+    options.corners = {"FF"};
+    options.manifest = std::string(ISLET_SOURCE_DIR) + "/kit/asap7.sha256";
+    return kit::import_kit(options);
+  }();
+  return record;
+}
+
+// Figures of every arc of a rising A in one side state at one point, through the characteriser's own stages
+std::map<std::string, characterise::EdgePair> adder_arcs(const std::string& when, double slew_ps, double load_ff,
+                                                         engine::Job& job) {
+  const auto& record = adder_l_ff();
+  auto settings = source_settings();
+  settings.settle_per_load_ps = 1500;
+  const std::string arc_path = settings.deck_dir + "/arc.sp", leakage_path = settings.deck_dir + "/leakage.sp";
+  characterise::stages::Run run(characterise::stages::Environment{
+      record, settings, read_file(arc_path), read_file(leakage_path), arc_path, leakage_path});
+  engine::Pool pool(pool_options("adder_energy"));
+  std::vector<engine::FailedPoint> failed;
+  run.pool = &pool;
+  run.failed = &failed;
+  characterise::stages::build_tasks(run, {{"FAx1_ASAP7_75t_L", "FF"}});
+  characterise::stages::measure_leakage(run);
+
+  characterise::stages::Wanted wanted;
+  for (size_t a = 0; a < run.arcs.size(); ++a)
+    if (run.arcs[a].state.input == "A" && run.arcs[a].state.when == when) wanted.push_back({a, {{slew_ps, load_ff}}});
+  if (wanted.empty()) throw Error("FAx1 has no arc of A when " + when);
+  std::vector<engine::Job> jobs;
+  std::vector<characterise::stages::Pending> pending;
+  characterise::stages::make_jobs(run, wanted, jobs, pending);
+  job = jobs.front();
+  characterise::stages::run_points(run, wanted);
+
+  std::map<std::string, characterise::EdgePair> figures;
+  for (const auto& [a, points] : wanted) {
+    const auto& arc = run.arcs[a];
+    if (!arc.failed.empty()) throw Error(arc.state.output + " failed: " + run.cells[0].failures.back());
+    figures[arc.state.output] = arc.results.at(points.front());
+  }
+  return figures;
+}
+
+// Second simulation of the first window of a job's point, five times as
+// long: supply charge less the final state's leakage and the load charge of
+// the outputs that rise, in fJ
+double long_window_energy(const engine::Job& job, const std::map<std::string, bool>& after,
+                          const std::vector<std::string>& rising, double load_f, const std::string& name) {
+  const auto& record = adder_l_ff();
+  const auto& cell = record.cell("FAx1_ASAP7_75t_L");
+  const double vdd = record.corner("FF").conventions.nom_voltage, fj = 1e-15;
+  const auto& params = job.points.front().params;
+  const double t1 = source_settings().lead_ps * 1e-12;
+  const double t2 = t1 + 5 * (params.at("t2") - t1);
+  const fs::path folder = kit_fixture().folder / "adder_energy" / name;
+  fs::create_directories(folder);
+
+  std::string deck;
+  std::istringstream in(job.deck);
+  for (std::string line; std::getline(in, line);) {
+    char buffer[512];
+    if (line.rfind(".param", 0) == 0) {
+      std::snprintf(buffer, sizeof buffer, ".param slew=%.17g load=%.17g t2=%.17g", params.at("slew"), load_f,
+                    2 * t2);
+      line = buffer;
+    }
+    if (line == ".end") {
+      std::snprintf(buffer, sizeof buffer,
+                    ".control\ntran 0.02p %.17g 0 0.25p\nmeas tran supply integ i(vdd) from=%.17g to=%.17g\n.endc\n",
+                    t2, t1, t2);
+      deck += buffer;
+    }
+    deck += line + "\n";
+  }
+  const std::string out = run_batch(folder, "long", deck);
+  auto value = [&](const std::string& text, const std::string& key) {
+    auto pos = text.find(key);
+    if (pos == std::string::npos) throw Error("no " + key + " in the ngspice output of " + name);
+    return std::stod(text.substr(text.find('=', pos) + 1));
+  };
+
+  // leakage of the state after the edge
+  std::string sources, ports;
+  for (const auto& [pin, high] : after) sources += "v" + pin + " " + pin + " 0 " + (high ? std::to_string(vdd) : "0") + "\n";
+  for (const auto& port : cell.ports) {
+    std::string node = port;
+    for (auto& c : node) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    ports += " " + node;
+  }
+  std::string op = "* leakage\n.include \"" + record.corner("FF").model_copy + "\"\n.include \"" + cell.netlist +
+                   "\"\n.temp " + std::to_string(record.corner("FF").conventions.nom_temperature) + "\nvdd vdd 0 " +
+                   std::to_string(vdd) + "\nvss vss 0 0\n" + sources + "xdut" + ports +
+                   " FAx1_ASAP7_75t_L\n.control\nop\nprint i(vdd)\n.endc\n.end\n";
+  const double leakage = -value(run_batch(folder, "op", op), "i(vdd) = ");
+  return (vdd * (-value(out, "\nsupply ") - leakage * (t2 - t1)) - rising.size() * load_f * vdd * vdd) / fj;
+}
+
+}  // namespace
+
+TEST(CharKit, AdderEdgeThatSwitchesBothOutputsSharesItsEnergy) {
+  // A rises while B is high and CI low: SN rises and CON falls
+  std::cout << "char: FAx1_L at FF, A rising when B & !CI, 5 ps, 7.75 fF: SN and CON share the edge's energy\n";
+  engine::Job job;
+  const auto both = adder_arcs("B & !CI", 5, 7.75, job);
+  ASSERT_EQ(both.size(), 2u);
+  const double sn = both.at("SN").energy_first, con = both.at("CON").energy_first;
+  const double second = long_window_energy(job, {{"a", true}, {"b", true}, {"ci", false}}, {"sn"}, 7.75e-15, "both");
+  std::cout << "char: SN rise_power " << sn << " fJ, CON fall_power " << con << " fJ, sum " << sn + con
+            << " fJ; second simulation " << second << " fJ\n";
+  EXPECT_NEAR(sn + con, second, 0.02 * std::fabs(second));
+  EXPECT_NEAR(sn, con, 1e-9);
+
+  // A rises while B and CI are high: only SN switches, and it takes all
+  std::cout << "char: A rising when B & CI, where CON stays put\n";
+  const auto alone = adder_arcs("B & CI", 5, 7.75, job);
+  ASSERT_EQ(alone.size(), 1u);
+  const double only = alone.at("SN").energy_first;
+  const double whole = long_window_energy(job, {{"a", true}, {"b", true}, {"ci", true}}, {}, 7.75e-15, "one");
+  std::cout << "char: SN fall_power " << only << " fJ; second simulation " << whole << " fJ\n";
+  EXPECT_NEAR(only, whole, 0.02 * std::fabs(whole));
 }
