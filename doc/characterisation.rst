@@ -58,7 +58,13 @@ list of points, and the pool spreads the points of its jobs over the workers.
        "error" or "warning" in any case, or "timestep too small", fails its
        point, and the line is kept in the point's record. When a deck fails
        to load, the reason names the file and line of the netlist line that
-       ngspice quotes, in the deck or in a file it includes.
+       ngspice complains about, in the deck or in a file it includes, and
+       gives ngspice's cause (for example ``Undefined parameter [lod]``). A
+       line of a deck filled from a template is named by its template line,
+       followed by the filled line in parentheses where the two differ. Where
+       no such line is found (a ``.lib`` section is not searched), the reason
+       gives what ngspice printed before it gave up. A worker whose ngspice
+       gave up is replaced before the next job.
    * - Crash
      - a worker that dies fails its current point with the reason and is
        replaced. The point is tried once more on the new worker and is then

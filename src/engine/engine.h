@@ -168,10 +168,18 @@ void write_retried_csv(const std::string& path, const std::vector<RetriedPoint>&
 
 // Reason for a failed deck load from what ngspice printed while loading. It
 // names the file and line of the netlist line that ngspice quotes, searched in
-// the deck and in the files it includes; ngspice's own line numbers are not
-// used, because they can be wrong inside included files. Empty when no line
-// is found.
+// the deck and in the files it includes, and ngspice's cause. A deck line is
+// named by its line in the job's template where the deck follows it. Where
+// ngspice gives a line number only (an undefined parameter or a bad
+// expression), the numbered line must hold the parameter or expression, or be
+// the only line that does, because the numbers can be wrong inside included
+// files. Empty when no line is found.
 std::string deck_load_reason(const Job& job, const std::vector<std::string>& output);
+
+// What ngspice printed on stderr before it gave up, in one line: repeats
+// dropped, a line ending in a colon joined to the next. Empty when it printed
+// nothing before.
+std::string load_complaint(const std::vector<std::string>& errors);
 
 // ngspice command that loads a compiled device model; throws Error for a path
 // that ngspice cannot take

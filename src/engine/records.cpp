@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <functional>
 #include <regex>
 #include <sstream>
 #include <string>
@@ -69,10 +70,34 @@ std::string trimmed(const std::string& text) {
   return text.substr(begin, text.find_last_not_of(" \t") + 1 - begin);
 }
 
+std::string lower_text(const std::string& text) {
+  std::string out;
+  for (unsigned char c : text) out += static_cast<char>(std::tolower(c));
+  return out;
+}
+
+// Lower case without blanks, to find an expression however it is spaced
+std::string packed(const std::string& text) {
+  std::string out;
+  for (unsigned char c : text)
+    if (!std::isspace(c)) out += static_cast<char>(std::tolower(c));
+  return out;
+}
+
+bool holds_word(const std::string& text, const std::string& word) {
+  auto inside = [](unsigned char c) { return std::isalnum(c) || c == '_'; };
+  for (size_t at = text.find(word); at != std::string::npos; at = text.find(word, at + 1)) {
+    const size_t end = at + word.size();
+    if ((at == 0 || !inside(text[at - 1])) && (end == text.size() || !inside(text[end]))) return true;
+  }
+  return false;
+}
+
 // One netlist line as ngspice reads it, with its continuation lines joined
 struct SourceLine {
   size_t file = 0;
   size_t number = 0;
+  size_t counted = 0;                 // number ngspice gives it; the deck's blank lines do not count
   std::string first;                  // the line as written, without its continuation lines
   std::string text;
   std::string key;
@@ -87,18 +112,19 @@ struct Netlist {
     files.push_back(label);
     size_t start = lines.size();
     std::istringstream in(text);
-    size_t number = 0;
+    size_t number = 0, counted = 0;
     for (std::string line; std::getline(in, line);) {
       ++number;
       if (!line.empty() && line.back() == '\r') line.pop_back();
       std::string key = normalised(line);
+      if (!key.empty() || file > 0) ++counted;
       if (key.empty() || key[0] == '*') continue;
       if (key[0] == '+' && lines.size() > start) {
         lines.back().text += " " + trimmed(line.substr(line.find('+') + 1));
         lines.back().key = normalised(lines.back().text);
         continue;
       }
-      lines.push_back({file, number, line, line, key});
+      lines.push_back({file, number, counted, line, line, key});
     }
 
     // follow the files this one includes, each once
@@ -145,15 +171,158 @@ struct Netlist {
       if (include_path(line.text) == path) return &line;
     return nullptr;
   }
+
+  // Line that ngspice numbers and that holds the text it complains about.
+  // ngspice counts from 1 again in a file after a nested include, so the only
+  // line of the netlist that holds the text is taken too.
+  const SourceLine* find_numbered(size_t number, const std::function<bool(const std::string&)>& holds) const {
+    const SourceLine* only = nullptr;
+    size_t holding = 0;
+    for (const auto& line : lines) {
+      if (!holds(line.text)) continue;
+      if (line.counted == number) return &line;
+      only = &line;
+      ++holding;
+    }
+    return holding == 1 ? only : nullptr;
+  }
 };
+
+std::vector<std::string> split_lines(const std::string& text) {
+  std::vector<std::string> lines(1);
+  for (char c : text) {
+    if (c == '\n')
+      lines.emplace_back();
+    else
+      lines.back() += c;
+  }
+  for (auto& line : lines)
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+  return lines;
+}
+
+// One template line as the text between its @NAME@ fields
+struct TemplateLine {
+  std::vector<std::string> pieces;
+  bool whole = false;                 // a field alone on its line, which may fill several lines
+
+  explicit TemplateLine(const std::string& line) {
+    pieces.emplace_back();
+    for (size_t at = 0; at < line.size(); ++at) {
+      size_t close = line[at] == '@' ? line.find('@', at + 1) : std::string::npos;
+      if (close == std::string::npos) {
+        pieces.back() += line[at];
+        continue;
+      }
+      pieces.emplace_back();
+      at = close;
+    }
+    whole = pieces.size() == 2 && trimmed(pieces[0]).empty() && trimmed(pieces[1]).empty();
+  }
+
+  // True when a deck line fills this line, each field taking any text
+  bool fits(const std::string& line) const {
+    const std::string& first = pieces.front();
+    const std::string& last = pieces.back();
+    if (pieces.size() == 1) return line == first;
+    if (line.size() < first.size() + last.size() || line.compare(0, first.size(), first) != 0 ||
+        line.compare(line.size() - last.size(), last.size(), last) != 0)
+      return false;
+    size_t at = first.size();
+    const size_t end = line.size() - last.size();
+    for (size_t k = 1; k + 1 < pieces.size(); ++k) {
+      size_t found = line.find(pieces[k], at);
+      if (found == std::string::npos || found + pieces[k].size() > end) return false;
+      at = found + pieces[k].size();
+    }
+    return true;
+  }
+};
+
+// Template line (from 1) that a deck line (from 1) was filled from, or 0 when
+// the deck does not follow the template
+size_t template_line(const std::vector<std::string>& pattern, const std::string& deck, size_t number) {
+  std::vector<TemplateLine> shapes;
+  for (const auto& line : pattern) shapes.emplace_back(line);
+  const std::vector<std::string> filled = split_lines(deck);
+  const size_t m = shapes.size(), n = filled.size();
+
+  // fits[i][j]: template lines from i fill the deck lines from j exactly
+  std::vector<std::vector<char>> fits(m + 1, std::vector<char>(n + 1, 0));
+  fits[m][n] = 1;
+  for (size_t i = m; i-- > 0;) {
+    bool later = false;
+    for (size_t j = n + 1; j-- > 0;) {
+      if (shapes[i].whole)
+        fits[i][j] = later;
+      else
+        fits[i][j] = j < n && fits[i + 1][j + 1] && shapes[i].fits(filled[j]);
+      later = later || fits[i + 1][j];
+    }
+  }
+  if (!fits[0][0]) return 0;
+
+  // walk the deck, giving a whole-line field the fewest lines that let the rest fit
+  size_t j = 0;
+  for (size_t i = 0; i < m; ++i) {
+    size_t next = j + 1;
+    if (shapes[i].whole)
+      while (!fits[i + 1][next]) ++next;
+    if (number - 1 < next) return i + 1;
+    j = next;
+  }
+  return 0;
+}
 
 }  // namespace
 
 std::string deck_load_reason(const Job& job, const std::vector<std::string>& output) {
   Netlist netlist;
-  std::string deck_label = job.source.empty() ? "of the deck of job " + job.name
-                                              : "of the deck filled from " + job.source + " (job " + job.name + ")";
   netlist.add("", job.deck, 0);
+
+  // Place a line: its own file, the template the deck was filled from, or the deck itself
+  auto placed = [&](const SourceLine& found, const std::string& detail) {
+    std::string quote = trimmed(found.first);
+    std::string where;
+    if (found.file > 0) where = netlist.files[found.file] + " line " + std::to_string(found.number);
+    if (where.empty() && !job.source.empty()) {
+      std::vector<std::string> pattern;
+      try {
+        pattern = split_lines(read_file(job.source));
+      } catch (const Error&) {
+      }
+      size_t line = pattern.empty() ? 0 : template_line(pattern, job.deck, found.number);
+      if (line > 0) {
+        where = job.source + " line " + std::to_string(line);
+        const std::string written = trimmed(pattern[line - 1]);
+        if (written != quote) quote = written + " (filled as " + quote + ")";
+      }
+    }
+    if (where.empty())
+      where = "line " + std::to_string(found.number) +
+              (job.source.empty() ? " of the deck of job " + job.name
+                                  : " of the deck filled from " + job.source + " (job " + job.name + ")");
+    return "deck load: " + where + ": " + quote + ": " + detail;
+  };
+
+  // ngspice's expression parser names a line by number only, and the parameter or expression it cannot evaluate
+  static const std::regex numbered(R"(^\s*Netlist line no\. (\d{1,9}):\s*$)", std::regex::icase);
+  static const std::regex undefined(R"(^Undefined parameter \[(.+)\]$)", std::regex::icase);
+  static const std::regex expression(R"(^Expression err: (.+)$)", std::regex::icase);
+  for (size_t i = 0; i + 1 < output.size(); ++i) {
+    std::smatch match;
+    if (!std::regex_match(output[i], match, numbered)) continue;
+    const size_t number = std::stoul(match[1]);
+    const std::string detail = trimmed(output[i + 1]);
+    std::function<bool(const std::string&)> holds;
+    if (std::regex_match(detail, match, undefined))
+      holds = [word = lower_text(match[1])](const std::string& text) { return holds_word(lower_text(text), word); };
+    else if (std::regex_match(detail, match, expression))
+      holds = [part = packed(match[1])](const std::string& text) { return packed(text).find(part) != std::string::npos; };
+    else
+      continue;
+    if (const SourceLine* found = netlist.find_numbered(number, holds)) return placed(*found, detail);
+  }
 
   static const std::regex inline_forms[] = {std::regex(R"(unknown subckt: (.*))", std::regex::icase),
                                             std::regex(R"(^Error in line (.*))", std::regex::icase),
@@ -187,12 +356,34 @@ std::string deck_load_reason(const Job& job, const std::vector<std::string>& out
       std::string detail = trimmed(flagged);
       if (std::regex_search(flagged, framing) && quote + 1 < output.size() && !trimmed(output[quote + 1]).empty())
         detail = trimmed(output[quote + 1]);
-
-      std::string where = found->file == 0 ? "line " + std::to_string(found->number) + " " + deck_label
-                                           : netlist.files[found->file] + " line " + std::to_string(found->number);
-      return "deck load: " + where + ": " + trimmed(found->first) + ": " + detail;
+      return placed(*found, detail);
     }
   return "";
+}
+
+std::string load_complaint(const std::vector<std::string>& errors) {
+  std::vector<std::string> parts;
+  std::string framing;
+  for (const auto& raw : errors) {
+    std::string line = trimmed(raw);
+    if (line.empty()) continue;
+    if (lower_text(line).find("cannot recover") != std::string::npos) break;
+
+    // join a line that ends in a colon to the line after it, and drop repeats
+    if (!framing.empty()) {
+      line = framing + " " + line;
+      framing.clear();
+    } else if (line.back() == ':') {
+      framing = line;
+      continue;
+    }
+    if (std::find(parts.begin(), parts.end(), line) == parts.end()) parts.push_back(line);
+  }
+  if (!framing.empty()) parts.push_back(framing);
+
+  std::string text;
+  for (const auto& part : parts) text += (text.empty() ? "" : "; ") + part;
+  return text;
 }
 
 double analysis_weight(const std::string& analysis) {

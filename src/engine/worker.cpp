@@ -80,11 +80,17 @@ class Session {
     recording_ = false;
     bool ok = flagged_.empty() && !exited_;
     json reply = {{"type", "loaded"}, {"ok", ok}, {"messages", flagged_}};
-    if (exited_ && flagged_.empty()) reply["reason"] = "deck load: " + exit_reason();
+
+    // ngspice gives up with a line that names no cause, so the reason is what it printed before
+    if (exited_) {
+      std::string complaint = load_complaint(errors_);
+      reply["reason"] = "deck load: " + (complaint.empty() ? exit_reason() : complaint);
+    }
 
     // the whole load output lets the pool find the line that ngspice quotes
     if (!ok) reply["output"] = output_;
     output_.clear();
+    errors_.clear();
     altered_.clear();
     return reply;
   }
@@ -152,6 +158,7 @@ class Session {
     // drop the previous circuit; its complaint when a failed load left none is no concern of this deck
     if (loaded_) command("remcirc");
     flagged_.clear();
+    errors_.clear();
 
     // send the deck line by line
     std::vector<std::string> lines;
@@ -188,10 +195,12 @@ class Session {
   static int on_char(char* text, int, void* self) {
     auto* session = static_cast<Session*>(self);
     std::string line = text ? text : "";
+    const bool error = line.compare(0, 7, "stderr ") == 0;
     for (const char* prefix : {"stdout ", "stderr "})
       if (line.compare(0, std::strlen(prefix), prefix) == 0) line.erase(0, std::strlen(prefix));
     if (session->capture_) session->banner_lines_.push_back(line);
     if (session->recording_) session->output_.push_back(line);
+    if (session->recording_ && error) session->errors_.push_back(line);
     if (session->capture_stats_) session->stats_lines_.push_back(line);
     if (is_flagged_line(line)) session->flagged_.push_back(line);
     return 0;
@@ -247,6 +256,7 @@ class Session {
   std::vector<std::string> start_messages_;
   std::vector<std::string> flagged_;
   std::vector<std::string> output_;
+  std::vector<std::string> errors_;
   std::set<std::string> altered_;
   std::vector<std::string> names_;
   std::vector<std::vector<double>> vectors_;

@@ -626,17 +626,19 @@ TEST(Engine, FailedCsvParsesBack) {
   EXPECT_EQ(rows[3], rows[2]);
 }
 
-// INVx1 from the kit, with the run-time changes the kit stage makes
-TEST(EngineKit, InverterPointPasses) {
+// Copies of INVx1_ASAP7_75t_R and the TT model card, with the run-time changes the kit stage makes
+struct KitCopies {
+  std::string cell_file, model_file, osdi;
+};
+
+KitCopies copy_inverter(const std::string& folder) {
   const char* pdk = std::getenv("PDK_ROOT");
   std::string root = pdk ? pdk : "/opt/pdk";
   std::string netlist = root + "/asap7/netlist/asap7sc7p5t_28_R.sp";
   std::string models = root + "/asap7/models/ngspice/7nm_TT.pm";
   std::string osdi = root + "/asap7/models/osdi/bsimcmg.osdi";
-  ASSERT_TRUE(islet::file_exists(netlist) && islet::file_exists(models) && islet::file_exists(osdi))
-      << "ASAP7 kit not found under " << root;
-
-  Sandbox sandbox("kit");
+  if (!islet::file_exists(netlist) || !islet::file_exists(models) || !islet::file_exists(osdi))
+    throw islet::Error("ASAP7 kit not found under " + root);
 
   // take the INVx1 block: its parasitic subcircuits and the cell
   progress("copying INVx1_ASAP7_75t_R from %s", netlist.c_str());
@@ -654,15 +656,23 @@ TEST(EngineKit, InverterPointPasses) {
     cell += line + "\n";
     if (line.rfind(".ends", 0) == 0 && cell.find(".subckt INVx1_ASAP7_75t_R ") != std::string::npos) break;
   }
-  ASSERT_NE(cell.find(".subckt INVx1_ASAP7_75t_R "), std::string::npos);
-  std::string cell_file = sandbox.root + "/INVx1_ASAP7_75t_R.sp";
-  islet::write_file_atomic(cell_file, cell);
+  if (cell.find(".subckt INVx1_ASAP7_75t_R ") == std::string::npos)
+    throw islet::Error("no INVx1_ASAP7_75t_R in " + netlist);
+  KitCopies copies{folder + "/INVx1_ASAP7_75t_R.sp", folder + "/7nm_TT.pm", osdi};
+  islet::write_file_atomic(copies.cell_file, cell);
 
   // drop the four card names the OSDI model does not know
   std::string cards = std::regex_replace(islet::read_file(models),
                                          std::regex("\\b(version|coremod|capmod|nseg)\\s*=\\s*\\S+"), "");
-  std::string model_file = sandbox.root + "/7nm_TT.pm";
-  islet::write_file_atomic(model_file, cards);
+  islet::write_file_atomic(copies.model_file, cards);
+  return copies;
+}
+
+TEST(EngineKit, InverterPointPasses) {
+  Sandbox sandbox("kit");
+  const KitCopies copies = copy_inverter(sandbox.root);
+  const std::string& cell_file = copies.cell_file;
+  const std::string& model_file = copies.model_file;
 
   Job job;
   job.name = "INVx1_ASAP7_75t_R/TT/A";
@@ -682,7 +692,7 @@ TEST(EngineKit, InverterPointPasses) {
   job.points = {Point{{{"tr", 20e-12}}, ""}, Point{{{"tr", 80e-12}}, ""}};
 
   PoolOptions options = sandbox.options();
-  options.osdi = osdi;
+  options.osdi = copies.osdi;
   Pool pool(options);
   progress("simulating two input slews");
   auto results = pool.run({job});
@@ -698,6 +708,98 @@ TEST(EngineKit, InverterPointPasses) {
     EXPECT_LT(fall, 250e-12);
     EXPECT_TRUE(result.vectors.count("i(vdd)"));
   }
+}
+
+// Line number (from 1) of the first occurrence of text
+size_t line_of(const std::string& content, const std::string& text) {
+  const size_t at = content.find(text);
+  if (at == std::string::npos) throw islet::Error("no '" + text + "' in the test input");
+  return 1 + static_cast<size_t>(std::count(content.begin(), content.begin() + static_cast<long>(at), '\n'));
+}
+
+TEST(EngineKit, UndefinedParameterInTemplateNamesTemplateLine) {
+  Sandbox sandbox("template");
+  const KitCopies copies = copy_inverter(sandbox.root);
+
+  // arc.sp with {lod} for {load}; two side sources put the deck line two below its template line
+  std::string text = islet::read_file(std::string(ISLET_SOURCE_DIR) + "/decks/arc.sp");
+  const std::string written = "cload @OUTPUT_NODE@ 0 {load}";
+  ASSERT_NE(text.find(written), std::string::npos);
+  text.replace(text.find(written), written.size(), "cload @OUTPUT_NODE@ 0 {lod}");
+  const size_t line = line_of(text, "cload @OUTPUT_NODE@");
+  const std::string copy = sandbox.root + "/arc.sp";
+  islet::write_file_atomic(copy, text);
+
+  std::map<std::string, std::string> fields{
+      {"CELL", "INVx1_ASAP7_75t_R"}, {"INPUT", "A"},        {"OUTPUT", "Y"},
+      {"CORNER", "TT"},              {"MODEL", copies.model_file}, {"NETLIST", copies.cell_file},
+      {"TEMP", "25"},                {"VDD", "0.7"},        {"INPUT_NODE", "a"},
+      {"OUTPUT_NODE", "y"},          {"T1", "5e-11"},       {"RISE_SCALE", "1.25"},
+      {"FALL_SCALE", "1.25"},        {"SIDE", "vb b 0 0.7\nvc c 0 0\n"}, {"OTHER_LOADS", ""},
+      {"PORTS", "vss vdd a y"}};
+  Job job;
+  job.name = "INVx1_ASAP7_75t_R/TT/A->Y";
+  job.deck = islet::characterise::fill_template(text, fields, copy);
+  job.source = copy;
+  job.analysis = "tran 0.2p 500p";
+  job.files = {copies.model_file, copies.cell_file, copies.osdi, copy};
+  job.points = {Point{{{"slew", 20e-12}, {"load", 1e-15}, {"t2", 250e-12}}, ""}};
+  ASSERT_EQ(line_of(job.deck, "cload y 0 {lod}"), line + 2);
+
+  PoolOptions options = sandbox.options();
+  options.osdi = copies.osdi;
+  Pool pool(options);
+  progress("loading an arc deck filled from %s, whose line %zu reads {lod}, then a clean deck", copy.c_str(), line);
+  auto results = pool.run({job, rc_job("rc", {1e3})});
+  progress("reason: %s", results[0][0].reason.c_str());
+  EXPECT_FALSE(results[0][0].ok);
+  EXPECT_EQ(results[0][0].reason, "deck load: " + copy + " line " + std::to_string(line) +
+                                      ": cload @OUTPUT_NODE@ 0 {lod} (filled as cload y 0 {lod}): "
+                                      "Undefined parameter [lod]");
+  EXPECT_TRUE(results[1][0].ok) << results[1][0].reason;
+}
+
+TEST(EngineKit, GarbledInstanceParameterNamesNetlistLine) {
+  Sandbox sandbox("nfin");
+  const KitCopies copies = copy_inverter(sandbox.root);
+
+  // nfin=x on the cell's pull-up device
+  std::string cell = islet::read_file(copies.cell_file);
+  const size_t start = cell.find("\nN1 ") + 1;
+  const size_t end = cell.find('\n', start);
+  std::string device = cell.substr(start, end - start);
+  ASSERT_NE(device.find(" nfin=3"), std::string::npos) << device;
+  device.replace(device.find(" nfin=3"), 7, " nfin=x");
+  cell.replace(start, end - start, device);
+  islet::write_file_atomic(copies.cell_file, cell);
+  const size_t line = line_of(cell, device);
+
+  Job job;
+  job.name = "INVx1_ASAP7_75t_R/TT/A";
+  job.deck = "INVx1 with a garbled fin count\n"
+             ".include " + copies.model_file + "\n"
+             ".include " + copies.cell_file + "\n"
+             "vdd vdd 0 0.7\n"
+             "vss vss 0 0\n"
+             "vin a 0 0\n"
+             "x1 vss vdd a y INVx1_ASAP7_75t_R\n"
+             "cload y 0 1f\n"
+             ".end\n";
+  job.analysis = "op";
+  job.files = {copies.model_file, copies.cell_file};
+  job.points = {Point{}};
+
+  PoolOptions options = sandbox.options();
+  options.osdi = copies.osdi;
+  Pool pool(options);
+  progress("loading %s, whose line %zu reads nfin=x, then a clean deck", copies.cell_file.c_str(), line);
+  auto results = pool.run({job, rc_job("rc", {1e3})});
+  progress("reason: %s", results[0][0].reason.c_str());
+  EXPECT_FALSE(results[0][0].ok);
+  EXPECT_EQ(results[0][0].reason,
+            "deck load: " + copies.cell_file + " line " + std::to_string(line) + ": " + device +
+                ": Undefined parameter [x]");
+  EXPECT_TRUE(results[1][0].ok) << results[1][0].reason;
 }
 
 // Environment variable a kit test needs; it fails without it
@@ -953,16 +1055,113 @@ TEST(Engine, GarbageLineInIncludedFileNamesFileAndLine) {
 }
 
 TEST(Engine, LoadReasonWithoutQuotedLine) {
-  progress("no located line gives no reason, so the pool keeps ngspice's first flagged line");
+  progress("no located line gives no reason, so the pool keeps ngspice's own words");
   Job job = garbage_job("job", "c2 y 0 {undefinedp*2}");
   EXPECT_EQ(islet::engine::deck_load_reason(job, {}), "");
-  EXPECT_EQ(islet::engine::deck_load_reason(job, {"Netlist line no. 5:", "Undefined parameter [undefinedp]"}), "");
+  EXPECT_EQ(islet::engine::deck_load_reason(job, {"Netlist line no. 5:", "Undefined parameter [otherp]"}), "");
+  EXPECT_EQ(islet::engine::deck_load_reason(job, {"Netlist line no. 5:", "Cannot compute substitute"}), "");
+  EXPECT_EQ(islet::engine::deck_load_reason(job, {"Netlist line no. 5:"}), "");
   EXPECT_EQ(islet::engine::deck_load_reason(job, {"Error on line 5 or its substitute:", "r7 q 0 1k", "bad"}), "");
+
+  progress("a parameter on two lines, neither of them the numbered one, is not placed");
+  Job twice = garbage_job("job", "c2 y 0 {undefinedp*2}\nc3 y 0 {undefinedp}");
+  EXPECT_EQ(islet::engine::deck_load_reason(twice, {"Netlist line no. 2:", "Undefined parameter [undefinedp]"}), "");
 
   progress("a quoted line that is a comment in the deck is not matched");
   Job commented = garbage_job("job", "* garbage line here");
   EXPECT_EQ(islet::engine::deck_load_reason(commented, {"Error: not enough parameters in line", "garbage line here"}),
             "");
+}
+
+TEST(Engine, LoadReasonPlacesNumberedLine) {
+  progress("ngspice numbers the deck's lines without its blank ones");
+  Job job = garbage_job("job", "\n  \nc2 y 0 {undefinedp*2}");
+  EXPECT_EQ(islet::engine::deck_load_reason(job, {"Netlist line no. 5:", "Undefined parameter [undefinedp]",
+                                                  "Netlist line no. 5:", "Cannot compute substitute"}),
+            "deck load: line 7 of the deck of job job: c2 y 0 {undefinedp*2}: Undefined parameter [undefinedp]");
+
+  progress("a bad expression, spaced otherwise than ngspice quotes it");
+  Job expression = garbage_job("job", "c2 y 0 { 1 + }");
+  EXPECT_EQ(islet::engine::deck_load_reason(expression, {"Netlist line no. 5:", "Expression err: 1+}"}),
+            "deck load: line 5 of the deck of job job: c2 y 0 { 1 + }: Expression err: 1+}");
+
+  progress("a wrong number, as after a nested include, still finds the only line with the name");
+  EXPECT_EQ(islet::engine::deck_load_reason(job, {"Netlist line no. 1:", "Undefined parameter [UndefinedP]"}),
+            "deck load: line 7 of the deck of job job: c2 y 0 {undefinedp*2}: Undefined parameter [UndefinedP]");
+
+  progress("a name inside a longer word does not count");
+  Job longer = garbage_job("job", "c2 y 0 {undefinedpx*2}");
+  EXPECT_EQ(islet::engine::deck_load_reason(longer, {"Netlist line no. 5:", "Undefined parameter [undefinedp]"}), "");
+}
+
+TEST(Engine, LoadReasonNamesTemplateLine) {
+  Sandbox sandbox("template_line");
+  const std::string path = sandbox.root + "/deck.sp";
+  const std::string text = "* @TITLE@ test\n.param rr=1k\n@SOURCES@\nr1 a @NODE@ {rr}\n"
+                           "c1 @NODE@ 0 {lod}\n@LOADS@\n.end\n";
+  islet::write_file_atomic(path, text);
+  const std::map<std::string, std::string> fields{
+      {"TITLE", "template"}, {"SOURCES", "vin a 0 1\nvb b 0 0\n"}, {"NODE", "y"}, {"LOADS", ""}};
+  Job job;
+  job.name = "filled";
+  job.deck = islet::characterise::fill_template(text, fields, path);
+  job.source = path;
+  const std::vector<std::string> output{"Netlist line no. 6:", "Undefined parameter [lod]"};
+
+  progress("a deck line two below its template line, after a field that fills three lines");
+  EXPECT_EQ(islet::engine::deck_load_reason(job, output),
+            "deck load: " + path + " line 5: c1 @NODE@ 0 {lod} (filled as c1 y 0 {lod}): Undefined parameter [lod]");
+
+  progress("a line of a multi-line field and a line without fields");
+  EXPECT_EQ(islet::engine::deck_load_reason(job, {"Error: not enough parameters in line", "vb b 0 0"}),
+            "deck load: " + path + " line 3: @SOURCES@ (filled as vb b 0 0): Error: not enough parameters in line");
+  EXPECT_EQ(islet::engine::deck_load_reason(job, {"Netlist line no. 2:", "Undefined parameter [rr]"}),
+            "deck load: " + path + " line 2: .param rr=1k: Undefined parameter [rr]");
+
+  progress("a template that the deck no longer follows, and one that is gone");
+  islet::write_file_atomic(path, "* @TITLE@ test\n.param rr=2k\n@SOURCES@\nr1 a @NODE@ {rr}\n"
+                                 "c1 @NODE@ 0 {lod}\n@LOADS@\n.end\n");
+  EXPECT_EQ(islet::engine::deck_load_reason(job, output),
+            "deck load: line 7 of the deck filled from " + path + " (job filled): c1 y 0 {lod}: "
+            "Undefined parameter [lod]");
+  fs::remove(path);
+  EXPECT_EQ(islet::engine::deck_load_reason(job, output),
+            "deck load: line 7 of the deck filled from " + path + " (job filled): c1 y 0 {lod}: "
+            "Undefined parameter [lod]");
+}
+
+TEST(Engine, LoadComplaintJoinsNgspiceLines) {
+  progress("ngspice's lines before it gives up, in one line");
+  EXPECT_EQ(islet::engine::load_complaint({"Netlist line no. 4:", "Undefined parameter [lod]", "Netlist line no. 4:",
+                                           "Cannot compute substitute", "Please check your input netlist.",
+                                           "Error: ngspice.dll cannot recover and awaits to be reset or detached",
+                                           "Error: no circuit loaded"}),
+            "Netlist line no. 4: Undefined parameter [lod]; Netlist line no. 4: Cannot compute substitute; "
+            "Please check your input netlist.");
+  EXPECT_EQ(islet::engine::load_complaint({"", "  Could not find include file x.sp  ", "Could not find include file x.sp"}),
+            "Could not find include file x.sp");
+  EXPECT_EQ(islet::engine::load_complaint({"Error: ngspice.dll cannot recover and awaits to be reset or detached"}), "");
+  EXPECT_EQ(islet::engine::load_complaint({"Netlist line no. 4:"}), "Netlist line no. 4:");
+  EXPECT_EQ(islet::engine::load_complaint({}), "");
+}
+
+TEST(Engine, UnplacedLoadReasonGivesNgspiceWords) {
+  Sandbox sandbox("unplaced");
+  Pool pool(sandbox.options());
+
+  // the deck reads the bad line from a library section, which the search does not follow
+  const std::string library = sandbox.root + "/parts.lib";
+  islet::write_file_atomic(library, "* parts\n.lib sect\nr5 b 0 1k\nc5 b 0 {lod}\n.endl sect\n");
+  Job job = rc_job("library", {1e3});
+  job.deck = "library test\n.param rr=1k\n.lib \"" + library + "\" sect\nvin a 0 1\nr1 a y {rr}\n.end\n";
+  progress("a deck whose undefined parameter is in a library section, then a clean deck");
+  auto results = pool.run({job, rc_job("rc", {1e3})});
+  progress("reason: %s", results[0][0].reason.c_str());
+  EXPECT_FALSE(results[0][0].ok);
+  EXPECT_EQ(results[0][0].reason, "deck load: Netlist line no. 4: Undefined parameter [lod]; Netlist line no. 4: "
+                                  "Cannot compute substitute; Please check your input netlist.");
+  EXPECT_TRUE(contains(results[0][0].messages, "cannot recover")) << results[0][0].reason;
+  EXPECT_TRUE(results[1][0].ok) << results[1][0].reason;
 }
 
 TEST(Engine, OsdiPathWithQuoteIsRefused) {
