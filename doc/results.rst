@@ -110,6 +110,18 @@ between 2 and 3. It then lists each
 left-out table after ``char: left out:`` and each failed point after
 ``char: failed:``.
 
+The engine never fails or ends a point for its time. Instead, it names each
+point that has run for more than 20 times the median time of the points
+finished so far in the same run, once, with its job and the process id of
+its worker, for example::
+
+   engine: point 4 of job INVx1_ASAP7_75t_R/TT/A->Y on worker 12345 has run 41 s, more than 20 times the median point time of 1.9 s
+
+You can then look at that process, which may be stopped, swapped out or
+stuck in the solver, and end it if you need to. An ended worker is replaced
+and its point is tried once more, as after any crash. No point is named
+before the first point of the run has finished.
+
 Internal power against the shipped library
 ==========================================
 

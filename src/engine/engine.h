@@ -3,6 +3,7 @@
 #include <functional>
 #include <iosfwd>
 #include <map>
+#include <queue>
 #include <string>
 #include <vector>
 
@@ -64,7 +65,8 @@ struct PoolOptions {
   long max_points = 200000;           // points per run; reaching it fails the rest
   // Called when a worker starts a point (pid, job, point index); tests use it
   std::function<void(int, const std::string&, size_t)> on_point_start;
-  // Where a run reports its points done of total, failures and time left; none when null
+  // Where a run reports its points done of total, failures, time left and
+  // stuck points; none when null
   std::ostream* progress = nullptr;
 };
 
@@ -137,6 +139,22 @@ class Pool {
   long cached_ = 0;
   long repeated_ = 0;
 };
+
+// Median time of the points of a run, kept as each point finishes
+class PointTimes {
+ public:
+  void add(double seconds);
+  size_t count() const { return lower_.size() + upper_.size(); }
+  double median() const;              // NaN before the first point
+ private:
+  std::priority_queue<double> lower_;  // smaller half, largest on top
+  std::priority_queue<double, std::vector<double>, std::greater<double>> upper_;
+};
+
+// A running point is named as stuck in the progress once it has run more
+// than this many times the median point time of its run
+constexpr double kStuckFactor = 20;
+bool is_stuck(double running_seconds, double median_seconds);
 
 // Analysis line of one point
 inline const std::string& analysis_of(const Job& job, const Point& point) {

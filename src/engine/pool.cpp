@@ -75,7 +75,48 @@ std::string self_binary() {
   return std::string(path, static_cast<size_t>(length));
 }
 
+double seconds_since(std::chrono::steady_clock::time_point start) {
+  return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
+
+std::string duration_text(double seconds) {
+  char text[32];
+  if (seconds >= 120)
+    std::snprintf(text, sizeof text, "%.0f min", seconds / 60);
+  else if (seconds >= 10)
+    std::snprintf(text, sizeof text, "%.0f s", seconds);
+  else
+    std::snprintf(text, sizeof text, "%.3g s", seconds);
+  return text;
+}
+
 }  // namespace
+
+void PointTimes::add(double seconds) {
+  if (lower_.empty() || seconds <= lower_.top())
+    lower_.push(seconds);
+  else
+    upper_.push(seconds);
+
+  // keep the halves equal, or the lower one longer by one
+  if (lower_.size() > upper_.size() + 1) {
+    upper_.push(lower_.top());
+    lower_.pop();
+  } else if (upper_.size() > lower_.size()) {
+    lower_.push(upper_.top());
+    upper_.pop();
+  }
+}
+
+double PointTimes::median() const {
+  if (lower_.empty()) return std::nan("");
+  if (lower_.size() > upper_.size()) return lower_.top();
+  return (lower_.top() + upper_.top()) / 2;
+}
+
+bool is_stuck(double running_seconds, double median_seconds) {
+  return running_seconds > kStuckFactor * median_seconds;
+}
 
 struct Pool::Impl {
   // A run of consecutive points of one job on one worker
@@ -102,6 +143,8 @@ struct Pool::Impl {
     int unit = -1;
     bool loading = false;
     bool running = false;
+    std::chrono::steady_clock::time_point point_started;
+    bool named = false;               // named as stuck in the progress
   };
 
   PoolOptions options;
@@ -126,6 +169,7 @@ struct Pool::Impl {
   long failing = 0;
   size_t reported_tenths = 0;
   std::chrono::steady_clock::time_point started;
+  PointTimes point_times;
 
   explicit Impl(PoolOptions given) : options(std::move(given)) {
     if (options.jobs < 1) options.jobs = 1;
@@ -326,6 +370,8 @@ struct Pool::Impl {
       ++dispatched;
       if (options.on_point_start) options.on_point_start(worker.pid, job.name, point);
       worker.running = true;
+      worker.point_started = std::chrono::steady_clock::now();
+      worker.named = false;
       json request = {{"type", "point"}, {"params", job.points[point].params}, {"analysis", analysis_of(job, job.points[point])}};
       if (!send(worker, request)) crashed(worker);
       return;
@@ -428,6 +474,7 @@ struct Pool::Impl {
       throw Error("worker sent an unexpected message: " + message.dump().substr(0, 200));
 
     worker.running = false;
+    point_times.add(seconds_since(worker.point_started));
     const size_t job = unit.job;
     const size_t point = unit.points[unit.next];
     ++simulated;
@@ -502,6 +549,34 @@ struct Pool::Impl {
     *options.progress << line << std::flush;
   }
 
+  // Name each point that has run past the stuck mark, once, and return the
+  // milliseconds until the next running point can pass it, or -1 for never.
+  // Nothing is failed or killed for its time.
+  int name_stuck_points() {
+    if (!options.progress || point_times.count() == 0) return -1;
+    const double median = point_times.median();
+    double wait = -1;
+    for (auto& worker : workers) {
+      if (!worker.running || worker.named) continue;
+      const double ran = seconds_since(worker.point_started);
+      if (!is_stuck(ran, median)) {
+        const double left = kStuckFactor * median - ran;
+        if (wait < 0 || left < wait) wait = left;
+        continue;
+      }
+      worker.named = true;
+      const Unit& unit = units[static_cast<size_t>(worker.unit)];
+      *options.progress << "engine: point " << unit.points[unit.next] << " of job " << (*jobs)[unit.job].name
+                        << " on worker " << worker.pid << " has run " << duration_text(ran) << ", more than "
+                        << kStuckFactor << " times the median point time of " << duration_text(median) << "\n"
+                        << std::flush;
+    }
+    if (wait < 0) return -1;
+
+    // an hour at most keeps the milliseconds within an int
+    return static_cast<int>(std::min(std::ceil(wait * 1000) + 1, 3600e3));
+  }
+
   bool busy(const Worker& worker) const { return worker.unit >= 0; }
 
   void run(const std::vector<Job>& given, std::vector<std::vector<PointResult>>& out) {
@@ -534,6 +609,7 @@ struct Pool::Impl {
     repeated = 0;
     failing = 0;
     reported_tenths = 0;
+    point_times = PointTimes{};
 
     for (const auto& job : given) check_job(job);
     if (version.empty()) spawn(workers[0]);
@@ -619,7 +695,8 @@ struct Pool::Impl {
         }
       if (watched.empty()) break;
 
-      int ready = ::poll(watched.data(), watched.size(), -1);
+      // wake without a result only to name a stuck point
+      int ready = ::poll(watched.data(), watched.size(), name_stuck_points());
       if (ready < 0) {
         if (errno == EINTR) continue;
         throw Error(std::string("poll on workers failed: ") + std::strerror(errno));

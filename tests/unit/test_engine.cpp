@@ -1,6 +1,7 @@
 // Simulation engine tests
 #include <algorithm>
 #include <cmath>
+#include <condition_variable>
 #include <csignal>
 #include <cstdarg>
 #include <cstdio>
@@ -9,10 +10,12 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <mutex>
 #include <regex>
 #include <set>
 #include <sstream>
 #include <string>
+#include <thread>
 #include <vector>
 
 #include <sys/wait.h>
@@ -237,6 +240,7 @@ TEST(Engine, ProgressCountsPointsAndFailures) {
   EXPECT_EQ(line, "engine: 40 points, 0 from the cache, 0 repeated, 40 to simulate on 1 workers");
   long last_done = 0, last_failed = 0, count = 0;
   while (std::getline(stream, line)) {
+    if (line.rfind("engine: point ", 0) == 0) continue;  // a stall of the machine, not counted
     long done = 0, total = 0, failed = 0;
     ASSERT_EQ(std::sscanf(line.c_str(), "engine: %ld of %ld points, %ld failed, about", &done, &total, &failed), 3)
         << line;
@@ -260,6 +264,7 @@ TEST(Engine, ProgressCountsPointsAndFailures) {
   EXPECT_EQ(line, "engine: 40 points, 30 from the cache, 0 repeated, 10 to simulate on 1 workers");
   count = 0;
   while (std::getline(again, line)) {
+    if (line.rfind("engine: point ", 0) == 0) continue;
     long done = 0, total = 0, failed = 0;
     ASSERT_EQ(std::sscanf(line.c_str(), "engine: %ld of %ld points, %ld failed, about", &done, &total, &failed), 3)
         << line;
@@ -269,6 +274,140 @@ TEST(Engine, ProgressCountsPointsAndFailures) {
     ++count;
   }
   EXPECT_EQ(count, 9);
+}
+
+TEST(Engine, StuckMarkIsTwentyTimesTheMedian) {
+  progress("median of point times in either order, and the mark at 20 times it");
+  islet::engine::PointTimes none;
+  EXPECT_EQ(none.count(), 0u);
+  EXPECT_TRUE(std::isnan(none.median()));
+
+  const std::vector<std::vector<double>> orders = {
+      {1, 3}, {3, 1}, {1, 2, 10}, {10, 2, 1}, {2, 10, 1}, {5, 1, 4, 2}, {2, 4, 1, 5}};
+  const std::vector<double> medians = {2, 2, 2, 2, 2, 3, 3};
+  for (size_t k = 0; k < orders.size(); ++k) {
+    islet::engine::PointTimes times;
+    for (double seconds : orders[k]) times.add(seconds);
+    EXPECT_EQ(times.count(), orders[k].size());
+    EXPECT_EQ(times.median(), medians[k]) << "order " << k;
+  }
+  islet::engine::PointTimes one;
+  one.add(1.9);
+  EXPECT_EQ(one.median(), 1.9);
+
+  EXPECT_FALSE(islet::engine::is_stuck(39.999, 2));
+  EXPECT_FALSE(islet::engine::is_stuck(40, 2));
+  EXPECT_TRUE(islet::engine::is_stuck(40.001, 2));
+  EXPECT_FALSE(islet::engine::is_stuck(0.2, 0.01));
+  EXPECT_TRUE(islet::engine::is_stuck(0.2001, 0.01));
+}
+
+// Progress stream that another thread can wait on
+class WatchedStream : public std::streambuf {
+ public:
+  // Wait until the text holds what, or the run has ended; true when it holds it
+  bool wait_for(const std::string& what) {
+    std::unique_lock<std::mutex> lock(mutex_);
+    changed_.wait(lock, [&] { return text_.find(what) != std::string::npos || ended_; });
+    return text_.find(what) != std::string::npos;
+  }
+  void end() {
+    std::lock_guard<std::mutex> lock(mutex_);
+    ended_ = true;
+    changed_.notify_all();
+  }
+  std::string text() {
+    std::lock_guard<std::mutex> lock(mutex_);
+    return text_;
+  }
+
+ protected:
+  std::streamsize xsputn(const char* data, std::streamsize count) override {
+    std::lock_guard<std::mutex> lock(mutex_);
+    text_.append(data, static_cast<size_t>(count));
+    changed_.notify_all();
+    return count;
+  }
+  int overflow(int c) override {
+    if (c == traits_type::eof()) return traits_type::not_eof(c);
+    char one = static_cast<char>(c);
+    xsputn(&one, 1);
+    return c;
+  }
+
+ private:
+  std::mutex mutex_;
+  std::condition_variable changed_;
+  std::string text_;
+  bool ended_ = false;
+};
+
+TEST(Engine, StoppedWorkerIsNamedOnceInTheProgress) {
+  Sandbox sandbox("stuck");
+  std::vector<double> resistances;
+  for (int k = 0; k < 40; ++k) resistances.push_back(1e3 + 10 * k);
+  const Job job = rc_job("rc", resistances);
+
+  // the point at 30% stops its worker; the test then resumes or kills it
+  for (int resume : {SIGCONT, SIGKILL}) {
+    PoolOptions options = sandbox.options(2);
+    options.use_cache = false;
+    WatchedStream watched;
+    std::ostream stream(&watched);
+    options.progress = &stream;
+    int stopped = -1;
+    options.on_point_start = [&](int pid, const std::string&, size_t point) {
+      if (point != 12 || stopped > 0) return;
+      stopped = pid;
+      ::kill(pid, SIGSTOP);
+    };
+    Pool pool(options);
+
+    progress("40 RC points on 2 workers, point 12 stops its worker, then %s", strsignal(resume));
+    std::vector<std::vector<PointResult>> results;
+    std::string error;
+    std::thread runner([&] {
+      try {
+        results = pool.run({job});
+      } catch (const std::exception& caught) {
+        error = caught.what();
+      }
+      watched.end();
+    });
+    const bool named = watched.wait_for("engine: point ");
+    if (stopped > 0) ::kill(stopped, resume);
+    runner.join();
+    ASSERT_TRUE(error.empty()) << error;
+    ASSERT_TRUE(named) << watched.text();
+    ASSERT_GT(stopped, 0);
+
+    // one line names the stopped point; the tenths are printed as before
+    std::istringstream lines(watched.text());
+    std::string line;
+    std::vector<std::string> stuck;
+    long tenths = 0;
+    while (std::getline(lines, line)) {
+      if (line.rfind("engine: point ", 0) == 0) stuck.push_back(line);
+      if (line.find(" of 40 points, ") != std::string::npos) ++tenths;
+    }
+    for (const auto& text : stuck) progress("%s", text.c_str());
+    ASSERT_EQ(stuck.size(), 1u) << watched.text();
+    const std::string prefix = "engine: point 12 of job rc on worker " + std::to_string(stopped) + " has run ";
+    EXPECT_EQ(stuck[0].rfind(prefix, 0), 0u) << stuck[0];
+    EXPECT_NE(stuck[0].find(" s, more than 20 times the median point time of "), std::string::npos) << stuck[0];
+    EXPECT_EQ(tenths, 9) << watched.text();
+
+    // every point passes, the killed one on its retry
+    for (size_t p = 0; p < results.at(0).size(); ++p)
+      EXPECT_TRUE(results[0][p].ok) << "point " << p << ": " << results[0][p].reason;
+    if (resume == SIGKILL) {
+      ASSERT_EQ(pool.retried().size(), 1u);
+      EXPECT_EQ(pool.retried()[0].point, 12u);
+      EXPECT_EQ(pool.retried()[0].outcome, "passed on the retry");
+    } else {
+      EXPECT_TRUE(pool.retried().empty());
+    }
+  }
 }
 
 TEST(Engine, MissingIncludeReplacesWorker) {
