@@ -68,9 +68,11 @@ list of points, and the pool spreads the points of its jobs over the workers.
      - one file per passing point in ``build/cache``, keyed by SHA-256 of the
        deck, the point's parameters, the analysis line, the ngspice version
        and the content of each file the deck reads (model card, netlist,
-       compiled model and deck template). An unreadable entry, or one that
-       holds a value that is not finite, is a miss, and the point is
-       simulated and its entry rewritten.
+       compiled model and deck template). The paths of those files are left
+       out of the key, so a build folder that is moved or copied to another
+       path keeps its cache. Any other path in a deck is keyed as written.
+       An unreadable entry, or one that holds a value that is not finite, is
+       a miss, and the point is simulated and its entry rewritten.
    * - Limit
      - at most 200000 points per run of the pool. Points past the limit fail
        with the reason ``point limit reached``.

@@ -1,11 +1,13 @@
 // Point cache: keys and entries
 #include "engine/cache.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
+#include <numeric>
 
 #include <nlohmann/json.hpp>
 
@@ -18,7 +20,7 @@ namespace {
 
 using json = nlohmann::json;
 
-const char* const kKeyFormat = "islet-key-1";
+const char* const kKeyFormat = "islet-key-2";
 const char* const kEntryFormat = "islet-point-3";
 
 const char kBase64[] = "ABCDEFGHIJKLMNOPQRSTUVWXYZabcdefghijklmnopqrstuvwxyz0123456789+/";
@@ -41,6 +43,44 @@ std::vector<double> unpack(const char* bytes, size_t count) {
     std::memcpy(&values[i], &bits, 8);
   }
   return values;
+}
+
+// Characters that can end a path in a deck line
+bool path_edge(char c) { return c != '\0' && std::strchr(" \t\r\n\"'", c) != nullptr; }
+
+// Deck text with each whole path of Job::files written as its index, so that a
+// point keys by the content of its files and not by where they lie. A literal
+// \x01 is doubled, so that no deck text can imitate a placeholder.
+std::string keyed_deck(const Job& job) {
+  std::vector<size_t> order(job.files.size());
+  std::iota(order.begin(), order.end(), 0);
+  std::stable_sort(order.begin(), order.end(),
+                   [&](size_t a, size_t b) { return job.files[a].size() > job.files[b].size(); });
+
+  const std::string& deck = job.deck;
+  std::string text;
+  text.reserve(deck.size());
+  for (size_t at = 0; at < deck.size();) {
+    if (deck[at] == '\x01') {
+      text += "\x01\x01";
+      ++at;
+      continue;
+    }
+    bool replaced = false;
+    for (size_t index : order) {
+      const std::string& path = job.files[index];
+      const size_t end = at + path.size();
+      if (path.empty() || (at > 0 && !path_edge(deck[at - 1])) || deck.compare(at, path.size(), path) != 0 ||
+          (end < deck.size() && !path_edge(deck[end])))
+        continue;
+      text += "\x01" + std::to_string(index) + "\x01";
+      at = end;
+      replaced = true;
+      break;
+    }
+    if (!replaced) text += deck[at++];
+  }
+  return text;
 }
 
 }  // namespace
@@ -100,8 +140,9 @@ std::string exact_number(double value) {
 std::string cache_key_from_hashes(const Job& job, const Point& point, const std::string& ngspice_version,
                                   const std::vector<std::string>& file_hashes) {
   // length-prefix the deck so that no deck text can imitate the fields after it
+  const std::string deck = keyed_deck(job);
   std::string text = std::string(kKeyFormat) + "\n";
-  text += "deck " + std::to_string(job.deck.size()) + "\n" + job.deck + "\n";
+  text += "deck " + std::to_string(deck.size()) + "\n" + deck + "\n";
 
   // params come sorted from the map, each printed so that it reads back exactly
   for (const auto& [name, value] : point.params) text += "param " + name + " " + exact_number(value) + "\n";

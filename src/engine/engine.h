@@ -166,7 +166,10 @@ inline const std::string& analysis_of(const Job& job, const Point& point) {
 // other analysis or a line that does not parse
 double analysis_weight(const std::string& analysis);
 
-// Cache key: SHA-256 over the deck, point, analysis, version and file contents
+// Cache key: SHA-256 over the deck, point, analysis, version and file contents.
+// A path of Job::files in the deck, as a whole word or between quotes, is
+// keyed by its index in the list, so that moved files with the same content
+// keep their key; any other path in the deck is keyed as written.
 std::string cache_key(const Job& job, const Point& point, const std::string& ngspice_version);
 
 // Append failed points to a CSV (job, point, params, reason, messages)

@@ -7,6 +7,7 @@
 #include <iostream>
 #include <filesystem>
 #include <fstream>
+#include <regex>
 #include <sstream>
 
 #include "common/files.h"
@@ -56,6 +57,14 @@ std::string char_config(const fs::path& build, double bound_pct, double bound_ps
          "[char]\ninitial_points = 3\nmax_points = 3\npasses = 0\nbound_pct = " +
          std::to_string(bound_pct) + "\nbound_ps = " + std::to_string(bound_ps) +
          "\nstep_ps = 0.15\nstep_per_slew = 0.02\nstep_max_ps = 0.25\nstep_per_load_ps = 1.5\nsettle_base_ps = 100\nsettle_per_load_ps = 1500\nsettle_margin = 1.25\n";
+}
+
+// Points simulated and points from the cache, from the closing line of islet char
+std::pair<long, long> char_counts(const std::string& output) {
+  static const std::regex line(R"(char: (\d+) points simulated, (\d+) from cache)");
+  std::smatch match;
+  if (!std::regex_search(output, match, line)) return {-1, -1};
+  return {std::stol(match[1]), std::stol(match[2])};
 }
 
 }  // namespace
@@ -264,6 +273,31 @@ TEST(Runs, AFailingRerunLeavesNoOlderLibrary) {
     EXPECT_FALSE(fs::exists(library)) << command;
     EXPECT_FALSE(fs::exists(build / "reports" / "char.csv")) << command;
   }
+}
+
+TEST(Runs, MovedBuildFolderTakesEveryPointFromTheCache) {
+  std::cout << "runs: islet char, the build folder renamed, islet char again\n";
+  auto folder = scratch("moved");
+  const fs::path build = folder / "build", moved = folder / "elsewhere" / "build";
+  const fs::path library = fs::path("lib") / "tt" / "islet_R_tt.lib";
+
+  auto first = run_islet(folder, char_config(build, 25, 50), "", "char");
+  ASSERT_EQ(first.status, 0) << first.output;
+  ASSERT_TRUE(fs::exists(build / library)) << first.output;
+  const std::string written = islet::read_file((build / library).string());
+
+  fs::create_directories(moved.parent_path());
+  fs::rename(build, moved);
+  auto second = run_islet(folder, char_config(moved, 25, 50), "", "char");
+  ASSERT_EQ(second.status, 0) << second.output;
+  const auto before = char_counts(first.output), after = char_counts(second.output);
+  std::cout << "runs: " << before.first << " simulated and " << before.second << " from the cache, then "
+            << after.first << " and " << after.second << "\n";
+  ASSERT_GT(before.first, 0) << first.output;
+  EXPECT_EQ(after.first, 0) << second.output;
+  EXPECT_EQ(after.second, before.first + before.second) << second.output;
+  ASSERT_TRUE(fs::exists(moved / library)) << second.output;
+  EXPECT_EQ(islet::read_file((moved / library).string()), written);
 }
 
 TEST(Runs, SampleHoldsTheNamedCellsAndNamesItsCommand) {

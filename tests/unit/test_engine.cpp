@@ -689,6 +689,59 @@ TEST(Engine, KeyFollowsEveryInput) {
   EXPECT_THROW(islet::engine::cache_key(missing, point, "ngspice-45"), islet::Error);
 }
 
+TEST(Engine, KeyFollowsFileContentNotPath) {
+  Sandbox sandbox("moved_key");
+  const std::string model_text = "* models\n.model rmod r (rsh=1)\n";
+  const std::string cell_text = "* cell\n.subckt load y\nc1 y 0 100f\n.ends\n";
+
+  // the same kit files at two folders, one of them a prefix of a path in the other
+  auto place = [&](const std::string& folder) {
+    fs::create_directories(folder);
+    islet::write_file_atomic(folder + "/models.pm", model_text);
+    islet::write_file_atomic(folder + "/models.pm.sp", cell_text);
+    Job job = rc_job("rc", {1e3});
+    job.deck = std::string(kRcDeck).insert(std::string(kRcDeck).find('\n') + 1,
+                                           ".include \"" + folder + "/models.pm\"\n.include " + folder +
+                                               "/models.pm.sp\n");
+    job.files = {folder + "/models.pm", folder + "/models.pm.sp"};
+    return job;
+  };
+  const Job first = place(sandbox.root + "/build");
+  const Job second = place(sandbox.root + "/elsewhere/other build");
+  const Point& point = first.points[0];
+  const std::string key = islet::engine::cache_key(first, point, "ngspice-45");
+  progress("key at build and at elsewhere: %s", key.c_str());
+  EXPECT_EQ(islet::engine::cache_key(second, point, "ngspice-45"), key);
+
+  progress("a changed file at the second folder moves its key");
+  islet::write_file_atomic(sandbox.root + "/elsewhere/other build/models.pm.sp", cell_text + "* edited\n");
+  EXPECT_NE(islet::engine::cache_key(second, point, "ngspice-45"), key);
+  islet::write_file_atomic(sandbox.root + "/elsewhere/other build/models.pm.sp", cell_text);
+  EXPECT_EQ(islet::engine::cache_key(second, point, "ngspice-45"), key);
+
+  progress("a path that is not in the files, or only starts with one, is keyed as written");
+  for (const std::string& tail : {"/extra.sp", "/models.pm.bak"}) {
+    Job at_first = first, at_second = second;
+    at_first.deck += ".include " + sandbox.root + "/build" + tail + "\n";
+    at_second.deck += ".include " + sandbox.root + "/elsewhere/other build" + tail + "\n";
+    EXPECT_NE(islet::engine::cache_key(at_first, point, "ngspice-45"),
+              islet::engine::cache_key(at_second, point, "ngspice-45"))
+        << tail;
+  }
+  Job unlisted = first;
+  unlisted.files.pop_back();
+  Job unlisted_second = second;
+  unlisted_second.files.pop_back();
+  EXPECT_NE(islet::engine::cache_key(unlisted, point, "ngspice-45"),
+            islet::engine::cache_key(unlisted_second, point, "ngspice-45"));
+
+  progress("deck text that looks like a placeholder is not one");
+  Job imitation = first;
+  const std::string path = sandbox.root + "/build/models.pm";
+  imitation.deck.replace(imitation.deck.find(path), path.size(), std::string("\x01") + "0\x01");
+  EXPECT_NE(islet::engine::cache_key(imitation, point, "ngspice-45"), key);
+}
+
 TEST(Engine, FlaggedLines) {
   progress("scanning sample simulator lines");
   EXPECT_TRUE(islet::engine::is_flagged_line("Warning: Model issue on line 4 :"));
