@@ -180,8 +180,24 @@ temperature. The corners read on this machine are the following.
      - 100 C
 
 At each corner the headers give 50% delay thresholds, 10% to 90% slew
-thresholds and a slew derate of 1. The units are 1 ps, 1 fF, 1 kohm, 1 mA and
-1 pW. The files that ISLET writes use the same conventions.
+thresholds and a slew derate of 1.
+
+ISLET writes its Liberty in 1 ps, 1 fF, 1 V, 1 mA, 1 kohm and 1 pW, and its
+settling windows and load limits are set in these units. Every header that the
+kit stage reads must therefore give exactly these units in ``time_unit``,
+``capacitive_load_unit``, ``voltage_unit``, ``current_unit``,
+``pulling_resistance_unit`` and ``leakage_power_unit``, so the headers of all
+corners and flavours also agree with each other. A unit is compared by its
+size, so ``(1.0,ff)`` passes. A header that lacks one of the six attributes
+stops the stage, and so does one in other units, for example::
+
+   islet: a shipped Liberty header does not use the units of the Liberty
+   that ISLET writes:
+     /copy/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz:40:
+     capacitive_load_unit is (1,pf), expected (1,ff)
+
+Without this check such a header stopped the run much later, in the window
+calibration of the first arc, with ``output not settled``.
 
 For each cell the kit stage also takes from the shipped Liberty the direction
 of each pin, the ``function`` of each output, the ``max_capacitance`` of the
@@ -256,12 +272,18 @@ the command with a message that names the file or the name at fault.
        and SS only
    * - a garbled or incomplete Liberty header
      - the Liberty file and the attribute that is missing or unreadable
+   * - a Liberty header in other units than ISLET writes
+     - the Liberty file and line, the attribute, its value and the value
+       expected
 
 The unit tests ``KitImport.RefusesOtherKits``,
 ``KitImport.MissingPdkNamesTheFile``, ``KitImport.UnknownCellFlavourCorner``,
 ``KitConventions.GarbledHeaderNamesTheFile``,
+``KitConventions.UnitsAreThoseIsletWrites``,
 ``KitModelCard.GarbageLineNamesFileAndLine`` and the ``KitManifest`` tests
-hold each of these messages to the name or file it must give. The
+hold each of these messages to the name or file it must give.
+``Cli.PicofaradHeaderFails`` runs ``islet kit`` on a changed copy behind a
+renewed manifest. The
 ``KitManifest`` tests run on a copy of the kit made of links, with one file
 truncated, changed or removed, and ``KitManifest.CommittedManifestMatchesThisKit``
 holds the committed manifest to the kit on the machine.

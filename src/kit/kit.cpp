@@ -182,6 +182,14 @@ double unit_scale(const std::string& text, const std::string& base, const std::s
   return number * scale;
 }
 
+// "1" and "ff" of capacitive_load_unit (1,ff) give 1e-15
+double load_scale(const std::string& number_text, const std::string& unit_text, const std::string& source) {
+  auto number = liberty::parse_numbers(number_text, source + ": capacitive_load_unit");
+  if (number.size() != 1 || !(number.front() > 0))
+    throw Error(source + ": capacitive_load_unit (" + number_text + "," + unit_text + ") has no positive number");
+  return unit_scale(trim(unit_text), "f", source, "capacitive_load_unit") * number.front();
+}
+
 // Header conventions
 
 double header_number(const liberty::Group& library, const std::string& name, const std::string& source) {
@@ -225,14 +233,47 @@ Conventions conventions_from(const liberty::Group& library, const std::string& s
   if (!load_unit || load_unit->size() != 2) throw Error(source + ": header has no capacitive_load_unit (number, unit)");
   c.capacitive_load_unit = trim((*load_unit)[0]) + "," + trim((*load_unit)[1]);
   c.time_scale = unit_scale(c.time_unit, "s", source, "time_unit");
-  if (unit_scale(c.voltage_unit, "V", source, "voltage_unit") != 1)
-    throw Error(source + ": voltage_unit " + c.voltage_unit + " is not 1V");
+  const double voltage_scale = unit_scale(c.voltage_unit, "V", source, "voltage_unit");
   c.current_scale = unit_scale(c.current_unit, "A", source, "current_unit");
   c.leakage_power_scale = unit_scale(c.leakage_power_unit, "W", source, "leakage_power_unit");
   c.resistance_scale = unit_scale(c.pulling_resistance_unit, "ohm", source, "pulling_resistance_unit");
-  auto load_number = liberty::parse_numbers((*load_unit)[0], source + ": capacitive_load_unit");
-  if (load_number.size() != 1) throw Error(source + ": capacitive_load_unit has no number");
-  c.capacitance_scale = unit_scale(trim((*load_unit)[1]), "f", source, "capacitive_load_unit") * load_number.front();
+  c.capacitance_scale = load_scale((*load_unit)[0], (*load_unit)[1], source);
+
+  // Hold the units to those of the Liberty that ISLET writes, in which its windows and limits are set
+  const liberty::LibraryHeader written;
+  const std::string writer = "the ISLET Liberty writer";
+  const size_t comma = written.capacitive_load_unit.find(',');
+  const double written_load = load_scale(written.capacitive_load_unit.substr(0, comma),
+                                         written.capacitive_load_unit.substr(comma + 1), writer);
+  struct Unit {
+    const char* attribute;
+    std::string value, expected;
+    double scale, expected_scale;
+  };
+  const Unit units[] = {
+      {"time_unit", c.time_unit, written.time_unit, c.time_scale,
+       unit_scale(written.time_unit, "s", writer, "time_unit")},
+      {"voltage_unit", c.voltage_unit, written.voltage_unit, voltage_scale,
+       unit_scale(written.voltage_unit, "V", writer, "voltage_unit")},
+      {"current_unit", c.current_unit, written.current_unit, c.current_scale,
+       unit_scale(written.current_unit, "A", writer, "current_unit")},
+      {"pulling_resistance_unit", c.pulling_resistance_unit, written.pulling_resistance_unit, c.resistance_scale,
+       unit_scale(written.pulling_resistance_unit, "ohm", writer, "pulling_resistance_unit")},
+      {"leakage_power_unit", c.leakage_power_unit, written.leakage_power_unit, c.leakage_power_scale,
+       unit_scale(written.leakage_power_unit, "W", writer, "leakage_power_unit")},
+      {"capacitive_load_unit", "(" + c.capacitive_load_unit + ")", "(" + written.capacitive_load_unit + ")",
+       c.capacitance_scale, written_load},
+  };
+  std::string wrong;
+  for (const Unit& unit : units) {
+    if (std::fabs(unit.scale / unit.expected_scale - 1) < 1e-9) continue;
+    bool quoted = unit.value.front() != '(';
+    auto shown = [&](const std::string& value) { return quoted ? "\"" + value + "\"" : value; };
+    wrong += "\n  " + source + ":" + std::to_string(library.attribute_line(unit.attribute)) + ": " + unit.attribute +
+             " is " + shown(unit.value) + ", expected " + shown(unit.expected);
+  }
+  if (!wrong.empty())
+    throw Error("a shipped Liberty header does not use the units of the Liberty that ISLET writes:" + wrong);
 
   // Check that the operating conditions describe the nominal corner
   const std::string* named = library.attribute("default_operating_conditions");

@@ -14,8 +14,10 @@ struct Group {
   std::vector<std::pair<std::string, std::string>> simple;          // name : value
   std::vector<std::pair<std::string, std::vector<std::string>>> complex;  // name (a, b)
   std::vector<Group> groups;
+  std::vector<int> simple_lines, complex_lines;  // source line of each attribute
 
   const std::string* attribute(const std::string& name) const;        // simple, or nullptr
+  int attribute_line(const std::string& name) const;  // first simple or complex of that name, or 0
   const std::vector<std::string>* complex_attribute(const std::string& name) const;
   std::vector<const Group*> children(const std::string& type) const;
   const Group* child(const std::string& type, const std::string& arg) const;

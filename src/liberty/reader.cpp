@@ -13,6 +13,14 @@ const std::string* Group::attribute(const std::string& name) const {
   return nullptr;
 }
 
+int Group::attribute_line(const std::string& name) const {
+  for (size_t i = 0; i < simple.size() && i < simple_lines.size(); ++i)
+    if (simple[i].first == name) return simple_lines[i];
+  for (size_t i = 0; i < complex.size() && i < complex_lines.size(); ++i)
+    if (complex[i].first == name) return complex_lines[i];
+  return 0;
+}
+
 const std::vector<std::string>* Group::complex_attribute(const std::string& name) const {
   for (const auto& [key, values] : complex)
     if (key == name) return &values;
@@ -263,6 +271,7 @@ class Parser {
       Token after = lexer_.next();
       if (after.kind == Kind::Colon) {
         group.simple.emplace_back(std::move(token.text), read_value(token.line));
+        group.simple_lines.push_back(token.line);
       } else if (after.kind == Kind::LeftParen) {
         std::vector<std::string> args = read_args();
         const Token& following = lexer_.peek();
@@ -276,6 +285,7 @@ class Parser {
         } else {
           if (following.kind == Kind::Semicolon) lexer_.next();
           group.complex.emplace_back(std::move(token.text), std::move(args));
+          group.complex_lines.push_back(token.line);
         }
       } else {
         lexer_.fail(after.line, "expected ':' or '(' after '" + token.text + "', found " + describe(after));

@@ -7,6 +7,7 @@
 #include <iostream>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <sstream>
 
 #include "common/files.h"
@@ -58,6 +59,27 @@ std::string char_config(const fs::path& build, double bound_pct, double bound_ps
          "\nstep_ps = 0.15\nstep_per_slew = 0.02\nstep_max_ps = 0.25\nstep_per_load_ps = 1.5\nsettle_base_ps = 100\nsettle_per_load_ps = 1500\nsettle_margin = 1.25\n";
 }
 
+// Platform copy of links in which one shipped Liberty file is an altered copy
+void copy_platform(const fs::path& folder, const std::string& altered_name,
+                   const std::function<void(std::string&)>& change) {
+  const char* flow_home = std::getenv("FLOW_HOME");
+  ASSERT_TRUE(flow_home && *flow_home) << "FLOW_HOME is not set";
+  const fs::path real = fs::path(flow_home) / "platforms" / "asap7";
+  const fs::path platform = folder / "flow" / "platforms" / "asap7";
+  fs::create_directories(platform / "lib" / "NLDM");
+  fs::copy_file(real / "config.mk", platform / "config.mk");
+  fs::create_directory_symlink(real / "lef", platform / "lef");
+  for (const char* name : {"setRC.tcl", "rcx_patterns.rules"}) fs::create_symlink(real / name, platform / name);
+  for (const auto& entry : fs::directory_iterator(real / "lib" / "NLDM")) {
+    const auto name = entry.path().filename().string();
+    if (name == altered_name) continue;
+    fs::create_symlink(entry.path(), platform / "lib" / "NLDM" / name);
+  }
+  std::string text = islet::read_file((real / "lib" / "NLDM" / altered_name).string());
+  change(text);
+  std::ofstream(platform / "lib" / "NLDM" / altered_name, std::ios::binary) << islet::gzip_compress(text);
+}
+
 }  // namespace
 
 TEST(Cli, KitNameNokitFails) {
@@ -88,29 +110,17 @@ TEST(Cli, MissingKitFileFails) {
 
 TEST(Cli, GarbledHeaderFails) {
   std::cout << "cli: garbled Liberty header\n";
-  const char* flow_home = std::getenv("FLOW_HOME");
-  ASSERT_TRUE(flow_home && *flow_home) << "FLOW_HOME is not set";
-  const fs::path real = fs::path(flow_home) / "platforms" / "asap7";
   auto folder = scratch("garbled");
 
   // platform copy whose TT RVT INVBUF header lost its delay thresholds
-  const fs::path platform = folder / "flow" / "platforms" / "asap7";
-  fs::create_directories(platform / "lib" / "NLDM");
-  fs::copy_file(real / "config.mk", platform / "config.mk");
-  fs::create_directory_symlink(real / "lef", platform / "lef");
-  for (const char* name : {"setRC.tcl", "rcx_patterns.rules"}) fs::create_symlink(real / name, platform / name);
   const std::string garbled_name = "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz";
-  for (const auto& entry : fs::directory_iterator(real / "lib" / "NLDM")) {
-    const auto name = entry.path().filename().string();
-    if (name == garbled_name) continue;
-    fs::create_symlink(entry.path(), platform / "lib" / "NLDM" / name);
-  }
-  std::string text = islet::read_file((real / "lib" / "NLDM" / garbled_name).string());
-  for (const char* attribute : {"input_threshold_pct_rise", "input_threshold_pct_fall"}) {
-    size_t at;
-    while ((at = text.find(attribute)) != std::string::npos) text.replace(at, std::string(attribute).size(), "x");
-  }
-  std::ofstream(platform / "lib" / "NLDM" / garbled_name, std::ios::binary) << islet::gzip_compress(text);
+  copy_platform(folder, garbled_name, [](std::string& text) {
+    for (const char* attribute : {"input_threshold_pct_rise", "input_threshold_pct_fall"}) {
+      size_t at;
+      while ((at = text.find(attribute)) != std::string::npos) text.replace(at, std::string(attribute).size(), "x");
+    }
+  });
+  if (HasFatalFailure()) return;
 
   // The committed manifest stops the copy first
   const std::string config = config_text("asap7", "INVx1", folder / "build");
@@ -128,6 +138,35 @@ TEST(Cli, GarbledHeaderFails) {
   EXPECT_NE(outcome.status, 0);
   EXPECT_NE(outcome.output.find(garbled_name), std::string::npos) << outcome.output;
   EXPECT_NE(outcome.output.find("input_threshold_pct"), std::string::npos) << outcome.output;
+}
+
+TEST(Cli, PicofaradHeaderFails) {
+  std::cout << "cli: shipped Liberty header in picofarads\n";
+  auto folder = scratch("picofarad");
+
+  // platform copy whose TT RVT INVBUF header gives its loads in pF
+  const std::string header_name = "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz";
+  copy_platform(folder, header_name, [](std::string& text) {
+    const std::string unit = "capacitive_load_unit (1,ff);";
+    text.replace(text.find(unit), unit.size(), "capacitive_load_unit (1,pf);");
+  });
+  if (HasFatalFailure()) return;
+  const fs::path header = folder / "flow" / "platforms" / "asap7" / "lib" / "NLDM" / header_name;
+
+  // A manifest of the copy lets the unit check speak
+  const std::string config = config_text("asap7", "INVx1", folder / "build");
+  const std::string environment = "FLOW_HOME=" + (folder / "flow").string();
+  const std::string manifest = "--manifest " + (folder / "copy.sha256").string();
+  auto outcome = run_islet(folder, config, environment, manifest + " kit --write-manifest");
+  ASSERT_EQ(outcome.status, 0) << outcome.output;
+  outcome = run_islet(folder, config, environment, manifest + " kit");
+  std::cout << "cli: exit " << outcome.status << ": " << outcome.output;
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find(header.string() + ":40: capacitive_load_unit is (1,pf), expected (1,ff)"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_EQ(outcome.output.find("corner TT"), std::string::npos) << outcome.output;
+  EXPECT_FALSE(fs::exists(folder / "build" / "kit" / "kit.json"));
 }
 
 TEST(Cli, TruncatedModelCardFails) {

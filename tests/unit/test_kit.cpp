@@ -374,8 +374,11 @@ TEST(KitConventions, RealTypicalHeader) {
   EXPECT_EQ(c.sources[0], file);
 }
 
-TEST(KitConventions, GarbledHeaderNamesTheFile) {
-  const std::string good =
+namespace {
+
+// Header of a shipped library in the units ISLET writes
+std::string good_header() {
+  return
       "library (x) {\n"
       "  capacitive_load_unit (1,ff);\n"
       "  current_unit : \"1mA\";\n"
@@ -398,6 +401,12 @@ TEST(KitConventions, GarbledHeaderNamesTheFile) {
       "  operating_conditions (PVT_0P7V_25C) { process : 1; temperature : 25; voltage : 0.7; }\n"
       "  default_operating_conditions : PVT_0P7V_25C;\n"
       "}\n";
+}
+
+}  // namespace
+
+TEST(KitConventions, GarbledHeaderNamesTheFile) {
+  const std::string good = good_header();
   EXPECT_DOUBLE_EQ(kit::read_conventions(good, "good.lib").slew_upper_threshold_pct_fall, 90);
 
   auto replace = [&](const std::string& from, const std::string& to) {
@@ -418,6 +427,60 @@ TEST(KitConventions, GarbledHeaderNamesTheFile) {
     std::string message = error_of([&] { kit::read_conventions(text, "garbled_header.lib"); });
     EXPECT_TRUE(contains(message, "garbled_header.lib")) << "message: " << message;
     std::cout << "  " << message << "\n";
+  }
+}
+
+TEST(KitConventions, UnitsAreThoseIsletWrites) {
+  const std::string good = good_header();
+  auto replace = [&](const std::string& from, const std::string& to) {
+    std::string text = good;
+    text.replace(text.find(from), from.size(), to);
+    return text;
+  };
+
+  // One unit changed in each position, with its line in the header
+  struct Case {
+    std::string from, to, message;
+  };
+  const Case changed[] = {
+      {"time_unit : \"1ps\"", "time_unit : \"1ns\"", "units.lib:6: time_unit is \"1ns\", expected \"1ps\""},
+      {"voltage_unit : \"1V\"", "voltage_unit : \"1mV\"", "units.lib:7: voltage_unit is \"1mV\", expected \"1V\""},
+      {"current_unit : \"1mA\"", "current_unit : \"1uA\"", "units.lib:3: current_unit is \"1uA\", expected \"1mA\""},
+      {"pulling_resistance_unit : \"1kohm\"", "pulling_resistance_unit : \"1ohm\"",
+       "units.lib:5: pulling_resistance_unit is \"1ohm\", expected \"1kohm\""},
+      {"leakage_power_unit : \"1pW\"", "leakage_power_unit : \"1nW\"",
+       "units.lib:4: leakage_power_unit is \"1nW\", expected \"1pW\""},
+      {"capacitive_load_unit (1,ff)", "capacitive_load_unit (1,pf)",
+       "units.lib:2: capacitive_load_unit is (1,pf), expected (1,ff)"},
+      {"capacitive_load_unit (1,ff)", "capacitive_load_unit (10,ff)",
+       "units.lib:2: capacitive_load_unit is (10,ff), expected (1,ff)"},
+  };
+  for (const auto& c : changed) {
+    std::string message = error_of([&] { kit::read_conventions(replace(c.from, c.to), "units.lib"); });
+    std::cout << "  " << message << "\n";
+    EXPECT_TRUE(contains(message, c.message)) << message;
+    EXPECT_TRUE(contains(message, "units of the Liberty that ISLET writes")) << message;
+  }
+
+  // Every unit that differs is named
+  std::string both = replace("current_unit : \"1mA\"", "current_unit : \"1A\"");
+  both.replace(both.find("\"1pW\""), 5, "\"1fW\"");
+  std::string message = error_of([&] { kit::read_conventions(both, "units.lib"); });
+  EXPECT_TRUE(contains(message, "units.lib:3: current_unit") && contains(message, "units.lib:4: leakage_power_unit"))
+      << message;
+
+  // The same units written another way pass
+  EXPECT_DOUBLE_EQ(kit::read_conventions(replace("(1,ff)", "(1.0,ff)"), "units.lib").capacitance_scale, 1e-15);
+  EXPECT_DOUBLE_EQ(kit::read_conventions(replace("\"1ps\"", "\"1 ps\""), "units.lib").time_scale, 1e-12);
+
+  // A header without one of the units fails
+  for (const std::string line : {"  capacitive_load_unit (1,ff);\n", "  current_unit : \"1mA\";\n",
+                                 "  leakage_power_unit : \"1pW\";\n", "  pulling_resistance_unit : \"1kohm\";\n",
+                                 "  time_unit : \"1ps\";\n", "  voltage_unit : \"1V\";\n"}) {
+    message = error_of([&] { kit::read_conventions(replace(line, ""), "units.lib"); });
+    std::cout << "  " << message << "\n";
+    EXPECT_TRUE(contains(message, "units.lib: header has no " + line.substr(2, line.find_first_of(" (", 2) - 2)))
+        << message;
   }
 }
 
