@@ -69,10 +69,11 @@ cards, the three netlists, the three LEF files and the 45 shipped Liberty
 files. Links are followed, so a link is hashed as the file it points to.
 
 The kit stage reads and hashes each file once, and it uses the bytes that it
-checked. It checks only the files of the configured flavours and corners,
-so lines for other files are not used. A missing kit file stops the stage as
-listed under Errors, and each manifest failure stops it with a message that
-names the following.
+checked. It checks only the files of the configured flavours and corners, and
+the model cards of all three corners, which it always reads for the comparison
+under Model cards. Lines for other files are not used. A missing kit file stops
+the stage as listed under Errors, and each manifest failure stops it with a
+message that names the following.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +108,38 @@ before the command names another manifest, both for the check and for
 .. code-block:: sh
 
    grep -v '^#' kit/asap7.sha256 | envsubst | sha256sum --strict -c -
+
+Model cards
+===========
+
+The manifest guards the kit only as long as it is not renewed, and a manifest
+renewed after a kit update also accepts a card that was cut short. The kit
+stage therefore compares the model cards of TT, FF and SS with each other on
+every run, including a run at one corner. Every corner must hold the same
+``.model`` cards, and each card must hold the same parameter names as the card
+of the same name in the other two corners. Card and parameter names are
+compared without case, and the values are not compared.
+
+A difference stops the stage before anything is written. The message gives
+one line for each file and card at fault, with the line of the card's
+``.model`` statement, the corners whose card holds the names and the first 12
+missing names. The TT card cut after line 380, behind a renewed manifest,
+stops the stage like this::
+
+   islet: the model files of the corners do not hold the same cards and
+   parameter names, so one may be cut short or edited:
+     /copy/pdk/asap7/models/ngspice/7nm_TT.pm: no .model card pmos_slvt,
+     pmos_sram, which the FF and SS cards hold
+     /copy/pdk/asap7/models/ngspice/7nm_TT.pm:355: card pmos_rvt lacks 63
+     parameters of the pmos_rvt cards of FF and SS: rshd, vsat, deltavsat,
+     ksativ, mexp, ptwg, pclm, pclmg, pdibl1, pdibl2, drout, pvag and 51 more
+
+One difference of the shipped kit is accepted. The FF card of ``pmos_lvt``
+sets ``qmtcencv = 0``, and the TT and SS cards leave ``qmtcencv`` out. The
+kit's BSIM-CMG source (``$PDK_ROOT/asap7/bsimcmg/bsimcmg_parameters.include``)
+gives ``qmtcencv`` a default of 0, so the three cards describe the same
+device. A card can lack ``qmtcencv`` only where the other card sets it to
+exactly 0. Any other value, and any other missing name, stops the stage.
 
 Run-time copies
 ===============
@@ -261,6 +294,8 @@ the command with a message that names the file or the name at fault.
      - as listed under Kit manifest
    * - a line of a model card that no card holds
      - the model card and the line number
+   * - model cards that differ between corners
+     - as listed under Model cards
    * - the kit name is not ``asap7`` (for example ``nokit``)
      - ``unknown kit 'nokit'; only asap7 is supported``
    * - an unknown cell
@@ -280,10 +315,11 @@ The unit tests ``KitImport.RefusesOtherKits``,
 ``KitImport.MissingPdkNamesTheFile``, ``KitImport.UnknownCellFlavourCorner``,
 ``KitConventions.GarbledHeaderNamesTheFile``,
 ``KitConventions.UnitsAreThoseIsletWrites``,
-``KitModelCard.GarbageLineNamesFileAndLine`` and the ``KitManifest`` tests
+``KitModelCard.GarbageLineNamesFileAndLine``,
+``KitModelCard.CornersHoldTheSameNames`` and the ``KitManifest`` tests
 hold each of these messages to the name or file it must give.
-``Cli.PicofaradHeaderFails`` runs ``islet kit`` on a changed copy behind a
-renewed manifest. The
+``Cli.TruncatedModelCardFails`` and ``Cli.PicofaradHeaderFails`` run
+``islet kit`` on a changed copy behind a renewed manifest. The
 ``KitManifest`` tests run on a copy of the kit made of links, with one file
 truncated, changed or removed, and ``KitManifest.CommittedManifestMatchesThisKit``
 holds the committed manifest to the kit on the machine.

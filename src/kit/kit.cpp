@@ -512,7 +512,7 @@ std::vector<std::string> files_in_scope(const std::string& config_mk_text, const
   std::vector<std::string> files = {platform_dir + "/config.mk"};
   for (const auto& file : layer_files(platform_dir)) files.push_back(file);
   files.push_back(kit_dir + "/models/osdi/bsimcmg.osdi");
-  for (const auto& corner : corners) files.push_back(model_card_file(kit_dir, corner));
+  for (const auto& corner : kCorners) files.push_back(model_card_file(kit_dir, corner));
   for (const auto& flavour : flavours) {
     files.push_back(netlist_file(kit_dir, flavour));
     files.push_back(lef_file(config_mk_text, platform_dir, flavour));
@@ -644,11 +644,10 @@ KitRecord import_kit(const KitOptions& options) {
   const std::string config_text = read_file(config_mk);
   record.osdi = kit_dir + "/models/osdi/bsimcmg.osdi";
   check_exists(record.osdi, "kit file");
-  for (const auto& corner : corners) {
+  for (const auto& corner : corners)
     if (!kCornerCase.count(corner))
       throw Error("unknown corner " + corner + ": " + config_mk + " names shipped Liberty for TT, FF and SS only");
-    check_exists(model_card_file(kit_dir, corner), "kit file");
-  }
+  for (const auto& corner : kCorners) check_exists(model_card_file(kit_dir, corner), "kit file");
   const std::string netlist_dir = kit_dir + "/netlist";
   check_exists(netlist_dir, "kit folder");
   std::map<std::string, std::string> netlist_files, lef_files;
@@ -679,6 +678,14 @@ KitRecord import_kit(const KitOptions& options) {
     record.files[file.path] = file.sha256;
     contents[file.path] = std::move(file.bytes);
   }
+
+  // Compare the model cards of all three corners, because ngspice takes a card cut short at a line end
+  std::vector<ModelCardFile> model_files;
+  for (const auto& corner : kCorners) {
+    const std::string file = model_card_file(kit_dir, corner);
+    model_files.push_back({corner, file, contents.at(file)});
+  }
+  compare_model_cards(model_files);
 
   // Copy the model cards
   make_dirs(out_dir + "/models");

@@ -116,7 +116,8 @@ Manifest read_manifest(const std::string& path);
 std::string manifest_name(const std::string& file, const KitOptions& options);
 
 // Every kit and platform file the kit stage reads for the options' flavours and
-// corners, all three of each when none are given
+// corners, all three of each when none are given. The model cards of all three
+// corners are always read, to compare them.
 std::vector<std::string> kit_files(const KitOptions& options);
 
 // Hash the kit files of the options' scope and write the manifest
@@ -134,6 +135,22 @@ KitRecord load_record(const std::string& path);  // throws Error when missing or
 // Model card copy without exactly version, coremod, capmod and nseg. Throws Error
 // naming the source and the line for a line that is not part of a model card.
 std::string copy_model_card(const std::string& text, const std::string& source_name);
+
+// Model card file of one corner
+struct ModelCardFile {
+  std::string corner;                 // TT
+  std::string source;                 // file name for messages
+  std::string text;
+};
+
+// Parameter names listed in a message before "and N more"
+constexpr size_t kListedParameters = 12;
+
+// Throws Error unless every file holds the same .model cards with the same
+// parameter names, compared without case. The message names each file and
+// card that lacks a card or parameter names, the names, and the corners that
+// hold them. A garbled line fails as in copy_model_card.
+void compare_model_cards(const std::vector<ModelCardFile>& files);
 
 // Resistors below this (ohm) are imported as 0 V sources
 constexpr double kResistanceFloor = 1e-3;

@@ -196,6 +196,22 @@ TEST(Cli, TruncatedModelCardFails) {
   EXPECT_NE(outcome.output.find(card.string()), std::string::npos) << outcome.output;
   EXPECT_NE(outcome.output.find(islet::sha256_hex(head)), std::string::npos) << outcome.output;
   EXPECT_NE(outcome.output.find("islet kit --write-manifest"), std::string::npos) << outcome.output;
+
+  // A renewed manifest lets the card comparison speak
+  const std::string config = config_text("asap7", "INVx1", folder / "build");
+  const std::string environment = "PDK_ROOT=" + (folder / "pdk").string();
+  const std::string manifest = "--manifest " + (folder / "copy.sha256").string();
+  outcome = run_islet(folder, config, environment, manifest + " kit --write-manifest");
+  ASSERT_EQ(outcome.status, 0) << outcome.output;
+  outcome = run_islet(folder, config, environment, manifest + " kit");
+  std::cout << "cli: exit " << outcome.status << ": " << outcome.output;
+  EXPECT_NE(outcome.status, 0);
+  EXPECT_NE(outcome.output.find(card.string() + ":355: card pmos_rvt lacks 63 parameters of the pmos_rvt cards of "
+                                                "FF and SS: rshd, vsat, deltavsat, ksativ"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_EQ(outcome.output.find("corner TT"), std::string::npos) << outcome.output;
+  EXPECT_FALSE(fs::exists(folder / "build" / "kit" / "kit.json"));
 }
 
 TEST(Cli, MissingManifestFails) {

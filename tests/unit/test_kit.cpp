@@ -237,6 +237,114 @@ TEST(KitModelCard, GarbageLineNamesFileAndLine) {
   EXPECT_TRUE(contains(message, "early.pm:2:")) << message;
 }
 
+namespace {
+
+// Two small cards of one corner, with extra text put after a card's line
+std::string small_cards(const std::string& nmos_extra = "", const std::string& pmos_extra = "") {
+  return "* small model file\n"
+         ".model nmos_rvt bsimcmg_va type = 1\n"
+         "+eot = 1e-009 tfin = 6.5e-009" + nmos_extra + "\n"
+         "+l = 2.1e-008\n"
+         ".model pmos_rvt bsimcmg_va type = -1\n"
+         "+eot = 1e-009 tfin = 6.5e-009" + pmos_extra + "\n";
+}
+
+std::string compare_error(const std::string& tt, const std::string& ff, const std::string& ss) {
+  return error_of([&] { kit::compare_model_cards({{"TT", "tt.pm", tt}, {"FF", "ff.pm", ff}, {"SS", "ss.pm", ss}}); });
+}
+
+}  // namespace
+
+TEST(KitModelCard, CornersHoldTheSameNames) {
+  const std::string cards = small_cards();
+  std::cout << "comparing small model files of three corners\n";
+  EXPECT_EQ(compare_error(cards, cards, cards), "");
+
+  // Names differing only in case pass
+  const std::string upper = ".MODEL NMOS_RVT bsimcmg_va TYPE = 1\n+EOT = 1e-009 Tfin = 6.5e-009 L = 2.1e-008\n"
+                            ".model Pmos_Rvt bsimcmg_va type = -1 eot = 1e-009 tfin = 6.5e-009\n";
+  EXPECT_EQ(compare_error(cards, upper, cards), "");
+
+  // The first corner lacks one name
+  std::string message = compare_error(small_cards(), small_cards("", " cit = 0"), small_cards("", " cit = 0"));
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "tt.pm:5: card pmos_rvt lacks 1 parameter of the pmos_rvt cards of FF and SS: cit"))
+      << message;
+  EXPECT_FALSE(contains(message, "ff.pm") || contains(message, "ss.pm")) << message;
+
+  // One name in each of two corners that the other lacks
+  message = compare_error(small_cards(), small_cards("", " cit = 0"), small_cards(" eta0 = 0.09"));
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "tt.pm:5: card pmos_rvt lacks 1 parameter of the pmos_rvt card of FF: cit")) << message;
+  EXPECT_TRUE(contains(message, "tt.pm:2: card nmos_rvt lacks 1 parameter of the nmos_rvt card of SS: eta0"))
+      << message;
+  EXPECT_TRUE(contains(message, "ss.pm:5: card pmos_rvt lacks 1 parameter of the pmos_rvt card of FF: cit")) << message;
+  EXPECT_TRUE(contains(message, "ff.pm:2: card nmos_rvt lacks 1 parameter of the nmos_rvt card of SS: eta0"))
+      << message;
+
+  // The second corner lacks one name
+  message = compare_error(small_cards(" cit = 0"), small_cards(), small_cards(" cit = 0"));
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "ff.pm:2: card nmos_rvt lacks 1 parameter of the nmos_rvt cards of TT and SS: cit"))
+      << message;
+  EXPECT_FALSE(contains(message, "tt.pm") || contains(message, "ss.pm")) << message;
+
+  // An extra card in one corner
+  const std::string extra = cards + ".model nmos_lvt bsimcmg_va type = 1\n+eot = 1e-009\n";
+  message = compare_error(cards, cards, extra);
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "tt.pm: no .model card nmos_lvt, which the SS card holds")) << message;
+  EXPECT_TRUE(contains(message, "ff.pm: no .model card nmos_lvt, which the SS card holds")) << message;
+
+  // A garbled card, a file without cards, a card twice and a single corner fail
+  message = compare_error(cards, small_cards(" junk"), cards);
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "ff.pm:3: continuation line that is not name = value pairs")) << message;
+  message = compare_error(cards, "* no card here\n", cards);
+  EXPECT_TRUE(contains(message, "ff.pm: no .model card found")) << message;
+  message = compare_error(cards, cards, cards + ".model NMOS_RVT bsimcmg_va type = 1\n");
+  EXPECT_TRUE(contains(message, "ss.pm:7: second .model card NMOS_RVT, the first is at line 2")) << message;
+  message = error_of([&] { kit::compare_model_cards({{"TT", "tt.pm", cards}}); });
+  EXPECT_TRUE(contains(message, "at least two corners")) << message;
+
+  // The list stops after 12 names, and 12 are listed in full
+  std::string twelve, thirteen;
+  for (int i = 1; i <= 13; ++i) (i <= 12 ? twelve : thirteen) += " p" + std::to_string(i) + " = 0";
+  thirteen = twelve + thirteen;
+  message = compare_error(cards, small_cards(twelve), small_cards(twelve));
+  const std::string listed = "tt.pm:2: card nmos_rvt lacks 12 parameters of the nmos_rvt cards of FF and SS: p1, p2, "
+                             "p3, p4, p5, p6, p7, p8, p9, p10, p11, p12";
+  EXPECT_EQ(message.substr(message.size() - std::min(message.size(), listed.size())), listed) << message;
+  message = compare_error(cards, small_cards(thirteen), small_cards(thirteen));
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "tt.pm:2: card nmos_rvt lacks 13 parameters of the nmos_rvt cards of FF and SS: p1, "
+                                "p2, p3, p4, p5, p6, p7, p8, p9, p10, p11, p12 and 1 more"))
+      << message;
+
+  // qmtcencv may be left out where another corner sets its default of 0, and only then
+  EXPECT_EQ(compare_error(cards, small_cards("", " qmtcencv= 0"), cards), "");
+  EXPECT_EQ(compare_error(cards, small_cards("", " QMTCENCV = 0.0"), cards), "");
+  message = compare_error(cards, small_cards("", " qmtcencv = 0.001"), cards);
+  EXPECT_TRUE(contains(message, "tt.pm:5: card pmos_rvt lacks 1 parameter of the pmos_rvt card of FF: qmtcencv"))
+      << message;
+  message = compare_error(cards, small_cards("", " qmtcenci = 0"), cards);
+  EXPECT_TRUE(contains(message, "lacks 1 parameter of the pmos_rvt card of FF: qmtcenci")) << message;
+}
+
+TEST(KitModelCard, ShippedCornersHoldTheSameNames) {
+  std::vector<kit::ModelCardFile> files;
+  for (const std::string corner : {"TT", "FF", "SS"}) {
+    const std::string source = pdk_root() + "/asap7/models/ngspice/7nm_" + corner + ".pm";
+    std::cout << "reading " << source << "\n";
+    files.push_back({corner, source, islet::read_file(source)});
+  }
+  EXPECT_NO_THROW(kit::compare_model_cards(files));
+
+  // FF pmos_lvt sets qmtcencv = 0, which is what lets TT and SS leave it out
+  EXPECT_TRUE(contains(files[1].text, "+qmtcencv= 0 ")) << files[1].source;
+  EXPECT_FALSE(contains(files[0].text, "qmtcencv")) << files[0].source;
+}
+
 TEST(KitNetlist, ImportedCellsAreCleanAndComplete) {
   const std::string source = pdk_root() + "/asap7/netlist/asap7sc7p5t_28_R.sp";
   std::cout << "reading " << source << "\n";
@@ -752,9 +860,14 @@ TEST(KitManifest, CopiedKitPasses) {
   std::cout << "importing from the copied kit in " << copy.dir.path << "\n";
   kit::KitRecord record = kit::import_kit(options);
   EXPECT_EQ(record.manifest, committed_manifest());
-  EXPECT_EQ(record.files.size(), 12u);
+  EXPECT_EQ(record.files.size(), 14u);
   const std::string card = (copy.pdk / "asap7/models/ngspice/7nm_TT.pm").string();
   EXPECT_EQ(record.files.at(card), manifest_entry("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"));
+
+  // A run at TT alone reads and checks the FF and SS cards for the comparison
+  for (const std::string corner : {"FF", "SS"})
+    EXPECT_EQ(record.files.at((copy.pdk / ("asap7/models/ngspice/7nm_" + corner + ".pm")).string()),
+              manifest_entry("$PDK_ROOT/asap7/models/ngspice/7nm_" + corner + ".pm"));
   EXPECT_TRUE(record.files.count((copy.flow / "platforms/asap7/setRC.tcl").string()));
   EXPECT_TRUE(record.files.count((copy.flow / "platforms/asap7/rcx_patterns.rules").string()));
 
@@ -782,6 +895,19 @@ TEST(KitManifest, TruncatedModelCardStops) {
   EXPECT_TRUE(contains(message, committed_manifest())) << message;
   EXPECT_TRUE(contains(message, "islet kit --write-manifest")) << message;
   EXPECT_FALSE(fs::exists(copy.dir.path / "build" / "kit")) << "the kit stage wrote before its check";
+
+  // Behind a renewed manifest the comparison with FF and SS stops the cut card
+  auto options = copy.options();
+  options.manifest = (copy.dir.path / "renewed.sha256").string();
+  kit::write_manifest(options);
+  std::cout << "renewed the manifest of the copy in " << options.manifest << "\n";
+  message = error_of([&] { kit::import_kit(options); });
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, card + ":355: card pmos_rvt lacks ")) << message;
+  EXPECT_TRUE(contains(message, " of the pmos_rvt cards of FF and SS: rshd, vsat, deltavsat, ksativ, ")) << message;
+  EXPECT_TRUE(contains(message, card + ": no .model card pmos_slvt, pmos_sram, which the FF and SS cards hold"))
+      << message;
+  EXPECT_FALSE(fs::exists(copy.dir.path / "build" / "kit")) << "the kit stage wrote before its check";
 }
 
 TEST(KitManifest, ChangedNetlistLineStops) {
@@ -802,7 +928,8 @@ TEST(KitManifest, ChangedNetlistLineStops) {
 TEST(KitManifest, MissingFileStops) {
   CopiedKit copy("absent");
   for (const std::string relative : {"flow/platforms/asap7/setRC.tcl", "flow/platforms/asap7/rcx_patterns.rules",
-                                     "pdk/asap7/models/ngspice/7nm_TT.pm", "pdk/asap7/models/osdi/bsimcmg.osdi",
+                                     "pdk/asap7/models/ngspice/7nm_TT.pm", "pdk/asap7/models/ngspice/7nm_SS.pm",
+                                     "pdk/asap7/models/osdi/bsimcmg.osdi",
                                      "pdk/asap7/netlist/asap7sc7p5t_28_R.sp"}) {
     const fs::path file = copy.dir.path / relative;
     const fs::path saved = file.string() + ".saved";
@@ -875,12 +1002,19 @@ TEST(KitManifest, EntryMissingStops) {
   EXPECT_TRUE(contains(message, "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm")) << message;
   EXPECT_TRUE(contains(message, "has no entry") && contains(message, options.manifest)) << message;
 
-  // A manifest that lacks only files of other corners passes
+  // A manifest that lacks only Liberty files of other corners passes, but every corner's model card is read
   text.clear();
   for (const auto& line : lines_of(islet::read_file(committed_manifest())))
-    if (!contains(line, "_FF") && !contains(line, "_SS")) text += line + "\n";
+    if ((!contains(line, "_FF") && !contains(line, "_SS")) || contains(line, "/models/ngspice/")) text += line + "\n";
   islet::write_file_atomic(options.manifest, text);
   EXPECT_NO_THROW(kit::import_kit(options));
+  text.clear();
+  for (const auto& line : lines_of(islet::read_file(committed_manifest())))
+    if (!contains(line, "7nm_FF.pm")) text += line + "\n";
+  islet::write_file_atomic(options.manifest, text);
+  message = error_of([&] { kit::import_kit(options); });
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "has no entry $PDK_ROOT/asap7/models/ngspice/7nm_FF.pm")) << message;
 }
 
 TEST(KitNetlist, ResistorsUnderTheFloorBecomeZeroVoltSources) {
