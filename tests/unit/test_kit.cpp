@@ -237,6 +237,114 @@ TEST(KitModelCard, GarbageLineNamesFileAndLine) {
   EXPECT_TRUE(contains(message, "early.pm:2:")) << message;
 }
 
+namespace {
+
+// Two small cards of one corner, with extra text put after a card's line
+std::string small_cards(const std::string& nmos_extra = "", const std::string& pmos_extra = "") {
+  return "* small model file\n"
+         ".model nmos_rvt bsimcmg_va type = 1\n"
+         "+eot = 1e-009 tfin = 6.5e-009" + nmos_extra + "\n"
+         "+l = 2.1e-008\n"
+         ".model pmos_rvt bsimcmg_va type = -1\n"
+         "+eot = 1e-009 tfin = 6.5e-009" + pmos_extra + "\n";
+}
+
+std::string compare_error(const std::string& tt, const std::string& ff, const std::string& ss) {
+  return error_of([&] { kit::compare_model_cards({{"TT", "tt.pm", tt}, {"FF", "ff.pm", ff}, {"SS", "ss.pm", ss}}); });
+}
+
+}  // namespace
+
+TEST(KitModelCard, CornersHoldTheSameNames) {
+  const std::string cards = small_cards();
+  std::cout << "comparing small model files of three corners\n";
+  EXPECT_EQ(compare_error(cards, cards, cards), "");
+
+  // Names differing only in case pass
+  const std::string upper = ".MODEL NMOS_RVT bsimcmg_va TYPE = 1\n+EOT = 1e-009 Tfin = 6.5e-009 L = 2.1e-008\n"
+                            ".model Pmos_Rvt bsimcmg_va type = -1 eot = 1e-009 tfin = 6.5e-009\n";
+  EXPECT_EQ(compare_error(cards, upper, cards), "");
+
+  // The first corner lacks one name
+  std::string message = compare_error(small_cards(), small_cards("", " cit = 0"), small_cards("", " cit = 0"));
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "tt.pm:5: card pmos_rvt lacks 1 parameter of the pmos_rvt cards of FF and SS: cit"))
+      << message;
+  EXPECT_FALSE(contains(message, "ff.pm") || contains(message, "ss.pm")) << message;
+
+  // One name in each of two corners that the other lacks
+  message = compare_error(small_cards(), small_cards("", " cit = 0"), small_cards(" eta0 = 0.09"));
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "tt.pm:5: card pmos_rvt lacks 1 parameter of the pmos_rvt card of FF: cit")) << message;
+  EXPECT_TRUE(contains(message, "tt.pm:2: card nmos_rvt lacks 1 parameter of the nmos_rvt card of SS: eta0"))
+      << message;
+  EXPECT_TRUE(contains(message, "ss.pm:5: card pmos_rvt lacks 1 parameter of the pmos_rvt card of FF: cit")) << message;
+  EXPECT_TRUE(contains(message, "ff.pm:2: card nmos_rvt lacks 1 parameter of the nmos_rvt card of SS: eta0"))
+      << message;
+
+  // The second corner lacks one name
+  message = compare_error(small_cards(" cit = 0"), small_cards(), small_cards(" cit = 0"));
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "ff.pm:2: card nmos_rvt lacks 1 parameter of the nmos_rvt cards of TT and SS: cit"))
+      << message;
+  EXPECT_FALSE(contains(message, "tt.pm") || contains(message, "ss.pm")) << message;
+
+  // An extra card in one corner
+  const std::string extra = cards + ".model nmos_lvt bsimcmg_va type = 1\n+eot = 1e-009\n";
+  message = compare_error(cards, cards, extra);
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "tt.pm: no .model card nmos_lvt, which the SS card holds")) << message;
+  EXPECT_TRUE(contains(message, "ff.pm: no .model card nmos_lvt, which the SS card holds")) << message;
+
+  // A garbled card, a file without cards, a card twice and a single corner fail
+  message = compare_error(cards, small_cards(" junk"), cards);
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "ff.pm:3: continuation line that is not name = value pairs")) << message;
+  message = compare_error(cards, "* no card here\n", cards);
+  EXPECT_TRUE(contains(message, "ff.pm: no .model card found")) << message;
+  message = compare_error(cards, cards, cards + ".model NMOS_RVT bsimcmg_va type = 1\n");
+  EXPECT_TRUE(contains(message, "ss.pm:7: second .model card NMOS_RVT, the first is at line 2")) << message;
+  message = error_of([&] { kit::compare_model_cards({{"TT", "tt.pm", cards}}); });
+  EXPECT_TRUE(contains(message, "at least two corners")) << message;
+
+  // The list stops after 12 names, and 12 are listed in full
+  std::string twelve, thirteen;
+  for (int i = 1; i <= 13; ++i) (i <= 12 ? twelve : thirteen) += " p" + std::to_string(i) + " = 0";
+  thirteen = twelve + thirteen;
+  message = compare_error(cards, small_cards(twelve), small_cards(twelve));
+  const std::string listed = "tt.pm:2: card nmos_rvt lacks 12 parameters of the nmos_rvt cards of FF and SS: p1, p2, "
+                             "p3, p4, p5, p6, p7, p8, p9, p10, p11, p12";
+  EXPECT_EQ(message.substr(message.size() - std::min(message.size(), listed.size())), listed) << message;
+  message = compare_error(cards, small_cards(thirteen), small_cards(thirteen));
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "tt.pm:2: card nmos_rvt lacks 13 parameters of the nmos_rvt cards of FF and SS: p1, "
+                                "p2, p3, p4, p5, p6, p7, p8, p9, p10, p11, p12 and 1 more"))
+      << message;
+
+  // qmtcencv may be left out where another corner sets its default of 0, and only then
+  EXPECT_EQ(compare_error(cards, small_cards("", " qmtcencv= 0"), cards), "");
+  EXPECT_EQ(compare_error(cards, small_cards("", " QMTCENCV = 0.0"), cards), "");
+  message = compare_error(cards, small_cards("", " qmtcencv = 0.001"), cards);
+  EXPECT_TRUE(contains(message, "tt.pm:5: card pmos_rvt lacks 1 parameter of the pmos_rvt card of FF: qmtcencv"))
+      << message;
+  message = compare_error(cards, small_cards("", " qmtcenci = 0"), cards);
+  EXPECT_TRUE(contains(message, "lacks 1 parameter of the pmos_rvt card of FF: qmtcenci")) << message;
+}
+
+TEST(KitModelCard, ShippedCornersHoldTheSameNames) {
+  std::vector<kit::ModelCardFile> files;
+  for (const std::string corner : {"TT", "FF", "SS"}) {
+    const std::string source = pdk_root() + "/asap7/models/ngspice/7nm_" + corner + ".pm";
+    std::cout << "reading " << source << "\n";
+    files.push_back({corner, source, islet::read_file(source)});
+  }
+  EXPECT_NO_THROW(kit::compare_model_cards(files));
+
+  // FF pmos_lvt sets qmtcencv = 0, which is what lets TT and SS leave it out
+  EXPECT_TRUE(contains(files[1].text, "+qmtcencv= 0 ")) << files[1].source;
+  EXPECT_FALSE(contains(files[0].text, "qmtcencv")) << files[0].source;
+}
+
 TEST(KitNetlist, ImportedCellsAreCleanAndComplete) {
   const std::string source = pdk_root() + "/asap7/netlist/asap7sc7p5t_28_R.sp";
   std::cout << "reading " << source << "\n";
@@ -374,8 +482,11 @@ TEST(KitConventions, RealTypicalHeader) {
   EXPECT_EQ(c.sources[0], file);
 }
 
-TEST(KitConventions, GarbledHeaderNamesTheFile) {
-  const std::string good =
+namespace {
+
+// Header of a shipped library in the units ISLET writes
+std::string good_header() {
+  return
       "library (x) {\n"
       "  capacitive_load_unit (1,ff);\n"
       "  current_unit : \"1mA\";\n"
@@ -398,6 +509,12 @@ TEST(KitConventions, GarbledHeaderNamesTheFile) {
       "  operating_conditions (PVT_0P7V_25C) { process : 1; temperature : 25; voltage : 0.7; }\n"
       "  default_operating_conditions : PVT_0P7V_25C;\n"
       "}\n";
+}
+
+}  // namespace
+
+TEST(KitConventions, GarbledHeaderNamesTheFile) {
+  const std::string good = good_header();
   EXPECT_DOUBLE_EQ(kit::read_conventions(good, "good.lib").slew_upper_threshold_pct_fall, 90);
 
   auto replace = [&](const std::string& from, const std::string& to) {
@@ -418,6 +535,60 @@ TEST(KitConventions, GarbledHeaderNamesTheFile) {
     std::string message = error_of([&] { kit::read_conventions(text, "garbled_header.lib"); });
     EXPECT_TRUE(contains(message, "garbled_header.lib")) << "message: " << message;
     std::cout << "  " << message << "\n";
+  }
+}
+
+TEST(KitConventions, UnitsAreThoseIsletWrites) {
+  const std::string good = good_header();
+  auto replace = [&](const std::string& from, const std::string& to) {
+    std::string text = good;
+    text.replace(text.find(from), from.size(), to);
+    return text;
+  };
+
+  // One unit changed in each position, with its line in the header
+  struct Case {
+    std::string from, to, message;
+  };
+  const Case changed[] = {
+      {"time_unit : \"1ps\"", "time_unit : \"1ns\"", "units.lib:6: time_unit is \"1ns\", expected \"1ps\""},
+      {"voltage_unit : \"1V\"", "voltage_unit : \"1mV\"", "units.lib:7: voltage_unit is \"1mV\", expected \"1V\""},
+      {"current_unit : \"1mA\"", "current_unit : \"1uA\"", "units.lib:3: current_unit is \"1uA\", expected \"1mA\""},
+      {"pulling_resistance_unit : \"1kohm\"", "pulling_resistance_unit : \"1ohm\"",
+       "units.lib:5: pulling_resistance_unit is \"1ohm\", expected \"1kohm\""},
+      {"leakage_power_unit : \"1pW\"", "leakage_power_unit : \"1nW\"",
+       "units.lib:4: leakage_power_unit is \"1nW\", expected \"1pW\""},
+      {"capacitive_load_unit (1,ff)", "capacitive_load_unit (1,pf)",
+       "units.lib:2: capacitive_load_unit is (1,pf), expected (1,ff)"},
+      {"capacitive_load_unit (1,ff)", "capacitive_load_unit (10,ff)",
+       "units.lib:2: capacitive_load_unit is (10,ff), expected (1,ff)"},
+  };
+  for (const auto& c : changed) {
+    std::string message = error_of([&] { kit::read_conventions(replace(c.from, c.to), "units.lib"); });
+    std::cout << "  " << message << "\n";
+    EXPECT_TRUE(contains(message, c.message)) << message;
+    EXPECT_TRUE(contains(message, "units of the Liberty that ISLET writes")) << message;
+  }
+
+  // Every unit that differs is named
+  std::string both = replace("current_unit : \"1mA\"", "current_unit : \"1A\"");
+  both.replace(both.find("\"1pW\""), 5, "\"1fW\"");
+  std::string message = error_of([&] { kit::read_conventions(both, "units.lib"); });
+  EXPECT_TRUE(contains(message, "units.lib:3: current_unit") && contains(message, "units.lib:4: leakage_power_unit"))
+      << message;
+
+  // The same units written another way pass
+  EXPECT_DOUBLE_EQ(kit::read_conventions(replace("(1,ff)", "(1.0,ff)"), "units.lib").capacitance_scale, 1e-15);
+  EXPECT_DOUBLE_EQ(kit::read_conventions(replace("\"1ps\"", "\"1 ps\""), "units.lib").time_scale, 1e-12);
+
+  // A header without one of the units fails
+  for (const std::string line : {"  capacitive_load_unit (1,ff);\n", "  current_unit : \"1mA\";\n",
+                                 "  leakage_power_unit : \"1pW\";\n", "  pulling_resistance_unit : \"1kohm\";\n",
+                                 "  time_unit : \"1ps\";\n", "  voltage_unit : \"1V\";\n"}) {
+    message = error_of([&] { kit::read_conventions(replace(line, ""), "units.lib"); });
+    std::cout << "  " << message << "\n";
+    EXPECT_TRUE(contains(message, "units.lib: header has no " + line.substr(2, line.find_first_of(" (", 2) - 2)))
+        << message;
   }
 }
 
@@ -689,9 +860,14 @@ TEST(KitManifest, CopiedKitPasses) {
   std::cout << "importing from the copied kit in " << copy.dir.path << "\n";
   kit::KitRecord record = kit::import_kit(options);
   EXPECT_EQ(record.manifest, committed_manifest());
-  EXPECT_EQ(record.files.size(), 12u);
+  EXPECT_EQ(record.files.size(), 14u);
   const std::string card = (copy.pdk / "asap7/models/ngspice/7nm_TT.pm").string();
   EXPECT_EQ(record.files.at(card), manifest_entry("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"));
+
+  // A run at TT alone reads and checks the FF and SS cards for the comparison
+  for (const std::string corner : {"FF", "SS"})
+    EXPECT_EQ(record.files.at((copy.pdk / ("asap7/models/ngspice/7nm_" + corner + ".pm")).string()),
+              manifest_entry("$PDK_ROOT/asap7/models/ngspice/7nm_" + corner + ".pm"));
   EXPECT_TRUE(record.files.count((copy.flow / "platforms/asap7/setRC.tcl").string()));
   EXPECT_TRUE(record.files.count((copy.flow / "platforms/asap7/rcx_patterns.rules").string()));
 
@@ -719,6 +895,19 @@ TEST(KitManifest, TruncatedModelCardStops) {
   EXPECT_TRUE(contains(message, committed_manifest())) << message;
   EXPECT_TRUE(contains(message, "islet kit --write-manifest")) << message;
   EXPECT_FALSE(fs::exists(copy.dir.path / "build" / "kit")) << "the kit stage wrote before its check";
+
+  // Behind a renewed manifest the comparison with FF and SS stops the cut card
+  auto options = copy.options();
+  options.manifest = (copy.dir.path / "renewed.sha256").string();
+  kit::write_manifest(options);
+  std::cout << "renewed the manifest of the copy in " << options.manifest << "\n";
+  message = error_of([&] { kit::import_kit(options); });
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, card + ":355: card pmos_rvt lacks ")) << message;
+  EXPECT_TRUE(contains(message, " of the pmos_rvt cards of FF and SS: rshd, vsat, deltavsat, ksativ, ")) << message;
+  EXPECT_TRUE(contains(message, card + ": no .model card pmos_slvt, pmos_sram, which the FF and SS cards hold"))
+      << message;
+  EXPECT_FALSE(fs::exists(copy.dir.path / "build" / "kit")) << "the kit stage wrote before its check";
 }
 
 TEST(KitManifest, ChangedNetlistLineStops) {
@@ -739,7 +928,8 @@ TEST(KitManifest, ChangedNetlistLineStops) {
 TEST(KitManifest, MissingFileStops) {
   CopiedKit copy("absent");
   for (const std::string relative : {"flow/platforms/asap7/setRC.tcl", "flow/platforms/asap7/rcx_patterns.rules",
-                                     "pdk/asap7/models/ngspice/7nm_TT.pm", "pdk/asap7/models/osdi/bsimcmg.osdi",
+                                     "pdk/asap7/models/ngspice/7nm_TT.pm", "pdk/asap7/models/ngspice/7nm_SS.pm",
+                                     "pdk/asap7/models/osdi/bsimcmg.osdi",
                                      "pdk/asap7/netlist/asap7sc7p5t_28_R.sp"}) {
     const fs::path file = copy.dir.path / relative;
     const fs::path saved = file.string() + ".saved";
@@ -812,12 +1002,19 @@ TEST(KitManifest, EntryMissingStops) {
   EXPECT_TRUE(contains(message, "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm")) << message;
   EXPECT_TRUE(contains(message, "has no entry") && contains(message, options.manifest)) << message;
 
-  // A manifest that lacks only files of other corners passes
+  // A manifest that lacks only Liberty files of other corners passes, but every corner's model card is read
   text.clear();
   for (const auto& line : lines_of(islet::read_file(committed_manifest())))
-    if (!contains(line, "_FF") && !contains(line, "_SS")) text += line + "\n";
+    if ((!contains(line, "_FF") && !contains(line, "_SS")) || contains(line, "/models/ngspice/")) text += line + "\n";
   islet::write_file_atomic(options.manifest, text);
   EXPECT_NO_THROW(kit::import_kit(options));
+  text.clear();
+  for (const auto& line : lines_of(islet::read_file(committed_manifest())))
+    if (!contains(line, "7nm_FF.pm")) text += line + "\n";
+  islet::write_file_atomic(options.manifest, text);
+  message = error_of([&] { kit::import_kit(options); });
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "has no entry $PDK_ROOT/asap7/models/ngspice/7nm_FF.pm")) << message;
 }
 
 TEST(KitNetlist, ResistorsUnderTheFloorBecomeZeroVoltSources) {
