@@ -356,8 +356,10 @@ engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double
   saves = "v(in1)";
   if (c == Case::Quiet) saves += " v(af0_1)";
 
+  // The compiled device model is keyed too, as for the arc decks
   const std::string path = deck_dir + "/ring.sp";
   files.insert(files.begin(), path);
+  files.push_back(kit.osdi);
   engine::Job job;
   job.name = ring.cell + (stage_kinds(ring.kind.base).size() > 1 ? ":" + ring.kind.output : "") + "/" +
              ring.corner + "/" + (ring.net.empty() ? "none" : ring.net) + "/" + case_name(c);

@@ -328,6 +328,7 @@ TEST(RingDeck, SignoffFilesReplaceTheKitCopies) {
   const auto kind = ring::stage_kinds("INVx1").front();
   auto record = fake_kit();
   record.corners[0].model_source = card;
+  record.osdi = "/kit/bsimcmg.osdi";
   ring::Ring ring{"INVx1_ASAP7_75t_R", kind, "TT", kRingNet, &ring_net()};
   const auto job = ring::ring_job(record, ring, ring::Case::Tp, 2e-9, {}, {header, netlist}, kSource + "/decks");
 
@@ -336,7 +337,7 @@ TEST(RingDeck, SignoffFilesReplaceTheKitCopies) {
                                      "\"\n"))
       << job.deck;
   EXPECT_FALSE(contains(job.deck, "/kit/INVx1_ASAP7_75t_R.sp"));
-  for (const auto& file : {header, netlist, std::string("/kit/7nm_TT.pm")})
+  for (const auto& file : {header, netlist, std::string("/kit/7nm_TT.pm"), record.osdi})
     EXPECT_NE(std::find(job.files.begin(), job.files.end(), file), job.files.end()) << file;
 
   // Another model card or another temperature is refused by line
