@@ -203,6 +203,22 @@ std::string run_batch(const fs::path& folder, const std::string& name, const std
   return read_file((folder / (name + ".out")).string());
 }
 
+// An arc deck with its .param line set to one point and a control block ahead of .end
+std::string batch_deck(const std::string& arc_deck, double slew, double load, double t2, const std::string& control) {
+  std::string deck;
+  std::istringstream in(arc_deck);
+  for (std::string line; std::getline(in, line);) {
+    if (line.rfind(".param", 0) == 0) {
+      char buffer[256];
+      std::snprintf(buffer, sizeof buffer, ".param slew=%.17g load=%.17g t2=%.17g", slew, load, t2);
+      line = buffer;
+    }
+    if (line == ".end") deck += control;
+    deck += line + "\n";
+  }
+  return deck;
+}
+
 characterise::Settings source_settings() {
   characterise::Settings settings;
   settings.deck_dir = std::string(ISLET_SOURCE_DIR) + "/decks";
@@ -847,23 +863,12 @@ TEST(CharKit, EnergyAtTheLargestLoadAgainstALongWindowAndTheKit) {
   ASSERT_DOUBLE_EQ(job.points.front().params.at("slew"), slew * 1e-12);
   fs::path folder = fixture.folder / "energy_long";
   fs::create_directories(folder);
-  std::string deck;
-  std::istringstream in(job.deck);
-  for (std::string line; std::getline(in, line);) {
-    char buffer[512];
-    if (line.rfind(".param", 0) == 0) {
-      std::snprintf(buffer, sizeof buffer, ".param slew=%.17g load=%.17g t2=%.17g", slew * 1e-12, load * fj, t2);
-      line = buffer;
-    }
-    if (line == ".end") {
-      std::snprintf(buffer, sizeof buffer,
-                    ".control\ntran 0.05p %.17g 0 0.5p\nmeas tran supply_fall integ i(vdd) from=%.17g to=%.17g\n"
-                    "meas tran supply_rise integ i(vdd) from=%.17g to=%.17g\n.endc\n",
-                    tstop, t1, t2, t2, tstop);
-      deck += buffer;
-    }
-    deck += line + "\n";
-  }
+  char control[512];
+  std::snprintf(control, sizeof control,
+                ".control\ntran 0.05p %.17g 0 0.5p\nmeas tran supply_fall integ i(vdd) from=%.17g to=%.17g\n"
+                "meas tran supply_rise integ i(vdd) from=%.17g to=%.17g\n.endc\n",
+                tstop, t1, t2, t2, tstop);
+  const std::string deck = batch_deck(job.deck, slew * 1e-12, load * fj, t2, control);
   std::string out = run_batch(folder, "long", deck);
   auto value = [&](const std::string& text, const std::string& name) {
     auto pos = text.find(name);
@@ -1570,24 +1575,11 @@ double long_window_energy(const engine::Job& job, const std::map<std::string, bo
   const fs::path folder = kit_fixture().folder / "adder_energy" / name;
   fs::create_directories(folder);
 
-  std::string deck;
-  std::istringstream in(job.deck);
-  for (std::string line; std::getline(in, line);) {
-    char buffer[512];
-    if (line.rfind(".param", 0) == 0) {
-      std::snprintf(buffer, sizeof buffer, ".param slew=%.17g load=%.17g t2=%.17g", params.at("slew"), load_f,
-                    2 * t2);
-      line = buffer;
-    }
-    if (line == ".end") {
-      std::snprintf(buffer, sizeof buffer,
-                    ".control\ntran 0.02p %.17g 0 0.25p\nmeas tran supply integ i(vdd) from=%.17g to=%.17g\n.endc\n",
-                    t2, t1, t2);
-      deck += buffer;
-    }
-    deck += line + "\n";
-  }
-  const std::string out = run_batch(folder, "long", deck);
+  char control[512];
+  std::snprintf(control, sizeof control,
+                ".control\ntran 0.02p %.17g 0 0.25p\nmeas tran supply integ i(vdd) from=%.17g to=%.17g\n.endc\n", t2,
+                t1, t2);
+  const std::string out = run_batch(folder, "long", batch_deck(job.deck, params.at("slew"), load_f, 2 * t2, control));
   auto value = [&](const std::string& text, const std::string& key) {
     auto pos = text.find(key);
     if (pos == std::string::npos) throw Error("no " + key + " in the ngspice output of " + name);
