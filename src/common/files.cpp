@@ -103,11 +103,17 @@ void write_file_atomic(const std::string& path, const std::string& content) {
 
   FILE* file = std::fopen(temporary.c_str(), "wb");
   if (!file) throw Error("cannot write " + temporary + ": " + std::strerror(errno));
-  bool written = std::fwrite(content.data(), 1, content.size(), file) == content.size();
-  written = (std::fclose(file) == 0) && written;
-  if (!written) {
+
+  // Keep the first failure's reason, because fclose and remove may set errno again
+  std::string reason;
+  errno = 0;
+  if (std::fwrite(content.data(), 1, content.size(), file) != content.size())
+    reason = errno ? std::strerror(errno) : "the write stopped short";
+  errno = 0;
+  if (std::fclose(file) != 0 && reason.empty()) reason = errno ? std::strerror(errno) : "closing it failed";
+  if (!reason.empty()) {
     std::remove(temporary.c_str());
-    throw Error("cannot write " + temporary);
+    throw Error("cannot write " + temporary + ": " + reason);
   }
 
   if (std::rename(temporary.c_str(), path.c_str()) != 0) {

@@ -1,8 +1,10 @@
 // File helper tests
+#include <csignal>
 #include <cstdio>
 #include <filesystem>
 #include <string>
 
+#include <sys/resource.h>
 #include <unistd.h>
 
 #include <gtest/gtest.h>
@@ -98,6 +100,62 @@ TEST(Files, WriteAtomicAndReadBack) {
   islet::make_dirs(folder + "/a/b/c");
   EXPECT_TRUE(islet::file_exists(folder + "/a/b/c"));
   EXPECT_FALSE(islet::file_exists(folder + "/a/b/d"));
+  fs::remove_all(folder);
+}
+
+// Message of write_file_atomic, or "" when it wrote
+std::string write_error(const std::string& path, const std::string& content) {
+  try {
+    islet::write_file_atomic(path, content);
+  } catch (const islet::Error& error) {
+    return error.what();
+  }
+  return "";
+}
+
+// Files in a folder other than the named one
+int others_in(const std::string& folder, const std::string& name) {
+  int count = 0;
+  for (const auto& entry : fs::directory_iterator(folder)) count += entry.path().filename() != name;
+  return count;
+}
+
+TEST(Files, WriteErrorsGiveTheSystemReason) {
+  std::string folder = fresh_folder("reasons");
+
+  std::printf("[files] open: a missing folder\n");
+  std::string message = write_error(folder + "/absent/entry.txt", "x");
+  EXPECT_EQ(message.rfind("cannot write " + folder + "/absent/entry.txt.tmp.", 0), 0u) << message;
+  EXPECT_NE(message.find(": No such file or directory"), std::string::npos) << message;
+
+  // A file size limit makes the writes fail as a full disk does; the
+  // signal it raises is ignored, so that write returns the error.
+  rlimit saved{};
+  ASSERT_EQ(getrlimit(RLIMIT_FSIZE, &saved), 0);
+  auto old_handler = std::signal(SIGXFSZ, SIG_IGN);
+  rlimit small = saved;
+  small.rlim_cur = 1000;
+  ASSERT_EQ(setrlimit(RLIMIT_FSIZE, &small), 0);
+  std::printf("[files] write: 1 MB past a 1000-byte limit\n");
+  const std::string large = write_error(folder + "/large.txt", std::string(1 << 20, 'x'));
+  std::printf("[files] close: 2000 bytes, flushed by fclose past the limit\n");
+  const std::string flushed = write_error(folder + "/flushed.txt", std::string(2000, 'x'));
+  setrlimit(RLIMIT_FSIZE, &saved);
+  std::signal(SIGXFSZ, old_handler);
+  for (const auto& [name, text] : {std::pair<std::string, std::string>{"large.txt", large}, {"flushed.txt", flushed}}) {
+    std::printf("[files]   %s\n", text.c_str());
+    EXPECT_EQ(text.rfind("cannot write " + folder + "/" + name + ".tmp.", 0), 0u) << text;
+    EXPECT_NE(text.find(": File too large"), std::string::npos) << text;
+  }
+  EXPECT_EQ(others_in(folder, ""), 0);
+
+  std::printf("[files] rename: the target is a folder that holds a file\n");
+  fs::create_directories(folder + "/taken");
+  islet::write_file_atomic(folder + "/taken/inside.txt", "x");
+  message = write_error(folder + "/taken", "x");
+  EXPECT_EQ(message.rfind("cannot rename " + folder + "/taken.tmp.", 0), 0u) << message;
+  EXPECT_NE(message.find(" to " + folder + "/taken: Is a directory"), std::string::npos) << message;
+  EXPECT_EQ(others_in(folder, "taken"), 0);
   fs::remove_all(folder);
 }
 
