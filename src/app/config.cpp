@@ -2,9 +2,13 @@
 #include "app/config.h"
 
 #include <algorithm>
+#include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
+#include <filesystem>
+#include <fstream>
 #include <thread>
 
 #include <toml++/toml.hpp>
@@ -226,6 +230,12 @@ void check_full_names(const Reader& reader, const toml::array& array, const std:
 void read_nets(const Reader& reader, const toml::table& root, Config& config);
 
 Config load_config(const std::string& path) {
+  // name a folder or an unreadable file before the TOML reader does
+  std::error_code code;
+  if (std::filesystem::is_directory(path, code))
+    throw Error(path + " is a folder, not a configuration file (give the file with --config FILE)");
+  if (!std::ifstream(path)) throw Error("cannot read " + path + ": " + std::strerror(errno));
+
   toml::table root;
   try {
     root = toml::parse_file(path);

@@ -272,6 +272,15 @@ TEST(Config, GarbledFileFails) {
   std::cout << "  " << shown(missing_message, missing) << "\n";
 }
 
+TEST(Config, AFolderOrMissingFileIsNamed) {
+  std::cout << "config: a folder and a missing file in place of islet.toml\n";
+  const std::string folder = scratch("folder").string();
+  EXPECT_EQ(error_of(folder), folder + " is a folder, not a configuration file (give the file with --config FILE)");
+  const std::string missing = folder + "/islet.toml";
+  EXPECT_EQ(error_of(missing), "cannot read " + missing + ": No such file or directory");
+  std::cout << "  " << error_of(folder) << "\n  " << error_of(missing) << "\n";
+}
+
 TEST(Config, MissingKeysFail) {
   std::cout << "config: every missing key is named\n";
   for (const std::string key : {"kit", "build"})
