@@ -140,12 +140,46 @@ The islet command
      - serves one simulation worker. The engine starts it, so you do not
        need to.
 
-Three options go before the command. ``--config FILE`` names the
+Four options go before the command. ``--config FILE`` names the
 configuration (default ``islet.toml``), ``--jobs N`` sets the number of
-workers in place of the configuration's ``jobs``, within the same range, and
-``--manifest FILE`` names the kit manifest (default ``kit/asap7.sha256``).
-The command exits with status 1 and a message on any error, and
-``islet char`` also exits with status 1 when a point failed.
+workers in place of the configuration's ``jobs``, within the same range,
+``--build DIR`` sets the build folder in place of the configuration's
+``build``, and ``--manifest FILE`` names the kit manifest (default
+``kit/asap7.sha256``).
+
+A command that writes into the build folder (``kit``, ``char``, ``run``,
+``nets``, ``ring`` and ``bench-engine``) locks it for as long as it runs.
+The lock is the file ``islet.lock`` in the build folder, which holds the
+process number and command line of the run that holds it. A second command on
+the same build folder is refused at once, and its message names the folder and
+the process that holds the lock. Give the second run its own folder with
+``--build DIR``, or wait for the first to end. When a run is killed, its lock
+is released with it, and the next run takes the folder over and prints
+``took over the lock of build folder ... from process N, which ended without
+releasing it``. ``kit --write-manifest``, ``read-spef`` and
+``report-library`` take no lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - the command did its work. ``--help`` exits with 0.
+   * - 1
+     - the run failed: a kit file was missing or damaged, a point failed, a
+       file could not be written or a ring case failed. The message gives the
+       reason, and for a file the system's reason, for example ``No space
+       left on device``.
+   * - 2
+     - the command was refused before anything ran: an unknown command or
+       option, an option value that is not an integer or is out of range, a
+       configuration that cannot be read or holds an error, an argument that
+       the command cannot take (an unknown sample, a repeated cell, a corner
+       or case that ``islet ring`` does not know), or a build folder that
+       another run holds. The message ends with ``the command was refused, so
+       nothing ran and the build folder was left as it was``.
 
 Configuration
 =============

@@ -7,12 +7,20 @@ reports in ``build/reports``. The console gives the same story in short, and
 ``signoff`` then judges the libraries against fresh ngspice runs. Nothing
 under ``build/`` is committed.
 
-Each ``islet char`` or ``islet run`` first removes ``build/lib`` and the
-reports below, before it reads the kit. What you find there afterwards
-therefore comes from the last run alone. A run that fails or leaves a cell
-out never leaves an older library behind that ``signoff`` could take for
-current. The cache keeps every passing point, so a rerun costs only the
-points that changed.
+Each ``islet char`` or ``islet run`` that starts first removes
+``build/lib``, ``build/samples`` and the reports below, before it reads the
+kit. What you find there afterwards therefore comes from that run alone, and a
+run that fails or leaves a cell out leaves no older library behind that
+``signoff`` could take for current. The cache keeps every passing point, so a
+rerun costs only the points that changed.
+
+A refused command (exit status 2, see the islet command in the chapter on
+getting started) does not start. It leaves the libraries, samples and reports
+of the build folder as the last run left them, and says so. A configuration
+with an unknown key, a value of the wrong type or out of range, a lower-case
+corner, an empty list, or a missing or unreadable file is refused in this way,
+as is a second run on a build folder that another run holds. Check the exit
+status before you run ``signoff`` on the build folder.
 
 .. list-table::
    :header-rows: 1

@@ -201,7 +201,10 @@ With ``--bench`` the command prints the figures of one ring as
 ``name = number`` and exits non-zero when any case failed. ``signoff`` runs
 it at every corner through the benches ``ring_m2`` and ``ring_m4`` of
 ``signoff/ci.toml``. Each bench passes signoff's model header and cell
-netlist with ``--header`` and ``--netlist``. ISLET includes that netlist as it
+netlist with ``--header`` and ``--netlist``. ``signoff`` runs the three
+corners at once, so each bench gives every corner its own build folder with
+``--build build/ring_m2-$SIGNOFF_CORNER`` (``ring_m4`` likewise), because a
+run locks its build folder and refuses a second run on it. ISLET includes that netlist as it
 is, and it includes the kit stage's copy of the header's model card, after
 checking that the header names the kit's card of that corner and its
 temperature. The raw card holds four parameters that the OSDI model does not

@@ -200,13 +200,11 @@ int command_write_manifest(const Config& config) {
 
 int command_char(const Config& config, const std::vector<std::string>& requested, const std::string& sample,
                  const std::string& command) {
-  clear_run_outputs(config);
-
   // cells to characterise
   std::vector<std::string> cells;
   if (!sample.empty()) {
     auto it = config.samples.find(sample);
-    if (it == config.samples.end()) throw Error("no sample named " + sample + " in the configuration");
+    if (it == config.samples.end()) throw Refusal("no sample named " + sample + " in " + config.source);
     cells = it->second;
   } else if (!requested.empty()) {
     for (const auto& name : requested) {
@@ -218,10 +216,11 @@ int command_char(const Config& config, const std::vector<std::string>& requested
     }
     // Refuse a repeat now, because the Liberty writer would find it only after the run
     for (auto it = cells.begin(); it != cells.end(); ++it)
-      if (std::find(cells.begin(), it, *it) != it) throw Error("--cells names " + *it + " twice");
+      if (std::find(cells.begin(), it, *it) != it) throw Refusal("--cells names " + *it + " twice");
   } else {
     cells = default_cells(config);
   }
+  clear_run_outputs(config);
 
   auto record = import_for(config, cells);
   std::vector<std::pair<std::string, std::string>> cell_corners;
@@ -309,28 +308,35 @@ int command_char(const Config& config, const std::vector<std::string>& requested
 }
 
 int command_ring(const Config& config, const RingOptions& options) {
-  // Rings of the cell
-  const std::string base = base_of(options.cell);
+  // Refuse the arguments before any work
   std::vector<ring::StageKind> kinds;
-  for (const auto& kind : ring::stage_kinds(base))
-    if (options.output.empty() || kind.output == options.output) kinds.push_back(kind);
-  if (kinds.empty()) throw Error("ring: " + options.cell + " has no ring with output " + options.output);
-
   std::vector<std::string> corners;
-  for (auto corner : options.corners) {
-    std::transform(corner.begin(), corner.end(), corner.begin(), [](unsigned char c) { return std::toupper(c); });
-    if (std::find(config.corners.begin(), config.corners.end(), corner) == config.corners.end())
-      throw Error("ring: corner " + corner + " is not one of the configuration's corners");
-    corners.push_back(corner);
-  }
-  if (corners.empty()) corners = config.corners;
-
   std::vector<ring::Case> cases;
-  for (const auto& name : options.cases) cases.push_back(ring::case_from_name(name));
-  if (cases.empty()) cases = ring::all_cases();
+  try {
+    // rings of the cell
+    for (const auto& kind : ring::stage_kinds(base_of(options.cell)))
+      if (options.output.empty() || kind.output == options.output) kinds.push_back(kind);
+    if (kinds.empty()) throw Error("ring: " + options.cell + " has no ring with output " + options.output);
+
+    for (auto corner : options.corners) {
+      std::transform(corner.begin(), corner.end(), corner.begin(), [](unsigned char c) { return std::toupper(c); });
+      if (std::find(config.corners.begin(), config.corners.end(), corner) == config.corners.end())
+        throw Error("ring: corner " + corner + " is not one of the configuration's corners");
+      corners.push_back(corner);
+    }
+    if (corners.empty()) corners = config.corners;
+
+    for (const auto& name : options.cases) cases.push_back(ring::case_from_name(name));
+    if (cases.empty()) cases = ring::all_cases();
+
+    if (options.nets.empty()) throw Error("ring: name at least one net with --net");
+    if (options.bench && kinds.size() * corners.size() * options.nets.size() != 1)
+      throw Error("ring: --bench prints the figures of one ring; name one output, one net and one corner");
+  } catch (const Error& error) {
+    throw Refusal(error.what());
+  }
 
   // Nets from the cases folder
-  if (options.nets.empty()) throw Error("ring: name at least one net with --net");
   const std::string index_path = options.cases_dir + "/index.csv";
   const auto index = wire::read_index(read_file(index_path), index_path);
   std::vector<std::string> cells = {options.cell};
@@ -358,8 +364,6 @@ int command_ring(const Config& config, const RingOptions& options) {
     for (const auto& corner : corners)
       for (size_t n = 0; n < spefs.size(); ++n)
         rings.push_back({options.cell, kind, corner, options.nets[n], &spefs[n]});
-  if (options.bench && (rings.size() != 1))
-    throw Error("ring: --bench prints the figures of one ring; name one output, one net and one corner");
 
   // Run every case of every ring
   ring::Settings settings;

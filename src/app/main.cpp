@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <set>
 #include <string>
 #include <thread>
@@ -15,16 +16,74 @@
 #include "app/commands.h"
 #include "app/config.h"
 #include "common/error.h"
+#include "common/lock.h"
 #include "engine/engine.h"
+
+namespace {
+
+constexpr int kFailed = 1, kRefused = 2;
+
+// Print why a command was refused; nothing has run
+int refuse(const std::string& message) {
+  std::cerr << "islet: " << message << "\n"
+            << "islet: the command was refused, so nothing ran and the build folder was left as it was\n";
+  return kRefused;
+}
+
+// Integer of an option given as text, so that "1.5" and "abc" are refused by name
+long long integer_option(const std::string& option, const std::string& text, const std::string& range) {
+  size_t used = 0;
+  long long value = 0;
+  try {
+    value = std::stoll(text, &used);
+  } catch (const std::out_of_range&) {
+    throw islet::Error(option + " " + text + " is outside " + range);
+  } catch (const std::invalid_argument&) {
+    used = 0;
+  }
+  if (used == 0 || used != text.size()) throw islet::Error(option + " " + text + " must be an integer from " + range);
+  return value;
+}
+
+std::string command_names(const CLI::App& app) {
+  std::string names;
+  for (const auto* command : app.get_subcommands({})) names += (names.empty() ? "" : ", ") + command->get_name();
+  return names;
+}
+
+// Message of a command line that CLI11 refused, naming an unknown command or option
+std::string parse_message(const CLI::App& app, const CLI::ParseError& error) {
+  if (dynamic_cast<const CLI::ExtrasError*>(&error) == nullptr) return error.what();
+  const auto words = app.remaining();
+  if (!words.empty() && words.front()[0] != '-')
+    return "unknown command " + words.front() + " (commands: " + command_names(app) + ")";
+  if (!words.empty()) return "unknown option " + words.front() + " (see islet --help)";
+
+  const auto commands = app.get_subcommands();
+  if (commands.empty() || commands.front()->remaining().empty()) return error.what();
+  const std::string name = commands.front()->get_name();
+  return name + " does not take " + commands.front()->remaining().front() + " (see islet " + name + " --help)";
+}
+
+std::string command_line(int argc, char** argv) {
+  std::string text = "islet";
+  for (int index = 1; index < argc; ++index) text += std::string(" ") + argv[index];
+  return text;
+}
+
+}  // namespace
 
 int main(int argc, char** argv) {
   CLI::App app{"ISLET: wire-delay and coupling QA for ASAP7"};
-  app.require_subcommand(1);
+  app.require_subcommand(0, 1);
   std::string config_path = "islet.toml";
   app.add_option("--config", config_path, "configuration file");
-  long long jobs = 0;
+  std::string jobs_text;
   auto* jobs_option =
-      app.add_option("--jobs", jobs, "worker processes, 0 for one per core (default from the configuration)");
+      app.add_option("--jobs", jobs_text, "worker processes, 0 for one per core (default from the configuration)")
+          ->type_name("INT");
+  std::string build;
+  auto* build_option = app.add_option("--build", build, "build folder in place of the configuration's build key");
   std::string manifest;
   app.add_option("--manifest", manifest, "kit manifest (default kit/asap7.sha256)");
 
@@ -71,8 +130,9 @@ int main(int argc, char** argv) {
   auto* bench = app.add_subcommand("bench-engine", "CPU time of the engine against one batch ngspice per point");
   std::string bench_cell = "INVx1_ASAP7_75t_R";
   bench->add_option("--cell", bench_cell, "cell whose first arc table is timed");
-  long long bench_runs = 3;
-  bench->add_option("--runs", bench_runs, "pairings of the engine and batch ngspice over every point (default 3)");
+  std::string bench_runs = "3";
+  bench->add_option("--runs", bench_runs, "pairings of the engine and batch ngspice over every point (default 3)")
+      ->type_name("INT");
 
   // library report from a sign-off run
   auto* report = app.add_subcommand("report-library", "write the library report from a sign-off report");
@@ -90,19 +150,52 @@ int main(int argc, char** argv) {
   worker->add_option("--dir", run_dir, "run folder")->required();
   worker->add_option("--osdi", osdi, "compiled device model");
 
-  CLI11_PARSE(app, argc, argv);
+  // command line
+  try {
+    app.parse(argc, argv);
+  } catch (const CLI::ParseError& error) {
+    if (error.get_exit_code() == 0) return app.exit(error);
+    return refuse(parse_message(app, error));
+  }
+  if (app.get_subcommands().empty()) return refuse("no command given (commands: " + command_names(app) + ")");
+
+  // Options, configuration and build folder, before any work
+  islet::app::Config config;
+  std::optional<islet::FolderLock> lock;
+  int runs = 0;
+  if (!*worker) {
+    try {
+      const long long jobs = jobs_option->count() > 0
+                                 ? integer_option("--jobs", jobs_text, "0 to " + std::to_string(islet::app::kMaxJobs))
+                                 : 0;
+      if (*bench)
+        runs = islet::app::runs_option(
+            integer_option("--runs", bench_runs, "1 to " + std::to_string(islet::app::kMaxBenchRuns)));
+      if (build_option->count() > 0 && build.empty()) throw islet::Error("--build needs a folder");
+
+      if (!*read_spef) {
+        config = islet::app::load_config(config_path);
+        if (build_option->count() > 0) config.build = build;
+        if (jobs_option->count() > 0) config.jobs = islet::app::jobs_option(jobs);
+        config.jobs = islet::app::worker_count(config.jobs);
+        if (!manifest.empty()) config.manifest = manifest;
+      }
+
+      // Every command that writes into the build folder holds it alone
+      if (*kit ? !write_manifest : (*char_command || *nets || *ring || *run || *bench)) {
+        lock.emplace(config.build, command_line(argc, argv));
+        if (lock->taken_from() > 0)
+          std::cerr << "islet: took over the lock of build folder " << config.build << " from process "
+                    << lock->taken_from() << ", which ended without releasing it\n";
+      }
+    } catch (const std::exception& error) {
+      return refuse(error.what());
+    }
+  }
 
   try {
     if (*worker) return islet::engine::worker_main(run_dir, osdi);
-    const int runs = *bench ? islet::app::runs_option(bench_runs) : 0;
-
     if (*read_spef) return islet::app::command_read_spef(spef_files);
-
-    islet::app::Config config = islet::app::load_config(config_path);
-    if (jobs_option->count() > 0) config.jobs = islet::app::jobs_option(jobs);
-    config.jobs = islet::app::worker_count(config.jobs);
-    if (!manifest.empty()) config.manifest = manifest;
-
     if (*kit && write_manifest) return islet::app::command_write_manifest(config);
     if (*kit) return islet::app::command_kit(config, true);
     if (*char_command) {
@@ -117,12 +210,11 @@ int main(int argc, char** argv) {
     if (*run) return islet::app::command_run(config);
     if (*bench) return islet::app::command_bench_engine(config, bench_cell, runs);
     if (*report) return islet::app::command_report_library(config, report_json, report_csv, report_out, report_run);
-  } catch (const islet::Error& error) {
-    std::cerr << "islet: " << error.what() << "\n";
-    return 1;
+  } catch (const islet::Refusal& error) {
+    return refuse(error.what());
   } catch (const std::exception& error) {
     std::cerr << "islet: " << error.what() << "\n";
-    return 1;
+    return kFailed;
   }
   return 0;
 }

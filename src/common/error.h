@@ -11,4 +11,10 @@ struct Error : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// A command line, configuration or build folder that is refused before any
+// work; the command line exits with status 2
+struct Refusal : Error {
+  using Error::Error;
+};
+
 }  // namespace islet

@@ -3,10 +3,12 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <iostream>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 
 #include "common/files.h"
@@ -365,7 +367,8 @@ TEST(Cli, RingRefusesBadArgumentsByName) {
   };
   for (const auto& [arguments, message] : cases) {
     auto outcome = run_islet(folder, config, "", arguments);
-    EXPECT_EQ(outcome.status, 1) << arguments << "\n" << outcome.output;
+    EXPECT_EQ(outcome.status, 2) << arguments << "\n" << outcome.output;
+    EXPECT_NE(outcome.output.find("nothing ran"), std::string::npos) << arguments << "\n" << outcome.output;
     EXPECT_NE(outcome.output.find(message), std::string::npos) << arguments << "\n" << outcome.output;
     std::cout << "  " << outcome.output;
   }
@@ -410,4 +413,197 @@ TEST(Cli, RingBenchPrintsNameEqualsNumber) {
   const std::string report = islet::read_file(csv.string());
   EXPECT_EQ(report.rfind("cell,output,corner,net,layer,spacing_um,length_um,case,stage_delay_ps,period_ps,", 0), 0u);
   EXPECT_NE(report.find("INVx1_ASAP7_75t_R,Y,TT,INVx1_R_M2_s18_l40,M2,0.018,40,T0,6."), std::string::npos) << report;
+}
+
+namespace {
+
+// INVx1 and other R cells at TT on a 2x2 grid with no refinement
+std::string two_point_config(const fs::path& build, const std::string& names, double bound_pct, double bound_ps) {
+  std::string config = char_config(build, bound_pct, bound_ps);
+  for (const auto& [from, to] : {std::pair<std::string, std::string>{"names = [\"INVx1\"]", "names = [" + names + "]"},
+                                 {"initial_points = 3", "initial_points = 2"}, {"max_points = 3", "max_points = 2"}})
+    config.replace(config.find(from), from.size(), to);
+  return config;
+}
+
+// Values of the first index_1 of a library
+size_t first_index_size(const std::string& library) {
+  const auto at = library.find("index_1 (\"");
+  if (at == std::string::npos) return 0;
+  const std::string values = library.substr(at, library.find('"', at + 10) - at);
+  return static_cast<size_t>(std::count(values.begin(), values.end(), ',')) + 1;
+}
+
+}  // namespace
+
+TEST(Lock, TwoRunsInOneBuildFolder) {
+  std::cout << "lock: two cold char runs of different grids started together in one build folder\n";
+  auto folder = scratch("two_runs");
+  const fs::path build = folder / "build";
+  std::ofstream(folder / "two.toml") << two_point_config(build, "\"INVx1\"", 25, 50);
+  std::ofstream(folder / "three.toml") << char_config(build, 25, 50);
+
+  // both in the background of one shell, each with its pid and status
+  std::string script;
+  for (const char* name : {"two", "three"}) {
+    const std::string base = (folder / name).string();
+    script += std::string(ISLET_BINARY) + " --config " + base + ".toml char > " + base + ".out 2>&1 & echo $! > " +
+              base + ".pid; ";
+  }
+  for (const char* name : {"two", "three"}) {
+    const std::string base = (folder / name).string();
+    script += "wait $(cat " + base + ".pid); echo $? > " + base + ".status; ";
+  }
+  ASSERT_EQ(std::system(("sh -c '" + script + "'").c_str()), 0);
+
+  std::map<std::string, Outcome> outcomes;
+  std::map<std::string, std::string> pids;
+  for (const char* name : {"two", "three"}) {
+    const std::string base = (folder / name).string();
+    outcomes[name].status = std::stoi(islet::read_file(base + ".status"));
+    outcomes[name].output = islet::read_file(base + ".out");
+    pids[name] = islet::read_file(base + ".pid");
+    pids[name].erase(pids[name].find_last_not_of("\n") + 1);
+    std::cout << "lock: " << name << " points, process " << pids[name] << ", exit " << outcomes[name].status << "\n";
+  }
+
+  // one ran, the other stopped at once naming the folder and the holder
+  const bool two_ran = outcomes["two"].status == 0;
+  const std::string ran = two_ran ? "two" : "three", refused = two_ran ? "three" : "two";
+  ASSERT_EQ(outcomes[ran].status, 0) << outcomes[ran].output;
+  EXPECT_EQ(outcomes[refused].status, 2) << outcomes[refused].output;
+  EXPECT_NE(outcomes[refused].output.find("islet: build folder " + build.string() + " is locked by process " +
+                                          pids[ran] + " (islet --config " + (folder / ran).string() + ".toml char)"),
+            std::string::npos)
+      << outcomes[refused].output;
+  EXPECT_EQ(outcomes[refused].output.find("char:"), std::string::npos) << outcomes[refused].output;
+  std::cout << "  " << outcomes[refused].output;
+
+  // the library is the one of the run that held the folder
+  const std::string library = islet::read_file((build / "lib" / "tt" / "islet_R_tt.lib").string());
+  EXPECT_EQ(first_index_size(library), two_ran ? 2u : 3u);
+  EXPECT_NE(outcomes[ran].output.find("char: wrote " + (build / "lib" / "tt" / "islet_R_tt.lib").string()),
+            std::string::npos);
+  EXPECT_EQ(islet::read_file((build / "islet.lock").string()), "");
+}
+
+TEST(Lock, ALockOfAnEndedRunIsTakenOver) {
+  std::cout << "lock: islet kit on a build folder whose lock names a process that has ended\n";
+  auto folder = scratch("stale_lock");
+  const fs::path build = folder / "build";
+  fs::create_directories(build);
+
+  // pid of a shell that has ended
+  const fs::path pid_file = folder / "ended.pid";
+  ASSERT_EQ(std::system(("sh -c 'echo $$' > " + pid_file.string()).c_str()), 0);
+  std::string pid = islet::read_file(pid_file.string());
+  pid.erase(pid.find_last_not_of("\n") + 1);
+  std::ofstream(build / "islet.lock") << pid << "\nislet char\n";
+
+  auto outcome = run_islet(folder, config_text("asap7", "INVx1", build));
+  EXPECT_EQ(outcome.status, 0) << outcome.output;
+  EXPECT_NE(outcome.output.find("islet: took over the lock of build folder " + build.string() + " from process " +
+                                pid + ", which ended without releasing it"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_EQ(islet::read_file((build / "islet.lock").string()), "");
+  std::cout << "  " << outcome.output.substr(0, outcome.output.find('\n') + 1);
+}
+
+TEST(Lock, BuildOptionReplacesTheConfiguredFolder) {
+  std::cout << "lock: islet --build DIR kit writes into DIR alone\n";
+  auto folder = scratch("build_option");
+  const fs::path other = folder / "other build";
+  auto outcome = run_islet(folder, config_text("asap7", "INVx1", folder / "build"), "",
+                           "--build '" + other.string() + "' kit");
+  EXPECT_EQ(outcome.status, 0) << outcome.output;
+  EXPECT_TRUE(fs::exists(other / "kit" / "kit.json"));
+  EXPECT_TRUE(fs::exists(other / "islet.lock"));
+  EXPECT_FALSE(fs::exists(folder / "build"));
+}
+
+TEST(Cli, RefusedCommandLinesExitWithTwo) {
+  std::cout << "cli: refused command lines and configurations\n";
+  auto folder = scratch("refused");
+  const fs::path config = folder / "islet.toml";
+  std::ofstream(config) << config_text("asap7", "INVx1", folder / "build");
+  fs::create_directories(folder / "a folder");
+  const std::string with_config = "--config " + config.string() + " ";
+  const std::pair<std::string, std::string> cases[] = {
+      {with_config + "--jobs abc kit", "islet: --jobs abc must be an integer from 0 to 256"},
+      {with_config + "--jobs 1.5 kit", "islet: --jobs 1.5 must be an integer from 0 to 256"},
+      {with_config + "--jobs 257 kit", "islet: --jobs 257 is outside 0 to 256"},
+      {with_config + "chars", "islet: unknown command chars (commands: kit, char, nets, read-spef, ring, run, "
+                              "bench-engine, report-library, worker)"},
+      {with_config, "islet: no command given (commands: kit,"},
+      {with_config + "kit --bogus", "islet: kit does not take --bogus (see islet kit --help)"},
+      {with_config + "--bogus kit", "islet: unknown option --bogus"},
+      {with_config + "ring --net INVx1_R_M2_s18_l40", "islet: --cell is required"},
+      {with_config + "bench-engine --runs 2.5", "islet: --runs 2.5 must be an integer from 1 to 100"},
+      {with_config + "--build '' kit", "islet: --build needs a folder"},
+      {"--config '" + (folder / "a folder").string() + "' kit",
+       "islet: " + (folder / "a folder").string() + " is a folder, not a configuration file"},
+      {"--config " + (folder / "none.toml").string() + " kit",
+       "islet: cannot read " + (folder / "none.toml").string() + ": No such file or directory"},
+  };
+  const fs::path log = folder / "islet.out";
+  for (const auto& [arguments, message] : cases) {
+    const int raw = std::system((std::string(ISLET_BINARY) + " " + arguments + " > " + log.string() + " 2>&1").c_str());
+    const int status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    const std::string output = islet::read_file(log.string());
+    std::cout << "  islet " << arguments << ": exit " << status << ": "
+              << output.substr(0, output.find('\n') + 1);
+    EXPECT_EQ(status, 2) << arguments << "\n" << output;
+    EXPECT_EQ(output.rfind(message, 0), 0u) << arguments << "\n" << output;
+    EXPECT_NE(output.find("\nislet: the command was refused, so nothing ran and the build folder was left as it was\n"),
+              std::string::npos)
+        << output;
+  }
+  EXPECT_FALSE(fs::exists(folder / "build"));
+
+  // a refusal inside the command leaves at most the free lock
+  auto sample = run_islet(folder, config_text("asap7", "INVx1", folder / "build"), "", "char --sample nosample");
+  EXPECT_EQ(sample.status, 2) << sample.output;
+  EXPECT_EQ(sample.output.rfind("islet: no sample named nosample in " + config.string() + "\n", 0), 0u)
+      << sample.output;
+  for (const auto& entry : fs::directory_iterator(folder / "build")) EXPECT_EQ(entry.path().filename(), "islet.lock");
+
+  auto help = run_islet(folder, "", "", "--help");
+  EXPECT_EQ(help.status, 0) << help.output;
+  EXPECT_NE(help.output.find("--build"), std::string::npos) << help.output;
+}
+
+TEST(Runs, ARefusedConfigurationLeavesTheBuildFolder) {
+  std::cout << "runs: a lower-case corner after a run that wrote a library\n";
+  auto folder = scratch("refused_config");
+  const fs::path build = folder / "build";
+  const fs::path library = build / "lib" / "tt" / "islet_R_tt.lib";
+  const std::string good = two_point_config(build, "\"INVx1\"", 25, 50);
+  auto first = run_islet(folder, good, "", "char");
+  ASSERT_EQ(first.status, 0) << first.output;
+  const std::string written = islet::read_file(library.string());
+
+  std::string bad = good;
+  bad.replace(bad.find("[\"TT\"]"), 6, "[\"tt\"]");
+  auto second = run_islet(folder, bad, "", "char");
+  std::cout << "  " << second.output;
+  EXPECT_EQ(second.status, 2) << second.output;
+  EXPECT_NE(second.output.find("unknown corner tt in cells.corners"), std::string::npos) << second.output;
+  EXPECT_NE(second.output.find("nothing ran and the build folder was left as it was"), std::string::npos)
+      << second.output;
+  EXPECT_EQ(islet::read_file(library.string()), written);
+  EXPECT_TRUE(fs::exists(build / "reports" / "char.csv"));
+}
+
+TEST(Cli, AFullDiskGivesTheReason) {
+  std::cout << "cli: islet kit with a file size limit below the 41 kB model card\n";
+  auto folder = scratch("full");
+  const fs::path build = folder / "build";
+  // The shell ignores SIGXFSZ, so that islet sees the failed write instead of a signal
+  auto outcome = run_islet(folder, config_text("asap7", "INVx1", build), "trap '' XFSZ; ulimit -f 32;");
+  std::cout << "  " << outcome.output;
+  EXPECT_EQ(outcome.status, 1) << outcome.output;
+  EXPECT_NE(outcome.output.find("islet: cannot write " + build.string()), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find(".tmp."), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find(": File too large\n"), std::string::npos) << outcome.output;
 }
