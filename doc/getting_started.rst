@@ -166,10 +166,13 @@ releasing it``. ``kit --write-manifest``, ``read-spef`` and
    * - Exit status
      - Meaning
    * - 0
-     - the command did its work. ``--help`` exits with 0.
+     - the command did its work. ``islet char`` and ``islet run`` exit with 0
+       also when they left some cells out, as long as they wrote at least one
+       library. ``--help`` exits with 0.
    * - 1
      - the run failed: a kit file was missing or damaged, a point failed, a
-       file could not be written or a ring case failed. The message gives the
+       file could not be written, a ring case failed, or ``islet char`` wrote
+       no library because it left out every cell. The message gives the
        reason, and for a file the system's reason, for example ``No space
        left on device``.
    * - 2

@@ -90,7 +90,12 @@ arc and ``when`` state, and the worst centre with the table's value against
 the simulated one. A miss alone leaves the exit status at 0, but the cell is
 absent from its library, so the liberty check of ``signoff`` fails the cell's
 presence unless a committed row on ``signoff/pending`` names it with its
-measured error.
+measured error. When every cell is left out, no library is written and the
+run exits with status 1. Its last message names each left-out cell and
+corner with its worst table, or with its first failed point, for example::
+
+   islet: char wrote no library, because it left out every cell. The worst table or point of each:
+     INVx1_ASAP7_75t_R/TT A->Y: midpoint slew 162.5 load 23.4: table 115.679 against 133.355
 
 ``failed.csv`` has the columns ``job``, ``point``, ``params``, ``reason`` and
 ``messages``. The job names the cell, corner and arc, ``params`` gives the

@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -119,6 +120,27 @@ std::string csv_field(const std::string& text) {
   std::string out = "\"";
   for (char c : text) out += c == '"' ? std::string("\"\"") : std::string(1, c);
   return out + "\"";
+}
+
+// Miss of a left-out cell with the greatest gap between table and simulation,
+// else its first failed point
+std::string worst_of(const characterise::CellResult& result) {
+  static const std::regex gap(R"(table (\S+) against (\S+)$)");
+  const std::string* worst = nullptr;
+  double worst_gap = -1;
+  for (const auto& miss : result.misses) {
+    std::smatch match;
+    double size = 0;
+    if (std::regex_search(miss, match, gap))
+      size = std::fabs(std::strtod(match[1].str().c_str(), nullptr) - std::strtod(match[2].str().c_str(), nullptr));
+    if (size > worst_gap) {
+      worst_gap = size;
+      worst = &miss;
+    }
+  }
+  if (worst) return *worst;
+  if (!result.failures.empty()) return result.failures.front();
+  return result.cell + "/" + result.corner + ": left out with no miss or failed point recorded";
 }
 
 // Remove the previous run's libraries and reports before any work, so that a
@@ -304,6 +326,14 @@ int command_char(const Config& config, const std::vector<std::string>& requested
   for (const auto& crash : pool.retried())
     std::cout << "char: worker crash: " << crash.job << " point " << crash.point << ": " << crash.reason << ", "
               << crash.outcome << "\n";
+  std::cout << std::flush;
+
+  // A run that leaves out every cell has nothing for signoff
+  if (libraries.empty()) {
+    std::string text = "char wrote no library, because it left out every cell. The worst table or point of each:";
+    for (const auto& result : results) text += "\n  " + worst_of(result);
+    throw Error(text);
+  }
   return failed.empty() ? 0 : 1;
 }
 

@@ -237,8 +237,9 @@ TEST(Runs, ACellLeftOutLeavesNoOlderLibrary) {
   // the same points from the cache, judged against a bound no table meets
   auto second = run_islet(folder, char_config(build, 0.1, 0.1), "", "char");
   std::cout << "runs: exit " << second.status << ", library " << (fs::exists(library) ? "present" : "absent") << "\n";
-  EXPECT_EQ(second.status, 0) << second.output;
+  EXPECT_EQ(second.status, 1) << second.output;
   EXPECT_NE(second.output.find("left out: INVx1_ASAP7_75t_R/TT"), std::string::npos) << second.output;
+  EXPECT_NE(second.output.find("islet: char wrote no library"), std::string::npos) << second.output;
   EXPECT_FALSE(fs::exists(library));
   EXPECT_FALSE(fs::exists(build / "lib"));
   EXPECT_NE(islet::read_file((build / "reports" / "char.csv").string()).find("INVx1_ASAP7_75t_R,TT,"),
@@ -593,6 +594,34 @@ TEST(Runs, ARefusedConfigurationLeavesTheBuildFolder) {
       << second.output;
   EXPECT_EQ(islet::read_file(library.string()), written);
   EXPECT_TRUE(fs::exists(build / "reports" / "char.csv"));
+}
+
+TEST(Runs, ARunThatWritesNoLibraryFails) {
+  std::cout << "runs: INVx1 on a 2x2 grid against a bound no table meets\n";
+  auto folder = scratch("no_library");
+  const fs::path build = folder / "build";
+  auto outcome = run_islet(folder, two_point_config(build, "\"INVx1\"", 0.1, 0.1), "", "char");
+  std::cout << "  " << outcome.output.substr(outcome.output.find("islet:"));
+  EXPECT_EQ(outcome.status, 1) << outcome.output;
+  EXPECT_NE(outcome.output.find("islet: char wrote no library, because it left out every cell. The worst table or "
+                                "point of each:\n  INVx1_ASAP7_75t_R/TT A->Y: midpoint slew "),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_FALSE(fs::exists(build / "lib"));
+  EXPECT_TRUE(fs::exists(build / "reports" / "misses.csv"));
+}
+
+TEST(Runs, ARunThatLeavesSomeCellsOutPasses) {
+  std::cout << "runs: INVx1 and BUFx4f on a 2x2 grid, a bound that only BUFx4f meets\n";
+  auto folder = scratch("some_left_out");
+  const fs::path build = folder / "build";
+  auto outcome = run_islet(folder, two_point_config(build, "\"INVx1\", \"BUFx4f\"", 20, 24), "", "char");
+  EXPECT_EQ(outcome.status, 0) << outcome.output;
+  EXPECT_NE(outcome.output.find("char: left out: INVx1_ASAP7_75t_R/TT"), std::string::npos) << outcome.output;
+  EXPECT_EQ(outcome.output.find("left out: BUFx4f"), std::string::npos) << outcome.output;
+  const std::string library = islet::read_file((build / "lib" / "tt" / "islet_R_tt.lib").string());
+  EXPECT_NE(library.find("cell (BUFx4f_ASAP7_75t_R)"), std::string::npos);
+  EXPECT_EQ(library.find("cell (INVx1_ASAP7_75t_R)"), std::string::npos);
 }
 
 TEST(Cli, AFullDiskGivesTheReason) {
