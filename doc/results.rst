@@ -7,12 +7,20 @@ reports in ``build/reports``. The console gives the same story in short, and
 ``signoff`` then judges the libraries against fresh ngspice runs. Nothing
 under ``build/`` is committed.
 
-Each ``islet char`` or ``islet run`` first removes ``build/lib`` and the
-reports below, before it reads the kit. What you find there afterwards
-therefore comes from the last run alone. A run that fails or leaves a cell
-out never leaves an older library behind that ``signoff`` could take for
-current. The cache keeps every passing point, so a rerun costs only the
-points that changed.
+Each ``islet char`` or ``islet run`` that starts first removes
+``build/lib``, ``build/samples`` and the reports below, before it reads the
+kit. What you find there afterwards therefore comes from that run alone, and a
+run that fails or leaves a cell out leaves no older library behind that
+``signoff`` could take for current. The cache keeps every passing point, so a
+rerun costs only the points that changed.
+
+A refused command (exit status 2, see the islet command in the chapter on
+getting started) does not start. It leaves the libraries, samples and reports
+of the build folder as the last run left them, and says so. A configuration
+with an unknown key, a value of the wrong type or out of range, a lower-case
+corner, an empty list, or a missing or unreadable file is refused in this way,
+as is a second run on a build folder that another run holds. Check the exit
+status before you run ``signoff`` on the build folder.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +90,12 @@ arc and ``when`` state, and the worst centre with the table's value against
 the simulated one. A miss alone leaves the exit status at 0, but the cell is
 absent from its library, so the liberty check of ``signoff`` fails the cell's
 presence unless a committed row on ``signoff/pending`` names it with its
-measured error.
+measured error. When every cell is left out, no library is written and the
+run exits with status 1. Its last message names each left-out cell and
+corner with its worst table, or with its first failed point, for example::
+
+   islet: char wrote no library, because it left out every cell. The worst table or point of each:
+     INVx1_ASAP7_75t_R/TT A->Y: midpoint slew 162.5 load 23.4: table 115.679 against 133.355
 
 ``failed.csv`` has the columns ``job``, ``point``, ``params``, ``reason`` and
 ``messages``. The job names the cell, corner and arc, ``params`` gives the
