@@ -4,7 +4,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <iostream>
 
 #include "char/stages.h"
 #include "common/error.h"
@@ -272,7 +271,6 @@ EdgeTable slowest_state(const std::vector<EdgeTable>& states) {
   return result;
 }
 
-
 std::vector<engine::Job> initial_grid_jobs(const kit::KitRecord& kit, const std::string& cell,
                                            const std::string& corner, const Settings& settings) {
   const std::string arc_path = settings.deck_dir + "/arc.sp";
@@ -290,7 +288,8 @@ std::vector<CellResult> characterise(const kit::KitRecord& kit,
                                      std::vector<engine::FailedPoint>& failed) {
   const std::string arc_path = settings.deck_dir + "/arc.sp";
   const std::string leakage_path = settings.deck_dir + "/leakage.sp";
-  stages::Run run(stages::Environment{kit, settings, read_file(arc_path), read_file(leakage_path), arc_path, leakage_path});
+  stages::Run run(
+      stages::Environment{kit, settings, read_file(arc_path), read_file(leakage_path), arc_path, leakage_path});
   run.pool = &pool;
   run.failed = &failed;
   stages::build_tasks(run, cell_corners);
