@@ -133,6 +133,14 @@ The islet command
        writes elsewhere)
    * - ``islet run``
      - runs the kit and char stages on the configuration
+   * - ``islet ring --cell NAME --net NET ...``
+     - runs the seven ring cases of a cell on nets of ``tests/cases`` (see
+       the ring chapter)
+   * - ``islet read-spef FILE ...``
+     - reads detailed SPEF files and prints each net's totals
+   * - ``islet report-library --run TEXT``
+     - writes ``reports/library.md`` from a sign-off report of the full
+       library and the characterisation's ``char.csv``
    * - ``islet bench-engine --cell NAME --runs N``
      - times the engine against batch ngspice on one cell, point by point,
        N times (default 3)
