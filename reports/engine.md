@@ -89,3 +89,20 @@ Analysis time over the 64 points of one arc's initial grid, three workers, and o
 | slew and load terms (adopted) | 16.7 s | 252.9 s | 264 s | 749 s |
 
 The ranges are two runs of the same rule on the shared machine. The adopted rule costs about as much as the old fixed 0.5 ps step and holds the rule. No delay or transition of the CI sample's libraries moved by more than 0.063% between the slew-only and the adopted rule.
+
+## Parent memory
+
+The parent keeps each point's figures and solver counts and drops its vectors as soon as the point is measured, whether the result came from a worker, from the cache or from an equal point of the same run (`engine::run_measured`, `Measured.EachPointIsHandledOnceAndItsVectorsAreDropped`). Before commit 765c969 it kept every point's vectors until the run ended.
+
+Peak resident memory of the parent (`/usr/bin/time -v`, "Maximum resident set size"; the workers are separate processes and not counted) for `islet --config CONFIG --jobs 3 char` at TT in the R flavour, each run with a fresh build folder and cache. CONFIG is islet.toml with corners = ["TT"], flavours = ["R"], the cells below and a build folder of its own. The old figures are of commit 47d4d4b and the new of commit 5d5f253. The runs shared the machine with other runs, so their wall times are not comparable.
+
+| cells | points | before (47d4d4b) | after (5d5f253) |
+|---|---|---|---|
+| `islet kit` alone, INVx1 | 0 | 99.4 MB | 101.0 MB |
+| INVx1 | 116 | 99.2 MB | 101.7 MB |
+| INVx1, NAND2xp5, XOR2xp5 | 808 | 122.4 MB | 102.2 MB |
+| FAx1 | 1376 simulated, 684 repeated | 398.5 MB | 98.7 MB |
+
+The first row is `islet --config CONFIG kit` with the INVx1 configuration. The kit stage alone takes about 100 MB. After the change a char run stays within 1.3 MB of that, whatever its number of points, where before it added 23 MB for the three cells and about 300 MB for FAx1. The kit stage of 5d5f253 reads the model cards of all three corners to compare them, which adds about 1.6 MB.
+
+Between the two FAx1_R libraries every timing table, pin capacitance and leakage value is the same byte for byte. Only 192 `rise_power` and `fall_power` lines differ, with every value on them halved, because 5d5f253 also shares the energy of an input edge that switches both CON and SN between their two groups.
