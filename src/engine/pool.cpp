@@ -545,13 +545,14 @@ struct Pool::Impl {
       for (const auto& [other_job, other_point] : equals->second) {
         // lend the vectors to the equal point rather than copy them
         PointResult& other = (*results)[other_job][other_point];
+        std::map<std::string, std::vector<double>> vectors;
+        vectors.swap(result.vectors);
         other = result;
         other.cached = true;
         other.cpu_seconds = -1;
-        other.vectors.clear();
-        other.vectors.swap(result.vectors);
+        other.vectors.swap(vectors);
         handler(other_job, other_point, other);
-        other.vectors.swap(result.vectors);
+        result.vectors.swap(other.vectors);
       }
     result.vectors.clear();
   }
