@@ -79,12 +79,14 @@ std::string aggressor_source(Case c, const std::string& node, const std::string&
   }
 }
 
-wire::LadderMode ladder_mode(Case c) {
+wire::LadderMode ladder_mode(Case c, double k) {
   wire::LadderMode mode;
   if (has_aggressors(c)) return mode;
   mode.aggressors = false;
   if (c == Case::TwiceCc) mode.coupling_scale = 2;
   if (c == Case::NoCc) mode.coupling_scale = 0;
+  if (c == Case::Grounded) mode.coupling_scale = k;
+  if (c == Case::CouplingOnly) mode.ground_scale = 0;
   return mode;
 }
 
@@ -162,6 +164,8 @@ std::string case_name(Case c) {
     case Case::AntiPhase: return "anti";
     case Case::TwiceCc: return "2Cc";
     case Case::NoCc: return "0";
+    case Case::Grounded: return "k";
+    case Case::CouplingOnly: return "cc";
   }
   return "?";
 }
@@ -275,7 +279,7 @@ double next_tstop(double tstop, double needed, const Settings& settings) {
 }
 
 engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double tstop, const Settings& settings,
-                     const Sources& sources, const std::string& deck_dir) {
+                     const Sources& sources, const std::string& deck_dir, double k) {
   const auto& corner = kit.corner(ring.corner);
   const auto& cell = kit.cell(ring.cell);
   const kit::CellRecord* inverter =
@@ -321,7 +325,7 @@ engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double
 
   // Wire of every stage
   std::string ladder;
-  if (c != Case::T0) ladder = wire::ladder_subckt(*ring.spef, "ring_wire", ladder_mode(c));
+  if (c != Case::T0) ladder = wire::ladder_subckt(*ring.spef, "ring_wire", ladder_mode(c, k));
 
   std::ostringstream stages;
   std::string saves;
@@ -360,14 +364,15 @@ engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double
   const std::string path = deck_dir + "/ring.sp";
   files.insert(files.begin(), path);
   files.push_back(kit.osdi);
+  const std::string case_text = case_name(c) + (c == Case::Grounded ? "=" + spice_text(k) : "");
   engine::Job job;
   job.name = ring.cell + (stage_kinds(ring.kind.base).size() > 1 ? ":" + ring.kind.output : "") + "/" +
-             ring.corner + "/" + (ring.net.empty() ? "none" : ring.net) + "/" + case_name(c);
+             ring.corner + "/" + (ring.net.empty() ? "none" : ring.net) + "/" + case_text;
   job.source = path;
   job.deck = characterise::fill_template(read_file(path),
                                          {{"CELL", ring.cell},
                                           {"OUTPUT", ring.kind.output},
-                                          {"CASE", case_name(c)},
+                                          {"CASE", case_text},
                                           {"NET", ring.net.empty() ? "none" : ring.net},
                                           {"CORNER", ring.corner},
                                           {"INCLUDES", includes},

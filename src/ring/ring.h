@@ -14,11 +14,13 @@
 
 namespace islet::ring {
 
-enum class Case { T0, Tp, Quiet, InPhase, AntiPhase, TwiceCc, NoCc };
+// The plan's seven cases, then the method's own: the victim alone with its
+// coupling grounded times a factor k, and with the ground part removed
+enum class Case { T0, Tp, Quiet, InPhase, AntiPhase, TwiceCc, NoCc, Grounded, CouplingOnly };
 
-// In the order of the plan's table
+// The plan's seven, in the order of its table
 const std::vector<Case>& all_cases();
-std::string case_name(Case c);              // T0 Tp quiet in anti 2Cc 0
+std::string case_name(Case c);              // T0 Tp quiet in anti 2Cc 0 k cc
 Case case_from_name(const std::string& name);  // throws Error naming the known cases
 
 // How one cell kind forms an inverting ring stage
@@ -97,9 +99,9 @@ struct Sources {
 // Maximum step of a case, ps
 double step_of(Case c, const Settings& settings);
 
-// Deck of one case, tstop in seconds
+// Deck of one case, tstop in seconds; k is the coupling factor of Grounded
 engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double tstop, const Settings& settings,
-                     const Sources& sources, const std::string& deck_dir);
+                     const Sources& sources, const std::string& deck_dir, double k = 1);
 
 struct Result {
   Ring ring;
