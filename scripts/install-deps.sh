@@ -3,7 +3,7 @@
 set -euo pipefail
 
 packages=(cmake g++ make pkg-config rsync libgtest-dev libeigen3-dev nlohmann-json3-dev
-          libtomlplusplus-dev libcli11-dev zlib1g-dev gnuplot-nox)
+          libtomlplusplus-dev libcli11-dev zlib1g-dev gnuplot-nox ccache)
 
 missing=()
 for package in "${packages[@]}"; do
