@@ -23,8 +23,10 @@
 #include "char/char.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "common/spice.h"
 #include "engine/engine.h"
 #include "kit/kit.h"
+#include "ring/coupling.h"
 #include "ring/ring.h"
 #include "liberty/liberty.h"
 #include "spef/spef.h"
@@ -66,7 +68,8 @@ std::string base_of(const std::string& cell) {
   return cell.substr(0, pos);
 }
 
-kit::KitRecord import_for(const Config& config, const std::vector<std::string>& full_cells) {
+kit::KitRecord import_for(const Config& config, const std::vector<std::string>& full_cells,
+                          const std::vector<std::pair<std::string, double>>& splits = {}) {
   kit::KitOptions options;
   options.kit = config.kit;
   options.pdk_root = environment("PDK_ROOT");
@@ -87,6 +90,7 @@ kit::KitRecord import_for(const Config& config, const std::vector<std::string>& 
       options.flavours.push_back(flavour);
   options.corners = config.corners;
   for (const auto& group : config.nets.groups) options.net_splits.push_back({group.layer, group.spacing});
+  for (const auto& [layer, spacing] : splits) options.net_splits.push_back({layer, spacing});
   return kit::import_kit(options);
 }
 
@@ -362,15 +366,14 @@ int command_char(const Config& config, const std::vector<std::string>& requested
 int command_ring(const Config& config, const RingOptions& options) {
   // Refuse the arguments before any work
   const std::string csv_path = options.csv.empty() ? config.build + "/reports/ring.csv" : options.csv;
-  std::vector<ring::StageKind> kinds;
+  const std::string report_dir = std::filesystem::path(csv_path).parent_path().string().empty()
+                                     ? "."
+                                     : std::filesystem::path(csv_path).parent_path().string();
+  const std::string coupling_path = report_dir + "/coupling.csv", miller_path = report_dir + "/miller.csv";
   std::vector<std::string> corners;
   std::vector<ring::Case> cases;
   try {
-    // rings of the cell
-    for (const auto& kind : ring::stage_kinds(base_of(options.cell)))
-      if (options.output.empty() || kind.output == options.output) kinds.push_back(kind);
-    if (kinds.empty()) throw Error("ring: " + options.cell + " has no ring with output " + options.output);
-
+    if (!options.cell.empty()) ring::stage_kinds(base_of(options.cell));
     for (auto corner : options.corners) {
       std::transform(corner.begin(), corner.end(), corner.begin(), [](unsigned char c) { return std::toupper(c); });
       if (std::find(config.corners.begin(), config.corners.end(), corner) == config.corners.end())
@@ -378,43 +381,84 @@ int command_ring(const Config& config, const RingOptions& options) {
       corners.push_back(corner);
     }
     if (corners.empty()) corners = config.corners;
-
     for (const auto& name : options.cases) cases.push_back(ring::case_from_name(name));
-    if (cases.empty()) cases = ring::all_cases();
-
-    if (options.nets.empty()) throw Error("ring: name at least one net with --net");
-    if (options.bench && kinds.size() * corners.size() * options.nets.size() != 1)
+    if (options.bench && (options.nets.size() != 1 || corners.size() != 1))
       throw Error("ring: --bench prints the figures of one ring; name one output, one net and one corner");
 
     // outputs, the worker folders and the cache
-    check_writable_file(csv_path, true);
+    for (const auto& path : {csv_path, coupling_path, miller_path}) check_writable_file(path, true);
     for (const char* folder : {"/cache", "/run"}) check_writable_folder(config.build + folder);
   } catch (const Error& error) {
     throw Refusal(error.what());
   }
+  const bool method = cases.empty();
+  if (method) cases = ring::all_cases();
 
   // Hold every net to its index row before any other work
   const std::string index_path = options.cases_dir + "/index.csv";
   const auto index = wire::read_index(read_file(index_path), index_path);
+  std::vector<std::string> names = options.nets;
+  if (names.empty()) {
+    for (const auto& row : index)
+      if (row.role == "tuning" && (options.cell.empty() || row.driver == options.cell)) names.push_back(row.name);
+    if (names.empty())
+      throw Refusal("ring: " + index_path + " has no tuning net" +
+                    (options.cell.empty() ? std::string() : " driven by " + options.cell));
+  }
   std::vector<spef::Spef> spefs;
+  spefs.reserve(names.size());
   std::vector<const wire::IndexRow*> rows;
   std::string missing;
-  for (const auto& name : options.nets) {
+  for (const auto& name : names) {
     auto row = std::find_if(index.begin(), index.end(), [&](const auto& r) { return r.name == name; });
     if (row == index.end()) {
       if (missing.empty()) missing = name;
       continue;
     }
+    if (method && row->role != "tuning")
+      throw Refusal("ring: " + index_path + ":" + std::to_string(row->line) + ": net " + name + " has the role " +
+                    row->role + ", and Miller factors are measured on tuning nets only (name the cases with "
+                    "--case to run its rings alone)");
     rows.push_back(&*row);
     const std::string spef_path = options.cases_dir + "/" + name + ".spef";
     spefs.push_back(wire::read_case(*row, index_path, spef_path, read_file(spef_path)));
     for (const auto& net : spefs.back().nets) spef::stage(spefs.back(), net);
   }
 
+  // Cells of every ring, one per net unless --cell names it
+  std::vector<std::string> ring_cells, cells;
+  auto add_cell = [&](const std::string& cell) {
+    if (std::find(cells.begin(), cells.end(), cell) == cells.end()) cells.push_back(cell);
+  };
+  std::vector<std::vector<ring::StageKind>> kinds;
+  try {
+    for (const auto* row : rows) {
+      const std::string cell = options.cell.empty() ? row->driver : options.cell;
+      ring_cells.push_back(cell);
+      kinds.emplace_back();
+      for (const auto& kind : ring::stage_kinds(base_of(cell)))
+        if (options.output.empty() || kind.output == options.output) kinds.back().push_back(kind);
+      if (kinds.back().empty()) throw Error("ring: " + cell + " has no ring with output " + options.output);
+      add_cell(cell);
+      if (kinds.back().front().pre_inverter) add_cell("INVx1_ASAP7_75t_" + flavour_of(cell));
+      if (method) {
+        add_cell(row->driver);
+        add_cell(row->receiver);
+      }
+    }
+    size_t count = 0;
+    for (const auto& list : kinds) count += list.size() * corners.size();
+    if (options.bench && (count != 1 || !missing.empty()))
+      throw Error("ring: --bench prints the figures of one ring; name one output, one net and one corner");
+  } catch (const Error& error) {
+    throw Refusal(error.what());
+  }
+
   // Import the ring's cells, whose layers explain a net that is not built
-  std::vector<std::string> cells = {options.cell};
-  if (kinds.front().pre_inverter) cells.push_back("INVx1_ASAP7_75t_" + flavour_of(options.cell));
-  auto record = import_for(config, cells);
+  std::vector<std::pair<std::string, double>> splits;
+  for (const auto* row : rows) splits.push_back({row->layer, row->spacing});
+  if (cells.empty()) cells.push_back(options.cell);
+  auto record = import_for(config, cells, splits);
   if (!missing.empty()) {
     std::string text = "ring: net " + missing + " is not in " + index_path;
     std::smatch match;
@@ -425,13 +469,24 @@ int command_ring(const Config& config, const RingOptions& options) {
     throw Error(text);
   }
 
-  std::vector<ring::Ring> rings;
-  for (const auto& kind : kinds)
-    for (const auto& corner : corners)
-      for (size_t n = 0; n < spefs.size(); ++n)
-        rings.push_back({options.cell, kind, corner, options.nets[n], &spefs[n]});
+  // Layer, spacing and length of every net a ring may run on
+  struct Place {
+    std::string layer;
+    double spacing = 0, length = 0;
+  };
+  std::map<std::string, Place> places;
+  for (const auto* row : rows) places[row->name] = {row->layer, row->spacing, row->length};
 
-  // Run every case of every ring
+  std::vector<ring::Ring> rings;
+  std::vector<size_t> ring_rows;
+  for (size_t n = 0; n < rows.size(); ++n)
+    for (const auto& kind : kinds[n])
+      for (const auto& corner : corners) {
+        rings.push_back({ring_cells[n], kind, corner, rows[n]->name, &spefs[n]});
+        ring_rows.push_back(n);
+      }
+
+  // Pool
   ring::Settings settings;
   ring::Sources sources{options.header, options.netlist};
   std::ostream& progress = options.bench ? std::cerr : std::cout;
@@ -440,79 +495,229 @@ int command_ring(const Config& config, const RingOptions& options) {
   for (const auto& corner : corners) run_name += "-" + lower(corner);
   pool_settings.run_root = config.build + "/run/" + run_name;
   pool_settings.progress = &progress;
-  progress << "ring: " << rings.size() << " rings of " << options.cell << ", " << cases.size() << " cases each, on "
-           << config.jobs << " workers\n" << std::flush;
+  progress << "ring: " << rings.size() << " rings, " << (method ? "the seven cases and the method" : "the cases asked")
+           << ", on " << config.jobs << " workers\n" << std::flush;
   auto start = std::chrono::steady_clock::now();
   engine::Pool pool(pool_settings);
-  auto results = ring::run_rings(record, rings, cases, pool, settings, sources, config.char_settings.deck_dir,
-                                 &progress);
+
+  std::vector<ring::Result> results;
+  std::vector<ring::MethodResult> figures;
+  std::vector<ring::SweepNets> sweeps;
+  if (method) {
+    // Sweep nets of every row, shared by its corners
+    const std::string command = command_text(config, "ring");
+    sweeps.reserve(rows.size());
+    for (const auto* row : rows) {
+      sweeps.push_back(ring::sweep_nets(*row, record, ring::MethodSettings{}.lengths, command));
+      const auto& sweep = sweeps.back();
+      for (size_t i = 0; i < sweep.lengths.size(); ++i)
+        places[sweep.spefs[i].design] = {row->layer, row->spacing, sweep.lengths[i]};
+      for (double length : sweep.dropped)
+        progress << "ring: the sweep of " << row->name << " leaves out " << length
+                 << " um, past the driver's length limit\n";
+    }
+    std::vector<ring::MethodRing> method_rings;
+    for (size_t i = 0; i < rings.size(); ++i) {
+      const auto* row = rows[ring_rows[i]];
+      method_rings.push_back({rings[i], row->length, row->origin == "generated", &sweeps[ring_rows[i]]});
+    }
+    figures = ring::run_method(record, method_rings, pool, settings, ring::MethodSettings{}, sources,
+                               config.char_settings.deck_dir, &progress);
+    for (const auto& figure : figures) results.insert(results.end(), figure.rings.begin(), figure.rings.end());
+  } else {
+    results = ring::run_rings(record, rings, cases, pool, settings, sources, config.char_settings.deck_dir,
+                              &progress);
+  }
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
   // ring.csv
   std::ostringstream csv;
-  csv << "cell,output,corner,net,layer,spacing_um,length_um,case,stage_delay_ps,period_ps,window_spread,runs,"
+  csv << "cell,output,corner,net,layer,spacing_um,length_um,case,k,stage_delay_ps,period_ps,window_spread,runs,"
          "tstop_ns,analysis_s,quiet_far_end_mv,status,reason\n";
   int failed = 0;
   for (const auto& result : results) {
-    const auto* row = rows[std::find(options.nets.begin(), options.nets.end(), result.ring.net) - options.nets.begin()];
+    const auto& place = places.at(result.ring.net);
     failed += !result.ok;
-    char figures[256] = ",,,";
+    char figures_text[256] = ",,,";
     if (result.ok)
-      std::snprintf(figures, sizeof figures, "%.6g,%.6g,%.3g,", result.fit.stage_delay * 1e12,
+      std::snprintf(figures_text, sizeof figures_text, "%.6g,%.6g,%.3g,", result.fit.stage_delay * 1e12,
                     result.fit.period * 1e12, result.fit.spread);
     char runs[128];
     std::snprintf(runs, sizeof runs, "%d,%.6g,%.4g,", result.runs, result.tstop * 1e9, result.analysis_seconds);
-    csv << result.ring.cell << "," << result.ring.kind.output << "," << result.ring.corner << "," << row->name << ","
-        << row->layer << "," << row->spacing << "," << row->length << "," << ring::case_name(result.c) << ","
-        << figures << runs;
+    csv << result.ring.cell << "," << result.ring.kind.output << "," << result.ring.corner << "," << result.ring.net
+        << "," << place.layer << "," << place.spacing << "," << place.length << "," << ring::case_name(result.c)
+        << "," << (result.c == ring::Case::Grounded ? spice_text(result.k) : "") << "," << figures_text << runs;
     if (std::isfinite(result.far_end_bump)) csv << result.far_end_bump * 1e3;
     csv << "," << (result.ok ? "ok" : "failed") << "," << csv_field(result.reason) << "\n";
   }
-  make_dirs(std::filesystem::path(csv_path).parent_path().string().empty()
-                ? "."
-                : std::filesystem::path(csv_path).parent_path().string());
+  make_dirs(report_dir);
   write_file_atomic(csv_path, csv.str());
+  std::vector<std::string> written = {csv_path};
+
+  // coupling.csv and miller.csv
+  if (method) {
+    std::ostringstream coupling;
+    coupling << "cell,output,corner,net,layer,spacing_um,length_um,t0_ps,tp_ps,twice_cc_ps,no_cc_ps,c1,c1_model,"
+                "mode,delay_ps,dcc,k,ceff_ff,grounded_ps,reproduction_error_ps,reproduction_bound_ps,bisected_k,"
+                "bisection_steps,bisection,status,reason\n";
+    std::vector<ring::MillerRow> miller_rows;
+    auto text = [](double value, double scale = 1) {
+      if (!std::isfinite(value)) return std::string();
+      char out[32];
+      std::snprintf(out, sizeof out, "%.6g", value * scale);
+      return std::string(out);
+    };
+    for (const auto& figure : figures) {
+      const auto& ring = figure.ring.ring;
+      const auto& place = places.at(ring.net);
+      for (const auto& mode : figure.modes) {
+        std::string reason = mode.miller_reason;
+        if (reason.empty()) reason = mode.reproduction_reason;
+        if (reason.empty()) reason = mode.bisection_reason;
+        const bool ok = mode.reproduced && mode.bisected;
+        coupling << ring.cell << "," << ring.kind.output << "," << ring.corner << "," << ring.net << "," << place.layer
+                 << "," << place.spacing << "," << place.length << "," << text(figure.t0, 1e12) << ","
+                 << text(figure.tp, 1e12) << "," << text(figure.twice_cc, 1e12) << "," << text(figure.no_cc, 1e12)
+                 << "," << text(figure.c1) << "," << text(figure.ring.sweep->c1_model) << "," << mode.name() << ","
+                 << text(mode.delay, 1e12) << "," << text(mode.miller.dcc) << "," << text(mode.miller.k) << ","
+                 << text(mode.ceff, 1e15) << "," << text(mode.grounded_delay, 1e12) << ","
+                 << text(mode.reproduction.error, 1e12) << "," << text(mode.reproduction.bound, 1e12) << ","
+                 << text(mode.bisected_k) << "," << mode.steps << "," << mode.bisection_state << ","
+                 << (ok ? "ok" : "failed") << "," << csv_field(reason) << "\n";
+        if (std::isfinite(mode.miller.k))
+          miller_rows.push_back({base_of(ring.cell), flavour_of(ring.cell), ring.corner, place.layer, place.spacing,
+                                 place.length, mode.name(), mode.miller.k, ring.net, 0});
+      }
+    }
+    write_file_atomic(coupling_path, coupling.str());
+    write_file_atomic(miller_path, ring::miller_csv(miller_rows, command_text(config, "ring")));
+    written.push_back(coupling_path);
+    written.push_back(miller_path);
+  }
 
   progress << "ring: " << results.size() << " rings, " << pool.simulated_points() << " simulated, "
-           << pool.cached_points() << " from cache, " << failed << " failed, " << seconds << " s; wrote " << csv_path
-           << "\n";
+           << pool.cached_points() << " from cache, " << failed << " failed, " << seconds << " s; wrote";
+  for (const auto& path : written) progress << " " << path;
+  progress << "\n";
   for (const auto& result : results)
     if (!result.ok)
       progress << "ring: failed: " << result.ring.cell << " " << result.ring.kind.output << " "
                << result.ring.corner << " " << result.ring.net << " " << ring::case_name(result.c) << ": "
                << result.reason << "\n";
+  int method_failed = 0;
+  for (const auto& figure : figures) {
+    method_failed += figure.failed;
+    for (const auto& finding : figure.findings) progress << "ring: finding: " << finding << "\n";
+    for (const auto& mode : figure.modes) {
+      for (const auto* reason : {&mode.miller_reason, &mode.reproduction_reason, &mode.bisection_reason})
+        if (!reason->empty()) {
+          progress << "ring: failed point: " << figure.ring.ring.net << " " << figure.ring.ring.corner << " "
+                   << mode.name() << ": " << *reason << "\n";
+          break;
+        }
+    }
+    if (!figure.c1_reason.empty())
+      progress << "ring: failed point: " << figure.ring.ring.net << " " << figure.ring.ring.corner
+               << " C1: " << figure.c1_reason << "\n";
+  }
+  progress << std::flush;
+  const int status = failed || method_failed ? 1 : 0;
 
   if (!options.bench) {
-    std::printf("%-20s %-4s %-3s %-24s %-6s %12s %12s %5s\n", "cell", "out", "corner", "net", "case", "stage ps",
-                "period ps", "runs");
+    std::printf("%-20s %-4s %-3s %-24s %-6s %8s %12s %12s %5s\n", "cell", "out", "corner", "net", "case", "k",
+                "stage ps", "period ps", "runs");
     for (const auto& result : results)
-      std::printf("%-20s %-4s %-3s %-24s %-6s %12.4f %12.3f %5d\n", result.ring.cell.c_str(),
+      std::printf("%-20s %-4s %-3s %-24s %-6s %8s %12.4f %12.3f %5d\n", result.ring.cell.c_str(),
                   result.ring.kind.output.c_str(), result.ring.corner.c_str(), result.ring.net.c_str(),
-                  ring::case_name(result.c).c_str(), result.ok ? result.fit.stage_delay * 1e12 : NAN,
-                  result.ok ? result.fit.period * 1e12 : NAN, result.runs);
-    return failed ? 1 : 0;
+                  ring::case_name(result.c).c_str(),
+                  result.c == ring::Case::Grounded ? spice_text(result.k).c_str() : "",
+                  result.ok ? result.fit.stage_delay * 1e12 : NAN, result.ok ? result.fit.period * 1e12 : NAN,
+                  result.runs);
+    if (method) {
+      std::printf("\n%-24s %-3s %7s %7s %-5s %8s %8s %9s %9s %8s %6s\n", "net", "corner", "C1", "model", "mode",
+                  "dCc/Cc", "k", "Ceff fF", "repro %", "bisect k", "steps");
+      for (const auto& figure : figures)
+        for (const auto& mode : figure.modes)
+          std::printf("%-24s %-3s %7.4f %7.4f %-5s %8.4f %8.4f %9.4f %9.3f %8.4f %6d\n",
+                      figure.ring.ring.net.c_str(), figure.ring.ring.corner.c_str(), figure.c1,
+                      figure.ring.sweep->c1_model, mode.name().c_str(), mode.miller.dcc, mode.miller.k,
+                      mode.ceff * 1e15,
+                      mode.reproduced ? 100 * mode.reproduction.error / mode.delay : NAN, mode.bisected_k,
+                      mode.steps);
+    }
+    return status;
   }
 
   // Figures for signoff, one ring
   std::map<ring::Case, double> delay;
   for (const auto& result : results)
-    if (result.ok) delay[result.c] = result.fit.stage_delay * 1e12;
-  const std::map<ring::Case, std::string> names = {
+    if (result.ok && result.ring.net == rings.front().net && result.c != ring::Case::Grounded &&
+        result.c != ring::Case::CouplingOnly)
+      delay[result.c] = result.fit.stage_delay * 1e12;
+  const std::map<ring::Case, std::string> case_figures = {
       {ring::Case::T0, "t0_ps"},        {ring::Case::Tp, "tp_ps"},        {ring::Case::Quiet, "quiet_ps"},
       {ring::Case::InPhase, "in_ps"},   {ring::Case::AntiPhase, "anti_ps"}, {ring::Case::TwiceCc, "twice_cc_ps"},
       {ring::Case::NoCc, "no_cc_ps"}};
-  for (const auto& [c, value] : delay) std::printf("%s = %.6g\n", names.at(c).c_str(), value);
+  for (const auto& [c, value] : delay) std::printf("%s = %.6g\n", case_figures.at(c).c_str(), value);
   auto has = [&](ring::Case c) { return delay.count(c) > 0; };
   if (has(ring::Case::Tp) && has(ring::Case::InPhase))
     std::printf("tp_minus_in_ps = %.6g\n", delay[ring::Case::Tp] - delay[ring::Case::InPhase]);
   if (has(ring::Case::Tp) && has(ring::Case::AntiPhase))
     std::printf("anti_minus_tp_ps = %.6g\n", delay[ring::Case::AntiPhase] - delay[ring::Case::Tp]);
+  if (has(ring::Case::NoCc) && has(ring::Case::InPhase))
+    std::printf("in_over_no_cc_pct = %.6g\n", 100 * (delay[ring::Case::InPhase] / delay[ring::Case::NoCc] - 1));
+  if (has(ring::Case::TwiceCc) && has(ring::Case::AntiPhase)) {
+    std::printf("anti_over_twice_cc_pct = %.6g\n",
+                100 * (delay[ring::Case::AntiPhase] / delay[ring::Case::TwiceCc] - 1));
+    std::printf("anti_exceeds_twice_cc = %d\n", delay[ring::Case::AntiPhase] > delay[ring::Case::TwiceCc] ? 1 : 0);
+  }
   for (const auto& result : results)
     if (result.ok && std::isfinite(result.far_end_bump))
       std::printf("quiet_far_end_mv = %.6g\n", result.far_end_bump * 1e3);
-  std::printf("failed_points = %d\njudged_rings = %zu\n", failed, delay.size());
+  int seven = 0;
+  for (const auto& result : results)
+    if (result.ring.net == rings.front().net && result.c != ring::Case::Grounded &&
+        result.c != ring::Case::CouplingOnly)
+      seven += !result.ok;
+  std::printf("failed_points = %d\njudged_rings = %zu\n", seven, delay.size());
+
+  // Method figures
+  if (method) {
+    const auto& figure = figures.front();
+    std::printf("method_rings = %zu\nmethod_failed_rings = %d\n", results.size(), failed);
+    if (std::isfinite(figure.c1)) {
+      std::printf("c1 = %.6g\nc1_model = %.6g\nc1_error = %.6g\n", figure.c1, figure.ring.sweep->c1_model,
+                  std::fabs(figure.c1 - figure.ring.sweep->c1_model));
+      const double worst = std::max(figure.coupling_residual.fraction, figure.full_residual.fraction);
+      std::printf("sweep_worst_residual_pct = %.6g\nrwire_over_ron = %.6g\n", worst * 100,
+                  figure.wire_resistance / figure.on_resistance);
+    }
+    std::printf("lowest_feasible_k = %.6g\n", figure.lowest_k);
+    double worst_reproduction = -1, worst_bisection = -1;
+    for (const auto& mode : figure.modes) {
+      const std::string name = mode.name();
+      if (std::isfinite(mode.miller.k))
+        std::printf("dcc_%s = %.6g\nk_%s = %.6g\nceff_%s_ff = %.6g\n", name.c_str(), mode.miller.dcc, name.c_str(),
+                    mode.miller.k, name.c_str(), mode.ceff * 1e15);
+      if (mode.reproduced) {
+        std::printf("reproduction_%s_ps = %.6g\nreproduction_%s_pct = %.6g\n", name.c_str(),
+                    mode.reproduction.error * 1e12, name.c_str(), 100 * mode.reproduction.error / mode.delay);
+        worst_reproduction = std::max(worst_reproduction, mode.reproduction.ratio);
+      }
+      if (mode.bisected) {
+        const double difference = std::fabs(mode.bisected_k - mode.miller.k);
+        std::printf("bisected_dcc_%s = %.6g\nbisection_%s_difference = %.6g\nbisection_%s_steps = %d\n", name.c_str(),
+                    std::fabs(mode.bisected_k - 1), name.c_str(), difference, name.c_str(), mode.steps);
+        worst_bisection = std::max(worst_bisection, difference);
+      }
+    }
+    if (worst_reproduction >= 0) std::printf("reproduction_worst_of_bound = %.6g\n", worst_reproduction);
+    if (worst_bisection >= 0) std::printf("bisection_worst_difference = %.6g\n", worst_bisection);
+    std::printf("method_failed_points = %d\nmethod_judged_points = %d\nfindings = %zu\n", figure.failed,
+                figure.judged, figure.findings.size());
+  }
   std::fflush(stdout);
-  return failed ? 1 : 0;
+  return status;
 }
 
 int command_run(const Config& config) {

@@ -176,13 +176,13 @@ int main(int argc, char** argv) {
   read_spef->add_option("files", spef_files, "SPEF files")->required();
 
   // ring oscillator on coupled nets
-  auto* ring = app.add_subcommand("ring", "run the seven ring cases of a cell on coupled nets");
+  auto* ring = app.add_subcommand("ring", "measure effective coupling from ring delay on coupled nets");
   islet::app::RingOptions ring_options;
-  ring->add_option("--cell", ring_options.cell, "cell under test by full name")->required();
+  ring->add_option("--cell", ring_options.cell, "cell under test by full name (default: each net's driver)");
   ring->add_option("--output", ring_options.output, "output of a cell with two rings (FAx1: CON or SN)");
-  ring->add_option("--net", ring_options.nets, "net of the cases folder, repeatable")->required();
+  ring->add_option("--net", ring_options.nets, "net of the cases folder, repeatable (default: every tuning net)");
   ring->add_option("--corner", ring_options.corners, "corner, repeatable (default: the configuration's)");
-  ring->add_option("--case", ring_options.cases, "case, repeatable: T0 Tp quiet in anti 2Cc 0 (default: all)");
+  ring->add_option("--case", ring_options.cases, "case, repeatable: T0 Tp quiet in anti 2Cc 0 (default: all seven and the method)");
   ring->add_option("--cases-dir", ring_options.cases_dir, "folder of the nets (default tests/cases)");
   ring->add_option("--csv", ring_options.csv, "report to write (default build/reports/ring.csv)");
   ring->add_option("--header", ring_options.header, "model header to include in place of the kit's model copy");

@@ -416,19 +416,39 @@ void measure_ring(const engine::PointResult& point, double vdd, const Settings& 
 
 }  // namespace
 
+double first_tstop(double expected, const Settings& settings) {
+  const double shortest = settings.tstop_ns * 1e-9;
+  if (!(expected > 0) || !std::isfinite(expected)) return shortest;
+
+  // Swing, settling and window periods, with two to spare
+  const double period = 2.0 * settings.stages * expected;
+  const double wanted = (settings.settle_periods + settings.window_periods + 4) * period;
+  const double longest = shortest * std::pow(2.0, settings.max_runs - 1);
+  return std::min(longest, std::max(shortest, wanted));
+}
+
 std::vector<Result> run_rings(const kit::KitRecord& kit, const std::vector<Ring>& rings,
                               const std::vector<Case>& cases, engine::Pool& pool, const Settings& settings,
                               const Sources& sources, const std::string& deck_dir, std::ostream* progress) {
+  std::vector<Request> requests;
+  for (const auto& ring : rings)
+    for (Case c : cases) requests.push_back({ring, c, 1, 0});
+  return run_requests(kit, requests, pool, settings, sources, deck_dir, progress);
+}
+
+std::vector<Result> run_requests(const kit::KitRecord& kit, const std::vector<Request>& requests,
+                                 engine::Pool& pool, const Settings& settings, const Sources& sources,
+                                 const std::string& deck_dir, std::ostream* progress) {
   if (settings.max_runs < 1) throw Error("ring: max_runs must be at least 1");
   std::vector<Result> results;
-  for (const auto& ring : rings)
-    for (Case c : cases) {
-      Result result;
-      result.ring = ring;
-      result.c = c;
-      result.tstop = settings.tstop_ns * 1e-9;
-      results.push_back(result);
-    }
+  for (const auto& request : requests) {
+    Result result;
+    result.ring = request.ring;
+    result.c = request.c;
+    result.k = request.k;
+    result.tstop = first_tstop(request.expected, settings);
+    results.push_back(result);
+  }
 
   // Run the rings left, doubling tstop for those that have not settled
   std::vector<bool> unsettled(results.size(), false);
@@ -442,7 +462,7 @@ std::vector<Result> run_rings(const kit::KitRecord& kit, const std::vector<Ring>
       unsettled[index] = false;
       if (run > 1) result.tstop = next_tstop(result.tstop, needed[index], settings);
       result.runs = run;
-      jobs.push_back(ring_job(kit, result.ring, result.c, result.tstop, settings, sources, deck_dir));
+      jobs.push_back(ring_job(kit, result.ring, result.c, result.tstop, settings, sources, deck_dir, result.k));
     }
     if (progress)
       *progress << "ring: run " << run << " of at most " << settings.max_runs << ": " << jobs.size() << " rings\n"

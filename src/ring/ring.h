@@ -106,6 +106,7 @@ engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double
 struct Result {
   Ring ring;
   Case c = Case::T0;
+  double k = 1;                             // coupling factor of Grounded
   bool ok = false;
   std::string reason;                       // why the ring failed
   PeriodFit fit;
@@ -119,8 +120,25 @@ struct Result {
   double rise_slew = 0, fall_slew = 0;      // of in0
 };
 
-// Run every case of every ring through the pool; a ring that has not settled
-// runs again for longer (next_tstop), up to max_runs runs in all
+// One ring run asked for. An expected stage delay sets the first run long
+// enough for the settling and the window, so that it seldom runs twice.
+struct Request {
+  Ring ring;
+  Case c = Case::T0;
+  double k = 1;
+  double expected = 0;                      // s, 0 when unknown
+};
+
+// Length of a ring's first run
+double first_tstop(double expected, const Settings& settings);
+
+// Run every request through the pool; a ring that has not settled runs again
+// for longer (next_tstop), up to max_runs runs in all
+std::vector<Result> run_requests(const kit::KitRecord& kit, const std::vector<Request>& requests,
+                                 engine::Pool& pool, const Settings& settings, const Sources& sources,
+                                 const std::string& deck_dir, std::ostream* progress);
+
+// Every case of every ring
 std::vector<Result> run_rings(const kit::KitRecord& kit, const std::vector<Ring>& rings,
                               const std::vector<Case>& cases, engine::Pool& pool, const Settings& settings,
                               const Sources& sources, const std::string& deck_dir, std::ostream* progress);

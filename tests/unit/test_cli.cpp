@@ -629,7 +629,9 @@ TEST(Cli, RefusedCommandLinesExitWithTwo) {
       {with_config, "islet: no command given (commands: kit,"},
       {with_config + "kit --bogus", "islet: kit does not take --bogus (see islet kit --help)"},
       {with_config + "--bogus kit", "islet: unknown option --bogus"},
-      {with_config + "ring --net INVx1_R_M2_s18_l40", "islet: --cell is required"},
+      {with_config + "ring --net INVx1_R_M2_s18_l145",
+       "islet: ring: tests/cases/index.csv:3: net INVx1_R_M2_s18_l145 has the role holdout, and Miller factors are "
+       "measured on tuning nets only"},
       {with_config + "bench-engine --runs 2.5", "islet: --runs 2.5 must be an integer from 1 to 100"},
       {with_config + "--build '' kit", "islet: --build needs a folder"},
       {"--config '" + (folder / "a folder").string() + "' kit",
