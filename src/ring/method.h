@@ -36,7 +36,8 @@ constexpr double kLinearityLimit = 0.02;
 double c1_from_slopes(double coupling_slope, double full_slope);
 
 // Coupling share of a layer model split, per um: 2 Cc / (2 Cc + Cg). Throws
-// Error when the sum is not positive.
+// Error for a part that is negative or not finite, or a sum that is not
+// positive.
 double layer_share(double coupling_per_side, double ground);
 
 // The measured C1 must lie this close to the layer model's share
@@ -59,11 +60,17 @@ struct Reproduction {
 };
 constexpr double kReproductionFraction = 0.05;
 constexpr double kReproductionFloor = 2e-12;  // s
+
+// Throws Error for a delay that is not finite or a crossed delay that is not
+// positive
 Reproduction reproduction(double crossed, double grounded);
 
-// Lowest grounded factor k for which every victim node's capacitance, its
-// ground part plus k times its coupling, stays at or above zero. Throws Error
-// when the victim has no coupling.
+// Lowest grounded factor k for which every node of the victim v, its ground
+// part plus k times its coupling, stays at or above zero. A node with no
+// coupling sets no limit, and a net with no *RES section is one node. Throws
+// Error naming the file and line when v is missing, has no coupling, or has a
+// node whose coupling is negative or whose negative ground part has no
+// coupling to offset it.
 double lowest_feasible_k(const spef::Spef& spef);
 
 // Highest factor of the bisection bracket
@@ -72,7 +79,7 @@ constexpr double kBracketTop = 4;
 // Bisection on the grounded factor k for the delay of a crossed case. The
 // stage delay rises with k. Both ends are run first and must straddle the
 // target; then each step runs the midpoint until a delay lies within the
-// tolerance of the target.
+// tolerance of the target. An end within the tolerance is met with no step.
 class Bisection {
  public:
   enum class State {
@@ -91,8 +98,8 @@ class Bisection {
   // Factors to run next: both ends at first, then one midpoint; none once decided
   std::vector<double> next() const;
 
-  // Delay of a factor that next() gave; throws Error for any other factor or
-  // a delay that is not finite
+  // Delay of a factor that next() gave; throws Error for any other factor, a
+  // delay that is not finite, or ends whose delay falls with k
   void feed(double k, double delay);
 
   State state() const { return state_; }
@@ -105,7 +112,7 @@ class Bisection {
   double low_, high_, target_, tolerance_;
   int max_steps_;
   State state_ = State::Ends;
-  double low_delay_, high_delay_;
+  double low_delay_ = 0, high_delay_ = 0;
   bool have_low_ = false, have_high_ = false;
   double mid_ = 0, met_ = 0;
   int steps_ = 0;
@@ -132,7 +139,8 @@ struct MillerRow {
   int line = 0;         // in the file read
 };
 
-// build/reports/miller.csv, with a first comment line naming the command
+// build/reports/miller.csv, with a first comment line naming the command.
+// Throws Error for a text field that is empty or holds a comma or line break.
 std::string miller_csv(const std::vector<MillerRow>& rows, const std::string& command);
 
 // Throws Error naming the source and line of a row that does not parse, a key
@@ -144,10 +152,11 @@ std::vector<MillerRow> read_miller(const std::string& text, const std::string& s
 struct MillerLookup {
   double k = 0;
   bool inside = false;     // the length lies within the measured lengths
-  double nearest = 0;      // um, the measured length used outside them
+  double nearest = 0;      // um, the nearest measured length, the one used outside them
 };
 
-// Throws Error naming the key when no row has it
+// Throws Error naming the key when no row has it, when two of its rows share
+// a length, or for a length that is not positive
 MillerLookup lookup_k(const std::vector<MillerRow>& rows, const std::string& cell, const std::string& flavour,
                       const std::string& corner, const std::string& layer, double spacing, const std::string& mode,
                       double length);
