@@ -277,8 +277,13 @@ std::vector<MethodResult> run_method(const kit::KitRecord& kit, const std::vecto
         continue;
       }
       auto& bisection = bisections[n].back();
-      bisection.feed(result.lowest_k, low_end[n]);
-      bisection.feed(kBracketTop, high_end[n]);
+      try {
+        bisection.feed(result.lowest_k, low_end[n]);
+        bisection.feed(kBracketTop, high_end[n]);
+      } catch (const Error& error) {
+        mode.bisection_state = "not run";
+        mode.bisection_reason = error.what();
+      }
     }
   }
 
@@ -338,7 +343,12 @@ std::vector<MethodResult> run_method(const kit::KitRecord& kit, const std::vecto
         mode.bisection_reason = "the ring at k " + number(ring_result.k) + " failed: " + ring_result.reason;
         continue;
       }
-      bisections[step.ring][step.mode].feed(ring_result.k, ring_result.fit.stage_delay);
+      try {
+        bisections[step.ring][step.mode].feed(ring_result.k, ring_result.fit.stage_delay);
+      } catch (const Error& error) {
+        mode.bisection_state = "not run";
+        mode.bisection_reason = error.what();
+      }
     }
   }
 
