@@ -79,14 +79,28 @@ std::string aggressor_source(Case c, const std::string& node, const std::string&
   }
 }
 
+// Wire of a case. Each aggressor is a line of an equal bus switching in the
+// same mode, so its outer side carries the grounded Miller equivalent of an
+// outer neighbour: none in phase, 2 Cc against, Cc held quiet.
 wire::LadderMode ladder_mode(Case c, double k) {
   wire::LadderMode mode;
+  if (c == Case::AntiPhase) mode.outer_scale = 2;
+  if (c == Case::Quiet) mode.outer_scale = 1;
   if (has_aggressors(c)) return mode;
   mode.aggressors = false;
   if (c == Case::TwiceCc) mode.coupling_scale = 2;
   if (c == Case::NoCc) mode.coupling_scale = 0;
   if (c == Case::Grounded) mode.coupling_scale = k;
   if (c == Case::CouplingOnly) mode.ground_scale = 0;
+  return mode;
+}
+
+// Wire driven by each aggressor's receiver: the victim's, its coupling
+// grounded at the same equivalent per side (Cg, Cg + 4 Cc, Cg + 2 Cc)
+wire::LadderMode load_mode(Case c) {
+  wire::LadderMode mode;
+  mode.aggressors = false;
+  mode.coupling_scale = c == Case::AntiPhase ? 2 : c == Case::Quiet ? 1 : 0;
   return mode;
 }
 
@@ -323,39 +337,53 @@ engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double
   double quiet_level = 0;
   if (!output_for(ring.kind, cell, ring.kind.input, ring.kind.output, true)) quiet_level = vdd;
 
-  // Wire of every stage
-  std::string ladder;
+  // Wire of every stage, and the wire each aggressor receiver drives
+  std::string ladder, load;
   if (c != Case::T0) ladder = wire::ladder_subckt(*ring.spef, "ring_wire", ladder_mode(c, k));
+  if (has_aggressors(c)) load = wire::ladder_subckt(*ring.spef, "ring_load", load_mode(c));
 
   std::ostringstream stages;
   std::string saves;
-  for (int k = 0; k < settings.stages; ++k) {
-    const std::string in = "in" + std::to_string(k);
-    const std::string next = "in" + std::to_string((k + 1) % settings.stages);
-    const std::string out = c == Case::T0 ? next : "out" + std::to_string(k);
-    stages << "* stage " << k << "\n";
+  for (int stage = 0; stage < settings.stages; ++stage) {
+    const std::string number = std::to_string(stage);
+    const std::string in = "in" + number;
+    const std::string next = "in" + std::to_string((stage + 1) % settings.stages);
+    const std::string out = c == Case::T0 ? next : "out" + number;
+    stages << "* stage " << stage << "\n";
     std::string driven = in;
     if (inverter) {
-      driven = "mid" + std::to_string(k);
-      stages << instance("p" + std::to_string(k), *inverter, {{"A", in}, {"Y", driven}}) << "\n";
+      driven = "mid" + number;
+      stages << instance("p" + number, *inverter, {{"A", in}, {"Y", driven}}) << "\n";
     }
-    stages << instance("d" + std::to_string(k), cell, pins(ring.kind, driven, out)) << "\n";
+    stages << instance("d" + number, cell, pins(ring.kind, driven, out)) << "\n";
     if (c == Case::T0) continue;
     if (!has_aggressors(c)) {
-      stages << "xl" << k << " " << out << " " << next << " ring_wire\n";
+      stages << "xl" << stage << " " << out << " " << next << " ring_wire\n";
       continue;
     }
     std::string ports = out + " " + next;
     for (int j = 1; j <= 2; ++j) {
-      const std::string tag = std::to_string(k) + "_" + std::to_string(j);
-      ports += " an" + tag + " af" + tag;
+      const std::string tag = number + "_" + std::to_string(j);
+      const std::string far = "af" + tag, load_near = "ro" + tag, load_far = "rf" + tag;
+      ports += " an" + tag + " " + far;
       stages << aggressor_source(c, "ag" + tag, driven, vdd, quiet_level) << "\n";
       stages << instance("a" + tag, cell, pins(ring.kind, "ag" + tag, "an" + tag)) << "\n";
-      const auto receiver_pins =
-          inverter ? std::map<std::string, std::string>{{"A", "af" + tag}} : pins(ring.kind, "af" + tag, "ro" + tag);
-      stages << instance("r" + tag, receiver, receiver_pins) << "\n";
+
+      // Mirror the victim's next stage on the receiver, ending on a receiver of its own
+      std::map<std::string, std::string> end_pins;
+      if (inverter) {
+        stages << instance("r" + tag, *inverter, {{"A", far}, {"Y", "ri" + tag}}) << "\n";
+        stages << instance("b" + tag, cell, pins(ring.kind, "ri" + tag, load_near)) << "\n";
+        end_pins = {{"A", load_far}};
+      } else {
+        stages << instance("r" + tag, cell, pins(ring.kind, far, load_near)) << "\n";
+        end_pins = pins(ring.kind, load_far, "");
+        end_pins.erase(ring.kind.output);
+      }
+      stages << "xw" << tag << " " << load_near << " " << load_far << " ring_load\n";
+      stages << instance("e" + tag, receiver, end_pins) << "\n";
     }
-    stages << "xl" << k << " " << ports << " ring_wire\n";
+    stages << "xl" << stage << " " << ports << " ring_wire\n";
   }
   saves = "v(in1)";
   if (c == Case::Quiet) saves += " v(af0_1)";
@@ -378,6 +406,7 @@ engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double
                                           {"INCLUDES", includes},
                                           {"VDD", spice_text(vdd)},
                                           {"LADDER", ladder.empty() ? "* none: outputs tied to the next inputs" : ladder},
+                                          {"LOAD", load.empty() ? "* none: no aggressors" : load},
                                           {"STAGES", stages.str()},
                                           {"SAVES", saves}},
                                          path);

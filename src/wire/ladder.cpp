@@ -30,6 +30,9 @@ std::string spef_name(const spef::Spef& spef) { return spef.source.empty() ? "SP
 
 std::string ladder_subckt(const spef::Spef& spef, const std::string& name, const LadderMode& mode) {
   const double farad = spef.capacitance.si, ohm = spef.resistance.si;
+  if (!mode.aggressors && mode.outer_scale != 0)
+    throw Error("ladder of " + spef_name(spef) + ": an outer side of " + spice_text(mode.outer_scale) +
+                " needs the aggressors");
   std::ostringstream out;
 
   // Ends of each wire
@@ -49,11 +52,13 @@ std::string ladder_subckt(const spef::Spef& spef, const std::string& name, const
   out << "\n";
 
   // Put every node of a lumped net on its driver
-  std::map<std::string, std::string> lumped;
+  std::map<std::string, std::string> lumped, pin_of;
   for (const auto& net : spef.nets) {
     if (!net.resistors.empty()) continue;
     auto stage = stages.find(net.name);
-    const std::string target = spice_node(stage != stages.end() ? stage->second.driver->name : net.name);
+    const std::string pin = stage != stages.end() ? stage->second.driver->name : net.name;
+    const std::string target = spice_node(pin);
+    pin_of[target] = pin;
     for (const auto& connection : net.connections) lumped[connection.name] = target;
     for (const auto& cap : net.ground) lumped[cap.node] = target;
     for (const auto& cap : net.coupling) lumped[cap.node] = target;
@@ -78,6 +83,7 @@ std::string ladder_subckt(const spef::Spef& spef, const std::string& name, const
       out << "v" << ++count << " " << spice_node(stage->second.receivers.front()->name) << " "
           << node_of(stage->second.driver->name) << " 0\n";
 
+    if (!mode.aggressors) continue;
     for (const auto& cap : net.ground) {
       const double scale = victim ? mode.ground_scale : 1.0;
       if (scale == 0) continue;
@@ -87,12 +93,61 @@ std::string ladder_subckt(const spef::Spef& spef, const std::string& name, const
     for (const auto& cap : spef::couplings(spef, net.name)) {
       auto pair = std::minmax(cap.node, cap.other);
       if (!placed.insert({pair.first, pair.second}).second) continue;
-      const double value = cap.value * farad * mode.coupling_scale;
-
-      // Tie the aggressor side to ground for the victim alone
-      const std::string other = mode.aggressors ? node_of(cap.other) : "0";
-      out << "c" << ++count << " " << node_of(cap.node) << " " << other << " " << spice_text(value) << "\n";
+      out << "c" << ++count << " " << node_of(cap.node) << " " << node_of(cap.other) << " "
+          << spice_text(cap.value * farad * mode.coupling_scale) << "\n";
     }
+  }
+
+  // Ground the outer side of each aggressor
+  if (mode.aggressors) {
+    if (mode.outer_scale != 0)
+      for (const auto& cap : spef::couplings(spef, "v"))
+        out << "c" << ++count << " " << node_of(cap.other) << " 0 "
+            << spice_text(cap.value * farad * mode.outer_scale) << "\n";
+    out << ".ends " << name << "\n";
+    return out.str();
+  }
+
+  // Sum the victim's ground and coupling parts by node
+  struct Parts {
+    std::string pin;
+    double ground = 0, coupling = 0;
+  };
+  std::vector<std::string> order;
+  std::map<std::string, Parts> parts;
+  auto parts_of = [&](const std::string& node) -> Parts& {
+    const std::string key = node_of(node);
+    auto [found, added] = parts.try_emplace(key);
+    if (added) {
+      order.push_back(key);
+      found->second.pin = pin_of.count(key) ? pin_of.at(key) : node;
+    }
+    return found->second;
+  };
+  for (const auto& cap : spef.net("v")->ground) parts_of(cap.node).ground += cap.value;
+  for (const auto& cap : spef::couplings(spef, "v")) parts_of(cap.node).coupling += cap.value;
+
+  // Place one grounded capacitor per victim node
+  for (const auto& key : order) {
+    const Parts& node = parts.at(key);
+    const double ground = node.ground * mode.ground_scale, coupling = node.coupling * mode.coupling_scale;
+    const double sum = ground + coupling;
+
+    // Take a sum within rounding of zero as zero, because the lowest feasible
+    // coupling factor cancels the ground part only to the last bit
+    const double rounding = 1e-12 * (std::fabs(ground) + std::fabs(coupling));
+    if (!(sum >= -rounding)) {
+      auto femto = [&](double value) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.6g fF", value * farad * 1e15);
+        return std::string(text);
+      };
+      throw Error(spef_name(spef) + ": victim node " + node.pin + " would have " + femto(sum) +
+                  " to ground, its ground part " + femto(node.ground) + " times " + spice_text(mode.ground_scale) +
+                  " plus its coupling " + femto(node.coupling) + " times " + spice_text(mode.coupling_scale));
+    }
+    if (sum <= rounding) continue;
+    out << "c" << ++count << " " << key << " 0 " << spice_text(sum * farad) << "\n";
   }
   out << ".ends " << name << "\n";
   return out.str();

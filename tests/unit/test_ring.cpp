@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <functional>
 #include <iostream>
+#include <set>
 #include <sstream>
 
 #include "app/config.h"
@@ -125,6 +126,73 @@ int count_of(const std::string& text, const std::string& part) {
   int count = 0;
   for (size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++count;
   return count;
+}
+
+// Text of one subcircuit of a deck, empty when it has none
+std::string subckt_of(const std::string& deck, const std::string& name) {
+  const size_t start = deck.find(".subckt " + name + " ");
+  const size_t end = deck.find(".ends " + name + "\n", start);
+  if (start == std::string::npos || end == std::string::npos) return "";
+  return deck.substr(start, end - start);
+}
+
+// Capacitors of a subcircuit: grounded by node, and coupling in all, F
+struct Capacitors {
+  std::map<std::string, double> grounded;
+  double coupling = 0;
+  int count = 0;
+};
+
+Capacitors capacitors_of(const std::string& subckt) {
+  Capacitors capacitors;
+  std::istringstream lines(subckt);
+  std::string line;
+  while (std::getline(lines, line)) {
+    if (line.empty() || line[0] != 'c') continue;
+    std::istringstream words(line);
+    std::string name, a, b;
+    double value = 0;
+    words >> name >> a >> b >> value;
+    ++capacitors.count;
+    if (b == "0")
+      capacitors.grounded[a] += value;
+    else
+      capacitors.coupling += value;
+  }
+  return capacitors;
+}
+
+double sum_of(const std::map<std::string, double>& values, const std::set<std::string>& nodes) {
+  double sum = 0;
+  for (const auto& [node, value] : values)
+    if (nodes.count(node)) sum += value;
+  return sum;
+}
+
+// Totals of one net of the ring net's SPEF, F: its ground, its SPICE nodes,
+// and its coupling to the victim
+struct NetTotals {
+  double ground = 0, coupling = 0;
+  std::set<std::string> nodes;
+};
+
+NetTotals totals_of(const std::string& name) {
+  const auto& spef = ring_net();
+  const auto spice = [](std::string node) {
+    for (auto& c : node)
+      if (c == ':') c = '_';
+    return "n_" + node;
+  };
+  NetTotals totals;
+  std::set<std::string> victim;
+  for (const auto& cap : spef.net("v")->ground) victim.insert(cap.node);
+  for (const auto& cap : spef.net(name)->ground) {
+    totals.ground += cap.value * spef.capacitance.si;
+    totals.nodes.insert(spice(cap.node));
+  }
+  for (const auto& cap : spef::couplings(spef, name))
+    if (name == "v" || victim.count(cap.other)) totals.coupling += cap.value * spef.capacitance.si;
+  return totals;
 }
 
 // Real kit: INVx1 in R at TT
@@ -272,14 +340,19 @@ TEST(RingDeck, CasesPlaceTheirWireAndAggressors) {
   EXPECT_EQ(count_of(t0, "ring_wire"), 0);
   EXPECT_TRUE(contains(t0, "xd4 vss vdd in4 in0 INVx1_ASAP7_75t_R\n")) << t0;
 
-  // Tp, 2Cc and 0: the victim alone, coupling grounded at 1, 2 and 0 times
+  // Tp, 2Cc and 0: the victim alone, one capacitor per node with its coupling grounded at 1, 2 and 0 times
   const auto tp = deck_of(cell, kind, ring::Case::Tp);
   EXPECT_TRUE(contains(tp, ".subckt ring_wire n_dv_Y n_rv_A\n")) << tp;
-  EXPECT_TRUE(contains(tp, "n_v_1 0 3.33047e-16\n")) << tp;
-  EXPECT_TRUE(contains(deck_of(cell, kind, ring::Case::TwiceCc), "n_v_1 0 6.66094e-16\n"));
-  EXPECT_FALSE(contains(deck_of(cell, kind, ring::Case::NoCc), "n_v_1 0 3.33047e-16\n"));
+  const auto node_1 = [&](ring::Case c) {
+    return capacitors_of(subckt_of(deck_of(cell, kind, c), "ring_wire")).grounded.at("n_v_1") * 1e15;
+  };
+  EXPECT_NEAR(node_1(ring::Case::Tp), 0.0720745 + 2 * 0.333047, 1e-9);
+  EXPECT_NEAR(node_1(ring::Case::TwiceCc), 0.0720745 + 4 * 0.333047, 1e-9);
+  EXPECT_NEAR(node_1(ring::Case::NoCc), 0.0720745, 1e-9);
+  EXPECT_EQ(capacitors_of(subckt_of(tp, "ring_wire")).count, 11);
   EXPECT_EQ(count_of(tp, "\nxa"), 0);
   EXPECT_EQ(count_of(tp, "\nxl"), 5);
+  EXPECT_EQ(count_of(tp, "ring_load"), 0);
 
   // Crossed cases: the aggressors follow the victim driver's own input
   const auto in = deck_of(cell, kind, ring::Case::InPhase);
@@ -302,9 +375,82 @@ TEST(RingDeck, BufferStageFeedsItsAggressorsFromTheInverterOutput) {
   EXPECT_TRUE(contains(in, "xd1 vss vdd mid1 out1 BUFx4f_ASAP7_75t_R\n")) << in;
   EXPECT_TRUE(contains(in, "bag1_1 ag1_1 0 v = v(mid1)\n")) << in;
   // Receivers are the next stage's INVx1, and quiet aggressors are held by a low input
-  EXPECT_TRUE(contains(in, "xr1_2 vss vdd af1_2 open_r1_2_Y INVx1_ASAP7_75t_R\n")) << in;
+  EXPECT_TRUE(contains(in, "xr1_2 vss vdd af1_2 ri1_2 INVx1_ASAP7_75t_R\n")) << in;
   EXPECT_TRUE(contains(deck_of("BUFx4f_ASAP7_75t_R", kind, ring::Case::Quiet), "vag1_1 ag1_1 0 0\n"));
   EXPECT_TRUE(contains(in, ".include \"/kit/INVx1_ASAP7_75t_R.sp\"")) << in;
+}
+
+TEST(RingDeck, AggressorsAreLoadedAsLinesOfAnEqualBus) {
+  const auto victim = totals_of("v");
+  const auto first = totals_of("a1"), second = totals_of("a2");
+  const double side = victim.coupling / 2;
+  std::cout << "ring: SPEF totals Cg " << victim.ground * 1e15 << " fF, Cc " << first.coupling * 1e15 << " and "
+            << second.coupling * 1e15 << " fF\n";
+  ASSERT_GT(first.coupling, 0);
+  ASSERT_NEAR(first.coupling + second.coupling, victim.coupling, 1e-9 * victim.coupling);
+
+  struct Mode {
+    ring::Case c;
+    double outer;   // times Cc on the outer side of each aggressor
+    double load;    // times Cc in the wire each aggressor receiver drives
+  };
+  const auto kind = ring::stage_kinds("INVx1").front();
+  for (const Mode& mode : {Mode{ring::Case::InPhase, 0, 0}, Mode{ring::Case::AntiPhase, 2, 4},
+                           Mode{ring::Case::Quiet, 1, 2}}) {
+    const std::string name = ring::case_name(mode.c);
+    const auto deck = deck_of("INVx1_ASAP7_75t_R", kind, mode.c);
+    const auto wire = capacitors_of(subckt_of(deck, "ring_wire"));
+    const auto load = capacitors_of(subckt_of(deck, "ring_load"));
+
+    // Outer side of each aggressor, beyond its own ground
+    const double outer_first = sum_of(wire.grounded, first.nodes) - first.ground;
+    const double outer_second = sum_of(wire.grounded, second.nodes) - second.ground;
+    const double load_total = sum_of(load.grounded, victim.nodes);
+    std::cout << "ring: " << name << ": outer sides " << outer_first * 1e15 << " and " << outer_second * 1e15
+              << " fF, receiver wire " << load_total * 1e15 << " fF\n";
+    EXPECT_NEAR(outer_first, mode.outer * first.coupling, 1e-6 * side) << name;
+    EXPECT_NEAR(outer_second, mode.outer * second.coupling, 1e-6 * side) << name;
+    EXPECT_NEAR(sum_of(wire.grounded, victim.nodes), victim.ground, 1e-6 * side) << name;
+    EXPECT_NEAR(wire.coupling, victim.coupling, 1e-6 * side) << name;
+
+    // Receiver wire: the victim's with its coupling grounded, Cg + 2 x side x Cc
+    EXPECT_TRUE(contains(deck, ".subckt ring_load n_dv_Y n_rv_A\n")) << name;
+    EXPECT_NEAR(load_total, victim.ground + mode.load * side, 1e-6 * side) << name;
+    EXPECT_EQ(load.coupling, 0) << name;
+    EXPECT_EQ(load.grounded.size(), victim.nodes.size()) << name;
+
+    // Each receiver drives its own wire into a receiver of its own
+    EXPECT_TRUE(contains(deck, "xr3_2 vss vdd af3_2 ro3_2 INVx1_ASAP7_75t_R\n")) << name;
+    EXPECT_TRUE(contains(deck, "xw3_2 ro3_2 rf3_2 ring_load\n")) << name;
+    EXPECT_TRUE(contains(deck, "xe3_2 vss vdd rf3_2 open_e3_2_Y INVx1_ASAP7_75t_R\n")) << name;
+    EXPECT_EQ(count_of(deck, "\nxw"), 10) << name;
+    EXPECT_EQ(count_of(deck, "\nxe"), 10) << name;
+  }
+
+  // The end receiver has the stage's side inputs tied and its output open
+  const auto nand = deck_of("NAND2xp5_ASAP7_75t_R", ring::stage_kinds("NAND2xp5").front(), ring::Case::AntiPhase);
+  EXPECT_TRUE(contains(nand, "xr0_1 vss vdd af0_1 vdd ro0_1 NAND2xp5_ASAP7_75t_R\n")) << nand;
+  EXPECT_TRUE(contains(nand, "xe0_1 vss vdd rf0_1 vdd open_e0_1_Y NAND2xp5_ASAP7_75t_R\n")) << nand;
+}
+
+TEST(RingDeck, BufferAggressorReceiverMirrorsTheVictimsNextStage) {
+  const auto kind = ring::stage_kinds("BUFx4f").front();
+  for (ring::Case c : {ring::Case::InPhase, ring::Case::AntiPhase, ring::Case::Quiet}) {
+    const auto deck = deck_of("BUFx4f_ASAP7_75t_R", kind, c);
+    const std::string name = ring::case_name(c);
+    std::cout << "ring: BUFx4f " << name << ": INVx1 receiver, BUFx4f copy, wire, INVx1 at its end\n";
+
+    // Victim: in2 feeds the next stage's INVx1 and BUFx4f, which drives the wire
+    EXPECT_TRUE(contains(deck, "xp2 vss vdd in2 mid2 INVx1_ASAP7_75t_R\n")) << name;
+    EXPECT_TRUE(contains(deck, "xd2 vss vdd mid2 out2 BUFx4f_ASAP7_75t_R\n")) << name;
+    // Aggressor: the same chain from its far end
+    EXPECT_TRUE(contains(deck, "xr1_1 vss vdd af1_1 ri1_1 INVx1_ASAP7_75t_R\n")) << name;
+    EXPECT_TRUE(contains(deck, "xb1_1 vss vdd ri1_1 ro1_1 BUFx4f_ASAP7_75t_R\n")) << name;
+    EXPECT_TRUE(contains(deck, "xw1_1 ro1_1 rf1_1 ring_load\n")) << name;
+    EXPECT_TRUE(contains(deck, "xe1_1 vss vdd rf1_1 open_e1_1_Y INVx1_ASAP7_75t_R\n")) << name;
+    EXPECT_EQ(count_of(deck, "\nxb"), 10) << name;
+    EXPECT_EQ(count_of(deck, "BUFx4f_ASAP7_75t_R\n"), 25) << name;
+  }
 }
 
 TEST(RingDeck, SideInputsAndOtherOutputsAreTied) {

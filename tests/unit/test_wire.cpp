@@ -922,3 +922,128 @@ TEST(WireLadder, DriverMarkedInputNamesTheFileLineAndPin) {
   EXPECT_EQ(message.rfind(path.string() + ":22: net v has no driver", 0), 0u) << message;
   EXPECT_TRUE(contains(message, "pin dv:Y (I, line 24), pin rv:A (I, line 25)")) << message;
 }
+
+TEST(WireLadder, OuterSideGroundsEachVictimCouplingOnItsAggressorNode) {
+  const auto spef = spef::read_file(kRingSpef);
+  const auto plain = capacitance_by_nodes(wire::ladder_subckt(spef, "l"));
+  wire::LadderMode anti;
+  anti.outer_scale = 2;
+  const auto outer = capacitance_by_nodes(wire::ladder_subckt(spef, "l", anti));
+  ASSERT_EQ(plain.size(), outer.size());
+
+  // Compare node by node: only aggressor nodes take more, twice their coupling to the victim
+  const auto victim_of = [](std::string node) {
+    for (const std::string net : {"a1", "a2"})
+      if (const auto at = node.find(net); at != std::string::npos) return node.replace(at, net.size(), "v");
+    return std::string();
+  };
+  double added = 0;
+  for (const auto& [nodes, value] : outer) {
+    ASSERT_TRUE(plain.count(nodes)) << nodes.first << " " << nodes.second;
+    const double extra = value - plain.at(nodes);
+    added += extra;
+    const std::string victim = victim_of(nodes.second);
+    if (nodes.first != "0" || victim.empty()) {
+      EXPECT_EQ(extra, 0) << nodes.first << " " << nodes.second;
+      continue;
+    }
+    const double coupling = plain.at(std::minmax(victim, nodes.second));
+    EXPECT_NEAR(extra, 2 * coupling, 1e-9 * coupling) << nodes.second;
+  }
+  std::cout << "ladder: outer side at 2 adds " << added * 1e15 << " fF to the aggressors\n";
+  EXPECT_NEAR(added * 1e15, 4 * (2 * 0.166523 + 9 * 0.333047), 1e-9);
+  EXPECT_NEAR(outer.at({"0", "n_a1_1"}) * 1e15, 0.0720745 + 2 * 0.333047, 1e-9);
+  EXPECT_NEAR(outer.at({"0", "n_ra2_A"}) * 1e15, 0.0360372 + 2 * 0.166523, 1e-9);
+  EXPECT_NEAR(plain.at({"0", "n_a1_1"}) * 1e15, 0.0720745, 1e-9);
+
+  // The victim alone has no outer side
+  wire::LadderMode alone;
+  alone.aggressors = false;
+  alone.outer_scale = 1;
+  const std::string message = message_of([&] { wire::ladder_subckt(spef, "l", alone); });
+  std::cout << "ladder: " << message << "\n";
+  EXPECT_TRUE(contains(message, kRingSpef)) << message;
+  EXPECT_TRUE(contains(message, "needs the aggressors")) << message;
+}
+
+TEST(WireLadder, VictimAloneHasOneCapacitorPerNode) {
+  const auto spef = spef::read_file(kRingSpef);
+  const auto alone_with = [&](double ground, double coupling) {
+    wire::LadderMode mode;
+    mode.aggressors = false;
+    mode.ground_scale = ground;
+    mode.coupling_scale = coupling;
+    return capacitance_by_nodes(wire::ladder_subckt(spef, "l", mode));
+  };
+  const double inner_ground = 0.0720745, inner_coupling = 2 * 0.333047;
+  const double end_ground = 0.0360372, end_coupling = 2 * 0.166523;
+  struct Row {
+    double ground, coupling;
+  };
+  for (const Row& row : {Row{1, 1}, Row{1, 2}, Row{1, 0}, Row{0, 1}, Row{1, -0.05}}) {
+    const auto placed = alone_with(row.ground, row.coupling);
+    std::cout << "ladder: victim alone, ground x " << row.ground << ", coupling x " << row.coupling << ": "
+              << placed.size() << " capacitors, v:1 " << placed.at({"0", "n_v_1"}) * 1e15 << " fF\n";
+    EXPECT_EQ(placed.size(), 11u);
+    EXPECT_NEAR(placed.at({"0", "n_v_1"}) * 1e15, row.ground * inner_ground + row.coupling * inner_coupling, 1e-9);
+    EXPECT_NEAR(placed.at({"0", "n_dv_Y"}) * 1e15, row.ground * end_ground + row.coupling * end_coupling, 1e-9);
+    EXPECT_NEAR(placed.at({"0", "n_rv_A"}) * 1e15, row.ground * end_ground + row.coupling * end_coupling, 1e-9);
+  }
+  EXPECT_TRUE(alone_with(0, 0).empty());
+}
+
+TEST(WireLadder, VictimNodeBelowZeroIsRefusedAndAtZeroHasNoCapacitor) {
+  // Every victim node grounds half its coupling, so k = -0.5 leaves each at exactly zero
+  const std::string text = edit_net("v", [](const std::string& line) -> std::string {
+    if (line.rfind("*D_NET", 0) == 0) return "*D_NET v 9.991407";
+    std::istringstream words(line);
+    std::string id, node, value, extra;
+    if (!(words >> id >> node >> value) || (words >> extra) || !std::isdigit(static_cast<unsigned char>(id[0])))
+      return line;
+    return id + " " + node + " " + (node.rfind("v:", 0) == 0 ? "0.333047" : "0.166523");
+  });
+  const auto half = spef::read(text, "half.spef");
+  const auto alone_at = [](const spef::Spef& spef, double k) {
+    wire::LadderMode mode;
+    mode.aggressors = false;
+    mode.coupling_scale = k;
+    return wire::ladder_subckt(spef, "l", mode);
+  };
+  EXPECT_TRUE(capacitance_by_nodes(alone_at(half, -0.5)).empty()) << alone_at(half, -0.5);
+  EXPECT_EQ(capacitance_by_nodes(alone_at(half, -0.4999999)).size(), 11u);
+  const std::string below = message_of([&] { alone_at(half, -0.5000001); });
+  std::cout << "ladder: k = -0.5000001 on half.spef: " << below << "\n";
+  EXPECT_EQ(below,
+            "half.spef: victim node dv:Y would have -3.33046e-08 fF to ground, its ground part 0.166523 fF times 1 "
+            "plus its coupling 0.333046 fF times -0.5000001");
+
+  // The ring net's lowest feasible k leaves its least node at zero within rounding
+  const auto spef = spef::read_file(kRingSpef);
+  const double inner = -0.0720745 / (2 * 0.333047), ends = -0.0360372 / (2 * 0.166523);
+  ASSERT_GT(inner, ends);
+  const auto lowest = capacitance_by_nodes(alone_at(spef, inner));
+  std::cout << "ladder: k = " << inner << " on the ring net: " << lowest.size() << " capacitors, dv:Y "
+            << lowest.at({"0", "n_dv_Y"}) * 1e15 << " fF\n";
+  EXPECT_EQ(lowest.size(), 2u);
+  EXPECT_FALSE(lowest.count({"0", "n_v_1"}));
+  const std::string past = message_of([&] { alone_at(spef, inner * (1 + 1e-9)); });
+  std::cout << "ladder: k just below it: " << past << "\n";
+  EXPECT_EQ(past.rfind(kRingSpef + ": victim node v:1 would have -", 0), 0u) << past;
+  EXPECT_TRUE(contains(past, "its ground part 0.0720745 fF times 1 plus its coupling 0.666094 fF times")) << past;
+
+  // A lumped victim is one node, named by its driver pin
+  std::string lumped_text;
+  {
+    std::istringstream lines(read_file(kRingSpef));
+    std::string line;
+    bool resistors = false;
+    while (std::getline(lines, line)) {
+      if (line == "*RES") resistors = true;
+      if (line == "*END") resistors = false;
+      if (!resistors) lumped_text += line + "\n";
+    }
+  }
+  const std::string lumped = message_of([&] { alone_at(spef::read(lumped_text, "lumped.spef"), -1); });
+  std::cout << "ladder: lumped victim at k = -1: " << lumped << "\n";
+  EXPECT_EQ(lumped.rfind("lumped.spef: victim node dv:Y would have -", 0), 0u) << lumped;
+}
