@@ -549,9 +549,10 @@ TEST(WireIndex, DuplicateRowNamesBothLines) {
   std::cout << "index: a net listed twice\n";
   const std::string index_path = kCases + "/index.csv";
   const std::string committed = read_file(index_path);
+  const std::string added = std::to_string(std::count(committed.begin(), committed.end(), '\n') + 1);
   for (const auto& row : {kRingRow, replaced(kRingRow, ",40,", ",80,")}) {
     const std::string message = message_of([&] { wire::read_index(committed + row + "\n", "index.csv"); });
-    EXPECT_EQ(message, "index.csv:12: net INVx1_R_M2_s18_l40 is listed again; its first row is index.csv:3");
+    EXPECT_EQ(message, "index.csv:" + added + ": net INVx1_R_M2_s18_l40 is listed again; its first row is index.csv:3");
     std::cout << "  " << message << "\n";
   }
   EXPECT_EQ(index_message(kRingRow + "\n" + replaced(kRingRow, "_l40,", "_l41,") + "\n"), "");
@@ -737,13 +738,14 @@ TEST(WireIndex, RingStopsOnADamagedIndexBeforeAnyWorker) {
   std::cout << "index: islet ring on damaged copies of the ring net's index\n";
   const fs::path folder = fs::temp_directory_path() / ("islet_index_" + std::to_string(getpid()));
   const std::string committed = read_file(kCases + "/index.csv");
+  const std::string added = std::to_string(std::count(committed.begin(), committed.end(), '\n') + 1);
   const std::string net = kRingNet;
   struct Fault {
     std::string name, index, message;
   };
   const Fault faults[] = {
       {"duplicate", committed + replaced(kRingRow, ",40,", ",80,") + "\n",
-       "index.csv:12: net " + net + " is listed again; its first row is "},
+       "index.csv:" + added + ": net " + net + " is listed again; its first row is "},
       {"length", replaced(committed, kRingRow, replaced(kRingRow, ",40,", ",80,")),
        "index.csv:3: length_um of " + net + " is 80, but "},
       {"layer", replaced(committed, kRingRow, replaced(kRingRow, "M2,0.018", "M4,0.024")),
