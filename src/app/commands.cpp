@@ -508,7 +508,8 @@ int command_ring(const Config& config, const RingOptions& options) {
     const std::string command = command_text(config, "ring");
     sweeps.reserve(rows.size());
     for (const auto* row : rows) {
-      sweeps.push_back(ring::sweep_nets(*row, record, ring::MethodSettings{}.lengths, command));
+      const ring::MethodSettings defaults;
+      sweeps.push_back(ring::sweep_nets(*row, record, defaults.lengths, defaults.extend, command));
       const auto& sweep = sweeps.back();
       for (size_t i = 0; i < sweep.lengths.size(); ++i)
         places[sweep.spefs[i].design] = {row->layer, row->spacing, sweep.lengths[i]};

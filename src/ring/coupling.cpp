@@ -77,7 +77,7 @@ std::string state_name(Bisection::State state) {
 std::string ModeFigures::name() const { return case_name(c); }
 
 SweepNets sweep_nets(const wire::IndexRow& row, const kit::KitRecord& record, const std::vector<double>& lengths,
-                     const std::string& command) {
+                     bool extend, const std::string& command) {
   wire::NetSettings settings;
   settings.sections = row.sections;
   settings.holdout_from = 0;
@@ -96,7 +96,12 @@ SweepNets sweep_nets(const wire::IndexRow& row, const kit::KitRecord& record, co
   if (own.size() != 1) throw Error("ring: the sweep of " + row.name + " planned " + std::to_string(own.size()) + " nets");
   SweepNets sweep;
   sweep.c1_model = layer_share(own.front().split.coupling, own.front().split.ground);
-  for (double length : lengths) {
+
+  // Double the longest length until it reaches the net's own, while the driver's limit allows
+  std::vector<double> wanted = lengths;
+  while (extend && !wanted.empty() && wanted.back() < row.length && wanted.back() * 2 <= own.front().length_limit)
+    wanted.push_back(wanted.back() * 2);
+  for (double length : wanted) {
     if (length > own.front().length_limit) {
       sweep.dropped.push_back(length);
       continue;

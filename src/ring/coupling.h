@@ -14,7 +14,8 @@ namespace islet::ring {
 constexpr double kNaN = std::numeric_limits<double>::quiet_NaN();
 
 // Sweep nets of one index row: the row's driver, receiver, layer, spacing and
-// sections at each length that the driver's limit allows
+// sections at each length that the driver's limit allows, and with extend the
+// longest length doubled until it reaches the net's own length, within the limit
 struct SweepNets {
   std::vector<double> lengths;           // um
   std::vector<spef::Spef> spefs;
@@ -24,7 +25,7 @@ struct SweepNets {
   double capacitance_per_um = 0;         // F, ground and both couplings
 };
 SweepNets sweep_nets(const wire::IndexRow& row, const kit::KitRecord& record, const std::vector<double>& lengths,
-                     const std::string& command);
+                     bool extend, const std::string& command);
 
 // One ring with what the method needs beside its net
 struct MethodRing {
@@ -36,6 +37,7 @@ struct MethodRing {
 
 struct MethodSettings {
   std::vector<double> lengths = {10, 20, 40, 80};  // um, of the sweeps
+  bool extend = true;                              // and longer to reach the net's length
   int max_steps = 40;
 };
 

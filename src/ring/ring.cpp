@@ -287,9 +287,14 @@ double step_of(Case c, const Settings& settings) {
   return c == Case::T0 ? std::min(settings.t0_step_ps, settings.step_ps) : settings.step_ps;
 }
 
-double next_tstop(double tstop, double needed, const Settings& settings) {
-  const double longest = settings.tstop_ns * 1e-9 * std::pow(2.0, settings.max_runs - 1);
-  return std::min(longest, std::max(2 * tstop, needed));
+double longest_tstop(const Settings& settings, double expected) {
+  const double fixed = settings.tstop_ns * 1e-9 * std::pow(2.0, settings.max_runs - 1);
+  if (!(expected > 0) || !std::isfinite(expected)) return fixed;
+  return std::max(fixed, settings.max_periods * 2.0 * settings.stages * expected);
+}
+
+double next_tstop(double tstop, double needed, const Settings& settings, double expected) {
+  return std::min(longest_tstop(settings, expected), std::max(2 * tstop, needed));
 }
 
 engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double tstop, const Settings& settings,
@@ -452,8 +457,7 @@ double first_tstop(double expected, const Settings& settings) {
   // Swing, settling and window periods, with two to spare
   const double period = 2.0 * settings.stages * expected;
   const double wanted = (settings.settle_periods + settings.window_periods + 4) * period;
-  const double longest = shortest * std::pow(2.0, settings.max_runs - 1);
-  return std::min(longest, std::max(shortest, wanted));
+  return std::min(longest_tstop(settings, expected), std::max(shortest, wanted));
 }
 
 std::vector<Result> run_rings(const kit::KitRecord& kit, const std::vector<Ring>& rings,
@@ -475,6 +479,7 @@ std::vector<Result> run_requests(const kit::KitRecord& kit, const std::vector<Re
     result.ring = request.ring;
     result.c = request.c;
     result.k = request.k;
+    result.expected = request.expected;
     result.tstop = first_tstop(request.expected, settings);
     results.push_back(result);
   }
@@ -489,7 +494,7 @@ std::vector<Result> run_requests(const kit::KitRecord& kit, const std::vector<Re
     for (size_t index : open) {
       auto& result = results[index];
       unsettled[index] = false;
-      if (run > 1) result.tstop = next_tstop(result.tstop, needed[index], settings);
+      if (run > 1) result.tstop = next_tstop(result.tstop, needed[index], settings, result.expected);
       result.runs = run;
       jobs.push_back(ring_job(kit, result.ring, result.c, result.tstop, settings, sources, deck_dir, result.k));
     }

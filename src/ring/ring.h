@@ -48,6 +48,9 @@ struct Settings {
   double t0_step_ps = 0.5;
   double tstop_ns = 2.0;                    // first run of a ring
   int max_runs = 4;                         // runs of one ring, tstop doubled each time
+  // A ring with an expected stage delay may run this many of its periods, so
+  // that a slow ring is not cut at the fixed length
+  int max_periods = 20;
   int settle_periods = 2;                   // after the first full swing
   int window_periods = 3;
   double period_tolerance = 0.001;          // spread of the window's periods over their mean
@@ -76,9 +79,11 @@ struct PeriodFit {
 PeriodFit measure_period(const measure::Trace& trace, double vdd, const Settings& settings);
 
 // Length of the next run of a ring that has not settled: twice the last, or
-// the length the last period asks for when that is longer, never past
-// tstop_ns doubled max_runs - 1 times
-double next_tstop(double tstop, double needed, const Settings& settings);
+// the length the last period asks for when that is longer, never past the
+// longest run: tstop_ns doubled max_runs - 1 times, or max_periods periods of
+// an expected stage delay when that is longer
+double next_tstop(double tstop, double needed, const Settings& settings, double expected = 0);
+double longest_tstop(const Settings& settings, double expected = 0);
 
 // One ring: a cell kind on a net at a corner
 struct Ring {
@@ -107,6 +112,7 @@ struct Result {
   Ring ring;
   Case c = Case::T0;
   double k = 1;                             // coupling factor of Grounded
+  double expected = 0;                      // s, stage delay expected, 0 when unknown
   bool ok = false;
   std::string reason;                       // why the ring failed
   PeriodFit fit;

@@ -28,7 +28,8 @@ struct KitFixture {
 
 // Import cells (base names) in R at the corners, the configured ones when none are given
 inline KitFixture import_fixture(const std::string& tag, const std::vector<std::string>& cells,
-                                 const std::vector<std::string>& corners = {}) {
+                                 const std::vector<std::string>& corners = {},
+                                 const std::vector<std::pair<std::string, double>>& splits = {}) {
   KitFixture fixture;
   fixture.folder = std::filesystem::temp_directory_path() / ("islet_" + tag + "_test_" + std::to_string(getpid()));
   std::filesystem::create_directories(fixture.folder);
@@ -41,6 +42,7 @@ inline KitFixture import_fixture(const std::string& tag, const std::vector<std::
   options.flavours = {"R"};
   options.corners = corners.empty() ? fixture.config.corners : corners;
   options.manifest = std::string(ISLET_SOURCE_DIR) + "/kit/asap7.sha256";
+  options.net_splits = splits;
   fixture.record = kit::import_kit(options);
   return fixture;
 }

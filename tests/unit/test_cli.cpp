@@ -454,6 +454,9 @@ TEST(Cli, RingRefusesBadArgumentsByName) {
       {ring + "--case T1", "unknown case T1 (cases: T0, Tp, quiet, in, anti, 2Cc, 0)"},
       {"ring --cell FAx1_ASAP7_75t_R --output Y --net INVx1_R_M2_s18_l40", "has no ring with output Y"},
       {"ring --cell DFFHQNx1_ASAP7_75t_R --net INVx1_R_M2_s18_l40", "no ring stage for cell kind DFFHQNx1"},
+      {"ring --net INVx1_R_M2_s18_l145",
+       "tests/cases/index.csv:4: net INVx1_R_M2_s18_l145 has the role holdout, and Miller factors are measured on "
+       "tuning nets only"},
   };
   for (const auto& [arguments, message] : cases) {
     auto outcome = run_islet(folder, config, "", arguments);
@@ -502,8 +505,8 @@ TEST(Cli, RingBenchPrintsNameEqualsNumber) {
   EXPECT_EQ(names, (std::vector<std::string>{"t0_ps", "failed_points", "judged_rings"})) << outcome.output;
   EXPECT_NE(outcome.output.find("failed_points = 0\njudged_rings = 1\n"), std::string::npos) << outcome.output;
   const std::string report = islet::read_file(csv.string());
-  EXPECT_EQ(report.rfind("cell,output,corner,net,layer,spacing_um,length_um,case,stage_delay_ps,period_ps,", 0), 0u);
-  EXPECT_NE(report.find("INVx1_ASAP7_75t_R,Y,TT,INVx1_R_M2_s18_l40,M2,0.018,40,T0,6."), std::string::npos) << report;
+  EXPECT_EQ(report.rfind("cell,output,corner,net,layer,spacing_um,length_um,case,k,stage_delay_ps,period_ps,", 0), 0u);
+  EXPECT_NE(report.find("INVx1_ASAP7_75t_R,Y,TT,INVx1_R_M2_s18_l40,M2,0.018,40,T0,,6."), std::string::npos) << report;
 }
 
 namespace {
@@ -629,9 +632,6 @@ TEST(Cli, RefusedCommandLinesExitWithTwo) {
       {with_config, "islet: no command given (commands: kit,"},
       {with_config + "kit --bogus", "islet: kit does not take --bogus (see islet kit --help)"},
       {with_config + "--bogus kit", "islet: unknown option --bogus"},
-      {with_config + "ring --net INVx1_R_M2_s18_l145",
-       "islet: ring: tests/cases/index.csv:3: net INVx1_R_M2_s18_l145 has the role holdout, and Miller factors are "
-       "measured on tuning nets only"},
       {with_config + "bench-engine --runs 2.5", "islet: --runs 2.5 must be an integer from 1 to 100"},
       {with_config + "--build '' kit", "islet: --build needs a folder"},
       {"--config '" + (folder / "a folder").string() + "' kit",

@@ -18,6 +18,7 @@
 #include "kit_fixture.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
+#include "ring/coupling.h"
 #include "ring/ring.h"
 #include "spef/spef.h"
 #include "wire/nets.h"
@@ -295,6 +296,14 @@ TEST(RingPeriod, NextRunDoublesOrTakesWhatThePeriodAsksUpToTheCap) {
   EXPECT_DOUBLE_EQ(ring::next_tstop(2e-9, 5e-9, settings), 5e-9);
   EXPECT_DOUBLE_EQ(ring::next_tstop(8e-9, 40e-9, settings), 16e-9);
   EXPECT_DOUBLE_EQ(ring::next_tstop(8e-9, 0, settings), 16e-9);
+
+  // A slow ring expected at 300 ps may run 20 periods of 3 ns
+  EXPECT_DOUBLE_EQ(ring::next_tstop(16e-9, 40e-9, settings, 300e-12), 40e-9);
+  EXPECT_DOUBLE_EQ(ring::next_tstop(16e-9, 90e-9, settings, 300e-12), 60e-9);
+  EXPECT_DOUBLE_EQ(ring::next_tstop(8e-9, 40e-9, settings, 50e-12), 16e-9);
+  EXPECT_DOUBLE_EQ(ring::first_tstop(300e-12, settings), 27e-9);
+  EXPECT_DOUBLE_EQ(ring::first_tstop(10e-12, settings), 2e-9);
+  EXPECT_DOUBLE_EQ(ring::first_tstop(0, settings), 2e-9);
 }
 
 // Stages and decks
@@ -636,4 +645,118 @@ TEST(RingSim, RingThatDoesNotSettleFailsAfterItsLastRun) {
   EXPECT_DOUBLE_EQ(result.tstop, 0.1e-9);
   EXPECT_EQ(result.reason.rfind("not settled after 2 runs: ", 0), 0u) << result.reason;
   std::cout << "ring: " << result.reason << "\n";
+}
+
+// The method on one ring, its figures worked again from its own rings
+
+namespace {
+
+struct MethodRun {
+  test_kit::KitFixture fixture;
+  wire::IndexRow row;
+  spef::Spef spef;
+  ring::SweepNets sweep;
+};
+
+MethodRun& method_run() {
+  static MethodRun run = [] {
+    MethodRun made;
+    made.fixture = test_kit::import_fixture("ring_method", {"INVx1"}, {"TT"}, {{"M2", 0.036}});
+    const std::string index_path = kSource + "/tests/cases/index.csv";
+    for (const auto& row : wire::read_index(read_file(index_path), index_path))
+      if (row.name == "INVx1_R_M2_s36_l40") made.row = row;
+    made.spef = spef::read_file(kSource + "/tests/cases/INVx1_R_M2_s36_l40.spef");
+    made.sweep = ring::sweep_nets(made.row, made.fixture.record, {10, 20, 40, 80}, true, "islet ring");
+    return made;
+  }();
+  return run;
+}
+
+ring::MethodResult run_method(const ring::MethodSettings& settings) {
+  auto& run = method_run();
+  engine::PoolOptions options;
+  options.jobs = 2;
+  options.worker_binary = ISLET_BINARY;
+  options.run_root = (run.fixture.folder / "run").string();
+  options.cache_dir = (run.fixture.folder / "cache").string();
+  options.osdi = run.fixture.record.osdi;
+  engine::Pool pool(options);
+  ring::Ring ring{"INVx1_ASAP7_75t_R", ring::stage_kinds("INVx1").front(), "TT", run.row.name, &run.spef};
+  ring::MethodRing method_ring{ring, run.row.length, true, &run.sweep};
+  return ring::run_method(run.fixture.record, {method_ring}, pool, ring::Settings{}, settings, {},
+                          kSource + "/decks", &std::cout)
+      .front();
+}
+
+// Stage delay of one ring run of a result
+double delay_of(const ring::MethodResult& result, ring::Case c, const std::string& net, double k = 1) {
+  for (const auto& ring : result.rings)
+    if (ring.c == c && ring.ring.net == net && (c != ring::Case::Grounded || ring.k == k) && ring.ok)
+      return ring.fit.stage_delay;
+  ADD_FAILURE() << "no ring " << ring::case_name(c) << " on " << net << " at k " << k;
+  return NAN;
+}
+
+}  // namespace
+
+TEST(RingMethodRun, FiguresFollowFromTheirRingsByHand) {
+  std::cout << "ring method: INVx1_R on 40 um of M2 at 0.036 um, TT\n";
+  const auto result = run_method(ring::MethodSettings{});
+  const auto& run = method_run();
+  EXPECT_EQ(result.judged, 7);
+  EXPECT_EQ(result.failed, 0);
+
+  // C1 from the end points of both sweeps
+  const double coupling = delay_of(result, ring::Case::CouplingOnly, "INVx1_R_M2_s36_l80") -
+                          delay_of(result, ring::Case::CouplingOnly, "INVx1_R_M2_s36_l10");
+  const double full =
+      delay_of(result, ring::Case::Tp, "INVx1_R_M2_s36_l80") - delay_of(result, ring::Case::Tp, "INVx1_R_M2_s36_l10");
+  std::cout << "  C1 " << result.c1 << ", from the end points " << coupling / full << "\n";
+  EXPECT_NEAR(result.c1, coupling / full, 0.02);
+
+  // Layer share from the victim's own *CAP entries
+  const spef::Net* victim = run.spef.net("v");
+  ASSERT_NE(victim, nullptr);
+  double ground = 0, coupled = 0;
+  for (const auto& cap : victim->ground) ground += cap.value;
+  for (const auto& cap : victim->coupling) coupled += cap.value;
+  std::cout << "  share " << run.sweep.c1_model << ", from the *CAP entries " << coupled / (coupled + ground) << "\n";
+  EXPECT_NEAR(run.sweep.c1_model, coupled / (coupled + ground), 1e-4);
+
+  // dCc/Cc, k and Ceff of each mode from its delays
+  const double t0 = delay_of(result, ring::Case::T0, run.row.name), tp = delay_of(result, ring::Case::Tp, run.row.name);
+  for (const auto& mode : result.modes) {
+    const double delay = delay_of(result, mode.c, run.row.name);
+    const double dcc = std::fabs(delay - tp) / ((tp - t0) * result.c1);
+    const double k = delay < tp ? 1 - dcc : 1 + dcc;
+    std::cout << "  " << mode.name() << ": dCc/Cc " << mode.miller.dcc << " (" << dcc << "), k " << mode.miller.k
+              << ", Ceff " << mode.ceff * 1e15 << " fF (" << k * coupled << " fF)\n";
+    EXPECT_NEAR(mode.miller.dcc, dcc, 1e-9) << mode.name();
+    EXPECT_NEAR(mode.miller.k, k, 1e-9) << mode.name();
+    EXPECT_NEAR(mode.ceff, k * coupled * run.spef.capacitance.si, 1e-6 * mode.ceff) << mode.name();
+    EXPECT_EQ(mode.c == ring::Case::AntiPhase, k > 1) << mode.name();
+
+    // The grounded Ceff ring and the bisection's last ring
+    const double grounded = delay_of(result, ring::Case::Grounded, run.row.name, mode.miller.k);
+    EXPECT_DOUBLE_EQ(mode.reproduction.error, grounded - delay) << mode.name();
+    ASSERT_TRUE(mode.bisected) << mode.bisection_reason;
+    const double met = delay_of(result, ring::Case::Grounded, run.row.name, mode.bisected_k);
+    EXPECT_LE(std::fabs(met - delay), 0.005 * (tp - t0) * result.c1) << mode.name();
+    EXPECT_GE(mode.steps, 1);
+    EXPECT_LE(mode.steps, 40);
+  }
+
+  // One bisection step allowed: every bisection fails its point, from the cache
+  std::cout << "ring method: the same ring with one bisection step allowed\n";
+  ring::MethodSettings settings;
+  settings.max_steps = 1;
+  const auto short_run = run_method(settings);
+  for (const auto& mode : short_run.modes) {
+    std::cout << "  " << mode.name() << ": " << mode.bisection_state << ", " << mode.bisection_reason << "\n";
+    EXPECT_EQ(mode.bisection_state, "steps") << mode.name();
+    EXPECT_FALSE(mode.bisected) << mode.name();
+    EXPECT_TRUE(mode.reproduced) << mode.name();
+  }
+  EXPECT_EQ(short_run.judged, 4);
+  EXPECT_EQ(short_run.failed, 3);
 }
