@@ -760,3 +760,29 @@ TEST(RingMethodRun, FiguresFollowFromTheirRingsByHand) {
   EXPECT_EQ(short_run.judged, 4);
   EXPECT_EQ(short_run.failed, 3);
 }
+
+TEST(RingMethodRun, SweepReachesTheNetsLengthWithinTheDriversLimit) {
+  auto& run = method_run();
+  std::cout << "ring method: sweep lengths of 0.036 um nets, limit "
+            << "from the driver's table\n";
+  auto row = run.row;
+  const auto own = ring::sweep_nets(row, run.fixture.record, {10, 20, 40, 80}, true, "islet ring");
+  EXPECT_EQ(own.lengths, (std::vector<double>{10, 20, 40, 80}));
+  EXPECT_NEAR(own.c1_model, 0.7987, 1e-4);
+
+  // A 158 um net takes 160 um too; 400 um lies past the limit of 307 um
+  row.length = 158;
+  const auto longer = ring::sweep_nets(row, run.fixture.record, {10, 20, 40, 80}, true, "islet ring");
+  EXPECT_EQ(longer.lengths, (std::vector<double>{10, 20, 40, 80, 160}));
+  const auto dropped = ring::sweep_nets(run.row, run.fixture.record, {10, 20, 40, 400}, false, "islet ring");
+  EXPECT_EQ(dropped.lengths, (std::vector<double>{10, 20, 40}));
+  EXPECT_EQ(dropped.dropped, (std::vector<double>{400}));
+  for (const auto& spef : longer.spefs) std::cout << "  " << spef.design << "\n";
+
+  // Fewer than three lengths within the limit give no C1
+  const std::string message =
+      message_of([&] { ring::sweep_nets(run.row, run.fixture.record, {10, 400, 800}, false, "islet ring"); });
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "keeps 1 lengths within the driver's limit of 30")) << message;
+  EXPECT_TRUE(contains(message, " um; C1 needs three or more")) << message;
+}
