@@ -556,6 +556,7 @@ int command_ring(const Config& config, const RingOptions& options) {
   std::vector<std::string> written = {csv_path};
 
   // coupling.csv and miller.csv
+  std::vector<std::string> left_out;
   if (method) {
     std::ostringstream coupling;
     coupling << "cell,output,corner,net,layer,spacing_um,length_um,t0_ps,tp_ps,twice_cc_ps,no_cc_ps,c1,c1_model,"
@@ -575,7 +576,9 @@ int command_ring(const Config& config, const RingOptions& options) {
         std::string reason = mode.miller_reason;
         if (reason.empty()) reason = mode.reproduction_reason;
         if (reason.empty()) reason = mode.bisection_reason;
-        const bool ok = mode.reproduced && mode.bisected;
+        const std::string missed = ring::missed_limits(figure, mode);
+        const std::string status = !(mode.reproduced && mode.bisected) ? "failed" : missed.empty() ? "ok" : "missed";
+        if (reason.empty()) reason = missed;
         coupling << ring.cell << "," << ring.kind.output << "," << ring.corner << "," << ring.net << "," << place.layer
                  << "," << place.spacing << "," << place.length << "," << text(figure.t0, 1e12) << ","
                  << text(figure.tp, 1e12) << "," << text(figure.twice_cc, 1e12) << "," << text(figure.no_cc, 1e12)
@@ -583,11 +586,15 @@ int command_ring(const Config& config, const RingOptions& options) {
                  << text(mode.delay, 1e12) << "," << text(mode.miller.dcc) << "," << text(mode.miller.k) << ","
                  << text(mode.ceff, 1e15) << "," << text(mode.grounded_delay, 1e12) << ","
                  << text(mode.reproduction.error, 1e12) << "," << text(mode.reproduction.bound, 1e12) << ","
-                 << text(mode.bisected_k) << "," << mode.steps << "," << mode.bisection_state << ","
-                 << (ok ? "ok" : "failed") << "," << csv_field(reason) << "\n";
-        if (std::isfinite(mode.miller.k))
+                 << text(mode.bisected_k) << "," << mode.steps << "," << mode.bisection_state << "," << status
+                 << "," << csv_field(reason) << "\n";
+
+        // Write only the factors that hold to ngspice
+        if (status == "ok")
           miller_rows.push_back({base_of(ring.cell), flavour_of(ring.cell), ring.corner, place.layer, place.spacing,
                                  place.length, mode.name(), mode.miller.k, ring.net, 0});
+        else
+          left_out.push_back(ring.net + " " + ring.corner + " " + mode.name() + ": " + reason);
       }
     }
     write_file_atomic(coupling_path, coupling.str());
@@ -606,6 +613,7 @@ int command_ring(const Config& config, const RingOptions& options) {
                << result.ring.corner << " " << result.ring.net << " " << ring::case_name(result.c) << ": "
                << result.reason << "\n";
   int method_failed = 0;
+  for (const auto& line : left_out) progress << "ring: left out of miller.csv: " << line << "\n";
   for (const auto& figure : figures) {
     method_failed += figure.failed;
     for (const auto& finding : figure.findings) progress << "ring: finding: " << finding << "\n";
@@ -714,8 +722,11 @@ int command_ring(const Config& config, const RingOptions& options) {
     }
     if (worst_reproduction >= 0) std::printf("reproduction_worst_of_bound = %.6g\n", worst_reproduction);
     if (worst_bisection >= 0) std::printf("bisection_worst_difference = %.6g\n", worst_bisection);
-    std::printf("method_failed_points = %d\nmethod_judged_points = %d\nfindings = %zu\n", figure.failed,
-                figure.judged, figure.findings.size());
+    int written_factors = 0;
+    for (const auto& mode : figure.modes)
+      written_factors += mode.reproduced && mode.bisected && ring::missed_limits(figure, mode).empty();
+    std::printf("method_failed_points = %d\nmethod_judged_points = %d\nfindings = %zu\nwritten_factors = %d\n",
+                figure.failed, figure.judged, figure.findings.size(), written_factors);
   }
   std::fflush(stdout);
   return status;

@@ -76,6 +76,22 @@ std::string state_name(Bisection::State state) {
 
 std::string ModeFigures::name() const { return case_name(c); }
 
+std::string missed_limits(const MethodResult& result, const ModeFigures& mode) {
+  std::string missed;
+  auto add = [&](const std::string& text) { missed += (missed.empty() ? "" : "; ") + text; };
+  const double c1_model = result.ring.sweep ? result.ring.sweep->c1_model : kNaN;
+  if (std::isfinite(result.c1) && std::fabs(result.c1 - c1_model) > kC1Limit)
+    add("C1 " + number(result.c1) + " lies " + number(std::fabs(result.c1 - c1_model)) + " from the layer model's " +
+        number(c1_model) + " (limit " + number(kC1Limit) + ")");
+  if (mode.reproduced && mode.reproduction.ratio > 1)
+    add("the grounded Ceff ring lies " + ps(std::fabs(mode.reproduction.error)) + " from the crossed ring (bound " +
+        ps(mode.reproduction.bound) + ")");
+  if (mode.bisected && std::fabs(mode.bisected_k - mode.miller.k) > kBisectionLimit)
+    add("the formula's k " + number(mode.miller.k) + " lies " + number(std::fabs(mode.bisected_k - mode.miller.k)) +
+        " from the bisection's " + number(mode.bisected_k) + " (limit " + number(kBisectionLimit) + ")");
+  return missed;
+}
+
 SweepNets sweep_nets(const wire::IndexRow& row, const kit::KitRecord& record, const std::vector<double>& lengths,
                      bool extend, const std::string& command) {
   wire::NetSettings settings;

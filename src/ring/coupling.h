@@ -91,6 +91,11 @@ struct MethodResult {
   std::vector<Result> rings;             // every ring run
 };
 
+// Limits a mode's figures miss: C1 against the layer model, the grounded
+// Ceff ring against its bound, the bisection against the formula; empty when
+// they hold or were not measured
+std::string missed_limits(const MethodResult& result, const ModeFigures& mode);
+
 // Run the method on each ring: the seven cases, the sweeps, the Miller
 // factors, the grounded Ceff rings and the bisections, every phase as one
 // batch of the pool

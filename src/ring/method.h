@@ -73,6 +73,9 @@ Reproduction reproduction(double crossed, double grounded);
 // coupling to offset it.
 double lowest_feasible_k(const spef::Spef& spef);
 
+// The bisected dCc/Cc must lie this close to the formula's
+constexpr double kBisectionLimit = 0.05;
+
 // Highest factor of the bisection bracket
 constexpr double kBracketTop = 4;
 

@@ -786,3 +786,38 @@ TEST(RingMethodRun, SweepReachesTheNetsLengthWithinTheDriversLimit) {
   EXPECT_TRUE(contains(message, "keeps 1 lengths within the driver's limit of 30")) << message;
   EXPECT_TRUE(contains(message, " um; C1 needs three or more")) << message;
 }
+
+TEST(RingMethodLimits, EachLimitJustInsideAndJustPast) {
+  std::cout << "ring method: the limits that keep a Miller factor out of miller.csv\n";
+  ring::SweepNets sweep;
+  sweep.c1_model = 0.8;
+  ring::MethodResult result;
+  result.ring.sweep = &sweep;
+  result.c1 = 0.8499;
+  ring::ModeFigures mode;
+  mode.reproduced = true;
+  mode.reproduction = ring::reproduction(20e-12, 21.99e-12);
+  mode.bisected = true;
+  mode.miller.k = 0.04;
+  mode.bisected_k = -0.0099;
+  EXPECT_EQ(ring::missed_limits(result, mode), "");
+
+  // Just past each, one at a time
+  auto past = result;
+  past.c1 = 0.7499;
+  EXPECT_TRUE(contains(ring::missed_limits(past, mode), "from the layer model's 0.8 (limit 0.05)"));
+  auto slow = mode;
+  slow.reproduction = ring::reproduction(20e-12, 22.01e-12);
+  EXPECT_TRUE(contains(ring::missed_limits(result, slow), "from the crossed ring (bound 2 ps)"));
+  auto apart = mode;
+  apart.bisected_k = 0.0901;
+  const std::string message = ring::missed_limits(result, apart);
+  std::cout << "  " << message << "\n";
+  EXPECT_TRUE(contains(message, "the formula's k 0.04 lies 0.0501 from the bisection's 0.0901 (limit 0.05)"));
+
+  // A figure that was not measured misses nothing here; its point fails instead
+  auto unmeasured = mode;
+  unmeasured.bisected = false;
+  unmeasured.bisected_k = 9;
+  EXPECT_EQ(ring::missed_limits(result, unmeasured), "");
+}
