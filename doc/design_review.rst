@@ -67,8 +67,9 @@ Findings on the plan
        BUFx4f ring (``RingDeck.BufferStageFeedsItsAggressorsFromTheInverterOutput``).
        The rows ``ring_m2_in_below_tp`` and ``ring_m2_anti_above_tp`` of
        ``signoff/ci.toml`` hold the order at every corner, and the planted
-       fault ``ring_phase_swapped`` fails the first. The M4 ring is not built
-       (``*:spec:ring_m4_*``).
+       fault ``ring_phase_swapped`` fails the first. The rows
+       ``ring_m2w_in_below_tp`` and ``ring_m2w_anti_above_tp`` hold the same
+       on the M2 ring at 0.036 um.
    * - O4
      - The median of shipped NLDM plus Elmore put a plain lumped load
        (k = 1) under each switching mode, so the large in-phase errors broke
@@ -111,9 +112,13 @@ Findings on the plan
      - Each limit is a count, and reaching a count without meeting the
        tolerance is a failure. The bracket must straddle the target before
        the first step, and the tolerance is 0.005 in dCc/Cc.
-     - partly built. The engine's point limit fails the points past it
-       (``Engine.PointLimitFailsTheRest``). The bisection is not built yet
-       (``ring:bisection``).
+     - built. The engine's point limit fails the points past it
+       (``Engine.PointLimitFailsTheRest``). The bisection runs both ends
+       first and must find them straddling the target, stops at 0.005 in
+       dCc/Cc and fails its point after 40 midpoints
+       (``RingMethodBisection.TargetOutsideTheBracket``,
+       ``RingMethodBisection.StepDelayRunsOutOfSteps``, and the run with one
+       step allowed in ``RingMethodRun.FiguresFollowFromTheirRingsByHand``).
    * - L3
      - In-phase Ceff at or below zero. OpenSTA refuses a negative coupling
        reduction factor with Error 572, and ngspice accepts without a
@@ -124,8 +129,12 @@ Findings on the plan
        feasible value, and a target below it is a finding.
      - partly built. OpenSTA reads every written SPEF with no warning and
        no factor (``tests/tools/check_nets.sh`` in ``make test``). The
-       grounded and scaled SPEF of the QA stage and the bisection are not
-       built yet (``qa:pi_ceff_worst``, ``ring:bisection``).
+       bisection starts at the lowest feasible k, lists a target below it as
+       a finding, and a grounded ring refuses a victim node below zero by
+       name (``RingMethodFeasible.*``,
+       ``WireLadder.VictimNodeBelowZeroIsRefusedAndAtZeroHasNoCapacitor``).
+       The grounded and scaled SPEF of the QA stage is not built yet
+       (``qa:pi_ceff_worst``).
    * - L4
      - A 160 um M2 net in anti-phase loads NAND2xp5 with about 56 fF
        against a table that stops at 23.04 fF, so each method extrapolates
@@ -149,14 +158,18 @@ Findings on the plan
      - medium
      - The generator refuses spacings without coupling, and each division
        checks its denominator. The π builder returns its lumped limit when
-       y2 is negligible, and the C1 fault is planted on M4 at minimum
-       spacing (C1 of 0.883).
+       y2 is negligible, and the C1 fault is planted where C1 lies well
+       below 1. M4 is not modelled, so the plan moved it to M2 at 0.036 um
+       (C1 of 0.80).
      - partly built. The generator refuses a spacing without coupling
        with the rules file and line (``WireLayers.SpacingWithoutCouplingIsRefused``
-       and ``WireLayers.KitStageStopsForANetOnARefusedLayer``). The π
-       builder and the C1 fault are not built yet (``reduce:pi_driver``,
-       ``fault:c1_forced_one``), and M4 is not modelled
-       (``nets:m4_nets``).
+       and ``WireLayers.KitStageStopsForANetOnARefusedLayer``). Every
+       division of the ring method checks its denominator and fails its
+       point (``RingMethodC1.RefusesBadDenominators``,
+       ``RingMethodMiller.RefusesBadInputs``). The fault ``c1_forced_one``
+       is planted on the M2 ring at 0.036 um and fails
+       ``ring_m2w_c1_share``. The π builder is not built yet
+       (``reduce:pi_driver``).
    * - B1
      - One ring per QA net at three corners takes 70 to 130 minutes on two
        cores for twelve INVx1 nets, so CI cannot end within 60 minutes.
@@ -164,9 +177,9 @@ Findings on the plan
      - The CI content is fixed and small. AOI22xp5 and FAx1 run only in the
        release configuration.
      - partly built. The characterisation part of the CI content is fixed
-       in ``signoff/ci.toml``, and so is the ring bench of INVx1_R on the M2
-       ring net. The M4 ring, the QA and the reduce benches are not built
-       yet (``*:spec:ring_m4_*``, ``qa:pi_ceff_worst``, ``reduce:pi_driver``).
+       in ``signoff/ci.toml``, and so are the ring benches of INVx1_R on the
+       two M2 ring nets. The QA and the reduce benches are not built yet
+       (``qa:pi_ceff_worst``, ``reduce:pi_driver``).
    * - B2
      - A CMake build folder copied with the project rebuilds the original
        tree, so the patch of a planted fault is never compiled.
@@ -175,10 +188,11 @@ Findings on the plan
        relative path, and the benches call islet by a relative path.
      - partly built. Every build folder writes islet to ``build/bin`` of
        its own source tree, and the make targets and the ring benches call it
-       there by a relative path. The fault ``ring_phase_swapped`` configures
-       ``build/fault`` inside the copy and is caught. The other two faults
-       are not built yet (``fault:c1_forced_one``,
-       ``fault:pi_second_moment_dropped``).
+       there by a relative path. The faults ``ring_phase_swapped`` and
+       ``c1_forced_one`` configure ``build/fault`` inside the copy and are
+       caught. The compiler runs through ccache with its cache in
+       ``build/ccache``, so the copy compiles only the patched file. The
+       third fault is not built yet (``fault:pi_second_moment_dropped``).
    * - B3
      - The full library takes about 60 core-hours, and one corner's ring
        bench outlasts the default 30-minute run limit of ``signoff`` on a
@@ -198,10 +212,11 @@ Findings on the plan
      - medium
      - The bisection stops at 0.005 x (Tp - T0) x C1, about ten steps, and
        rings use a maximum step of 1 ps or less.
-     - partly built. Rings step at 1 ps, and T0 at 0.5 ps, because at 1 ps
+     - built. Rings step at 1 ps, and T0 at 0.5 ps, because at 1 ps
        its stage delay moved by 0.115% when the step was halved
-       (``RingSim.HalvingTheStepMovesNoStageDelay``). The bisection is not
-       built yet (``ring:bisection``).
+       (``RingSim.HalvingTheStepMovesNoStageDelay``). The bisection stops at
+       0.005 x (Tp - T0) x C1 and took two to nine steps on the CI rings
+       (``reports/ring.md``).
    * - Note
      - Bilinear interpolation on the planned grid met the arc bound on the
        shipped INVx1 table with a wide margin.
@@ -260,7 +275,12 @@ rule that closes it and a row on ``signoff/pending``.
      - Each such case in a gated set counts as a failed point. Each bench
        prints the number of cases judged, and a [[spec]] row holds it to the
        planned number.
-     - not built yet (``bench:refused_cases_counted``)
+     - built for the ring benches. A C1, reproduction or bisection point
+       that is refused, unbracketed, out of steps or whose rings failed
+       counts as failed, and the rows ``ring_m2_method_judged_points`` and
+       ``ring_m2w_method_judged_points`` hold the judged count to seven
+       (``RingMethodRun.FiguresFollowFromTheirRingsByHand``). The QA and
+       reduce benches are not built yet (``bench:refused_cases_counted``).
    * - R2-3
      - The plan does not say where the Miller factor k of a net with the
        role holdout comes from, and the obvious reading measures it on that
@@ -268,7 +288,12 @@ rule that closes it and a row on ``signoff/pending``.
      - k is measured on tuning nets only, keyed by cell, flavour, corner,
        layer, spacing, length and mode, with a defined interpolation over
        length. Rings are run for each driver that the qa bench uses.
-     - not built yet (``qa:miller_factor_source``)
+     - partly built. ``islet ring`` refuses the method on a holdout net,
+       runs every tuning net with its own driver when no net is named, and
+       writes ``build/reports/miller.csv``. The rule over length is linear
+       between the nearest measured lengths and the nearest length's k
+       outside them (``RingMethodTable.*``). The QA stage does not read it
+       yet (``qa:miller_factor_source``).
    * - R2-4
      - Reduced SPEF is only checked for being read, and the delay that
        OpenSTA computes from it is not compared with anything.
@@ -283,3 +308,37 @@ rule that closes it and a row on ``signoff/pending``.
        the worst error is the greatest absolute error. Signed errors stay in
        the findings and histograms. A test uses errors of both signs.
      - not built yet (``qa:median_absolute``)
+
+Cases from the review of the ring bench
+=======================================
+
+A review of the ring bench, the layer model and the SPEF changes gave the two
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 40 20
+
+   * - ID
+     - Failing case
+     - Rule
+     - Status
+   * - R1
+     - A grounded Cc on the outer side of every aggressor makes the
+       aggressors lag in phase, so the in-phase ring runs 74% slower than
+       the ring without coupling, and dCc/Cc falls with no check failing.
+     - Each aggressor is loaded as a line of an equal bus in the same mode:
+       nothing outside and a Cg receiver wire in phase, 2 Cc and Cg + 4 Cc
+       against, Cc and Cg + 2 Cc held quiet.
+     - built (``RingDeck.AggressorsAreLoadedAsLinesOfAnEqualBus``,
+       ``RingDeck.BufferAggressorReceiverMirrorsTheVictimsNextStage``). The
+       in-phase ring lies within 0.03% of the ring without coupling on both
+       CI ring nets at every corner (``reports/ring.md``).
+   * - R2
+     - At 0.036 um on M2 the layer model kept setRC.tcl's total, so Cc came
+       out 54% above the rules' figure.
+     - Each spacing takes its own rules row, scaled by one factor per layer,
+       setRC.tcl's C over the rules' total at minimum spacing.
+     - built (``WireLayers.WiderSpacingTakesItsOwnRulesRowScaledByOneFactor``).
+       The C1 from the sweeps of the 0.036 um ring lies within 0.008 of the
+       model's 0.799 (``reports/ring.md``).

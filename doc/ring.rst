@@ -207,8 +207,9 @@ C1 from the length sweeps
 
 C1 is the share of the wire's delay that its coupling capacitance causes.
 The net's driver, receiver, layer, spacing and section count are generated
-again at 10, 20, 40 and 80 um (a length past the driver's limit is left out,
-and three lengths are needed). Each length is run twice with the victim
+again at 10, 20, 40 and 80 um, and at twice the longest length until the
+sweep reaches the net's own length. A length past the driver's limit is left
+out, and three lengths are needed. Each length is run twice with the victim
 alone: with the coupling part alone, grounded (case ``cc``), and with the
 coupling and ground parts together (Tp). C1 is the slope of stage delay
 against length of the first sweep over that of the second, both fitted by
@@ -283,6 +284,43 @@ cell, flavour, corner, layer, spacing and mode: linearly in length between
 the two nearest measured lengths, and the nearest measured length's k outside
 them. A key with no row is an error.
 
+Findings
+--------
+
+A finding is printed at the end of the run as ``ring: finding:`` and does not
+fail the ring. A Miller factor that misses a limit is printed as
+``ring: left out of miller.csv:`` and is not written, so table QA never takes
+it. The run of both CI ring nets at commit 131f968 (``reports/ring.md``)
+listed these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 64
+
+   * - Net
+     - Corner
+     - Finding and reason
+   * - ``INVx1_R_M2_s18_l40``
+     - TT, FF, SS
+     - The Tp sweep departs from its line by 9.7%, 13.7% and 6.2% at
+       10 um, with Rwire/Ron of 0.19, 0.28 and 0.12. The wire's 1.85 kohm
+       is not small against the driver's on-resistance, which the method
+       assumes.
+   * - ``INVx1_R_M2_s36_l40``
+     - TT, FF, SS
+     - The same, 8.0%, 11.2% and 5.1% at 10 um, with Rwire/Ron of 0.18,
+       0.28 and 0.11.
+   * - ``INVx1_R_M2_s36_l40``
+     - FF
+     - The in-phase and anti-phase factors are left out of ``miller.csv``:
+       the formula's k lies 0.056 and 0.052 from the bisection's. The
+       wire's resistance in front of the receiver adds about 1 ps to
+       (Tp - T0) that does not scale with the coupling, which at FF is 5%
+       of the coupling's delay.
+
+No target lay below the feasible range, and no sweep length was past the
+driver's limit.
+
 Running it
 ==========
 
@@ -293,7 +331,10 @@ Running it
 Without ``--net`` it takes every tuning net of ``tests/cases/index.csv``, and
 without ``--cell`` each net's own driver, so ``build/bin/islet ring`` alone
 writes the Miller factors of every driver that the nets use. With ``--case``
-it runs the cases named and no method. Every ring is one job of the engine,
+it runs the cases named and no method. A ring whose stage delay the method
+already expects (a sweep length, a grounded factor) starts with a run long
+enough for its settling and window, and may run up to 20 of its periods.
+Every ring is one job of the engine,
 so the cache and the workers serve it, and the progress names each phase and
 each run. The command prints a table of the rings and one of the figures, and
 writes three reports beside ``--csv`` (default ``build/reports``).
@@ -385,7 +426,7 @@ fail on it. ``tests/faults/c1_forced_one.patch`` forces C1 to 1, and
 Each fault's build configures a fresh build folder inside the copy, so the
 patched source is compiled, and the bench runs the copy's own
 ``build/bin/islet``. The compiler runs through ccache with its cache in
-``build/ccache``, which the copy holds too, so only the patched file is
-compiled again.
+``build/ccache``, which the copy holds too, so the copy compiles only the
+patched file and takes the rest from the cache.
 
 The figures of the CI rings at each corner are in ``reports/ring.md``.

@@ -103,7 +103,7 @@ SweepNets sweep_nets(const wire::IndexRow& row, const kit::KitRecord& record, co
   group.receiver = row.receiver;
   group.layer = row.layer;
   group.spacing = row.spacing;
-  group.tuning = {row.length};
+  group.tuning.assign(1, row.length);
   group.line = row.line;
   settings.groups = {group};
 

@@ -1,23 +1,133 @@
-# Ring stage delays
+# Ring of use case 1
 
-Stage delays of the ring of use case 1 (five stages, see `doc/ring.rst`) for INVx1_ASAP7_75t_R on the M2 ring net `INVx1_R_M2_s18_l40` (40 um of M2 at 0.018 um spacing, 10 π sections).
-The figures were made by `build/bin/islet ring --cell INVx1_ASAP7_75t_R --net INVx1_R_M2_s18_l40` at commit 3125c39, which wrote `build/reports/ring.csv`.
-The `ring_m2` bench of `signoff/ci.toml`, run through `signoff` with its own model header and the kit's cell netlist, printed the same figures to six digits at each corner.
+Figures of the ring of use case 1 (five stages of INVx1_ASAP7_75t_R, see `doc/ring.rst`) on the two CI ring nets, 40 um of M2 with 10 π sections at 0.018 um spacing (`INVx1_R_M2_s18_l40`) and at 0.036 um (`INVx1_R_M2_s36_l40`).
+Unless a section says otherwise, they were made by `build/bin/islet --jobs 4 ring --cell INVx1_ASAP7_75t_R --net INVx1_R_M2_s18_l40 --net INVx1_R_M2_s36_l40` at commit 131f968, which ran 254 rings on a cold cache in 260 s (677 core-s of ngspice and measurement) and wrote `ring.csv` and `coupling.csv`.
+The benches `ring_m2` and `ring_m2w` of `signoff/ci.toml`, run through `signoff` with its own model header and the kit's cell netlist on a clean clone of commit 131f968, printed the same figures.
 
-| Corner | T0 (ps) | Tp (ps) | quiet (ps) | in-phase (ps) | anti-phase (ps) | 2Cc (ps) | 0 (ps) | quiet far end (mV) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| TT | 6.3348 | 62.896 | 60.437 | 13.117 | 110.96 | 112.92 | 12.811 | 72.7 |
-| FF | 4.4778 | 43.517 | 41.150 | 9.5020 | 76.678 | 77.728 | 9.2530 | 92.8 |
-| SS | 9.7576 | 97.599 | 94.470 | 19.700 | 172.87 | 175.84 | 19.282 | 56.5 |
+## Stage delays
 
-The in-phase delay lies below Tp and the anti-phase delay above it at every corner, which the rows `ring_m2_in_below_tp` and `ring_m2_anti_above_tp` hold.
-The driver-held quiet case is 3.2% to 5.4% faster than Tp, because the quiet aggressors' far ends move with the victim.
-The in-phase ring is 2.2% to 2.7% slower than the ring with the coupling removed, and the anti-phase ring is 1.4% to 1.7% faster than the ring with twice the coupling grounded.
+| Spacing (um) | Corner | T0 (ps) | Tp (ps) | quiet (ps) | in-phase (ps) | anti-phase (ps) | 2Cc (ps) | 0 (ps) | quiet far end (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.018 | TT | 6.3348 | 62.896 | 59.887 | 12.813 | 112.09 | 112.92 | 12.811 | 68.7 |
+| 0.018 | FF | 4.4778 | 43.517 | 40.671 | 9.2554 | 77.362 | 77.728 | 9.2530 | 86.3 |
+| 0.018 | SS | 9.7576 | 97.599 | 93.812 | 19.283 | 174.03 | 175.84 | 19.282 | 54.0 |
+| 0.036 | TT | 6.3348 | 41.923 | 40.570 | 14.349 | 69.118 | 69.464 | 14.347 | 57.6 |
+| 0.036 | FF | 4.4778 | 29.174 | 27.905 | 10.308 | 47.864 | 48.009 | 10.306 | 71.8 |
+| 0.036 | SS | 9.7576 | 64.798 | 63.086 | 21.681 | 107.12 | 107.87 | 21.680 | 45.4 |
 
-The M4 ring net `INVx1_R_M4_s24_l40` is not built, because M4 is not modelled (row `nets:layer_agreement`), so its bench `ring_m4` stops naming the net.
+The in-phase delay lies below Tp and the anti-phase delay above it on both nets at every corner, which the rows `ring_m2_in_below_tp`, `ring_m2_anti_above_tp` and their `ring_m2w` twins hold.
+
+## Aggressors loaded as an equal bus
+
+Each aggressor line is now loaded as a line of an equal bus switching in the same mode (`doc/ring.rst`, section The circuit).
+The gaps below set the in-phase ring against the ring with no coupling (in/0 - 1) and the anti-phase ring against the ring with twice the coupling grounded (anti/2Cc - 1).
+Before is the binary of commit 451b6de (open aggressor receivers, one-sided aggressors), run with `--bench` at each corner on each net; after is the run above.
+
+| Spacing (um) | Corner | in/0 before | in/0 after | anti/2Cc before | anti/2Cc after |
+| --- | --- | --- | --- | --- | --- |
+| 0.018 | TT | +2.39% | +0.016% | -1.74% | -0.74% |
+| 0.018 | FF | +2.69% | +0.026% | -1.35% | -0.47% |
+| 0.018 | SS | +2.17% | +0.008% | -1.69% | -1.03% |
+| 0.036 | TT | +1.61% | +0.014% | -0.48% | -0.50% |
+| 0.036 | FF | +1.87% | +0.016% | +0.10% | -0.30% |
+| 0.036 | SS | +1.43% | +0.007% | -0.52% | -0.70% |
+
+The in-phase ring now equals the ring without coupling within 0.03% everywhere, as an equal bus in phase should.
+The anti-phase ring stays 0.3% to 1.0% faster than the 2Cc ring, so anti-phase does not exceed 2Cc on these nets (`anti_exceeds_twice_cc = 0`).
+That is reported and not required, and its cause was not traced.
+
+## C1 and the Miller factors
+
+C1 comes from the sweeps at 10, 20, 40 and 80 um, the layer model's share from the net's per-um split.
+dCc/Cc and k follow from the formula of the method, Ceff is k times the victim's coupling to both aggressors (6.661 fF at 0.018 um, 3.666 fF at 0.036 um).
+
+| Spacing (um) | Corner | C1 | layer model | dCc/Cc quiet | dCc/Cc in | dCc/Cc anti | k quiet | k in | k anti | Ceff quiet (fF) | Ceff in (fF) | Ceff anti (fF) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.018 | TT | 0.9040 | 0.9024 | 0.0588 | 0.9795 | 0.9620 | 0.9412 | 0.0205 | 1.9620 | 6.269 | 0.137 | 13.069 |
+| 0.018 | FF | 0.9047 | 0.9024 | 0.0806 | 0.9701 | 0.9583 | 0.9194 | 0.0299 | 1.9583 | 6.124 | 0.199 | 13.044 |
+| 0.018 | SS | 0.9034 | 0.9024 | 0.0477 | 0.9868 | 0.9631 | 0.9523 | 0.0132 | 1.9631 | 6.343 | 0.088 | 13.076 |
+| 0.036 | TT | 0.8041 | 0.7987 | 0.0473 | 0.9636 | 0.9503 | 0.9527 | 0.0364 | 1.9503 | 3.493 | 0.134 | 7.150 |
+| 0.036 | FF | 0.8064 | 0.7987 | 0.0637 | 0.9474 | 0.9386 | 0.9363 | 0.0526 | 1.9386 | 3.433 | 0.193 | 7.107 |
+| 0.036 | SS | 0.8023 | 0.7987 | 0.0388 | 0.9764 | 0.9584 | 0.9612 | 0.0236 | 1.9584 | 3.524 | 0.086 | 7.180 |
+
+C1 lies within 0.008 of the layer model everywhere (row `c1_share`, limit 0.05).
+The driver-held quiet aggressors give k of 0.92 to 0.96, because their far ends rise by 45 to 86 mV when the victim switches.
+
+## Held to ngspice
+
+Each Miller factor was run again as a ring of the victim alone with its coupling grounded at k times its value, and a bisection found the grounded k that reproduces the crossed delay.
+
+| Spacing (um) | Corner | Mode | crossed (ps) | grounded Ceff (ps) | error (ps) | error (%) | bound (ps) | bisected k | formula k | difference | steps |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.018 | TT | quiet | 59.89 | 59.95 | +0.065 | +0.11 | 2.99 | 0.9349 | 0.9412 | 0.0063 | 8 |
+| 0.018 | TT | in | 12.81 | 13.84 | +1.031 | +8.04 | 2 | 0.0041 | 0.0205 | 0.0164 | 8 |
+| 0.018 | TT | anti | 112.1 | 111.0 | -1.061 | -0.95 | 5.60 | 1.9860 | 1.9620 | 0.0240 | 9 |
+| 0.018 | FF | quiet | 40.67 | 40.76 | +0.089 | +0.22 | 2.03 | 0.9188 | 0.9194 | 0.0006 | 2 |
+| 0.018 | FF | in | 9.255 | 10.29 | +1.031 | +11.14 | 2 | 0.0041 | 0.0299 | 0.0258 | 8 |
+| 0.018 | FF | anti | 77.36 | 76.30 | -1.063 | -1.37 | 3.87 | 1.9940 | 1.9583 | 0.0358 | 8 |
+| 0.018 | SS | quiet | 93.81 | 93.86 | +0.053 | +0.06 | 4.69 | 0.9509 | 0.9523 | 0.0013 | 7 |
+| 0.018 | SS | in | 19.28 | 20.32 | +1.033 | +5.36 | 2 | 0.0041 | 0.0132 | 0.0090 | 8 |
+| 0.018 | SS | anti | 174.0 | 173.0 | -1.076 | -0.62 | 8.70 | 1.9780 | 1.9631 | 0.0148 | 7 |
+| 0.036 | TT | quiet | 40.57 | 40.62 | +0.051 | +0.12 | 2.03 | 0.9521 | 0.9527 | 0.0006 | 9 |
+| 0.036 | TT | in | 14.35 | 15.35 | +1.006 | +7.01 | 2 | -0.0029 | 0.0364 | 0.0393 | 8 |
+| 0.036 | TT | anti | 69.12 | 68.10 | -1.022 | -1.48 | 3.46 | 1.9902 | 1.9503 | 0.0399 | 8 |
+| 0.036 | FF | quiet | 27.91 | 27.97 | +0.069 | +0.25 | 2 | 0.9355 | 0.9363 | 0.0008 | 9 |
+| 0.036 | FF | in | 10.31 | 11.30 | +0.997 | +9.67 | 2 | -0.0029 | 0.0526 | **0.0556** | 8 |
+| 0.036 | FF | anti | 47.86 | 46.85 | -1.012 | -2.11 | 2.39 | 1.9902 | 1.9386 | **0.0517** | 8 |
+| 0.036 | SS | quiet | 63.09 | 63.13 | +0.042 | +0.07 | 3.15 | 0.9604 | 0.9612 | 0.0008 | 8 |
+| 0.036 | SS | in | 21.68 | 22.70 | +1.017 | +4.69 | 2 | -0.0029 | 0.0236 | 0.0265 | 8 |
+| 0.036 | SS | anti | 107.1 | 106.1 | -1.038 | -0.97 | 5.36 | 1.9819 | 1.9584 | 0.0235 | 9 |
+
+Every grounded Ceff ring holds its bound (worst 0.52 of it, row `ceff_reproduction`).
+The bisection row holds on the 0.018 um ring (worst 0.036) and at TT and SS on the 0.036 um ring, but at FF on that ring the formula's in-phase and anti-phase factors lie 0.0556 and 0.0517 from the bisection's, past the limit of 0.05.
+That row stands on `signoff/pending` with these figures, and both factors are left out of `miller.csv`.
+Every bisection straddled its target at the first step and met the stop in two to nine steps, so no point failed and all seven points of each ring were judged.
+
+Every grounded Ceff ring of the in-phase and anti-phase cases misses the crossed ring by about 1 ps, in opposite directions, at every corner and on both nets.
+The formula takes (Tp - T0) as the delay that the wire's capacitance causes.
+A copy of the source whose `0` case also removes the victim's ground capacitance, so that the wire keeps only its resistors (its decks otherwise those of commit 131f968), ran 1.00 ps (TT), 1.01 ps (FF) and 0.98 ps (SS) slower than T0 on both nets.
+That is the 0.7 Rint Ctr L term of the seed paper's delay equation: 1.85 kohm of wire in front of the receiver's input.
+It sits in (Tp - T0) without scaling with the coupling, so (Tp - T0) x C1 overstates the coupling's share of the delay by about 1 ps, which is 5% of it at FF on the 0.036 um ring and 1% to 4% elsewhere.
+The same term raises the measured C1 a little above the layer model's share, because it adds the same slope to both sweeps.
+A copy with every maximum step halved instead (0.5 ps, and 0.25 ps for T0) gave the FF in-phase k on the 0.036 um ring as 0.0525 against 0.0526, and put the in-phase ring within k 0.0004 of the ring without coupling, so the step does not explain the miss.
+
+## Linearity of the sweeps
+
+Every sweep of both rings departs from its straight line by more than 2% at its 10 um point, so both nets are listed at every corner.
+
+| Spacing (um) | Corner | worst residual (Tp sweep) | Rwire/Ron |
+| --- | --- | --- | --- |
+| 0.018 | TT | 9.7% at 10 um | 0.186 |
+| 0.018 | FF | 13.7% at 10 um | 0.284 |
+| 0.018 | SS | 6.2% at 10 um | 0.116 |
+| 0.036 | TT | 8.0% at 10 um | 0.184 |
+| 0.036 | FF | 11.2% at 10 um | 0.279 |
+| 0.036 | SS | 5.1% at 10 um | 0.115 |
+
+Ron is fitted from the Tp sweep, and Rwire is the net's own 1.85 kohm.
+The residual grows with Rwire/Ron, which the method assumes small, and it is largest at FF, where the bisection row misses.
+
+## Beside the seed paper
+
+"Variation of Coupling Capacitance for Interconnect Lines of CMOSFETs" (section III) extracts C1 from the slopes of ring delay against length as 0.788 and 0.824 for its two dielectrics, and finds the anti-phase dCc larger than Cc (Ceff above 2 Cc) and the in-phase dCc smaller than Cc.
+
+| Figure | Seed paper (150 nm, measured) | ISLET, M2 at 0.018 um | ISLET, M2 at 0.036 um |
+| --- | --- | --- | --- |
+| C1 from delay slopes | 0.788, 0.824 | 0.903 to 0.905 | 0.802 to 0.806 |
+| C1 of the layer model | not given | 0.902 | 0.799 |
+| anti-phase dCc/Cc, formula | above 1 | 0.958 to 0.963 | 0.939 to 0.958 |
+| anti-phase dCc/Cc, bisection | not run | 0.978 to 0.994 | 0.982 to 0.990 |
+| in-phase dCc/Cc, formula | below 1 | 0.970 to 0.987 | 0.947 to 0.976 |
+| in-phase dCc/Cc, bisection | not run | 0.996 | 1.003 |
+
+The figures differ for three reasons.
+The paper's lines are wide and thick 150 nm metal whose resistance it neglects, while 40 um of ASAP7 M2 has 1.85 kohm, 0.11 to 0.28 of the driver's on-resistance, and that resistance makes the formula read dCc/Cc 1% to 6% below the bisection.
+In ISLET's bench the aggressors are copies of the victim's driver loaded as an equal bus, so an in-phase aggressor cancels the coupling almost exactly (bisected dCc/Cc of 1.00) and an anti-phase one comes near twice it, while the paper's aggressors are its own test structure's drivers, whose edges need not match the victim's.
+The paper's C1 is a measured share of a 150 nm stack, while ISLET's is the ASAP7 M2 share at two spacings, which agrees with the layer model.
 
 ## One ring of each cell kind at TT
 
+These figures predate the equal-bus loading and were not run again.
 Each ring that `islet ring` builds was run once at TT on the same M2 net, `INVx1_R_M2_s18_l40`, by `build/bin/islet --jobs 6 ring --cell CELL --net INVx1_R_M2_s18_l40 --corner TT`.
 The runs were made on 2026-12-20 while commit 3125c39 was prepared, with the decks that it holds, and `ring.csv` was written again from the cache by the binary of commit 73219e8 (the cache key covers the deck text).
 The two FAx1 rings came from one run of `--cell FAx1_ASAP7_75t_R`.
@@ -33,7 +143,3 @@ Runs counts the runs of the seven cases together, including the reruns of rings 
 | BUFx4f_R A to Y (INVx1 ahead) | 22.97 | 43.16 | 42.48 | 26.72 | 56.64 | 57.04 | 26.58 | 11 | 288 |
 | FAx1_R A to CON | 33.72 | 120.7 | 114.6 | 44.59 | 206.8 | 196.2 | 44.56 | 20 | 5790 |
 | FAx1_R A to SN | 35.22 | 141.0 | 134.2 | 47.61 | 242.2 | 234.3 | 47.39 | 20 | 5547 |
-
-Every ring gives an in-phase delay below Tp and an anti-phase delay above it.
-The anti-phase ring is slower than the 2Cc ring for NAND2xp5, AOI22xp5, XOR2xp5 and both FAx1 rings, and faster for INVx1 and BUFx4f.
-The FAx1 anti-phase rings needed all four runs (16 ns), the most a ring may take. The quiet and anti-phase cases cost most, because each of them simulates ten aggressor driver copies and ten receiver copies beside the ring.
