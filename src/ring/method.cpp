@@ -10,6 +10,7 @@
 #include <tuple>
 
 #include "common/error.h"
+#include "common/table.h"
 
 namespace islet::ring {
 
@@ -51,17 +52,6 @@ std::string where(const spef::Spef& spef, int line) {
   if (spef.source.empty()) return "SPEF " + spef.design + ": ";
   if (line <= 0) return spef.source + ": ";
   return spef.source + ":" + std::to_string(line) + ": ";
-}
-
-std::vector<std::string> split_fields(const std::string& line) {
-  std::vector<std::string> fields(1);
-  for (char c : line) {
-    if (c == ',')
-      fields.emplace_back();
-    else
-      fields.back() += c;
-  }
-  return fields;
 }
 
 bool same_length(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(std::fabs(a), std::fabs(b)); }
@@ -346,68 +336,36 @@ std::string miller_csv(const std::vector<MillerRow>& rows, const std::string& co
 }
 
 std::vector<MillerRow> read_miller(const std::string& text, const std::string& source) {
-  const std::string header = kMillerHeader;
-  const size_t columns = split_fields(header).size();
   std::vector<MillerRow> rows;
   std::map<std::tuple<std::string, std::string, std::string, std::string, double, double, std::string>, int> first;
-  std::istringstream in(text);
-  std::string line;
-  int number = 0;
-  bool seen_header = false;
-  while (std::getline(in, line)) {
-    ++number;
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    if (line.empty() || line[0] == '#') continue;
-    const std::string where = source + ":" + std::to_string(number);
-    if (!seen_header) {
-      if (line != header) throw Error(where + ": expected the header " + header);
-      seen_header = true;
-      continue;
-    }
-
-    // Split the row and parse its numbers
-    const auto fields = split_fields(line);
-    if (fields.size() != columns)
-      throw Error(where + ": " + std::to_string(fields.size()) + " fields where the header has " +
-                  std::to_string(columns));
+  for (const auto& table_row : read_table(text, source, kMillerHeader, "a table of Miller factors")) {
+    const auto& fields = table_row.fields;
+    const std::string& where = table_row.where;
     for (const auto& field : fields)
       if (field.empty()) throw Error(where + ": an empty field");
-    auto value = [&](const std::string& field, const char* key, bool positive) {
-      size_t used = 0;
-      double parsed = 0;
-      try {
-        parsed = std::stod(field, &used);
-      } catch (const std::exception&) {
-        used = 0;
-      }
-      if (used != field.size() || !std::isfinite(parsed) || (positive && !(parsed > 0)))
-        throw Error(where + ": " + key + " '" + field + "' is not a " + (positive ? "positive " : "") + "number");
-      return parsed;
-    };
     MillerRow row;
     row.cell = fields[0];
     row.flavour = fields[1];
     row.corner = fields[2];
     row.layer = fields[3];
-    row.spacing = value(fields[4], "spacing_um", true);
-    row.length = value(fields[5], "length_um", true);
+    row.spacing = table_row.number(4, "spacing_um", true);
+    row.length = table_row.number(5, "length_um", true);
     row.mode = fields[6];
-    row.k = value(fields[7], "k", false);
+    row.k = table_row.number(7, "k", false);
     row.net = fields[8];
-    row.line = number;
+    row.line = table_row.line;
     if (row.mode != "quiet" && row.mode != "in" && row.mode != "anti")
       throw Error(where + ": mode '" + row.mode + "' is not quiet, in or anti");
 
     // Refuse a second row of a key
     const auto key = std::make_tuple(row.cell, row.flavour, row.corner, row.layer, row.spacing, row.length, row.mode);
-    const auto [earlier, fresh] = first.emplace(key, number);
+    const auto [earlier, fresh] = first.emplace(key, row.line);
     if (!fresh)
       throw Error(where + ": " + row.cell + " " + row.flavour + " " + row.corner + " " + row.layer + " at " +
                   fields[4] + " um, " + fields[5] + " um long, mode " + row.mode +
                   " is given again; its first row is " + source + ":" + std::to_string(earlier->second));
     rows.push_back(row);
   }
-  if (!seen_header) throw Error(source + ": no header line, so it is not a table of Miller factors");
   return rows;
 }
 

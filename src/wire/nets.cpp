@@ -12,6 +12,7 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "common/table.h"
 #include "common/files.h"
 
 namespace islet::wire {
@@ -72,17 +73,6 @@ double spef_si(const std::string& unit) {
 const char* kIndexHeader = "name,layer,spacing_um,length_um,sections,driver,receiver,role,origin,sha256";
 
 // Fields of a CSV line, empty ones kept
-std::vector<std::string> split_fields(const std::string& line) {
-  std::vector<std::string> fields(1);
-  for (char c : line) {
-    if (c == ',')
-      fields.emplace_back();
-    else
-      fields.back() += c;
-  }
-  return fields;
-}
-
 bool is_sha256(const std::string& text) {
   return text.size() == 64 && std::all_of(text.begin(), text.end(), [](char c) {
            return (c >= '0' && c <= '9') || (c >= 'a' && c <= 'f');
@@ -367,28 +357,11 @@ std::string index_csv(const std::vector<Net>& nets, const std::string& command) 
 }
 
 std::vector<IndexRow> read_index(const std::string& text, const std::string& source) {
-  const std::string header = kIndexHeader;
-  const size_t columns = split_fields(header).size();
   std::vector<IndexRow> rows;
   std::map<std::string, int> first_lines;
-  std::istringstream in(text);
-  std::string line;
-  int number = 0;
-  bool seen_header = false;
-  while (std::getline(in, line)) {
-    ++number;
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    if (line.empty() || line[0] == '#') continue;
-    const std::string where = source + ":" + std::to_string(number);
-    if (!seen_header) {
-      if (line != header) throw Error(where + ": expected the header " + header);
-      seen_header = true;
-      continue;
-    }
-    const auto fields = split_fields(line);
-    if (fields.size() != columns)
-      throw Error(where + ": " + std::to_string(fields.size()) + " fields where the header has " +
-                  std::to_string(columns));
+  for (const auto& table_row : read_table(text, source, kIndexHeader, "an index of nets")) {
+    const auto& fields = table_row.fields;
+    const std::string& where = table_row.where;
     IndexRow row;
     row.name = fields[0];
     row.layer = fields[1];
@@ -397,22 +370,10 @@ std::vector<IndexRow> read_index(const std::string& text, const std::string& sou
     row.role = fields[7];
     row.origin = fields[8];
     row.sha256 = fields[9];
-    row.line = number;
-    auto value = [&](const std::string& text, const char* key) {
-      size_t used = 0;
-      double parsed = 0;
-      try {
-        parsed = std::stod(text, &used);
-      } catch (const std::exception&) {
-        used = 0;
-      }
-      if (used != text.size() || text.empty() || !(parsed > 0))
-        throw Error(where + ": " + key + " '" + text + "' is not a positive number");
-      return parsed;
-    };
-    row.spacing = value(fields[2], "spacing_um");
-    row.length = value(fields[3], "length_um");
-    const double sections = value(fields[4], "sections");
+    row.line = table_row.line;
+    row.spacing = table_row.number(2, "spacing_um", true);
+    row.length = table_row.number(3, "length_um", true);
+    const double sections = table_row.number(4, "sections", true);
     if (sections != std::floor(sections)) throw Error(where + ": sections '" + fields[4] + "' is not a whole number");
     row.sections = static_cast<int>(sections);
     for (const auto& text : {row.name, row.layer, row.driver, row.receiver, row.role, row.origin})
@@ -433,13 +394,12 @@ std::vector<IndexRow> read_index(const std::string& text, const std::string& sou
     }
 
     // Refuse a second row of a net
-    const auto [first, fresh] = first_lines.emplace(row.name, number);
+    const auto [first, fresh] = first_lines.emplace(row.name, row.line);
     if (!fresh)
       throw Error(where + ": net " + row.name + " is listed again; its first row is " + source + ":" +
                   std::to_string(first->second));
     rows.push_back(row);
   }
-  if (!seen_header) throw Error(source + ": no header line, so it is not an index of nets");
   return rows;
 }
 

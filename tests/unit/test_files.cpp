@@ -16,6 +16,7 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/table.h"
 
 namespace {
 
@@ -313,3 +314,44 @@ TEST(Files, SignalHandlerRemovesTheTemporaryBeingWritten) {
 }
 
 }  // namespace
+
+// Comma-separated tables
+
+TEST(Table, RowsFollowTheHeaderAndNameTheirLines) {
+  std::cout << "table: comments, blank lines, the header and two rows\n";
+  const std::string text = "# written by a test\n\na,b,c\n1,x,2.5\n\n# between\n3,y,-4\n";
+  const auto rows = islet::read_table(text, "t.csv", "a,b,c", "a test table");
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_EQ(rows[0].line, 4);
+  EXPECT_EQ(rows[1].where, "t.csv:7");
+  EXPECT_EQ(rows[1].fields, (std::vector<std::string>{"3", "y", "-4"}));
+  EXPECT_DOUBLE_EQ(rows[0].number(2, "c", true), 2.5);
+  EXPECT_DOUBLE_EQ(rows[1].number(2, "c", false), -4);
+}
+
+TEST(Table, GarbledTablesAndFieldsAreRefusedByLine) {
+  std::cout << "table: a wrong header, no header, a short row and bad numbers\n";
+  auto message = [](const std::function<void()>& action) {
+    try {
+      action();
+    } catch (const std::exception& error) {
+      return std::string(error.what());
+    }
+    return std::string();
+  };
+  EXPECT_EQ(message([] { islet::read_table("a,b\n", "t.csv", "a,b,c", "x"); }), "t.csv:1: expected the header a,b,c");
+  EXPECT_EQ(message([] { islet::read_table("# only\n", "t.csv", "a,b,c", "a test table"); }),
+            "t.csv: no header line, so it is not a test table");
+  EXPECT_EQ(message([] { islet::read_table("a,b,c\n1,2\n", "t.csv", "a,b,c", "x"); }),
+            "t.csv:2: 2 fields where the header has 3");
+  EXPECT_EQ(message([] { islet::read_table("a,b,c\n1,2,3,4\n", "t.csv", "a,b,c", "x"); }),
+            "t.csv:2: 4 fields where the header has 3");
+  const auto rows = islet::read_table("a,b,c\n0,1e400,7x\n,-1e-300,nan\n", "t.csv", "a,b,c", "x");
+  EXPECT_EQ(message([&] { rows[0].number(0, "a", true); }), "t.csv:2: a '0' is not a positive number");
+  EXPECT_DOUBLE_EQ(rows[0].number(0, "a", false), 0);
+  EXPECT_EQ(message([&] { rows[0].number(1, "b", false); }), "t.csv:2: b '1e400' is not a number");
+  EXPECT_EQ(message([&] { rows[0].number(2, "c", false); }), "t.csv:2: c '7x' is not a number");
+  EXPECT_EQ(message([&] { rows[1].number(0, "a", false); }), "t.csv:3: a '' is not a number");
+  EXPECT_EQ(message([&] { rows[1].number(1, "b", true); }), "t.csv:3: b '-1e-300' is not a positive number");
+  EXPECT_EQ(message([&] { rows[1].number(2, "c", false); }), "t.csv:3: c 'nan' is not a number");
+}
