@@ -317,9 +317,22 @@ listed these.
        wire's resistance in front of the receiver adds about 1 ps to
        (Tp - T0) that does not scale with the coupling, which at FF is 5%
        of the coupling's delay.
+   * - ``INVx1_R_M2_s36_l80``
+     - TT, FF, SS
+     - The Tp sweep departs as on the 40 um net, with Rwire/Ron of 0.37,
+       0.56 and 0.23. The in-phase factor is left out of ``miller.csv``:
+       its grounded Ceff ring lies 2.06 to 2.08 ps from the crossed ring,
+       past the 2 ps bound, because the resistance term doubles with the
+       length.
+   * - ``NAND2xp5_R_M2_s18_l20``, ``NAND2xp5_R_M2_s18_l40``
+     - TT, FF, SS
+     - The Tp sweep departs from its line by 5.9%, 8.5% and 3.7% at 10 um,
+       with Rwire/Ron of 0.06 to 0.20.
 
 No target lay below the feasible range, and no sweep length was past the
-driver's limit.
+driver's limit. The last three rows come from ``islet ring`` over every
+tuning net at the same commit (``reports/ring.md``, section Miller factors
+for table QA).
 
 Running it
 ==========

@@ -107,6 +107,35 @@ Every sweep of both rings departs from its straight line by more than 2% at its 
 Ron is fitted from the Tp sweep, and Rwire is the net's own 1.85 kohm.
 The residual grows with Rwire/Ron, which the method assumes small, and it is largest at FF, where the bisection row misses.
 
+## Miller factors for table QA
+
+`build/bin/islet --jobs 4 ring`, with no cell and no net, ran the method on every tuning net of `tests/cases/index.csv` with its own driver: 15 rings, 629 ring runs, 2194 core-s on a cache that held the two CI nets, at commit 131f968.
+The binary of commit 7064d4c wrote `miller.csv` again from the cache, leaving out each factor that misses a limit.
+Figures in brackets are left out of `miller.csv`.
+
+| Net | Corner | k quiet | k in | k anti |
+| --- | --- | --- | --- | --- |
+| `INVx1_R_M2_s18_l40` | TT | 0.9412 | 0.0205 | 1.9620 |
+| `INVx1_R_M2_s18_l40` | FF | 0.9194 | 0.0299 | 1.9583 |
+| `INVx1_R_M2_s18_l40` | SS | 0.9523 | 0.0132 | 1.9631 |
+| `NAND2xp5_R_M2_s18_l20` | TT | 0.9178 | 0.0117 | 1.9978 |
+| `NAND2xp5_R_M2_s18_l20` | FF | 0.8972 | 0.0176 | 1.9974 |
+| `NAND2xp5_R_M2_s18_l20` | SS | 0.9282 | 0.0076 | 1.9946 |
+| `NAND2xp5_R_M2_s18_l40` | TT | 0.9069 | 0.0113 | 1.9960 |
+| `NAND2xp5_R_M2_s18_l40` | FF | 0.8817 | 0.0171 | 1.9961 |
+| `NAND2xp5_R_M2_s18_l40` | SS | 0.9195 | 0.0074 | 1.9928 |
+| `INVx1_R_M2_s36_l40` | TT | 0.9527 | 0.0364 | 1.9503 |
+| `INVx1_R_M2_s36_l40` | FF | 0.9363 | (0.0526) | (1.9386) |
+| `INVx1_R_M2_s36_l40` | SS | 0.9612 | 0.0236 | 1.9584 |
+| `INVx1_R_M2_s36_l80` | TT | 0.9431 | (0.0340) | 1.9534 |
+| `INVx1_R_M2_s36_l80` | FF | 0.9202 | (0.0482) | 1.9431 |
+| `INVx1_R_M2_s36_l80` | SS | 0.9550 | (0.0224) | 1.9596 |
+
+On 80 um at 0.036 um the in-phase grounded Ceff ring lies 2.06, 2.08 and 2.06 ps from the crossed ring at TT, FF and SS, past the 2 ps bound, and at FF the formula's k lies 0.051 from the bisection's.
+The wire is twice as long, so the resistance term above is twice as large.
+The NAND2xp5 rings give anti-phase bisected factors of 2.00 to 2.02, so their anti-phase rings reach 2Cc where INVx1's do not.
+With these factors left out, `miller.csv` holds no in-phase factor of INVx1_R at FF at 0.036 um.
+
 ## Beside the seed paper
 
 "Variation of Coupling Capacitance for Interconnect Lines of CMOSFETs" (section III) extracts C1 from the slopes of ring delay against length as 0.788 and 0.824 for its two dielectrics, and finds the anti-phase dCc larger than Cc (Ceff above 2 Cc) and the in-phase dCc smaller than Cc.
