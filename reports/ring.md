@@ -154,6 +154,19 @@ The paper's lines are wide and thick 150 nm metal whose resistance it neglects, 
 In ISLET's bench the aggressors are copies of the victim's driver loaded as an equal bus, so an in-phase aggressor cancels the coupling almost exactly (bisected dCc/Cc of 1.00) and an anti-phase one comes near twice it, while the paper's aggressors are its own test structure's drivers, whose edges need not match the victim's.
 The paper's C1 is a measured share of a 150 nm stack, while ISLET's is the ASAP7 M2 share at two spacings, which agrees with the layer model.
 
+## Cost in CI
+
+A clean clone of commit 466b64b ran `.ci/run` with an empty HOME on two otherwise idle cores (`taskset -c 0,1`) in 25.9 min: unit tests 3.8 min (372 tests), characterisation 8.2 min, and `signoff` 14.0 min, of which the two ring benches took 5.4 min and the two faults 3.2 min.
+`signoff` runs the six bench corners at once, so each corner's wall time below is shared with the other five.
+
+| Bench or fault | TT (s) | FF (s) | SS (s) | Rings run (TT, FF, SS) |
+| --- | --- | --- | --- | --- |
+| `ring_m2` | 121 | 74 | 152 | 44, 37, 41 |
+| `ring_m2w` | 78 | 69 | 95 | 44, 44, 44 |
+
+The fault builds took 14 s (`ring_phase_swapped`) and 11 s (`c1_forced_one`), because the copy's compiler takes every unchanged object from `build/ccache`; the fresh builds of commit 2344aec took about 2.3 min.
+The fault runs then took 172 s and 15 s, the second mostly from the point cache that the copy holds.
+
 ## One ring of each cell kind at TT
 
 These figures predate the equal-bus loading and were not run again.
