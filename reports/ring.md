@@ -157,14 +157,14 @@ The paper's C1 is a measured share of a 150 nm stack, while ISLET's is the ASAP7
 ## Cost in CI
 
 A clean clone of commit 466b64b ran `.ci/run` with an empty HOME on two otherwise idle cores (`taskset -c 0,1`) in 25.9 min: unit tests 3.8 min (372 tests), characterisation 8.2 min, and `signoff` 14.0 min, of which the two ring benches took 5.4 min and the two faults 3.2 min.
-`signoff` runs the six bench corners at once, so each corner's wall time below is shared with the other five.
+`signoff` runs the three corners of a bench at once, so each corner's wall time below is shared with the other two.
 
 | Bench or fault | TT (s) | FF (s) | SS (s) | Rings run (TT, FF, SS) |
 | --- | --- | --- | --- | --- |
 | `ring_m2` | 121 | 74 | 152 | 44, 37, 41 |
 | `ring_m2w` | 78 | 69 | 95 | 44, 44, 44 |
 
-The fault builds took 14 s (`ring_phase_swapped`) and 11 s (`c1_forced_one`), because the copy's compiler takes every unchanged object from `build/ccache`; the fresh builds of commit 2344aec took about 2.3 min.
+The fault builds took 14 s (`ring_phase_swapped`) and 11 s (`c1_forced_one`), because the copy's compiler takes every unchanged object from `build/ccache`; at commit 2344aec the phase-swap fault with its fresh build of islet took 3.9 min.
 The fault runs then took 172 s and 15 s, the second mostly from the point cache that the copy holds.
 
 ## One ring of each cell kind at TT
