@@ -327,7 +327,7 @@ listed these.
    * - ``NAND2xp5_R_M2_s18_l20``, ``NAND2xp5_R_M2_s18_l40``
      - TT, FF, SS
      - The Tp sweep departs from its line by 5.9%, 8.5% and 3.7% at 10 um,
-       with Rwire/Ron of 0.06 to 0.20.
+       with Rwire/Ron of 0.04 to 0.20.
 
 No target lay below the feasible range, and no sweep length was past the
 driver's limit. The last three rows come from ``islet ring`` over every
