@@ -41,11 +41,12 @@ Findings on the plan
      - Tp grounds its coupling capacitors (ideal quiet). The driver-held
        case is reported with its own Miller factor, which table QA uses for
        its quiet mode.
-     - partly built. The Tp deck ties the victim's coupling capacitors to
+     - built. The Tp deck ties the victim's coupling capacitors to
        ground and places no aggressor
-       (``RingDeck.CasesPlaceTheirWireAndAggressors``), and the quiet case
-       is run and reported beside it. Its Miller factor and the two checks
-       are not built yet (``ring:ceff_reproduction``, ``ring:bisection``).
+       (``RingDeck.CasesPlaceTheirWireAndAggressors``). The quiet case has
+       its own Miller factor, measured against Tp and held to ngspice by its
+       grounded Ceff ring and its bisection like the others (0.92 to 0.96 on
+       the CI ring nets, ``reports/ring.md``).
    * - O2
      - A π model with a one-pole receiver side misses the slew at the
        receiver, by +15.5% for BUFx4f_R on 160 um of M2, while the two-pole

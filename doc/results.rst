@@ -329,8 +329,8 @@ not met or not built yet. Each row is a key followed by the reason.
 ``ci:CHECK:ITEM`` belong to ``signoff`` items, for example
 ``ci:liberty:CELL/CORNER/present`` for a cell left out of a library, and a
 row under which nothing fails must be removed. The other keys, such as
-``ring:bisection`` or ``nets:generator``, are the project's own and stand for
-parts that are not built yet.
+``ring:miller_s36_l80_in`` or ``engine:shards``, are the project's own and
+stand for figures that are not met or parts that are not built yet.
 
 ISLET does not write this file. A failed point is a failure of the run, and a
 cell left out for a miss needs a committed row that gives its measured error.

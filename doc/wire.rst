@@ -194,9 +194,10 @@ from -4.8e-02 to 1e-10 as a minuscule positive value". Only M2 meets the
 10% bound. On M3 to M7 the rules at minimum spacing give 19% to 94% more than
 setRC.tcl, which is a correlation over routed designs. These layers stand on
 ``signoff/pending`` (row ``nets:layer_agreement``), and no net is built on
-them, so the M4 nets of the plan are not built yet (row ``nets:m4_nets``).
-The C1 column is still printed for each of them. M2, M3 and M4 give 0.902,
-0.903 and 0.883, the figures of the design review.
+them. The plan's second ring net and the C1 fault therefore sit on M2 at
+0.036 um, where the share is 0.799. The C1 column is still printed for each
+layer. M2, M3 and M4 give 0.902, 0.903 and 0.883 at minimum spacing, the
+figures of the design review.
 
 A spacing must be a row of the DIST block. The rules give no coupling from
 0.081 um on M2 and M3 and from 0.144 um on M4 and M5, and such a spacing is
