@@ -187,19 +187,28 @@ int command_kit(const Config& config, bool print) {
   return 0;
 }
 
-int command_nets(const Config& config, const std::string& folder) {
+int command_nets(const Config& config, const std::string& out, const std::string& set) {
   if (config.nets.groups.empty()) throw Error(config.source + " has no [nets] table, so there is no net to write");
+  wire::NetSettings settings;
+  try {
+    settings = wire::net_set(config.nets, set);
+  } catch (const Error& error) {
+    throw Refusal(std::string("nets: ") + error.what());
+  }
+  if (settings.groups.empty()) throw Refusal("nets: " + config.source + " has no nets group in the set " + set);
+  const std::string folder = !out.empty() ? out : set == "release" ? config.build + "/cases" : "tests/cases";
   check_output_folders({folder});
   std::vector<std::string> cells;
-  for (const auto& group : config.nets.groups)
+  for (const auto& group : settings.groups)
     for (const auto& cell : {group.driver, group.receiver})
       if (std::find(cells.begin(), cells.end(), cell) == cells.end()) cells.push_back(cell);
   auto record = import_for(config, cells);
 
   // Plan every net before writing any
-  auto nets = wire::plan_nets(config.nets, record);
-  const std::string command = command_text(config, "nets");
-  std::cout << "nets: " << nets.size() << " nets of " << config.nets.sections << " sections into " << folder << "\n";
+  auto nets = wire::plan_nets(settings, record);
+  const std::string command = command_text(config, set == "ci" ? "nets" : "nets --set " + set);
+  std::cout << "nets: " << nets.size() << " nets of the " << set << " set, " << settings.sections
+            << " sections, into " << folder << "\n";
   int holdout = 0;
   for (const auto& net : nets) {
     holdout += net.role == "holdout";
@@ -207,7 +216,7 @@ int command_nets(const Config& config, const std::string& folder) {
                 net.spacing, net.length, net.role.c_str(), net.length_limit);
   }
   std::cout << std::flush;
-  auto written = wire::write_nets(nets, config.nets, record.layers, folder, command);
+  auto written = wire::write_nets(nets, settings, record.layers, folder, command);
   std::cout << "nets: wrote " << written.size() << " files, " << nets.size() << " nets (" << holdout
             << " holdout) and " << folder << "/index.csv\n";
   return 0;

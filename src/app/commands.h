@@ -13,8 +13,9 @@ int command_write_manifest(const Config& config);
 int command_char(const Config& config, const std::vector<std::string>& cells, const std::string& sample,
                  const std::string& command);
 int command_run(const Config& config);
-// Write the configured nets as SPEF and Verilog with index.csv into `folder`
-int command_nets(const Config& config, const std::string& folder);
+// Write the nets of a set (ci or release) as SPEF and Verilog with index.csv
+// into `folder`; an empty folder means tests/cases for ci, BUILD/cases for release
+int command_nets(const Config& config, const std::string& folder, const std::string& set = "ci");
 // Read detailed SPEF files and print each net's totals; exits 1 at the first bad file
 int command_read_spef(const std::vector<std::string>& files);
 int command_report_library(const Config& config, const std::string& report_json, const std::string& char_csv,

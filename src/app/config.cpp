@@ -100,7 +100,8 @@ std::string joined(const std::vector<std::string>& words) {
 const std::vector<std::string> kTopKeys = {"kit", "build", "jobs", "cells", "sample", "char", "nets"};
 const std::vector<std::string> kNetsKeys = {"sections", "seed", "holdout_from_um", "holdout_to_um", "group"};
 constexpr double kTuningLowUm = 0.1, kTuningHighUm = 10000;
-const std::vector<std::string> kGroupKeys = {"driver", "receiver", "layer", "spacing_um", "tuning_um", "holdout"};
+const std::vector<std::string> kGroupKeys = {"driver", "drivers", "receiver", "output", "layer",
+                                             "spacing_um", "tuning_um", "holdout", "set"};
 const std::vector<std::string> kCellsKeys = {"names", "flavours", "corners", "liberty_sample"};
 const std::vector<std::string> kSampleKeys = {"cells"};
 const std::vector<std::string> kCharKeys = {"initial_points", "max_points", "passes",
@@ -334,22 +335,73 @@ void read_nets(const Reader& reader, const toml::table& root, Config& config) {
   const auto* groups = groups_node.as_array();
   if (!groups || groups->empty() || !groups->is_array_of_tables())
     reader.fail(groups_node.source(), "nets.group must be one or more [[nets.group]] tables");
+  nets.source = config.source;
+  const std::string suffix = "_ASAP7_75t_";
+  int release_line = 0;
   for (const auto& node : *groups) {
     const toml::table& entry = *node.as_table();
     reader.known_keys(entry, "nets.group.", kGroupKeys);
     wire::NetGroup group;
     group.line = static_cast<int>(entry.source().begin.line);
-    for (const char* key : {"driver", "receiver"}) {
-      const std::string cell = reader.text(entry, key);
-      const std::string suffix = "_ASAP7_75t_";
+
+    // Keep every CI group ahead of the release groups, whose draws follow theirs
+    if (entry.contains("set")) {
+      const std::string set = reader.text(entry, "set");
+      if (set != "ci" && set != "release")
+        reader.fail(entry.get("set")->source(), "nets.group.set = \"" + set + "\" must be \"ci\" or \"release\"");
+      group.release = set == "release";
+    }
+    if (group.release && !release_line) release_line = group.line;
+    if (!group.release && release_line)
+      reader.fail(entry.source(), "nets.group of the CI set follows the release group of line " +
+                                      std::to_string(release_line) +
+                                      "; list every CI group first, because the lengths are drawn through the "
+                                      "groups in order");
+
+    // Check a cell name against the kit flavours and cells.names
+    auto check_cell = [&](const toml::node& item, const std::string& key, const std::string& cell) {
       const auto at = cell.find(suffix);
       const std::string flavour = at == std::string::npos ? "" : cell.substr(at + suffix.size());
       if (at == std::string::npos || at == 0 ||
           std::find(kit::kFlavours.begin(), kit::kFlavours.end(), flavour) == kit::kFlavours.end())
-        reader.fail(entry.get(key)->source(), std::string("nets.group.") + key + " = \"" + cell +
-                                                  "\" is not a full cell name of a kit flavour (INVx1_ASAP7_75t_R)");
-      (std::string(key) == "driver" ? group.driver : group.receiver) = cell;
+        reader.fail(item.source(), "nets.group." + key + " = \"" + cell +
+                                       "\" is not a full cell name of a kit flavour (INVx1_ASAP7_75t_R)");
+      const std::string base = cell.substr(0, at);
+      if (std::find(config.cells.begin(), config.cells.end(), base) == config.cells.end())
+        reader.fail(item.source(), "nets.group." + key + " = \"" + cell + "\" names the cell " + base +
+                                       ", which is not in cells.names (" + joined(config.cells) + ")");
+    };
+
+    // Take one driver, or a list that makes one group each
+    std::vector<std::string> drivers;
+    if (entry.contains("driver") && entry.contains("drivers"))
+      reader.fail(entry.get("drivers")->source(), "nets.group gives both driver and drivers; give one of them");
+    if (entry.contains("drivers")) {
+      drivers = reader.list(entry, "nets.group.", "drivers");
+      const auto& array = *entry.get("drivers")->as_array();
+      for (size_t index = 0; index < array.size(); ++index)
+        check_cell(*array.get(index), "drivers[" + std::to_string(index) + "]", drivers[index]);
+    } else if (entry.contains("driver")) {
+      drivers.push_back(reader.text(entry, "driver"));
+      check_cell(*entry.get("driver"), "driver", drivers.back());
+    } else {
+      reader.fail(entry.source(), "missing key nets.group.driver (a full cell name) or nets.group.drivers (a list)");
     }
+
+    // Take the receiver by full name, or by base name in each driver's flavour
+    const std::string receiver = reader.text(entry, "receiver");
+    const toml::node& receiver_node = *entry.get("receiver");
+    const bool base_receiver = receiver.find(suffix) == std::string::npos;
+    if (base_receiver) {
+      if (std::find(config.cells.begin(), config.cells.end(), receiver) == config.cells.end())
+        reader.fail(receiver_node.source(), "nets.group.receiver = \"" + receiver +
+                                                "\" is neither a full cell name nor a cell of cells.names (" +
+                                                joined(config.cells) + ")");
+    } else {
+      check_cell(receiver_node, "receiver", receiver);
+    }
+    if (entry.contains("output")) group.output = reader.text(entry, "output");
+
     group.layer = reader.text(entry, "layer");
     group.spacing = reader.number(entry, "nets.group.", "spacing_um");
     group.holdout = static_cast<int>(reader.number(entry, "nets.group.", "holdout"));
@@ -370,7 +422,14 @@ void read_nets(const Reader& reader, const toml::table& root, Config& config) {
     }
     if (group.tuning.empty() && group.holdout == 0)
       reader.fail(entry.source(), "nets.group has no tuning_um lengths and holdout = 0, so it makes no net");
-    nets.groups.push_back(group);
+
+    // Make one group per driver, in the listed order
+    for (const auto& driver : drivers) {
+      group.driver = driver;
+      group.receiver = base_receiver ? receiver + suffix + driver.substr(driver.find(suffix) + suffix.size())
+                                     : receiver;
+      nets.groups.push_back(group);
+    }
   }
 }
 

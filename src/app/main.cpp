@@ -167,8 +167,9 @@ int main(int argc, char** argv) {
 
   // coupled nets
   auto* nets = app.add_subcommand("nets", "write the configured coupled nets as SPEF, Verilog and index.csv");
-  std::string nets_out = "tests/cases";
-  nets->add_option("--out", nets_out, "folder to write (default tests/cases)");
+  std::string nets_out, nets_set = "ci";
+  nets->add_option("--out", nets_out, "folder to write (default tests/cases, or BUILD/cases for the release set)");
+  nets->add_option("--set", nets_set, "net set: ci, the committed nets, or release, every group (default ci)");
 
   // SPEF reading
   auto* read_spef = app.add_subcommand("read-spef", "read detailed SPEF files and print each net's totals");
@@ -281,7 +282,7 @@ int main(int argc, char** argv) {
       for (const auto& cell : cells) command += " " + cell;
       return islet::app::command_char(config, cells, sample, command);
     }
-    if (*nets) return islet::app::command_nets(config, nets_out);
+    if (*nets) return islet::app::command_nets(config, nets_out, nets_set);
     if (*ring) return islet::app::command_ring(config, ring_options);
     if (*run) return islet::app::command_run(config);
     if (*bench) return islet::app::command_bench_engine(config, bench_cell, runs);

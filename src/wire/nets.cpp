@@ -37,8 +37,11 @@ std::string short_cell(const std::string& cell) {
   return cell.substr(0, at) + "_" + cell.substr(at + suffix.size());
 }
 
-std::string net_name(const std::string& driver, const std::string& layer, double spacing, double length) {
-  return short_cell(driver) + "_" + layer + "_s" + general(std::round(spacing * 1000)) + "_l" + general(length);
+// Name of a net; a driver with several outputs adds the one on the wire
+std::string net_name(const std::string& driver, const std::string& output, const std::string& layer, double spacing,
+                     double length) {
+  return short_cell(driver) + (output.empty() ? "" : "_" + output) + "_" + layer + "_s" +
+         general(std::round(spacing * 1000)) + "_l" + general(length);
 }
 
 std::uint64_t split_mix(std::uint64_t& state) {
@@ -184,24 +187,63 @@ std::vector<double> draw_lengths(std::uint64_t& state, int count, double from, d
   return drawn;
 }
 
+NetSettings net_set(const NetSettings& settings, const std::string& set) {
+  if (set != "ci" && set != "release") throw Error("unknown net set '" + set + "' (sets: ci, release)");
+  NetSettings chosen = settings;
+  chosen.groups.clear();
+  const NetGroup* first_release = nullptr;
+  for (const auto& group : settings.groups) {
+    if (group.release && !first_release) first_release = &group;
+    if (!group.release && first_release) {
+      const std::string file = settings.source.empty() ? std::string("nets") : settings.source;
+      throw Error(file + ":" + std::to_string(group.line) + ": CI nets group of " + group.driver +
+                  " follows the release group of line " + std::to_string(first_release->line) +
+                  ", whose draws would move its lengths; list every CI group first");
+    }
+    if (set == "release" || !group.release) chosen.groups.push_back(group);
+  }
+  return chosen;
+}
+
 std::vector<Net> plan_nets(const NetSettings& settings, const kit::KitRecord& record) {
   if (settings.sections < 1) throw Error("nets: sections must be at least 1");
   std::uint64_t state = settings.seed;
   std::vector<Net> nets;
   std::set<std::string> names;
   for (const auto& group : settings.groups) {
-    const std::string at = "nets group of line " + std::to_string(group.line) + ": ";
-    const kit::CellRecord& driver = record.cell(group.driver);
-    const kit::CellRecord& receiver = record.cell(group.receiver);
+    const std::string line = std::to_string(group.line);
+    const std::string at = settings.source.empty()
+                               ? "nets group of line " + line + ": "
+                               : settings.source + ":" + line + ": nets group of " + group.driver + ": ";
+    auto cell_of = [&](const std::string& name) -> const kit::CellRecord& {
+      try {
+        return record.cell(name);
+      } catch (const Error& error) {
+        throw Error(at + error.what());
+      }
+    };
+    const kit::CellRecord& driver = cell_of(group.driver);
+    const kit::CellRecord& receiver = cell_of(group.receiver);
     if (driver.inputs.empty() || driver.outputs.empty() || receiver.inputs.empty() || receiver.outputs.empty())
       throw Error(at + "driver and receiver need an input and an output");
+
+    // Take the configured output, the first one when none is given
+    std::string output = driver.outputs.front();
+    if (!group.output.empty()) {
+      if (std::find(driver.outputs.begin(), driver.outputs.end(), group.output) == driver.outputs.end()) {
+        std::string outputs;
+        for (const auto& pin : driver.outputs) outputs += (outputs.empty() ? "" : ", ") + pin;
+        throw Error(at + group.driver + " has no output " + group.output + " (outputs: " + outputs + ")");
+      }
+      output = group.output;
+    }
 
     // Bound the length by the driver's table
     Net base;
     base.driver = group.driver;
     base.receiver = group.receiver;
     base.driver_input = driver.inputs.front();
-    base.driver_output = driver.outputs.front();
+    base.driver_output = output;
     base.driver_sides.assign(driver.inputs.begin() + 1, driver.inputs.end());
     base.receiver_input = receiver.inputs.front();
     base.receiver_output = receiver.outputs.front();
@@ -209,8 +251,8 @@ std::vector<Net> plan_nets(const NetSettings& settings, const kit::KitRecord& re
     base.layer = group.layer;
     base.spacing = group.spacing;
     base.sections = settings.sections;
-    base.resistance = record.layers.layer(group.layer).resistance;
     try {
+      base.resistance = record.layers.layer(group.layer).resistance;
       base.split = record.layers.split(group.layer, group.spacing);
     } catch (const Error& error) {
       throw Error(at + error.what());
@@ -230,9 +272,15 @@ std::vector<Net> plan_nets(const NetSettings& settings, const kit::KitRecord& re
     std::vector<std::pair<double, std::string>> lengths;
     for (double length : group.tuning) lengths.push_back({length, "tuning"});
     const double top = std::min(settings.holdout_to, std::floor(base.length_limit));
-    if (group.holdout > 0)
-      for (double length : draw_lengths(state, group.holdout, settings.holdout_from, top, group.tuning))
-        lengths.push_back({length, "holdout"});
+    if (group.holdout > 0) {
+      std::vector<double> drawn;
+      try {
+        drawn = draw_lengths(state, group.holdout, settings.holdout_from, top, group.tuning);
+      } catch (const Error& error) {
+        throw Error(at + error.what());
+      }
+      for (double length : drawn) lengths.push_back({length, "holdout"});
+    }
     for (const auto& [length, role] : lengths) {
       if (!(length > 0)) throw Error(at + "length " + general(length) + " um is not positive");
       if (length > base.length_limit)
@@ -245,7 +293,7 @@ std::vector<Net> plan_nets(const NetSettings& settings, const kit::KitRecord& re
       Net net = base;
       net.length = length;
       net.role = role;
-      net.name = net_name(group.driver, group.layer, group.spacing, length);
+      net.name = net_name(group.driver, driver.outputs.size() > 1 ? output : "", group.layer, group.spacing, length);
       if (!names.insert(net.name).second) throw Error(at + "net " + net.name + " is configured twice");
       nets.push_back(net);
     }
@@ -327,14 +375,21 @@ std::string net_verilog(const Net& net, const std::string& command) {
   std::ostringstream out;
   out << "// " << kWrittenBy << " `" << command << "`; do not edit\n";
   out << "// Stage of net " << net.name << ": " << net.driver << " drives v between aggressors a1 and a2\n";
-  out << "module " << net.name << " (in_v, in_a1, in_a2, side, out_v, out_a1, out_a2);\n";
-  out << "  input in_v, in_a1, in_a2, side;\n";
+
+  // Give the side inputs of a driver with several their own ports
+  const bool own_ports = net.driver_sides.size() > 1;
+  std::string sides = "side";
+  if (own_ports)
+    for (const auto& side : net.driver_sides) sides += ", side_" + side;
+  out << "module " << net.name << " (in_v, in_a1, in_a2, " << sides << ", out_v, out_a1, out_a2);\n";
+  out << "  input in_v, in_a1, in_a2, " << sides << ";\n";
   out << "  output out_v, out_a1, out_a2;\n";
   out << "  wire v, a1, a2;\n\n";
   const std::vector<std::string> wires = {"v", "a1", "a2"};
   for (const auto& wire : wires) {
     out << "  " << net.driver << " d" << wire << " (." << net.driver_input << "(in_" << wire << ")";
-    for (const auto& side : net.driver_sides) out << ", ." << side << "(side)";
+    for (const auto& side : net.driver_sides)
+      out << ", ." << side << "(" << (own_ports ? "side_" + side : std::string("side")) << ")";
     out << ", ." << net.driver_output << "(" << wire << "));\n";
   }
   for (const auto& wire : wires) {

@@ -22,6 +22,8 @@ struct NetGroup {
   std::vector<double> tuning;       // um; these lengths take the role tuning
   int holdout = 0;                  // lengths drawn by the seed, role holdout
   int line = 0;                     // configuration line, for messages
+  std::string output;               // driver output on the wire; empty for its first output
+  bool release = false;             // release set only; never written into tests/cases
 };
 
 struct NetSettings {
@@ -29,13 +31,19 @@ struct NetSettings {
   std::uint64_t seed = 1;
   double holdout_from = 20, holdout_to = 160;  // um, range of the drawn lengths
   std::vector<NetGroup> groups;
+  std::string source;               // configuration file, for messages
 };
 
+// Groups of a net set: "ci" keeps the groups not marked release, "release"
+// keeps every group. Throws Error for another name, or when a CI group follows
+// a release group, because the release draws would then move the CI lengths.
+NetSettings net_set(const NetSettings& settings, const std::string& set);
+
 struct Net {
-  std::string name;                 // INVx1_R_M2_s18_l40
+  std::string name;                 // INVx1_R_M2_s18_l40, FAx1_R_SN_M2_s18_l40
   std::string driver, receiver;
   std::string driver_input, driver_output, receiver_input, receiver_output;
-  std::vector<std::string> driver_sides, receiver_sides;  // other inputs, tied to the port side
+  std::vector<std::string> driver_sides, receiver_sides;  // other inputs, tied to side ports
   std::string layer;
   double spacing = 0, length = 0;   // um
   int sections = 0;
@@ -49,7 +57,8 @@ struct Net {
 
 // Nets of the settings, in configuration order; tuning lengths first within a
 // group, then the drawn ones. Throws Error for a length past the driver's
-// limit, a layer or spacing the model refuses, or a name given twice.
+// limit, a layer or spacing the model refuses, an output the driver lacks or
+// a name given twice, naming the configuration file and line when known.
 std::vector<Net> plan_nets(const NetSettings& settings, const kit::KitRecord& record);
 
 // Largest length of a driver and receiver on a split (um)
@@ -64,7 +73,9 @@ std::vector<double> draw_lengths(std::uint64_t& state, int count, double from, d
 spef::Spef net_spef(const Net& net, const NetSettings& settings, const wire::LayerModel& model,
                     const std::string& command);
 
-// Stage netlist that OpenSTA links with the SPEF
+// Stage netlist that OpenSTA links with the SPEF. Every side input is tied
+// to the port side, except that a driver with two or more side inputs gives
+// each its own port side_PIN, so that one state of the driver can be set.
 std::string net_verilog(const Net& net, const std::string& command);
 
 // tests/cases/index.csv

@@ -26,10 +26,12 @@ struct KitFixture {
   kit::KitRecord record;
 };
 
-// Import cells (base names) in R at the corners, the configured ones when none are given
+// Import cells (base names) in the flavours, R unless given, at the corners,
+// the configured ones when none are given
 inline KitFixture import_fixture(const std::string& tag, const std::vector<std::string>& cells,
                                  const std::vector<std::string>& corners = {},
-                                 const std::vector<std::pair<std::string, double>>& splits = {}) {
+                                 const std::vector<std::pair<std::string, double>>& splits = {},
+                                 const std::vector<std::string>& flavours = {"R"}) {
   KitFixture fixture;
   fixture.folder = std::filesystem::temp_directory_path() / ("islet_" + tag + "_test_" + std::to_string(getpid()));
   std::filesystem::create_directories(fixture.folder);
@@ -39,7 +41,7 @@ inline KitFixture import_fixture(const std::string& tag, const std::vector<std::
   options.flow_home = environment("FLOW_HOME");
   options.build_dir = (fixture.folder / "build").string();
   options.cells = cells;
-  options.flavours = {"R"};
+  options.flavours = flavours;
   options.corners = corners.empty() ? fixture.config.corners : corners;
   options.manifest = std::string(ISLET_SOURCE_DIR) + "/kit/asap7.sha256";
   options.net_splits = splits;

@@ -412,6 +412,65 @@ TEST(Cli, NetOnARefusedLayerStopsTheKitStage) {
   std::cout << "  " << outcome.output;
 }
 
+TEST(Cli, NetsWritesTheCiSetAndTheReleaseSetApart) {
+  std::cout << "cli: islet nets, islet nets --set release and a net past its driver's limit\n";
+  auto folder = scratch("nets_sets");
+  const std::string nets =
+      "[nets]\nsections = 4\nseed = 1\nholdout_from_um = 20\nholdout_to_um = 40\n"
+      "[[nets.group]]\ndriver = \"INVx1_ASAP7_75t_R\"\nreceiver = \"INVx1\"\nlayer = \"M2\"\nspacing_um = 0.018\n"
+      "tuning_um = [20]\nholdout = 1\n"
+      "[[nets.group]]\nset = \"release\"\ndrivers = [\"INVx1_ASAP7_75t_L\", \"INVx1_ASAP7_75t_SL\"]\n"
+      "receiver = \"INVx1\"\nlayer = \"M2\"\nspacing_um = 0.036\ntuning_um = [20]\nholdout = 1\n";
+  const std::string config = config_text("asap7", "INVx1", folder / "build") + nets;
+
+  // Write the CI set alone, then the release set into the build folder
+  auto outcome = run_islet(folder, config, "", "nets --out " + (folder / "ci").string());
+  ASSERT_EQ(outcome.status, 0) << outcome.output;
+  EXPECT_NE(outcome.output.find("nets: 2 nets of the ci set"), std::string::npos) << outcome.output;
+  const std::string ci_index = islet::read_file((folder / "ci" / "index.csv").string());
+  EXPECT_EQ(std::count(ci_index.begin(), ci_index.end(), '\n'), 4) << ci_index;
+  EXPECT_EQ(ci_index.find("_L_"), std::string::npos) << ci_index;
+  outcome = run_islet(folder, config, "", "nets --set release");
+  ASSERT_EQ(outcome.status, 0) << outcome.output;
+  const std::string release_index = islet::read_file((folder / "build" / "cases" / "index.csv").string());
+  EXPECT_EQ(std::count(release_index.begin(), release_index.end(), '\n'), 8) << release_index;
+  EXPECT_EQ(release_index.rfind("# Written by `islet --config " + (folder / "islet.toml").string() +
+                                    " nets --set release`; do not edit\n",
+                                0),
+            0u)
+      << release_index;
+
+  // Hold the CI rows of the release index to those of the CI index
+  const auto rows = [](const std::string& index) { return index.substr(index.find('\n') + 1); };
+  EXPECT_EQ(rows(release_index).rfind(rows(ci_index), 0), 0u) << ci_index;
+  EXPECT_NE(release_index.find("INVx1_SL_M2_s36_l20,M2,0.036,20,4,INVx1_ASAP7_75t_SL,INVx1_ASAP7_75t_SL,tuning"),
+            std::string::npos)
+      << release_index;
+  std::cout << release_index;
+
+  // Refuse an unknown set before any work
+  outcome = run_islet(folder, config, "", "nets --set nightly --out " + (folder / "nightly").string());
+  EXPECT_EQ(outcome.status, 2) << outcome.output;
+  EXPECT_NE(outcome.output.find("islet: nets: unknown net set 'nightly' (sets: ci, release)"), std::string::npos)
+      << outcome.output;
+  EXPECT_FALSE(fs::exists(folder / "nightly"));
+
+  // Name the configuration file and line of a length past the driver's limit
+  std::string long_net = config;
+  long_net.replace(long_net.find("tuning_um = [20]"), 16, "tuning_um = [500]");
+  outcome = run_islet(folder, long_net, "", "nets --out " + (folder / "long").string());
+  EXPECT_EQ(outcome.status, 1) << outcome.output;
+  const std::string line = std::to_string(std::count(config.begin(), config.begin() + config.find("[[nets.group]]"),
+                                                     '\n') + 1);
+  EXPECT_NE(outcome.output.find("islet: " + (folder / "islet.toml").string() + ":" + line +
+                                ": nets group of INVx1_ASAP7_75t_R: 500 um of M2 is longer than INVx1_ASAP7_75t_R "
+                                "may drive"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_FALSE(fs::exists(folder / "long" / "index.csv"));
+  std::cout << "  " << outcome.output;
+}
+
 TEST(Cli, ReadSpefNamesTheFileAndLine) {
   std::cout << "cli: read-spef on a written net and on a bad file\n";
   auto folder = scratch("read_spef");

@@ -544,3 +544,131 @@ TEST(Config, NetsTableIsChecked) {
   expect_message("nets_group_table", inserted(no_group, no_group.size(), "group = 3"), no_group.size() + 1,
                  "nets.group must be one or more [[nets.group]] tables");
 }
+
+namespace {
+
+// Configuration with one line replaced by another text
+std::vector<std::string> line_replaced(std::vector<std::string> lines, const std::string& dotted,
+                                       const std::string& text) {
+  lines[index_of(lines, dotted)] = text;
+  return lines;
+}
+
+// The good configuration with its nets group taking a list of drivers
+std::vector<std::string> with_drivers(const std::string& drivers) {
+  return line_replaced(kGood, "nets.group.driver", "drivers = " + drivers);
+}
+
+// The good configuration with a second group appended, its set given when not empty
+std::vector<std::string> with_second_group(const std::vector<std::string>& first, const std::string& set) {
+  std::vector<std::string> lines = first;
+  lines.push_back("[[nets.group]]");
+  if (!set.empty()) lines.push_back("set = \"" + set + "\"");
+  for (const std::string key : {"driver", "receiver", "layer", "spacing_um", "tuning_um", "holdout"})
+    lines.push_back(kGood[index_of(kGood, "nets.group." + key)]);
+  return lines;
+}
+
+std::vector<std::string> drivers_of(const Config& config) {
+  std::vector<std::string> drivers;
+  for (const auto& group : config.nets.groups) drivers.push_back(group.driver + " > " + group.receiver);
+  return drivers;
+}
+
+}  // namespace
+
+TEST(Config, NetsDriversExpandInTheListedOrder) {
+  std::cout << "config: a list of drivers makes one group each, in its order\n";
+  const int header = header_line_of("nets.group.layer");
+  auto lines = line_replaced(with_drivers("[\"NAND2xp5_ASAP7_75t_SL\", \"INVx1_ASAP7_75t_L\", \"INVx1_ASAP7_75t_R\"]"),
+                             "nets.group.receiver", "receiver = \"INVx1\"");
+  const std::string path = written("nets_drivers", joined(lines));
+  Config config = load_config(path);
+  ASSERT_EQ(config.nets.groups.size(), 3u);
+  EXPECT_EQ(drivers_of(config), (std::vector<std::string>{"NAND2xp5_ASAP7_75t_SL > INVx1_ASAP7_75t_SL",
+                                                          "INVx1_ASAP7_75t_L > INVx1_ASAP7_75t_L",
+                                                          "INVx1_ASAP7_75t_R > INVx1_ASAP7_75t_R"}));
+  for (const auto& group : config.nets.groups) {
+    EXPECT_EQ(group.line, header);
+    EXPECT_EQ(group.layer, "M2");
+    EXPECT_DOUBLE_EQ(group.spacing, 0.018);
+    EXPECT_EQ(group.tuning, std::vector<double>{40});
+    EXPECT_EQ(group.holdout, 2);
+    EXPECT_EQ(group.output, "");
+    EXPECT_FALSE(group.release);
+  }
+  EXPECT_EQ(config.nets.source, path);
+  for (const auto& shown_driver : drivers_of(config)) std::cout << "  " << shown_driver << "\n";
+
+  // Reverse the list, and name the receiver in full
+  lines = with_drivers("[\"INVx1_ASAP7_75t_R\", \"INVx1_ASAP7_75t_L\", \"NAND2xp5_ASAP7_75t_SL\"]");
+  config = load_config(written("nets_drivers_reversed", joined(lines)));
+  EXPECT_EQ(drivers_of(config), (std::vector<std::string>{"INVx1_ASAP7_75t_R > INVx1_ASAP7_75t_R",
+                                                          "INVx1_ASAP7_75t_L > INVx1_ASAP7_75t_R",
+                                                          "NAND2xp5_ASAP7_75t_SL > INVx1_ASAP7_75t_R"}));
+
+  // Mark a second group release with an output, after the CI group
+  lines = with_second_group(kGood, "release");
+  lines.push_back("output = \"Y\"");
+  config = load_config(written("nets_release", joined(lines)));
+  ASSERT_EQ(config.nets.groups.size(), 2u);
+  EXPECT_FALSE(config.nets.groups[0].release);
+  EXPECT_TRUE(config.nets.groups[1].release);
+  EXPECT_EQ(config.nets.groups[1].output, "Y");
+  EXPECT_EQ(config.nets.groups[1].line, static_cast<int>(kGood.size()) + 1);
+
+  // Take set = "ci" as the default set, ahead of a release group
+  lines = with_second_group(inserted(kGood, static_cast<size_t>(header), "set = \"ci\""), "release");
+  config = load_config(written("nets_ci_named", joined(lines)));
+  EXPECT_FALSE(config.nets.groups[0].release);
+  EXPECT_TRUE(config.nets.groups[1].release);
+  lines = with_second_group(inserted(kGood, static_cast<size_t>(header), "set = \"release\""), "release");
+  EXPECT_EQ(error_of_lines("nets_release_twice", lines), "");
+}
+
+TEST(Config, NetsGroupRefusalsNameTheLine) {
+  std::cout << "config: bad keys, cells and set order of a nets group\n";
+  const int header = header_line_of("nets.group.layer");
+  const int driver = line_of("nets.group.driver");
+  expect_message("nets_drivers_key", inserted(kGood, static_cast<size_t>(header), "drivrs = []"), header + 1,
+                 "unknown key nets.group.drivrs");
+  expect_message("nets_both", inserted(kGood, static_cast<size_t>(header), "drivers = [\"INVx1_ASAP7_75t_L\"]"),
+                 header + 1, "nets.group gives both driver and drivers; give one of them");
+  expect_message("nets_no_driver", without(kGood, "nets.group.driver"), header,
+                 "missing key nets.group.driver (a full cell name) or nets.group.drivers (a list)");
+  expect_message("nets_unknown_driver", with(kGood, "nets.group.driver", "\"INVx9_ASAP7_75t_R\""), driver,
+                 "nets.group.driver = \"INVx9_ASAP7_75t_R\" names the cell INVx9, which is not in cells.names "
+                 "(INVx1, NAND2xp5)");
+  expect_message("nets_unknown_in_list", with_drivers("[\"INVx1_ASAP7_75t_L\", \"XOR2xp5_ASAP7_75t_R\"]"), driver,
+                 "nets.group.drivers[1] = \"XOR2xp5_ASAP7_75t_R\" names the cell XOR2xp5, which is not in "
+                 "cells.names (INVx1, NAND2xp5)");
+  expect_message("nets_base_in_list", with_drivers("[\"INVx1\"]"), driver,
+                 "nets.group.drivers[0] = \"INVx1\" is not a full cell name of a kit flavour (INVx1_ASAP7_75t_R)");
+  expect_message("nets_drivers_repeat", with_drivers("[\"INVx1_ASAP7_75t_L\", \"INVx1_ASAP7_75t_L\"]"), driver,
+                 "nets.group.drivers repeats INVx1_ASAP7_75t_L");
+  expect_message("nets_drivers_empty", with_drivers("[]"), driver, "nets.group.drivers is empty");
+  expect_message("nets_unknown_receiver", with(kGood, "nets.group.receiver", "\"INVx9\""),
+                 line_of("nets.group.receiver"),
+                 "nets.group.receiver = \"INVx9\" is neither a full cell name nor a cell of cells.names "
+                 "(INVx1, NAND2xp5)");
+  expect_message("nets_unknown_full_receiver", with(kGood, "nets.group.receiver", "\"BUFx4f_ASAP7_75t_R\""),
+                 line_of("nets.group.receiver"),
+                 "nets.group.receiver = \"BUFx4f_ASAP7_75t_R\" names the cell BUFx4f, which is not in cells.names "
+                 "(INVx1, NAND2xp5)");
+  expect_message("nets_set", inserted(kGood, static_cast<size_t>(header), "set = \"nightly\""), header + 1,
+                 "nets.group.set = \"nightly\" must be \"ci\" or \"release\"");
+  expect_message("nets_output_empty", inserted(kGood, static_cast<size_t>(header), "output = \"\""), header + 1,
+                 "output = \"\" must be a non-empty string");
+
+  // Refuse a CI group after a release group, named by its own header
+  auto lines = with_second_group(inserted(kGood, static_cast<size_t>(header), "set = \"release\""), "");
+  expect_message("nets_ci_after_release", lines, static_cast<int>(kGood.size()) + 2,
+                 "nets.group of the CI set follows the release group of line " + std::to_string(header) +
+                     "; list every CI group first, because the lengths are drawn through the groups in "
+                     "order");
+  lines = with_second_group(inserted(kGood, static_cast<size_t>(header), "set = \"release\""), "ci");
+  expect_message("nets_named_ci_after_release", lines, static_cast<int>(kGood.size()) + 2,
+                 "nets.group of the CI set follows the release group of line " + std::to_string(header) +
+                     "; list every CI group first, because the lengths are drawn through the groups in "
+                     "order");
+}

@@ -92,10 +92,17 @@ bool contains(const std::string& text, const std::string& part) { return text.fi
 using test_kit::environment;
 using test_kit::KitFixture;
 
-// One kit import of the project's net cells at the configured corners
+// One kit import of every cell kind of the net sets in all flavours at the configured corners
 const KitFixture& kit_fixture() {
-  static const KitFixture fixture = test_kit::import_fixture("wire", {"INVx1", "NAND2xp5"});
+  static const KitFixture fixture = test_kit::import_fixture(
+      "wire", {"INVx1", "BUFx4f", "NAND2xp5", "AOI22xp5", "XOR2xp5", "FAx1"}, {}, {}, {"R", "L", "SL"});
   return fixture;
+}
+
+// Groups of the CI set, which tests/cases holds
+const wire::NetSettings& ci_settings() {
+  static const wire::NetSettings settings = wire::net_set(kit_fixture().config.nets, "ci");
+  return settings;
 }
 
 }  // namespace
@@ -252,7 +259,7 @@ TEST(WireNets, LengthLimitByHandAndJustPastIt) {
   // (2 x 23.04 - 0.6) / (0.02 + 6 x 0.08)
   EXPECT_NEAR(wire::length_limit(23.04, 0.6, split), 90.96, 1e-9);
 
-  auto settings = kit_fixture().config.nets;
+  auto settings = ci_settings();
   const auto& record = kit_fixture().record;
   const auto nets = wire::plan_nets(settings, record);
   auto nand = std::find_if(nets.begin(), nets.end(), [](const wire::Net& net) {
@@ -261,11 +268,16 @@ TEST(WireNets, LengthLimitByHandAndJustPastIt) {
   ASSERT_NE(nand, nets.end());
   const double limit = nand->length_limit;
   std::cout << "nets: NAND2xp5_R on M2 at 0.018 um may drive " << limit << " um\n";
-  settings.groups = {{"NAND2xp5_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "M2", 0.018, {std::floor(limit)}, 0, 1}};
+  settings.source = "islet.toml";
+  settings.groups = {{"NAND2xp5_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "M2", 0.018, {std::floor(limit)}, 0, 57, "", false}};
   EXPECT_EQ(wire::plan_nets(settings, record).front().length, std::floor(limit));
   settings.groups.front().tuning.assign(1, std::floor(limit) + 1);
   const std::string message = message_of([&] { wire::plan_nets(settings, record); });
-  EXPECT_TRUE(contains(message, "is longer than NAND2xp5_ASAP7_75t_R may drive")) << message;
+  EXPECT_EQ(message.rfind("islet.toml:57: nets group of NAND2xp5_ASAP7_75t_R: " + std::to_string(static_cast<int>(std::floor(limit)) + 1) +
+                              " um of M2 is longer than NAND2xp5_ASAP7_75t_R may drive",
+                          0),
+            0u)
+      << message;
   std::cout << "  " << message << "\n";
 
   // A refused layer names both files
@@ -298,9 +310,9 @@ TEST(WireNets, DrawsAreFixedDistinctAndInRange) {
 TEST(WireNets, SpefHoldsTheLayerTimesTheLength) {
   std::cout << "nets: victim and aggressor totals against the layer table\n";
   const auto& fixture = kit_fixture();
-  const auto nets = wire::plan_nets(fixture.config.nets, fixture.record);
+  const auto nets = wire::plan_nets(ci_settings(), fixture.record);
   const wire::Net& net = nets.front();
-  const auto spef = wire::net_spef(net, fixture.config.nets, fixture.record.layers, "islet nets");
+  const auto spef = wire::net_spef(net, ci_settings(), fixture.record.layers, "islet nets");
   const auto& layer = fixture.record.layers.layer(net.layer);
   const auto* victim = spef.net("v");
   const auto* aggressor = spef.net("a2");
@@ -329,9 +341,9 @@ TEST(WireNets, SpefHoldsTheLayerTimesTheLength) {
 TEST(WireNets, CommittedCasesAreTheGeneratorsOutput) {
   std::cout << "nets: tests/cases against a fresh run of the generator\n";
   const auto& fixture = kit_fixture();
-  const auto nets = wire::plan_nets(fixture.config.nets, fixture.record);
+  const auto nets = wire::plan_nets(ci_settings(), fixture.record);
   const fs::path folder = fixture.folder / "cases";
-  const auto written = wire::write_nets(nets, fixture.config.nets, fixture.record.layers, folder.string(), "islet nets");
+  const auto written = wire::write_nets(nets, ci_settings(), fixture.record.layers, folder.string(), "islet nets");
   int holdout = 0;
   for (const auto& net : nets) holdout += net.role == "holdout";
   EXPECT_GE(nets.size(), 8u);
@@ -341,6 +353,19 @@ TEST(WireNets, CommittedCasesAreTheGeneratorsOutput) {
     ASSERT_TRUE(fs::exists(committed)) << committed << " is missing; run islet nets";
     EXPECT_EQ(read_file(path), read_file(committed.string())) << committed << " differs; run islet nets";
   }
+
+  // Find no committed net file that the generator no longer writes
+  int committed_files = 0;
+  for (const auto& entry : fs::directory_iterator(fs::path(ISLET_SOURCE_DIR) / "tests/cases")) {
+    const std::string extension = entry.path().extension().string();
+    if (extension != ".spef" && extension != ".v") continue;
+    const std::string text = read_file(entry.path().string());
+    if (text.rfind("// Written by `islet", 0) != 0 || text.find(" nets`") == std::string::npos) continue;
+    ++committed_files;
+    EXPECT_NE(std::find(written.begin(), written.end(), (folder / entry.path().filename()).string()), written.end())
+        << entry.path() << " is not a net of the CI set; run islet nets";
+  }
+  EXPECT_EQ(committed_files + 1, static_cast<int>(written.size()));
   std::cout << "  " << written.size() << " files, " << nets.size() << " nets, " << holdout << " holdout\n";
 }
 
@@ -350,18 +375,234 @@ TEST(WireNets, OldNetFilesAreRemovedAndOthersKept) {
   fs::create_directories(folder);
   write_file_atomic((folder / "gone.spef").string(), "// Written by `islet --config x.toml nets`; do not edit\n");
   write_file_atomic((folder / "adder.v").string(), "// Four-bit adder\n");
-  auto nets = wire::plan_nets(fixture.config.nets, fixture.record);
+  auto nets = wire::plan_nets(ci_settings(), fixture.record);
   nets.resize(1);
-  wire::write_nets(nets, fixture.config.nets, fixture.record.layers, folder.string(), "islet nets");
+  wire::write_nets(nets, ci_settings(), fixture.record.layers, folder.string(), "islet nets");
   EXPECT_FALSE(fs::exists(folder / "gone.spef"));
   EXPECT_TRUE(fs::exists(folder / "adder.v"));
   EXPECT_TRUE(fs::exists(folder / (nets.front().name + ".spef")));
 }
 
+namespace {
+
+wire::NetGroup group_of(const std::string& driver, const std::string& receiver, double spacing,
+                        std::vector<double> tuning, int holdout, int line, bool release = false) {
+  wire::NetGroup group;
+  group.driver = driver;
+  group.receiver = receiver;
+  group.layer = "M2";
+  group.spacing = spacing;
+  group.tuning = std::move(tuning);
+  group.holdout = holdout;
+  group.line = line;
+  group.release = release;
+  return group;
+}
+
+std::vector<int> lines_of(const wire::NetSettings& settings) {
+  std::vector<int> lines;
+  for (const auto& group : settings.groups) lines.push_back(group.line);
+  return lines;
+}
+
+const std::string kCommittedIndex = std::string(ISLET_SOURCE_DIR) + "/tests/cases/index.csv";
+
+std::string flavour_of(const std::string& cell) { return cell.substr(cell.rfind('_') + 1); }
+
+std::string general_text(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.6g", value);
+  return text;
+}
+
+// Tuning and holdout counts of one driver, output and spacing in a list of nets
+struct Roles {
+  int tuning = 0, holdout = 0;
+};
+
+}  // namespace
+
+TEST(WireNets, NetSetsKeepTheCiGroupsFirst) {
+  std::cout << "nets: the ci and release sets of a group list\n";
+  wire::NetSettings settings;
+  settings.source = "islet.toml";
+  settings.groups = {group_of("INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", 0.018, {40}, 2, 10),
+                     group_of("INVx1_ASAP7_75t_L", "INVx1_ASAP7_75t_L", 0.018, {40}, 2, 20),
+                     group_of("BUFx4f_ASAP7_75t_R", "INVx1_ASAP7_75t_R", 0.018, {40}, 2, 30, true),
+                     group_of("FAx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", 0.018, {40}, 2, 40, true)};
+  EXPECT_EQ(lines_of(wire::net_set(settings, "ci")), (std::vector<int>{10, 20}));
+  EXPECT_EQ(lines_of(wire::net_set(settings, "release")), (std::vector<int>{10, 20, 30, 40}));
+  EXPECT_EQ(wire::net_set(settings, "ci").source, "islet.toml");
+  EXPECT_EQ(message_of([&] { wire::net_set(settings, "nightly"); }), "unknown net set 'nightly' (sets: ci, release)");
+
+  // Refuse a CI group after a release group in either set
+  settings.groups.push_back(group_of("INVx1_ASAP7_75t_SL", "INVx1_ASAP7_75t_SL", 0.018, {40}, 2, 50));
+  for (const std::string set : {"ci", "release"}) {
+    const std::string message = message_of([&] { wire::net_set(settings, set); });
+    EXPECT_EQ(message, "islet.toml:50: CI nets group of INVx1_ASAP7_75t_SL follows the release group of line 30, "
+                       "whose draws would move its lengths; list every CI group first");
+    std::cout << "  " << set << ": " << message << "\n";
+  }
+}
+
+TEST(WireNets, EarlierNetsKeepTheirDrawnLengths) {
+  std::cout << "nets: the ten nets of the first four groups keep their names, lengths and roles\n";
+  const std::string& index_path = kCommittedIndex;
+  const auto rows = wire::read_index(read_file(index_path), index_path);
+  const std::vector<std::string> earlier = {
+      "INVx1_R_M2_s18_l40 tuning",     "INVx1_R_M2_s18_l145 holdout",  "INVx1_R_M2_s18_l30 holdout",
+      "NAND2xp5_R_M2_s18_l20 tuning",  "NAND2xp5_R_M2_s18_l40 tuning", "NAND2xp5_R_M2_s18_l22 holdout",
+      "NAND2xp5_R_M2_s18_l66 holdout", "INVx1_R_M2_s36_l80 tuning",    "INVx1_R_M2_s36_l158 holdout",
+      "INVx1_R_M2_s36_l40 tuning"};
+  ASSERT_GT(rows.size(), earlier.size());
+  for (size_t index = 0; index < earlier.size(); ++index)
+    EXPECT_EQ(rows[index].name + " " + rows[index].role, earlier[index]) << "row " << rows[index].line;
+}
+
+TEST(WireNets, CiSetCoversEveryDriverAtBothSpacings) {
+  std::cout << "nets: tuning and holdout nets of every CI driver at 0.018 and 0.036 um\n";
+  const auto& config = kit_fixture().config;
+  const auto& drivers = config.samples.at("ci");
+  const std::string& index_path = kCommittedIndex;
+  const auto rows = wire::read_index(read_file(index_path), index_path);
+  std::map<std::string, Roles> found;
+  for (const auto& row : rows) {
+    EXPECT_NE(std::find(drivers.begin(), drivers.end(), row.driver), drivers.end())
+        << row.name << ": " << row.driver << " is not a driver of the CI sample";
+    EXPECT_EQ(row.receiver, "INVx1_ASAP7_75t_" + flavour_of(row.driver)) << row.name;
+    EXPECT_EQ(row.layer, "M2") << row.name;
+    Roles& roles = found[row.driver + " " + general_text(row.spacing)];
+    (row.role == "tuning" ? roles.tuning : roles.holdout)++;
+  }
+  for (const auto& driver : drivers) {
+    for (double spacing : {0.018, 0.036}) {
+      const Roles roles = found[driver + " " + general_text(spacing)];
+      EXPECT_GE(roles.tuning, 1) << driver << " at " << spacing << " um";
+      EXPECT_GE(roles.holdout, 1) << driver << " at " << spacing << " um";
+      std::cout << "  " << driver << " at " << spacing << " um: " << roles.tuning << " tuning, " << roles.holdout
+                << " holdout\n";
+    }
+  }
+
+  // Hold every planned net within its driver's limit
+  for (const auto& net : wire::plan_nets(ci_settings(), kit_fixture().record))
+    EXPECT_LE(net.length, net.length_limit) << net.name;
+}
+
+TEST(WireNets, ReleaseSetHoldsTheCiSetWithTheSameLengths) {
+  std::cout << "nets: the release set begins with the CI set and covers every kind and flavour\n";
+  const auto& fixture = kit_fixture();
+  const auto ci = wire::plan_nets(ci_settings(), fixture.record);
+  const auto release = wire::plan_nets(wire::net_set(fixture.config.nets, "release"), fixture.record);
+  ASSERT_GT(release.size(), ci.size());
+  for (size_t index = 0; index < ci.size(); ++index) {
+    const auto& a = ci[index];
+    const auto& b = release[index];
+    EXPECT_EQ(a.name + " " + a.role + " " + a.driver + ":" + a.driver_output + " " + a.receiver,
+              b.name + " " + b.role + " " + b.driver + ":" + b.driver_output + " " + b.receiver);
+    EXPECT_EQ(a.length, b.length) << a.name;
+  }
+
+  // Keep the release-only nets out of tests/cases
+  const std::string& index_path = kCommittedIndex;
+  const auto rows = wire::read_index(read_file(index_path), index_path);
+  ASSERT_EQ(rows.size(), ci.size());
+  for (size_t index = ci.size(); index < release.size(); ++index)
+    for (const auto& row : rows) EXPECT_NE(row.name, release[index].name);
+
+  // Count tuning and holdout nets of every kind, flavour, output and spacing
+  std::map<std::string, Roles> found;
+  for (const auto& net : release) {
+    EXPECT_EQ(net.receiver, "INVx1_ASAP7_75t_" + flavour_of(net.driver)) << net.name;
+    EXPECT_LE(net.length, net.length_limit) << net.name;
+    Roles& roles = found[net.driver + ":" + net.driver_output + " " + general_text(net.spacing)];
+    (net.role == "tuning" ? roles.tuning : roles.holdout)++;
+  }
+  int pairs = 0;
+  for (const auto& base : fixture.config.cells) {
+    for (const auto& flavour : fixture.config.flavours) {
+      const std::string cell = base + "_ASAP7_75t_" + flavour;
+      for (const auto& output : fixture.record.cell(cell).outputs) {
+        for (double spacing : {0.018, 0.036}) {
+          const Roles roles = found[cell + ":" + output + " " + general_text(spacing)];
+          EXPECT_GE(roles.tuning, 1) << cell << ":" << output << " at " << spacing << " um";
+          EXPECT_GE(roles.holdout, 1) << cell << ":" << output << " at " << spacing << " um";
+          ++pairs;
+        }
+      }
+    }
+  }
+  std::cout << "  " << ci.size() << " CI nets, " << release.size() << " release nets over " << pairs
+            << " drivers, outputs and spacings\n";
+}
+
+TEST(WireNets, OutputPicksTheDriverPinOnTheWire) {
+  std::cout << "nets: FAx1 on CON and on SN, and an output it lacks\n";
+  const auto& record = kit_fixture().record;
+  wire::NetSettings settings = ci_settings();
+  settings.source = "islet.toml";
+  settings.groups = {group_of("FAx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", 0.018, {40}, 0, 7)};
+
+  // Take the first output when none is given
+  auto net = wire::plan_nets(settings, record).front();
+  EXPECT_EQ(net.name, "FAx1_R_CON_M2_s18_l40");
+  EXPECT_EQ(net.driver_output, "CON");
+
+  // Drive the wire from SN, with a port of its own for each side input
+  settings.groups.front().output = "SN";
+  net = wire::plan_nets(settings, record).front();
+  EXPECT_EQ(net.name, "FAx1_R_SN_M2_s18_l40");
+  EXPECT_EQ(net.driver_output, "SN");
+  const auto spef = wire::net_spef(net, settings, record.layers, "islet nets --set release");
+  EXPECT_EQ(spef::stage(spef, *spef.net("v")).driver->name, "dv:SN");
+  const std::string verilog = wire::net_verilog(net, "islet nets --set release");
+  EXPECT_TRUE(contains(verilog, "module FAx1_R_SN_M2_s18_l40 (in_v, in_a1, in_a2, side, side_B, side_CI, out_v, "
+                                "out_a1, out_a2);\n"))
+      << verilog;
+  EXPECT_TRUE(contains(verilog, "  FAx1_ASAP7_75t_R dv (.A(in_v), .B(side_B), .CI(side_CI), .SN(v));\n")) << verilog;
+  std::cout << verilog;
+
+  // Refuse an output the driver lacks
+  settings.groups.front().output = "Y";
+  EXPECT_EQ(message_of([&] { wire::plan_nets(settings, record); }),
+            "islet.toml:7: nets group of FAx1_ASAP7_75t_R: FAx1_ASAP7_75t_R has no output Y (outputs: CON, SN)");
+
+  // Keep the name and the shared side port of a driver with one output and one side input
+  settings.groups = {group_of("NAND2xp5_ASAP7_75t_L", "INVx1_ASAP7_75t_L", 0.018, {40}, 0, 7)};
+  settings.groups.front().output = "Y";
+  net = wire::plan_nets(settings, record).front();
+  EXPECT_EQ(net.name, "NAND2xp5_L_M2_s18_l40");
+  EXPECT_TRUE(contains(wire::net_verilog(net, "x"), ".A(in_v), .B(side), .Y(v));")) << wire::net_verilog(net, "x");
+}
+
+TEST(WireNets, UnknownCellAndShortRangeNameTheFileAndLine) {
+  std::cout << "nets: a cell the kit record lacks and a holdout range too short\n";
+  const auto& record = kit_fixture().record;
+  wire::NetSettings settings = ci_settings();
+  settings.source = "islet.toml";
+  settings.groups = {group_of("INVx9_ASAP7_75t_R", "INVx1_ASAP7_75t_R", 0.018, {40}, 0, 7)};
+  EXPECT_EQ(message_of([&] { wire::plan_nets(settings, record); }),
+            "islet.toml:7: nets group of INVx9_ASAP7_75t_R: kit record has no cell INVx9_ASAP7_75t_R");
+  settings.groups = {group_of("INVx1_ASAP7_75t_R", "INVx9_ASAP7_75t_R", 0.018, {40}, 0, 7)};
+  EXPECT_EQ(message_of([&] { wire::plan_nets(settings, record); }),
+            "islet.toml:7: nets group of INVx1_ASAP7_75t_R: kit record has no cell INVx9_ASAP7_75t_R");
+
+  // Draw two lengths from 20 to 22 um around a tuning length of 21, then three
+  settings.holdout_from = 20;
+  settings.holdout_to = 22;
+  settings.groups = {group_of("INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", 0.018, {21}, 2, 7)};
+  EXPECT_EQ(wire::plan_nets(settings, record).size(), 3u);
+  settings.groups.front().holdout = 3;
+  const std::string message = message_of([&] { wire::plan_nets(settings, record); });
+  EXPECT_EQ(message, "islet.toml:7: nets group of INVx1_ASAP7_75t_R: cannot draw 3 lengths from 20 to 22 um: 2 "
+                     "whole lengths are free");
+  std::cout << "  " << message << "\n";
+}
+
 TEST(WireLadder, CouplingCapacitorsArePlacedOnce) {
   const auto& fixture = kit_fixture();
-  const auto net = wire::plan_nets(fixture.config.nets, fixture.record).front();
-  const auto text = wire::ladder_subckt(wire::net_spef(net, fixture.config.nets, fixture.record.layers, "x"), "l");
+  const auto net = wire::plan_nets(ci_settings(), fixture.record).front();
+  const auto text = wire::ladder_subckt(wire::net_spef(net, ci_settings(), fixture.record.layers, "x"), "l");
   std::istringstream lines(text);
   std::string line;
   int resistors = 0, capacitors = 0;
@@ -377,7 +618,7 @@ TEST(WireLadder, CouplingCapacitorsArePlacedOnce) {
 
 TEST(WireLadder, DefaultSectionsHoldOnTheLongestNet) {
   const auto& fixture = kit_fixture();
-  const auto nets = wire::plan_nets(fixture.config.nets, fixture.record);
+  const auto nets = wire::plan_nets(ci_settings(), fixture.record);
   const auto longest = *std::max_element(nets.begin(), nets.end(), [](const wire::Net& a, const wire::Net& b) {
     return a.length < b.length;
   });
@@ -386,7 +627,7 @@ TEST(WireLadder, DefaultSectionsHoldOnTheLongestNet) {
   const double load = corner.capacitance_scale * longest.receiver_pin;
 
   // Run the default and twice as many sections
-  auto settings = fixture.config.nets;
+  auto settings = ci_settings();
   std::vector<engine::Job> jobs;
   for (int sections : {settings.sections, 2 * settings.sections}) {
     settings.sections = sections;

@@ -1,0 +1,151 @@
+// Written by `islet nets`; do not edit
+// net INVx1_L_M2_s18_l110, role holdout: INVx1_ASAP7_75t_L drives 110 um of M2 at 0.018 um spacing into INVx1_ASAP7_75t_L
+// victim v between aggressors a1 and a2, 10 pi sections each, coupling between matching nodes
+// generator: seed 20261220, holdout lengths drawn from 20 to 160 um
+// M2 per um: R 0.0462311 kohm, C 0.184542 fF = 2 x Cc 0.0832617 + Cg 0.0180186, C1 0.90236 (rcx_patterns.rules line 404 times 0.954922, the C of setRC.tcl line 4 over the rules' total at minimum spacing)
+// length limit 176.679 um: 2 x 46.08 fF shipped table load less the receiver pin 0.712949 fF, over Cg + 2 x 3 x Cc
+*SPEF "IEEE 1481-1998"
+*DESIGN "INVx1_L_M2_s18_l110"
+*DATE "not recorded"
+*VENDOR "ISLET"
+*PROGRAM "islet nets"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 KOHM
+*L_UNIT 1 HENRY
+
+*D_NET v 20.2996
+*CONN
+*I dv:Y O *D INVx1_ASAP7_75t_L
+*I rv:A I *D INVx1_ASAP7_75t_L
+*CAP
+1 dv:Y 0.0991024
+2 v:1 0.198205
+3 v:2 0.198205
+4 v:3 0.198205
+5 v:4 0.198205
+6 v:5 0.198205
+7 v:6 0.198205
+8 v:7 0.198205
+9 v:8 0.198205
+10 v:9 0.198205
+11 rv:A 0.0991024
+12 dv:Y da1:Y 0.457939
+13 dv:Y da2:Y 0.457939
+14 v:1 a1:1 0.915879
+15 v:1 a2:1 0.915879
+16 v:2 a1:2 0.915879
+17 v:2 a2:2 0.915879
+18 v:3 a1:3 0.915879
+19 v:3 a2:3 0.915879
+20 v:4 a1:4 0.915879
+21 v:4 a2:4 0.915879
+22 v:5 a1:5 0.915879
+23 v:5 a2:5 0.915879
+24 v:6 a1:6 0.915879
+25 v:6 a2:6 0.915879
+26 v:7 a1:7 0.915879
+27 v:7 a2:7 0.915879
+28 v:8 a1:8 0.915879
+29 v:8 a2:8 0.915879
+30 v:9 a1:9 0.915879
+31 v:9 a2:9 0.915879
+32 rv:A ra1:A 0.457939
+33 rv:A ra2:A 0.457939
+*RES
+1 dv:Y v:1 0.508542
+2 v:1 v:2 0.508542
+3 v:2 v:3 0.508542
+4 v:3 v:4 0.508542
+5 v:4 v:5 0.508542
+6 v:5 v:6 0.508542
+7 v:6 v:7 0.508542
+8 v:7 v:8 0.508542
+9 v:8 v:9 0.508542
+10 v:9 rv:A 0.508542
+*END
+
+*D_NET a1 11.1408
+*CONN
+*I da1:Y O *D INVx1_ASAP7_75t_L
+*I ra1:A I *D INVx1_ASAP7_75t_L
+*CAP
+1 da1:Y 0.0991024
+2 a1:1 0.198205
+3 a1:2 0.198205
+4 a1:3 0.198205
+5 a1:4 0.198205
+6 a1:5 0.198205
+7 a1:6 0.198205
+8 a1:7 0.198205
+9 a1:8 0.198205
+10 a1:9 0.198205
+11 ra1:A 0.0991024
+12 da1:Y dv:Y 0.457939
+13 a1:1 v:1 0.915879
+14 a1:2 v:2 0.915879
+15 a1:3 v:3 0.915879
+16 a1:4 v:4 0.915879
+17 a1:5 v:5 0.915879
+18 a1:6 v:6 0.915879
+19 a1:7 v:7 0.915879
+20 a1:8 v:8 0.915879
+21 a1:9 v:9 0.915879
+22 ra1:A rv:A 0.457939
+*RES
+1 da1:Y a1:1 0.508542
+2 a1:1 a1:2 0.508542
+3 a1:2 a1:3 0.508542
+4 a1:3 a1:4 0.508542
+5 a1:4 a1:5 0.508542
+6 a1:5 a1:6 0.508542
+7 a1:6 a1:7 0.508542
+8 a1:7 a1:8 0.508542
+9 a1:8 a1:9 0.508542
+10 a1:9 ra1:A 0.508542
+*END
+
+*D_NET a2 11.1408
+*CONN
+*I da2:Y O *D INVx1_ASAP7_75t_L
+*I ra2:A I *D INVx1_ASAP7_75t_L
+*CAP
+1 da2:Y 0.0991024
+2 a2:1 0.198205
+3 a2:2 0.198205
+4 a2:3 0.198205
+5 a2:4 0.198205
+6 a2:5 0.198205
+7 a2:6 0.198205
+8 a2:7 0.198205
+9 a2:8 0.198205
+10 a2:9 0.198205
+11 ra2:A 0.0991024
+12 da2:Y dv:Y 0.457939
+13 a2:1 v:1 0.915879
+14 a2:2 v:2 0.915879
+15 a2:3 v:3 0.915879
+16 a2:4 v:4 0.915879
+17 a2:5 v:5 0.915879
+18 a2:6 v:6 0.915879
+19 a2:7 v:7 0.915879
+20 a2:8 v:8 0.915879
+21 a2:9 v:9 0.915879
+22 ra2:A rv:A 0.457939
+*RES
+1 da2:Y a2:1 0.508542
+2 a2:1 a2:2 0.508542
+3 a2:2 a2:3 0.508542
+4 a2:3 a2:4 0.508542
+5 a2:4 a2:5 0.508542
+6 a2:5 a2:6 0.508542
+7 a2:6 a2:7 0.508542
+8 a2:7 a2:8 0.508542
+9 a2:8 a2:9 0.508542
+10 a2:9 ra2:A 0.508542
+*END

@@ -1,0 +1,151 @@
+// Written by `islet nets`; do not edit
+// net INVx1_SL_M2_s18_l79, role holdout: INVx1_ASAP7_75t_SL drives 79 um of M2 at 0.018 um spacing into INVx1_ASAP7_75t_SL
+// victim v between aggressors a1 and a2, 10 pi sections each, coupling between matching nodes
+// generator: seed 20261220, holdout lengths drawn from 20 to 160 um
+// M2 per um: R 0.0462311 kohm, C 0.184542 fF = 2 x Cc 0.0832617 + Cg 0.0180186, C1 0.90236 (rcx_patterns.rules line 404 times 0.954922, the C of setRC.tcl line 4 over the rules' total at minimum spacing)
+// length limit 176.624 um: 2 x 46.08 fF shipped table load less the receiver pin 0.741369 fF, over Cg + 2 x 3 x Cc
+*SPEF "IEEE 1481-1998"
+*DESIGN "INVx1_SL_M2_s18_l79"
+*DATE "not recorded"
+*VENDOR "ISLET"
+*PROGRAM "islet nets"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 KOHM
+*L_UNIT 1 HENRY
+
+*D_NET v 14.5788
+*CONN
+*I dv:Y O *D INVx1_ASAP7_75t_SL
+*I rv:A I *D INVx1_ASAP7_75t_SL
+*CAP
+1 dv:Y 0.0711736
+2 v:1 0.142347
+3 v:2 0.142347
+4 v:3 0.142347
+5 v:4 0.142347
+6 v:5 0.142347
+7 v:6 0.142347
+8 v:7 0.142347
+9 v:8 0.142347
+10 v:9 0.142347
+11 rv:A 0.0711736
+12 dv:Y da1:Y 0.328884
+13 dv:Y da2:Y 0.328884
+14 v:1 a1:1 0.657767
+15 v:1 a2:1 0.657767
+16 v:2 a1:2 0.657767
+17 v:2 a2:2 0.657767
+18 v:3 a1:3 0.657767
+19 v:3 a2:3 0.657767
+20 v:4 a1:4 0.657767
+21 v:4 a2:4 0.657767
+22 v:5 a1:5 0.657767
+23 v:5 a2:5 0.657767
+24 v:6 a1:6 0.657767
+25 v:6 a2:6 0.657767
+26 v:7 a1:7 0.657767
+27 v:7 a2:7 0.657767
+28 v:8 a1:8 0.657767
+29 v:8 a2:8 0.657767
+30 v:9 a1:9 0.657767
+31 v:9 a2:9 0.657767
+32 rv:A ra1:A 0.328884
+33 rv:A ra2:A 0.328884
+*RES
+1 dv:Y v:1 0.365226
+2 v:1 v:2 0.365226
+3 v:2 v:3 0.365226
+4 v:3 v:4 0.365226
+5 v:4 v:5 0.365226
+6 v:5 v:6 0.365226
+7 v:6 v:7 0.365226
+8 v:7 v:8 0.365226
+9 v:8 v:9 0.365226
+10 v:9 rv:A 0.365226
+*END
+
+*D_NET a1 8.00114
+*CONN
+*I da1:Y O *D INVx1_ASAP7_75t_SL
+*I ra1:A I *D INVx1_ASAP7_75t_SL
+*CAP
+1 da1:Y 0.0711736
+2 a1:1 0.142347
+3 a1:2 0.142347
+4 a1:3 0.142347
+5 a1:4 0.142347
+6 a1:5 0.142347
+7 a1:6 0.142347
+8 a1:7 0.142347
+9 a1:8 0.142347
+10 a1:9 0.142347
+11 ra1:A 0.0711736
+12 da1:Y dv:Y 0.328884
+13 a1:1 v:1 0.657767
+14 a1:2 v:2 0.657767
+15 a1:3 v:3 0.657767
+16 a1:4 v:4 0.657767
+17 a1:5 v:5 0.657767
+18 a1:6 v:6 0.657767
+19 a1:7 v:7 0.657767
+20 a1:8 v:8 0.657767
+21 a1:9 v:9 0.657767
+22 ra1:A rv:A 0.328884
+*RES
+1 da1:Y a1:1 0.365226
+2 a1:1 a1:2 0.365226
+3 a1:2 a1:3 0.365226
+4 a1:3 a1:4 0.365226
+5 a1:4 a1:5 0.365226
+6 a1:5 a1:6 0.365226
+7 a1:6 a1:7 0.365226
+8 a1:7 a1:8 0.365226
+9 a1:8 a1:9 0.365226
+10 a1:9 ra1:A 0.365226
+*END
+
+*D_NET a2 8.00114
+*CONN
+*I da2:Y O *D INVx1_ASAP7_75t_SL
+*I ra2:A I *D INVx1_ASAP7_75t_SL
+*CAP
+1 da2:Y 0.0711736
+2 a2:1 0.142347
+3 a2:2 0.142347
+4 a2:3 0.142347
+5 a2:4 0.142347
+6 a2:5 0.142347
+7 a2:6 0.142347
+8 a2:7 0.142347
+9 a2:8 0.142347
+10 a2:9 0.142347
+11 ra2:A 0.0711736
+12 da2:Y dv:Y 0.328884
+13 a2:1 v:1 0.657767
+14 a2:2 v:2 0.657767
+15 a2:3 v:3 0.657767
+16 a2:4 v:4 0.657767
+17 a2:5 v:5 0.657767
+18 a2:6 v:6 0.657767
+19 a2:7 v:7 0.657767
+20 a2:8 v:8 0.657767
+21 a2:9 v:9 0.657767
+22 ra2:A rv:A 0.328884
+*RES
+1 da2:Y a2:1 0.365226
+2 a2:1 a2:2 0.365226
+3 a2:2 a2:3 0.365226
+4 a2:3 a2:4 0.365226
+5 a2:4 a2:5 0.365226
+6 a2:5 a2:6 0.365226
+7 a2:6 a2:7 0.365226
+8 a2:7 a2:8 0.365226
+9 a2:8 a2:9 0.365226
+10 a2:9 ra2:A 0.365226
+*END

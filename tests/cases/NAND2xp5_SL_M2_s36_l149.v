@@ -1,0 +1,14 @@
+// Written by `islet nets`; do not edit
+// Stage of net NAND2xp5_SL_M2_s36_l149: NAND2xp5_ASAP7_75t_SL drives v between aggressors a1 and a2
+module NAND2xp5_SL_M2_s36_l149 (in_v, in_a1, in_a2, side, out_v, out_a1, out_a2);
+  input in_v, in_a1, in_a2, side;
+  output out_v, out_a1, out_a2;
+  wire v, a1, a2;
+
+  NAND2xp5_ASAP7_75t_SL dv (.A(in_v), .B(side), .Y(v));
+  NAND2xp5_ASAP7_75t_SL da1 (.A(in_a1), .B(side), .Y(a1));
+  NAND2xp5_ASAP7_75t_SL da2 (.A(in_a2), .B(side), .Y(a2));
+  INVx1_ASAP7_75t_SL rv (.A(v), .Y(out_v));
+  INVx1_ASAP7_75t_SL ra1 (.A(a1), .Y(out_a1));
+  INVx1_ASAP7_75t_SL ra2 (.A(a2), .Y(out_a2));
+endmodule
