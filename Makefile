@@ -27,6 +27,7 @@ tool-checks: char-ci
 	tests/tools/map_adder.sh
 	for corner in tt ff ss; do \
 	  tests/tools/check_nets.sh --cases tests/cases --lib build/lib/$$corner/islet_R_$$corner.lib \
+	    --lib build/lib/$$corner/islet_L_$$corner.lib --lib build/lib/$$corner/islet_SL_$$corner.lib \
 	    --logs build/tools/nets/$$corner || exit 1; \
 	done
 
