@@ -207,21 +207,34 @@ use case 1 would be 0/0 there.
 Nets
 ====
 
-``islet nets`` writes every net of the ``[nets]`` table of ``islet.toml`` into
-``tests/cases/`` (``--out DIR`` writes elsewhere). The folder is committed,
-and the unit test ``WireNets.CommittedCasesAreTheGeneratorsOutput`` fails when
-the committed files differ from what the generator writes. Run ``islet nets``
-and commit the result after you change the table.
+``islet nets`` writes the nets of the CI set of the ``[nets]`` table of
+``islet.toml`` into ``tests/cases/``. The folder is committed, and the unit
+test ``WireNets.CommittedCasesAreTheGeneratorsOutput`` fails when the
+committed files differ from what the generator writes or when a committed net
+is no longer configured. Run ``islet nets`` and commit the result after you
+change a CI group. ``islet nets --set release`` writes every group, the CI
+groups included, into the folder ``cases`` of the build folder
+(``build/cases/``). These files are not committed.
+``--out DIR`` writes either set elsewhere.
 
 Each ``[[nets.group]]`` names a driver cell, a receiver cell, a layer and a
-spacing. The lengths listed in ``tuning_um`` give nets with the role tuning.
-``holdout`` further lengths are drawn by ``seed`` in whole um from
-``holdout_from_um`` to ``holdout_to_um`` (or to the driver's length limit
-where that is lower), never equal to a tuning length or to each other, and
-these nets take the role holdout. The draws depend only on the seed and the
-order of the groups, never on the commit. Miller factors are measured on
-tuning nets only, and the acceptance figures of the table QA are computed on
-holdout nets only.
+spacing. A list in ``drivers`` stands for one group per driver, in the listed
+order, with the other keys shared. A receiver given by base name (``INVx1``)
+is that cell in the flavour of each driver. The lengths listed in
+``tuning_um`` give nets with the role tuning. ``holdout`` further lengths are
+drawn by ``seed`` in whole um from ``holdout_from_um`` to ``holdout_to_um``
+(or to the driver's length limit where that is lower), never equal to a
+tuning length or to each other, and these nets take the role holdout. The
+draws depend only on the seed and the order of the groups, never on the
+commit. Miller factors are measured on tuning nets only, and the acceptance
+figures of the table QA are computed on holdout nets only.
+
+A group with ``set = "release"`` belongs to the release set alone. Every
+release group must come after every CI group, because the draws run through
+the groups in order. A release group placed earlier would move the drawn
+lengths of the CI groups behind it, so the configuration reader refuses a CI
+group that follows a release group and names its line. The release set
+therefore holds the CI nets with the same lengths.
 
 .. list-table::
    :header-rows: 1
@@ -239,9 +252,15 @@ holdout nets only.
    * - ``[nets]`` ``holdout_from_um``, ``holdout_to_um``
      - 1 to 10000
      - range of the drawn lengths
-   * - ``[[nets.group]]`` ``driver``, ``receiver``
-     - full names
-     - cells at the near and far ends
+   * - ``[[nets.group]]`` ``driver`` or ``drivers``
+     - full names of cells in ``cells.names``
+     - cell at the near end, or a list of them
+   * - ``[[nets.group]]`` ``receiver``
+     - a full name, or a base name in ``cells.names``
+     - cell at the far end
+   * - ``[[nets.group]]`` ``output``
+     - an output of every driver
+     - driver pin on the wire; the first output when it is not given
    * - ``[[nets.group]]`` ``layer``, ``spacing_um``
      - a modelled layer, 0.001 to 10
      - the wire; the spacing must be a row with coupling
@@ -251,6 +270,13 @@ holdout nets only.
    * - ``[[nets.group]]`` ``holdout``
      - 0 to 50
      - number of drawn holdout lengths
+   * - ``[[nets.group]]`` ``set``
+     - ``ci`` or ``release``
+     - net set of the group; ``ci`` when it is not given
+
+An unknown key, a cell outside ``cells.names``, a driver given twice in one
+list, an output that a driver lacks and a length past a driver's limit are
+refused with the configuration file and line.
 
 A driver's length limit keeps its lumped load inside twice the largest load
 of its shipped delay table, with the coupling at the Miller bound of 3:
@@ -259,11 +285,32 @@ of its shipped delay table, with the coupling at the Miller bound of 3:
 
 Cpin is the receiver's input capacitance in the shipped Liberty, the largest
 over its corners. A listed length past the limit is refused with the load, the
-table load and the limit. On M2 at 0.018 um INVx1_ASAP7_75t_R may drive
-176.7 um and NAND2xp5_ASAP7_75t_R 87.7 um.
+table load and the limit. The limits on M2 into INVx1 are the following,
+rounded down to whole um. The flavours of a cell kind differ by less than
+0.2 um, through the pin capacitance of their receivers, and INVx1_R at
+0.018 um gives 176.7 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Driver
+     - 0.018 um
+     - 0.036 um
+   * - INVx1, FAx1
+     - 176
+     - 306
+   * - NAND2xp5, XOR2xp5, AOI22xp5
+     - 87
+     - 152
+   * - BUFx4f
+     - 710
+     - 1234
 
 A net is named after its driver, layer, spacing in nm and length in um
-(``INVx1_R_M2_s18_l40``). ``tests/cases/index.csv`` lists every net.
+(``INVx1_R_M2_s18_l40``). The name of a net whose driver has two outputs also
+gives the output on the wire (``FAx1_R_SN_M2_s18_l40``). ``index.csv`` lists
+every net of its folder.
 
 .. list-table::
    :header-rows: 1
@@ -288,8 +335,69 @@ A net is named after its driver, layer, spacing in nm and length in um
      - SHA-256 of the net's SPEF file in lower-case hex, empty for a
        generated net
 
-The net set of ``islet.toml`` has nine nets on M2, five of them holdout, and
-every one is generated.
+Every net of ``islet.toml`` is on M2 and is driven into INVx1 of the
+driver's own flavour. The CI set has 43 nets, 27 of them holdout, and the
+release set has 127, 83 of them holdout. Every one is generated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 10 18 20
+
+   * - Set
+     - Drivers
+     - Spacing (um)
+     - Tuning (um)
+     - Holdout nets each
+   * - CI
+     - INVx1_R
+     - 0.018
+     - 40
+     - 2
+   * - CI
+     - NAND2xp5_R
+     - 0.018
+     - 20, 40
+     - 2
+   * - CI
+     - INVx1_R
+     - 0.036
+     - 80, then 40 in a group of its own
+     - 1, then 0
+   * - CI
+     - INVx1 and NAND2xp5 in L and SL, XOR2xp5_R
+     - 0.018
+     - 40
+     - 2
+   * - CI
+     - NAND2xp5_R, then INVx1 and NAND2xp5 in L and SL, XOR2xp5_R
+     - 0.036
+     - 40
+     - 2
+   * - release
+     - BUFx4f and AOI22xp5 in R, L and SL, XOR2xp5 in L and SL
+     - 0.018 and 0.036
+     - 40
+     - 2
+   * - release
+     - FAx1 in R, L and SL, on CON and on SN
+     - 0.018 and 0.036
+     - 40
+     - 2
+
+The first four CI groups stand first and in their original order, so their
+ten nets keep the lengths drawn for them before the other groups were added.
+The test ``WireNets.EarlierNetsKeepTheirDrawnLengths`` holds them to their
+names. The second INVx1_R group at 0.036 um is kept apart for the same
+reason.
+
+FAx1 is a mirror adder with no output stage. CON drives the gates of the sum
+stage inside the cell as well as its pin, so a wire on CON loads both, and SN
+drives its pin alone. The shipped tables of both outputs have the same load
+index (up to 46.08 fF), so both have the same length limit. The release set
+takes a net on each output (``output = "CON"`` and ``output = "SN"``), which
+matches the two ring stages of FAx1. With B and CI tied together, the A to
+CON path of FAx1 would be constant, so a driver with two or more side inputs
+gets a port for each (see below).
 
 ``islet ring`` holds the SPEF file of every net it reads to its index row
 before any other work, so a damaged row or file stops the run with exit
@@ -327,7 +435,10 @@ aggressor drivers ``da1`` and ``da2`` (inputs ``in_v``, ``in_a1`` and
 ``in_a2``), which drive the wires ``v``, ``a1`` and ``a2`` into the receivers
 ``rv``, ``ra1`` and ``ra2`` (outputs ``out_v``, ``out_a1`` and ``out_a2``).
 A driver or receiver input other than the first is tied to the port
-``side``. The driver's first output drives the wire.
+``side``. A driver with two or more such inputs (AOI22xp5, FAx1) instead
+takes a port for each, named ``side_`` and the pin (``side_B``,
+``side_CI``), so that a case analysis can set the state of one arc. The
+driver's first output drives the wire, or the output that the group names.
 
 ``NAME.spef`` is an IEEE 1481 detailed SPEF in ps, fF and kohm with one
 ``*D_NET`` for each wire. Its first comment lines name the command that wrote
@@ -482,7 +593,9 @@ R and C read from setRC.tcl by ``awk`` times the length, within 1%. OpenSTA
 has no command for resistance, so the script takes the Elmore delay from
 ``dv/Y`` to ``rv/A`` twice, with and without the receiver pin capacitance,
 and divides the difference by that capacitance. ``make test`` runs the check
-on ``tests/cases`` with the CI sample's R library at each corner.
+on ``tests/cases`` at each corner with the CI sample's R, L and SL libraries,
+because the CI set has drivers and receivers in every flavour. The 43 nets
+take about 4 s per corner.
 
 .. list-table::
    :header-rows: 1
