@@ -97,7 +97,9 @@ std::string joined(const std::vector<std::string>& words) {
 }
 
 // Keys of islet.toml by table; sample.NAME holds cells only
-const std::vector<std::string> kTopKeys = {"kit", "build", "jobs", "cells", "sample", "char", "nets"};
+const std::vector<std::string> kTopKeys = {"kit", "build", "jobs", "cells", "sample", "char", "nets", "qa"};
+const std::vector<std::string> kQaKeys = {"slews_ps"};
+constexpr double kSlewLowPs = 0.1, kSlewHighPs = 10000;
 const std::vector<std::string> kNetsKeys = {"sections", "seed", "holdout_from_um", "holdout_to_um", "group"};
 constexpr double kTuningLowUm = 0.1, kTuningHighUm = 10000;
 const std::vector<std::string> kGroupKeys = {"driver", "drivers", "receiver", "output", "layer",
@@ -229,6 +231,7 @@ void check_full_names(const Reader& reader, const toml::array& array, const std:
 }  // namespace
 
 void read_nets(const Reader& reader, const toml::table& root, Config& config);
+void read_qa(const Reader& reader, const toml::table& root, Config& config);
 
 Config load_config(const std::string& path) {
   // name a folder or an unreadable file before the TOML reader does
@@ -315,7 +318,26 @@ Config load_config(const std::string& path) {
                     number_text(settings.step_ps));
 
   if (root.contains("nets")) read_nets(reader, root, config);
+  if (root.contains("qa")) read_qa(reader, root, config);
   return config;
+}
+
+// [qa]: input slews of table QA, each a value of the drivers' table axes
+void read_qa(const Reader& reader, const toml::table& root, Config& config) {
+  const toml::table& table = reader.table(root, "", "qa");
+  reader.known_keys(table, "qa.", kQaKeys);
+  const toml::node& node = reader.need(table, "qa.", "slews_ps", "a list of input slews in ps");
+  const auto* array = node.as_array();
+  if (!array || array->empty()) reader.fail(node.source(), "qa.slews_ps must be a list of input slews in ps");
+  const Limit limit{"qa.slews_ps", false, kSlewLowPs, kSlewHighPs};
+  for (const auto& item : *array) {
+    std::optional<double> value = item.value<double>();
+    if (!value || !std::isfinite(*value) || *value < limit.low || *value > limit.high)
+      reader.fail(item.source(), "qa.slews_ps entry " + value_text(item) + " must be " + kind_text(limit));
+    if (!config.qa_slews_ps.empty() && *value <= config.qa_slews_ps.back())
+      reader.fail(item.source(), "qa.slews_ps entry " + value_text(item) + " must be above the one before it");
+    config.qa_slews_ps.push_back(*value);
+  }
 }
 
 // [nets] and its [[nets.group]] entries

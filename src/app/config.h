@@ -25,6 +25,7 @@ struct Config {
   std::string source = "islet.toml";        // file it was read from
   characterise::Settings char_settings;
   wire::NetSettings nets;                   // [nets]; no groups when the table is absent
+  std::vector<double> qa_slews_ps;          // [qa] slews_ps; empty when the table is absent
 };
 
 // Allowed range of one numeric key of islet.toml

@@ -672,3 +672,34 @@ TEST(Config, NetsGroupRefusalsNameTheLine) {
                      "; list every CI group first, because the lengths are drawn through the groups in "
                      "order");
 }
+
+TEST(Config, QaSlewsAreCheckedByLine) {
+  std::cout << "config: the qa table\n";
+  auto lines = kGood;
+  lines.push_back("[qa]");
+  lines.push_back("slews_ps = [10, 40, 160]");
+  const int slews = static_cast<int>(lines.size());
+  const Config config = load_config(written("qa_good", joined(lines)));
+  EXPECT_EQ(config.qa_slews_ps, (std::vector<double>{10, 40, 160}));
+  EXPECT_TRUE(load_config(written("qa_absent", joined(kGood))).qa_slews_ps.empty());
+
+  // Each entry at its limits, out of order, garbled, or a key that does not exist
+  auto changed = [&](const std::string& line) {
+    auto out = lines;
+    out.back() = line;
+    return out;
+  };
+  EXPECT_EQ(load_config(written("qa_ends", joined(changed("slews_ps = [0.1, 10000]")))).qa_slews_ps.size(), 2u);
+  expect_message("qa_low", changed("slews_ps = [0.09, 40]"), slews,
+                 "qa.slews_ps entry 0.09 must be a number from 0.1 to 10000");
+  expect_message("qa_high", changed("slews_ps = [10, 10001]"), slews,
+                 "qa.slews_ps entry 10001 must be a number from 0.1 to 10000");
+  expect_message("qa_order", changed("slews_ps = [40, 10]"), slews,
+                 "qa.slews_ps entry 10 must be above the one before it");
+  expect_message("qa_repeat", changed("slews_ps = [40, 40]"), slews,
+                 "qa.slews_ps entry 40 must be above the one before it");
+  expect_message("qa_text", changed("slews_ps = [\"10\"]"), slews,
+                 "qa.slews_ps entry \"10\" must be a number from 0.1 to 10000");
+  expect_message("qa_empty", changed("slews_ps = []"), slews, "qa.slews_ps must be a list of input slews in ps");
+  expect_message("qa_key", changed("slew_ps = [10]"), slews, "unknown key qa.slew_ps");
+}
