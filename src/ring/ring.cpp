@@ -14,6 +14,7 @@
 #include "char/logic.h"
 #include "common/files.h"
 #include "common/spice.h"
+#include "ring/bus.h"
 #include "wire/ladder.h"
 
 namespace islet::ring {
@@ -33,27 +34,6 @@ bool output_for(const StageKind& kind, const kit::CellRecord& cell, const std::s
   return logic::Function::parse(function->second).evaluate(values);
 }
 
-// One instance line in the cell's port order
-std::string instance(const std::string& name, const kit::CellRecord& cell,
-                     const std::map<std::string, std::string>& nodes) {
-  std::string line = "x" + name;
-  for (const auto& port : cell.ports) {
-    auto it = nodes.find(port);
-    if (it != nodes.end()) {
-      line += " " + it->second;
-    } else if (port == "VDD") {
-      line += " vdd";
-    } else if (port == "VSS") {
-      line += " vss";
-    } else if (std::find(cell.outputs.begin(), cell.outputs.end(), port) != cell.outputs.end()) {
-      line += " open_" + name + "_" + port;
-    } else {
-      throw Error("ring: input " + port + " of " + cell.name + " in instance " + name + " has no node");
-    }
-  }
-  return line + " " + cell.name;
-}
-
 // Pins of a driver or receiver copy with the side inputs tied
 std::map<std::string, std::string> pins(const StageKind& kind, const std::string& input, const std::string& output) {
   std::map<std::string, std::string> nodes;
@@ -61,38 +41,6 @@ std::map<std::string, std::string> pins(const StageKind& kind, const std::string
   nodes[kind.input] = input;
   nodes[kind.output] = output;
   return nodes;
-}
-
-bool has_aggressors(Case c) { return c == Case::Quiet || c == Case::InPhase || c == Case::AntiPhase; }
-
-// Aggressor driver input: a copy of the victim driver's input, its
-// complement, or the level that holds the aggressor low
-std::string aggressor_source(Case c, const std::string& node, const std::string& victim_input, double vdd,
-                             double quiet_level) {
-  switch (c) {
-    case Case::InPhase:
-      return "b" + node + " " + node + " 0 v = v(" + victim_input + ")";
-    case Case::AntiPhase:
-      return "b" + node + " " + node + " 0 v = " + spice_text(vdd) + " - v(" + victim_input + ")";
-    default:
-      return "v" + node + " " + node + " 0 " + spice_text(quiet_level);
-  }
-}
-
-// Wire of a case. Each aggressor is a line of an equal bus switching in the
-// same mode, so its outer side carries the grounded Miller equivalent of an
-// outer neighbour: none in phase, 2 Cc against, Cc held quiet.
-wire::LadderMode ladder_mode(Case c, double k) {
-  wire::LadderMode mode;
-  if (c == Case::AntiPhase) mode.outer_scale = 2;
-  if (c == Case::Quiet) mode.outer_scale = 1;
-  if (has_aggressors(c)) return mode;
-  mode.aggressors = false;
-  if (c == Case::TwiceCc) mode.coupling_scale = 2;
-  if (c == Case::NoCc) mode.coupling_scale = 0;
-  if (c == Case::Grounded) mode.coupling_scale = k;
-  if (c == Case::CouplingOnly) mode.ground_scale = 0;
-  return mode;
 }
 
 // Wire driven by each aggressor's receiver: the victim's, its coupling
@@ -118,9 +66,57 @@ std::vector<double> rising_crossings(const measure::Trace& trace, double level, 
   return times;
 }
 
-// signoff's model header with its model card replaced by the kit stage's copy
-// of the same file: the OSDI model warns on four parameters of the raw card,
-// and the engine fails a point on any warning
+}  // namespace
+
+// Shared bus pieces
+
+std::string instance(const std::string& name, const kit::CellRecord& cell,
+                     const std::map<std::string, std::string>& nodes, const std::string& command) {
+  std::string line = "x" + name;
+  for (const auto& port : cell.ports) {
+    auto it = nodes.find(port);
+    if (it != nodes.end()) {
+      line += " " + it->second;
+    } else if (port == "VDD") {
+      line += " vdd";
+    } else if (port == "VSS") {
+      line += " vss";
+    } else if (std::find(cell.outputs.begin(), cell.outputs.end(), port) != cell.outputs.end()) {
+      line += " open_" + name + "_" + port;
+    } else {
+      throw Error(command + ": input " + port + " of " + cell.name + " in instance " + name + " has no node");
+    }
+  }
+  return line + " " + cell.name;
+}
+
+bool has_aggressors(Case c) { return c == Case::Quiet || c == Case::InPhase || c == Case::AntiPhase; }
+
+std::string aggressor_source(Case c, const std::string& node, const std::string& victim_input, double vdd,
+                             double quiet_level) {
+  switch (c) {
+    case Case::InPhase:
+      return "b" + node + " " + node + " 0 v = v(" + victim_input + ")";
+    case Case::AntiPhase:
+      return "b" + node + " " + node + " 0 v = " + spice_text(vdd) + " - v(" + victim_input + ")";
+    default:
+      return "v" + node + " " + node + " 0 " + spice_text(quiet_level);
+  }
+}
+
+wire::LadderMode ladder_mode(Case c, double k) {
+  wire::LadderMode mode;
+  if (c == Case::AntiPhase) mode.outer_scale = 2;
+  if (c == Case::Quiet) mode.outer_scale = 1;
+  if (has_aggressors(c)) return mode;
+  mode.aggressors = false;
+  if (c == Case::TwiceCc) mode.coupling_scale = 2;
+  if (c == Case::NoCc) mode.coupling_scale = 0;
+  if (c == Case::Grounded) mode.coupling_scale = k;
+  if (c == Case::CouplingOnly) mode.ground_scale = 0;
+  return mode;
+}
+
 std::string header_text(const std::string& path, const kit::CornerRecord& corner) {
   const std::string text = read_file(path);
   std::istringstream lines(text);
@@ -161,7 +157,34 @@ std::string header_text(const std::string& path, const kit::CornerRecord& corner
   return out;
 }
 
-}  // namespace
+Includes deck_includes(const kit::CornerRecord& corner, const std::vector<const kit::CellRecord*>& cells,
+                       const Sources& sources, const std::string& command) {
+  Includes includes;
+  if (sources.header.empty()) {
+    includes.text = ".include \"" + corner.model_copy + "\"\n.temp " +
+                    spice_text(corner.conventions.nom_temperature) + "\n";
+    includes.files.push_back(corner.model_copy);
+  } else {
+    includes.text = header_text(sources.header, corner);
+    includes.files.push_back(sources.header);
+    includes.files.push_back(corner.model_copy);
+  }
+  if (sources.netlist.empty()) {
+    for (const auto* record : cells) {
+      includes.text += ".include \"" + record->netlist + "\"\n";
+      includes.files.push_back(record->netlist);
+    }
+  } else {
+    const std::string text = read_file(sources.netlist);
+    for (const auto* record : cells)
+      if (text.find(".subckt " + record->name + " ") == std::string::npos &&
+          text.find(".SUBCKT " + record->name + " ") == std::string::npos)
+        throw Error(command + ": netlist " + sources.netlist + " has no subcircuit " + record->name);
+    includes.text += ".include \"" + sources.netlist + "\"\n";
+    includes.files.push_back(sources.netlist);
+  }
+  return includes;
+}
 
 const std::vector<Case>& all_cases() {
   static const std::vector<Case> cases = {Case::T0,      Case::Tp,        Case::Quiet, Case::InPhase,
@@ -311,32 +334,11 @@ engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double
   const double vdd = corner.conventions.nom_voltage;
 
   // Models and netlists: the kit's copies, or the files signoff hands over
-  std::vector<std::string> files;
-  std::string includes;
-  if (sources.header.empty()) {
-    includes = ".include \"" + corner.model_copy + "\"\n.temp " + spice_text(corner.conventions.nom_temperature) + "\n";
-    files.push_back(corner.model_copy);
-  } else {
-    includes = header_text(sources.header, corner);
-    files.push_back(sources.header);
-    files.push_back(corner.model_copy);
-  }
   std::vector<const kit::CellRecord*> used = {&cell};
   if (inverter) used.push_back(inverter);
-  if (sources.netlist.empty()) {
-    for (const auto* record : used) {
-      includes += ".include \"" + record->netlist + "\"\n";
-      files.push_back(record->netlist);
-    }
-  } else {
-    const std::string text = read_file(sources.netlist);
-    for (const auto* record : used)
-      if (text.find(".subckt " + record->name + " ") == std::string::npos &&
-          text.find(".SUBCKT " + record->name + " ") == std::string::npos)
-        throw Error("ring: netlist " + sources.netlist + " has no subcircuit " + record->name);
-    includes += ".include \"" + sources.netlist + "\"\n";
-    files.push_back(sources.netlist);
-  }
+  const Includes deck = deck_includes(corner, used, sources, "ring");
+  const std::string& includes = deck.text;
+  std::vector<std::string> files = deck.files;
 
   // Aggressor drivers held low: the input level that gives a low output
   double quiet_level = 0;
@@ -358,9 +360,9 @@ engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double
     std::string driven = in;
     if (inverter) {
       driven = "mid" + number;
-      stages << instance("p" + number, *inverter, {{"A", in}, {"Y", driven}}) << "\n";
+      stages << instance("p" + number, *inverter, {{"A", in}, {"Y", driven}}, "ring") << "\n";
     }
-    stages << instance("d" + number, cell, pins(ring.kind, driven, out)) << "\n";
+    stages << instance("d" + number, cell, pins(ring.kind, driven, out), "ring") << "\n";
     if (c == Case::T0) continue;
     if (!has_aggressors(c)) {
       stages << "xl" << stage << " " << out << " " << next << " ring_wire\n";
@@ -372,21 +374,21 @@ engine::Job ring_job(const kit::KitRecord& kit, const Ring& ring, Case c, double
       const std::string far = "af" + tag, load_near = "ro" + tag, load_far = "rf" + tag;
       ports += " an" + tag + " " + far;
       stages << aggressor_source(c, "ag" + tag, driven, vdd, quiet_level) << "\n";
-      stages << instance("a" + tag, cell, pins(ring.kind, "ag" + tag, "an" + tag)) << "\n";
+      stages << instance("a" + tag, cell, pins(ring.kind, "ag" + tag, "an" + tag), "ring") << "\n";
 
       // Mirror the victim's next stage on the receiver, ending on a receiver of its own
       std::map<std::string, std::string> end_pins;
       if (inverter) {
-        stages << instance("r" + tag, *inverter, {{"A", far}, {"Y", "ri" + tag}}) << "\n";
-        stages << instance("b" + tag, cell, pins(ring.kind, "ri" + tag, load_near)) << "\n";
+        stages << instance("r" + tag, *inverter, {{"A", far}, {"Y", "ri" + tag}}, "ring") << "\n";
+        stages << instance("b" + tag, cell, pins(ring.kind, "ri" + tag, load_near), "ring") << "\n";
         end_pins = {{"A", load_far}};
       } else {
-        stages << instance("r" + tag, cell, pins(ring.kind, far, load_near)) << "\n";
+        stages << instance("r" + tag, cell, pins(ring.kind, far, load_near), "ring") << "\n";
         end_pins = pins(ring.kind, load_far, "");
         end_pins.erase(ring.kind.output);
       }
       stages << "xw" << tag << " " << load_near << " " << load_far << " ring_load\n";
-      stages << instance("e" + tag, receiver, end_pins) << "\n";
+      stages << instance("e" + tag, receiver, end_pins, "ring") << "\n";
     }
     stages << "xl" << stage << " " << ports << " ring_wire\n";
   }
