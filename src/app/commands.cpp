@@ -29,6 +29,13 @@
 #include "ring/coupling.h"
 #include "ring/ring.h"
 #include "liberty/liberty.h"
+#include "qa/direct.h"
+#include "qa/plot.h"
+#include "qa/qa.h"
+#include "qa/shipped.h"
+#include "qa/sta.h"
+#include "ring/method.h"
+#include "char/logic.h"
 #include "spef/spef.h"
 #include "wire/nets.h"
 
@@ -929,6 +936,383 @@ int command_report_library(const Config& config, const std::string& report_json,
   write_file_atomic(out, library_markdown(report, run_text, cpu));
   std::cout << "report-library: wrote " << out << " (" << report.cells.size() << " cells at " << report.corners.size()
             << " corners, verdict " << report.verdict << ")\n";
+  return 0;
+}
+
+namespace {
+
+// One direct job: a stage in one mode at every slew
+struct QaJob {
+  size_t stage = 0;
+  qa::Mode mode = qa::Mode::Quiet;
+  double k = NAN;                       // the mode's factor; NaN where none was found
+  std::string k_reason;
+};
+
+std::string arc_text(const logic::ArcState& arc) {
+  return arc.input + "->" + arc.output + (arc.when.empty() ? "" : " when " + arc.when);
+}
+
+std::string fixed_text(double value, int digits) {
+  char text[64];
+  std::snprintf(text, sizeof text, "%.*f", digits, value);
+  return text;
+}
+
+}  // namespace
+
+int command_qa(const Config& config, const QaOptions& options) {
+  // Refuse the arguments before any work
+  const std::string csv_path = options.csv.empty() ? config.build + "/reports/qa.csv" : options.csv;
+  const auto parent = std::filesystem::path(csv_path).parent_path().string();
+  const std::string report_dir = parent.empty() ? "." : parent;
+  const std::string findings_path = report_dir + "/qa_findings.csv";
+  const std::string miller_path = options.miller.empty() ? config.build + "/reports/miller.csv" : options.miller;
+  const std::string library_dir = options.libraries.empty() ? config.build + "/lib" : options.libraries;
+  std::vector<std::string> corners;
+  try {
+    for (auto corner : options.corners) {
+      std::transform(corner.begin(), corner.end(), corner.begin(), [](unsigned char c) { return std::toupper(c); });
+      if (std::find(config.corners.begin(), config.corners.end(), corner) == config.corners.end())
+        throw Error("qa: corner " + corner + " is not one of the configuration's corners");
+      corners.push_back(corner);
+    }
+    if (corners.empty()) corners = config.corners;
+    if (options.bench && corners.size() != 1) throw Error("qa: --bench prints the figures of one corner; name it");
+    if (config.qa_slews_ps.empty()) throw Error("qa: " + config.source + " gives no [qa] slews_ps");
+    for (const auto& path : {csv_path, findings_path}) check_writable_file(path, true);
+    for (const char* folder : {"/cache", "/run"}) check_writable_folder(config.build + folder);
+    if (!std::filesystem::exists(miller_path))
+      throw Error("qa: " + miller_path + " does not exist; `islet ring` on the tuning nets writes it");
+  } catch (const Error& error) {
+    throw Refusal(error.what());
+  }
+
+  // Hold every net to its index row
+  const std::string index_path = options.cases_dir + "/index.csv";
+  const auto index = wire::read_index(read_file(index_path), index_path);
+  std::vector<const wire::IndexRow*> rows;
+  if (options.nets.empty()) {
+    for (const auto& row : index)
+      if (options.cell.empty() || row.driver == options.cell) rows.push_back(&row);
+  } else {
+    for (const auto& name : options.nets) {
+      auto row = std::find_if(index.begin(), index.end(), [&](const auto& r) { return r.name == name; });
+      if (row == index.end()) throw Refusal("qa: net " + name + " is not in " + index_path);
+      if (!options.cell.empty() && row->driver != options.cell)
+        throw Refusal("qa: net " + name + " is driven by " + row->driver + ", not " + options.cell);
+      rows.push_back(&*row);
+    }
+  }
+  if (rows.empty()) throw Refusal("qa: " + index_path + " has no net driven by " + options.cell);
+  std::vector<spef::Spef> spefs;
+  spefs.reserve(rows.size());
+  for (const auto* row : rows) {
+    const std::string spef_path = options.cases_dir + "/" + row->name + ".spef";
+    spefs.push_back(wire::read_case(*row, index_path, spef_path, read_file(spef_path)));
+  }
+
+  // Cells, and the Miller factors of the tuning nets
+  std::vector<std::string> cells;
+  std::vector<std::pair<std::string, double>> splits;
+  for (const auto* row : rows) {
+    for (const auto& cell : {row->driver, row->receiver})
+      if (std::find(cells.begin(), cells.end(), cell) == cells.end()) cells.push_back(cell);
+    splits.push_back({row->layer, row->spacing});
+  }
+  auto record = import_for(config, cells, splits);
+  const auto miller = ring::read_miller(read_file(miller_path), miller_path);
+
+  // Stages: every arc of every net's driver at every corner
+  std::vector<qa::StageSpec> stages;
+  std::vector<size_t> stage_rows;
+  for (size_t n = 0; n < rows.size(); ++n) {
+    const auto& driver = record.cell(rows[n]->driver);
+    const auto* victim = spefs[n].net("v");
+    if (!victim) throw Error("qa: " + spefs[n].source + " has no victim net v");
+    const auto stage = spef::stage(spefs[n], *victim);
+    auto pin_of = [](const spef::Connection& connection) {
+      return connection.name.substr(connection.name.find(':') + 1);
+    };
+    const std::string output = pin_of(*stage.driver), receiver_pin = pin_of(*stage.receivers.at(0));
+    auto function = driver.functions.find(output);
+    if (function == driver.functions.end())
+      throw Error("qa: " + rows[n]->name + ": driver " + driver.name + " has no output " + output);
+    const auto arcs = logic::derive_arcs(output, logic::Function::parse(function->second), driver.inputs);
+    for (const auto& corner : corners)
+      for (const auto& arc : arcs) {
+        stages.push_back({rows[n]->name, &spefs[n], driver.name, arc, rows[n]->receiver, receiver_pin, corner});
+        stage_rows.push_back(n);
+      }
+  }
+
+  // Slews on the driver's table axis
+  for (const auto& stage : stages) {
+    const auto& axis = record.cell(stage.driver).delay_index.at(stage.corner).slew;
+    for (double slew : config.qa_slews_ps)
+      if (std::none_of(axis.begin(), axis.end(), [&](double value) { return std::fabs(value - slew) < 1e-9; }))
+        throw Error("qa: " + config.source + " [qa] slews_ps holds " + spice_text(slew) + " ps, which is not on " +
+                    stage.driver + "'s table axis at " + stage.corner);
+  }
+  std::vector<double> slews;
+  for (double slew : config.qa_slews_ps) slews.push_back(slew * 1e-12);
+
+  // Jobs of the direct reference, with the mode's factor looked up
+  std::vector<QaJob> qa_jobs;
+  std::vector<engine::Job> jobs;
+  const ring::Sources sources{options.header, options.netlist};
+  for (size_t s = 0; s < stages.size(); ++s) {
+    const auto* row = rows[stage_rows[s]];
+    for (auto mode : qa::all_modes()) {
+      QaJob job{s, mode, NAN, ""};
+      try {
+        job.k = ring::lookup_k(miller, base_of(row->driver), flavour_of(row->driver), stages[s].corner, row->layer,
+                               row->spacing, qa::mode_name(mode), row->length)
+                    .k;
+      } catch (const Error& error) {
+        job.k_reason = std::string("no Miller factor: ") + error.what();
+      }
+      qa_jobs.push_back(job);
+      jobs.push_back(qa::direct_job(record, stages[s], mode, slews, qa::DirectSettings{}, sources,
+                                    config.char_settings.deck_dir));
+    }
+  }
+
+  // Direct reference through the pool
+  std::ostream& progress = options.bench ? std::cerr : std::cout;
+  auto pool_settings = pool_options(config, record);
+  std::string run_name = "qa";
+  for (const auto& corner : corners) run_name += "-" + lower(corner);
+  pool_settings.run_root = config.build + "/run/" + run_name;
+  pool_settings.progress = &progress;
+  progress << "qa: " << rows.size() << " nets, " << stages.size() << " arcs and corners, " << jobs.size() * slews.size()
+           << " direct points on " << config.jobs << " workers\n" << std::flush;
+  const auto start = std::chrono::steady_clock::now();
+  engine::Pool pool(pool_settings);
+  std::vector<std::vector<qa::DirectFigures>> direct(jobs.size(), std::vector<qa::DirectFigures>(slews.size()));
+  std::vector<engine::FailedPoint> measure_failed;
+  auto measured = engine::run_measured(
+      pool, jobs, "qa",
+      [&](size_t job, size_t point, const engine::PointResult& result) {
+        const auto& stage = stages[qa_jobs[job].stage];
+        direct[job][point] = qa::measure_direct(result, record.corner(stage.corner).conventions, stage, slews[point]);
+      },
+      measure_failed);
+
+  // Shipped and ISLET tables of every stage, and the receiver pin of each edge
+  qa::ShippedLibraries shipped(record);
+  std::map<std::string, std::unique_ptr<liberty::Group>> islet_libraries;
+  auto islet_library = [&](const std::string& cell, const std::string& corner) -> const liberty::Group& {
+    const std::string path =
+        library_dir + "/" + lower(corner) + "/islet_" + flavour_of(cell) + "_" + lower(corner) + ".lib";
+    auto& slot = islet_libraries[path];
+    if (!slot) {
+      if (!std::filesystem::exists(path))
+        throw Error(path + " does not exist; `islet char` writes ISLET's Liberty");
+      slot = std::make_unique<liberty::Group>(liberty::parse(read_file(path), path));
+    }
+    return *slot;
+  };
+  auto library_path = [&](const std::string& cell, const std::string& corner) {
+    return library_dir + "/" + lower(corner) + "/islet_" + flavour_of(cell) + "_" + lower(corner) + ".lib";
+  };
+  struct StageTables {
+    qa::ArcTables shipped, islet;
+    double shipped_pin[2] = {0, 0}, islet_pin[2] = {0, 0};  // F, rise and fall
+    std::string shipped_reason, islet_reason;
+  };
+  std::vector<StageTables> tables(stages.size());
+  for (size_t s = 0; s < stages.size(); ++s) {
+    const auto& stage = stages[s];
+    auto& entry = tables[s];
+    try {
+      const auto driver = shipped.find(stage.corner, flavour_of(stage.driver), stage.driver);
+      entry.shipped = qa::find_arc(*driver.library, driver.source, stage.driver, stage.arc);
+      const auto receiver = shipped.find(stage.corner, flavour_of(stage.receiver), stage.receiver);
+      for (int e = 0; e < 2; ++e)
+        entry.shipped_pin[e] = qa::receiver_capacitance(*receiver.library, receiver.source, stage.receiver,
+                                                        stage.receiver_pin, e ? measure::Edge::Fall : measure::Edge::Rise)
+                                   .value;
+    } catch (const Error& error) {
+      entry.shipped_reason = error.what();
+    }
+    try {
+      entry.islet = qa::find_arc(islet_library(stage.driver, stage.corner), library_path(stage.driver, stage.corner),
+                                 stage.driver, stage.arc);
+      for (int e = 0; e < 2; ++e)
+        entry.islet_pin[e] = qa::receiver_capacitance(islet_library(stage.receiver, stage.corner),
+                                                      library_path(stage.receiver, stage.corner), stage.receiver,
+                                                      stage.receiver_pin, e ? measure::Edge::Fall : measure::Edge::Rise)
+                                 .value;
+    } catch (const Error& error) {
+      entry.islet_reason = error.what();
+    }
+  }
+
+  // OpenSTA, one run per stage over its modes and slews
+  const std::string command = command_text(config, "qa");
+  std::vector<qa::StaResult> sta(stages.size());
+  std::vector<std::string> sta_reason(stages.size());
+  std::vector<std::map<std::string, std::string>> mode_reason(stages.size());
+  for (size_t s = 0; s < stages.size(); ++s) {
+    const auto& stage = stages[s];
+    progress << "qa: OpenSTA " << s + 1 << " of " << stages.size() << ": " << stage.net << " " << stage.corner << " "
+             << arc_text(stage.arc) << "\n" << std::flush;
+    try {
+      if (!tables[s].islet_reason.empty()) throw Error(tables[s].islet_reason);
+      const auto& receiver = record.cell(stage.receiver);
+      qa::StageNetlist netlist;
+      netlist.design = "qa_" + stage.net;
+      netlist.driver = stage.driver;
+      netlist.arc = stage.arc;
+      netlist.receiver = stage.receiver;
+      netlist.receiver_input = stage.receiver_pin;
+      netlist.receiver_output = receiver.outputs.at(0);
+      for (const auto& pin : receiver.inputs)
+        if (pin != stage.receiver_pin) netlist.receiver_sides[pin] = false;
+      qa::StaRun run;
+      for (const auto& cell : {stage.driver, stage.receiver}) {
+        const std::string library = library_path(cell, stage.corner);
+        if (std::find(run.libraries.begin(), run.libraries.end(), library) == run.libraries.end())
+          run.libraries.push_back(library);
+      }
+      run.verilog = qa::stage_verilog(netlist, command);
+      run.design = netlist.design;
+      for (const auto& job : qa_jobs) {
+        if (job.stage != s || !std::isfinite(job.k)) continue;
+        try {
+          run.spefs.push_back({qa::mode_name(job.mode), qa::grounded_spef(*stage.spef, "v", job.k, command)});
+        } catch (const Error& error) {
+          mode_reason[s][qa::mode_name(job.mode)] = error.what();
+        }
+      }
+      if (run.spefs.empty()) throw Error("no mode has a Miller factor whose grounded net holds");
+      run.slews = slews;
+      run.driver_pin = "dv/" + stage.arc.output;
+      run.receiver_pin = "rv/" + stage.receiver_pin;
+      sta[s] = qa::run_sta(run, config.build + "/qa/" + stage.corner + "/" + stage.net + "/arc" + std::to_string(s));
+    } catch (const Error& error) {
+      sta_reason[s] = std::string("OpenSTA: ") + error.what();
+    }
+  }
+
+  // Rows of every method at every point
+  std::vector<qa::Row> table;
+  for (size_t j = 0; j < jobs.size(); ++j) {
+    const auto& job = qa_jobs[j];
+    const auto& stage = stages[job.stage];
+    const auto& entry = tables[job.stage];
+    const auto* row = rows[stage_rows[job.stage]];
+    for (size_t p = 0; p < slews.size(); ++p)
+      for (const auto edge : {measure::Edge::Rise, measure::Edge::Fall}) {
+        const bool rise = edge == measure::Edge::Rise;
+        qa::Row base;
+        base.cell = stage.driver;
+        base.flavour = flavour_of(stage.driver);
+        base.corner = stage.corner;
+        base.arc = arc_text(stage.arc);
+        base.net = stage.net;
+        base.role = row->role;
+        base.length = row->length;
+        base.spacing = row->spacing;
+        base.mode = qa::mode_name(job.mode);
+        base.slew = slews[p];
+        base.edge = rise ? "rise" : "fall";
+        base.delay = base.direct = base.receiver_slew = NAN;
+        std::string direct_reason;
+        if (!measured.passed(j, p)) {
+          direct_reason = "direct: " + measured.reasons[j][p];
+        } else {
+          const auto& figures = rise ? direct[j][p].rise : direct[j][p].fall;
+          base.direct = figures.delay;
+          base.receiver_slew = figures.slew;
+        }
+
+        for (const auto& method : qa::kMethods) {
+          qa::Row out = base;
+          out.method = method;
+          out.k = method == "nldm_elmore_k1" ? 1 : job.k;
+          try {
+            if (!std::isfinite(out.k)) throw Error(job.k_reason);
+            if (method == "sta") {
+              if (!sta_reason[job.stage].empty()) throw Error(sta_reason[job.stage]);
+              auto reason = mode_reason[job.stage].find(base.mode);
+              if (reason != mode_reason[job.stage].end()) throw Error(reason->second);
+
+              // Hold the point to ISLET's table at the net's whole grounded load
+              const double load = qa::lumped_load(*stage.spef, "v", out.k, entry.islet_pin[rise ? 0 : 1]);
+              try {
+                qa::delay(entry.islet, edge, slews[p], load);
+              } catch (const Error& error) {
+                std::string text = error.what();
+                const std::string shipped_words = "outside the shipped table";
+                if (text.rfind(shipped_words, 0) == 0) text = "outside the ISLET table" + text.substr(shipped_words.size());
+                throw Error(text);
+              }
+              out.delay = sta[job.stage].at(base.mode, p, edge).receiver;
+            } else {
+              if (!entry.shipped_reason.empty()) throw Error(entry.shipped_reason);
+              const double pin = entry.shipped_pin[rise ? 0 : 1];
+              const double load = qa::lumped_load(*stage.spef, "v", out.k, pin);
+              out.delay = qa::delay(entry.shipped, edge, slews[p], load) + qa::elmore_delay(*stage.spef, "v", out.k, pin);
+            }
+          } catch (const Error& error) {
+            out.delay = NAN;
+            out.reason = error.what();
+          }
+          if (out.reason.empty() && !direct_reason.empty()) out.reason = direct_reason;
+          table.push_back(out);
+        }
+      }
+  }
+  const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+  // qa.csv, findings and histograms of the holdout nets
+  make_dirs(report_dir);
+  write_file_atomic(csv_path, qa::rows_csv(table, command));
+  write_file_atomic(findings_path, qa::findings_csv(table, command));
+  std::vector<qa::Row> holdout;
+  for (const auto& row : table)
+    if (row.role == "holdout") holdout.push_back(row);
+  const auto histograms = qa::histograms(holdout, report_dir);
+  qa::plot(histograms, command);
+  int failed = 0;
+  for (const auto& row : table) failed += !row.judged();
+  progress << "qa: " << table.size() << " method points, " << failed << " failed, " << pool.simulated_points()
+           << " simulated, " << pool.cached_points() << " from cache, " << fixed_text(seconds, 1) << " s; wrote "
+           << csv_path << " " << findings_path;
+  for (const auto& histogram : histograms) progress << " " << histogram.file;
+  progress << "\n";
+  for (const auto& row : table)
+    if (!row.judged())
+      progress << "qa: failed point: " << row.net << " " << row.corner << " " << row.arc << " " << row.mode << " "
+               << fixed_text(row.slew * 1e12, 0) << " ps " << row.edge << " " << row.method << ": " << row.reason
+               << "\n";
+  progress << std::flush;
+
+  // Summary over the holdout nets, by corner, mode and method
+  const auto summaries = qa::summarise(holdout);
+  if (!options.bench) {
+    std::printf("holdout nets: median and greatest absolute error against ngspice\n");
+    std::printf("%-3s %-5s %-15s %6s %6s %9s %9s  %s\n", "corner", "mode", "method", "judged", "failed", "median %",
+                "worst %", "worst point");
+    for (const auto& summary : summaries)
+      std::printf("%-6s %-5s %-15s %6zu %6zu %9.2f %9.2f  %s\n", summary.corner.c_str(), summary.mode.c_str(),
+                  summary.method.c_str(), summary.judged, summary.failed, summary.median_abs_pct, summary.worst_pct,
+                  summary.worst_point.c_str());
+    return failed ? 1 : 0;
+  }
+
+  // Figures for signoff, one corner, holdout nets
+  int holdout_failed = 0;
+  for (const auto& row : holdout) holdout_failed += !row.judged();
+  for (const auto& summary : summaries) {
+    if (summary.judged == 0) continue;
+    const std::string suffix = summary.mode == "all" ? "" : "_" + summary.mode;
+    std::printf("%s_median_abs_pct%s = %.6g\n", summary.method.c_str(), suffix.c_str(), summary.median_abs_pct);
+    std::printf("%s_worst_abs_pct%s = %.6g\n", summary.method.c_str(), suffix.c_str(), std::fabs(summary.worst_pct));
+  }
+  std::printf("failed_points = %d\njudged_points = %zu\n", holdout_failed, holdout.size() - holdout_failed);
   return 0;
 }
 

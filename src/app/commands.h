@@ -34,6 +34,20 @@ struct RingOptions {
 };
 int command_ring(const Config& config, const RingOptions& options);
 
+// What `islet qa` runs
+struct QaOptions {
+  std::vector<std::string> nets;          // names in the cases folder; empty for every net
+  std::vector<std::string> corners;       // empty for the configuration's
+  std::string cell;                       // only the nets this cell drives
+  std::string cases_dir = "tests/cases";
+  std::string miller;                     // default build/reports/miller.csv
+  std::string libraries;                  // ISLET Liberty folder, default build/lib
+  std::string csv;                        // default build/reports/qa.csv
+  std::string header, netlist;            // signoff's model header and cell netlist
+  bool bench = false;                     // print the holdout figures as name = number
+};
+int command_qa(const Config& config, const QaOptions& options);
+
 int command_bench_engine(const Config& config, const std::string& cell, int runs);
 
 }  // namespace islet::app

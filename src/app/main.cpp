@@ -190,6 +190,20 @@ int main(int argc, char** argv) {
   ring->add_option("--netlist", ring_options.netlist, "cell netlist to include in place of the kit's copies");
   ring->add_flag("--bench", ring_options.bench, "print the figures of one ring as name = number for signoff");
 
+  // table QA on coupled nets
+  auto* qa = app.add_subcommand("qa", "time each arc on coupled nets by three methods against a direct ngspice run");
+  islet::app::QaOptions qa_options;
+  qa->add_option("--net", qa_options.nets, "net of the cases folder, repeatable (default: every net)");
+  qa->add_option("--cell", qa_options.cell, "only the nets this cell drives, by full name");
+  qa->add_option("--corner", qa_options.corners, "corner, repeatable (default: the configuration's)");
+  qa->add_option("--cases-dir", qa_options.cases_dir, "folder of the nets (default tests/cases)");
+  qa->add_option("--miller", qa_options.miller, "Miller factors (default build/reports/miller.csv)");
+  qa->add_option("--libraries", qa_options.libraries, "folder of ISLET's Liberty (default build/lib)");
+  qa->add_option("--csv", qa_options.csv, "report to write (default build/reports/qa.csv)");
+  qa->add_option("--header", qa_options.header, "model header to include in place of the kit's model copy");
+  qa->add_option("--netlist", qa_options.netlist, "cell netlist to include in place of the kit's copies");
+  qa->add_flag("--bench", qa_options.bench, "print the holdout figures of one corner as name = number for signoff");
+
   // whole flow on the configuration
   auto* run = app.add_subcommand("run", "run every built stage on the configuration");
 
@@ -255,7 +269,7 @@ int main(int argc, char** argv) {
       }
 
       // Every command that writes into the build folder holds it alone
-      if (*kit ? !write_manifest : (*char_command || *nets || *ring || *run || *bench)) {
+      if (*kit ? !write_manifest : (*char_command || *nets || *ring || *qa || *run || *bench)) {
         lock.emplace(config.build, command_line(argc, argv));
         if (lock->taken_from() > 0)
           std::cerr << "islet: took over the lock of build folder " << config.build << " from process "
@@ -263,7 +277,7 @@ int main(int argc, char** argv) {
       }
 
       // Refuse a build folder in which a worker of an earlier run still lives
-      if (*char_command || *ring || *run || *bench)
+      if (*char_command || *ring || *qa || *run || *bench)
         for (const char* folder : {"/run", "/bench"}) islet::engine::check_worker_folders(config.build + folder);
     } catch (const std::exception& error) {
       return refuse(error.what());
@@ -284,6 +298,7 @@ int main(int argc, char** argv) {
     }
     if (*nets) return islet::app::command_nets(config, nets_out, nets_set);
     if (*ring) return islet::app::command_ring(config, ring_options);
+    if (*qa) return islet::app::command_qa(config, qa_options);
     if (*run) return islet::app::command_run(config);
     if (*bench) return islet::app::command_bench_engine(config, bench_cell, runs);
     if (*report) return islet::app::command_report_library(config, report_json, report_csv, report_out, report_run);
