@@ -586,6 +586,29 @@ TEST(DirectDeck, MissingCellPinOrNetFailsNamingIt) {
   fs::remove_all(folder);
 }
 
+TEST(DirectDeck, SignoffFilesReplaceTheKitCopies) {
+  const fs::path folder = fs::temp_directory_path() / ("islet_direct_signoff_" + std::to_string(getpid()));
+  fs::create_directories(folder);
+  const std::string header = (folder / "header.spice").string(), netlist = (folder / "cells.spice").string();
+  const std::string card = (folder / "7nm_TT.pm").string();
+  write_file_atomic(card, ".model nmos_rvt bsimcmg_va\n");
+  write_file_atomic(header, "* tt\n.include " + card + "\n.temp 25\n");
+  write_file_atomic(netlist, ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\n.ends\n");
+  auto kit = fake_kit();
+  kit.corners[0].model_source = card;
+  const auto job = qa::direct_job(kit, stage_of(kit, kInverter, kNet), qa::Mode::AntiPhase, {20e-12}, {},
+                                  {header, netlist}, kSource + "/decks");
+  std::cout << "direct: signoff header and netlist in place of the kit's copies\n";
+
+  // The header's lines with the kit stage's copy of its model card, then the netlist
+  EXPECT_TRUE(contains(job.deck, "* tt\n.include \"/kit/7nm_TT.pm\"\n.temp 25\n.include \"" + netlist + "\"\n"))
+      << job.deck;
+  EXPECT_FALSE(contains(job.deck, "/kit/INVx1_ASAP7_75t_R.sp"));
+  EXPECT_EQ(job.files, (std::vector<std::string>{kSource + "/decks/stage.sp", header, "/kit/7nm_TT.pm", netlist,
+                                                 "/kit/bsimcmg.osdi"}));
+  fs::remove_all(folder);
+}
+
 // Window and step
 
 TEST(DirectTiming, WindowFollowsTheModesLoad) {
