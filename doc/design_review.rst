@@ -13,10 +13,12 @@ The parts built today are the kit stage, the simulation engine, the
 measurements, the characterisation of all six cell kinds in the R, L and SL
 flavours at TT, FF and SS, the Liberty writer, the SDF check of the mapped
 adder, the layer model, the nets of ``islet nets`` on M2 with their SPEF
-check in OpenSTA, and the sign-off configurations.
-Not built yet are the nets on M3 to M7, the rings of use case 1, the
-table QA of use case 2, the reduced models of use case 3, the driver
-resistance fit of use case 4, the three planted faults, and ``islet plan``,
+check in OpenSTA, the rings of use case 1, the first part of the table QA
+of use case 2, and the sign-off configurations.
+Not built yet are the nets on M3 to M7, the π model with effective
+capacitance and the timed paths of use case 2, the reduced models of use
+case 3, the driver resistance fit of use case 4, the planted fault of the
+π model, and ``islet plan``,
 ``shard`` and ``merge``. A finding whose
 fix lives in an unbuilt part gives the key of its row on ``signoff/pending``.
 
@@ -78,7 +80,12 @@ Findings on the plan
      - high
      - The shipped method scales the coupling by the mode's Miller factor.
        Rows with k = 1 are reported as findings and kept out of the median.
-     - not built yet (``qa:nldm_elmore_median``)
+     - built. ``islet qa`` scales the coupling by the mode's factor from
+       ``miller.csv`` and writes the k = 1 method as ``nldm_elmore_k1``,
+       whose rows are findings and enter no median
+       (``QaRun.OneNetFollowsItsFactorsAndTablesByHand``). The ``qa`` bench
+       holds the median of the scaled method over its holdout nets to 25%
+       at every corner (row ``qa_nldm_elmore_median``).
    * - O5
      - setRC.tcl states no units, so a reader must either stop or guess, and
        a wrong guess moves R and C by a factor of 1000.
@@ -134,8 +141,11 @@ Findings on the plan
        a finding, and a grounded ring refuses a victim node below zero by
        name (``RingMethodFeasible.*``,
        ``WireLadder.VictimNodeBelowZeroIsRefusedAndAtZeroHasNoCapacitor``).
-       The grounded and scaled SPEF of the QA stage is not built yet
-       (``qa:pi_ceff_worst``).
+       Table QA writes each net's SPEF with its coupling grounded at k times
+       its value, which OpenSTA reads with no factor and no warning, and
+       refuses a node below zero by name
+       (``QaSta.GroundedSpefRefusesNegativeNode``,
+       ``QaShippedNet.NegativeNodeRefused``).
    * - L4
      - A 160 um M2 net in anti-phase loads NAND2xp5 with about 56 fF
        against a table that stops at 23.04 fF, so each method extrapolates
@@ -150,7 +160,12 @@ Findings on the plan
        The generator limits each length so that the load at the Miller
        bound of 3 plus the receiver pin stays within twice the shipped
        table's largest load (``WireNets.LengthLimitByHandAndJustPastIt``).
-       The axis extension is not built yet (``char:axes_to_net_set``).
+       Table QA fails a shipped lookup outside the table and an OpenSTA
+       point whose input slew or whole grounded load lies outside ISLET's
+       table, and lists both
+       (``QaShippedLookup.JustOutsideEachEndOfEachAxisFails``,
+       ``QaRun.MissingFactorAndTableEdgeFailTheirPointsByName``). The axis
+       extension is not built yet (``char:axes_to_net_set``).
    * - L5
      - Divisions by zero. A spacing without coupling makes C1 and k 0/0, a
        NaN drops out of a worst-of figure, a dropped y2 gives an infinite
@@ -280,8 +295,11 @@ rule that closes it and a row on ``signoff/pending``.
        that is refused, unbracketed, out of steps or whose rings failed
        counts as failed, and the rows ``ring_m2_method_judged_points`` and
        ``ring_m2w_method_judged_points`` hold the judged count to seven
-       (``RingMethodRun.FiguresFollowFromTheirRingsByHand``). The QA and
-       reduce benches are not built yet (``bench:refused_cases_counted``).
+       (``RingMethodRun.FiguresFollowFromTheirRingsByHand``). In the ``qa``
+       bench a point with no factor, outside a table, refused by OpenSTA or
+       whose direct run failed counts as failed, and the row
+       ``qa_judged_points`` holds the judged count to the plan. The reduce
+       bench is not built yet (``bench:refused_cases_counted``).
    * - R2-3
      - The plan does not say where the Miller factor k of a net with the
        role holdout comes from, and the obvious reading measures it on that
@@ -289,12 +307,13 @@ rule that closes it and a row on ``signoff/pending``.
      - k is measured on tuning nets only, keyed by cell, flavour, corner,
        layer, spacing, length and mode, with a defined interpolation over
        length. Rings are run for each driver that the qa bench uses.
-     - partly built. ``islet ring`` refuses the method on a holdout net,
+     - built. ``islet ring`` refuses the method on a holdout net,
        runs every tuning net with its own driver when no net is named, and
        writes ``build/reports/miller.csv``. The rule over length is linear
        between the nearest measured lengths and the nearest length's k
-       outside them (``RingMethodTable.*``). The QA stage does not read it
-       yet (``qa:miller_factor_source``).
+       outside them (``RingMethodTable.*``). ``islet qa`` reads it for
+       every net and fails a mode whose key has no factor
+       (``QaRun.MissingFactorAndTableEdgeFailTheirPointsByName``).
    * - R2-4
      - Reduced SPEF is only checked for being read, and the delay that
        OpenSTA computes from it is not compared with anything.
@@ -308,7 +327,11 @@ rule that closes it and a row on ``signoff/pending``.
      - The gated figure is the median of the absolute percentage errors, and
        the worst error is the greatest absolute error. Signed errors stay in
        the findings and histograms. A test uses errors of both signs.
-     - not built yet (``qa:median_absolute``)
+     - built. ``qa::median_absolute`` and ``qa::greatest_absolute``
+       (``QaFigures.MedianIsOfAbsoluteErrorsInEitherOrder``,
+       ``QaFigures.GreatestIsOfAbsoluteSizeAndKeepsItsSign``), and the
+       bench figures are held to them
+       (``QaRun.OneNetFollowsItsFactorsAndTablesByHand``).
 
 Cases from the review of the ring bench
 =======================================

@@ -1313,7 +1313,7 @@ int command_qa(const Config& config, const QaOptions& options) {
     std::printf("%s_worst_abs_pct%s = %.6g\n", summary.method.c_str(), suffix.c_str(), std::fabs(summary.worst_pct));
   }
   std::printf("failed_points = %d\njudged_points = %zu\n", holdout_failed, holdout.size() - holdout_failed);
-  return 0;
+  return failed ? 1 : 0;
 }
 
 }  // namespace islet::app
