@@ -31,10 +31,11 @@ wrote, so you can rerun one stage alone. Three stages are built today.
 
 The nets are committed, so ``islet run`` does not rewrite them. Run
 ``islet nets`` after a change to the ``[nets]`` table. ``islet ring`` runs
-the ring of use case 1 on named nets (see the ring chapter), and ``islet run``
-does not run it. The coupling figures of use case 1, the table QA of use case 2, the reduced models of use case 3 and the
-driver resistance fit of use case 4 are not built yet. Each has a row on
-``signoff/pending``.
+the rings of use case 1 and writes the Miller factors (see the ring
+chapter), and ``islet qa`` runs the table QA of use case 2 on them (see the
+table QA chapter). ``islet run`` runs neither. The π model and timed paths of
+use case 2, the reduced models of use case 3 and the driver resistance fit of
+use case 4 are not built yet. Each has a row on ``signoff/pending``.
 
 What the machine must provide
 =============================
@@ -129,13 +130,18 @@ The islet command
    * - ``islet char --sample ci``
      - characterises a sample named in the configuration
    * - ``islet nets``
-     - writes the configured coupled nets into ``tests/cases`` (``--out DIR``
-       writes elsewhere)
+     - writes the configured CI set of coupled nets into ``tests/cases``
+       (``--out DIR`` writes elsewhere, ``--set release`` writes the release
+       set into ``build/cases``)
    * - ``islet run``
      - runs the kit and char stages on the configuration
    * - ``islet ring --cell NAME --net NET ...``
      - runs the seven ring cases of a cell on nets of ``tests/cases`` (see
        the ring chapter)
+   * - ``islet qa``
+     - times each arc of every net's driver by the shipped table with Elmore
+       and by OpenSTA against a direct ngspice run, after ``islet ring`` has
+       written the Miller factors (see the table QA chapter)
    * - ``islet read-spef FILE ...``
      - reads detailed SPEF files and prints each net's totals
    * - ``islet report-library --run TEXT``
@@ -268,6 +274,10 @@ The message names the file, the line and the key, for example
      - see the chapter on wire data and nets
      - the section count, the seed, the range of drawn lengths and one
        ``[[nets.group]]`` per driver, receiver, layer and spacing; optional
+   * - ``[qa]`` ``slews_ps``
+     - values of the drivers' table axes, rising
+     - the input slews of ``islet qa``; optional, and ``islet qa`` refuses
+       to run without it
 
 Sign-off
 ========

@@ -36,6 +36,9 @@ Contents
    * - `The ring bench <ring.rst>`__
      - ``islet ring``, the ring circuit, its seven cases and how the stage
        delay is measured
+   * - `Table QA <qa.rst>`__
+     - ``islet qa``, the direct reference, the shipped table with Elmore,
+       OpenSTA on grounded nets, the findings and the histograms
    * - `Reading the results <results.rst>`__
      - the reports, the Yosys adder check and the sign-off report
    * - `Design review <design_review.rst>`__
