@@ -22,5 +22,8 @@ xnet v_near v_far a1_near a1_far a2_near a2_far stage_wire
 * receivers on every far end, outputs left open so that the three lines are loaded alike
 @RECEIVERS@
 
+* levels of every line before the first edge, for the operating point
+@NODESET@
+
 .save v(in) v(v_far)
 .end

@@ -95,6 +95,8 @@ void check_receiver(const kit::CellRecord& cell, const StageSpec& stage) {
   for (const auto& input : cell.inputs)
     if (input != stage.receiver_pin)
       throw Error(at + "receiver " + cell.name + " has another input " + input + ", which the stage deck cannot tie");
+  if (cell.outputs.empty() || !cell.functions.count(cell.outputs.front()))
+    throw Error(at + "receiver " + cell.name + " has no output with a function");
 }
 
 // Interpolate a trace at time t, holding its end values outside it
@@ -221,6 +223,26 @@ engine::Job direct_job(const kit::KitRecord& kit, const StageSpec& stage, Mode m
     receivers += ring::instance("r" + line, receiver, {{stage.receiver_pin, line + "_far"}}, "qa") + "\n";
   }
 
+  // Start the operating point from the levels every line holds before the
+  // first edge. Without them BSIM-CMG leaves a singular matrix at the first
+  // Newton step on some stages at SS, and ngspice warns before gmin stepping
+  // recovers, which fails the point.
+  const bool quiet_input = quiet_level > 0;
+  const bool aggressor_input = c == ring::Case::AntiPhase ? true : c == ring::Case::Quiet ? quiet_input : false;
+  const std::string receiver_output = receiver.outputs.at(0);
+  const auto& receiver_function = receiver.functions.at(receiver_output);
+  auto level = [&](bool high) { return high ? spice_text(vdd) : std::string("0"); };
+  std::string nodeset = ".nodeset";
+  auto add_line = [&](const std::string& line, const std::string& receiver_name, bool input) {
+    const bool wire = output_at(driver, stage.arc, input);
+    const bool end = logic::Function::parse(receiver_function).evaluate({{stage.receiver_pin, wire}});
+    nodeset += " v(" + line + "_near)=" + level(wire) + " v(" + line + "_far)=" + level(wire) + " v(open_" +
+               receiver_name + "_" + receiver_output + ")=" + level(end);
+  };
+  add_line("v", "rv", false);
+  add_line("a1", "ra1", aggressor_input);
+  add_line("a2", "ra2", aggressor_input);
+
   // Include the models and netlists
   std::vector<const kit::CellRecord*> used = {&driver};
   if (&receiver != &driver) used.push_back(&receiver);
@@ -250,7 +272,8 @@ engine::Job direct_job(const kit::KitRecord& kit, const StageSpec& stage, Mode m
        {"AGGRESSORS", aggressors},
        {"DRIVERS", drivers},
        {"LADDER", wire::ladder_subckt(spef, "stage_wire", ring::ladder_mode(c, 1))},
-       {"RECEIVERS", receivers}},
+       {"RECEIVERS", receivers},
+       {"NODESET", nodeset}},
       path);
   job.files = {path};
   job.files.insert(job.files.end(), includes.files.begin(), includes.files.end());

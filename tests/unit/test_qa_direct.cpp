@@ -421,6 +421,28 @@ TEST(DirectDeck, AggressorsFollowTheMode) {
   EXPECT_TRUE(contains(positive.deck, "va1_in a1_in 0 0\n")) << positive.deck;
 }
 
+TEST(DirectDeck, NodesetHoldsEveryLineBeforeTheFirstEdge) {
+  const auto kit = fake_kit();
+  const auto stage = stage_of(kit, kInverter, kNet);
+  const std::string victim = " v(v_near)=0.7 v(v_far)=0.7 v(open_rv_Y)=0";
+  const std::pair<qa::Mode, std::string> cases[] = {
+      {qa::Mode::InPhase, " v(a1_near)=0.7 v(a1_far)=0.7 v(open_ra1_Y)=0 v(a2_near)=0.7"},
+      {qa::Mode::AntiPhase, " v(a1_near)=0 v(a1_far)=0 v(open_ra1_Y)=0.7 v(a2_near)=0"},
+      {qa::Mode::Quiet, " v(a1_near)=0 v(a1_far)=0 v(open_ra1_Y)=0.7 v(a2_near)=0"},
+  };
+  for (const auto& [mode, aggressors] : cases) {
+    const auto deck = job_of(stage, mode).deck;
+    std::cout << "direct: " << qa::mode_name(mode) << ": nodeset of the victim and aggressors\n";
+    EXPECT_TRUE(contains(deck, ".nodeset" + victim + aggressors)) << deck;
+  }
+
+  // A positive arc starts low on the victim: XOR2 from A with B low
+  auto xor_stage = stage_of(kit, kXor, kNandNet, "A", "!B");
+  xor_stage.spef = &driven_by(kNandNet, kXor);
+  const auto positive = job_of(xor_stage, qa::Mode::AntiPhase).deck;
+  EXPECT_TRUE(contains(positive, ".nodeset v(v_near)=0 v(v_far)=0 v(open_rv_Y)=0.7 v(a1_near)=0.7")) << positive;
+}
+
 TEST(DirectDeck, OuterSideOfEachAggressorFollowsTheMode) {
   const auto& spef = net_of(kNet);
   const auto victim = totals_of(spef, "v"), first = totals_of(spef, "a1"), second = totals_of(spef, "a2");
@@ -898,12 +920,26 @@ TEST(DirectSim, PointThatHasNotSettledFails) {
   }
 }
 
+TEST(DirectSim, StageThatWarnedAtItsOperatingPointRuns) {
+  // Without the nodeset this stage left a singular matrix at the first Newton
+  // step, and ngspice warned before gmin stepping recovered
+  const auto& fixture = kit_fixture();
+  const std::string net = "INVx1_R_M2_s36_l158";
+  const qa::StageSpec stage{net, &net_of(net), kInverter, arc_of(fixture.record.cell(kInverter), "A"), kInverter,
+                            "A", "SS"};
+  const auto figures = run_direct(stage, {qa::Mode::AntiPhase}, 10e-12, {}, "operating_point");
+  std::cout << "direct: " << net << " at SS, anti, 10 ps: rise " << figures.at(0).rise.delay * 1e12 << " ps, fall "
+            << figures.at(0).fall.delay * 1e12 << " ps\n";
+  EXPECT_GT(figures.at(0).rise.delay, 0);
+  EXPECT_GT(figures.at(0).fall.delay, 0);
+}
+
 TEST(DirectSim, SlowestStageSettlesInItsWindow) {
   // INVx1 at SS on the longest M2 net at 0.018 um that the generator allows,
   // at twice the largest slew of the shipped axis, in every mode
   const auto& fixture = kit_fixture();
   wire::NetSettings settings;
-  settings.groups.push_back({kInverter, kInverter, "M2", 0.018, {1}, 0, 1});
+  settings.groups.push_back({kInverter, kInverter, "M2", 0.018, {1}, 0, 1, "", false});
   const double limit = wire::plan_nets(settings, fixture.record).front().length_limit;
   settings.groups.front().tuning.assign(1, std::floor(limit));
   const auto net = wire::plan_nets(settings, fixture.record).front();
