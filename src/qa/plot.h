@@ -18,8 +18,8 @@ struct Histogram {
 constexpr double kBinPct = 5;
 
 // Histograms of the judged rows given: one per method with a series per
-// flavour, and one per flavour with a series per method. Names are
-// FOLDER/qa_error_METHOD.png and FOLDER/qa_error_flavour_F.png.
+// flavour, and one per flavour with a series per method other than the k = 1
+// findings. Names are FOLDER/qa_error_METHOD.png and FOLDER/qa_error_flavour_F.png.
 std::vector<Histogram> histograms(const std::vector<Row>& rows, const std::string& folder);
 
 // gnuplot script of one histogram, with the generator named in its corner.
