@@ -20,7 +20,8 @@ constexpr double kBinPct = 5;
 // Histograms of the judged rows given: one per method with a series per
 // flavour, and one per flavour with a series per method other than the k = 1
 // findings. Names are FOLDER/qa_error_METHOD.png and FOLDER/qa_error_flavour_F.png.
-std::vector<Histogram> histograms(const std::vector<Row>& rows, const std::string& folder);
+std::vector<Histogram> histograms(const std::vector<Row>& rows, const std::string& folder,
+                                  const std::string& nets = "holdout nets");
 
 // gnuplot script of one histogram, with the generator named in its corner.
 // Throws Error for a histogram without a value.
