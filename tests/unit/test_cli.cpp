@@ -686,7 +686,7 @@ TEST(Cli, RefusedCommandLinesExitWithTwo) {
       {with_config + "--jobs abc kit", "islet: --jobs abc must be an integer from 0 to 256"},
       {with_config + "--jobs 1.5 kit", "islet: --jobs 1.5 must be an integer from 0 to 256"},
       {with_config + "--jobs 257 kit", "islet: --jobs 257 is outside 0 to 256"},
-      {with_config + "chars", "islet: unknown command chars (commands: kit, char, nets, read-spef, ring, run, "
+      {with_config + "chars", "islet: unknown command chars (commands: kit, char, nets, read-spef, ring, qa, run, "
                               "bench-engine, report-library, worker)"},
       {with_config, "islet: no command given (commands: kit,"},
       {with_config + "kit --bogus", "islet: kit does not take --bogus (see islet kit --help)"},
