@@ -135,7 +135,7 @@ std::string findings_csv(const std::vector<Row>& rows, const std::string& comman
     out << row.cell << "," << row.flavour << "," << row.corner << "," << row.arc << "," << row.net << ","
         << row.role << "," << row.mode << "," << row.method << "," << number(row.k) << ","
         << number(row.slew, 1e12) << "," << row.edge << "," << (judged ? number(row.error(), 1e12) : "") << ","
-        << (judged ? number(row.error_pct()) : "") << "," << action << "\n";
+        << (judged ? number(row.error_pct()) : "") << "," << reason_field(action) << "\n";
   }
   return out.str();
 }

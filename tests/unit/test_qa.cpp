@@ -116,7 +116,7 @@ TEST(QaFindings, CsvRefusesFieldsThatBreakARow) {
   EXPECT_NE(text.find(",20,ok,"), std::string::npos) << text;
   const auto findings = qa::findings_csv({row(12, 10), row(13, 10)}, "islet qa");
   EXPECT_EQ(findings.find("12,10"), std::string::npos);
-  EXPECT_NE(findings.find(",30,needs Ceff, lumped load overstates"), std::string::npos) << findings;
+  EXPECT_NE(findings.find(",30,\"needs Ceff, lumped load overstates\"\n"), std::string::npos) << findings;
 }
 
 TEST(QaSummary, MedianAndWorstPerCornerModeAndMethod) {
