@@ -180,3 +180,40 @@ Running it
 
 The input slews are the ``[qa] slews_ps`` of ``islet.toml``, and each must
 lie on the driver's table axis.
+
+Sign-off
+========
+
+With ``--bench`` the command prints the figures of the holdout nets of one
+corner as ``name = number`` and exits non-zero when a point failed.
+``signoff`` runs it at every corner through the bench ``qa`` of
+``signoff/ci.toml``. The bench first runs ``islet ring`` on the tuning nets
+of its drivers at that corner, so that every factor comes from a tuning net
+and has passed the ring's checks, and then times seven holdout nets:
+INVx1 in R, L and SL at 0.018 um and NAND2xp5_R at 0.036 um. Each of them
+lies within the shipped table in every mode, and its driver has every factor
+at every corner. The bench passes signoff's model header and cell netlist to
+both commands and reads ISLET's Liberty from ``build/lib``, which
+``make char-ci`` wrote before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Content
+   * - ``nldm_elmore_median_abs_pct``
+     - median absolute error of the shipped table with Elmore over every
+       mode; the row ``qa_nldm_elmore_median`` holds it within 25%
+   * - ``METHOD_median_abs_pct_MODE``, ``METHOD_worst_abs_pct[_MODE]``
+     - median and greatest absolute error of each method, over every mode
+       and per mode (reported)
+   * - ``failed_points``
+     - points with no factor, outside a table, refused by OpenSTA or whose
+       direct run failed; the row ``qa_failed_points`` holds it to zero
+   * - ``judged_points``
+     - points with both delays; the row ``qa_judged_points`` holds it to
+       the 486 that the seven nets plan
+
+The figures of a full run over every net of ``tests/cases``, and of the
+bench's nets within it, are in ``reports/qa.md``.
