@@ -337,8 +337,8 @@ for table QA).
 The tuning nets of the other CI drivers, run by ``islet ring`` over every
 tuning net at commit db6d249, left out more factors. At 0.036 um the
 in-phase and anti-phase factors of INVx1_L at FF and of INVx1_SL at TT and
-FF miss the bisection by 0.003 to 0.023, for the same resistance term as
-INVx1_R. The XOR2xp5_R rings at FF stop on the simulator's warning that
+FF lie 0.053 to 0.073 from the bisection's, past the 0.05 limit, for the
+same resistance term as INVx1_R. The XOR2xp5_R rings at FF stop on the simulator's warning that
 dynamic gmin stepping failed in the quiet and in-phase cases, and at SS on
 0.018 um the anti-phase, 2Cc and one grounded ring have not settled after
 four runs. Each stands on ``signoff/pending`` (``ring:miller_s36_bisection``,
