@@ -36,4 +36,19 @@ std::string spice_text(double value) {
   return text;
 }
 
+std::string general_text(double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, "%.6g", value);
+  return text;
+}
+
+std::string exact_text(double value) {
+  char text[64];
+  for (int digits : {6, 10, 15, 17}) {
+    std::snprintf(text, sizeof text, "%.*g", digits, value);
+    if (std::strtod(text, nullptr) == value) break;
+  }
+  return text;
+}
+
 }  // namespace islet

@@ -12,4 +12,10 @@ double spice_number(const std::string& word);
 // Deck text of a value in SI units, ten significant digits
 std::string spice_text(double value);
 
+// Six significant digits, as a report prints a figure
+std::string general_text(double value);
+
+// Shortest text that reads back as the same double
+std::string exact_text(double value);
+
 }  // namespace islet

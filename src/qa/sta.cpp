@@ -20,6 +20,7 @@
 #include <tuple>
 
 #include "common/error.h"
+#include "common/spice.h"
 #include "common/files.h"
 
 extern char** environ;
@@ -27,22 +28,6 @@ extern char** environ;
 namespace islet::qa {
 
 namespace {
-
-std::string general(double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
-}
-
-// Shortest text that reads back as the same double
-std::string exact(double value) {
-  char text[64];
-  for (int digits : {6, 10, 15, 17}) {
-    std::snprintf(text, sizeof text, "%.*g", digits, value);
-    if (std::strtod(text, nullptr) == value) break;
-  }
-  return text;
-}
 
 std::string where(const spef::Spef& spef, int line) {
   if (spef.source.empty()) return "SPEF " + spef.design + ": ";
@@ -152,7 +137,7 @@ spef::Spef grounded_spef(const spef::Spef& coupled, const std::string& net_name,
   grounded.program = command;
   grounded.comments = {"Written by `" + command + "`; do not edit",
                        "net " + net_name + " of " + (coupled.source.empty() ? coupled.design : coupled.source) +
-                           " alone, each coupling capacitor grounded at its own node times k = " + exact(k),
+                           " alone, each coupling capacitor grounded at its own node times k = " + exact_text(k),
                        "The coupling is grounded already, so OpenSTA reads this file with no reduction factor."};
   for (const auto& port : coupled.ports)
     for (const auto& connection : net->connections)
@@ -173,8 +158,8 @@ spef::Spef grounded_spef(const spef::Spef& coupled, const std::string& net_name,
       throw Error(where(coupled, parts.line) + "net " + net_name + " node " + name + ": grounded value is not finite");
     if (value < 0)
       throw Error(where(coupled, parts.line) + "net " + net_name + " node " + name + ": ground " +
-                  general(parts.ground) + " plus k " + general(k) + " times coupling " + general(parts.coupling) +
-                  " is " + general(value) + ", a negative capacitor");
+                  general_text(parts.ground) + " plus k " + general_text(k) + " times coupling " + general_text(parts.coupling) +
+                  " is " + general_text(value) + ", a negative capacitor");
     alone.ground.push_back({name, value, 0});
     alone.total_cap += value;
   }
@@ -257,7 +242,7 @@ StaResult run_sta(const StaRun& run, const std::string& folder) {
   }
   if (run.slews.empty()) throw Error("qa sta: no input slew for design " + run.design);
   for (double slew : run.slews)
-    if (!std::isfinite(slew) || !(slew > 0)) throw Error("qa sta: input slew " + general(slew) + " s is not positive");
+    if (!std::isfinite(slew) || !(slew > 0)) throw Error("qa sta: input slew " + general_text(slew) + " s is not positive");
   const std::string sta = find_on_path("sta");
   if (sta.empty()) throw Error("qa sta: sta is not on PATH, so OpenSTA cannot run");
 
@@ -272,7 +257,7 @@ StaResult run_sta(const StaRun& run, const std::string& folder) {
     mode_list += (mode_list.empty() ? "" : " ") + spef.mode;
     spef_list += (spef_list.empty() ? "" : "\n") + path;
   }
-  for (double slew : run.slews) slew_list += (slew_list.empty() ? "" : " ") + exact(slew * 1e12);
+  for (double slew : run.slews) slew_list += (slew_list.empty() ? "" : " ") + exact_text(slew * 1e12);
   std::string library_list;
   for (const auto& library : run.libraries) library_list += (library_list.empty() ? "" : "\n") + library;
 
@@ -327,7 +312,7 @@ StaResult run_sta(const StaRun& run, const std::string& folder) {
     const size_t slew_index = static_cast<size_t>(index);
     if (std::fabs(slew * 1e-12 - run.slews[slew_index]) > 1e-9 * run.slews[slew_index])
       throw Error("qa sta: " + at + "slew " + slew_text + " ps is not slew " + std::to_string(slew_index) + ", " +
-                  general(run.slews[slew_index] * 1e12) + " ps: " + lines[i]);
+                  general_text(run.slews[slew_index] * 1e12) + " ps: " + lines[i]);
     const measure::Edge edge = edge_text == "rise" ? measure::Edge::Rise : measure::Edge::Fall;
     if (!seen.insert({mode, slew_index, edge}).second)
       throw Error("qa sta: " + at + "second arrival of one mode, slew and edge: " + lines[i]);
@@ -340,7 +325,7 @@ StaResult run_sta(const StaRun& run, const std::string& folder) {
       for (measure::Edge edge : {measure::Edge::Rise, measure::Edge::Fall})
         if (!seen.count({spef.mode, slew, edge}))
           throw Error("qa sta: " + result.log + " has no " + edge_name(edge) + " arrival for mode " + spef.mode +
-                      " at slew " + std::to_string(slew) + " (" + general(run.slews[slew] * 1e12) + " ps)");
+                      " at slew " + std::to_string(slew) + " (" + general_text(run.slews[slew] * 1e12) + " ps)");
   if (!done) throw Error("qa sta: " + result.log + " does not end with the script's done line");
 
   // Sort by mode as run, then slew, then rise before fall

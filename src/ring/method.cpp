@@ -10,6 +10,7 @@
 #include <tuple>
 
 #include "common/error.h"
+#include "common/spice.h"
 #include "common/table.h"
 
 namespace islet::ring {
@@ -17,22 +18,6 @@ namespace islet::ring {
 namespace {
 
 const char* kMillerHeader = "cell,flavour,corner,layer,spacing_um,length_um,mode,k,net";
-
-std::string general(double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
-}
-
-// Shortest text that reads back as the same double
-std::string exact(double value) {
-  char text[64];
-  for (int digits : {6, 10, 15, 17}) {
-    std::snprintf(text, sizeof text, "%.*g", digits, value);
-    if (std::strtod(text, nullptr) == value) break;
-  }
-  return text;
-}
 
 void check_finite(double value, const char* what) {
   if (!std::isfinite(value)) throw Error(std::string("ring: ") + what + " is not finite");
@@ -44,8 +29,8 @@ void check_points(const std::vector<double>& x, const std::vector<double>& y, co
                 std::to_string(y.size()) + " y values");
   for (size_t i = 0; i < x.size(); ++i)
     if (!std::isfinite(x[i]) || !std::isfinite(y[i]))
-      throw Error(std::string("ring: ") + what + " point " + std::to_string(i) + " (" + general(x[i]) + ", " +
-                  general(y[i]) + ") is not finite");
+      throw Error(std::string("ring: ") + what + " point " + std::to_string(i) + " (" + general_text(x[i]) + ", " +
+                  general_text(y[i]) + ") is not finite");
 }
 
 std::string where(const spef::Spef& spef, int line) {
@@ -76,7 +61,7 @@ Line fit_line(const std::vector<double>& x, const std::vector<double>& y) {
     sxx += (x[i] - mean_x) * (x[i] - mean_x);
     sxy += (x[i] - mean_x) * (y[i] - mean_y);
   }
-  if (!(sxx > 0)) throw Error("ring: line fit has every x at " + general(x.front()) + ", so no slope");
+  if (!(sxx > 0)) throw Error("ring: line fit has every x at " + general_text(x.front()) + ", so no slope");
 
   Line line;
   line.slope = sxy / sxx;
@@ -93,8 +78,8 @@ Residual worst_residual(const std::vector<double>& x, const std::vector<double>&
   Residual worst;
   for (size_t i = 0; i < x.size(); ++i) {
     if (!(y[i] > 0))
-      throw Error("ring: residual at point " + std::to_string(i) + " (x " + general(x[i]) + ") over y " +
-                  general(y[i]) + ", which is not positive");
+      throw Error("ring: residual at point " + std::to_string(i) + " (x " + general_text(x[i]) + ") over y " +
+                  general_text(y[i]) + ", which is not positive");
     const double fraction = std::fabs(y[i] - (line.intercept + line.slope * x[i])) / y[i];
     if (i == 0 || fraction > worst.fraction) worst = {fraction, i};
   }
@@ -106,7 +91,7 @@ double c1_from_slopes(double coupling_slope, double full_slope) {
   check_finite(full_slope, "slope with coupling and ground parts");
   if (!(full_slope > 0))
     throw Error("ring: C1 needs a positive slope of delay against length with coupling and ground parts, got " +
-                general(full_slope) + " s/um");
+                general_text(full_slope) + " s/um");
   return coupling_slope / full_slope;
 }
 
@@ -114,10 +99,10 @@ double layer_share(double coupling_per_side, double ground) {
   check_finite(coupling_per_side, "coupling per side of the layer model");
   check_finite(ground, "ground part of the layer model");
   if (coupling_per_side < 0 || ground < 0)
-    throw Error("ring: layer model has a negative part, Cc " + general(coupling_per_side) + " and Cg " +
-                general(ground));
+    throw Error("ring: layer model has a negative part, Cc " + general_text(coupling_per_side) + " and Cg " +
+                general_text(ground));
   const double total = 2 * coupling_per_side + ground;
-  if (!(total > 0)) throw Error("ring: layer model has no capacitance, 2 Cc + Cg is " + general(total));
+  if (!(total > 0)) throw Error("ring: layer model has no capacitance, 2 Cc + Cg is " + general_text(total));
   return 2 * coupling_per_side / total;
 }
 
@@ -127,8 +112,8 @@ Miller miller(double t0, double tp, double delay, double c1) {
   check_finite(delay, "crossed delay");
   check_finite(c1, "C1");
   if (!(tp - t0 > 0))
-    throw Error("ring: Tp " + general(tp) + " s does not exceed T0 " + general(t0) + " s, so the wire adds no delay");
-  if (!(c1 > 0)) throw Error("ring: C1 " + general(c1) + " is not positive");
+    throw Error("ring: Tp " + general_text(tp) + " s does not exceed T0 " + general_text(t0) + " s, so the wire adds no delay");
+  if (!(c1 > 0)) throw Error("ring: C1 " + general_text(c1) + " is not positive");
 
   Miller result;
   result.dcc = std::fabs(delay - tp) / ((tp - t0) * c1);
@@ -139,7 +124,7 @@ Miller miller(double t0, double tp, double delay, double c1) {
 Reproduction reproduction(double crossed, double grounded) {
   check_finite(crossed, "crossed delay");
   check_finite(grounded, "grounded delay");
-  if (!(crossed > 0)) throw Error("ring: crossed delay " + general(crossed) + " s is not positive");
+  if (!(crossed > 0)) throw Error("ring: crossed delay " + general_text(crossed) + " s is not positive");
 
   Reproduction result;
   result.error = grounded - crossed;
@@ -174,12 +159,12 @@ double lowest_feasible_k(const spef::Spef& spef) {
   for (const auto& [node, cg] : ground) {
     if (coupling.count(node) || cg >= 0) continue;
     throw Error(where(spef, ground_lines[node]) + "node " + node + " of " + victim + " has a negative ground part " +
-                general(cg) + " and no coupling, so no k leaves it at or above zero");
+                general_text(cg) + " and no coupling, so no k leaves it at or above zero");
   }
   for (const auto& [node, cc] : coupling) {
     if (cc < 0)
       throw Error(where(spef, coupling_lines[node]) + "node " + node + " of " + victim + " has a negative coupling " +
-                  general(cc));
+                  general_text(cc));
     if (cc == 0) continue;
     const double limit = -ground[node] / cc;
     if (!limited || limit > lowest) lowest = limit;
@@ -196,8 +181,8 @@ Bisection::Bisection(double low, double high, double target, double tolerance, i
   check_finite(target, "bisection target");
   check_finite(tolerance, "bisection tolerance");
   if (!(low < high))
-    throw Error("ring: bisection low end " + general(low) + " is not below its high end " + general(high));
-  if (!(tolerance > 0)) throw Error("ring: bisection tolerance " + general(tolerance) + " s is not positive");
+    throw Error("ring: bisection low end " + general_text(low) + " is not below its high end " + general_text(high));
+  if (!(tolerance > 0)) throw Error("ring: bisection tolerance " + general_text(tolerance) + " s is not positive");
   if (max_steps < 1) throw Error("ring: bisection needs one step or more, got " + std::to_string(max_steps));
 }
 
@@ -214,7 +199,7 @@ std::vector<double> Bisection::next() const {
 
 void Bisection::feed(double k, double delay) {
   if (!std::isfinite(delay))
-    throw Error("ring: bisection delay at k " + general(k) + " is not finite");
+    throw Error("ring: bisection delay at k " + general_text(k) + " is not finite");
 
   // Take an end, then judge the straddle once both are in
   if (state_ == State::Ends) {
@@ -225,12 +210,12 @@ void Bisection::feed(double k, double delay) {
       high_delay_ = delay;
       have_high_ = true;
     } else {
-      throw Error("ring: bisection was fed k " + exact(k) + ", which is not an end still waiting for its delay");
+      throw Error("ring: bisection was fed k " + exact_text(k) + ", which is not an end still waiting for its delay");
     }
     if (!have_low_ || !have_high_) return;
     if (high_delay_ < low_delay_)
-      throw Error("ring: bisection delay falls with k, " + general(low_delay_) + " s at k " + general(low_) + " and " +
-                  general(high_delay_) + " s at k " + general(high_));
+      throw Error("ring: bisection delay falls with k, " + general_text(low_delay_) + " s at k " + general_text(low_) + " and " +
+                  general_text(high_delay_) + " s at k " + general_text(high_));
     if (std::fabs(low_delay_ - target_) <= tolerance_) {
       met_ = low_;
       state_ = State::Met;
@@ -249,8 +234,8 @@ void Bisection::feed(double k, double delay) {
   }
 
   if (state_ != State::Running || k != mid_)
-    throw Error("ring: bisection was fed k " + exact(k) + " where it waits for " +
-                (state_ == State::Running ? "k " + exact(mid_) : std::string("no factor")));
+    throw Error("ring: bisection was fed k " + exact_text(k) + " where it waits for " +
+                (state_ == State::Running ? "k " + exact_text(mid_) : std::string("no factor")));
 
   // Narrow the bracket to the side of the target
   ++steps_;
@@ -279,24 +264,24 @@ double Bisection::k() const {
 }
 
 std::string Bisection::reason() const {
-  const std::string target = "target " + general(target_) + " s";
-  const std::string tolerance = " within " + general(tolerance_) + " s";
+  const std::string target = "target " + general_text(target_) + " s";
+  const std::string tolerance = " within " + general_text(tolerance_) + " s";
   switch (state_) {
     case State::Ends:
-      return "waiting for the delays at k " + general(low_) + " and " + general(high_);
+      return "waiting for the delays at k " + general_text(low_) + " and " + general_text(high_);
     case State::Running:
-      return "waiting for the delay at k " + general(mid_) + " after " + std::to_string(steps_) + " steps";
+      return "waiting for the delay at k " + general_text(mid_) + " after " + std::to_string(steps_) + " steps";
     case State::Met:
-      return "met at k " + general(met_) + " after " + std::to_string(steps_) + " steps";
+      return "met at k " + general_text(met_) + " after " + std::to_string(steps_) + " steps";
     case State::Below:
-      return target + " lies below the delay " + general(low_delay_) + " s at the lowest feasible k " + general(low_);
+      return target + " lies below the delay " + general_text(low_delay_) + " s at the lowest feasible k " + general_text(low_);
     case State::Above:
-      return target + " lies above the delay " + general(high_delay_) + " s at the top of the bracket, k " +
-             general(high_);
+      return target + " lies above the delay " + general_text(high_delay_) + " s at the top of the bracket, k " +
+             general_text(high_);
     case State::TooManySteps:
       return std::to_string(steps_) + " midpoints left the " + target + tolerance + " between " +
-             general(low_delay_) + " s at k " + exact(low_) + " and " + general(high_delay_) + " s at k " +
-             exact(high_);
+             general_text(low_delay_) + " s at k " + exact_text(low_) + " and " + general_text(high_delay_) + " s at k " +
+             exact_text(high_);
   }
   return "";
 }
@@ -306,9 +291,9 @@ double on_resistance(const std::vector<double>& lengths_um, const std::vector<do
   check_points(lengths_um, delays, "on-resistance sweep");
   check_finite(resistance_per_um, "wire resistance per um");
   check_finite(capacitance_per_um, "wire capacitance per um");
-  if (resistance_per_um < 0) throw Error("ring: wire resistance " + general(resistance_per_um) + " ohm/um is negative");
+  if (resistance_per_um < 0) throw Error("ring: wire resistance " + general_text(resistance_per_um) + " ohm/um is negative");
   if (!(capacitance_per_um > 0))
-    throw Error("ring: wire capacitance " + general(capacitance_per_um) + " F/um is not positive");
+    throw Error("ring: wire capacitance " + general_text(capacitance_per_um) + " F/um is not positive");
 
   // Remove the wire's own term and fit the rest against length
   std::vector<double> driver(delays.size());
@@ -316,7 +301,7 @@ double on_resistance(const std::vector<double>& lengths_um, const std::vector<do
     driver[i] = delays[i] - 0.4 * resistance_per_um * capacitance_per_um * lengths_um[i] * lengths_um[i];
   const Line line = fit_line(lengths_um, driver);
   const double ron = line.slope / (0.7 * capacitance_per_um);
-  if (!(ron > 0)) throw Error("ring: fitted on-resistance " + general(ron) + " ohm is not positive");
+  if (!(ron > 0)) throw Error("ring: fitted on-resistance " + general_text(ron) + " ohm is not positive");
   return ron;
 }
 
@@ -329,8 +314,8 @@ std::string miller_csv(const std::vector<MillerRow>& rows, const std::string& co
       if (field.empty() || field.find_first_of(",\r\n") != std::string::npos)
         throw Error("ring: Miller row of net '" + row.net + "' has a field '" + field +
                     "' that is empty or holds a comma or line break");
-    out << row.cell << "," << row.flavour << "," << row.corner << "," << row.layer << "," << exact(row.spacing) << ","
-        << exact(row.length) << "," << row.mode << "," << exact(row.k) << "," << row.net << "\n";
+    out << row.cell << "," << row.flavour << "," << row.corner << "," << row.layer << "," << exact_text(row.spacing) << ","
+        << exact_text(row.length) << "," << row.mode << "," << exact_text(row.k) << "," << row.net << "\n";
   }
   return out.str();
 }
@@ -372,10 +357,10 @@ std::vector<MillerRow> read_miller(const std::string& text, const std::string& s
 MillerLookup lookup_k(const std::vector<MillerRow>& rows, const std::string& cell, const std::string& flavour,
                       const std::string& corner, const std::string& layer, double spacing, const std::string& mode,
                       double length) {
-  const std::string key = cell + " " + flavour + " " + corner + " " + layer + " at " + general(spacing) +
+  const std::string key = cell + " " + flavour + " " + corner + " " + layer + " at " + general_text(spacing) +
                           " um, mode " + mode;
   if (!std::isfinite(length) || !(length > 0))
-    throw Error("ring: Miller factor of " + key + " asked for length " + general(length) + " um");
+    throw Error("ring: Miller factor of " + key + " asked for length " + general_text(length) + " um");
 
   // Gather the key's rows by length
   std::vector<const MillerRow*> measured;
@@ -388,7 +373,7 @@ MillerLookup lookup_k(const std::vector<MillerRow>& rows, const std::string& cel
             [](const MillerRow* a, const MillerRow* b) { return a->length < b->length; });
   for (size_t i = 1; i < measured.size(); ++i)
     if (same_length(measured[i - 1]->length, measured[i]->length))
-      throw Error("ring: Miller factor of " + key + " is given twice at " + general(measured[i]->length) +
+      throw Error("ring: Miller factor of " + key + " is given twice at " + general_text(measured[i]->length) +
                   " um (lines " + std::to_string(measured[i - 1]->line) + " and " +
                   std::to_string(measured[i]->line) + ")");
 
@@ -423,7 +408,7 @@ MillerLookup lookup_k(const std::vector<MillerRow>& rows, const std::string& cel
     result.nearest = weight < 0.5 ? lower.length : upper.length;
     return result;
   }
-  throw Error("ring: Miller factor of " + key + " found no interval for " + general(length) + " um");
+  throw Error("ring: Miller factor of " + key + " found no interval for " + general_text(length) + " um");
 }
 
 }  // namespace islet::ring

@@ -2,6 +2,8 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
+#include <iostream>
 
 #include "common/spice.h"
 
@@ -46,4 +48,13 @@ TEST(SpiceNumber, DeckTextKeepsTenDigitsAndReadsBack) {
   EXPECT_EQ(islet::spice_text(0.7), "0.7");
   EXPECT_EQ(islet::spice_text(1.0 / 3), "0.3333333333");
   EXPECT_DOUBLE_EQ(islet::spice_number(islet::spice_text(4.48698e-9)), 4.48698e-9);
+}
+
+TEST(SpiceText, ExactTextReadsBackAndGeneralTextHasSixDigits) {
+  std::cout << "[spice] exact and general number text\n";
+  for (double value : {0.1, 1.0 / 3, 2.5e-13, -0.0029174, 46.08, 1e300})
+    EXPECT_EQ(std::strtod(islet::exact_text(value).c_str(), nullptr), value) << islet::exact_text(value);
+  EXPECT_EQ(islet::exact_text(0.25), "0.25");
+  EXPECT_EQ(islet::general_text(1.0 / 3), "0.333333");
+  EXPECT_EQ(islet::general_text(46.08), "46.08");
 }
