@@ -70,6 +70,13 @@ alike. The aggressors' outer sides carry the grounded Miller equivalent of
 an outer neighbour of the same bus: nothing in phase, 2 Cc against, Cc
 quiet.
 
+The operating point starts from the level that every line and receiver
+output holds before the first edge (a ``.nodeset``). Without it, BSIM-CMG
+leaves a singular matrix at the first Newton step of some stages at SS, and
+the warning that ngspice prints before gmin stepping recovers would fail the
+point. The solution is the same, so no figure moves
+(``DirectSim.StageThatWarnedAtItsOperatingPointRuns``).
+
 The delay is measured from the driver input's threshold crossing to the
 receiver pin's, and the receiver pin's slew between the corner's slew
 thresholds, for the rising and the falling pin. A point whose receiver pin
