@@ -74,8 +74,9 @@ The operating point starts from the level that every line and receiver
 output holds before the first edge (a ``.nodeset``). Without it, BSIM-CMG
 leaves a singular matrix at the first Newton step of some stages at SS, and
 the warning that ngspice prints before gmin stepping recovers would fail the
-point. The solution is the same, so no figure moves
-(``DirectSim.StageThatWarnedAtItsOperatingPointRuns``).
+point. On the two stages that warned, a batch run of the same deck with and
+without it gave the same receiver crossing to five digits
+(``DirectSim.StageThatWarnedAtItsOperatingPointRuns`` runs one of them).
 
 The delay is measured from the driver input's threshold crossing to the
 receiver pin's, and the receiver pin's slew between the corner's slew
