@@ -72,7 +72,7 @@ Against the victim it understates the delay (median 26% to 33%, down to -55%), a
 
 ## Findings and failed points
 
-Every point that calls for an action is listed in `build/reports/qa_findings.csv`. On the holdout nets:
+Every point that calls for an action is listed in `build/reports/qa_findings.csv`, one row per method. On the holdout nets, where a point that fails for both the shipped method and OpenSTA has two rows:
 
 | Action | quiet | in | anti |
 | --- | --- | --- | --- |
