@@ -136,6 +136,54 @@ The wire is twice as long, so the resistance term above is twice as large.
 The NAND2xp5 rings give anti-phase bisected factors of 2.00 to 2.02, so their anti-phase rings reach 2Cc where INVx1's do not.
 With these factors left out, `miller.csv` holds no in-phase factor of INVx1_R at FF at 0.036 um.
 
+### The other CI drivers
+
+Table QA needs factors for every driver of the CI sample, so `tests/cases` gained a tuning net of 40 um at both spacings for each of them.
+`build/bin/islet --jobs 8 ring` over all 16 tuning nets at commit db6d249 gave again every factor of the table above to four digits, and these for the new nets.
+It simulated 1792 rings in its last of three starts (759 s on 8 workers); the first two were stopped and their rings came from the cache.
+Figures in brackets are left out of `miller.csv`, and "failed" marks a factor whose ring failed.
+
+| Net | Corner | k quiet | k in | k anti |
+| --- | --- | --- | --- | --- |
+| `INVx1_L_M2_s18_l40` | TT | 0.9115 | 0.0242 | 1.9587 |
+| `INVx1_L_M2_s18_l40` | FF | 0.8891 | 0.0346 | 1.9513 |
+| `INVx1_L_M2_s18_l40` | SS | 0.9265 | 0.0163 | 1.9635 |
+| `INVx1_SL_M2_s18_l40` | TT | 0.8878 | 0.0282 | 1.9541 |
+| `INVx1_SL_M2_s18_l40` | FF | 0.8683 | 0.0399 | 1.9446 |
+| `INVx1_SL_M2_s18_l40` | SS | 0.9054 | 0.0196 | 1.9619 |
+| `NAND2xp5_L_M2_s18_l40` | TT | 0.8726 | 0.0143 | 1.9938 |
+| `NAND2xp5_L_M2_s18_l40` | FF | 0.8467 | 0.0212 | 1.9897 |
+| `NAND2xp5_L_M2_s18_l40` | SS | 0.8894 | 0.0096 | 1.9926 |
+| `NAND2xp5_SL_M2_s18_l40` | TT | 0.8450 | 0.0176 | 1.9828 |
+| `NAND2xp5_SL_M2_s18_l40` | FF | 0.8239 | 0.0258 | 1.9794 |
+| `NAND2xp5_SL_M2_s18_l40` | SS | 0.8646 | 0.0120 | 1.9842 |
+| `XOR2xp5_R_M2_s18_l40` | TT | 0.8992 | 0.0166 | 1.9566 |
+| `XOR2xp5_R_M2_s18_l40` | FF | failed | failed | 1.9520 |
+| `XOR2xp5_R_M2_s18_l40` | SS | 0.9126 | (0.0102) | failed |
+| `NAND2xp5_R_M2_s36_l40` | TT | 0.9243 | 0.0205 | 1.9921 |
+| `NAND2xp5_R_M2_s36_l40` | FF | 0.9055 | 0.0306 | 1.9863 |
+| `NAND2xp5_R_M2_s36_l40` | SS | 0.9338 | 0.0135 | 1.9923 |
+| `INVx1_L_M2_s36_l40` | TT | 0.9294 | 0.0429 | 1.9445 |
+| `INVx1_L_M2_s36_l40` | FF | 0.9132 | (0.0606) | (1.9280) |
+| `INVx1_L_M2_s36_l40` | SS | 0.9404 | 0.0292 | 1.9567 |
+| `INVx1_SL_M2_s36_l40` | TT | 0.9113 | (0.0497) | (1.9364) |
+| `INVx1_SL_M2_s36_l40` | FF | 0.8982 | (0.0695) | (1.9171) |
+| `INVx1_SL_M2_s36_l40` | SS | 0.9238 | 0.0350 | 1.9518 |
+| `NAND2xp5_L_M2_s36_l40` | TT | 0.8980 | 0.0257 | 1.9876 |
+| `NAND2xp5_L_M2_s36_l40` | FF | 0.8798 | 0.0378 | 1.9762 |
+| `NAND2xp5_L_M2_s36_l40` | SS | 0.9101 | 0.0173 | 1.9914 |
+| `NAND2xp5_SL_M2_s36_l40` | TT | 0.8775 | 0.0315 | 1.9734 |
+| `NAND2xp5_SL_M2_s36_l40` | FF | 0.8639 | 0.0456 | 1.9621 |
+| `NAND2xp5_SL_M2_s36_l40` | SS | 0.8914 | 0.0216 | 1.9808 |
+| `XOR2xp5_R_M2_s36_l40` | TT | 0.9211 | 0.0298 | 1.9546 |
+| `XOR2xp5_R_M2_s36_l40` | FF | failed | failed | (1.9391) |
+| `XOR2xp5_R_M2_s36_l40` | SS | 0.9305 | 0.0186 | 1.9732 |
+
+At 0.036 um INVx1_L at FF and INVx1_SL at TT and FF miss the bisection for the resistance term above, and so does the anti-phase factor of XOR2xp5_R at FF (`ring:miller_s36_bisection`).
+The XOR2xp5_R quiet and in-phase rings at FF stop on ngspice's warning that dynamic gmin stepping failed (`ring:xor2_ff_gmin`).
+At SS on 0.018 um its anti-phase ring, its 2Cc ring and the grounded ring at k = 1.946 of its in-phase bisection had not settled after four runs (`ring:xor2_ss_settle`).
+The NAND2xp5 rings in L and SL, like R, give anti-phase factors of 1.96 to 1.99.
+
 ## Beside the seed paper
 
 "Variation of Coupling Capacitance for Interconnect Lines of CMOSFETs" (section III) extracts C1 from the slopes of ring delay against length as 0.788 and 0.824 for its two dielectrics, and finds the anti-phase dCc larger than Cc (Ceff above 2 Cc) and the in-phase dCc smaller than Cc.
