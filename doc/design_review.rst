@@ -194,8 +194,10 @@ Findings on the plan
        release configuration.
      - partly built. The characterisation part of the CI content is fixed
        in ``signoff/ci.toml``, and so are the ring benches of INVx1_R on the
-       two M2 ring nets. The QA and the reduce benches are not built yet
-       (``qa:pi_ceff_worst``, ``reduce:pi_driver``).
+       two M2 ring nets and the ``qa`` bench, which rings four tuning nets
+       and times seven holdout nets at each corner. The part 2 figures of
+       the QA and the reduce bench are not built yet (``qa:pi_ceff_worst``,
+       ``reduce:pi_driver``).
    * - B2
      - A CMake build folder copied with the project rebuilds the original
        tree, so the patch of a planted fault is never compiled.
