@@ -102,8 +102,17 @@ The same nets in the full run above give these figures:
 | FF | 486 | 0 | 18.4% | 56.4% | 8.2% | 29.8% |
 | SS | 486 | 0 | 12.0% | 43.6% | 10.1% | 22.0% |
 
+`signoff run signoff/ci.toml` on a clean clone of commit 162b79b (6 cores, empty HOME) printed the same bench figures: shipped medians of 15.26%, 18.40% and 11.95% with greatest errors of 49.1%, 56.4% and 43.6%, OpenSTA medians of 9.48%, 8.21% and 10.10% with greatest errors of 20.8%, 29.8% and 22.0%, 0 failed and 486 judged points at TT, FF and SS.
+
 The five INVx1 nets alone give a shipped median of 22.0%, 25.4% and 19.0%, above the 25% gate at FF.
 The first bench held only these nets, and NAND2xp5_R was added beside them, so that the gated median covers two cell kinds and both spacings.
+
+## Cost in CI
+
+A clean clone of commit 162b79b with an empty HOME ran `.ci/run` on two cores (`taskset -c 0,1`) in 2732 s (45.5 min), with nothing else running on the machine.
+The unit tests took 307 s, the characterisation of the CI sample 576 s, and `signoff` ended SIGNOFF OPEN with its spec check at 1288 s and its faults check at 177 s.
+The file times of the bench folders show signoff running two bench corners at a time. The `qa` bench ran from 02:34:51 to 02:51:35, about 16.7 min of the spec check, and its corners took 632 s (TT), 512 s (FF) and 384 s (SS) each. By the analysis times in `ring.csv` of the full ring run, its four tuning nets take about 1500 core-s of rings over the three corners. Its 243 direct points (81 a corner) take 0.5 to 3 s each, a few hundred core-s in all.
+Part 2 of use case 2 and use case 3 have about 14 minutes of the 60 left.
 
 ## Second calculations
 
