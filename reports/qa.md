@@ -122,4 +122,4 @@ Part 2 of use case 2 and use case 3 have about 14 minutes of the 60 left.
 | shipped lookup | a hand bilinear blend of the four corners of the shipped INVx1_R TT table, off the grid in both axes | `QaShippedKit.InverterTypicalTablesByHand` |
 | OpenSTA arrival | the ISLET-style table lookup plus the Elmore delay of a grounded ladder, within 0.01 ps | `QaSta.ArrivalIsTableLookupPlusElmore` |
 | direct reference | an independent `ngspice -b` deck with `.meas`, in every mode, within 1% (worst 0.095%) | `DirectSim.ModesOrderAndMatchAnIndependentBatchDeck` |
-| the rows of `islet qa` | the library functions called by hand on each shipped row, and the bench's median and worst recomputed from `qa.csv` | `QaRun.OneNetFollowsItsFactorsAndTablesByHand` |
+| the rows of `islet qa` | the library functions called again by the test for each shipped row, and the bench's median and worst recomputed from `qa.csv` | `QaRun.OneNetFollowsItsFactorsAndTablesByHand` |
