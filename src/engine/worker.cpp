@@ -273,20 +273,40 @@ double process_cpu_seconds() {
   return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
 }
 
+// Pool process that started this worker
+pid_t pool_process = 0;
+
+void on_parent_signal(int);
+
+// Polls of 1 ms for the kernel to hand the worker to a new parent
+constexpr int kParentPolls = 200;
+
+// The pool's socket closes before the kernel reparents the worker and sends
+// the parent-death signal, so a channel that ends without a quit request may
+// mean that the pool has just ended. Wait for the reparenting a bounded number
+// of polls, and log the end of the pool as the signal would.
+void wait_for_parent_end() {
+  if (pool_process <= 0) return;
+  for (int poll = 0; poll < kParentPolls; ++poll) {
+    on_parent_signal(SIGUSR1);
+    ::usleep(1000);
+  }
+}
+
 void send_text(int fd, const std::string& text) {
   size_t done = 0;
   while (done < text.size()) {
     ssize_t count = ::write(fd, text.data() + done, text.size() - done);
     if (count < 0 && errno == EINTR) continue;
-    if (count <= 0) throw Error("worker: lost the pool connection");
+    if (count <= 0) {
+      wait_for_parent_end();
+      throw Error("worker: lost the pool connection");
+    }
     done += static_cast<size_t>(count);
   }
 }
 
 void send_line(int fd, const json& message) { send_text(fd, message.dump() + "\n"); }
-
-// Pool process that started this worker
-pid_t pool_process = 0;
 
 // The kernel sends the parent-death signal when the thread that spawned the
 // worker ends, which need not be the end of its process. The worker ends only
@@ -367,6 +387,9 @@ void check_shared_object(const std::string& path) {
 int worker_main(const std::string& run_dir, const std::string& osdi, long parent) {
   if (parent > 0) follow_parent(parent);
 
+  // A write to a closed channel returns an error instead of ending the worker unlogged
+  std::signal(SIGPIPE, SIG_IGN);
+
   // take the protocol channel off stdout, so that stray prints land in the log
   int channel = ::dup(STDOUT_FILENO);
   if (channel < 0 || ::dup2(STDERR_FILENO, STDOUT_FILENO) < 0) throw Error("worker: cannot set up stdout");
@@ -410,7 +433,10 @@ int worker_main(const std::string& run_dir, const std::string& osdi, long parent
     // read and parse of a request belong to it.
     const double cpu_before = process_cpu_seconds();
     std::string line;
-    if (!std::getline(std::cin, line)) break;
+    if (!std::getline(std::cin, line)) {
+      wait_for_parent_end();
+      break;
+    }
     if (line.empty()) continue;
     json request = json::parse(line, nullptr, false);
     if (request.is_discarded() || !request.contains("type")) throw Error("worker: bad request");
