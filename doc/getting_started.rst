@@ -176,8 +176,10 @@ releasing it``. ``kit --write-manifest``, ``read-spef`` and
 Each worker holds the file ``worker.lock`` in its own folder under
 ``build/run`` for as long as it lives, and the file holds its process number.
 A worker ends as soon as the islet process that started it ends, even when
-that process was killed with ``SIGKILL``. A command that runs workers
-(``char``, ``run``, ``ring`` and ``bench-engine``) refuses a build folder in
+that process was killed with ``SIGKILL``, and its ``worker.log`` then ends
+with ``worker: the pool process has ended, so this worker ends``. A command
+that runs workers (``char``, ``run``, ``ring``, ``qa`` and ``bench-engine``)
+refuses a build folder in
 which a worker still holds its folder, and names the folder and the process,
 so that no two runs write into one worker folder or its log.
 
@@ -187,7 +189,7 @@ folder and prints one line, for example ``islet: stopped by signal 15
 (Terminated) after ending 2 workers and releasing the build folder``. A signal
 that was ignored when islet started, as under ``nohup``, stays ignored.
 
-The commands that write results (``char``, ``run``, ``ring``, ``nets`` and
+The commands that write results (``char``, ``run``, ``ring``, ``qa``, ``nets`` and
 ``report-library``) check before any simulation that their output folders
 and files can be written, and refuse the command otherwise. The message names
 the path and gives the system's reason, for example ``cannot write into folder
