@@ -24,6 +24,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "common/spice.h"
+#include "common/table.h"
 #include "engine/engine.h"
 #include "kit/kit.h"
 #include "ring/coupling.h"
@@ -126,12 +127,6 @@ std::string command_text(const Config& config, const std::string& command) {
   return text + " " + command;
 }
 
-std::string csv_field(const std::string& text) {
-  if (text.find_first_of(",\"\n") == std::string::npos) return text;
-  std::string out = "\"";
-  for (char c : text) out += c == '"' ? std::string("\"\"") : std::string(1, c);
-  return out + "\"";
-}
 
 // Miss of a left-out cell with the greatest gap between table and simulation,
 // else its first failed point
@@ -1102,9 +1097,11 @@ int command_qa(const Config& config, const QaOptions& options) {
   // Shipped and ISLET tables of every stage, and the receiver pin of each edge
   qa::ShippedLibraries shipped(record);
   std::map<std::string, std::unique_ptr<liberty::Group>> islet_libraries;
+  auto library_path = [&](const std::string& cell, const std::string& corner) {
+    return library_dir + "/" + lower(corner) + "/islet_" + flavour_of(cell) + "_" + lower(corner) + ".lib";
+  };
   auto islet_library = [&](const std::string& cell, const std::string& corner) -> const liberty::Group& {
-    const std::string path =
-        library_dir + "/" + lower(corner) + "/islet_" + flavour_of(cell) + "_" + lower(corner) + ".lib";
+    const std::string path = library_path(cell, corner);
     auto& slot = islet_libraries[path];
     if (!slot) {
       if (!std::filesystem::exists(path))
@@ -1112,9 +1109,6 @@ int command_qa(const Config& config, const QaOptions& options) {
       slot = std::make_unique<liberty::Group>(liberty::parse(read_file(path), path));
     }
     return *slot;
-  };
-  auto library_path = [&](const std::string& cell, const std::string& corner) {
-    return library_dir + "/" + lower(corner) + "/islet_" + flavour_of(cell) + "_" + lower(corner) + ".lib";
   };
   struct StageTables {
     qa::ArcTables shipped, islet;

@@ -22,4 +22,8 @@ struct TableRow {
 std::vector<TableRow> read_table(const std::string& text, const std::string& source, const std::string& header,
                                  const std::string& what);
 
+// A CSV field, quoted with its quotes doubled where it holds a comma, a quote
+// or a line break
+std::string csv_field(const std::string& text);
+
 }  // namespace islet

@@ -160,36 +160,6 @@ double prefix_scale(char prefix) {
   }
 }
 
-// "1ps" with base "s" gives 1e-12
-double unit_scale(const std::string& text, const std::string& base, const std::string& source,
-                  const std::string& attribute) {
-  std::string unit = trim(text);
-  char* stop = nullptr;
-  double number = std::strtod(unit.c_str(), &stop);
-  std::string rest = stop == unit.c_str() ? unit : trim(std::string(stop));
-  if (stop == unit.c_str()) number = 1;
-
-  std::string lower_rest = rest, lower_base = base;
-  for (auto& c : lower_rest) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  for (auto& c : lower_base) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  bool ends_with_base = lower_rest.size() >= lower_base.size() &&
-                        lower_rest.compare(lower_rest.size() - lower_base.size(), lower_base.size(), lower_base) == 0;
-  size_t prefix_length = rest.size() - lower_base.size();
-  if (!ends_with_base || prefix_length > 1 || !(number > 0))
-    throw Error(source + ": " + attribute + " '" + text + "' is not a unit of " + base);
-  double scale = prefix_length == 0 ? 1 : prefix_scale(rest[0]);
-  if (scale == 0) throw Error(source + ": " + attribute + " '" + text + "' has an unknown prefix");
-  return number * scale;
-}
-
-// "1" and "ff" of capacitive_load_unit (1,ff) give 1e-15
-double load_scale(const std::string& number_text, const std::string& unit_text, const std::string& source) {
-  auto number = liberty::parse_numbers(number_text, source + ": capacitive_load_unit");
-  if (number.size() != 1 || !(number.front() > 0))
-    throw Error(source + ": capacitive_load_unit (" + number_text + "," + unit_text + ") has no positive number");
-  return unit_scale(trim(unit_text), "f", source, "capacitive_load_unit") * number.front();
-}
-
 // Header conventions
 
 double header_number(const liberty::Group& library, const std::string& name, const std::string& source) {
@@ -563,6 +533,36 @@ std::string format_number(double value) {
 }
 
 }  // namespace
+
+// "1ps" with base "s" gives 1e-12
+double unit_scale(const std::string& text, const std::string& base, const std::string& source,
+                  const std::string& attribute) {
+  std::string unit = trim(text);
+  char* stop = nullptr;
+  double number = std::strtod(unit.c_str(), &stop);
+  std::string rest = stop == unit.c_str() ? unit : trim(std::string(stop));
+  if (stop == unit.c_str()) number = 1;
+
+  std::string lower_rest = rest, lower_base = base;
+  for (auto& c : lower_rest) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  for (auto& c : lower_base) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  bool ends_with_base = lower_rest.size() >= lower_base.size() &&
+                        lower_rest.compare(lower_rest.size() - lower_base.size(), lower_base.size(), lower_base) == 0;
+  size_t prefix_length = rest.size() - lower_base.size();
+  if (!ends_with_base || prefix_length > 1 || !(number > 0))
+    throw Error(source + ": " + attribute + " '" + text + "' is not a unit of " + base);
+  double scale = prefix_length == 0 ? 1 : prefix_scale(rest[0]);
+  if (scale == 0) throw Error(source + ": " + attribute + " '" + text + "' has an unknown prefix");
+  return number * scale;
+}
+
+// "1" and "ff" of capacitive_load_unit (1,ff) give 1e-15
+double load_scale(const std::string& number_text, const std::string& unit_text, const std::string& source) {
+  auto number = liberty::parse_numbers(number_text, source + ": capacitive_load_unit");
+  if (number.size() != 1 || !(number.front() > 0))
+    throw Error(source + ": capacitive_load_unit (" + number_text + "," + unit_text + ") has no positive number");
+  return unit_scale(trim(unit_text), "f", source, "capacitive_load_unit") * number.front();
+}
 
 std::vector<std::string> liberty_files_for(const std::string& config_mk_text, const std::string& platform_dir,
                                            const std::string& corner, const std::string& flavour) {

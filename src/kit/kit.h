@@ -161,6 +161,15 @@ constexpr double kResistanceFloor = 1e-3;
 std::string import_cell_netlist(const std::string& netlist_text, const std::string& cell,
                                 const std::string& source_name);
 
+// Scale of a Liberty unit in SI: "1ps" with base "s" gives 1e-12. Throws
+// Error naming the source and attribute for a unit that is not of the base or
+// has an unknown prefix.
+double unit_scale(const std::string& text, const std::string& base, const std::string& source,
+                  const std::string& attribute);
+
+// Farads of capacitive_load_unit (NUMBER, UNIT), as (1,ff) gives 1e-15
+double load_scale(const std::string& number_text, const std::string& unit_text, const std::string& source);
+
 // Header conventions of one shipped Liberty file. Throws Error naming the file
 // when a needed attribute is missing or unparsable.
 Conventions read_conventions(const std::string& liberty_text, const std::string& source_name);

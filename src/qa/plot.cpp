@@ -1,26 +1,21 @@
 // Error histograms of table QA
 #include "qa/plot.h"
 
+#include <sys/wait.h>
+
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <map>
 #include <sstream>
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/process.h"
 
 namespace islet::qa {
 
 namespace {
-
-// Quote a path for the shell
-std::string quoted(const std::string& text) {
-  std::string out = "'";
-  for (char c : text) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return out + "'";
-}
 
 std::string escaped(const std::string& text) {
   std::string out;
@@ -107,11 +102,12 @@ void plot(const std::vector<Histogram>& histograms, const std::string& generator
     std::filesystem::remove(histogram.file, ignored);
 
     // Run gnuplot, which prints nothing when all is well
-    const std::string command = "gnuplot " + quoted(script_path) + " > " + quoted(log_path) + " 2>&1";
-    const int status = std::system(command.c_str());
-    if (status != 0)
-      throw Error("qa: gnuplot failed on " + script_path + " (exit status " + std::to_string(status) + "; see " +
-                  log_path + (status == 127 * 256 ? ", gnuplot is not on PATH" : "") + ")");
+    const std::string gnuplot = find_on_path("gnuplot");
+    if (gnuplot.empty()) throw Error("qa: gnuplot is not on PATH, so " + histogram.file + " cannot be drawn");
+    const int status = run_program({gnuplot, script_path}, {}, log_path);
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+      throw Error("qa: gnuplot failed on " + script_path + " (wait status " + std::to_string(status) + "; see " +
+                  log_path + ")");
     const std::string log = read_file(log_path);
     if (!log.empty()) throw Error("qa: gnuplot printed on " + script_path + ": see " + log_path);
     if (!std::filesystem::exists(histogram.file) || std::filesystem::file_size(histogram.file) == 0)

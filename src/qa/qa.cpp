@@ -8,16 +8,15 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "common/spice.h"
+#include "common/table.h"
 
 namespace islet::qa {
 
 namespace {
 
 std::string number(double value, double scale = 1) {
-  if (!std::isfinite(value)) return "";
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", value * scale);
-  return text;
+  return std::isfinite(value) ? general_text(value * scale) : "";
 }
 
 // Refuse a text field that would break a CSV row
@@ -25,12 +24,6 @@ std::string field(const std::string& text, const std::string& what) {
   if (text.find_first_of(",\n\r\"") != std::string::npos)
     throw Error("qa: " + what + " '" + text + "' holds a comma, quote or line break");
   return text;
-}
-
-std::string reason_field(const std::string& text) {
-  std::string out;
-  for (char c : text) out += c == '"' ? '\'' : c == '\n' || c == '\r' ? ' ' : c;
-  return out.find(',') == std::string::npos ? out : "\"" + out + "\"";
 }
 
 void check_finite(const std::vector<double>& values, const std::string& what) {
@@ -119,7 +112,7 @@ std::string rows_csv(const std::vector<Row>& rows, const std::string& command) {
         << "," << number(row.delay, 1e12) << "," << number(row.direct, 1e12) << ","
         << number(row.receiver_slew, 1e12) << "," << (judged ? number(row.error(), 1e12) : "") << ","
         << (judged ? number(row.error_pct()) : "") << "," << (judged ? "ok" : "failed") << ","
-        << reason_field(row.reason) << "\n";
+        << csv_field(row.reason) << "\n";
   }
   return out.str();
 }
@@ -135,7 +128,7 @@ std::string findings_csv(const std::vector<Row>& rows, const std::string& comman
     out << row.cell << "," << row.flavour << "," << row.corner << "," << row.arc << "," << row.net << ","
         << row.role << "," << row.mode << "," << row.method << "," << number(row.k) << ","
         << number(row.slew, 1e12) << "," << row.edge << "," << (judged ? number(row.error(), 1e12) : "") << ","
-        << (judged ? number(row.error_pct()) : "") << "," << reason_field(action) << "\n";
+        << (judged ? number(row.error_pct()) : "") << "," << csv_field(action) << "\n";
   }
   return out.str();
 }

@@ -21,40 +21,11 @@ std::string number_text(double value) {
   return text.str();
 }
 
-std::string lower(std::string text) {
-  for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
-std::string trim(const std::string& text) {
-  const auto first = text.find_first_not_of(" \t\r\n");
-  if (first == std::string::npos) return "";
-  return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
-}
-
 std::string at_line(const std::string& source, int line) {
   return line > 0 ? source + ":" + std::to_string(line) : source;
 }
 
 // Scale of a unit such as "1ps" or "10ff": the number, if any, times the prefix of the base
-double unit_scale(const std::string& text, const std::string& base) {
-  const std::string unit = trim(text);
-  char* stop = nullptr;
-  double number = std::strtod(unit.c_str(), &stop);
-  if (stop == unit.c_str()) number = 1;
-  const std::string rest = lower(trim(std::string(stop)));
-  if (!(number > 0) || !std::isfinite(number)) return 0;
-  if (rest.size() < base.size() || rest.compare(rest.size() - base.size(), base.size(), base) != 0) return 0;
-  const std::string prefix = rest.substr(0, rest.size() - base.size());
-  if (prefix.empty()) return number;
-  if (prefix == "m") return number * 1e-3;
-  if (prefix == "u") return number * 1e-6;
-  if (prefix == "n") return number * 1e-9;
-  if (prefix == "p") return number * 1e-12;
-  if (prefix == "f") return number * 1e-15;
-  return 0;
-}
-
 std::string arc_text(const logic::ArcState& arc) {
   std::string text = arc.input + " to " + arc.output;
   std::string side;
@@ -132,22 +103,13 @@ LibraryUnits read_units(const liberty::Group& library, const std::string& source
   LibraryUnits units;
   const std::string* time = library.attribute("time_unit");
   if (!time) throw Error(source + ": library has no time_unit");
-  units.time = unit_scale(*time, "s");
-  if (units.time == 0)
-    throw Error(at_line(source, library.attribute_line("time_unit")) + ": time_unit '" + *time +
-                "' is not a unit of seconds");
+  units.time = kit::unit_scale(*time, "s", at_line(source, library.attribute_line("time_unit")), "time_unit");
 
   const auto* load = library.complex_attribute("capacitive_load_unit");
   if (!load) throw Error(source + ": library has no capacitive_load_unit");
-  const int line = library.attribute_line("capacitive_load_unit");
-  if (load->size() != 2)
-    throw Error(at_line(source, line) + ": capacitive_load_unit needs a number and a unit");
-  const auto number = liberty::parse_numbers((*load)[0], at_line(source, line) + ": capacitive_load_unit");
-  const double farad = unit_scale(trim((*load)[1]), "f");
-  if (number.size() != 1 || !(number.front() > 0) || farad == 0)
-    throw Error(at_line(source, line) + ": capacitive_load_unit (" + (*load)[0] + "," + (*load)[1] +
-                ") is not a positive number of farads");
-  units.capacitance = number.front() * farad;
+  const std::string where = at_line(source, library.attribute_line("capacitive_load_unit"));
+  if (load->size() != 2) throw Error(where + ": capacitive_load_unit needs a number and a unit");
+  units.capacitance = kit::load_scale((*load)[0], (*load)[1], where);
   return units;
 }
 

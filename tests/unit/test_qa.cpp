@@ -2,6 +2,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <iostream>
 
@@ -189,5 +190,16 @@ TEST(QaHistograms, GnuplotWritesThePngOrTheRunFails) {
   // A path gnuplot cannot write fails, naming the log
   qa::Histogram bad{(folder / "missing" / "h.png").string(), "h", {{"R", {1}}}};
   EXPECT_THROW(qa::plot({bad}, "islet qa test"), Error);
+
+  // No gnuplot on PATH fails, naming it
+  const std::string path = std::getenv("PATH");
+  ::setenv("PATH", "/nonexistent", 1);
+  try {
+    qa::plot({histogram}, "islet qa test");
+    ADD_FAILURE() << "a plot ran without gnuplot";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("gnuplot is not on PATH"), std::string::npos) << error.what();
+  }
+  ::setenv("PATH", path.c_str(), 1);
   std::filesystem::remove_all(folder);
 }

@@ -6,6 +6,7 @@
 #include <iostream>
 
 #include "common/error.h"
+#include "common/table.h"
 #include "liberty/liberty.h"
 
 using islet::Error;
@@ -155,4 +156,12 @@ TEST(Table, ExtrapolationContinuesTheEdgeIntervals) {
   EXPECT_NEAR(plane.extrapolate(2, 0.5), bilinear(2, 0.5), 1e-9);
   EXPECT_NEAR(plane.extrapolate(400, 60), bilinear(400, 60), 1e-9);
   EXPECT_THROW(plane.extrapolate(NAN, 1), Error);
+}
+
+TEST(Table, CsvFieldQuotesOnlyWhatWouldBreakARow) {
+  std::cout << "[table] CSV field quoting\n";
+  EXPECT_EQ(islet::csv_field("plain text"), "plain text");
+  EXPECT_EQ(islet::csv_field("needs Ceff, lumped load overstates"), "\"needs Ceff, lumped load overstates\"");
+  EXPECT_EQ(islet::csv_field("a \"b\""), "\"a \"\"b\"\"\"");
+  EXPECT_EQ(islet::csv_field("two\nlines"), "\"two\nlines\"");
 }
